@@ -1,0 +1,50 @@
+# Dabrel: a 16 Gb/s NRZ receiver lane on ASAP7. `make lane` is the main job (the lane at typical); `make test` is
+# what CI runs. Both start by installing the Python packages the project imports.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dabrel.toml
+export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
+
+.PHONY: setup lane test pytest signoff pending cpu plots sizing channel ctle
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
+# The main job: the whole transistor lane at typical through the channel: the bench `lane` that sign-off runs,
+# here with the leaves of blocks/ and the header it builds from the locked limits; keeps the eye plot.
+lane: setup
+	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
+
+# Everything CI runs: the project's own tests and the sign-off run (side by side: each is one ngspice at a time, or
+# a few), then the pending list and CPU per bench.
+test: setup
+	$(MAKE) -j2 --output-sync=target pytest signoff
+	$(MAKE) pending cpu
+
+pytest:
+	$(PYTHON) -m pytest -v -s tests
+
+signoff:
+	$(SIGNOFF) lock
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+cpu:
+	@$(PYTHON) tools/cpu_report.py build/signoff/dabrel
+
+# One bench at one corner while working, e.g. `make ctle CORNER=ss`
+CORNER ?= tt
+ctle channel pi:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+sizing:
+	for c in tt ss ff; do $(PYTHON) sizing/sweep.py --corner $$c || exit 1; done
+
+channel-fit:
+	$(PYTHON) channel/fit.py
+
+plots: setup
+	$(PYTHON) channel/plot.py

@@ -1,0 +1,24 @@
+* slicer, behavioural view: the same ports as blocks/slicer.sp.
+* Samples (inp - inn) - (thp - thn) - trim at clk rising: a track-and-hold transparent while clk is low, an ideal
+* decision on the held value, and a second track-and-hold transparent while clk is high, so q changes only after
+* the rising edge and holds until the next one; an RC gives about 25 ps of clock-to-q.
+* trp, trn: each node has 1 kOhm to vdd; a trim current sunk from trp raises the threshold by 1 mV per uA.
+* Ports: inp inn thp thn clk q qb trp trn vdd vss
+.subckt slicer inp inn thp thn clk q qb trp trn vdd vss dvtp=0 dvtn=0
+Rtp vdd trp 1k
+Rtn vdd trn 1k
+Bd nd vss V = v(inp,inn) - v(thp,thn) - (v(trn,trp)) + (dvtp - dvtn)
+S1 nd h1 vss clk swlo
+C1 h1 vss 5f
+Bdec nb vss V = tanh(v(h1,vss) * 1e4)
+S2 nb h2 clk vss swhi
+C2 h2 vss 5f
+Bq nq vss V = v(vdd,vss) * (0.5 + 0.5 * tanh(v(h2,vss) * 20))
+Rq nq q 1k
+Cq q vss 15f
+Bqb nqb vss V = v(vdd,vss) - v(nq,vss)
+Rqb nqb qb 1k
+Cqb qb vss 15f
+.model swlo sw vt=-0.35 vh=0.01 ron=10 roff=1e12
+.model swhi sw vt=0.35 vh=0.01 ron=10 roff=1e12
+.ends slicer

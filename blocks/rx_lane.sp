@@ -1,0 +1,90 @@
+* rx_lane: the Dabrel receive lane, pad to bytes (a level: it instantiates leaves only; architecture section 1).
+* padp/padn -> rx_term -> ctle_stage x2 -> gain_buf -> slicers D0, D1 (data, thp = thn = vmid) and E0, E1
+* (error, threshold +dlev) -> two deser_1to8 trees -> d[7:0], e[7:0], launched on clk2g rising.
+* The interpolator makes ck/ckb from the bench's I/Q clocks; ONE div2 chain (ck -> ck4 -> clk2g) clocks both
+* trees, so d[k] and e[k] always hold the same UI (design review R3).
+* Ports (doc/interfaces.md): padp padn cki ckib ckq ckqb iref cal boost[3:0] dlev[5:0] trim_d0[7:0] trim_d1[7:0]
+* trim_e0[7:0] trim_e1[7:0] pi_sel_i pi_sel_q pi_th[15:0] d[7:0] e[7:0] clk2g vdd vss; a trim word's bit 7 is sgn.
+* Mismatch: each CTLE and slicer input device takes a threshold offset from the parameters below (zero by default).
+* Nets between blocks carry {wire_cap*wire_scale*cap_scale} to vss here; each block loads its own nets.
+.subckt rx_lane padp padn cki ckib ckq ckqb iref cal boost3 boost2 boost1 boost0 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0
++ trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
++ trim_d1_7 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
++ trim_e0_7 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
++ trim_e1_7 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0
++ pi_sel_i pi_sel_q pi_th15 pi_th14 pi_th13 pi_th12 pi_th11 pi_th10 pi_th9 pi_th8 pi_th7 pi_th6 pi_th5 pi_th4
++ pi_th3 pi_th2 pi_th1 pi_th0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 clk2g vdd vss
++ dvt_c1p=0 dvt_c1n=0 dvt_c2p=0 dvt_c2n=0 dvt_d0p=0 dvt_d0n=0 dvt_d1p=0 dvt_d1n=0 dvt_e0p=0 dvt_e0n=0
++ dvt_e1p=0 dvt_e1n=0
+
+* bias: iref (20 uA from the bench, drawn from vdd) -> vbn for every tail and DAC
+Xbias iref vbn vdd vss bias
+
+* input network and equaliser: both CTLE stages take the same boost code (R5)
+Xterm padp padn cal tp tn vdd vss rx_term
+Xc1 tp tn c1p c1n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c1p} dvtn={dvt_c1n}
+Xc2 c1p c1n c2p c2n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c2p} dvtn={dvt_c2n}
+Xbuf c2p c2n sp sn vbn vdd vss gain_buf
+
+* thresholds: vmid for the data slicers, vmid +- dlev/2 for the error slicers
+Xth dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 vthp vthn vmid vdd vss thresh_dac
+
+* slicers: D0 and E0 on ck (even UIs), D1 and E1 on ckb (odd UIs)
+Xsd0 sp sn vmid vmid ck sd0 sd0b trd0p trd0n vdd vss slicer dvtp={dvt_d0p} dvtn={dvt_d0n}
+Xsd1 sp sn vmid vmid ckb sd1 sd1b trd1p trd1n vdd vss slicer dvtp={dvt_d1p} dvtn={dvt_d1n}
+Xse0 sp sn vthp vthn ck se0 se0b tre0p tre0n vdd vss slicer dvtp={dvt_e0p} dvtn={dvt_e0n}
+Xse1 sp sn vthp vthn ckb se1 se1b tre1p tre1n vdd vss slicer dvtp={dvt_e1p} dvtn={dvt_e1n}
+
+* trim DACs, one a slicer: bits 6..0 magnitude, bit 7 sign
+Xtd0 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d0_7 trd0p trd0n vbn vdd vss trim_dac
+Xtd1 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_d1_7 trd1p trd1n vbn vdd vss trim_dac
+Xte0 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e0_7 tre0p tre0n vbn vdd vss trim_dac
+Xte1 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 trim_e1_7 tre1p tre1n vbn vdd vss trim_dac
+
+* sampling clocks: interpolator, then the one divider chain for both trees (R3); the first div2 toggles on ckb
+* rising so that the deserialisers' first stage samples both slicer streams mid-bit (see deser_1to8.sp)
+Xpi cki ckib ckq ckqb pi_sel_i pi_sel_q pi_th15 pi_th14 pi_th13 pi_th12 pi_th11 pi_th10 pi_th9 pi_th8 pi_th7
++ pi_th6 pi_th5 pi_th4 pi_th3 pi_th2 pi_th1 pi_th0 ck ckb vbn vdd vss pi
+Xdv4 ckb ck ck4 ck4b vdd vss div2
+Xdv2 ck4 ck4b clk2g clk2gb vdd vss div2
+
+* deserialisers: d from D0/D1, e from E0/E1, on the same ck4 and clk2g
+Xdd sd0 sd1 ck4 ck4b clk2g clk2gb d7 d6 d5 d4 d3 d2 d1 d0 vdd vss deser_1to8
+Xde se0 se1 ck4 ck4b clk2g clk2gb e7 e6 e5 e4 e3 e2 e1 e0 vdd vss deser_1to8
+
+* wire loads of the nets between blocks
+Cw_vbn vbn vss {wire_cap*wire_scale*cap_scale}
+Cw_tp tp vss {wire_cap*wire_scale*cap_scale}
+Cw_tn tn vss {wire_cap*wire_scale*cap_scale}
+Cw_c1p c1p vss {wire_cap*wire_scale*cap_scale}
+Cw_c1n c1n vss {wire_cap*wire_scale*cap_scale}
+Cw_c2p c2p vss {wire_cap*wire_scale*cap_scale}
+Cw_c2n c2n vss {wire_cap*wire_scale*cap_scale}
+Cw_sp sp vss {wire_cap*wire_scale*cap_scale}
+Cw_sn sn vss {wire_cap*wire_scale*cap_scale}
+Cw_vthp vthp vss {wire_cap*wire_scale*cap_scale}
+Cw_vthn vthn vss {wire_cap*wire_scale*cap_scale}
+Cw_vmid vmid vss {wire_cap*wire_scale*cap_scale}
+Cw_sd0 sd0 vss {wire_cap*wire_scale*cap_scale}
+Cw_sd1 sd1 vss {wire_cap*wire_scale*cap_scale}
+Cw_se0 se0 vss {wire_cap*wire_scale*cap_scale}
+Cw_se1 se1 vss {wire_cap*wire_scale*cap_scale}
+Cw_sd0b sd0b vss {wire_cap*wire_scale*cap_scale}
+Cw_sd1b sd1b vss {wire_cap*wire_scale*cap_scale}
+Cw_se0b se0b vss {wire_cap*wire_scale*cap_scale}
+Cw_se1b se1b vss {wire_cap*wire_scale*cap_scale}
+Cw_trd0p trd0p vss {wire_cap*wire_scale*cap_scale}
+Cw_trd0n trd0n vss {wire_cap*wire_scale*cap_scale}
+Cw_trd1p trd1p vss {wire_cap*wire_scale*cap_scale}
+Cw_trd1n trd1n vss {wire_cap*wire_scale*cap_scale}
+Cw_tre0p tre0p vss {wire_cap*wire_scale*cap_scale}
+Cw_tre0n tre0n vss {wire_cap*wire_scale*cap_scale}
+Cw_tre1p tre1p vss {wire_cap*wire_scale*cap_scale}
+Cw_tre1n tre1n vss {wire_cap*wire_scale*cap_scale}
+Cw_ck ck vss {wire_cap*wire_scale*cap_scale}
+Cw_ckb ckb vss {wire_cap*wire_scale*cap_scale}
+Cw_ck4 ck4 vss {wire_cap*wire_scale*cap_scale}
+Cw_ck4b ck4b vss {wire_cap*wire_scale*cap_scale}
+Cw_clk2g clk2g vss {wire_cap*wire_scale*cap_scale}
+Cw_clk2gb clk2gb vss {wire_cap*wire_scale*cap_scale}
+.ends rx_lane
