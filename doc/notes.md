@@ -24,6 +24,11 @@ Newest first within each block. Figures name the run that gave them (deck or ben
   near-discontinuous sources force ngspice's step to femtoseconds at every clock edge. Fix: none yet beyond method
   gear (which carried it from 5 ns to 7 ns); the behavioural views stay as port-equal stand-ins for the model's
   checks, and first light went to the transistor leaves, which run at about 1.4 CPU-s a UI.
+- **The interpolator-delay run stops the lane bench at ss.** In the CI run of commit 7d8922e the lane bench at ss
+  (and ss with doubled wires) stopped before its lane run with "measure tck0 out of interval": the run measures the
+  19th ck edge after the operating point, and at ss the interpolator's AC-coupled output had not made 19 edges in
+  the 21 periods simulated. Cause: a measure tied to an edge count from the operating point. Fix (not yet made):
+  measure the first ck edge after a fixed settling time. The ss rows are pending with this reason.
 - **R3's divider states could not be forced by `.ic`.** The first R3 test forced the two div2 state nodes (m, s)
   by `.ic` into each of the four states and started the lane from rest: all four runs opened their bytes on the
   same sent bit (tt, 2026-12-20: boundary 3 with the supply ramp, 7 with the supply up at t = 0), so the forcing
