@@ -134,3 +134,36 @@ converter gain ahead of the first saturating inverter (or a CML post-amplifier) 
 Bench note: one transient walking the 64 codes (5 periods each, the last measured) agrees with 64 separate
 per-code runs to 0.08 ps at tt (3 periods gave 0.32 ps, at the sel flips) and costs 4-6 CPU-min per corner
 instead of 18.
+
+## Divider and deserialiser (div2, deser_1to2, deser_1to8)
+
+- **Stage-1 sampling fell on din1's change (first cut, tt).** The chain bench (tb, PRBS7, slicer delay 35 ps,
+  start state 00) gave 12 bit errors in 8 bytes, all in the odd UIs (din1). Cause: every ck4 edge, and so every
+  stage-1 sampling instant, follows the div2 input edge by the divider's delay; with a three-inverter output buffer
+  that was ckb + 24 ps (+ about 10 ps in the deser_1to2 clock buffer), which is where din1 changes (ckb + 35 ps).
+  Both streams are sampled at one instant (a deser_1to2 samples on both ck4 edges, which all follow the same input
+  edge), so the instant must sit half-way between din1's change (ckb + t_slicer) and din0's change
+  (ckb + 62.5 ps + t_slicer). Fix: the div2 output chain sets the insertion delay (its stage count: next two notes).
+- **Centring took a second step.** With seven inverters the pass window was -10.7 to 41.3 ps at tt (one error at
+  45 ps). Cause: the first estimate put the latches' sampling instant about 12 ps after the ck pin (the
+  ck -> cb -> ci buffer); measured, din must be stable from about 7 ps before to 5 ps after the pin's edge. Fix: four more minimum inverters
+  in each div2 output chain (+20 ps).
+- **Byte order depends on which clock edge the first div2 follows.** Sampling both streams at one instant pairs
+  din0's UI 2j with din1's UI 2j+1 only if the instant lies after din1's change and before din0's next change, i.e.
+  when ck4 follows ckb. With div2 #1 clocked from ck the margins are the same but each pair is (din1 UI 2j-1,
+  din0 UI 2j): every byte starts with a din1 bit, against the interface (q0 from din0). Fix: rx_lane wires the first
+  div2 as ckin = ckb, ckinb = ck (documented in blocks/deser_1to8.sp).
+- **Centred at tt, the window left the slicer behind at ss and ff.** With eleven inverters the pass window of the
+  slicer delay was 10.1 to 60.6 ps at tt but 40.7 to 85.1 ps at ss and about -5 to 46.4 ps at ff (chain bench,
+  bisection on each stream's delay). Cause: the sampling instant must sit about t_slicer + T/4 after the slicer's
+  clock; T/4 = 31.25 ps is fixed, but the divider chain that makes it is all gate delay and moves +28 / -15 ps over
+  the corners, while the slicer's own 19 to 38 ps (slicer header, tt) moves only a fraction of that. Fix: fewer
+  inverters. Eight gave tt -8.1 to 40.8 ps (too little room for the slicer's 38 ps at tt and the 45 ps test
+  point) and ss about 13 to 56.9 ps; nine (kept) give tt 0.4 to 50.7, ss 25.6 to 70.6, ff -15.1 to 38.5 ps.
+  Still open: at ss the lower edge (25.6 ps) is close to what the slicer's fastest decisions may take there; a
+  chain that is not all gate delay (e.g. a replica of the slicer's clock-to-q path) would track better.
+- **Doubled wire loads move the sampling instant by about 21 ps (tt).** With wire_scale = 2 the chain bench still
+  gave 0 errors at a 35 ps slicer delay (state 00, 16 bytes), but ckb -> ck4b grew from 57.0..58.9 to
+  78.1..80.7 ps, because the minimum-size delay inverters are loaded mostly by wire. Not fixed in the first cut:
+  the pass window at tt moves up by about as much (estimated about 21 to 72 ps, not scanned). Fewer, larger stages
+  with a fixed load would be less wire-sensitive.
