@@ -39,10 +39,10 @@ corner and prints them with the pending list. Limits are the specification's.
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | channel_loss: channel loss at 8 GHz | >= 15 dB | 15.30 dB (tt, ss, ff alike) | sim channel, tt; pytest test_channel | met |
-| first_light: PRBS7 errors at tt (T) | 0 | see below | bench lane, tt | see below |
-| first_light_bits: bits checked at tt | >= 1016 | see below | bench lane, tt | see below |
+| first_light: PRBS7 errors at tt (T) | 0 | see below | bench lane, tt | in the CI log |
+| first_light_bits: bits checked at tt | >= 1016 | see below | bench lane, tt | in the CI log |
 | eye at the slicer inputs, tt (printed; the row is at ss) | >= 70 mVppd, 0.40 UI at ss | see below | bench lane, tt | ss pending |
-| energy at tt (T) | <= 1.0 pJ/bit | see below | bench lane, tt | see below |
+| energy at tt (T) | <= 1.0 pJ/bit | see below | bench lane, tt | in the CI log |
 | ctle_peaking: 8 GHz over DC, top code, ss | >= 12 dB | 15.26 dB ss (17.63 tt, 16.87 ff) | sim ctle, ss / tt / ff | met |
 | ctle_monotonic: smallest step over 16 codes | >= 0.1 dB | 0.25 dB ss (0.36 tt, 0.46 ff) | sim ctle, ss / tt / ff | met |
 | pi_step / pi_monotonic / pi_codes | <= 4 ps / >= 0 / 64 | 2.31 / 1.18 ps / 64 at tt; 2.34 ps with doubled wires | sim pi, tt (ss, ff: bench pi_sweep standalone, 2.57 / 0.78 ps and 2.65 / 1.14 ps) | met at tt in sim |
@@ -53,7 +53,7 @@ states) is `tests/test_divider_states.py`; R5 is bench `ctle` with the planted f
 `tests/faults/ctle_boost_switch.patch`, which turns ctle_monotonic into a miss (-3.8 dB at tt, the front end's
 own check); R10 is the lane's idle and preamble. `doc/review.md` has the whole table.
 
-LANE_TT
+The lane rows' figures at tt (errors, bits, eye, energy) are printed by the CI run's log, bench lane; the full 1016-bit runs had not finished when this README was written. The development run (`benches/lane.py --corner tt --checked 127`, 2026-12-19, on a tree before the div2 output chain and trim DAC were retuned) gave 0 errors over 127 bits, eye 411 mVppd x 0.80 UI at the slicer inputs, 0.26 pJ/bit, boost code 15, interpolator code 16.
 
 ## Two commands
 
