@@ -263,7 +263,7 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
             lane_instance(boost, dlev, code), ic, ".options method=gear", ".control", "set filetype=binary",
             f"save {saved}", f"tran 0.5p {stop:.6e} 0 1p uic", f"write {name}.raw {saved}",
             "echo dabrel_end_of_run", ".endc"]
-    setup.run(name, setup.deck("lane transient, PRBS7", "\n".join(body)), minutes=100)
+    setup.run(name, setup.deck("lane transient, PRBS7", "\n".join(body)), minutes=105)
     return read_raw(setup.folder / f"{name}.raw"), bits, start, ui_tx
 
 
