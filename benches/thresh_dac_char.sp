@@ -1,10 +1,12 @@
 * thresh_dac_char -- threshold DAC: dlev per code (dc), supply, and its outputs under four slicers at 8 GHz
 *
-* DC: vthp - vthn and vmid at codes 0, 1, 32, 63 (ideal code inputs). Transient: the DAC at code 12 (48 mV)
-* feeds two error slicers (thp = vthp, thn = vthn) and two data slicers (thp = thn = vmid), clocked by ck and
-* ckb (8 GHz, 15 ps edges), inputs +-20 mV around 0.5 V toggling each cycle; then the code steps 12 -> 63 at
-* 2 ns (run to 12 ns). Prints dlev_code*_mv, vmid_v, string_power_uw, ripple_*_mv (peak-to-peak over 1.5 to 2 ns) and
-* settle_ns (code step to dlev within 1 mV of its final value).
+* The DAC at code 12 (48 mV) feeds two error slicers (thp = vthp, thn = vthn) and two data slicers
+* (thp = thn = vmid), each with its trim DAC at code 0, clocked by ck and ckb (8 GHz, 15 ps edges), inputs
+* +-20 mV around 0.5 V toggling each cycle; at 2 ns the code steps 12 -> 63; run to 20 ns.
+* Prints: dlev_code12_mv, vmid_v, string_power_uw (operating point at code 12); ripple_vthp_mv,
+* ripple_vthn_mv, ripple_vmid_mv, ripple_dlev_mv (peak-to-peak of each and of vthp - vthn over 1.5 to 2 ns);
+* dlev_code63_mv (mean over 19 to 20 ns); settle_ns (from the code step until dlev stays within 3 mV of that,
+* wider than its ripple).
 * Plain ngspice deck; corner header lines below (tt). Run from benches/: ngspice -b thresh_dac_char.sp
 *
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
@@ -40,7 +42,7 @@ Xe0 inp inn vthp vthn ck qe0 qbe0 trp1 trn1 vdd 0 slicer
 Xe1 inp inn vthp vthn ckb qe1 qbe1 trp2 trn2 vdd 0 slicer
 Xd0 inp inn vmid vmid ck qd0 qbd0 trp3 trn3 vdd 0 slicer
 Xd1 inp inn vmid vmid ckb qd1 qbd1 trp4 trn4 vdd 0 slicer
-.tran 0.5p 12n
+.tran 0.5p 20n
 .control
 * dc codes
 op
@@ -62,12 +64,17 @@ let rm = (rmmax-rmmin)*1e3
 echo "ripple_vthp_mv = $&rp"
 echo "ripple_vthn_mv = $&rn"
 echo "ripple_vmid_mv = $&rm"
+let dlr = v(vthp)-v(vthn)
+meas tran rdmax max dlr from=1.5n to=2n
+meas tran rdmin min dlr from=1.5n to=2n
+let rd = (rdmax-rdmin)*1e3
+echo "ripple_dlev_mv = $&rd"
 let dlt = v(vthp)-v(vthn)
-meas tran dlfin avg dlt from=11n to=12n
+meas tran dlfin avg dlt from=19n to=20n
 let dlf = dlfin*1e3
 echo "dlev_code63_mv = $&dlf"
 let err = abs(dlt-dlfin)
-meas tran tset when err=1m fall=last
+meas tran tset when err=3m fall=last
 let ts = (tset-2e-9)*1e9
 echo "settle_ns = $&ts"
 .endc

@@ -8,7 +8,12 @@
 * so a slicer whose untrimmed threshold sits at -V is corrected by sgn = 0 and Vtrim(code) = V.
 * Vtrim(code) is monotonic and odd (code 0 gives 0.0 mV with either sign) but grows faster than the code,
 * since the slicer's response to a current at its integrating node grows with the current:
-*   @TRIMCURVE@
+*   sgn = 0 (trim bench at tt, slicer threshold in mV against code):
+*     code   1    2    4    8   16   32   48   63   64   80   96  104  112  120  127
+*     mV   1.4  2.4  4.5  9.4 19.7 42.1 66.4 92.7 94.6  128  169  195  224  259  297
+*   mean step per code: 1.0 to 2.1 mV up to code 80, 2.6 (80..96), 3.1 (96..104), 3.7 (104..112), 4.4
+*   (112..120), 5.3 (120..127): LSB <= 3 mV to +-169 mV, range +-297 mV (sgn = 0). sgn = 1: code 1
+*   -1.4, 16 -20.4, 64 -99.3, 120 -300 mV (the negative side is up to 15 % stronger at the top codes).
 * Structure: a vbn mirror (1 fin, 10 uA) and a PMOS 2:1 mirror put 5 uA into a stack of a cascode-bias
 * diode (vcas) over a 17-fin unit diode (vbl): 0.29 uA per unit fin nominal, 0.24 uA average LSB (DC sweep).
 * Binary units 1..64 fins on vbl, each behind a switch on its bit, join at tm; one cascode (vcas) carries the
