@@ -2,8 +2,8 @@
 * a: latch transparent while ck is high (holds the bit din carried at ck falling); q0 = flip-flop of a on ck rising,
 * q1 = flip-flop of din on ck rising; so each rising edge launches the period's earlier bit on q0 and its later bit
 * on q1. Latches are track-and-holds with ideal level restoring; an RC gives about 10 ps of clock-to-q.
-* Ports: din ck q0 q1 vdd vss
-.subckt deser_1to2 din ck q0 q1 vdd vss
+* Ports: din ck ckb q0 q1 vdd vss (ckb, the transistor view's second clock phase, is not used here)
+.subckt deser_1to2 din ck ckb q0 q1 vdd vss
 Sa din a ck vss swhi
 Ca a vss 5f
 Bar ar vss V = v(vdd,vss) * (0.5 + 0.5 * tanh((v(a,vss) - v(vdd,vss)/2) * 50))

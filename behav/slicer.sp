@@ -1,13 +1,11 @@
-* slicer, behavioural view: the same ports as blocks/slicer.sp.
-* Samples (inp - inn) - (thp - thn) - trim at clk rising: a track-and-hold transparent while clk is low, an ideal
-* decision on the held value, and a second track-and-hold transparent while clk is high, so q changes only after
-* the rising edge and holds until the next one; an RC gives about 25 ps of clock-to-q.
-* trp, trn: each node has 1 kOhm to vdd; a trim current sunk from trp raises the threshold by 1 mV per uA.
-* Ports: inp inn thp thn clk q qb trp trn vdd vss
-.subckt slicer inp inn thp thn clk q qb trp trn vdd vss dvtp=0 dvtn=0
-Rtp vdd trp 1k
-Rtn vdd trn 1k
-Bd nd vss V = v(inp,inn) - v(thp,thn) - (v(trn,trp)) + (dvtp - dvtn)
+* slicer, behavioural view: the same ports and parameters as blocks/slicer.sp.
+* Samples (inp - inn) - (nth/4)(thp - thn) - (trp - trn) at clk rising: a track-and-hold transparent while clk is
+* low, an ideal decision on the held value, and a second track-and-hold transparent while clk is high, so q changes
+* only after the rising edge and holds until the next one; an RC gives about 25 ps of clock-to-q.
+* trp, trn: gates of the trim pair (voltages), referred 1:1 as in the transistor slicer.
+* Ports: inp inn thp thn clk q qb trp trn vdd vss ; parameters dvtp=0 dvtn=0 nth=4
+.subckt slicer inp inn thp thn clk q qb trp trn vdd vss dvtp=0 dvtn=0 nth=4
+Bd nd vss V = v(inp,inn) - {nth/4}*v(thp,thn) - v(trp,trn) + (dvtp - dvtn)
 S1 nd h1 vss clk swlo
 C1 h1 vss 5f
 Bdec nb vss V = tanh(v(h1,vss) * 1e4)

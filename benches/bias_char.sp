@@ -1,12 +1,16 @@
 * bias_char -- bias block: vbn, and the current of a 2-fin nmos_lvt mirror at three drain voltages
-* Prints vbn_v, mirror2_ua_vds* (ideal 20 uA into iref; a 2-fin copy should carry 20 uA), bias_power_uw.
-* Plain ngspice deck; corner header lines below (tt). Run from benches/: ngspice -b bias_char.sp
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1 wire_cap=0.15f pad_cap=150f term_res=50
-.temp 25
-.include ../blocks/bias.sp
+*
+* The bias leaf takes an ideal 20 uA into iref from the lane's vdd; three 2-fin nmos_lvt copies of its diode sit
+* at drain voltages of 0.2, 0.35 and 0.5 V (the range of the lane's tails and DAC sources). An ideal mirror would
+* carry 20 uA in each. The filter's settling is also printed: iref steps from 0 to 20 uA at 1 ns.
+* Prints: vbn_v, mirror2_ua_vds0p20, mirror2_ua_vds0p35, mirror2_ua_vds0p50 (operating point), bias_power_uw
+* (iref's 20 uA times vdd: the reference the lane counts), vbn_settle_ns (from the step to within 1 mV of the
+* final vbn, transient).
+* A plain deck: the corner's header (models, .temp, .param vdd and the corner's parameters) and the leaves come from
+* signoff, or from `python3 benches/crossed.py CORNER deck benches/bias_char.sp` by hand.
+* Cells: bias.
 vdd vdd 0 {vdd}
-iref vdd ir 20u
+iref vdd ir dc 20u pwl(0 0 1n 0 1.01n 20u)
 Xb ir vbn vdd 0 bias
 vd1 d1 0 0.2
 vd2 d2 0 0.35
@@ -15,15 +19,22 @@ N1 d1 vbn 0 0 nmos_lvt nfin=2
 N2 d2 vbn 0 0 nmos_lvt nfin=2
 N3 d3 vbn 0 0 nmos_lvt nfin=2
 .control
+set num_threads=1
 op
 echo "vbn_v = $&v(vbn)"
-let i1=-i(vd1)*1e6
-let i2=-i(vd2)*1e6
-let i3=-i(vd3)*1e6
+let i1 = -i(vd1)*1e6
+let i2 = -i(vd2)*1e6
+let i3 = -i(vd3)*1e6
 echo "mirror2_ua_vds0p20 = $&i1"
 echo "mirror2_ua_vds0p35 = $&i2"
 echo "mirror2_ua_vds0p50 = $&i3"
-let p=-i(vdd)*0.7*1e6
+let vfinal = v(vbn)
+let p = 20e-6*v(vdd)*1e6
 echo "bias_power_uw = $&p"
+tran 5p 6n 0 5p
+let dv = abs(v(vbn) - vfinal)
+meas tran tlast when dv=1e-3 fall=last
+let settle = (tlast - 1e-9)*1e9
+echo "vbn_settle_ns = $&settle"
 .endc
 .end

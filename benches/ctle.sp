@@ -8,7 +8,8 @@
 * no coupling capacitor in the path), 4 GHz and 8 GHz, and takes the differential gain at the second stage's output
 * from the pads. The figures are plain vector arithmetic on the 1 Hz and 8 GHz points: no .meas, so none can fail
 * and leave an old value behind; a failed analysis is an ngspice error, which voids the run.
-* Prints: idd_ma and the common modes (op), peak_cNN_db (8 GHz over DC, dB, two stages, code NN), dc_gain_cNN_db,
+* Prints: idd_ma, the common modes and the tails' drain voltages (op: tail_vds_c1_v, tail_vds_c2_v,
+* tail_vds_buf_v), peak_cNN_db (8 GHz over DC, dB, two stages, code NN), dc_gain_cNN_db,
 * peaking_db (code 15),
 * min_step_db (smallest rise from one code to the next), dc_spread_db (largest minus smallest DC gain over the
 * codes; R2 wants it near 0).
@@ -57,6 +58,10 @@ echo "cm_tp_v = $&v(tp)"
 echo "cm_c1_v = $&v(c1p)"
 echo "cm_c2_v = $&v(c2p)"
 echo "cm_out_v = $&v(sp)"
+* tail headroom: each stage's and the buffer's tail drain (the sources of the input pair)
+echo "tail_vds_c1_v = $&v(xc1.sp)"
+echo "tail_vds_c2_v = $&v(xc2.sp)"
+echo "tail_vds_buf_v = $&v(xbuf.sp)"
 set vhi = $&v(vdd)
 * code 0
 alter vb3 dc = 0

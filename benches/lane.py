@@ -1,39 +1,61 @@
-"""Bench `lane`: the whole receive lane in transistors, PRBS7 at 16 Gb/s through the channel, checked at the 1:8 output.
+"""Benches `model` and `lane`: the model stage, then the whole receive lane in transistors, closed loop.
 
-Run by signoff (bench `lane`, one corner a run) or by hand: `python3 benches/lane.py --corner tt [--behav]`.
+Run by signoff (bench `model`: `python3 benches/lane.py --bench model`; bench `lane`: `python3 benches/lane.py`, one
+corner a run) or by hand: `python3 benches/lane.py --corner tt [--checked N] [--channel FILE] [--plot PNG]`.
 
-First light (the architecture's order of work, step 1): the bench clocks are locked to the transmitter and the
-interpolator code is held fixed; the closed-loop run through the logic comes with the logic. The settings are chosen
-from block runs of this corner, before the long run, so that the choice is repeatable and costs little:
-  1. boost: an .ac run of the whole lane (clocks stopped) from the transmitter's EMF to the slicer inputs, through
-     the channel, at all 16 codes; with the transmitter's two taps this gives the pulse response at each code, and
-     the code with the widest worst-case (peak-distortion) opening at its best phase is taken;
-  2. interpolator code: a transient of the interpolator leaf with the lane's loads at 64 codes gives the delay from
-     the bench's I edge to ck; the code whose edge lands nearest the pulse response's best phase is taken;
-  3. dlev: the threshold DAC's .op at every code; the code nearest the pulse response's main cursor is taken
-     (the error slicers' threshold of the Mueller-Muller loop; the e bytes are not checked here);
-  4. trims: zero (this run has no mismatch).
-Then the transient: electrical idle, a settling preamble of PRBS7, and 1016 checked bits (eight PRBS7 periods).
-The bytes are read at clk2g falling (where the logic captures them), aligned to the transmitted sequence, and the
-errors counted; the eye is folded on the transmitter's UI over every checked bit; energy is the charge drawn from
-the lane's supply (the bias reference included, the bench's clock sources excluded) over the checked bits.
-Figures are printed as `name = number`; a failed simulation exits non-zero.
+The specification's run (the review of first light, F5):
+  1. The model stage (model/bench.py, `model_stage`): block runs at the corner, the model, the C bring-ups, and
+     the state that the logic trained on the model at +freq_offset_ppm from start phase 0: boost, dlev, the four
+     trims, the interpolator code and the loop's integral, with the model's eye and sampling margin for that
+     state. Bench `model` stops here. Until the model stage exists, bench `lane` chooses its own start state from
+     block runs (model/blockruns.py): the boost code with the widest peak-distortion opening, the interpolator code
+     whose edge lands on the pulse's best phase, the dlev code nearest the main cursor, trims 0, integral 0; it
+     says so, and prints no agreement figures.
+  2. The channel's delay, from a short transient of the channel netlist alone (its peak of one symbol), which sets
+     the run's length: electrical idle, a settling preamble, the checked bits, and a tail of the channel's delay
+     plus LANE_ALLOWANCE_UI for the lane (pad to the 1:8 output and the logic's capture) (F6).
+  3. The transistor lane: the transmitter at +freq_offset_ppm from the bench clocks, the CDR closed through the
+     logic's rx_capture, mm_pd, cdr_filter and pi_decode (rtl/cdr_cosim.sv in benches/lane_cosim.sv) by ngspice's
+     d_cosim with Icarus; the loop is held at the start state until the first preamble bits reach the 1:8 output.
+  4. From the run: the bytes at clk2g falling (where the logic captures them), aligned to the transmitted
+     sequence, errors over the checked bits with a marginal capture (between 20 and 80 % of vdd) counted as an
+     error; the e bytes against the d bytes (e = 1 only where d = 1) with dlev; the latency measured (printed);
+     the interpolator code's trajectory (span, peak to peak after the preamble); the eye at the slicer inputs
+     folded on the transmitter's UI over the checked bits, at the pad-to-slicer delay measured in the run
+     (height at the best phase, width at zero threshold); the sampling margin from the phase the CDR holds (the ck
+     and ckb edges at the slicer clock pins over the checked bits); energy over the checked bits; the agreement
+     with the model (|model - transistors| / transistors, %).
+Figures are printed as `name = number`; a failed simulation exits non-zero and prints no figure from it.
 """
 import argparse
+import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import ROOT, Setup, SimFailed, crossings, cpu_seconds, fail, read_raw  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from spice import ROOT, Setup, SimFailed, crossings, cpu_seconds, device_counts, fail, read_raw  # noqa: E402
 import transmitter  # noqa: E402
+from model import blockruns  # noqa: E402
 
-IDLE_UI = 16          # electrical idle before the first bit (R10)
-PREAMBLE_UI = 112     # settling preamble of PRBS7 before the checked bits
-CHECKED_UI = 1016     # eight whole PRBS7 periods
-TAIL_UI = 96          # the lane's latency and the last byte's capture
-CLOCK_START = 20e-12  # first rising edge of the bench's I clock (ramp midpoint)
+CHANNEL = ROOT / "channel" / "channel.sp"
+IDLE_UI = 16            # electrical idle before the first bit (R10)
+PREAMBLE_UI = 112       # settling preamble of PRBS7 before the checked bits
+CHECKED_UI = 1016       # eight whole PRBS7 periods
+LANE_ALLOWANCE_UI = 24  # pad -> capture at the 1:8 output: 15.8 UI measured at tt (2026-12-20, no channel, the
+                        # bench's solver study), plus a byte; the run prints the latency it measured and the tail
+                        # left after the last checked bit's capture, and a bit not captured counts as an error
+CLOCK_START = blockruns.CLOCK_START  # first rising edge of the bench's I clock at vdd/2 (the model's reference too)
+# Solver (the lane bench's solver study, doc/notes.md): gear with KLU, a 3 ps step cap, and the transient's own
+# truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1):
+# the same decisions as gear with the default solver, a 1 ps cap and trtol 1, the slicer inputs within 8.8 mV and
+# the ck edges within 0.65 ps, for 53 % less CPU
+SOLVER = ".options method=gear klu xtrtol=7"
+TMAX = 3e-12
 
 
 def bus(name, width, value):
@@ -49,25 +71,30 @@ def pi_bits(code):
     return sel_i, sel_q, [1 if j < on_q else 0 for j in range(15, -1, -1)]
 
 
-def lane_instance(boost, dlev, code, clocks=True):
-    """The rx_lane instance with its controls tied to codes (boost may be given as nodes); trims zero."""
-    sel_i, sel_q, th = pi_bits(code)
+def lane_instance(boost, dlev, code, trims=(0, 0, 0, 0), clocks=True, cosim=False):
+    """The rx_lane instance with its controls tied to codes; with cosim the interpolator's controls are the nets
+    pi_sel_i, pi_sel_q, pi_th15..pi_th0 that the logic drives."""
     nodes = lambda bits: " ".join("vdd" if b else "0" for b in bits)  # noqa: E731
-    trims = " ".join([bus("t", 8, 0)] * 4)
+    if cosim:
+        pi = "pi_sel_i pi_sel_q " + " ".join(f"pi_th{j}" for j in range(15, -1, -1))
+    else:
+        sel_i, sel_q, th = pi_bits(code)
+        pi = f"{nodes([sel_i, sel_q])} {nodes(th)}"
     ck = "cki ckib ckq ckqb" if clocks else "0 vdd 0 vdd"
-    boost = boost if isinstance(boost, str) else bus("b", 4, boost)
-    return (f"Xlane padp padn {ck} iref 0 {boost} {bus('d', 6, dlev)} {trims} "
-            f"{nodes([sel_i, sel_q])} {nodes(th)} d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 clk2g vdd 0 rx_lane")
+    trim = " ".join(bus("t", 8, t) for t in trims)
+    return (f"Xlane padp padn {ck} iref 0 {bus('b', 4, boost)} {bus('d', 6, dlev)} {trim} {pi} "
+            f"d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 clk2g vdd 0 rx_lane")
 
 
-def supply_and_channel(channel=True):
+def supply_and_channel(channel=True, channel_path=CHANNEL):
     """Supply, bias reference and channel (or none: the transmitter on the pads)."""
-    return "\n".join([
-        "Vdd vdd 0 {vdd}",
-        "Iref vdd iref 20u",  # the bias reference, drawn from the lane's supply (counted in energy)
-        *([f".include {ROOT / 'channel' / 'channel.sp'}", "Xch txp txn padp padn channel"] if channel else
-          ["Rchp txp padp 0.001", "Rchn txn padn 0.001"]),
-    ])
+    lines = ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u"]  # the bias reference is drawn from the lane's supply
+    if channel:
+        lines += [f".include {Path(channel_path).resolve()}",
+                  f"Xch txp txn padp padn {blockruns.channel_subckt(channel_path)}"]
+    else:
+        lines += ["Rchp txp padp 0.001", "Rchn txn padn 0.001"]
+    return "\n".join(lines)
 
 
 def capture_loads():
@@ -75,80 +102,33 @@ def capture_loads():
     return "\n".join([*[f"Cld{k} d{k} 0 1f\nCle{k} e{k} 0 1f" for k in range(8)], "Cclk clk2g 0 2f"])
 
 
-def clock_sources(p):
-    """The bench's quadrature 8 GHz clocks: rail to rail, 15 ps edges (10-90 %), Q a quarter period after I; each
-    complement is the same edge inverted, so the pairs are complementary from t = 0."""
-    period = 2.0 / p["data_rate"]
-    ramp = p["tx_edge"] / 0.8
-    width = period / 2 - ramp
-    lines = []
-    for name, node, delay, low, high in (("Vcki", "cki", 0, "0", "{vdd}"), ("Vckib", "ckib", 0, "{vdd}", "0"),
-                                         ("Vckq", "ckq", period / 4, "0", "{vdd}"),
-                                         ("Vckqb", "ckqb", period / 4, "{vdd}", "0")):
-        start = CLOCK_START + delay - ramp / 2
-        lines.append(f"{name} {node} 0 pulse({low} {high} {start:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})")
-    return "\n".join(lines)
-
-
-# ---- 1. boost from an .ac run of the whole lane -------------------------------------------------------------------
-
-def front_end(channel=True):
-    """The lane's front end for .ac: channel, rx_term, two CTLE stages, the buffer and its four slicers as loads.
-
-    The whole lane has no operating point that ngspice finds reliably (its many latches, see doc/notes.md), and
-    none of the blocks behind the slicers bears on the small-signal path, so this deck keeps rx_lane's front end
-    as rx_lane wires it (same leaves, same wire loads), with the slicers' clocks held low."""
-    wire = "{wire_cap*wire_scale*cap_scale}"
-    lines = [supply_and_channel(channel),
-             "Xbias iref vbn vdd 0 bias",
-             "Xterm padp padn 0 tp tn vdd 0 rx_term",
-             "Xc1 tp tn c1p c1n vb3 vb2 vb1 vb0 vbn vdd 0 ctle_stage",
-             "Xc2 c1p c1n c2p c2n vb3 vb2 vb1 vb0 vbn vdd 0 ctle_stage",
-             "Xbuf c2p c2n sp sn vbn vdd 0 gain_buf",
-             "Xth 0 0 0 0 0 0 vthp vthn vmid vdd 0 thresh_dac"]
-    for k, (thp, thn) in enumerate([("vmid", "vmid")] * 2 + [("vthp", "vthn")] * 2):
-        lines.append(f"Xs{k} sp sn {thp} {thn} 0 q{k} qb{k} tp{k} tn{k} vdd 0 slicer")
-    lines += [f"Cw{n} {n} 0 {wire}" for n in ("vbn", "tp", "tn", "c1p", "c1n", "c2p", "c2n", "sp", "sn")]
-    return "\n".join(lines)
-
-
-def pulse_responses(setup, codes, channel=True):
-    """Pulse response at the slicer inputs for each boost code: .ac from the TX EMF, times one UI of the 2-tap TX."""
+def channel_delay(setup, channel_path=CHANNEL):
+    """Delay of the channel netlist alone: one symbol of the bench transmitter's EMF (behind 50 ohm a side) into
+    50 ohm and the pad capacitance a side; from the symbol's centre to the peak at the far end."""
     p = setup.params
     ui = 1.0 / p["data_rate"]
-    window, fmax = 16e-9, 64e9
-    df = 1.0 / window
-    npts = int(round(fmax / df))
-    body = [front_end(channel), "Vtxp txep 0 dc 0 ac 0.5", "Vtxn txen 0 dc 0 ac -0.5", "Rtxp txep txp 50",
-            "Rtxn txen txn 50", *[f"Vb{bit} vb{bit} 0 dc 0" for bit in range(4)], ".control", "set filetype=binary"]
-    for code in codes:
-        for bit in range(4):
-            body.append(f"alter vb{bit} dc={p['vdd'] if (code >> bit) & 1 else 0}")
-        body += [f"ac lin {npts} {df:.6e} {fmax:.6e}", f"write ac_{code}.raw v(sp) v(sn)"]
-    body += ["echo dabrel_end_of_run", ".endc"]
-    setup.run("ac_boost", setup.deck("lane front end .ac over boost codes", "\n".join(body), levels=False))
-    f = np.arange(1, npts + 1) * df
-    # One UI of the TX: a unit pulse of length UI with linear ramps of tx_edge/0.8; its spectrum, then the taps
     ramp = p["tx_edge"] / 0.8
-    pulse = ui * np.sinc(f * ui) * np.sinc(f * ramp) * np.exp(-1j * np.pi * f * ui)
-    taps = (1 - p["tx_post"] * np.exp(-2j * np.pi * f * ui)) / (1 + p["tx_post"])
-    out = {}
-    dt = 0.25e-12
-    n = int(round(window / dt))
-    for code in codes:
-        raw = read_raw(setup.folder / f"ac_{code}.raw")
-        h = raw["v(sp)"] - raw["v(sn)"]
-        spectrum = np.zeros(n // 2 + 1, dtype=complex)
-        fk = np.arange(n // 2 + 1) / (n * dt)
-        spectrum[1:] = np.interp(fk[1:], f, h.real) + 1j * np.interp(fk[1:], f, h.imag)
-        spectrum[1:] *= (np.interp(fk[1:], f, (pulse * taps).real) + 1j * np.interp(fk[1:], f, (pulse * taps).imag))
-        spectrum[fk > fmax] = 0
-        # The board's coupling capacitors put H's zero far below df; the bin at DC takes H(df), as a long run sees it
-        spectrum[0] = h[0].real * ui * (1 - p["tx_post"]) / (1 + p["tx_post"])
-        # A +1 symbol's differential EMF is tx_vppd (twice its level at a matched load); x(t) = irfft(X) / dt
-        out[code] = p["tx_vppd"] * np.fft.irfft(spectrum, n) / dt
-    return out, dt, ui
+    t0, stop = 100e-12, 40e-9
+    pts = [(0, 0), (t0 - ramp / 2, 0), (t0 + ramp / 2, 0.4), (t0 + ui - ramp / 2, 0.4), (t0 + ui + ramp / 2, 0)]
+    card = lambda name, node, s: f"{name} {node} 0 pwl(" + " ".join(  # noqa: E731
+        f"{t:.6e} {s * v:.6e}" for t, v in pts) + ")"
+    body = [f".include {Path(channel_path).resolve()}",
+            f"Xch txp txn rxp rxn {blockruns.channel_subckt(channel_path)}",
+            card("Vtxp", "txep", 1), card("Vtxn", "txen", -1), "Rtxp txep txp 50", "Rtxn txen txn 50",
+            "Rrxp rxp 0 {term_res*res_scale}", "Rrxn rxn 0 {term_res*res_scale}",
+            "Crxp rxp 0 {pad_cap*cap_scale}", "Crxn rxn 0 {pad_cap*cap_scale}",
+            ".control", "set filetype=binary", f"tran 1p {stop:.4e} 0 2p", "write channel_delay.raw v(rxp) v(rxn)",
+            "echo dabrel_end_of_run", ".endc"]
+    setup.run("channel_delay", setup.deck("channel delay", "\n".join(body), levels=False))
+    raw = read_raw(setup.folder / "channel_delay.raw")
+    v = raw["v(rxp)"] - raw["v(rxn)"]
+    k = int(np.argmax(v))
+    if k >= len(v) - 2 or v[k] <= 0:
+        raise SimFailed("channel_delay: no peak of the symbol inside the 40 ns window")
+    return float(raw["time"][k] - (t0 + ui / 2))
 
+
+# ---- the bench's own start state (until the model stage exists) ----------------------------------------------
 
 def peak_distortion(resp, dt, ui):
     """Best phase and worst-case half-opening (main cursor minus the sum of |ISI|) of a +-1 pulse response."""
@@ -164,145 +144,127 @@ def peak_distortion(resp, dt, ui):
     return best[0], best[1] * dt, best[2]
 
 
-# ---- 2. interpolator delays ---------------------------------------------------------------------------------------
-
-def pi_delays(setup, codes):
-    """Delay from the bench I rising edge to ck rising, folded into one period, at each of the given codes.
-
-    The interpolator leaf drives the lane's clock loads: two slicers on each of ck and ckb, their wires, and the
-    div2 input taken as 1 fF (nine clock gates of one or two fins at about 45 aF a fin, sizing/tables/tt, and its
-    wire); the div2 itself is left out because its toggle loop has no operating point with the clocks at rest.
-    The run starts from the operating point, so the interpolator's AC coupling settles for 19 periods first."""
-    p = setup.params
-    period = 2.0 / p["data_rate"]
-    body = ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xb iref vbn vdd 0 bias", clock_sources(p)]
-    body += [f"Vpi{k} pin{k} 0 dc 0" for k in range(18)]
-    pins = " ".join(f"pin{k}" for k in range(18))
-    body += [f"Xpi cki ckib ckq ckqb {pins} ck ckb vbn vdd 0 pi",
-             "Xs0 vmid vmid vmid vmid ck q0 qb0 tp0 tn0 vdd 0 slicer", "Xs1 vmid vmid vmid vmid ck q1 qb1 tp1 tn1 vdd 0 slicer",
-             "Xs2 vmid vmid vmid vmid ckb q2 qb2 tp2 tn2 vdd 0 slicer", "Xs3 vmid vmid vmid vmid ckb q3 qb3 tp3 tn3 vdd 0 slicer",
-             "Vmid vmid 0 {vdd*0.7}",
-             "Cwck ck 0 {1f + wire_cap*wire_scale*cap_scale}", "Cwckb ckb 0 {1f + wire_cap*wire_scale*cap_scale}",
-             ".options method=gear", ".control"]
-    stop = 21 * period
-    for code in codes:
-        sel_i, sel_q, th = pi_bits(code)
-        for k, bit in enumerate([sel_i, sel_q] + th):
-            body.append(f"alter vpi{k} dc={p['vdd'] if bit else 0}")
-        body += [f"tran 0.5p {stop:.4e} 0 0.5p",
-                 f"meas tran tcki{code} when v(cki)={{vdd/2}} rise=19",
-                 f"meas tran tck{code} when v(ck)={{vdd/2}} rise=19",
-                 f"echo pi_code_{code} $&tck{code} $&tcki{code}"]
-    body += ["echo dabrel_end_of_run", ".endc"]
-    log = setup.run(f"pi_delays_{min(codes)}", setup.deck("interpolator delay per code", "\n".join(body), levels=False))
-    delays = {}
-    for line in log.splitlines():
-        if line.startswith("pi_code_"):
-            name, tck, tcki = line.split()
-            delays[int(name[8:])] = (float(tck) - float(tcki)) % period
-    if len(delays) != len(codes):
-        raise SimFailed(f"pi_delays: {len(delays)} of {len(codes)} codes measured")
-    return delays
+def code_for_phase(delays, t_best, ui, idle=IDLE_UI, aperture=0.0):
+    """The interpolator code whose ck edge lands on the pulse's best phase: TX bits start at idle * UI (the
+    symbol response's time origin), ck edges at CLOCK_START + delay(code) + k UI (ck and ckb together), and the
+    slicer samples `aperture` after its clock pin's edge."""
+    want = (idle * ui + t_best - aperture - CLOCK_START) % ui
+    miss = lambda c: abs(((delays[c] - want) + ui / 2) % ui - ui / 2)  # noqa: E731
+    return min(delays, key=miss)
 
 
-# ---- 3. threshold DAC ----------------------------------------------------------------------------------------------
-
-def dlev_table(setup):
-    """vthp - vthn at each of the 64 threshold codes (.op of the DAC)."""
-    p = setup.params
-    body = ["Vdd vdd 0 {vdd}"] + [f"Vd{k} dn{k} 0 dc 0" for k in range(6)]
-    body += ["Xth dn5 dn4 dn3 dn2 dn1 dn0 vthp vthn vmid vdd 0 thresh_dac", ".control"]
-    for code in range(64):
-        for k in range(6):
-            body.append(f"alter vd{k} dc={p['vdd'] if (code >> k) & 1 else 0}")
-        body += ["op", "let vp = v(vthp)", "let vn = v(vthn)", f"echo dlev_code_{code} $&vp $&vn"]
-    body += ["echo dabrel_end_of_run", ".endc"]
-    log = setup.run("dlev", setup.deck("threshold DAC per code", "\n".join(body), levels=False))
-    table = {}
-    for line in log.splitlines():
-        if line.startswith("dlev_code_"):
-            name, vp, vn = line.split()
-            table[int(name[10:])] = float(vp) - float(vn)
-    if len(table) != 64:
-        raise SimFailed(f"dlev: {len(table)} of 64 codes measured")
-    return table
-
-
-def pad_cm(setup):
-    """The receiver pads' common mode (.op of rx_term): the transmitter's EMFs sit there (see transmitter.sources)."""
-    body = ["Vdd vdd 0 {vdd}", "Xterm padp padn 0 tp tn vdd 0 rx_term", ".control", "op",
-            "let cm = v(padp)", "echo pad_cm $&cm", "echo dabrel_end_of_run", ".endc"]
-    log = setup.run("pad_cm", setup.deck("pad common mode", "\n".join(body), levels=False))
-    return float(next(line.split()[1] for line in log.splitlines() if line.startswith("pad_cm ")))
-
-
-# ---- 4. the lane transient ----------------------------------------------------------------------------------------
-
-def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="lane", ic="", channel=True,
-                   preamble=PREAMBLE_UI, tail=TAIL_UI, ramp=True, idle=IDLE_UI):
-    """The transistor lane: idle, preamble, `checked` bits and a tail; returns the raw vectors and what was sent.
-
-    ramp: the supply rises in 100 ps from 0; without it the supply is up at t = 0. idle: UIs of electrical idle
-    before the first bit (a later start moves the data against the lane's clocks by whole UIs)."""
-    p = setup.params
-    ui_tx = 1.0 / (p["data_rate"] * (1 + tx_ppm * 1e-6))
-    nbits = preamble + checked + tail
-    bits = transmitter.prbs7(nbits)
-    start = idle * ui_tx
-    stop = start + nbits * ui_tx
-    saved = " ".join(["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ck)", "v(clk2g)", "i(vdd)"] +
-                     [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)])
-    # The lane starts from rest (uic): its many latches leave ngspice no operating point it finds reliably. The
-    # supply rises in 100 ps at t = 0; the transmitter idles at the pads' own common mode, so the board's coupling
-    # capacitors start uncharged; idle and preamble cover the start-up (the channel's delay alone is 3.4 ns).
-    supply = supply_and_channel(channel)
-    if ramp:
-        supply = supply.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 pwl(0 0 100p {vdd})")
-    body = [supply, capture_loads(),
-            transmitter.sources(bits, ui_tx, start, p, cm=pad_cm(setup)), clock_sources(p),
-            lane_instance(boost, dlev, code), ic, ".options method=gear", ".control", "set filetype=binary",
-            f"save {saved}", f"tran 0.5p {stop:.6e} 0 1p uic", f"write {name}.raw {saved}",
-            "echo dabrel_end_of_run", ".endc"]
-    setup.run(name, setup.deck("lane transient, PRBS7", "\n".join(body)), minutes=105)
-    return read_raw(setup.folder / f"{name}.raw"), bits, start, ui_tx
-
-
-def choose(setup, boosts=range(16), channel=True):
-    """First light's settings from block runs: boost, interpolator code, dlev code, and the pulse's main cursor."""
-    responses, dt, ui = pulse_responses(setup, boosts, channel)
+def choose(setup, boosts=range(16), channel=True, channel_path=CHANNEL):
+    """The bench's own start state from block runs: boost, interpolator code, dlev code, main cursor, opening."""
+    responses, dt, ui = blockruns.pulse_responses(setup, list(boosts), channel, channel_path)
     scored = {code: peak_distortion(r, dt, ui) for code, r in responses.items()}
     boost = max(scored, key=lambda c: scored[c][0])
     opening, t_best, main_cursor = scored[boost]
-    # The wanted ck edge: a TX bit boundary (TX bits start at IDLE_UI*UI) plus the best phase, mod one UI;
-    # every fourth code first, then the codes around the nearest
-    want = (IDLE_UI * ui + t_best - CLOCK_START) % ui
-    def miss(delay):
-        return abs(((delay - want) + ui / 2) % ui - ui / 2)
-    delays = pi_delays(setup, list(range(0, 64, 4)))
-    near = min(delays, key=lambda c: miss(delays[c]))
-    delays.update(pi_delays(setup, [(near + k) % 64 for k in (-3, -2, -1, 1, 2, 3)]))
-    code = min(delays, key=lambda c: miss(delays[c]))
-    table = dlev_table(setup)
+    delays = blockruns.pi_delays(setup, list(range(0, 64, 2)))
+    code = code_for_phase(delays, t_best, ui)
+    table = blockruns.dlev_table(setup)  # the error threshold per code, referred through an error slicer
     dlev = min(table, key=lambda c: abs(table[c] - main_cursor))
     return boost, code, dlev, main_cursor, opening
 
 
+# ---- the lane transient -------------------------------------------------------------------------------------------
+
+def cosim_lines(setup, init_code, init_int, release, rtl_dir):
+    """The logic by d_cosim: compile benches/lane_cosim.sv with the RTL, and the bridges to and from the lane."""
+    p = setup.params
+    listing = Path(rtl_dir) / "cdr_cosim.f"  # the logic's own file list for its co-simulation top (contract 8)
+    if not listing.exists():
+        raise SimFailed(f"{listing} is missing: the logic's co-simulation top is not built")
+    names = [Path(line.strip()).name for line in listing.read_text().splitlines() if line.strip()]
+    files = [ROOT / "benches" / "lane_cosim.sv"] + [Path(rtl_dir) / name for name in names]
+    missing = [str(f) for f in files if not f.exists()]
+    if missing:
+        raise SimFailed(f"the logic's co-simulation sources are missing: {missing}")
+    vvp = setup.folder / "lane_cosim.vvp"
+    cmd = ["iverilog", "-g2012", "-s", "lane_cosim", "-o", str(vvp),
+           f"-Plane_cosim.INIT_CODE={init_code}", f"-Plane_cosim.INIT_INT={init_int & 0xFFFF}",
+           f"-Plane_cosim.RELEASE_PS={int(round(release * 1e12))}", *map(str, files)]
+    done = subprocess.run(cmd, cwd=setup.folder, text=True, capture_output=True)
+    if done.returncode != 0:
+        raise SimFailed(f"iverilog: {done.stderr.strip()[:400]}")
+    half = p["vdd"] / 2
+    outs = ["pi_sel_i", "pi_sel_q"] + [f"pi_th{j}" for j in range(15, -1, -1)] + [f"pi_code{j}" for j in range(5, -1, -1)]
+    lines = [
+        # XSPICE bridges default to 1 ns delays (known traps): every one gets its own. The logic samples the bytes
+        # at clk2g falling, half a byte period after they launch, so the bridge's time-step jitter does not matter.
+        f".model adcb adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model dacb dac_bridge(out_low=0 out_high={p['vdd']:.4f} t_rise=10e-12 t_fall=10e-12)",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        *[f"aadc_{n} [{n}] [x_{n}] adcb" for n in ["clk2g"] + [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]],
+        "alogic [x_clk2g " + " ".join(f"x_d{k}" for k in range(7, -1, -1)) + " "
+        + " ".join(f"x_e{k}" for k in range(7, -1, -1)) + "] [" + " ".join(f"x_{n}" for n in outs) + "] logic",
+        *[f"adac_{n} [x_{n}] [{n}] dacb" for n in outs],
+        *[f"Rl_{n} {n} 0 1meg" for n in outs],
+    ]
+    return "\n".join(lines)
+
+
+def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="lane", ic="", channel=True,
+                   preamble=PREAMBLE_UI, tail=None, ramp=True, idle=IDLE_UI, trims=(0, 0, 0, 0), cdr=None,
+                   channel_path=CHANNEL, solver=SOLVER, tmax=TMAX, minutes=105):
+    """The transistor lane: idle, preamble, `checked` bits and a tail; returns the raw vectors and what was sent.
+
+    cdr: None holds the interpolator code (the R3 test); else a dict(init_int, release, rtl_dir) closes the loop
+    through the logic from `code`. tail: UIs after the checked bits (default: measured channel delay + allowance).
+    ramp: the supply rises in 100 ps from 0; without it the supply is up at t = 0. idle: UIs of electrical idle
+    before the first bit (a later start moves the data against the lane's clocks by whole UIs)."""
+    p = setup.params
+    ui_tx = 1.0 / (p["data_rate"] * (1 + tx_ppm * 1e-6))
+    if tail is None:
+        tail = math.ceil(channel_delay(setup, channel_path) / ui_tx) + LANE_ALLOWANCE_UI if channel else 48
+    nbits = preamble + checked + tail
+    bits = transmitter.prbs7(nbits)
+    start = idle * ui_tx
+    stop = start + nbits * ui_tx
+    saved = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ck)", "v(xlane.ckb)", "v(clk2g)", "i(vdd)"]
+    saved += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
+    # The lane starts from rest (uic): its many latches leave ngspice no operating point it finds reliably. The
+    # supply rises in 100 ps at t = 0; the transmitter idles at the pads' own common mode, so the board's coupling
+    # capacitors start uncharged; idle and preamble cover the start-up.
+    supply = supply_and_channel(channel, channel_path)
+    if ramp:
+        supply = supply.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 pwl(0 0 100p {vdd})")
+    logic = ""
+    if cdr is not None:
+        logic = cosim_lines(setup, code, cdr["init_int"], cdr["release"], cdr.get("rtl_dir", ROOT / "rtl"))
+    body = [supply, capture_loads(),
+            transmitter.sources(bits, ui_tx, start, p, cm=blockruns.pad_cm(setup)), blockruns.clock_sources(p),
+            lane_instance(boost, dlev, code, trims, cosim=cdr is not None), logic, ic, solver, ".control",
+            "set filetype=binary", f"save {' '.join(saved)}", f"tran 0.5p {stop:.6e} 0 {tmax:.3e} uic",
+            f"write {name}.raw {' '.join(saved)}", "echo dabrel_end_of_run", ".endc"]
+    log = setup.run(name, setup.deck("lane transient, PRBS7", "\n".join(body)), minutes=minutes)
+    raw = read_raw(setup.folder / f"{name}.raw")
+    if abs(raw["time"][-1] - stop) > 1e-12:
+        raise SimFailed(f"{name}: the transient ended at {raw['time'][-1]:.4e} s, not {stop:.4e} s")
+    raw["trajectory"] = [(int(m[1]) * 1e-12, int(m[2])) for m in re.finditer(r"(?m)^dabrel_pi_code (\d+) (\d+)", log)]
+    return raw, bits, start, ui_tx
+
+
+# ---- reading the run ---------------------------------------------------------------------------------------------
+
 def read_bytes(raw, vdd, bus="d"):
-    """The bytes at each clk2g falling edge (the logic's capture), q0 first in time; and how many were marginal."""
+    """The bits at each clk2g falling edge (the logic's capture), q0 first in time; their capture times; and a flag
+    for each bit captured between 20 and 80 % of vdd (marginal). Returns (stream, times, marginal count) for the
+    older callers; read_bytes_flags gives the flags."""
+    stream, times, flags = read_bytes_flags(raw, vdd, bus)
+    return stream, times, int(flags.sum())
+
+
+def read_bytes_flags(raw, vdd, bus="d"):
     t = raw["time"]
     edges = crossings(t, raw["v(clk2g)"], vdd / 2, rising=False)
-    stream, marginal = [], 0
-    for edge in edges:
-        for k in range(8):
-            v = np.interp(edge, t, raw[f"v({bus}{k})"])
-            marginal += 0.2 * vdd < v < 0.8 * vdd
-            stream.append(1 if v > vdd / 2 else 0)
-    return np.array(stream, dtype=np.int8), np.repeat(edges, 8), marginal
+    v = np.array([np.interp(edges, t, raw[f"v({bus}{k})"]) for k in range(8)]).T.reshape(-1)
+    return ((v > vdd / 2).astype(np.int8), np.repeat(edges, 8),
+            ((v > 0.2 * vdd) & (v < 0.8 * vdd)))
 
 
-def align(stream, times, bits, start, ui):
-    """TX index of each received bit: the shift that matches PRBS7 over the stream's last 512 bits (or its later half),
-    with the latency in (0, 127 UI]."""
+def align(stream, times, bits, start, ui, min_latency=0.0):
+    """TX index of each received bit: the shift that matches PRBS7 over the stream's last 512 bits (or its later
+    half), with the latency from the TX (bit start to capture) in (min_latency, min_latency + 127 UI]."""
     period = 127
     ref = np.resize(bits, len(bits) + 2 * period)
     tail = slice(len(stream) - min(512, len(stream) // 2), len(stream))
@@ -316,40 +278,76 @@ def align(stream, times, bits, start, ui):
     miss, shift = best
     if miss > 0.25 * 512:
         return None
-    # choose the representative of shift mod 127 whose implied latency lies in (0, 127 UI]
     index = np.arange(len(stream)) + shift
     latency = times - (start + index * ui)
-    k = np.floor(latency[-1] / (period * ui))
+    k = np.floor((latency[-1] - min_latency) / (period * ui))
     return index + int(k) * period
 
 
-def eye(raw, bits, start, ui, indices):
-    """Height (V) at the best phase and width (UI) at zero threshold, folded on the TX UI over the given bits."""
-    t, v = raw["time"], raw["v(xlane.sp)"] - raw["v(xlane.sn)"]
+def slicer_delay(t, v, bits, start, ui, indices, lo, hi):
+    """Pad... TX-to-slicer delay measured in the run: the lag in [lo, hi] that best correlates the slicer input with
+    the transmitted symbols over the given bits (the main cursor's position, at 0.25 ps)."""
+    b = 2.0 * bits[indices] - 1.0
+    lags = np.arange(lo, hi, 1e-12)
+    score = np.array([np.dot(b, np.interp(start + indices * ui + lag, t, v)) for lag in lags])
+    coarse = lags[int(np.argmax(score))]
+    fine = np.arange(coarse - 1e-12, coarse + 1e-12, 0.25e-12)
+    score = np.array([np.dot(b, np.interp(start + indices * ui + lag, t, v)) for lag in fine])
+    return float(fine[int(np.argmax(score))])
+
+
+def eye(t, v, bits, start, ui, indices, centre, step=0.25e-12):
+    """Eye at the slicer inputs folded on the TX UI over the given bits, phases centre +- 1 UI: height (V) at the best
+    phase, width (UI) at zero threshold, the best phase, and the eye's left and right edges (absolute lags)."""
     ones, zeros = indices[bits[indices] == 1], indices[bits[indices] == 0]
-    taus = np.arange(0, 8e-9, 0.25e-12)
+    taus = centre + np.arange(-ui, ui, step)
     lo1 = np.array([np.min(np.interp(start + ones * ui + tau, t, v)) for tau in taus])
     hi0 = np.array([np.max(np.interp(start + zeros * ui + tau, t, v)) for tau in taus])
     opening = lo1 - hi0
     best = int(np.argmax(opening))
     good = (lo1 > 0) & (hi0 < 0)
-    width = 0
+    left = right = best
     if good[best]:
-        left, right = best, best
         while left > 0 and good[left - 1]:
             left -= 1
         while right < len(good) - 1 and good[right + 1]:
             right += 1
-        width = (right - left + 1) * 0.25e-12 / ui
-    return opening[best], width, taus[best], (t, v)
+        width = (right - left + 1) * step / ui
+    else:
+        width = 0.0
+    return float(opening[best]), float(width), float(taus[best]), float(taus[left]), float(taus[right] + step)
 
 
-def plot_eye(path, trace, start, ui, tau, indices, title):
+def sampling(raw, vdd, start, ui, t0, t1, left, right, aperture=0.0):
+    """Where the slicers sample in the eye over [t0, t1]: the ck and ckb edges at the slicer clock pins plus the
+    slicer's aperture (its effective sampling instant after the pin's edge, from the block runs). Returns the mean
+    distance (UI) from the eye centre (positive: late), the sampling margin (UI) of that mean phase to the nearer
+    eye edge (negative: outside the eye), and the phase's peak-to-peak wander (UI) over the window."""
+    t = raw["time"]
+    edges = aperture + np.concatenate([crossings(t, raw["v(xlane.ck)"], vdd / 2),
+                                       crossings(t, raw["v(xlane.ckb)"], vdd / 2)])
+    edges = edges[(edges > t0) & (edges < t1)]
+    centre = (left + right) / 2
+    offset = ((edges - start - centre) / ui + 0.5) % 1 - 0.5
+    mean = float(np.mean(offset))
+    half = (right - left) / ui / 2
+    return mean, float(half - abs(mean)), float(np.max(offset) - np.min(offset))
+
+
+def unwrap_codes(trajectory):
+    """Codes with the wrap 63 -> 0 unwrapped (a one-code step per word at most)."""
+    codes = np.array([c for _, c in trajectory], dtype=float)
+    return codes[0] + np.unwrap((codes - codes[0]) * 2 * np.pi / 64) * 64 / (2 * np.pi)
+
+
+def plot_eye(path, trace, start, ui, tau, indices, title, trajectory=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     t, v = trace
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    panels = 2 if trajectory else 1
+    fig, axes = plt.subplots(1, panels, figsize=(6 * panels, 4), dpi=100, squeeze=False)
+    ax = axes[0][0]
     grid = np.linspace(-ui, ui, 161)
     for n in indices[::2]:
         ax.plot(grid / ui, 1e3 * np.interp(start + n * ui + tau + grid, t, v), color="C0", lw=0.3, alpha=0.25)
@@ -357,69 +355,216 @@ def plot_eye(path, trace, start, ui, tau, indices, title):
     ax.set_ylabel("slicer input (mV, differential)")
     ax.set_title(title, fontsize=9)
     ax.grid(alpha=0.3)
+    if trajectory:
+        ax = axes[0][1]
+        times = np.array([x for x, _ in trajectory])
+        ax.step(1e9 * times, unwrap_codes(trajectory), where="post")
+        ax.set_xlabel("time (ns)")
+        ax.set_ylabel("interpolator code (unwrapped)")
+        ax.set_title("CDR loop through the logic (d_cosim)", fontsize=9)
+        ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
 
 
+def lane_devices(setup):
+    """Transistors per block of the lane (each rx_lane instance line, expanded), for R7's cost accounting."""
+    text = setup.leaves + "\n" + "\n".join(level.read_text() for level in (ROOT / "blocks" / "deser_1to8.sp",
+                                                                           ROOT / "blocks" / "rx_lane.sp"))
+    return device_counts(text, "rx_lane")
+
+
+def start_code(state, p, release):
+    """The model's trained interpolator code referred to this run's start. The model trains at +freq_offset_ppm
+    for t_end_s of its own time (its clocks start at CLOCK_START, its transmitter's bit grid at 0 for start phase
+    0, as here); the transmitter's grid slides against the clocks by eps = ppm * 1e-6 UI every UI, so the phase the
+    loop holds at t_end_s is the phase that a code 32 * eps * (t_end_s - release) / UI higher holds at this run's
+    release (modulo one UI, 32 codes: ck and ckb trade the even and odd bits, as the logic allows)."""
+    code = int(state["pi_code"])
+    if "t_end_s" not in state:
+        return code
+    ui = 1.0 / p["data_rate"]
+    shift = 32.0 * p["freq_offset_ppm"] * 1e-6 * (float(state["t_end_s"]) - release) / ui
+    return (code + int(round(shift)) % 32) % 64
+
+
+def model_state(setup, channel_path):
+    """The model stage's results, or None while model/bench.py does not exist."""
+    try:
+        from model.bench import model_stage
+    except ImportError as error:
+        if "model.bench" in str(error) or "model/bench" in str(error) or "No module named 'model.bench'" in str(error):
+            return None
+        raise
+    try:
+        return model_stage(setup, channel_path)
+    except SimFailed:
+        raise
+    except Exception as error:  # the model stage's own failure (ModelFailed): no trained state, no lane run
+        raise SimFailed(f"model stage: {type(error).__name__}: {error}") from None
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("--behav", action="store_true", help="leaves from behav/ (first light on behavioural views)")
-    ap.add_argument("--tx-ppm", type=float, default=0.0,
-                    help="transmitter frequency offset; first light locks the bench clocks to the transmitter (0)")
+    ap.add_argument("--bench", choices=("model", "lane"), default="lane",
+                    help="model: the model stage only (bench model); lane: then the transistor lane (bench lane)")
+    ap.add_argument("--channel", default=str(CHANNEL), help="channel netlist with channel/channel.sp's ports")
     ap.add_argument("--plot", help="also write the eye plot here")
     ap.add_argument("--checked", type=int, default=CHECKED_UI,
                     help="checked bits (a shorter run while working; sign-off runs the default 1016)")
+    ap.add_argument("--folder", help="run folder when run by hand (default build/lane/CORNER)")
+    ap.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic's sources (cdr_cosim and below)")
+    ap.add_argument("--start", choices=("model", "bench"), default="model",
+                    help="by hand only: 'bench' skips the model stage and starts from the bench's own choice")
     args = ap.parse_args()
-    setup = Setup.from_environment(args.corner, args.behav)
+    setup = Setup.from_environment(args.corner, folder=args.folder)
     p = setup.params
+    ppm = p["freq_offset_ppm"]
     try:
-        boost, code, dlev, main_cursor, opening = choose(setup)
-        raw, bits, start, ui_tx = lane_transient(setup, boost, dlev, code, args.tx_ppm, checked=args.checked)
+        if args.start == "bench" and setup.env.get("SIGNOFF_HEADER"):
+            fail("--start bench is for runs by hand; sign-off's lane starts from the model's trained state")
+        state = model_state(setup, args.channel) if args.start == "model" else None
+        if args.bench == "model":
+            if state is None:
+                fail("the model stage (model/bench.py) is not built")
+            print(f"cpu_s = {cpu_seconds():.1f}")
+            return
+        t_channel = channel_delay(setup, args.channel)
+        ui_tx = 1.0 / (p["data_rate"] * (1 + ppm * 1e-6))
+        tail = math.ceil(t_channel / ui_tx) + LANE_ALLOWANCE_UI
+        release = IDLE_UI * ui_tx + t_channel + LANE_ALLOWANCE_UI * ui_tx
+        if state is None:
+            # no model stage (not built, or --start bench by hand): the bench's own choice, no agreement figures
+            print("start_state_from_model = 0")
+            boost, code, dlev, _, _ = choose(setup, channel_path=args.channel)
+            state = {"boost": boost, "dlev": dlev, "trims": [0, 0, 0, 0], "pi_code": code, "cdr_int": 0}
+            from_model, code0, estimate = False, code, code
+        else:
+            from_model = True
+            print("start_state_from_model = 1")
+            code0 = start_code(state, p, release)
+            blocks = state["blocks"]
+            resp = blocks["pulse"][state["boost"]]
+            _, t_best, _ = peak_distortion(resp, blocks["dt"], blocks["ui"])
+            estimate = code_for_phase(dict(enumerate(blocks["pi_delay_ck"])), t_best, 1.0 / p["data_rate"],
+                                      aperture=blocks.get("aperture_s", 0.0))
+        cdr = {"init_int": int(state["cdr_int"]), "release": release, "rtl_dir": args.rtl}
+        raw, bits, start, ui_tx = lane_transient(
+            setup, state["boost"], state["dlev"], code0, ppm, checked=args.checked, tail=tail,
+            trims=state["trims"], cdr=cdr, channel_path=args.channel)
     except SimFailed as error:
         fail(str(error))
-    n_checked = args.checked
-    stream, times, marginal = read_bytes(raw, p["vdd"])
-    tx_index = align(stream, times, bits, start, ui_tx)
-    if tx_index is None:
-        errors, checked, indices = n_checked, 0, np.arange(PREAMBLE_UI, PREAMBLE_UI + n_checked)
-    else:
-        window = (tx_index >= PREAMBLE_UI) & (tx_index < PREAMBLE_UI + n_checked)
-        indices = tx_index[window]
-        checked = len(indices)
-        errors = int(np.count_nonzero(stream[window] != bits[indices])) + (n_checked - checked)
-    height, width, tau, trace = eye(raw, bits, start, ui_tx, np.arange(PREAMBLE_UI, PREAMBLE_UI + n_checked))
-    # energy over the checked bits at the slicer inputs
+    vdd = p["vdd"]
     t = raw["time"]
-    t0 = start + PREAMBLE_UI * ui_tx + tau
-    t1 = t0 + n_checked * ui_tx
-    inside = (t >= t0) & (t <= t1)
-    charge = -np.trapezoid(raw["i(vdd)"][inside], t[inside])
-    energy = p["vdd"] * charge / n_checked
-    # where the ck edges sit against the eye's best phase (the slicer's aperture lies between the two)
-    edges = crossings(t, raw["v(xlane.ck)"], p["vdd"] / 2)
-    edges = edges[(edges > t0) & (edges < t1)]
-    offset = ((edges - (start + tau)) / ui_tx + 0.5) % 1 - 0.5
+    n_checked = args.checked
+    first, last = PREAMBLE_UI, PREAMBLE_UI + n_checked
+
+    # bits and errors at the 1:8 output
+    d, times, marginal = read_bytes_flags(raw, vdd, "d")
+    e, _, e_marginal = read_bytes_flags(raw, vdd, "e")
+    index = align(d, times, bits, start, ui_tx, min_latency=t_channel)
+    if index is None:
+        errors, checked, latency, spare = n_checked, 0, float("nan"), float("nan")
+        e_d0_ones, e_d1_pct, e_marg = 0, float("nan"), 0
+    else:
+        window = (index >= first) & (index < last)
+        checked = int(np.count_nonzero(window))
+        wrong = (d[window] != bits[index[window]]) | marginal[window]
+        errors = int(np.count_nonzero(wrong)) + (n_checked - checked)
+        latency = float(np.max(times[window] - (start + index[window] * ui_tx))) if checked else float("nan")
+        spare = (t[-1] - np.max(times[window])) / ui_tx if checked else float("nan")
+        ones = window & (d == 1)
+        e_d0_ones = int(np.count_nonzero(window & (d == 0) & (e == 1)))
+        e_d1_pct = 100.0 * np.count_nonzero(ones & (e == 1)) / max(1, np.count_nonzero(ones))
+        e_marg = int(np.count_nonzero(window & e_marginal))
+
+    # the eye at the slicer inputs, at the TX-to-slicer delay measured in the run, over the checked bits
+    v = raw["v(xlane.sp)"] - raw["v(xlane.sn)"]
+    indices = np.arange(first, last)
+    lag = slicer_delay(t, v, bits, start, ui_tx, indices[: min(256, len(indices))], t_channel - 0.2e-9,
+                       t_channel + 0.5e-9)
+    inside = start + indices * ui_tx + lag + ui_tx <= t[-1]
+    indices = indices[inside]
+    height, width, tau, left, right = eye(t, v, bits, start, ui_tx, indices, lag)
+    t0, t1 = start + first * ui_tx + left, start + (indices[-1] + 1) * ui_tx + left
+    aperture = float(state.get("blocks", {}).get("aperture_s", 0.0))
+    offset, margin, offset_pp = sampling(raw, vdd, start, ui_tx, t0, t1, left, right, aperture)
+
+    # energy over the checked bits as they pass the slicers
+    sel = (t >= t0) & (t <= t1)
+    charge = -np.trapezoid(raw["i(vdd)"][sel], t[sel])
+    energy = vdd * charge / len(indices)
+
+    # the interpolator code's trajectory
+    traj = raw["trajectory"]
+    if traj:
+        codes = unwrap_codes(traj)
+        when = np.array([x for x, _ in traj])
+        held = codes[when >= t0] if np.any(when >= t0) else codes[-1:]
+        span, pp = float(codes.max() - codes.min()), float(held.max() - held.min())
+        np.savetxt(setup.folder / "pi_code_trajectory.txt", np.array(traj), fmt=["%.4e", "%d"],
+                   header="time_s pi_code (each change of the logic's pi_code)")
+    else:
+        span = pp = float("nan")
+
     png = setup.folder / "eye.png"
-    plot_eye(png, trace, start, ui_tx, tau, np.arange(PREAMBLE_UI, PREAMBLE_UI + n_checked),
-             f"Dabrel lane at {setup.corner}: boost {boost}, PI code {code}, {n_checked} bits, "
-             f"eye {1e3 * height:.0f} mV x {width:.2f} UI")
+    plot_eye(png, (t, v), start, ui_tx, tau, indices,
+             f"Dabrel lane at {setup.corner}, +{ppm:g} ppm, CDR closed: boost {state['boost']}, "
+             f"{len(indices)} bits, eye {1e3 * height:.0f} mV x {width:.2f} UI", traj)
     if args.plot:
         Path(args.plot).write_bytes(png.read_bytes())
-    print(f"boost_code = {boost}")
-    print(f"pi_code = {code}")
-    print(f"dlev_code = {dlev}")
-    print(f"pulse_main_mv = {1e3 * main_cursor:.2f}")
-    print(f"pulse_opening_mv = {2e3 * opening:.2f}")
+
+    counts = lane_devices(setup)
+    total_ui = len(bits) + IDLE_UI
+    print(f"freq_offset_ppm = {ppm:g}")
+    print(f"boost_code = {state['boost']}")
+    print(f"dlev_code = {state['dlev']}")
+    for name, trim in zip(("d0", "d1", "e0", "e1"), state["trims"]):
+        print(f"trim_{name} = {trim}")
+    print(f"pi_code_model = {state['pi_code']}")
+    print(f"pi_code_start = {code0}")
+    print(f"pi_code_bench_estimate = {estimate}")
+    print(f"cdr_int_start = {state['cdr_int']}")
+    print(f"channel_delay_ns = {1e9 * t_channel:.4f}")
+    print(f"tx_to_slicer_ns = {1e9 * lag:.4f}")
+    print(f"latency_tx_to_capture_ns = {1e9 * latency:.4f}")
+    print(f"latency_pad_to_capture_ns = {1e9 * (latency - t_channel):.4f}")
+    print(f"tail_ui = {tail}")
+    print(f"tail_spare_ui = {spare:.1f}")
     print(f"errors = {errors}")
     print(f"bits = {checked}")
-    print(f"marginal_samples = {marginal}")
+    print(f"marginal_captures = {int(np.count_nonzero(marginal[(index >= first) & (index < last)])) if index is not None else 0}")
+    print(f"e_ones_where_d0 = {e_d0_ones}")
+    print(f"e_ones_where_d1_pct = {e_d1_pct:.2f}")
+    print(f"e_marginal_captures = {e_marg}")
     print(f"eye_mv = {1e3 * height:.2f}")
     print(f"eye_ui = {width:.4f}")
-    print(f"ck_offset_ui = {np.mean(offset) if len(offset) else float('nan'):.4f}")
+    print(f"eye_bits = {len(indices)}")
+    print(f"aperture_ps = {1e12 * aperture:.3f}")
+    print(f"sampling_offset_ui = {offset:.4f}")
+    print(f"sampling_offset_pp_ui = {offset_pp:.4f}")
+    print(f"margin_ui = {margin:.4f}")
+    print(f"pi_code_span = {span:g}")
+    print(f"pi_code_pp_checked = {pp:g}")
+    print(f"pi_code_end = {traj[-1][1] if traj else state['pi_code']}")
     print(f"energy_pj = {1e12 * energy:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    if from_model:
+        print(f"model_eye_mv = {state['eye_mv']:.2f}")
+        print(f"model_margin_ui = {state['margin_ui']:.4f}")
+        if "sampling_offset_ui" in state:
+            print(f"model_sampling_offset_ui = {state['sampling_offset_ui']:.4f}")
+        print(f"agree_height_pct = {100 * abs(state['eye_mv'] - 1e3 * height) / (1e3 * height):.2f}")
+        if margin > 0:  # a margin at or below zero has no relative agreement: the figure is left out (row fails)
+            print(f"agree_margin_pct = {100 * abs(state['margin_ui'] - margin) / margin:.2f}")
+    for block, count in counts.items():
+        print(f"transistors_{block} = {count}")
+    print(f"transistors = {sum(counts.values())}")
+    print(f"run_ui = {total_ui}")
+    cpu = cpu_seconds()
+    print(f"cpu_s_per_ui = {cpu / total_ui:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,9 @@ inputs and one div2 input each, plus the wire between blocks. Printed (name = nu
   max_step_ps, min_step_ps, codes   the rows pi_step, pi_monotonic, pi_codes
   duty_pct_max_err, skew_ps_max     worst ck duty-cycle error and ck-rise to ckb-fall skew over the codes
   power_mw      mean power of the pi from vdd over the code walk (bench clocks and bias reference not counted)
-  vcm_v, tail_vds_v                 the mixer's input common mode and an on tail's drain voltage (R8)
+  vcm_v, tail_vds_v                 the mixer's input common mode and the I pair's source, the drain of its
+                                    tails, at code 0 (R8)
+  devices       transistors in the pi subcircuit, its cells expanded (the lane's cost follows the count, R7)
   cpu_s         CPU seconds of the bench
 Corner: from $SIGNOFF_HEADER (models, .temp, .param vdd and the corner's parameters), cells from
 $SIGNOFF_NETLIST (pi and bias), working in $SIGNOFF_DIR. Without them (while designing) it writes its own header
@@ -90,13 +92,32 @@ Cckb ckb 0 {{2*3f+1.5f+wire_cap*wire_scale*cap_scale}}
 .control
 op
 echo "vcm_v = $&v(xpi.vcm)"
-echo "tail_vds_v = $&v(xpi.x15.si)"
+echo "tail_vds_v = $&v(xpi.si)"
 tran 0.5p {tstop:.4e} 0 0.5p
 wrdata {wave} v(ck) v(ckb) i(vdd)
 echo "pi_done = 1"
 .endc
 .end
 """
+
+
+def devices(text, top="pi"):
+    """Transistors (instance lines starting with N) in subcircuit `top`, its X instances expanded."""
+    subckts, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            subckts[name] = []
+        elif head == ".ends":
+            name = None
+        elif name is not None and head[0] in "nx":
+            subckts[name].append(None if head[0] == "n" else [w for w in words[1:] if "=" not in w][-1].lower())
+    count = lambda cell: sum(1 if k is None else count(k) for k in subckts.get(cell, []))
+    return count(top)
 
 
 def crossings(t, v, level, rising):
@@ -166,6 +187,8 @@ def main():
     print(f"duty_pct_max_err = {max(abs(x - 0.5) for x in duty) * 100:.2f}")
     print(f"skew_ps_max = {max(abs(x) for x in skew) * 1e12:.3f}")
     print(f"power_mw = {p * 1e3:.3f}")
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "blocks" / "pi.sp"
+    print(f"devices = {devices(netlist.read_text())}")
     for k, v in ops.items():
         print(f"{k} = {v:.4f}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,15 +1,29 @@
-* slicer_char -- slicer characterisation at 8 GHz: decisions, clk-to-q, supply, clock charge, kickback
+* slicer_char -- slicer characterisation at 8 GHz: decisions, clk-to-q against input, supply, clock charge,
+* kickback, aperture
 *
-* One slicer as it sits in the lane: threshold pair on the threshold DAC's vmid (data slicer), its trim DAC
-* at code 0, the bias block from an ideal 20 uA. Ideal differential input (+-vin around vcm, pattern
-* + - + + - - repeated, changed mid-precharge), ideal 8 GHz rail-to-rail clock with 15 ps edges; q and qb
-* loaded with 1 fF each. A second copy of the input drives a twin slicer through 300 Ohm per side (about the
-* gain buffer's output resistance) to read the kickback at its pins.
-* Prints: decision_errors (of 11), non_cmos_at_half_period (q or qb between 10 % and 90 % of vdd at the
-* clock's falling edge), tcq_rise_ps, tcq_fall_ps (50 % clk to 50 % q), slicer_supply_uw (vdd current of
-* the slicer alone over six cycles), clock_switched_cap_ff (charge from the clock source on one rising edge
-* over vdd), kick_diff_mv, kick_cm_mv (peak-to-peak at the twin's pins over one cycle).
-* Plain ngspice deck; corner header lines below (tt). Run from benches/: ngspice -b slicer_char.sp
+* One data slicer as it sits in the lane: threshold pair on the threshold DAC's vmid, trim pair on its trim DAC at
+* code 0, the bias block from an ideal 20 uA. Ideal differential input about vcm = vmid (the DAC's replica of the
+* buffer's common mode), ideal 8 GHz rail-to-rail clock with 15 ps edges (rising 50 % at 107.5 ps + k x 125 ps);
+* q and qb loaded with 1 fF each. A second copy of the input drives a twin slicer through 300 Ohm per side (about
+* the gain buffer's output resistance) to read the kickback at its pins.
+* Edges 1..11: +-2 mV, pattern - + + - - + - + + - - (input changed mid-precharge).
+* Edges 12..19: -+50, -+10, -+1, -+0.1 mV, each amplitude on two edges of opposite sign after the other, so q
+*   changes on every one of them (clk-to-q against input, both directions).
+* Edges 20..112: aperture. On each edge the input steps from -v1 to +v2 at a time d after the clock's 50 %
+*   crossing (d from -30 to +30 ps in 2 ps steps, 31 edges), for (v1, v2) = (36, 4), (20, 20), (4, 36) mV. The
+*   slicer weighs the input over its aperture with a window w(t); it decides 1 while the weight before the step,
+*   W(d), is below v2 / (v1 + v2), so the three flips give W = 0.1, 0.5 and 0.9: the effective sampling instant
+*   (0.5) and the aperture (0.9 - 0.1).
+* Prints (name = number): decision_errors (of 11 at 2 mV, plus 8 in the amplitude edges), non_cmos_at_half_period
+* (q or qb between 10 % and 90 % of vdd at the clock's falling edge, edges 1..19), tcq_rise_ps / tcq_fall_ps at
+* 2 mV, tcq_rise_ps_A / tcq_fall_ps_A for A = 50mv, 10mv, 1mv, 0p1mv (50 % clk to 50 % q), regen_tau_ps (from the
+* 1 mV and 0.1 mV clk-to-q: tau = dt / ln 10), vmin_half_period_uv (the input whose clk-to-q reaches the half
+* period, extrapolated with tau from 0.1 mV), slicer_supply_uw (vdd current of the slicer alone over six cycles),
+* clock_switched_cap_ff (charge from the clock source on one rising edge over vdd), kick_diff_mv, kick_cm_mv
+* (peak-to-peak at the twin's pins over one cycle), sample_ps_w10 / sample_ps_w50 / sample_ps_w90 (the flip
+* points, ps after the clock's 50 % crossing), aperture_ps (w90 - w10).
+* Plain ngspice deck; corner header lines below (tt). For ss and ff replace the four header lines (model file,
+* .param line, .temp). Run from benches/: ngspice -b slicer_char.sp
 *
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1 wire_cap=0.15f pad_cap=150f term_res=50
@@ -18,25 +32,39 @@
 .include ../blocks/trim_dac.sp
 .include ../blocks/thresh_dac.sp
 .include ../blocks/bias.sp
-.param vin=2m vcm=0.5
+.param vin=2m
 vdd vdd 0 {vdd}
 * the slicer under test has its own supply source, so its current is read alone
 vdds vdds 0 {vdd}
 iref vdd ir 20u
 Xbias ir vbn vdd 0 bias
-* threshold DAC at code 0 (data slicer: thp = thn = vmid)
+* threshold DAC at code 0 (data slicer: thp = thn = vmid); the input's common mode follows vmid
 vdl d0 0 0
-Xth d0 d0 d0 d0 d0 d0 vthp vthn vmid vdd 0 thresh_dac
+Xth d0 d0 d0 d0 d0 d0 vthp vthn vmid vbn vdd 0 thresh_dac
 * clock: rising edge starts at 100p + k*125p; 50 % crossing at 107.5p + k*125p
 vclk clk 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
-* input: changes 60 ps before each rising edge; decisions at edges 1..11 are - + + - - + - + + - - (+ = inp high)
+* edges 0..11: decisions - + + - - + - + + - - + at 2 mV (edges 1..11 are counted), then on edges 12..19
+* -50 +50 -10 +10 -1 +1 -0.1 +0.1 mV (input changes 66 ps before each edge)
 vdif dif 0 pwl(0 {vin} 40p {vin} 41p {-vin} 165p {-vin} 166p {vin} 415p {vin} 416p {-vin} 665p {-vin} 666p {vin}
-+ 790p {vin} 791p {-vin} 915p {-vin} 916p {vin} 1165p {vin} 1166p {-vin} 1415p {-vin} 1416p {vin})
-einp inp 0 vol='{vcm}+v(dif)/2'
-einn inn 0 vol='{vcm}-v(dif)/2'
++ 790p {vin} 791p {-vin} 915p {-vin} 916p {vin} 1165p {vin} 1166p {-vin} 1415p {-vin} 1416p {vin} 1540p {vin}
++ 1541p -50m 1665p -50m 1666p 50m 1790p 50m 1791p -10m 1915p -10m 1916p 10m 2040p 10m
++ 2041p -1m 2165p -1m 2166p 1m 2290p 1m 2291p -0.1m 2415p -0.1m 2416p 0.1m 2540p 0.1m 2541p 0)
+* edges 20..112: aperture steps. u: phase of the clock cycle from the 50 % rising crossing, in [-62.5, 62.5) ps;
+* k: aperture edge index 0..92; g = floor(k/31) picks (v1, v2); the step sits at d = -30 ps + 2 ps x (k mod 31).
+* The behavioural source is smoothed by a 1 kOhm x 1 fF filter (1 ps) before it is added; the filter's 1 ps is
+* added to the printed flip points (+0.7 ps: the step's 50 % time at the slicer's pins).
+.param tap0=2607.5p
+Bap apr 0 V = (time > {tap0-62.5p}) * (time < {tap0+93*125p-62.5p}) *
++ ( -(36m - 16m*u(floor((time-{tap0}+62.5p)/125p) - 30.5) - 16m*u(floor((time-{tap0}+62.5p)/125p) - 61.5))
++   + 40m * 0.5 * (1 + tanh(((time-{tap0}+62.5p) - 125p*floor((time-{tap0}+62.5p)/125p) - 62.5p
++     - (-30p + 2p*(floor((time-{tap0}+62.5p)/125p) - 31*floor((floor((time-{tap0}+62.5p)/125p)+0.5)/31)))) / 0.3p)) )
+Rap apr apf 1k
+Cap apf 0 1f
+einp inp 0 vol='v(vmid)+(v(dif)+v(apf))/2'
+einn inn 0 vol='v(vmid)-(v(dif)+v(apf))/2'
 * slicer under test with its trim DAC at code 0
 vt0 tz 0 0
-Xtrim tz tz tz tz tz tz tz tz trp trn vbn vdd 0 trim_dac
+Xtrim tz tz tz tz tz tz tz tz vmid trp trn vbn vdd 0 trim_dac
 X1 inp inn vmid vmid clk q qb trp trn vdds 0 slicer
 Cq q 0 1f
 Cqb qb 0 1f
@@ -45,45 +73,81 @@ Cwn trn 0 {wire_cap*wire_scale*cap_scale}
 * twin for kickback: same input through 300 Ohm per side, own trim DAC at code 0
 Rkp inp kinp 300
 Rkn inn kinn 300
-Xtrim2 tz tz tz tz tz tz tz tz ktrp ktrn vbn vdd 0 trim_dac
+Xtrim2 tz tz tz tz tz tz tz tz vmid ktrp ktrn vbn vdd 0 trim_dac
 X2 kinp kinn vmid vmid clk kq kqb ktrp ktrn vdd 0 slicer
 Ckq kq 0 1f
 Ckqb kqb 0 1f
-.tran 0.25p 1.6n
+.tran 0.5p 14.2n
 .control
 run
+meas tran vsup find v(vdd) at=50p
+let vh = vsup/2
+let vlo = 0.1*vsup
+let vhi = 0.9*vsup
+* --- decisions, edges 1..19 (expected sign: input 5 ps before the edge)
 let nerr = 0
 let nncm = 0
 let k = 1
-while k < 12
+while k < 20
   let te = 107.5e-12 + k*125e-12
   let ts = te + 62.5e-12
   let tin = te - 5e-12
   meas tran dv find v(dif) at=$&tin
   meas tran qv find v(q) at=$&ts
   meas tran qbv find v(qb) at=$&ts
-  let bad = abs((dv gt 0) - (qv gt 0.35))
+  let bad = abs((dv gt 0) - (qv gt vh))
   let nerr = nerr + bad
-  let nncm = nncm + (qv gt 0.07)*(qv lt 0.63) + (qbv gt 0.07)*(qbv lt 0.63)
+  let nncm = nncm + (qv gt vlo)*(qv lt vhi) + (qbv gt vlo)*(qbv lt vhi)
   let k = k + 1
 end
 echo "decision_errors = $&nerr"
 echo "non_cmos_at_half_period = $&nncm"
-* edge 1 (50 % at 232.5 ps) sets q after a 0; edge 3 (482.5 ps) clears it after a 1
-meas tran tqr when v(q)=0.35 rise=1 td=225p
-meas tran tqf when v(q)=0.35 fall=1 td=475p
-let tcq_r_ps = (tqr-232.5e-12)*1e12
+* --- clk-to-q: edge 5 (732.5 ps) sets q after a 0; edge 3 (482.5 ps) clears it after a 1
+meas tran tqr when v(q)=$&vh rise=1 td=725p
+meas tran tqf when v(q)=$&vh fall=1 td=475p
+let tcq_r_ps = (tqr-732.5e-12)*1e12
 let tcq_f_ps = (tqf-482.5e-12)*1e12
 echo "tcq_rise_ps = $&tcq_r_ps"
 echo "tcq_fall_ps = $&tcq_f_ps"
+* edges 12..19 at 1607.5 + 125 (k-12) ps: q falls on 12, 14, 16, 18 (-A) and rises on 13, 15, 17, 19 (+A)
+meas tran t50f when v(q)=$&vh fall=1 td=1600p
+meas tran t50r when v(q)=$&vh rise=1 td=1725p
+meas tran t10f when v(q)=$&vh fall=1 td=1850p
+meas tran t10r when v(q)=$&vh rise=1 td=1975p
+meas tran t1f when v(q)=$&vh fall=1 td=2100p
+meas tran t1r when v(q)=$&vh rise=1 td=2225p
+meas tran t01f when v(q)=$&vh fall=1 td=2350p
+meas tran t01r when v(q)=$&vh rise=1 td=2475p
+let c50f = (t50f-1607.5e-12)*1e12
+let c50r = (t50r-1732.5e-12)*1e12
+let c10f = (t10f-1857.5e-12)*1e12
+let c10r = (t10r-1982.5e-12)*1e12
+let c1f = (t1f-2107.5e-12)*1e12
+let c1r = (t1r-2232.5e-12)*1e12
+let c01f = (t01f-2357.5e-12)*1e12
+let c01r = (t01r-2482.5e-12)*1e12
+echo "tcq_rise_ps_50mv = $&c50r"
+echo "tcq_fall_ps_50mv = $&c50f"
+echo "tcq_rise_ps_10mv = $&c10r"
+echo "tcq_fall_ps_10mv = $&c10f"
+echo "tcq_rise_ps_1mv = $&c1r"
+echo "tcq_fall_ps_1mv = $&c1f"
+echo "tcq_rise_ps_0p1mv = $&c01r"
+echo "tcq_fall_ps_0p1mv = $&c01f"
+let tau = ((c01r + c01f) - (c1r + c1f))/2/ln(10)
+echo "regen_tau_ps = $&tau"
+let vmin = 100*exp(-(62.5 - max(c01r, c01f))/tau)
+echo "vmin_half_period_uv = $&vmin"
+* --- supply and clock charge
 let is = -i(vdds)
 meas tran qs integ is from=225p to=975p
-let p_uw = qs*0.7/750e-12*1e6
+let p_uw = qs*vsup/750e-12*1e6
 echo "slicer_supply_uw = $&p_uw"
 let ick = -i(vclk)
 meas tran qck integ ick from=600p to=625p
-let cclk_ff = qck/0.7*1e15/2
+let cclk_ff = qck/vsup*1e15/2
 echo "clock_switched_cap_ff = $&cclk_ff"
+* --- kickback at the twin's pins
 let kd = v(kinp)-v(kinn)-v(inp)+v(inn)
 let kc = (v(kinp)+v(kinn)-v(inp)-v(inn))/2
 meas tran kdmax max kd from=725p to=850p
@@ -94,5 +158,50 @@ let kdpp = (kdmax-kdmin)*1e3
 let kcpp = (kcmax-kcmin)*1e3
 echo "kick_diff_mv = $&kdpp"
 echo "kick_cm_mv = $&kcpp"
+* --- aperture: per group, the last step time still decided 1 and the first decided 0, interpolated
+let g = 0
+while g < 3
+  let last1 = -99
+  let first0 = 99
+  let j = 0
+  while j < 31
+    let ke = 20 + 31*g + j
+    let te = 107.5e-12 + ke*125e-12
+    let ts = te + 60e-12
+    meas tran qa find v(q) at=$&ts
+    let d = -30 + 2*j
+    if qa gt vh
+      let last1 = d
+    else
+      if first0 gt 98
+        let first0 = d
+      end
+    end
+    let j = j + 1
+  end
+  let flip = (last1 + first0)/2 + 0.7
+  if g = 0
+    let w10 = flip
+    let chk0 = last1 + 2 - first0
+  end
+  if g = 1
+    let w50 = flip
+    let chk1 = last1 + 2 - first0
+  end
+  if g = 2
+    let w90 = flip
+    let chk2 = last1 + 2 - first0
+  end
+  let g = g + 1
+end
+* a group with more than one flip (last 1 after the first 0) makes chk non-zero: the figures are void then
+let chk = abs(chk0) + abs(chk1) + abs(chk2)
+echo "aperture_nonmonotonic_groups = $&chk"
+echo "sample_ps_w10 = $&w10"
+echo "sample_ps_w50 = $&w50"
+echo "sample_ps_w90 = $&w90"
+let apw = w90 - w10
+echo "aperture_ps = $&apw"
+echo dabrel_end_of_run
 .endc
 .end

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["rx_term", "ctle_stage", "gain_buf", "slicer", "trim_dac", "thresh_dac", "pi", "div2", "deser_1to2", "bias"]
+LEAVES = ["rx_term", "ctle_stage", "gain_buf", "slicer", "trim_dac", "thresh_dac", "pi", "div2", "deser_1to2", "retime_latch", "bias"]
 LEVELS = [ROOT / "blocks" / "deser_1to8.sp", ROOT / "blocks" / "rx_lane.sp"]
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
@@ -119,6 +119,43 @@ def crossings(t, v, level, rising=True):
     above = v > level
     idx = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def device_counts(netlist, top):
+    """Transistors under each block instantiated in subcircuit `top`, summed by the block's subcircuit name.
+
+    A transistor is an instance line starting with N (the kit's BSIM-CMG devices); X lines are expanded through
+    the subcircuits defined in `netlist`."""
+    lines, subckts, name = [], {}, None
+    for raw in netlist.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1].lower()
+            subckts[name] = []
+        elif head == ".ends":
+            name = None
+        elif name is not None and head[0] in "nx":
+            cells = [w for w in words[1:] if "=" not in w]
+            subckts[name].append((head, cells[-1].lower() if head[0] == "x" else None))
+
+    def count(cell, seen=()):
+        if cell not in subckts or cell in seen:
+            return 0
+        return sum(1 if kind is None else count(kind, seen + (cell,)) for _, kind in subckts[cell])
+
+    out = {}
+    for _, kind in subckts.get(top.lower(), []):
+        if kind is not None:
+            out[kind] = out.get(kind, 0) + count(kind)
+    return out
 
 
 def cpu_seconds():

@@ -1,39 +1,55 @@
 * deser_1to8: 1:8 deserialiser level (Dabrel receiver lane); six deser_1to2, no devices of its own
 *
-* Function: turns the two half-rate slicer streams din0 (even UIs, decided on ck rising) and din1 (odd UIs, decided on
-*   ckb rising), 8 Gb/s each, into one byte every 500 ps: q[k] holds UI k of the byte, q0 the earliest; q0 q2 q4 q6
-*   come from din0, q1 q3 q5 q7 from din1. Every output is launched on clk2g rising (32.1 to 36.7 ps at 2 fF, tt);
-*   the logic captures on clk2g falling.
+* Function: turns the two half-rate slicer streams din0 (even UIs) and din1 (odd UIs), 8 Gb/s each, into one byte
+*   every 500 ps: q[k] holds UI k of the byte, q0 the earliest; q0 q2 q4 q6 come from din0, q1 q3 q5 q7 from din1.
+*   Every output is launched on clk2g rising; the logic captures on clk2g falling.
 * Ports: din0 din1 ck4 ck4b clk2g clk2gb q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
-*   ck4 and clk2gb are not used inside (every stage runs on ck4b or clk2g, see below); they stay as ports so that the
-*   level keeps the interface of the plan.
-* Budget: six deser_1to2 at 0.1 mW each.
+*   din0 is the even stream AFTER the retiming latch (blocks/retime_latch.sp, in rx_lane), so that both streams
+*   change after ckb rises (first-light review F1); din1 is the odd slicer's output.
+* Budget: six deser_1to2 of 22 transistors, 132 a tree (first light: 348 a tree).
 *
-* Clocking (the lane must wire its div2 chain this way; see the report of the deserialiser helper):
-*   div2 #1: ckin = ckb, ckinb = ck -> ck4, ck4b (toggles on ckb rising);  div2 #2: ckin = ck4, ckinb = ck4b -> clk2g.
-*   Stage 1 (xs1a on din0, xs1b on din1, both on ck4b): both sample on every ck4b edge, which comes 67 to 69 ps after
-*     ckb rising at tt; that instant lies half-way between din1's change (ckb + 35 ps) and din0's next change
-*     (ck + 35 ps = ckb + 97.5 ps). Chain bench at tt: every byte right for a slicer clock-to-q from 10.1 to 60.6 ps
-*     (both streams alike), i.e. 25 ps either side of 35 ps; the pair taken at one instant is (UI 2j from din0,
-*     UI 2j+1 from din1): din0's bit is the earlier one.
-*     Both launch on ck4b rising (ck4 falling): s1a0 = UI 4m, s1b0 = 4m+1, s1a1 = 4m+2, s1b1 = 4m+3.
-*   Stage 2 (four deser_1to2 on clk2g): they sample on clk2g edges, which follow ck4 rising by 63.5 to 73.5 ps,
-*     while the stage-1 outputs change about 30 ps after ck4 falling: about 85 ps before the next change and 165 ps
-*     after the last at tt (estimated from the measured delays). Each takes one stage-1 output from two successive
-*     ck4 periods: q0 = s1a0 (earlier), q4 = s1a0 (later), and so on.
-*   The order holds for all four start states of the div2 chain; only the byte boundary moves (by 2, 4 or 6 UIs).
-*   Were div2 #1 clocked from ck instead, the timing margins would be the same but each byte would start with a din1
-*   bit (q0 from din1), against the interface.
+* Clocking (rx_lane wires its divider chain this way):
+*   div2 #1: ckin = ck, ckinb = ckb -> ck4, ck4b (toggles on ck rising);  div2 #2: ckin = ck4 -> clk2g.
+*   Stage 1 (xs1a on din0, xs1b on din1, ck = ck4b): both sample on every ck4 edge, i.e. a divider delay t_d1 after
+*     ck rising. Referred to that ck rising edge, the streams' common window is
+*       [ -62.5 ps + max(t_latch, t_slicer,odd),  +62.5 ps + min(t_latch, t_slicer,odd) ],
+*     (the retiming latch opens at ckb rising, 62.5 ps before; the odd slicer decides on the same ckb edge), so the
+*     sampling instant t_d1 sits inside it with margins of about half a UI each side, and every delay in it tracks
+*     the corner. The pair taken at one edge is (UI 2j from din0, UI 2j+1 from din1): din0's bit is the earlier.
+*     Both cells launch on ck4b rising (ck4 falling): s1a0 = UI 4m, s1b0 = 4m+1, s1a1 = 4m+2, s1b1 = 4m+3.
+*   Stage 2 (four deser_1to2, ck = clk2g): clk2g's edges follow ck4 rising by the second divider's delay, while the
+*     stage-1 outputs change after ck4 falling: the edges sit about half a 4 GHz bit from every change. Each cell
+*     takes one stage-1 output from two successive ck4 periods: q0 = s1a0 (earlier), q4 = s1a0 (later), and so on.
+*   The order holds for all four start states of the divider chain; only the byte boundary moves (by 2, 4 or 6 UIs).
+* Chain run (benches/deser_chain.py, 2026-12-20: two data slicers, the retiming latch, the divider chain and this
+*   tree, ideal 8 GHz ck/ckb with 15 ps edges, PRBS7 at the slicer inputs with +-5, +-35 and +-300 mV drawn per bit,
+*   1 fF on each output and 2 fF on clk2g, the e tree's clock gates as capacitance): 24 bytes checked at clk2g
+*   falling a run, 0 byte errors and no marginal bit at every corner and wire scale. Window margins in ps (data
+*   change at 50 % to the sampling edge, smallest over the run; the sampling latch's own aperture comes off each):
+*     corner wire | stage 1 setup/hold | stage 2 setup/hold | output vs clk2g falling | ck->ck4 | odd stream, even
+*                 |                    |                    |   setup / hold          |         | retimed: after ckb
+*     tt     1    |   55.3 / 48.6      |  130.0 / 107.0     |   224.9 / 262.3         |  22.3   | 16.1-29.4, 8.5-10.7
+*     tt     2    |   54.2 / 45.6      |  128.4 / 104.4     |   219.5 / 263.3         |  27.0   | 19.8-35.3, 10.2-13.3
+*     ss     1    |   51.4 / 43.1      |  131.6 / 100.5     |   214.4 / 267.7         |  29.4   | 21.7-40.4, 10.1-13.6
+*     ss     2    |   48.7 / 37.9      |  129.3 /  95.8     |   206.3 / 269.4         |  37.0   | 27.8-50.6, 12.6-18.3
+*     ff     1    |   57.4 / 51.7      |  128.9 / 110.8     |   231.2 / 259.0         |  18.0   | 12.6-23.1, 7.2-9.0
+*     ff     2    |   56.8 / 50.0      |  127.9 / 109.2     |   227.6 / 259.6         |  21.0   | 15.0-26.7, 8.5-10.6
+*   The sampling latches' own setup / hold (aperture deck of the same run, 20 ps din edges): 14 / -11 ps tt,
+*   17 / -14 ss, 12 / -9 ff, and 18 / -14, 24 / -19, 14 / -11 ps with doubled wires; so the first stage's true margins
+*   are setup 41.3, 36.2, 34.4, 24.7, 45.4, 42.8 ps and hold 59.6, 59.6, 57.1, 56.9, 60.7, 61.0 ps (rows in the
+*   table's order). (First light, delay-timed: 2.8 ps hold at ss, and wrong bytes at ss with doubled wires.) Dynamic nodes over their
+*   hold times: largest change of a held level 22.8 mV (ss, wire_scale 2), 6.5 mV (ff); a held level never nearer
+*   vdd/2 than 305 mV (ss, wire_scale 1).
 *
 .subckt deser_1to8 din0 din1 ck4 ck4b clk2g clk2gb q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
-* ---- stage 1: 8 Gb/s -> 4 Gb/s, on ck4b
-xs1a din0 ck4b s1a0 s1a1 vdd vss deser_1to2
-xs1b din1 ck4b s1b0 s1b1 vdd vss deser_1to2
-* ---- stage 2: 4 Gb/s -> 2 Gb/s, on clk2g
-xs2a0 s1a0 clk2g q0 q4 vdd vss deser_1to2
-xs2b0 s1b0 clk2g q1 q5 vdd vss deser_1to2
-xs2a1 s1a1 clk2g q2 q6 vdd vss deser_1to2
-xs2b1 s1b1 clk2g q3 q7 vdd vss deser_1to2
+* ---- stage 1: 8 Gb/s -> 4 Gb/s, launched on ck4b rising
+xs1a din0 ck4b ck4 s1a0 s1a1 vdd vss deser_1to2
+xs1b din1 ck4b ck4 s1b0 s1b1 vdd vss deser_1to2
+* ---- stage 2: 4 Gb/s -> 2 Gb/s, launched on clk2g rising
+xs2a0 s1a0 clk2g clk2gb q0 q4 vdd vss deser_1to2
+xs2b0 s1b0 clk2g clk2gb q1 q5 vdd vss deser_1to2
+xs2a1 s1a1 clk2g clk2gb q2 q6 vdd vss deser_1to2
+xs2b1 s1b1 clk2g clk2gb q3 q7 vdd vss deser_1to2
 * ---- wire load on the nets between the stages
 Cw_s1a0 s1a0 vss {wire_cap*wire_scale*cap_scale}
 Cw_s1a1 s1a1 vss {wire_cap*wire_scale*cap_scale}

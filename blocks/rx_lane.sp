@@ -26,31 +26,35 @@ Xc1 tp tn c1p c1n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c
 Xc2 c1p c1n c2p c2n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c2p} dvtn={dvt_c2n}
 Xbuf c2p c2n sp sn vbn vdd vss gain_buf
 
-* thresholds: vmid for the data slicers, vmid +- dlev/2 for the error slicers
-Xth dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 vthp vthn vmid vdd vss thresh_dac
+* thresholds: vmid for the data slicers, vmid +- dlev/4 for the error slicers (their threshold pair refers it 2:1)
+Xth dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 vthp vthn vmid vbn vdd vss thresh_dac
 
 * slicers: D0 and E0 on ck (even UIs), D1 and E1 on ckb (odd UIs)
 Xsd0 sp sn vmid vmid ck sd0 sd0b trd0p trd0n vdd vss slicer dvtp={dvt_d0p} dvtn={dvt_d0n}
 Xsd1 sp sn vmid vmid ckb sd1 sd1b trd1p trd1n vdd vss slicer dvtp={dvt_d1p} dvtn={dvt_d1n}
-Xse0 sp sn vthp vthn ck se0 se0b tre0p tre0n vdd vss slicer dvtp={dvt_e0p} dvtn={dvt_e0n}
-Xse1 sp sn vthp vthn ckb se1 se1b tre1p tre1n vdd vss slicer dvtp={dvt_e1p} dvtn={dvt_e1n}
+Xse0 sp sn vthp vthn ck se0 se0b tre0p tre0n vdd vss slicer dvtp={dvt_e0p} dvtn={dvt_e0n} nth=8
+Xse1 sp sn vthp vthn ckb se1 se1b tre1p tre1n vdd vss slicer dvtp={dvt_e1p} dvtn={dvt_e1n} nth=8
 
 * trim DACs, one a slicer: bits 6..0 magnitude, bit 7 sign
-Xtd0 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d0_7 trd0p trd0n vbn vdd vss trim_dac
-Xtd1 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_d1_7 trd1p trd1n vbn vdd vss trim_dac
-Xte0 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e0_7 tre0p tre0n vbn vdd vss trim_dac
-Xte1 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 trim_e1_7 tre1p tre1n vbn vdd vss trim_dac
+Xtd0 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d0_7 vmid trd0p trd0n vbn vdd vss trim_dac
+Xtd1 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_d1_7 vmid trd1p trd1n vbn vdd vss trim_dac
+Xte0 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e0_7 vmid tre0p tre0n vbn vdd vss trim_dac
+Xte1 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 trim_e1_7 vmid tre1p tre1n vbn vdd vss trim_dac
 
-* sampling clocks: interpolator, then the one divider chain for both trees (R3); the first div2 toggles on ckb
-* rising so that the deserialisers' first stage samples both slicer streams mid-bit (see deser_1to8.sp)
+* sampling clocks: interpolator, then the one divider chain for both trees (R3); the first div2 toggles on ck
+* rising, so the deserialisers' first stage samples mid-way through the retimed streams' window (see deser_1to8.sp)
 Xpi cki ckib ckq ckqb pi_sel_i pi_sel_q pi_th15 pi_th14 pi_th13 pi_th12 pi_th11 pi_th10 pi_th9 pi_th8 pi_th7
 + pi_th6 pi_th5 pi_th4 pi_th3 pi_th2 pi_th1 pi_th0 ck ckb vbn vdd vss pi
-Xdv4 ckb ck ck4 ck4b vdd vss div2
+Xdv4 ck ckb ck4 ck4b vdd vss div2
 Xdv2 ck4 ck4b clk2g clk2gb vdd vss div2
 
+* retiming of the even slicers (F1): each takes the slicer's complement and passes the bit while ck is low, so
+* both streams of a tree change after ckb rises (blocks/retime_latch.sp)
+Xrd0 sd0b ck ckb sd0r vdd vss retime_latch
+Xre0 se0b ck ckb se0r vdd vss retime_latch
 * deserialisers: d from D0/D1, e from E0/E1, on the same ck4 and clk2g
-Xdd sd0 sd1 ck4 ck4b clk2g clk2gb d7 d6 d5 d4 d3 d2 d1 d0 vdd vss deser_1to8
-Xde se0 se1 ck4 ck4b clk2g clk2gb e7 e6 e5 e4 e3 e2 e1 e0 vdd vss deser_1to8
+Xdd sd0r sd1 ck4 ck4b clk2g clk2gb d7 d6 d5 d4 d3 d2 d1 d0 vdd vss deser_1to8
+Xde se0r se1 ck4 ck4b clk2g clk2gb e7 e6 e5 e4 e3 e2 e1 e0 vdd vss deser_1to8
 
 * wire loads of the nets between blocks
 Cw_vbn vbn vss {wire_cap*wire_scale*cap_scale}
@@ -73,6 +77,8 @@ Cw_sd0b sd0b vss {wire_cap*wire_scale*cap_scale}
 Cw_sd1b sd1b vss {wire_cap*wire_scale*cap_scale}
 Cw_se0b se0b vss {wire_cap*wire_scale*cap_scale}
 Cw_se1b se1b vss {wire_cap*wire_scale*cap_scale}
+Cw_sd0r sd0r vss {wire_cap*wire_scale*cap_scale}
+Cw_se0r se0r vss {wire_cap*wire_scale*cap_scale}
 Cw_trd0p trd0p vss {wire_cap*wire_scale*cap_scale}
 Cw_trd0n trd0n vss {wire_cap*wire_scale*cap_scale}
 Cw_trd1p trd1p vss {wire_cap*wire_scale*cap_scale}

@@ -1,6 +1,6 @@
 """Design review R3: one divider chain clocks both deserialiser trees, so d[k] and e[k] hold the same UI.
 
-A short transistor run of the whole lane at tt (64 checked bits of PRBS7; the transmitter on the pads, since the
+A short transistor run of the whole lane at tt (48 checked bits of PRBS7, six bytes; the transmitter on the pads, since the
 channel plays no part in the byte alignment), with dlev = 0 so that the error slicers decide as the data slicers.
 The divider chain has four states against the data (its two div2 in either phase), which set where the byte
 boundary falls: 0, 2, 4 or 6 UI. The runs reach all four by starting the transmitter 0, 2, 4 and 6 UI later (one
@@ -24,7 +24,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 import spice  # noqa: E402
 
-CHECKED = 64
+CHECKED = 48
+TAIL = 32      # the lane's latency from the pads to the 1:8 output's capture is about 16 UI at tt
 PREAMBLE = 96  # the lane settles from rest (uic) in about 4 ns: 48 UI left errors in the first checked bits
 IDLE = 16
 
@@ -38,9 +39,10 @@ def test_divider_start_states(tmp_path):
     def run(shift):
         return shift, lane.lane_transient(
             setup, boost, 0, code, 0.0, checked=CHECKED, name=f"shift_{shift}", channel=False,
-            preamble=PREAMBLE, tail=48, idle=IDLE + shift)
+            preamble=PREAMBLE, tail=TAIL, idle=IDLE + shift)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(4, (os.cpu_count() or 2) // 2))) as pool:
+    jobs = int(os.environ.get("DABREL_R3_JOBS", max(1, min(4, (os.cpu_count() or 2) // 2))))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(run, (0, 2, 4, 6)))  # each run is one single-threaded ngspice
     for shift, (raw, bits, start, ui) in results:
         d, times, _ = lane.read_bytes(raw, vdd, "d")

@@ -1,0 +1,150 @@
+`timescale 1ps/1ps
+// offset_cal: the offset search of training step 1 on all four slicers at once, and the trim registers.
+//
+// With cal high (the input isolated and tied to its common mode, design review R1) and dlev forced to 0, each
+// slicer's decision is the majority of its 16 samples a word over `words` words (ties decide 0), taken after
+// `settle` words that let a new trim reach the captured bytes. D0 = even bits of d, D1 = odd bits of d, E0 / E1 the
+// same of e. The search, per slicer (contract 5 of the logic; the offset bench runs the same):
+//   phase 0: trim 0; m = the decision; sgn = 0 if m = 1 (its threshold must rise), else 1; try magnitude bit 6
+//   phase 1..7: bit 6..0 under test: keep it if the decision is still m, else clear it; try the next bit
+//   phase 8: sign with magnitude 127: a decision still m means no code changes it: "input not quiet" (cause 2)
+// and the trim ends at the sign and the magnitude found. A trim word is sgn (bit 7) and magnitude (bits 6..0).
+// start (CMD 1) zeroes the trims and the search; host writes (refused while training) set a trim at this edge.
+module offset_cal (
+  input  wire        clkw,
+  input  wire        rst_n,
+  input  wire        start,
+  input  wire        active,
+  input  wire [31:0] dword,
+  input  wire [31:0] eword,
+  input  wire [7:0]  words,
+  input  wire [7:0]  settle,
+  input  wire [3:0]  wr_trim,        // D0, D1, E0, E1
+  input  wire [7:0]  wr_data,
+  output wire [7:0]  trim_d0,
+  output wire [7:0]  trim_d1,
+  output wire [7:0]  trim_e0,
+  output wire [7:0]  trim_e1,
+  output wire        end_ok,
+  output wire        end_fail
+);
+  reg  [7:0]  trim [0:3];
+  reg  [6:0]  mag  [0:3];
+  reg  [11:0] acc  [0:3];            // up to 255 words x 16 samples
+  reg  [3:0]  m;
+  reg  [3:0]  phase;
+  reg  [8:0]  cnt;
+
+  function automatic [4:0] popcount16(input [15:0] x);
+    integer i;
+    begin
+      popcount16 = 5'd0;
+      for (i = 0; i < 16; i = i + 1) popcount16 = popcount16 + {4'd0, x[i]};
+    end
+  endfunction
+
+  function automatic [15:0] even(input [31:0] x);
+    integer i;
+    begin
+      for (i = 0; i < 16; i = i + 1) even[i] = x[2 * i];
+    end
+  endfunction
+
+  function automatic [15:0] odd(input [31:0] x);
+    integer i;
+    begin
+      for (i = 0; i < 16; i = i + 1) odd[i] = x[2 * i + 1];
+    end
+  endfunction
+
+  wire [4:0] ones [0:3];
+  assign ones[0] = popcount16(even(dword));
+  assign ones[1] = popcount16(odd(dword));
+  assign ones[2] = popcount16(even(eword));
+  assign ones[3] = popcount16(odd(eword));
+
+  wire        in_meas = ({1'b0, cnt} >= {2'b00, settle});
+  wire [9:0]  last    = {2'b00, settle} + {2'b00, words} - 10'd1;
+  wire        at_last = ({1'b0, cnt} == last);
+  wire [11:0] acc_n [0:3];
+  wire [3:0]  dec, notq;
+  genvar g;
+  generate
+    for (g = 0; g < 4; g = g + 1) begin : slicer
+      assign acc_n[g] = acc[g] + (in_meas ? {7'd0, ones[g]} : 12'd0);
+      assign dec[g]   = ({acc_n[g], 1'b0} > {1'b0, words, 4'd0});    // 2 acc > 16 words
+      assign notq[g]  = (dec[g] == m[g]);
+    end
+  endgenerate
+
+  assign end_ok   = active && at_last && (phase == 4'd8) && (notq == 4'd0);
+  assign end_fail = active && at_last && (phase == 4'd8) && (notq != 4'd0);
+
+  // the trial trim after a decision in this phase
+  function automatic [7:0] next_trim(input [7:0] t, input [3:0] p, input dc, input mm, input [6:0] found);
+    reg [6:0] bit_;
+    begin
+      next_trim = t;
+      if (p == 4'd0) begin
+        next_trim = {~dc, 7'h40};
+      end else if (p <= 4'd7) begin
+        bit_ = 7'h40 >> (p - 4'd1);
+        if (dc != mm) next_trim = t & ~{1'b0, bit_};
+        if (p < 4'd7) next_trim = next_trim | {1'b0, bit_ >> 1};
+        else          next_trim = next_trim | 8'h7F;
+      end else begin
+        next_trim = {t[7], found};
+      end
+    end
+  endfunction
+
+  // the magnitude found, saved when bit 0 has been decided (phase 7)
+  function automatic [6:0] found_mag(input [7:0] t, input dc, input mm);
+    begin
+      found_mag = (dc != mm) ? (t[6:0] & 7'h7E) : t[6:0];
+    end
+  endfunction
+
+  integer s;
+  always @(posedge clkw or negedge rst_n)
+    if (!rst_n) begin
+      for (s = 0; s < 4; s = s + 1) begin
+        trim[s] <= 8'd0;
+        mag[s]  <= 7'd0;
+        acc[s]  <= 12'd0;
+      end
+      m     <= 4'd0;
+      phase <= 4'd0;
+      cnt   <= 9'd0;
+    end else if (start) begin
+      for (s = 0; s < 4; s = s + 1) begin
+        trim[s] <= 8'd0;
+        acc[s]  <= 12'd0;
+      end
+      phase <= 4'd0;
+      cnt   <= 9'd0;
+    end else begin
+      if (active) begin
+        if (at_last) begin
+          for (s = 0; s < 4; s = s + 1) begin
+            acc[s]  <= 12'd0;
+            trim[s] <= next_trim(trim[s], phase, dec[s], m[s], mag[s]);
+            if (phase == 4'd7) mag[s] <= found_mag(trim[s], dec[s], m[s]);
+          end
+          if (phase == 4'd0) m <= dec;
+          phase <= phase + 4'd1;
+          cnt   <= 9'd0;
+        end else begin
+          for (s = 0; s < 4; s = s + 1) acc[s] <= acc_n[s];
+          cnt <= cnt + 9'd1;
+        end
+      end
+      for (s = 0; s < 4; s = s + 1)
+        if (wr_trim[s]) trim[s] <= wr_data;
+    end
+
+  assign trim_d0 = trim[0];
+  assign trim_d1 = trim[1];
+  assign trim_e0 = trim[2];
+  assign trim_e1 = trim[3];
+endmodule

@@ -1,0 +1,81 @@
+/* Dabrel training code: brings the lane up over the register interface (doc/registers.md), in the
+ * specification's order: 1 offset calibration; 2 CDR lock with threshold adaptation at the middle boost code;
+ * 3 the boost search with the loop running; 4 re-convergence.
+ *
+ * The host hands three callbacks (from Python through ctypes, or from any C host):
+ *   read(addr)          -> the register's 16-bit value, or a negative number when the access failed
+ *   write(addr, value)  -> 0, or a negative number when the access failed
+ *   wait(words)         -> 0 after `words` word cycles (2 ns each) have passed, negative on failure
+ * Every access costs the host one register handshake (T_ACCESS_NS at the lowest hclk); the model's host advances
+ * model time by it on every read and write (second review, case 4).
+ *
+ * Every function returns DABREL_OK (0) or one of the negative error codes below; nothing is written when an
+ * argument is refused, so a refused call never disturbs what is already trained.
+ */
+#ifndef DABREL_TRAIN_H
+#define DABREL_TRAIN_H
+
+#include <stdint.h>
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+typedef int32_t (*dabrel_read_fn)(uint32_t addr);
+typedef int32_t (*dabrel_write_fn)(uint32_t addr, uint32_t value);
+typedef int32_t (*dabrel_wait_fn)(uint32_t words);
+
+enum dabrel_error {
+    DABREL_OK = 0,
+    DABREL_E_BUS = -1,        /* a callback reported a failed access */
+    DABREL_E_ID = -2,         /* the ID register does not read 0xDAB7: no Dabrel at this port */
+    DABREL_E_RANGE = -3,      /* value out of the field's range: refused, nothing written */
+    DABREL_E_READONLY = -4,   /* write to a read-only register: refused, nothing written */
+    DABREL_E_NOREG = -5,      /* no register at this address: refused */
+    DABREL_E_ACCESS = -6,     /* the logic reported an access error (ACC_ERR), see dabrel_result.acc_err */
+    DABREL_E_STEP = -7,       /* a training step ended in fail: see dabrel_result.step, .cause */
+    DABREL_E_HANG = -8,       /* a step stayed busy past its own time-out plus the poll allowance */
+    DABREL_E_ARG = -9         /* a null pointer or a bad configuration */
+};
+
+/* Configuration; a zero field keeps the logic's reset default (no access spent on it). */
+struct dabrel_cfg {
+    uint16_t to_step[4];      /* time-outs of steps 1..4, units of 16 word cycles */
+    uint16_t cal_cfg;         /* words per decision of the offset search */
+    uint16_t boost_cfg;       /* words per boost-search window */
+    uint16_t step2_cfg;       /* STEP2_CFG: [7:0] minimum valid error samples / 16, [15:8] settling window */
+    uint16_t cdr_cfg;         /* CDR_CFG: [3:0] integral shift, [7:4] vote bias in step 3 */
+    uint16_t poll_words;      /* word cycles between STATUS polls (0: 16) */
+};
+
+struct dabrel_result {
+    int32_t step;             /* last step run (1..4) */
+    int32_t cause;            /* its cause code (doc/registers.md), 0 when it ended done */
+    int32_t status;           /* the last STATUS read */
+    int32_t acc_err;          /* ACC_ERR when DABREL_E_ACCESS */
+    int32_t reads, writes;    /* accesses spent */
+    int64_t waited_words;     /* word cycles spent in wait() */
+    int32_t polls[4];         /* STATUS polls per step */
+};
+
+/* The whole bring-up, steps 1 to 4. Returns DABREL_OK when step 4 ended locked. */
+int32_t dabrel_train(dabrel_read_fn rd, dabrel_write_fn wr, dabrel_wait_fn wt, const struct dabrel_cfg *cfg,
+                     struct dabrel_result *res);
+
+/* One step (1..4): start it and wait for its end. */
+int32_t dabrel_step(dabrel_read_fn rd, dabrel_write_fn wr, dabrel_wait_fn wt, int32_t step,
+                    const struct dabrel_cfg *cfg, struct dabrel_result *res);
+
+/* Checked register write: the address must exist, be writable, and the value fit its field; then the logic's
+ * ACC_ERR is read back. Returns DABREL_OK or an error; on a refusal nothing is written. */
+int32_t dabrel_write_checked(dabrel_read_fn rd, dabrel_write_fn wr, uint32_t addr, uint32_t value,
+                             struct dabrel_result *res);
+
+/* Text for an error code or a cause code. */
+const char *dabrel_error_text(int32_t error);
+const char *dabrel_cause_text(int32_t cause);
+
+#ifdef __cplusplus
+}
+#endif
+#endif

@@ -25,9 +25,9 @@ design review of the plan.
 | rx_term | padp padn cal outp outn | pads: `{term_res*res_scale}` each to an internal vcm, `{pad_cap*cap_scale}` each to vss; vcm from a divider; series transmission gates pad->out; cal = 1 opens them and ties outp, outn to vcm (R1) |
 | ctle_stage | inp inn outp outn b3 b2 b1 b0 vbn | source-degenerated pair, fixed Rs, binary Cs bank 1:2:4:8 switched by b[3:0] (R2, R5); both stages take the same code; outputs resistively loaded |
 | gain_buf | inp inn outp outn vbn | CML stage; output common mode 0.45 to 0.55 V at tt, drives four slicers |
-| slicer | inp inn thp thn clk q qb trp trn | StrongARM with a threshold pair: q = 1 when (inp - inn) > (thp - thn) + trim offset; evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are the trim current inputs into the integrating nodes |
-| trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn trp trn vbn | signed current DAC (sgn + 7-bit magnitude) sinking its current from trp (sgn = 0) or trn (sgn = 1); range +-5 sigma of the total slicer-input offset, LSB <= 3 mV referred to the slicer input (R11) |
-| thresh_dac | d5 d4 d3 d2 d1 d0 vthp vthn vmid | resistor ladder: vthp = vmid + dlev/2, vthn = vmid - dlev/2, dlev proportional to the code d[5:0]; vmid near the buffer's output common mode |
+| slicer | inp inn thp thn clk q qb trp trn (parameters dvtp dvtn nth=4) | StrongARM with three pairs on one clocked tail: signal (inp, inn), threshold (thp, thn; nth fins: 4 for the data slicers, 8 for the error slicers, which refers vthp - vthn 2:1) and trim (trp, trn; the signal pair's size, 1:1): q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn); evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are gates and must be driven (trim_dac outputs, or tied to vmid) |
+| trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
+| thresh_dac | d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/37 of its current); two R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[5:0]; the error slicers refer it 2:1 |
 | pi | cki ckib ckq ckqb sel_i sel_q th15 ... th0 ck ckb vbn | bench I/Q: rail-to-rail 8 GHz, Q lags I by T/4 = 31.25 ps, 15 ps edges; AC-coupled and slowed to >= 31 ps mixing edges (R8); CML mixer on +-I, +-Q with 16 unit cells; th[j] = 1 steers cell j to the Q pair; sel_i = 1 inverts I, sel_q = 1 inverts Q; ck, ckb rail-to-rail CMOS, complementary, each driving two slicer clocks and one div2 input |
 | div2 | ckin ckinb q qb | static CMOS divide-by-two; q toggles on ckin rising; q, qb complementary |
 | deser_1to2 | din ck q0 q1 | 1:2 demultiplexer: on each rising edge of ck launches the two bits that din carried in the last ck period, q0 the earlier, q1 the later |

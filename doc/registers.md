@@ -1,66 +1,82 @@
 # Dabrel register map and training interface
 
-The register block (`rtl/regs.sv`) holds sixteen-bit registers on a six-bit address, clocked by the host's own clock
-`hclk`. Values reach the word-clock domain (500 MHz, clk2g / 4) and come back through a request/acknowledge
-handshake over two-flop synchronisers (design review R9). The logic's Python reference (`model/logic_ref.py`), the
-training code (`sw/train.c`, through `sw/dabrel_regs.h`) and the cocotb bench all follow this page; its addresses and
-fields are also in `model/regmap.py`, from which `sw/dabrel_regs.h` is generated.
+The register port (`rtl/regs.sv`) runs on the host's own clock `hclk`: sixteen-bit registers on a six-bit address.
+Each access crosses into the word-clock domain (500 MHz, clk2g / 4), where the register file and the logic that
+moves the codes live, and its acknowledge comes back, through two-flop synchronisers each way (design review R9).
+The logic's Python reference (`model/logic_ref.py`), the training code (`sw/train.c`, through `sw/dabrel_regs.h`)
+and the cocotb bench all follow this page; its addresses, fields, reset values and timing constants are also in
+`model/regmap.py`, from which `tools/gen_regs_h.py` generates `sw/dabrel_regs.h`.
 
 ## Port (rx_logic, hclk domain)
 
 | pin | dir | meaning |
 |---|---|---|
-| hclk | in | host clock, asynchronous to the word clock; lowest frequency 100 MHz (the figure the model's access time uses) |
-| hrst_n | in | asynchronous reset of the register block, low active |
-| reg_req | in | the host holds it high with addr / wdata / we stable until reg_ack rises |
-| reg_we | in | 1 write, 0 read |
+| hclk | in | host clock, asynchronous to the word clock; lowest frequency 100 MHz (the figure the access time is stated at) |
+| hrst_n | in | asynchronous reset of the port's handshake (both ends), low active; assert it with rst_n, with reg_req low |
+| reg_req | in | toggled by the host to start an access (two-phase handshake) |
+| reg_we | in | 1 write, 0 read; held with reg_addr and reg_wdata from the toggle until the access completes |
 | reg_addr[5:0] | in | register address |
 | reg_wdata[15:0] | in | write data |
-| reg_ack | out | rises when the access is complete (read data valid); the host then drops reg_req, and reg_ack falls |
-| reg_rdata[15:0] | out | read data, valid while reg_ack is high |
+| reg_ack | out | follows reg_req when the access is complete: reg_ack = reg_req means idle or done |
+| reg_rdata[15:0] | out | a read's value, valid once reg_ack = reg_req |
 
-An access crosses to the word clock and back. Its worst case at the lowest hclk, `T_ACCESS_NS`, is stated in
-`model/regmap.py` from the RTL's synchroniser depth; the model and the training code advance model time by it on
-every read and write (second review, case 4).
+An access: with reg_ack = reg_req, set reg_we, reg_addr, reg_wdata and toggle reg_req; wait until reg_ack equals
+reg_req again. The request crosses two word-clock flops and is served at the next word edge; the acknowledge
+crosses two hclk flops back. Worst case from the toggle to the hclk edge at which the host sees it complete: three
+word cycles and three hclk cycles, 36 ns at 100 MHz; `T_ACCESS_NS` = 40 ns in `model/regmap.py` (20 word cycles).
+The model and the training code advance model time by it on every read and every write (second review, case 4).
+rst_n alone (a lane reset) does not disturb the handshake: an access that comes while the word clock is held waits.
+
+When the access is served: a read returns the values from before that word edge; a write takes effect at that edge,
+over whatever the logic computed there, and is judged (refused or not) on the state from before it.
 
 ## Registers
 
 Codes are unsigned unless named otherwise; a trim word is sign and magnitude (bit 7 sgn, bits 6..0 magnitude;
-sgn = 0 raises the slicer's threshold).
+sgn = 0 raises the slicer's threshold). "Reset" is the value after rst_n.
 
-| addr | name | access | fields |
-|---|---|---|---|
-| 0x00 | ID | RO | 0xDAB7 |
-| 0x01 | CTRL | RW | [0] run (0 holds every loop and the sequencer), [1] prbs31 (0 PRBS7), [2] loop_en (CDR loop outside training), [3] dlev_en (dlev adaptation outside training), [4] checker_en |
-| 0x02 | CMD | WO | write 1..4 to start that training step; 0 aborts; a write while busy is refused |
-| 0x03 | STATUS | RO | [0] busy, [1] done, [2] fail, [6:3] cause, [9:7] step last run, [10] locked (step 4 ended well) |
-| 0x04 | BOOST | RW | [3:0] boost code (CTLE, both stages) |
-| 0x05 | DLEV | RW | [5:0] error-slicer threshold code |
-| 0x06 | TRIM_D0 | RW | [7:0] trim of data slicer D0 (even UIs) |
-| 0x07 | TRIM_D1 | RW | [7:0] data slicer D1 (odd UIs) |
-| 0x08 | TRIM_E0 | RW | [7:0] error slicer E0 |
-| 0x09 | TRIM_E1 | RW | [7:0] error slicer E1 |
-| 0x0A | PI_CODE | RW | [5:0] interpolator code; a write loads the loop's phase when the loop is stopped |
-| 0x0B | CDR_INT | RW | loop integral, signed, in codes per word with the fractional bits of `rtl/cdr_filter.sv` |
-| 0x0C | CDR_CFG | RW | [3:0] integral gain as a right shift, [7:4] the phase detector's vote bias during step 3 (second review, case 1) |
-| 0x0D | TO_STEP1 | RW | time-out of step 1, in units of 16 word cycles |
-| 0x0E | TO_STEP2 | RW | time-out of step 2 |
-| 0x0F | TO_STEP3 | RW | time-out of step 3 |
-| 0x10 | TO_STEP4 | RW | time-out of step 4 |
-| 0x11 | CAL_CFG | RW | words per decision of the offset search |
-| 0x12 | BOOST_CFG | RW | words per boost-search window |
-| 0x13 | STEP2_CFG | RW | [7:0] minimum valid error samples to end step 2, in units of 16 (second review, case 2); [15:8] settling window, words |
-| 0x14 | PRBS_ERR | RO | checker's error count (saturating; cleared by CMD 4 or CTRL checker_en rising) |
-| 0x15 | PRBS_RUN | RO | current run of error-free words (saturating) |
-| 0x16 | WTIME_LO | RO | word-cycle counter since reset, low half |
-| 0x17 | WTIME_HI | RO | high half |
-| 0x3F | ACC_ERR | RO, clears on read | last access error: 0 none, 1 no such register, 2 write to a read-only register, 3 value out of range, 4 write while busy |
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0xDAB7 | |
+| 0x01 | CTRL | RW | 0x0001 | [0] run (0 holds every loop, the searches, the checker and the sequencer, time-outs included), [1] prbs31 (0 PRBS7), [2] loop_en (the CDR loop also outside training), [3] dlev_en (dlev adaptation also outside training), [4] checker_en (the checker counts also outside step 4; rising: its counts clear) |
+| 0x02 | CMD | WO | - | write 1..4 to start that training step; 0 aborts a running step (cause 8); reads 0 |
+| 0x03 | STATUS | RO | 0 | [0] busy, [1] done, [2] fail, [6:3] cause, [9:7] step last run, [10] locked (step 4 ended well) |
+| 0x04 | BOOST | RW | 8 | [3:0] boost code (CTLE, both stages) |
+| 0x05 | DLEV | RW | 0 | [5:0] error-slicer threshold code |
+| 0x06 | TRIM_D0 | RW | 0 | [7:0] trim of data slicer D0 (even UIs) |
+| 0x07 | TRIM_D1 | RW | 0 | [7:0] data slicer D1 (odd UIs) |
+| 0x08 | TRIM_E0 | RW | 0 | [7:0] error slicer E0 |
+| 0x09 | TRIM_E1 | RW | 0 | [7:0] error slicer E1 |
+| 0x0A | PI_CODE | RW | 0 | [5:0] interpolator code; a write loads the loop's phase to the code and a half (refused while the loop runs) |
+| 0x0B | CDR_INT | RW | 0 | loop integral, signed 16-bit, codes per word with `CDR_INT_FRAC` = 10 fractional bits (1 LSB = 2^-10 code a word; +-200 ppm is -+205 LSB); refused while the loop runs |
+| 0x0C | CDR_CFG | RW | 0x0048 | [3:0] integral gain as a right shift ki, 0..10 (the integral moves 2^-ki code a word per word), [7:4] the phase detector's vote bias during step 3 (second review, case 1) |
+| 0x0D | TO_STEP1 | RW | 64 | time-out of step 1, in units of 16 word cycles (1..65535) |
+| 0x0E | TO_STEP2 | RW | 96 | time-out of step 2 |
+| 0x0F | TO_STEP3 | RW | 128 | time-out of step 3 |
+| 0x10 | TO_STEP4 | RW | 64 | time-out of step 4 |
+| 0x11 | CAL_CFG | RW | 0x0408 | [7:0] words per decision of the offset search (1..255), [15:8] settling words after each trim change |
+| 0x12 | BOOST_CFG | RW | 0x1020 | [7:0] words per boost-search window (1..255), [15:8] settling words after each boost step |
+| 0x13 | STEP2_CFG | RW | 0x1840 | [7:0] minimum valid error samples in a settling window, units of 16 (second review, case 2); [15:8] settling window, units of 8 words (1..255) |
+| 0x14 | PRBS_ERR | RO | 0 | checker's bit-error count (saturating; an all-zero or all-one word counts 32; cleared by CMD 4 and by checker_en rising) |
+| 0x15 | PRBS_RUN | RO | 0 | current run of error-free words (saturating) |
+| 0x16 | WTIME_LO | RO | 0 | word cycles since rst_n, low half; reading it latches the high half for WTIME_HI |
+| 0x17 | WTIME_HI | RO | 0 | the high half latched by the last WTIME_LO read |
+| 0x18 | CAUSES | RO | 0 | the last cause of each step: [3:0] step 1, [7:4] step 2, [11:8] step 3, [15:12] step 4 (a step's nibble clears when it starts) |
+| 0x19 | STEP2_LIM | RW | 0x2044 | step 2's settling limits: [3:0] dlev span (codes), [7:4] dlev floor (codes), [15:8] integral span, units of 4 LSB |
+| 0x3F | ACC_ERR | RO, clears on read | 0 | last access error: 0 none, 1 no such register, 2 write to a read-only register, 3 value out of range, 4 write while busy |
+
+Access errors: a refused write changes nothing (nothing already trained is lost). The checks, in this order: 1 an
+address not in the table (a read of one returns 0 and also sets 1); 2 a read-only register; 4 while a step runs
+(anything but CTRL and CMD 0), PI_CODE or CDR_INT while the loop runs, DLEV while dlev adapts; 3 out of range (CTRL
+above 0x1F, CMD above 4, BOOST above 15, DLEV and PI_CODE above 63, TRIM_* above 255, CDR_CFG above 0xFF or ki
+above 10, a time-out of 0, a window of 0 words).
 
 ## Training (steps, time-outs, causes)
 
 The order is the specification's: 1 offset calibration; 2 CDR lock with threshold adaptation at the middle boost code
 (8); 3 the boost search with the loop running; 4 re-convergence, which ends when the PRBS7 checker has seen 256
-error-free words in a row (design review R5). Each step ends done or fail with a cause:
+error-free words in a row (design review R5). A step runs only while CTRL.run is 1; its time-out counts the word
+cycles it has run. Each step ends done or fail with a cause (STATUS; CAUSES keeps one per step):
 
 | cause | meaning |
 |---|---|
@@ -68,11 +84,37 @@ error-free words in a row (design review R5). Each step ends done or fail with a
 | 1 | step 1 time-out |
 | 2 | input not quiet: no trim code changes a slicer's decision (step 1, design review R1) |
 | 3 | step 2 time-out: loop or dlev not settled |
-| 4 | step 2: too few valid error samples (dead input, second review case 2) |
+| 4 | step 2 time-out with too few valid error samples in its last window (dead input, second review case 2) |
 | 5 | step 3: boost at limit (code 0 or 15 reached with the sign unchanged, design review R5) |
 | 6 | step 3 time-out |
 | 7 | step 4 time-out: no run of 256 error-free words |
 | 8 | aborted by CMD 0 |
 
-Step 1 forces dlev to 0 and holds dlev adaptation (second review, case 3) and raises `cal`; the transmitter keeps
-sending (R1). Steps 2 to 4 run with `cal` low and the loop closed.
+**Step 1** raises `cal` (the input isolated and tied to its common mode, R1), forces dlev to 0 and holds dlev
+adaptation (second review, case 3), holds the loop, and zeroes the four trims; the transmitter keeps sending. The
+offset search (`rtl/offset_cal.sv`) runs on all four slicers at once: a decision is the majority of a slicer's 16
+samples a word over CAL_CFG[7:0] words, taken after CAL_CFG[15:8] words of settling; m = the decision at trim 0,
+sgn = 0 if m = 1 else 1; magnitude bits 6 down to 0 are each kept if the decision is still m; a last decision at
+magnitude 127 that still equals m means no code changes it: cause 2. Nine decisions: 9 x 12 = 108 words at the
+defaults.
+
+**Step 2** sets boost 8 and starts the loop and dlev adaptation, which stay on after steps 2 to 4 until step 1
+starts again (CTRL's loop_en and dlev_en keep them on also then, except during step 1). dlev moves one code a 4-word
+window on the sign of the error samples (an error sample counts only where its bit was decided 1). The step ends
+done at the end of the first window of STEP2_CFG[15:8] x 8 words (192 at reset) in which dlev spans at most
+STEP2_LIM[3:0] codes and stays at or above STEP2_LIM[7:4], the integral spans at most STEP2_LIM[15:8] x 4 LSB, and
+at least STEP2_CFG[7:0] x 16 valid error samples came in; at its time-out the cause is 4 if the last window had too
+few valid samples, else 3.
+
+**Step 3** biases the phase detector's vote by CDR_CFG[7:4] (the loop then holds h1 below h-1, so that h1's sign can
+change: second review, case 1) and searches the boost code on h1 = the sum over a window of [d_k = 1] e_k d_(k-1)
+(BOOST_CFG[7:0] words after BOOST_CFG[15:8] settling words at each code): the first window's sign is the direction;
+boost steps one code a window while the sign holds and the search ends at the code where it changes (or is zero);
+code 0 or 15 reached with the sign unchanged ends the step with cause 5.
+
+**Step 4** clears the checker's counts and ends done, with STATUS.locked, when 256 error-free words have come in a
+row; an all-zero or all-one word counts as errors (second review, case 2).
+
+Budget at the defaults (the specification's 5 us from reset release is 2,500 word cycles): step 1 108 words; step 2
+the loop's pull-in (up to 32 codes at one code a word) and dlev's (one code a 4-word window) plus one 192-word
+window; step 3 up to 8 steps of 48 words; step 4 256 words; each register access 20 words.

@@ -1,0 +1,35 @@
+# Front end, interpolator, bias: design notes (frontend)
+
+**Fixed for the slicer's replica (written 2026-12-20 10:40 UTC, kept fixed from 11:45 UTC on):** gain_buf keeps its
+load, RL = 285 Ohm x res_scale per side; its tails change from 76 to 74 fins of nmos_lvt per side, mirrored from vbn
+(the bias leaf's 2-fin diode at 20 uA), i.e. a tail ratio of 37:1 to the diode (was 38:1); its input pair goes from
+160 to 240 fins of nmos_slvt (lower Vgs: more tail headroom, which raises each tail's current by about 2.6 % through
+the mirror's output conductance, so the 74 fins carry what 76 carried before); Rs stays 150 Ohm x res_scale. Output
+common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2026-12-20): 0.498 V tt, 0.444 V ss,
+0.557 V ff; tail Vds 0.283 / 0.231 / 0.348 V. The figures per corner also stand in gain_buf's header.
+
+## Front end (rx_term, ctle_stage, gain_buf, bench ctle)
+
+- **The CTLE's and the buffer's tails sat at the edge of saturation at ss.** Seen (first-light review; own op of
+  rx_term -> two ctle_stage -> gain_buf at ss, 2026-12-20): tail Vds 0.201 / 0.190 / 0.192 V (stage 1, stage 2,
+  buffer) against a tail Vdsat of 0.183 V; over a +-0.225 V swing at 1 GHz stage 1's low-side tail fell to 0.139 V,
+  and to 0.126 V at a 0.25 V DC input. Cause: 192-fin input pairs at 4.4 uA/fin need Vgs 0.27 V, taken from a
+  0.475 V input common mode, and 220 Ohm loads drop 0.215 V at ss (R +15 %, current nearly constant), so stage 2
+  and the buffer saw 0.46 V at their inputs. Tried first: tails at a quarter of the current density (a local wide
+  diode) -- a mirror's current between 0.15 and 0.2 V of Vds is set by its output conductance, not its Vdsat: at
+  0.15 V it kept 0.87 of its 0.3 V current against 0.83 at the lane's density (own mirror sweep, ss), too little
+  for four extra devices a stage. Fix: wider input pairs at a lower density (384 fins in each stage, Vgs 0.23 V at
+  tt; 240 in the buffer, 0.247 V), 200 Ohm stage loads, tails cut to 88 and 74 fins to stay inside the power
+  budgets (the higher Vds raises a tail's current through that same output conductance). Tail Vds at ss now 0.247 /
+  0.250 / 0.231 V; stage 1's tail stays at or above 0.173 V over the +-0.225 V swing.
+- **A wider pair with the same Rs is less linear, not more.** With 384-fin pairs and Rs still 500 Ohm, stage 1's
+  fundamental at +-0.225 V and 1 GHz fell to 0.936 / 0.915 of its small-signal gain at ss (codes 0 / 15; first cut
+  0.945 / 0.928). Cause: the pair's linear range is about I_tail x (Rs + 2/gm); a larger gm shrinks 2/gm and steers
+  more of the tail at the same input. Fix: Rs 550 Ohm: 0.944 / 0.923 at ss, 0.970 / 0.958 at tt, 0.975 / 0.968 at
+  ff. It also lowers the DC gain (two stages -7.99 dB at tt, was -6.0) and raises the top code's peaking (21.54 dB
+  at tt, 20.15 dB at ss, 19.99 dB at ff; ctle_peaking asks 12 dB at ss); the buffer's larger pair gives back
+  about 1 dB. PRBS7 through the channel at the buffer output (own runs, scratch eye deck with four slicer loads,
+  2026-12-20), eye height x width: tt code 8 378 mV x 0.88 UI (first cut 402 mV x 0.90 UI), code 15 391 mV x
+  0.75 UI; ss code 8 366 mV x 0.85 UI, code 15 379 mV x 0.74 UI; ff code 8 329 mV x 0.91 UI. Runs: scratch decks
+  in /tmp/dabrel/frontend/exp and /eye, and bench ctle at tt, ss and ff (benches/crossed.py tt|ss|ff deck
+  benches/ctle.sp), 2026-12-20.
