@@ -28,11 +28,11 @@ let i3 = -i(vd3)*1e6
 echo "mirror2_ua_vds0p20 = $&i1"
 echo "mirror2_ua_vds0p35 = $&i2"
 echo "mirror2_ua_vds0p50 = $&i3"
-let vfinal = v(vbn)
+set vfinal = "$&v(vbn)"
 let p = 20e-6*v(vdd)*1e6
 echo "bias_power_uw = $&p"
 tran 5p 6n 0 5p
-let dv = abs(v(vbn) - vfinal)
+let dv = abs(v(vbn) - $vfinal)
 meas tran tlast when dv=1e-3 fall=last
 let settle = (tlast - 1e-9)*1e9
 echo "vbn_settle_ns = $&settle"

@@ -28,6 +28,7 @@ The specification's run (the review of first light, F5):
 Figures are printed as `name = number`; a failed simulation exits non-zero and prints no figure from it.
 """
 import argparse
+import datetime
 import math
 import re
 import subprocess
@@ -50,12 +51,12 @@ LANE_ALLOWANCE_UI = 24  # pad -> capture at the 1:8 output: 15.8 UI measured at 
                         # bench's solver study), plus a byte; the run prints the latency it measured and the tail
                         # left after the last checked bit's capture, and a bit not captured counts as an error
 CLOCK_START = blockruns.CLOCK_START  # first rising edge of the bench's I clock at vdd/2 (the model's reference too)
-# Solver (the lane bench's solver study, doc/notes.md): gear with KLU, a 3 ps step cap, and the transient's own
+# Solver (the lane bench's solver study, doc/notes.md): gear with KLU, a 2 ps step cap, and the transient's own
 # truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1):
-# the same decisions as gear with the default solver, a 1 ps cap and trtol 1, the slicer inputs within 8.8 mV and
-# the ck edges within 0.65 ps, for 53 % less CPU
+# the same decisions as gear with the default solver, a 1 ps cap and trtol 1, the slicer inputs within 4.3 mV and
+# the ck edges within 0.32 ps, for 42 % less CPU (a 3 ps cap stopped with "timestep too small" at a ck edge)
 SOLVER = ".options method=gear klu xtrtol=7"
-TMAX = 3e-12
+TMAX = 2e-12
 
 
 def bus(name, width, value):
@@ -153,14 +154,19 @@ def code_for_phase(delays, t_best, ui, idle=IDLE_UI, aperture=0.0):
     return min(delays, key=miss)
 
 
-def choose(setup, boosts=range(16), channel=True, channel_path=CHANNEL):
-    """The bench's own start state from block runs: boost, interpolator code, dlev code, main cursor, opening."""
+def choose_phase(setup, boosts=range(16), channel=True, channel_path=CHANNEL):
+    """Boost (widest peak-distortion opening), the interpolator code at the pulse's best phase, main cursor, opening."""
     responses, dt, ui = blockruns.pulse_responses(setup, list(boosts), channel, channel_path)
     scored = {code: peak_distortion(r, dt, ui) for code, r in responses.items()}
     boost = max(scored, key=lambda c: scored[c][0])
     opening, t_best, main_cursor = scored[boost]
     delays = blockruns.pi_delays(setup, list(range(0, 64, 2)))
-    code = code_for_phase(delays, t_best, ui)
+    return boost, code_for_phase(delays, t_best, ui), main_cursor, opening
+
+
+def choose(setup, boosts=range(16), channel=True, channel_path=CHANNEL):
+    """The bench's own start state from block runs: boost, interpolator code, dlev code, main cursor, opening."""
+    boost, code, main_cursor, opening = choose_phase(setup, boosts, channel, channel_path)
     table = blockruns.dlev_table(setup)  # the error threshold per code, referred through an error slicer
     dlev = min(table, key=lambda c: abs(table[c] - main_cursor))
     return boost, code, dlev, main_cursor, opening
@@ -511,8 +517,8 @@ def main():
 
     png = setup.folder / "eye.png"
     plot_eye(png, (t, v), start, ui_tx, tau, indices,
-             f"Dabrel lane at {setup.corner}, +{ppm:g} ppm, CDR closed: boost {state['boost']}, "
-             f"{len(indices)} bits, eye {1e3 * height:.0f} mV x {width:.2f} UI", traj)
+             f"bench lane, {setup.corner}, {datetime.date.today()}: +{ppm:g} ppm, CDR closed, boost {state['boost']},\n"
+             f"{len(indices)} bits, eye {1e3 * height:.0f} mV x {width:.2f} UI, errors {errors}", traj)
     if args.plot:
         Path(args.plot).write_bytes(png.read_bytes())
 

@@ -15,7 +15,8 @@ that registers the 32-bit word holding it. Two parts, added:
    (nth = 8), at vmid too. The bench transmitter drives the pads directly through its 50 Ohm (the
    channel is before the pad and not part of the latency): electrical idle, then PRBS7; the run starts from rest
    (uic, supply ramp), as the lane bench does, and lasts 11.5 ns, since the interpolator's clocks start only after
-   4.5 ns (tt) to 7.8 ns (ss); every byte captured once the divider chain runs is checked (at least MIN_BYTES).
+   3.2 ns (ff) to 7.8 ns (ss); every byte captured once the divider chain runs and after SETTLE_S (5 ns, the front
+   end's settling from rest) is checked, at least MIN_BYTES of them.
    The bytes are read at clk2g falling (the logic's capture) and aligned to the bits sent; every bit sent has a start
    time at the pad: its transmitter boundary plus the delay to the pads' differential zero crossing, measured in the
    run (pad_delay_ps). For each checked byte: analog = capture edge - start of its q0 bit at the pad (q0 is the
@@ -24,7 +25,9 @@ that registers the 32-bit word holding it. Two parts, added:
    the figure is referred to the middle of the bit's UI at the slicer inputs (the slicer inputs' zero crossing after
    each pad crossing, pad_to_slicer_ps, plus half a UI) by taking off the sampling edge's offset from it (printed,
    sample_offset_ps, positive when this run samples late); every checked byte must be decided right at the phase that
-   ran.
+   ran. When the first run samples more than a quarter UI from the centre, or decides a byte wrong, a second run
+   moves the transmitter by the measured offset (tx_shift_ps), as the CDR would move the clocks; only that run
+   counts (the first run's offset and errors are printed).
 2. RTL, the capture edge to the registering edge: rtl/rx_capture.sv (contract 2's ports) in Icarus with
    benches/latency_tb.sv, which counts the clk2g cycles from each byte's capture (clk2g falling) to the clkw rising
    edge that registers its word, per byte position; byte 0 (bits 7:0, the earliest) waits longest.
@@ -58,6 +61,8 @@ RUN_UI = 168        # PRBS7 bits sent: from rest the interpolator's clocks start
                     # 4.50 ns at tt and 7.77 ns at ss, this bench, 2026-12-20), so the run lasts 11.5 ns and checks
                     # every byte captured once the divider chain runs (from its third clk2g falling edge on)
 MIN_BYTES = 4       # fewer checked bytes than this: the run proves nothing, the bench fails
+SETTLE_S = 5.0e-9   # no byte captured before this is checked: from rest the front end and the slicers settle in
+                    # about 4.7 ns (ff: the clocks run from 3.2 ns on, the bytes are right from 4.73 ns, 2026-12-20)
 STEP_CAP = "2p"     # largest time step: total_ns within 4 ps of a 1 ps run at tt (doc/notes/deser.md)
 BOOST = 8           # the middle boost code
 PI_CODE = 0
@@ -147,42 +152,33 @@ def rtl_cycles(folder):
     return [float(found[f"cycles_byte{k}"]) for k in range(4)]
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--wire-scale", type=float, default=None)
-    ap.add_argument("--folder", default=None)
-    ap.add_argument("--reuse", action="store_true", help="analyse the folder's last latency.raw again (no simulation)")
-    args = ap.parse_args()
-    setup = Setup.from_environment(args.corner, folder=args.folder or f"/tmp/dabrel/deser/latency_{args.corner}")
-    if args.wire_scale is not None:
-        setup.header = re.sub(r"(?m)^\.param wire_scale=\S+$", f".param wire_scale={args.wire_scale:g}", setup.header)
-        setup.params["wire_scale"] = args.wire_scale
+def transient(setup, cm, shift, name, reuse=False):
+    """The receive path's run with the transmitter's start moved by `shift` (s); returns raw, bits, start."""
     p = setup.params
-    vdd = p["vdd"]
     ui = 1.0 / p["data_rate"]
-    try:
-        cycles = rtl_cycles(setup.folder)
-        cm = pad_cm(setup)
-        nbits = RUN_UI
-        bits = transmitter.prbs7(nbits)
-        start = IDLE_UI * ui
-        stop = start + nbits * ui
-        saved = " ".join(["v(padp)", "v(padn)", "v(sp)", "v(sn)", "v(ck)", "v(ckb)", "v(clk2g)"] +
-                         [f"v(d{k})" for k in range(8)])
-        body = ["Vdd vdd 0 pwl(0 0 100p {vdd})", "Iref vdd iref 20u",
-                transmitter.sources(bits, ui, start, p, cm=cm), "Rpadp txp padp 0.001", "Rpadn txn padn 0.001",
-                clock_sources(p), receive_path(), ".options method=gear", ".control", "set filetype=binary",
-                f"save {saved}", f"tran 0.5p {stop:.6e} 0 {STEP_CAP} uic", f"write latency.raw {saved}",
-                "echo dabrel_end_of_run", ".endc"]
-        level = (ROOT / "blocks" / "deser_1to8.sp").read_text()  # the one level it needs (rx_lane is not instantiated)
-        if not args.reuse:
-            setup.run("latency", setup.deck("latency: pad to the 1:8 output", level + "\n" + "\n".join(body),
-                                            levels=False), minutes=30)
-    except SimFailed as err:
-        print(f"latency bench stopped: {err}", file=sys.stderr)
-        raise SystemExit(1)
-    raw = read_raw(setup.folder / "latency.raw")
+    bits = transmitter.prbs7(RUN_UI)
+    start = IDLE_UI * ui + shift
+    stop = IDLE_UI * ui + RUN_UI * ui
+    saved = " ".join(["v(padp)", "v(padn)", "v(sp)", "v(sn)", "v(ck)", "v(ckb)", "v(clk2g)"] +
+                     [f"v(d{k})" for k in range(8)])
+    body = ["Vdd vdd 0 pwl(0 0 100p {vdd})", "Iref vdd iref 20u",
+            transmitter.sources(bits, ui, start, p, cm=cm), "Rpadp txp padp 0.001", "Rpadn txn padn 0.001",
+            clock_sources(p), receive_path(), ".options method=gear", ".control", "set filetype=binary",
+            f"save {saved}", f"tran 0.5p {stop:.6e} 0 {STEP_CAP} uic", f"write {name}.raw {saved}",
+            "echo dabrel_end_of_run", ".endc"]
+    level = (ROOT / "blocks" / "deser_1to8.sp").read_text()  # the one level it needs (rx_lane is not instantiated)
+    if not reuse:
+        setup.run(name, setup.deck("latency: pad to the 1:8 output", level + "\n" + "\n".join(body), levels=False),
+                  minutes=30)
+    return read_raw(setup.folder / f"{name}.raw"), bits, start
+
+
+def analyse(setup, raw, bits, start):
+    """Bytes, their alignment and the parts of the latency for each checked byte (see the module's text);
+    None when fewer than MIN_BYTES bytes were captured after the clocks started."""
+    vdd = setup.params["vdd"]
+    ui = 1.0 / setup.params["data_rate"]
+    nbits = len(bits)
     t = raw["time"]
     half = vdd / 2
 
@@ -198,6 +194,7 @@ def main():
     cap = crossings(t, raw["v(clk2g)"], half, rising=False)
     cap = cap[2:]                                  # the divider chain's first edges
     cap = cap[cap > start + 16 * ui]               # the first bits have reached the 1:8 output
+    cap = cap[cap > SETTLE_S]                      # the lane has settled from rest
     vals = np.array([[np.interp(e, t, raw[f"v(d{k})"]) for k in range(8)] for e in cap])
     got = (vals > half).astype(np.int8)
     marginal = int(np.count_nonzero((vals > 0.2 * vdd) & (vals < 0.8 * vdd)))
@@ -217,8 +214,7 @@ def main():
         if best is None or err < best[0] or (err == best[0] and ok.sum() > best[2].sum()):
             best = (err, base, ok)
     if best is None:
-        print(f"latency bench stopped: fewer than {MIN_BYTES} bytes captured after the clocks started", file=sys.stderr)
-        raise SystemExit(1)
+        return None
     errors, base, ok = best
     first = base + 8 * np.arange(len(cap))
 
@@ -250,16 +246,63 @@ def main():
         offset = sample - centre                   # positive: this run samples later than the eye's centre
         rows.append((e - t_pad - offset, sample - t_pad - offset, launch - sample, e - launch, e - settle, offset))
     rows = np.array(rows)
+    return {"pad_delay": pad_delay, "front": front, "errors": errors, "marginal": marginal, "bytes": int(ok.sum()),
+            "rows": rows}
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--wire-scale", type=float, default=None)
+    ap.add_argument("--folder", default=None)
+    ap.add_argument("--reuse", action="store_true", help="analyse the folder's last runs again (no simulation)")
+    args = ap.parse_args()
+    setup = Setup.from_environment(args.corner, folder=args.folder or f"/tmp/dabrel/deser/latency_{args.corner}")
+    if args.wire_scale is not None:
+        setup.header = re.sub(r"(?m)^\.param wire_scale=\S+$", f".param wire_scale={args.wire_scale:g}", setup.header)
+        setup.params["wire_scale"] = args.wire_scale
+    p = setup.params
+    ui = 1.0 / p["data_rate"]
+    level = (ROOT / "blocks" / "deser_1to8.sp").read_text()
+    try:
+        cycles = rtl_cycles(setup.folder)
+        cm = pad_cm(setup)
+        # first run: the transmitter's start as it falls; if its sampling edges lie more than a quarter UI from the
+        # eye's centre or a byte is wrong, a second run moves the transmitter by the measured offset, as the CDR
+        # would move the clocks, and only the second run counts
+        shift = 0.0
+        res = analyse(setup, *transient(setup, cm, shift, "latency", args.reuse))
+        if res is None or res["errors"] or res["marginal"] or abs(res["rows"][:, 5].mean()) > ui / 4:
+            if res is not None:
+                print(f"first_run_offset_ps = {res['rows'][:, 5].mean() * 1e12:.1f}")
+                print(f"first_run_byte_errors = {res['errors']}")
+                shift = float(np.round(res["rows"][:, 5].mean() * 2e12) / 2e12)
+            else:
+                shift = ui / 2
+            saved_shift = setup.folder / "latency_centred.shift"   # --reuse analyses the run with the shift it had
+            if args.reuse and saved_shift.exists():
+                shift = float(saved_shift.read_text())
+            elif not args.reuse:
+                saved_shift.write_text(f"{shift:.6e}\n")
+            res = analyse(setup, *transient(setup, cm, shift, "latency_centred", args.reuse))
+    except SimFailed as err:
+        print(f"latency bench stopped: {err}", file=sys.stderr)
+        raise SystemExit(1)
+    if res is None:
+        print(f"latency bench stopped: fewer than {MIN_BYTES} bytes captured after the clocks started", file=sys.stderr)
+        raise SystemExit(1)
+    rows, errors, marginal = res["rows"], res["errors"], res["marginal"]
     worst = float(rows[:, 0].max())
     rtl_ns = cycles[0] * (8 * ui) * 1e9            # the clk2g period is 8 UI
     print(f"corner = {setup.corner}")
     print(f"netlist_sha1 = {hashlib.sha1((setup.leaves + level).encode()).hexdigest()[:12]}")
     print(f"wire_scale = {p['wire_scale']:g}")
-    print(f"bytes_checked = {int(ok.sum())}")
+    print(f"tx_shift_ps = {shift * 1e12:.1f}")
+    print(f"bytes_checked = {res['bytes']}")
     print(f"byte_errors = {errors}")
     print(f"marginal_bits = {marginal}")
-    print(f"pad_delay_ps = {pad_delay * 1e12:.1f}")
-    print(f"pad_to_slicer_ps = {front * 1e12:.1f}")
+    print(f"pad_delay_ps = {res['pad_delay'] * 1e12:.1f}")
+    print(f"pad_to_slicer_ps = {res['front'] * 1e12:.1f}")
     print(f"sample_offset_ps = {rows[:, 5].mean() * 1e12:.1f}")
     print(f"pad_to_sample_ns = {rows[:, 1].max() * 1e9:.4f}")
     print(f"sample_to_launch_ns = {rows[:, 2].max() * 1e9:.4f}")

@@ -5,39 +5,47 @@ The specification's offset: input-referred at the slicer, every CTLE and slicer 
 threshold offset of vt_sigma (the corner parameter) from a seeded generator, trimmed at the middle boost code (8)
 by the search the logic runs, measured at every one of the 16 boost codes; the worst slicer, code and sample is the
 figure. ASAP7 has no mismatch model, so the bench draws the offsets itself and hands them to the leaves' dvtp/dvtn
-parameters (the same instance parameters that rx_lane exposes as dvt_c1p ... dvt_e1n).
+parameters (the instance parameters that rx_lane exposes as dvt_c1p ... dvt_e1n).
 
 A sample is one lane's analog front end as rx_lane builds it: bias, rx_term with cal high (isolated, outputs tied
-to vcm), two ctle_stage, gain_buf, and four slicers with their trim DACs (D0, E0 on ck, D1, E1 on ckb), with the
-level's wire loads on the nets between blocks. The threshold DAC is at dlev = 0, as offset calibration forces it:
-its three outputs (vmid for the data slicers' threshold pair, vthp and vthn for the error slicers') are taken from
-its own operating point at the corner and applied as ideal sources (one DAC a sample would add a quarter to the
-transient's cost; its kickback ripple is left out, see the design notes).
+to vcm), two ctle_stage, gain_buf, and four slicers (D0, E0 on ck, D1, E1 on ckb; the error slicers with the
+level's own instance parameters), with the level's wire loads on the nets between blocks. The threshold DAC is at
+dlev = 0, as offset calibration forces it: its outputs (vmid, vthp, vthn) come from its own .op at the corner and
+are applied as ideal sources. The trim DAC is a static circuit (no current reaches the slicer): its settled outputs
+at all 256 words come from its .op, and the slicers' trim gates are driven by ideal sources at those voltages; the
+anchors of run 2 measure the same words with the real DAC held at its word, and print the difference.
 
-Runs (one ngspice a time, one thread; the shared-library ngspice, so that one transient carries every step):
-  1. chain: one .op deck with every sample's bias, rx_term, CTLE and buffer, re-solved at each of the 16 boost codes
-     (alter on the shared boost sources): the differential DC at the slicer inputs, Voc[sample, code].
-  2. trim (R11, F3): a transient of 256 nominal slicers, one for each trim word (sgn, magnitude 0..127), each
-     finding its own threshold by bisection on a differential test voltage in series with its inputs, one
-     decision a clock cycle: the threshold per code, the step per code over the whole range, both signs, the
-     range, monotonicity.
-  3. mismatch: a transient of all samples at boost code 8 (four slicers each). Each slicer runs the logic's
-     search (contract of the offset search: m at trim 0, sign from m, bits 6..0 kept while the decision stays m,
-     the check at magnitude 127 for "input not quiet"), one decision a step, then finds its trimmed threshold
-     (the test voltage at which its decision flips) by bracketing and bisection, then, back at trim 0, its
-     untrimmed threshold the same way. The offset at code k is that threshold minus the chain's change of DC
-     from code 8 to code k (run 1): o_k = t - (Voc_k - Voc_8).
-  4. leakage (R1): one sample behind the channel with the bench transmitter sending PRBS7 from the start, cal
-     high: the differential residual at the slicer inputs (peak to peak, after the channel's delay) and the trim
-     that the search finds while it sends, against the quiet run's trim for the same sample.
+Runs (one ngspice at a time, one thread; the shared-library ngspice, so that one transient carries every step):
+  0. The threshold DAC's .op at dlev 0; the trim DAC's .op at every word; the trim DAC's settling after six word
+     changes (printed against the logic's settling window).
+  1. chain: one .op deck with every sample's bias, rx_term, CTLE and buffer, solved again at each of the 16 boost
+     codes (alter on the shared boost sources): the differential DC at the slicer inputs, Voc[sample, code].
+  2. trim (R11, F3): a nominal slicer's threshold, found by bisection on a differential test voltage in series with
+     its inputs, at 18 anchor words (magnitudes 0, 16, ..., 112, 127, both signs), with the real trim DAC and again
+     with ideal trim sources. Every word's threshold is the slicer's transfer from trim voltage to threshold (a
+     monotone cubic through the anchors) at the DAC's own output for that word, so each code's step carries the
+     DAC's measured step: the step per code over the whole range, both signs, the range, monotonicity.
+  3. mismatch: one stepped transient of all samples at boost code 8. Each slicer runs the logic's search (the
+     contract of the offset search: m at trim 0, sign from m, bits 6..0 kept while the decision stays m, the check
+     at magnitude 127 for "input not quiet"), then finds its trimmed threshold (the test voltage at which its
+     decision flips) by bracketing from zero and bisecting. The offset at code k is that threshold minus the chain's
+     change of DC from code 8 to code k (run 1): o_k = t - (Voc_k - Voc_8). The untrimmed offset is the trimmed
+     threshold minus the trim that run 2 gives the word found (or, with --untrim-cycles, measured at trim 0).
+  4. leakage (R1): sample 0 behind the channel, cal high, the bench transmitter sending PRBS7, and the same deck with
+     the transmitter idle: the difference at the CTLE input and at the slicer inputs before the search begins, and
+     the trims that the two searches find.
 
-A decision is read from q and qb at the middle of the slicer's precharge, when the NAND latch holds it; a q or qb
-not at CMOS levels (10 % / 90 % of vdd) there is an undecided slicer and fails the bench. Codes and test voltages
-change 10 ps after the slicer's clock has fallen (through 5 ps RC edges on the bench's control lines), so each
-decision sees its step's settings for the last 35 ps of precharge; the first cycle of every run is discarded.
+A step's decision: its settings (trim word, test voltage) change 10 ps after the slicer's clock has fallen,
+through 5 ps RC edges on the bench's control lines; the slicer then decides `--count` times (default 2) after
+`--settle` discarded decisions (default 0), and the step's decision is 1 only if every counted one is 1 (the logic's
+majority over a word, in which a tie decides 0). Near its threshold a slicer's decisions alternate from cycle to
+cycle (its decision memory; a transient has no noise), so a single decision is not the logic's decision (design
+notes). A decision is read from q and qb at the middle of the slicer's precharge; a q or qb not at CMOS levels (10 %
+/ 90 % of vdd) there is an undecided slicer and fails the bench.
 
-Prints `name = number`: offset rows (trimmed_mv, untrimmed_mv, samples), the residual per boost code, R11's trim
-figures, R1's leakage, and cpu_s. Exits non-zero when a simulation fails or a slicer stays undecided.
+Prints `name = number`: the offset rows (trimmed_mv, untrimmed_mv, samples), the residual per boost code (R2), R11's
+trim figures, R1's leakage, and cpu_s. Exits non-zero when a simulation fails, a slicer stays undecided or a
+threshold is not bracketed.
 Run by hand: python3 benches/offset.py --corner tt [--samples 100] [--folder /tmp/...].
 """
 import argparse
@@ -578,9 +586,9 @@ def stepped_run(sp, setup, period, vth, plan, cycles, tstep, boost=MID_CODE, ext
 
 def trim_words(stride=1):
     """Every trim word in the order of its threshold: sgn 1 from magnitude 127 down to 1, the two zero words
-    (sgn 0 and sgn 1), sgn 0 from 1 up to 127. stride > 1 keeps every stride-th magnitude (development only)."""
+    (sgn 1, then sgn 0), sgn 0 from 1 up to 127. stride > 1 keeps every stride-th magnitude (development only)."""
     mags = [m for m in range(1, 128) if m % stride == 0 or m == 127]
-    return [1 << 7 | m for m in reversed(mags)] + [0, 1 << 7] + mags
+    return [1 << 7 | m for m in reversed(mags)] + [1 << 7, 0] + mags
 
 
 def dac_levels(sp, setup, vmid):
@@ -678,23 +686,27 @@ def run_trim_curve(sp, setup, period, vth, span, cycles, tstep, levels, settle=1
                 (twin if g >= half else real)[anchors[k]] = (val, (hi - lo) if lo is not None and hi is not None
                                                              else np.nan)
     vt = {w: levels[w][0] - levels[w][1] for w in words}
-    diff = [abs(real[w][0] - twin[w][0]) for w in anchors]
-    print(f"trim anchors: {len(anchors)} words through the slicer, real trim DAC against ideal sources at its .op "
-          f"outputs: largest difference {np.nanmax(diff) * 1e3:.3f} mV (bisection step "
-          f"{np.nanmax([real[w][1] for w in anchors]) * 1e3:.3f} mV)")
-    pts = sorted((vt[w], real[w][0]) for w in anchors if not np.isnan(real[w][0]))
-    bad = [w for w in anchors if np.isnan(real[w][0])]
-    xs, ys = [], []
-    for x, y in pts:                     # the two zero words share a voltage: keep one point per voltage
-        if xs and abs(x - xs[-1]) < 1e-7:
-            continue
-        xs.append(x)
-        ys.append(y)
-    if len(xs) < 4:
-        raise SimError("trim curve: fewer than four anchors bracketed")
-    transfer = PchipInterpolator(xs, ys, extrapolate=False)
-    curve = [(w, float(transfer(vt[w])), real.get(w, (np.nan,))[0]) for w in words]
-    return curve, und + len(bad), vt
+    print("trim anchors through the slicer (mV): word, DAC output trp - trn, threshold with the real DAC, with ideal "
+          "sources at its .op outputs, difference")
+    for w in anchors:
+        print(f"  {signed(w):5d}{'s' if w == 1 << 7 else ' '} {vt[w] * 1e3:8.2f} {real[w][0] * 1e3:8.2f} "
+              f"{twin[w][0] * 1e3:8.2f} {(real[w][0] - twin[w][0]) * 1e3:6.2f}")
+    step = np.nanmax([real[w][1] for w in anchors] + [twin[w][1] for w in anchors])
+    print(f"  bisection step {step * 1e3:.3f} mV")
+    bad = [w for w in anchors if np.isnan(real[w][0]) or np.isnan(twin[w][0])]
+    # one smooth transfer a sign: trim voltage -> threshold, and the real DAC's shift against ideal sources
+    transfer, shift = {}, {}
+    for sgn in (0, 1):
+        pts = sorted((vt[w], real[w][0], real[w][0] - twin[w][0]) for w in anchors
+                     if w >> 7 == sgn and not (np.isnan(real[w][0]) or np.isnan(twin[w][0])))
+        if len(pts) < 4:
+            raise SimError(f"trim curve: fewer than four anchors bracketed at sign {sgn}")
+        xs = [x for x, _, _ in pts]
+        transfer[sgn] = PchipInterpolator(xs, [y for _, y, _ in pts], extrapolate=False)
+        shift[sgn] = PchipInterpolator(xs, [d for _, _, d in pts], extrapolate=False)
+    curve = [(w, float(transfer[w >> 7](vt[w])), real.get(w, (np.nan,))[0]) for w in words]
+    correction = {w: float(shift[w >> 7](vt[w])) for w in words}
+    return curve, und + len(bad), vt, correction
 
 
 def signed(word):
@@ -710,7 +722,7 @@ def main():
                     help="channel netlist with channel/channel.sp's ports, for the leakage run")
     ap.add_argument("--tstep", type=float, default=4e-12, help="transient maximum step (s)")
     ap.add_argument("--warmup", type=int, default=0, help="extra discarded steps at the start of the mismatch run")
-    ap.add_argument("--settle", type=int, default=1, help="decisions discarded after every change of settings")
+    ap.add_argument("--settle", type=int, default=0, help="decisions discarded after every change of settings")
     ap.add_argument("--count", type=int, default=2,
                     help="decisions counted a step: 1 only if all are 1 (the logic's majority, a tie decides 0)")
     ap.add_argument("--res-cycles", type=int, default=4, help="decisions for each trimmed threshold")
@@ -718,6 +730,7 @@ def main():
                     help="decisions for each untrimmed threshold (0: untrimmed from the trimmed one and the trim curve)")
     ap.add_argument("--trim-cycles", type=int, default=12, help="bisection steps for each anchor of the trim curve")
     ap.add_argument("--trim-span", type=float, default=0.512, help="the trim curve's bisection bracket, +- volts")
+    ap.add_argument("--chunk", type=int, default=10, help="samples a stepped transient (the mismatch run)")
     ap.add_argument("--skip", default="", help="comma list of runs to skip: trim, mismatch, leak (development only)")
     args = ap.parse_args()
     t0 = time.time()
@@ -736,18 +749,18 @@ def main():
         print(f"threshold DAC at dlev 0: vmid {vth[0]:.4f} V, vthp - vthn {1e3 * (vth[1] - vth[2]):.3f} mV")
         levels = dac_levels(sp, setup, vth[0])
         settle_s = dac_settling(sp, setup, vth[0], levels)
-        trim_curve = None
+        trim_curve, correction = None, None
         if "trim" not in skip:
             c0 = cpu_seconds()
-            curve, und, vt = run_trim_curve(sp, setup, period, vth, args.trim_span, args.trim_cycles, args.tstep,
-                                            levels, args.settle, args.count)
+            curve, und, vt, correction = run_trim_curve(sp, setup, period, vth, args.trim_span, args.trim_cycles,
+                                                        args.tstep, levels, args.settle, args.count)
             failed += und
             trim_curve, nb = report_trim(curve, vt, settle_s)
             failed += nb
             print(f"trim curve run: cpu {cpu_seconds() - c0:.0f} s")
         if "mismatch" not in skip:
             c0 = cpu_seconds()
-            bad, quiet_words, dvt0 = run_mismatch(sp, setup, args, period, vth, trim_curve, levels)
+            bad, quiet_words, dvt0 = run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction)
             failed += bad
             print(f"mismatch run: cpu {cpu_seconds() - c0:.0f} s")
         if "leak" not in skip:
@@ -779,10 +792,10 @@ def report_trim(curve, vt, settle_s):
         print(f"  magnitude {m:3d}: sgn 0 {vt[wp] * 1e3:8.2f} -> {thr[words.index(wp)] * 1e3:8.2f}   "
               f"sgn 1 {vt[wn] * 1e3:8.2f} -> {thr[words.index(wn)] * 1e3:8.2f}")
     steps = np.diff(thr)
-    real = [i for i in range(len(steps)) if i != zero]       # the two zero words are the same code
+    real = [i for i in range(len(steps)) if i != z]          # the two zero words (0x80, 0x00) are the same code
     st = steps[real]
     dac_steps = np.diff([vt[w] for w in words])[real]
-    print(f"offset.trim_zero_words_mv = {(thr[z] - thr[zero]) * 1e3:.3f}")
+    print(f"offset.trim_zero_words_mv = {(thr[zero] - thr[z]) * 1e3:.3f}")
     print(f"offset.trim_dac_step_max_mv = {np.max(np.abs(dac_steps)) * 1e3:.3f}")
     print(f"offset.trim_lsb_max_mv = {np.nanmax(st) * 1e3:.3f}")
     print(f"offset.trim_lsb_min_mv = {np.nanmin(st) * 1e3:.3f}")
@@ -798,7 +811,7 @@ def report_trim(curve, vt, settle_s):
     return {w: t - thr[zero] for w, t in zip(words, thr)}, len(bad)
 
 
-def run_mismatch(sp, setup, args, period, vth, trim_curve, levels):
+def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
     p = setup.params
     sigma, S = p["vt_sigma"], args.samples
     dvt = mismatch_draw(S, sigma)
@@ -814,18 +827,30 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels):
             return t
         return t - trim_curve[word]
 
-    plan = [(dvt[g], {s: mismatch_program(args.res_cycles, args.untrim_cycles, guess, args.warmup)
-                      for s in SLICERS}) for g in range(S)]
     cycles = args.warmup + 9 + args.res_cycles + 1 + args.untrim_cycles
-    saves = [f"sp{g}" for g in range(S)] + [f"sn{g}" for g in range(S)]
-    res, undecided, saved = stepped_run(sp, setup, period, vth, plan, cycles, args.tstep, saves=saves,
-                                        settle=args.settle, count=args.count, levels=levels, ideal=None)
+    res, undecided, saved = {}, 0, {}
+    for c0 in range(0, S, args.chunk):                # decks of `chunk` samples: the solver's cost grows faster
+        part = range(c0, min(S, c0 + args.chunk))     # than the device count
+        plan = [(dvt[g], {s: mismatch_program(args.res_cycles, args.untrim_cycles, guess, args.warmup)
+                          for s in SLICERS}) for g in part]
+        saves = [f"sp{k}" for k in range(len(part))] + [f"sn{k}" for k in range(len(part))]
+        r, u, sv = stepped_run(sp, setup, period, vth, plan, cycles, args.tstep, saves=saves, settle=args.settle,
+                               count=args.count, levels=levels, ideal=None)
+        undecided += u
+        for (s, k), v in r.items():
+            res[(s, part[k])] = v
+        for k, g in enumerate(part):
+            saved[f"sp{g}"], saved[f"sn{g}"] = sv[f"sp{k}"], sv[f"sn{k}"]
+        if c0 == 0:
+            saved["time"] = sv["time"]
+        print(f"  samples {part[0]}..{part[-1]} done, cpu {cpu_seconds():.0f} s", flush=True)
     v0 = np.array([saved[f"sp{g}"][0] - saved[f"sn{g}"][0] for g in range(S)])
     print(f"chain offset at code 8, the transient's operating point against the .op run: largest difference "
           f"{np.abs(v0 - voc[:, MID_CODE]).max() * 1e6:.2f} uV")
     shift = voc - voc[:, [MID_CODE]]                 # the chain's DC change from code 8 to each code
     trimmed = np.full((S, 4, 16), np.nan)
     width = np.zeros((S, 4))
+    ideal_t = np.full((S, 4, 16), np.nan)
     untrim = np.full((S, 4, 16), np.nan)
     derived = np.full((S, 4, 16), np.nan)
     unbr, not_quiet = [], []
@@ -838,11 +863,15 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels):
             if lo is None or hi is None:
                 unbr.append((g, s, "trimmed"))
                 continue
-            t = lo if abs(lo) > abs(hi) else hi        # the bracket end farther from zero
+            # the real trim DAC's shift against the ideal trim sources at this word (run 2's anchors)
+            c = correction.get(r["word"], np.nan) if correction else 0.0
+            lo_c, hi_c = lo + c, hi + c
+            t = lo_c if abs(lo_c) > abs(hi_c) else hi_c    # the bracket end farther from zero
             trimmed[g, i] = t - shift[g]
+            ideal_t[g, i] = (lo if abs(lo) > abs(hi) else hi) - shift[g]
             width[g, i] = hi - lo
             if trim_curve is not None and not np.isnan(trim_curve.get(r["word"], np.nan)):
-                derived[g, i] = (lo + hi) / 2 - trim_curve[r["word"]] - shift[g]
+                derived[g, i] = (lo + hi) / 2 + c - trim_curve[r["word"]] - shift[g]
             ulo, uhi = r["untrimmed"]
             if ulo is not None and uhi is not None:
                 untrim[g, i] = (ulo + uhi) / 2 - shift[g]
@@ -875,6 +904,10 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels):
         print(f"untrimmed offset (trimmed threshold minus the nominal slicer's trim at the word found, trim curve "
               f"run): sigma {np.nanstd(derived[:, :, MID_CODE]) * 1e3:.2f} mV at code 8")
         print(f"offset.untrimmed_mv = {np.nanmax(np.abs(derived)) * 1e3:.2f}")
+    if correction is None:
+        print("no trim curve run: the figures are with ideal trim sources, uncorrected")
+    else:
+        print(f"the same with ideal trim sources, uncorrected: worst {np.nanmax(np.abs(ideal_t)) * 1e3:.3f} mV")
     n_ok = sum(1 for g in range(S) if not np.isnan(trimmed[g]).any())
     print(f"offset.samples = {n_ok}")
     print(f"offset.trimmed_mv = {np.nanmax(np.abs(trimmed)) * 1e3:.3f}")

@@ -6,7 +6,7 @@
 * buffer's common mode), ideal 8 GHz rail-to-rail clock with 15 ps edges (rising 50 % at 107.5 ps + k x 125 ps);
 * q and qb loaded with 1 fF each. A second copy of the input drives a twin slicer through 300 Ohm per side (about
 * the gain buffer's output resistance) to read the kickback at its pins.
-* Edges 1..11: +-2 mV, pattern - + + - - + - + + - - (input changed mid-precharge).
+* Edges 0..11: +-2 mV, pattern - + + - - + - + + - - + (input changed mid-precharge; edges 1..11 are counted).
 * Edges 12..19: -+50, -+10, -+1, -+0.1 mV, each amplitude on two edges of opposite sign after the other, so q
 *   changes on every one of them (clk-to-q against input, both directions).
 * Edges 20..112: aperture. On each edge the input steps from -v1 to +v2 at a time d after the clock's 50 %
@@ -14,11 +14,15 @@
 *   slicer weighs the input over its aperture with a window w(t); it decides 1 while the weight before the step,
 *   W(d), is below v2 / (v1 + v2), so the three flips give W = 0.1, 0.5 and 0.9: the effective sampling instant
 *   (0.5) and the aperture (0.9 - 0.1).
-* Prints (name = number): decision_errors (of 11 at 2 mV, plus 8 in the amplitude edges), non_cmos_at_half_period
-* (q or qb between 10 % and 90 % of vdd at the clock's falling edge, edges 1..19), tcq_rise_ps / tcq_fall_ps at
-* 2 mV, tcq_rise_ps_A / tcq_fall_ps_A for A = 50mv, 10mv, 1mv, 0p1mv (50 % clk to 50 % q), regen_tau_ps (from the
-* 1 mV and 0.1 mV clk-to-q: tau = dt / ln 10), vmin_half_period_uv (the input whose clk-to-q reaches the half
-* period, extrapolated with tau from 0.1 mV), slicer_supply_uw (vdd current of the slicer alone over six cycles),
+* Prints (name = number): decision_errors (of 17: 11 at 2 mV, then 50, 10 and 1 mV, both signs),
+* decision_errors_0p1mv (of 2: +-0.1 mV, below the slicer's decision memory, printed), non_cmos_at_half_period
+* (q or qb between 10 % and 90 % of vdd at the clock's falling edge, edges 1..19; the decisions themselves are
+* read 10 ps before the next rising edge, while the NAND latch holds them), tcq_rise_ps / tcq_fall_ps at
+* 2 mV, tcq_rise_ps_A / tcq_fall_ps_A for A = 50mv, 10mv, 1mv, 0p1mv (50 % clk to 50 % q), regen_tau_ps (the
+* latch outputs' difference from 20 to 200 mV over ln 10, at 1 mV), vmin_half_period_uv (the input whose
+* clk-to-q reaches the half period, extrapolated with tau from the 1 mV decisions; the 0.1 mV decisions sit
+* inside the slicer's decision memory and are printed, not fitted), slicer_supply_uw (vdd current of the slicer
+* alone over six cycles),
 * clock_switched_cap_ff (charge from the clock source on one rising edge over vdd), kick_diff_mv, kick_cm_mv
 * (peak-to-peak at the twin's pins over one cycle), sample_ps_w10 / sample_ps_w50 / sample_ps_w90 (the flip
 * points, ps after the clock's 50 % crossing), aperture_ps (w90 - w10).
@@ -86,27 +90,35 @@ let vlo = 0.1*vsup
 let vhi = 0.9*vsup
 * --- decisions, edges 1..19 (expected sign: input 5 ps before the edge)
 let nerr = 0
+let nerr01 = 0
 let nncm = 0
 let k = 1
 while k < 20
   let te = 107.5e-12 + k*125e-12
   let ts = te + 62.5e-12
+  let tr = te + 115e-12
   let tin = te - 5e-12
   meas tran dv find v(dif) at=$&tin
   meas tran qv find v(q) at=$&ts
   meas tran qbv find v(qb) at=$&ts
-  let bad = abs((dv gt 0) - (qv gt vh))
-  let nerr = nerr + bad
+  meas tran qr find v(q) at=$&tr
+  let bad = abs((dv gt 0) - (qr gt vh))
+  if k < 18
+    let nerr = nerr + bad
+  else
+    let nerr01 = nerr01 + bad
+  end
   let nncm = nncm + (qv gt vlo)*(qv lt vhi) + (qbv gt vlo)*(qbv lt vhi)
   let k = k + 1
 end
 echo "decision_errors = $&nerr"
+echo "decision_errors_0p1mv = $&nerr01"
 echo "non_cmos_at_half_period = $&nncm"
-* --- clk-to-q: edge 5 (732.5 ps) sets q after a 0; edge 3 (482.5 ps) clears it after a 1
+* --- clk-to-q: edge 5 (732.5 ps) sets q after a 0; edge 6 (857.5 ps) clears it after a 1
 meas tran tqr when v(q)=$&vh rise=1 td=725p
-meas tran tqf when v(q)=$&vh fall=1 td=475p
+meas tran tqf when v(q)=$&vh fall=1 td=850p
 let tcq_r_ps = (tqr-732.5e-12)*1e12
-let tcq_f_ps = (tqf-482.5e-12)*1e12
+let tcq_f_ps = (tqf-857.5e-12)*1e12
 echo "tcq_rise_ps = $&tcq_r_ps"
 echo "tcq_fall_ps = $&tcq_f_ps"
 * edges 12..19 at 1607.5 + 125 (k-12) ps: q falls on 12, 14, 16, 18 (-A) and rises on 13, 15, 17, 19 (+A)
@@ -134,9 +146,19 @@ echo "tcq_rise_ps_1mv = $&c1r"
 echo "tcq_fall_ps_1mv = $&c1f"
 echo "tcq_rise_ps_0p1mv = $&c01r"
 echo "tcq_fall_ps_0p1mv = $&c01f"
-let tau = ((c01r + c01f) - (c1r + c1f))/2/ln(10)
+* regeneration: the latch outputs' difference grows as exp(t/tau) once the cross-coupled pair has taken over;
+* tau from its 20 mV and 200 mV crossings on edge 16 (-1 mV) and edge 17 (+1 mV), averaged
+let dout = abs(v(x1.outp)-v(x1.outn))
+meas tran ra1 when dout=0.02 rise=1 td=2107.5p
+meas tran ra2 when dout=0.2 rise=1 td=2107.5p
+meas tran rb1 when dout=0.02 rise=1 td=2232.5p
+meas tran rb2 when dout=0.2 rise=1 td=2232.5p
+let tau = ((ra2-ra1) + (rb2-rb1))/2/ln(10)*1e12
 echo "regen_tau_ps = $&tau"
-let vmin = 100*exp(-(62.5 - max(c01r, c01f))/tau)
+* the smallest input whose clk-to-q still ends by the half period: the 1 mV decisions' slower edge, extended
+* by tau per factor e of input
+let cmax = max(c1r, c1f)
+let vmin = 1000*exp(-(62.5 - cmax)/tau)
 echo "vmin_half_period_uv = $&vmin"
 * --- supply and clock charge
 let is = -i(vdds)

@@ -11,7 +11,8 @@
 *
 * Ports: inp inn outp outn b3 b2 b1 b0 vbn vdd vss
 *   inp, inn     input; common mode 0.50 V at tt for stage 1 (rx_term's vcm), 0.53 V for stage 2 (stage 1's
-*                output); input device Cgg 13.8 fF per side at tt (op), of which the degeneration bootstraps part
+*                output); input capacitance of stage 1 per side 10.7 fF (code 0) to 19.8 fF (code 15) at 8 GHz, tt
+*                (own .ac, 2026-12-20)
 *   outp, outn   output, common mode 0.532 V at tt (0.478 V ss, 0.589 V ff); outp follows inp
 *   b3..b0       boost code, static CMOS (b3 the MSB); code 0 = least peaking, code 15 = most, code 8 the middle
 *   vbn          mirror gate from the bias leaf (2-fin nmos_lvt diode at 20 uA)

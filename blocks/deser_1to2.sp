@@ -9,9 +9,10 @@
 *   lc and le open on ck rising, so q0 and q1 change together after ck rising and hold for a whole ck period.
 *   ck and ckb come from the divider's two complementary outputs (shared by every cell on them: no local clock
 *   buffer). A dynamic node floats for at most half a ck period: 125 ps in the first stage (4 GHz), 250 ps in the
-*   second (2 GHz); its droop at ss (0.665 V, 100 C), the leakiest corner, is printed by the chain run.
-*   q1 is le's node itself (driven while ck is high, held while ck is low, the logic captures it at ck falling,
-*   when it has just begun to float); q0 is a static inverter.
+*   second (2 GHz); a held level moved by at most 22.8 mV at ss (0.665 V, 100 C, the leakiest corner) and never came
+*   nearer vdd/2 than 305 mV (chain run, benches/deser_chain.py, 2026-12-20, every corner and wire scale).
+*   q1 is le's node itself (driven while ck is high, held while ck is low; in the second stage the logic captures it
+*   at ck falling, when it has just begun to float); q0 is a static inverter.
 * Ports: din ck ckb q0 q1 vdd vss (ck, ckb complementary rail-to-rail)
 * Budget: 0.1 mW each (architecture, block table); 22 transistors (the first cut, static with keepers and a local
 *   clock buffer, had 58). Sized at tt (0.70 V, 25 C), nmos_lvt/pmos_lvt.

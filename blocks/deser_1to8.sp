@@ -21,25 +21,23 @@
 *     stage-1 outputs change after ck4 falling: the edges sit about half a 4 GHz bit from every change. Each cell
 *     takes one stage-1 output from two successive ck4 periods: q0 = s1a0 (earlier), q4 = s1a0 (later), and so on.
 *   The order holds for all four start states of the divider chain; only the byte boundary moves (by 2, 4 or 6 UIs).
-* Chain run (benches/deser_chain.py, 2026-12-20: two data slicers, the retiming latch, the divider chain and this
-*   tree, ideal 8 GHz ck/ckb with 15 ps edges, PRBS7 at the slicer inputs with +-5, +-35 and +-300 mV drawn per bit,
-*   1 fF on each output and 2 fF on clk2g, the e tree's clock gates as capacitance): 24 bytes checked at clk2g
-*   falling a run, 0 byte errors and no marginal bit at every corner and wire scale. Window margins in ps (data
-*   change at 50 % to the sampling edge, smallest over the run; the sampling latch's own aperture comes off each):
-*     corner wire | stage 1 setup/hold | stage 2 setup/hold | output vs clk2g falling | ck->ck4 | odd stream, even
-*                 |                    |                    |   setup / hold          |         | retimed: after ckb
-*     tt     1    |   55.3 / 48.6      |  130.0 / 107.0     |   224.9 / 262.3         |  22.3   | 16.1-29.4, 8.5-10.7
-*     tt     2    |   54.2 / 45.6      |  128.4 / 104.4     |   219.5 / 263.3         |  27.0   | 19.8-35.3, 10.2-13.3
-*     ss     1    |   51.4 / 43.1      |  131.6 / 100.5     |   214.4 / 267.7         |  29.4   | 21.7-40.4, 10.1-13.6
-*     ss     2    |   48.7 / 37.9      |  129.3 /  95.8     |   206.3 / 269.4         |  37.0   | 27.8-50.6, 12.6-18.3
-*     ff     1    |   57.4 / 51.7      |  128.9 / 110.8     |   231.2 / 259.0         |  18.0   | 12.6-23.1, 7.2-9.0
-*     ff     2    |   56.8 / 50.0      |  127.9 / 109.2     |   227.6 / 259.6         |  21.0   | 15.0-26.7, 8.5-10.6
-*   The sampling latches' own setup / hold (aperture deck of the same run, 20 ps din edges): 14 / -11 ps tt,
-*   17 / -14 ss, 12 / -9 ff, and 18 / -14, 24 / -19, 14 / -11 ps with doubled wires; so the first stage's true margins
-*   are setup 41.3, 36.2, 34.4, 24.7, 45.4, 42.8 ps and hold 59.6, 59.6, 57.1, 56.9, 60.7, 61.0 ps (rows in the
-*   table's order). (First light, delay-timed: 2.8 ps hold at ss, and wrong bytes at ss with doubled wires.) Dynamic nodes over their
-*   hold times: largest change of a held level 22.8 mV (ss, wire_scale 2), 6.5 mV (ff); a held level never nearer
-*   vdd/2 than 305 mV (ss, wire_scale 1).
+* Chain run (benches/deser_chain.py, 2026-12-20, leaves and level of netlist_sha1 94210ecc9c59: two data slicers,
+*   the retiming latch, the divider chain and this tree, ideal 8 GHz ck/ckb with 15 ps edges, PRBS7 at the slicer
+*   inputs with +-5, +-35 and +-300 mV drawn per bit, 1 fF on each output and 2 fF on clk2g, the e tree's clock gates
+*   as capacitance): 24 bytes checked at clk2g falling a run, 0 byte errors and no marginal bit at every corner and
+*   wire scale. Window in ps (data change at 50 % to the sampling edge, smallest over the run), then the first
+*   stage's margins once the sampling latch's own setup / hold (the run's aperture deck) are taken off:
+*     corner wire | stage 1 window | latch su/ho | stage 1 margin | stage 2 window | output vs clk2g | ck->ck4
+*                 |  setup / hold  |             |  setup / hold  |  setup / hold  | falling su / ho |
+*     tt     1    |  55.9 / 48.6   |  14 / -11   |  41.9 / 59.6   | 130.0 / 107.0  | 224.9 / 262.3   |  22.3
+*     tt     2    |  55.5 / 45.6   |  18 / -14   |  37.5 / 59.6   | 128.4 / 104.4  | 219.5 / 263.3   |  27.0
+*     ss     1    |  52.7 / 43.1   |  17 / -14   |  35.7 / 57.1   | 131.6 / 100.5  | 214.4 / 267.7   |  29.4
+*     ss     2    |  52.0 / 37.9   |  24 / -19   |  28.0 / 56.9   | 129.3 /  95.8  | 206.3 / 269.3   |  37.0
+*     ff     1    |  57.5 / 51.7   |  12 /  -9   |  45.5 / 60.7   | 128.9 / 110.8  | 231.2 / 259.0   |  18.0
+*     ff     2    |  57.4 / 50.0   |  14 / -11   |  43.4 / 61.0   | 127.9 / 109.2  | 227.6 / 259.6   |  21.0
+*   (A negative latch hold: the old value is kept even when din changes that long before the edge.) First light,
+*   delay-timed: 2.8 ps hold at ss, and wrong bytes at ss with doubled wires. Dynamic nodes over their hold times:
+*   largest change of a held level 22.8 mV (ss, wire_scale 2); a held level never nearer vdd/2 than 305 mV (ss).
 *
 .subckt deser_1to8 din0 din1 ck4 ck4b clk2g clk2gb q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
 * ---- stage 1: 8 Gb/s -> 4 Gb/s, launched on ck4b rising

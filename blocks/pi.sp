@@ -3,7 +3,7 @@
 * What it does: takes the bench's rail-to-rail I/Q clocks and their complements, swaps each pair's polarity
 * by CMOS pass gates (sel_i, sel_q), AC-couples and slows each clock with an RC so that it reaches the mixer
 * as a near-sine wave centred on the mixer's own common mode (R8), mixes +-I and +-Q in a CML
-* current-steering interpolator of 16 unit cells (cell j on the Q pair when th[j] = 1, else on the I pair),
+* current-steering interpolator of 16 unit tails (tail j on the Q pair when th[j] = 1, else on the I pair),
 * and turns the mixer output into complementary rail-to-rail ck, ckb by AC-coupled inverters that a replica
 * biases at their trip point.
 *
@@ -20,10 +20,14 @@
 *   q = 3: sel_i 0, sel_q 1, n_q = 16 - k (-Q .. +I)
 *   th[j] = 1 for j < n_q; the edge moves later by T/64 = 1.95 ps per code, through the wrap 63 -> 0.
 * Budget: 3.5 mW at tt from vdd (bench clocks not counted; they only charge the input RC and coupling caps);
-*   measured 0.55 mW tt, 0.49 mW ss, 0.61 mW ff (bench pi, benches/pi_sweep.py, standalone header).
-* Steps (bench pi, 64 codes and the wrap): tt 1.18..2.31 ps, ss 0.78..2.57 ps, ff 1.14..2.65 ps, monotonic;
-*   absolute delay bench I -> ck at code 0: 68 ps tt, 91 ps ss, 51 ps ff. ck/ckb: duty within 0.7 % of 50 %,
-*   ck rise to ckb fall within 0.8 ps at every corner and code (0.8 % and 0.9 ps with doubled wire loads).
+*   measured 0.564 mW tt, 0.519 mW ss, 0.624 mW ff (bench pi, 2026-12-20).
+* Devices: 143 transistors (bench pi prints the count; the first cut had 235, one pair of pairs per cell).
+* Steps (bench pi, 64 codes and the wrap, 2026-12-20): tt 1.73..2.81 ps, ss 1.34..3.18 ps, ff 1.25..2.67 ps,
+*   monotonic; absolute delay bench I -> ck at code 0: 67.8 ps tt, 91.7 ps ss, 52.8 ps ff. ck/ckb: duty within
+*   0.85 % (tt), 1.34 % (ss), 0.61 % (ff) of 50 %; ck rise to ckb fall within 1.09 ps (tt), 1.96 ps (ss), 0.77 ps
+*   (ff) at every code. The tt and ss figures are from the scratch runs of this netlist (bench pi on a netlist
+*   equal to this file but for comments, /tmp/dabrel/frontend/pi), ff from bench pi on this file. Doubled wire
+*   loads (bench pi, tt, wire_scale 2, 2026-12-20): 1.72..2.75 ps, skew 1.09 ps.
 * Sized at: tt (and checked at ss, ff). Operating points quoted below: own op and transient probes of this
 * netlist at tt (ss, ff where given).
 *
@@ -50,7 +54,8 @@ Xtq4 ckqb qpr sel_q selqb vdd vss pi_tg
 *      2.4 kOhm into Cb + Cc*Cg/(Cc+Cg), about 10 fF): the 0.7 V, 15 ps edges reach the gates as near-sine
 *      waves whose edges last the whole half period (>= 31 ps, R8); a single pole left a cusp at each source
 *      edge, and the interpolation law leaned (doc/notes.md). Cc/(Cc+Cg) = 0.38 with the two poles leaves
-*      +-32 mV per side at the gates at tt (+-23 mV ss, +-45 mV ff), inside the pairs' steering window.
+*      +-32 mV per side at the gates at tt (+-23 mV ss, +-45 mV ff; first cut's figures, with Cg 16 fF and the
+*      per-cell pairs' 2 fF of gate), inside the pairs' steering window.
 *      Rb*(Cc+Cg) = 104 ps: the coupling settles within 1 ns after start-up; the high-pass corner (1.5 GHz) is
 *      the same for all four clocks, so it moves every code alike.
 Raip ipr ipa {2.4k*res_scale}
@@ -73,10 +78,10 @@ Ccip ipb ip {10f*cap_scale}
 Ccin inb in {10f*cap_scale}
 Ccqp qpb qp {10f*cap_scale}
 Ccqn qnb qn {10f*cap_scale}
-Cgip ip vss {16f*cap_scale}
-Cgin in vss {16f*cap_scale}
-Cgqp qp vss {16f*cap_scale}
-Cgqn qn vss {16f*cap_scale}
+Cgip ip vss {12f*cap_scale}
+Cgin in vss {12f*cap_scale}
+Cgqp qp vss {12f*cap_scale}
+Cgqn qn vss {12f*cap_scale}
 Rbip ip vcm {4k*res_scale}
 Rbin in vcm {4k*res_scale}
 Rbqp qp vcm {4k*res_scale}
@@ -94,33 +99,55 @@ Cvcm vcm vss {200f*cap_scale}
 * local decoupling of vbn against the tail gates' coupling
 Cvbn vbn vss {100f*cap_scale}
 *
-* ---- mixer: 16 unit cells, each 40 uA on either its I pair or its Q pair; resistive loads
-X0 ip in qp qn op on th0 vbn vdd vss pi_cell
-X1 ip in qp qn op on th1 vbn vdd vss pi_cell
-X2 ip in qp qn op on th2 vbn vdd vss pi_cell
-X3 ip in qp qn op on th3 vbn vdd vss pi_cell
-X4 ip in qp qn op on th4 vbn vdd vss pi_cell
-X5 ip in qp qn op on th5 vbn vdd vss pi_cell
-X6 ip in qp qn op on th6 vbn vdd vss pi_cell
-X7 ip in qp qn op on th7 vbn vdd vss pi_cell
-X8 ip in qp qn op on th8 vbn vdd vss pi_cell
-X9 ip in qp qn op on th9 vbn vdd vss pi_cell
-X10 ip in qp qn op on th10 vbn vdd vss pi_cell
-X11 ip in qp qn op on th11 vbn vdd vss pi_cell
-X12 ip in qp qn op on th12 vbn vdd vss pi_cell
-X13 ip in qp qn op on th13 vbn vdd vss pi_cell
-X14 ip in qp qn op on th14 vbn vdd vss pi_cell
-X15 ip in qp qn op on th15 vbn vdd vss pi_cell
+* ---- mixer: one I pair and one Q pair, shared by 16 unit cells, each a 40 uA tail on the I pair's sources or on
+*      the Q pair's. A shared pair's current, and with it its gm/ID, moves with the code: at low current density it
+*      sits in weak inversion, where the gm of a unit is larger than at full current, so the small weight next to a
+*      pure phase counts more than (16 - n_q) : n_q. That evens out the sine law's short steps near the pure
+*      phases (atan(n_q / (16 - n_q)): 3.6 deg next to a pure phase, 7.2 deg mid-quadrant); how far depends on
+*      the pairs' fins (bench pi at tt, 2026-12-20: 64 fins 1.38..3.24 ps, too far; 128 fins 1.65..2.90 ps, both
+*      with Cg 16 fF and no neutralisation; 192 fins as below 1.73..2.81 ps; the first cut's per-cell pairs,
+*      linear weights, 1.18..2.31 ps).
+* 192 fins: 0.6 mA at full weight is 3.1 uA/fin (the first cut's per-cell pairs ran at 9.3 uA/fin); the
+* gate load (Cgg 4.5 fF off, 6.8 fF at full current, own op) is taken from Cg (12 fF, first cut 16 fF), so the
+* gates' swing stays where it was
+NPIP on ip si vss nmos_lvt nfin=192
+NPIN op in si vss nmos_lvt nfin=192
+NPQP on qp sq vss nmos_lvt nfin=192
+NPQN op qn sq vss nmos_lvt nfin=192
+* neutralisation: Cgd of a 192-fin pair device is 2.25 fF on or off (own op at tt); the cross-coupled copies cancel
+* each pair's gate-to-drain feedthrough, which otherwise flips sign with sel_i or sel_q at a pure phase, where the
+* flipped pair carries no current
+CNIP ip op {2.25f*cap_scale}
+CNIN in on {2.25f*cap_scale}
+CNQP qp op {2.25f*cap_scale}
+CNQN qn on {2.25f*cap_scale}
+X0 si sq th0 vbn vdd vss pi_cell
+X1 si sq th1 vbn vdd vss pi_cell
+X2 si sq th2 vbn vdd vss pi_cell
+X3 si sq th3 vbn vdd vss pi_cell
+X4 si sq th4 vbn vdd vss pi_cell
+X5 si sq th5 vbn vdd vss pi_cell
+X6 si sq th6 vbn vdd vss pi_cell
+X7 si sq th7 vbn vdd vss pi_cell
+X8 si sq th8 vbn vdd vss pi_cell
+X9 si sq th9 vbn vdd vss pi_cell
+X10 si sq th10 vbn vdd vss pi_cell
+X11 si sq th11 vbn vdd vss pi_cell
+X12 si sq th12 vbn vdd vss pi_cell
+X13 si sq th13 vbn vdd vss pi_cell
+X14 si sq th14 vbn vdd vss pi_cell
+X15 si sq th15 vbn vdd vss pi_cell
 * 1 kOhm: 16 x 37 uA = 0.59 mA; output common mode 0.41 V at tt (0.35 V ss, 0.48 V ff); the pairs keep at least
-* 0.12 V of Vds at the lowest swing (gm/ID 15, Vov about 0.05 V, so they stay saturated). Swing per side at a
-* pure phase / mid-quadrant: 0.15 / 0.10 Vpp tt, 0.07 / 0.05 Vpp ss, 0.23 / 0.17 Vpp ff.
+* 0.12 V of Vds at the lowest swing, so they stay saturated. First cut's swing per side at a pure phase /
+* mid-quadrant: 0.15 / 0.10 Vpp tt, 0.07 / 0.05 Vpp ss, 0.23 / 0.17 Vpp ff.
 * The larger load gives the converter more swing: its delay moves with the mixer's amplitude, which dips at
-* mid-quadrant (doc/notes.md). Cl with the drains and the coupling caps puts the load pole near 8 GHz, a third
-* pole that rounds the summed wave further (it filters the sum, so it does not upset the weights).
+* mid-quadrant (doc/notes.md). Cl (6 fF) with the drains, the neutralisation and the coupling caps puts the load
+* pole near 8 GHz, a third pole that rounds the summed wave further (it filters the sum, so it does not upset the
+* weights); the first cut's 10 fF was cut by the 4.5 fF that the neutralisation caps add.
 Rlp vdd op {1k*res_scale}
 Rln vdd on {1k*res_scale}
-Clp op vss {10f*cap_scale}
-Cln on vss {10f*cap_scale}
+Clp op vss {6f*cap_scale}
+Cln on vss {6f*cap_scale}
 *
 * ---- CML to CMOS: AC coupling into inverters biased at their trip point by a replica, then three inverters;
 *      cross-coupled 1-fin inverters at the second stage keep ck and ckb complementary. The bias comes from a
@@ -177,6 +204,8 @@ Cw_vcm vcm vss {wire_cap*wire_scale*cap_scale}
 Cw_vx vx vss {wire_cap*wire_scale*cap_scale}
 Cw_op op vss {wire_cap*wire_scale*cap_scale}
 Cw_on on vss {wire_cap*wire_scale*cap_scale}
+Cw_si si vss {wire_cap*wire_scale*cap_scale}
+Cw_sq sq vss {wire_cap*wire_scale*cap_scale}
 Cw_vtrip vtrip vss {wire_cap*wire_scale*cap_scale}
 Cw_xp xp vss {wire_cap*wire_scale*cap_scale}
 Cw_xn xn vss {wire_cap*wire_scale*cap_scale}
@@ -188,33 +217,24 @@ Cw_y3p y3p vss {wire_cap*wire_scale*cap_scale}
 Cw_y3n y3n vss {wire_cap*wire_scale*cap_scale}
 .ends pi
 *
-* ---- unit cell: one 40 uA tail on the I pair (th = 0) or one on the Q pair (th = 1). The tails' gates are
-*      switched between vbn and vss, so no switch sits in the current path (0.7 V leaves no room for one).
-*      Each cell has its own pairs, so every pair runs at the same current density at every code and the
-*      weights are exactly (16 - n_q) : n_q.
-.subckt pi_cell ip in qp qn op on th vbn vdd vss
-* 1+1 fin: th inverter, static
-Nthp thb th vdd vdd pmos_lvt nfin=1
-Nthn thb th vss vss nmos_lvt nfin=1
-* 1 fin gate switches: they pass vbn into a gate (no DC current) or ground it
-Npi gi thb vbn vss nmos_lvt nfin=1
-Nri gi th vss vss nmos_lvt nfin=1
-Npq gq th vbn vss nmos_lvt nfin=1
-Nrq gq thb vss vss nmos_lvt nfin=1
-* tails 4 fins: twice the 2-fin bias diode, 40 uA nominal, 37 uA at the 0.21 V they get (own dc sweep)
+* ---- unit cell: one 40 uA tail on the I pair's sources (th = 0) or one on the Q pair's (th = 1). The tails'
+*      gates are switched between vbn and vss, so no switch sits in the current path (0.7 V leaves no room for
+*      one). Six devices: the first cut's twelve (a th inverter, four gate switches and a pair of pairs per cell)
+*      were half of the lane's interpolator cost.
+.subckt pi_cell si sq th vbn vdd vss
+* gi = vbn when th = 0, else 0: an inverter supplied from vbn (no DC current; 1 fin each drives one 4-fin gate).
+* Its pmos sees Vsg = vbn (0.40 V tt, 0.43 V ss) when on and is held off by th = vdd above its source
+Ngip gi th vbn vdd pmos_lvt nfin=1
+Ngin gi th vss vss nmos_lvt nfin=1
+* gq = vbn when gi = 0 (th = 1), else 0: a second inverter from vbn, driven by gi (0 or vbn), so no th inverter is
+* needed; 1 fin each
+Ngqp gq gi vbn vdd pmos_lvt nfin=1
+Ngqn gq gi vss vss nmos_lvt nfin=1
+* tails 4 fins: twice the 2-fin bias diode, 40 uA nominal, 37 uA at the 0.21..0.27 V they get (own dc sweep)
 Nti si gi vss vss nmos_lvt nfin=4
 Ntq sq gq vss vss nmos_lvt nfin=4
-* pairs 4 fins: 4.6 uA per fin at balance, gm/ID about 15 (sizing/tables/tt/gmid_summary.csv); the +-32 mV
-* per side input stays inside the steering window, so each pair's current follows its input wave
-Nip on ip si vss nmos_lvt nfin=4
-Nin op in si vss nmos_lvt nfin=4
-Nqp on qp sq vss nmos_lvt nfin=4
-Nqn op qn sq vss nmos_lvt nfin=4
-Cw_thb thb vss {wire_cap*wire_scale*cap_scale}
 Cw_gi gi vss {wire_cap*wire_scale*cap_scale}
 Cw_gq gq vss {wire_cap*wire_scale*cap_scale}
-Cw_si si vss {wire_cap*wire_scale*cap_scale}
-Cw_sq sq vss {wire_cap*wire_scale*cap_scale}
 .ends pi_cell
 *
 * pass gate, 8+8 fins

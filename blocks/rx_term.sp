@@ -9,10 +9,12 @@
 * Ports: padp padn cal outp outn vdd vss
 *   padp, padn   the pads (AC-coupled channel on the board), common mode vcm = 0.714 x vdd = 0.50 V at tt
 *   cal          static CMOS; 1 = calibration (isolated, outputs at vcm), 0 = normal (pads passed through)
-*   outp, outn   to the first ctle_stage's gates (6.2 fF per side at code 0, 10.5 fF at code 15, tt)
+*   outp, outn   to the first ctle_stage's gates (10.7 fF per side at code 0, 19.8 fF at code 15, at 8 GHz, tt:
+*                own .ac of rx_term -> two ctle_stage -> gain_buf, 2026-12-20)
 * Budget: divider 71 uA at tt, 50 uW (0.1 mW allowed); the cal inverter draws leakage only.
-* Figures (own runs): series gate 150 Ohm at 0.50 V at tt; pad to outp/outn within 0.13 dB of flat up to
-*   8 GHz at every code; with cal = 1 the differential pad signal reaches outp - outn at -127 dB or less from
+* Figures (own runs): series gate 150 Ohm at 0.50 V at tt; pad to outp/outn -0.08 dB (code 0) / +0.14 dB (code 15)
+*   at 8 GHz with the pads driven from 0 Ohm (same .ac, 2026-12-20; the first cut's smaller CTLE gates gave
+*   within 0.13 dB); with cal = 1 the differential pad signal reaches outp - outn at -127 dB or less from
 *   1 MHz to 20 GHz at tt (-148 dB at ff; the kit's devices carry no drain-source coupling, and the gates'
 *   overlap charge lands on the shared gate nets, where the two sides cancel), so the figure is model-limited:
 *   the offset bench's cal-mode leakage run is the check. vcm 0.50 V tt, 0.475 V ss, 0.525 V ff.
@@ -39,8 +41,8 @@ Ncip calb cal vdd vdd pmos_lvt nfin=2
 Ncin calb cal vss vss nmos_lvt nfin=2
 
 * series gates (on when cal = 0): slvt, 48 + 48 fins, 150 Ohm at a 0.50 V signal at tt (230 Ohm at ss; own
-* sweep: 720 Ohm for 10 + 10 fins at tt). With the CTLE's 10.5 fF (top code) and the gate's own ~2.5 fF on
-* this side, the pole is near 80 GHz at tt, ten times 8 GHz. The pmos carries most of it (Vsg 0.50 V against Vgs 0.20 V).
+* sweep: 720 Ohm for 10 + 10 fins at tt). With the CTLE's 19.8 fF (top code) and the gate's own ~2.5 fF on
+* this side, the pole is near 48 GHz at tt, six times 8 GHz. The pmos carries most of it (Vsg 0.50 V against Vgs 0.20 V).
 Ngpn padp calb outp vss nmos_slvt nfin=48
 Ngpp padp cal outp vdd pmos_slvt nfin=48
 Ngnn padn calb outn vss nmos_slvt nfin=48

@@ -20,10 +20,7 @@
 * with one 4-fin diode the sink carried 1.6 times the source at code 1 (drain-induced barrier lowering of the
 * subthreshold copies, notes), which also pushes the difference into vmid.
 *
-* Transfer (trp - trn against the word, all 256 words by .op, vmid held at the buffer's common mode of the corner;
-* scratch sweep of this netlist, 2026-12-20): see the header figures under "Measured" (benches/trim_char.sp
-* repeats them through the slicer).
-* Measured: the figures follow once the corner runs of this revision are done (doc/notes/slicer.md).
+* Measured: the figures follow once the corner runs of this revision are done (benches/trim_dac_char.sp).
 *
 * Ports: t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn vdd vss
 *   vmid      the reference of trp and trn (the threshold DAC's vmid, which follows the buffer's common mode)
@@ -59,16 +56,17 @@ Ns3 tmn t3 u3 vss nmos_lvt nfin=1
 Ns4 tmn t4 u4 vss nmos_lvt nfin=2
 Ns5 tmn t5 u5 vss nmos_lvt nfin=4
 Ns6 tmn t6 u6 vss nmos_lvt nfin=8
-* --- cascode: holds the units' drains near the diode's Vds at every code (without it code 1 gave 3.1 mV and
-* code 127 190 mV at tt, the units' current per fin falling with the code)
+* --- cascode: holds the units' drains near the diode's Vds at every code, so a unit's current does not depend on
+* the code (the first cut had none: the units' current per fin fell with the code, notes)
 Ncas tm vcas tmn vss nmos_lvt nfin=8
 * --- PMOS diode and its two copies: 16 fins keep them in weak inversion up to full scale, so the source's Vsd
-* (down to 0.10 V at full scale, trp near vmid + 90 mV) still holds it in saturation; 4 fins compressed the top
-* codes by a third
+* (down to about 0.1 V at full scale, trp near vmid + 90 mV) still holds it in saturation; with 4 fins the top
+* codes compressed (code 127: 162 mV against 179 mV, .op sweeps at tt)
 Npd tm tm vdd vdd pmos_lvt nfin=16
 Npo1 ts tm vdd vdd pmos_lvt nfin=16
 Npo2 nd tm vdd vdd pmos_lvt nfin=16
-* --- sink: stacked diodes (8 fins each; 4 fins starved Npo2 at full scale, nd 0.64 V) and a cascoded copy
+* --- sink: stacked diodes (8 fins each; with 4 fins nd reached 0.64 V at full scale and starved Npo2) and a
+* copy cascoded by the upper diode's gate
 Nnd1 nd nd nd2 vss nmos_lvt nfin=8
 Nnd2 nd2 nd2 vss vss nmos_lvt nfin=8
 Nno tkn nd2 vss vss nmos_lvt nfin=8

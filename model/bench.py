@@ -145,6 +145,7 @@ def model_figures(blocks, ppm, lib, log=print):
     steps = np.diff(np.append(d_ck, d_ck[0] + params["period_s"]))
     log(f"model_blocks_cpu_s = {blocks['cpu_s']:.1f}")
     log(f"model_pulse_check_mv = {blocks['pulse_check_mv']:.3f}")
+    log(f"model_dc_phase_deg = {blocks.get('dc_phase_deg', float('nan')):.2f}")
     log(f"model_compress_v = {blocks['compress_v']:.4f}")
     log(f"model_compress_rms_mv = {blocks['compress_rms_mv']:.3f}")
     log(f"model_linear_rms_mv = {blocks['linear_rms_mv']:.3f}")

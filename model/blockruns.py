@@ -4,9 +4,10 @@ Each run is a short ngspice deck of the leaves as $SIGNOFF_NETLIST gives them (b
 `setup` (benches/spice.py). Nothing is cached: every bench that needs these figures runs them again.
 
   pulse_responses  symbol response p_B(t) at the slicer inputs, TX EMF -> channel -> rx_term -> CTLE x2 -> buffer,
-                   for each boost code B, from an .ac run on a 15.6 MHz grid to 64 GHz with its DC bin taken from a
-                   1 MHz point, where the board's coupling capacitors (corner about 16 kHz) have long passed and the
-                   channel's delay turns the phase by about 1 degree (the review of first light, F7)
+                   for each boost code B, from an .ac run on a 15.6 MHz grid to 64 GHz (a 64 ns window) with its DC
+                   bin the real part of H at 1 MHz, where the board's coupling capacitors (corner about 16 kHz) have
+                   long passed and the channel's delay turns the phase by about 1.2 degrees (the review of first
+                   light, F7); and the isolated input's residual (cal high) at code 8 (R1)
   front_end_check  one transient through the same channel and front end at one code: a small lone symbol against
                    the .ac pulse over the cursors (F7's check), the delay from the pads to the slicer inputs (the
                    front end's group delay at 8 GHz), and the front end's large-signal compression from a full-swing
@@ -18,9 +19,11 @@ Each run is a short ngspice deck of the leaves as $SIGNOFF_NETLIST gives them (b
                    refers dlev to the slicer input by the ratio measured through an error slicer (nth = 8) at
                    DLEV_CODES, interpolated per code (dlev_referred)
   slicer_thresholds  data slicer: offset at trim 0 and the trim curve (threshold per trim code, both signs, by
-                   bisection, all codes in one deck); error slicer: threshold at DLEV_CODES
-  slicer_dynamics  the aperture (effective sampling instant after the clock pin's edge, and its 25-75 % width) and
-                   the regeneration (clk-to-q against input, tau and the metastability window at the half period)
+                   bisection over +-0.6 V in 10 steps, +-0.6 mV, all codes in one deck); error slicer: threshold
+                   at DLEV_CODES
+  slicer_dynamics  the aperture (effective sampling instant after the clock pin's edge, and its 25-75 % width, both
+                   on a 2 ps scan) and the regeneration (clk-to-q against input, tau and the metastability window
+                   at the half period)
   pad_cm           the pads' common mode (.op of rx_term)
 
 Times are seconds, voltages volts (differential at the slicer inputs unless named otherwise).
@@ -129,7 +132,9 @@ def tx_symbol_spectrum(p, f):
 
 def pulse_responses(setup, codes, channel=True, channel_path=CHANNEL):
     """Symbol response at the slicer inputs for each boost code: {code: p(t)} on a dt grid from the EMF's symbol
-    start, dt and UI. p(t) = irfft(H(f) X(f)) / dt, H from the .ac run, X the transmitter's symbol spectrum."""
+    start, dt and UI. p(t) = irfft(H(f) X(f)) / dt, H from the .ac run, X the transmitter's symbol spectrum.
+    Also sets setup.slicer_cm (the buffer's output common mode), setup.pulse_cal (the response with cal high at
+    code 8, design review R1) and setup.dc_phase_deg (the largest phase of H(1 MHz) over the codes)."""
     p = setup.params
     ui = 1.0 / p["data_rate"]
     window, fmax, f_dc = 64e-9, 64e9, 1e6
@@ -160,13 +165,14 @@ def pulse_responses(setup, codes, channel=True, channel_path=CHANNEL):
         h = raw["v(sp)"] - raw["v(sn)"]
         low = read_raw(setup.folder / f"acdc_{code}.raw")
         h0 = low["v(sp)"][0] - low["v(sn)"][0]
-        if code != "cal" and abs(np.angle(h0)) > np.radians(5):
-            raise SimFailed(f"pulse_responses: H(1 MHz) turned by {np.degrees(np.angle(h0)):.1f} deg (code {code})")
+        if code != "cal":
+            setup.dc_phase_deg = max(getattr(setup, "dc_phase_deg", 0.0), abs(float(np.degrees(np.angle(h0)))))
         hk = np.zeros(len(fk), dtype=complex)
         hk[1:] = np.interp(fk[1:], f, h.real) + 1j * np.interp(fk[1:], f, h.imag)
-        hk[0] = abs(h0)
+        hk[0] = h0.real          # the channel's delay turns H(1 MHz) by about 1.2 degrees: Re H = |H| within 0.03 %
         hk[fk > fmax] = 0
         out[code] = np.fft.irfft(hk * tx_symbol_spectrum(p, fk), n) / dt
+    setup.pulse_cal = out.pop("cal")     # the isolated input's residual (cal high, code 8): kept beside, not a code
     return out, dt, ui
 
 
@@ -535,8 +541,9 @@ def run_all(setup, channel_path=CHANNEL, log=None):
             log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
 
     pulses, dt, ui = pulse_responses(setup, range(16), True, channel_path)
-    out.update(pulse={c: pulses[c] for c in range(16)}, dt=dt, ui=ui, slicer_cm=setup.slicer_cm)
-    out["pulse_cal"] = pulses["cal"]
+    out.update(pulse={c: pulses[c] for c in range(16)}, dt=dt, ui=ui, slicer_cm=setup.slicer_cm,
+               dc_phase_deg=setup.dc_phase_deg)
+    out["pulse_cal"] = setup.pulse_cal
     lap("ac")
     fe = front_end_check(setup, pulses, dt, 8, channel_path)
     out.update(pulse_check_mv=1e3 * fe["pulse_check_v"], pad_to_slicer_s=fe["pad_to_slicer_s"],

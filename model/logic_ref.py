@@ -16,7 +16,8 @@ dlev, the searches, the checker and the sequencer all take their new values; `wo
 access is served at a word edge too: a read returns the values from before that edge, a write overrides what the
 logic computed at that edge, and whether it is refused (ACC_ERR) is judged on the state from before the edge. So for
 an access at the same edge as a word: `reg_read` before `word()`, and a write through `word(d, e, write=(a, v))`;
-a lone `reg_write` is a write at an edge with no other change. Each access costs the host T_ACCESS_NS (model/regmap.py) of time, which the caller accounts for.
+a lone `reg_write` is a write at an edge with no other change. Each access costs the host T_ACCESS_NS
+(model/regmap.py) of time, which the caller accounts for.
 
 Equations (F = CDR_INT_FRAC fractional bits; d, e as bits, +-1 where said):
     vote  = sum_k [d_k=1] e_k d_(k-1) - [d_(k-1)=1] e_(k-1) d_k  (+ bias in step 3),   pd = sign(vote)

@@ -1,4 +1,4 @@
-"""Dabrel's register map, as doc/registers.md gives it and rtl/regs.sv implements it.
+"""Dabrel's register map, as "Dabrel register map and training interface" gives it and rtl/regs.sv implements it.
 
 The one source of addresses, fields, reset values and timing constants for the Python reference of the logic
 (model/logic_ref.py), the model's bring-ups and the generated C header (sw/dabrel_regs.h, by tools/gen_regs_h.py).

@@ -1,6 +1,7 @@
 `timescale 1ps/1ps
 // dabrel_pkg: constants shared by the logic and its co-simulation top.
-// The register map's reset values are in doc/registers.md and model/regmap.py; these must agree with them.
+// The register map's reset values are in "Dabrel register map and training interface" and model/regmap.py; these
+// must agree with them.
 package dabrel_pkg;
   // Fractional bits of the loop's integral path and phase accumulator (design review R6 asks at least 8).
   // CDR_INT is signed 16-bit in codes per word: 1 LSB = 2^-10 code per word = 1.9 fs per 2 ns word;

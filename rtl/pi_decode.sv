@@ -1,5 +1,6 @@
 `timescale 1ps/1ps
-// pi_decode: interpolator code to the interpolator's controls, registered (doc/interfaces.md, "Interpolator code").
+// pi_decode: interpolator code to the interpolator's controls, registered (Dabrel block
+// interfaces, "Interpolator code").
 //
 // code = {q[1:0], k[3:0]}; n_q cells of 16 on the Q pair, th[j] = 1 for j < n_q:
 //   q = 0: sel_i 0, sel_q 0, n_q = k        (+I at k = 0)

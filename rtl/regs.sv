@@ -12,9 +12,10 @@
 // file and the logic, not the handshake, so a lane reset neither loses nor replays an access: one that comes while
 // the word clock is held waits for it.
 //
-// The register file (doc/registers.md): configuration registers live here; the codes that the logic also moves
-// (BOOST, DLEV, TRIM_*, PI_CODE, CDR_INT) live in their blocks, which take this block's write strobes as overrides
-// at the edge of the write. A write is judged on the state before its edge and refused with a code in ACC_ERR:
+// The register file ("Dabrel register map and training interface"): configuration registers live here; the codes
+// that the logic also moves (BOOST, DLEV, TRIM_*, PI_CODE, CDR_INT) live in their blocks, which take this block's
+// write strobes as overrides at the edge of the write. A write is judged on the state before its edge and refused
+// with a code in ACC_ERR:
 // 1 no such register, 2 read-only, 4 while busy (anything but CTRL and CMD 0 while training; PI_CODE and CDR_INT
 // while the loop runs; DLEV while dlev adapts), 3 out of range; a refused write changes nothing.
 module regs (

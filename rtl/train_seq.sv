@@ -81,7 +81,8 @@ module train_seq (
   wire               vok_n    = (valid_n >= {4'd0, step2_cfg[7:0], 4'd0});
   wire signed [17:0] ispan    = {{2{imax_n[15]}}, imax_n} - {{2{imin_n[15]}}, imin_n};
   wire               settled  = vok_n && ((dmax_n - dmin_n) <= {2'b00, step2_lim[3:0]}) &&
-                                (dmin_n >= {2'b00, step2_lim[7:4]}) && (ispan <= $signed({8'd0, step2_lim[15:8], 2'b00}));
+                                (dmin_n >= {2'b00, step2_lim[7:4]}) &&
+                                (ispan <= $signed({8'd0, step2_lim[15:8], 2'b00}));
   wire               vok_eff  = w_end ? vok_n : w_valid_ok;
 
   // the end of the running step, by its own logic

@@ -33,7 +33,7 @@ IDLE = 16
 def test_divider_start_states(tmp_path):
     setup = spice.Setup.from_environment("tt", folder=tmp_path)
     vdd = setup.params["vdd"]
-    boost, code, _, _, _ = lane.choose(setup, boosts=[0], channel=False)
+    boost, code, _, _ = lane.choose_phase(setup, boosts=[0], channel=False)
     rows, boundaries = [], set()
 
     def run(shift):

@@ -178,3 +178,12 @@ def test_c_reports_a_hang(lib, monkeypatch):
     cfg.to_step[0] = 2
     assert run.train(cfg) == -8
     assert run.result.step == 1
+
+
+def test_block_run_helpers():
+    import blockruns
+    assert blockruns.channel_subckt(ROOT / "channel" / "channel.sp") == "channel"
+    # doc/interfaces.md, Interpolator code: quadrant 1 at step 0 has all 16 cells on Q, sel_i = 1
+    assert blockruns.pi_bits(16) == (1, 0, [1] * 16)
+    assert blockruns.pi_bits(3) == (0, 0, [0] * 13 + [1] * 3)
+    assert blockruns.code_nodes(4, 0b1010) == "vdd 0 vdd 0"

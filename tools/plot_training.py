@@ -1,7 +1,7 @@
 """Plot a training trace of the RTL under the C code (the cocotb bench's CSV) as a PNG.
 
     DABREL_TRACE_DIR=DIR python3 benches/rtl.py ...     # writes DIR/training_rtl_<corner>.csv (case bringup_<corner>)
-    python3 tools/plot_training.py DIR/training_rtl_tt.csv doc/plots/training_tt.png
+    python3 tools/plot_training.py DIR/training_rtl_tt.csv doc/plots/training_rtl_tt.png
 """
 import sys
 

@@ -28,7 +28,7 @@ FIELDS = ("boost", "dlev", "trims", "cal", "pi_code", "cdr_int", "status", "err_
 
 
 def pi_bits(code):
-    """sel_i, sel_q, th[15:0] of a code (doc/interfaces.md, "Interpolator code")."""
+    """sel_i, sel_q, th[15:0] of a code (Dabrel block interfaces, "Interpolator code")."""
     q, k = code >> 4, code & 15
     sel_i, sel_q = [(0, 0), (1, 0), (1, 1), (0, 1)][q]
     n_q = k if q in (0, 2) else 16 - k

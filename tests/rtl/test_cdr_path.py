@@ -55,7 +55,8 @@ async def lock_and_track(dut):
     steps = [((b - a + 32) % 64) - 32 for a, b in zip(codes, codes[1:])]
     errors = prbs7_errors(bits[preamble * 32:])
     mean_int = sum(ints[preamble:]) / len(ints[preamble:])
-    dut._log.info("errors %d over %d bits; largest step %d; mean integral %.1f LSB; code span after preamble %d..%d",
+    dut._log.info("CASE lock_and_track: %d PRBS7 errors over %d bits after a 500-word preamble; largest step %d code; "
+                  "mean integral %.1f LSB; codes after the preamble %d..%d",
                   errors, len(bits) - preamble * 32, max(abs(s) for s in steps), mean_int,
                   min(codes[preamble:]), max(codes[preamble:]))
     assert max(abs(s) for s in steps) <= 1, "the code moved by more than one code in a word cycle"

@@ -43,8 +43,9 @@ async def c_bringup(dut, lane, hclk_ps=10000, name="bringup", cfg=None, bench=No
 def write_trace(b, path, corner, lock_words):
     """The RTL's codes every word of a bring-up under the C code, for tools/plot_training.py."""
     from harness import TRACE_FIELDS
-    lines = [f"# rx_logic under sw/train.c, cocotb case bringup_{corner} (tests/rtl/test_logic.py), lane "
-             f"{lanes.source()} at {corner}, +200 ppm; locked at word {lock_words}",
+    import datetime
+    lines = [f"# rx_logic under sw/train.c, bench rtl case bringup_{corner} (tests/rtl/test_logic.py), lane "
+             f"{lanes.source()} at {corner}, +200 ppm, {datetime.date.today()}; locked at word {lock_words}",
              ",".join(TRACE_FIELDS)]
     lines += [",".join(str(v) for v in row) for row in b.trace]
     path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,166 @@
+* trim_dac_char -- trim DAC: transfer over all 256 words, supply, and settling after a code change
+*
+* The trim DAC with the bias block (ideal 20 uA) and vmid from the threshold DAC (code 0, the replica of the
+* buffer's common mode), its outputs loaded by one slicer's trim pair (a data slicer, clock held low: precharge).
+* 1. .op at every word (sgn = t7, magnitude t6..t0): Vtrim = trp - trn.
+*    Prints trim_code1_mv (sgn 0, code 1 minus code 0), trim_max_mv / trim_min_mv (sgn 0 code 127, sgn 1 code 127),
+*    trim_zero_sgn0_mv / trim_zero_sgn1_mv (code 0 with either sign), trim_step_max_mv / trim_step_min_mv (the
+*    largest and smallest step between adjacent magnitudes, both signs, including the step from either sign's code 0
+*    to its code 1), trim_monotonic (1 when every step has the sign's direction), trim_supply_uw_0 / _127 (the DAC's
+*    own supply at code 0 and 127).
+* 2. Transient, clock running (8 GHz) so the slicer kicks its trim pair: the word steps 0 -> 64 (at 1 ns) -> 63
+*    (3 ns) -> 1 (5 ns) -> 0 (7 ns), sgn 0; prints settle_64_ps, settle_63_ps, settle_1_ps, settle_0_ps (from the
+*    word's change until trp - trn stays within 0.5 mV of its value 1.9 ns later) and ripple_trim_mv (peak to peak
+*    of trp - trn over 2.5 to 2.9 ns, code 64, under the slicer's kickback); decision_errors_384mv_code127 (two
+*    more slicers with their DACs at sgn 0 / sgn 1 magnitude 127, input +-384 mV alternating, 70 edges each).
+* Plain ngspice deck; corner header lines below (tt). For ss and ff replace the model file, .param line and .temp.
+* Run from benches/: ngspice -b trim_dac_char.sp
+*
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7 res_scale=1 cap_scale=1 wire_scale=1 wire_cap=0.15f pad_cap=150f term_res=50
+.temp 25
+.include ../blocks/slicer.sp
+.include ../blocks/trim_dac.sp
+.include ../blocks/thresh_dac.sp
+.include ../blocks/bias.sp
+vdd vdd 0 {vdd}
+vdt vdt 0 {vdd}
+iref vdd ir 20u
+Xbias ir vbn vdd 0 bias
+vz z 0 0
+Xth z z z z z z vthp vthn vmid vbn vdd 0 thresh_dac
+* word bits: the .op sweep alters their dc values; the transient follows their pwl (0 -> 64 -> 63 -> 1 -> 0)
+vt0 t0 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 7n {vdd} 7.005n 0)
+vt1 t1 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 5n {vdd} 5.005n 0)
+vt2 t2 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 5n {vdd} 5.005n 0)
+vt3 t3 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 5n {vdd} 5.005n 0)
+vt4 t4 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 5n {vdd} 5.005n 0)
+vt5 t5 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 5n {vdd} 5.005n 0)
+vt6 t6 0 dc 0 pwl(0 0 1n 0 1.005n {vdd} 3n {vdd} 3.005n 0)
+vt7 t7 0 dc 0
+Xt t6 t5 t4 t3 t2 t1 t0 t7 vmid trp trn vbn vdt 0 trim_dac
+Cwp trp 0 {wire_cap*wire_scale*cap_scale}
+Cwn trn 0 {wire_cap*wire_scale*cap_scale}
+vclk clk 0 dc 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
+X1 vmid vmid vmid vmid clk q qb trp trn vdd 0 slicer
+Cq q 0 1f
+Cqb qb 0 1f
+* two more data slicers at the extreme words (sgn 0 and sgn 1, magnitude 127) on +-384 mV alternating each cycle
+* (changed mid-precharge): each must decide every one of its edges right
+vhi hi 0 {vdd}
+vlo lo 0 0
+vbig big 0 pulse(-384m 384m 40p 1p 1p 124p 250p)
+eap ap 0 vol='v(vmid)+v(big)/2'
+ean an 0 vol='v(vmid)-v(big)/2'
+Xtp hi hi hi hi hi hi hi lo vmid tpp tpn vbn vdd 0 trim_dac
+Xtm hi hi hi hi hi hi hi hi vmid tmp tmn vbn vdd 0 trim_dac
+Xsp ap an vmid vmid clk qp qbp tpp tpn vdd 0 slicer
+Xsm ap an vmid vmid clk qm qbm tmp tmn vdd 0 slicer
+Cqp qp 0 1f
+Cqm qm 0 1f
+.control
+op
+let vsup = v(vdd)
+let res = vector(256)
+let w = 0
+while w < 256
+  let b = w
+  let k = 0
+  while k < 8
+    let bit = b - 2*floor(b/2)
+    let b = floor(b/2)
+    if bit > 0
+      alter vt$&k dc = $&vsup
+    else
+      alter vt$&k dc = 0
+    end
+    let k = k + 1
+  end
+  op
+  let res[w] = (v(trp) - v(trn))*1e3
+  if w = 0
+    let p0 = -i(vdt)*vsup*1e6
+  end
+  if w = 127
+    let p127 = -i(vdt)*vsup*1e6
+  end
+  let w = w + 1
+end
+let c1 = res[1] - res[0]
+let tmax = res[127]
+let tmin = res[255]
+let z0 = res[0]
+let z1 = res[128]
+echo "trim_code1_mv = $&c1"
+echo "trim_max_mv = $&tmax"
+echo "trim_min_mv = $&tmin"
+echo "trim_zero_sgn0_mv = $&z0"
+echo "trim_zero_sgn1_mv = $&z1"
+* steps: sgn 0 upwards (res[m+1] - res[m]), sgn 1 downwards (res[128+m] - res[129+m]), and across zero
+let smax = res[0] - res[128]
+let smin = smax
+let nbad = 0
+let m = 0
+while m < 127
+  let su = res[m+1] - res[m]
+  let sd = res[128+m] - res[129+m]
+  let smax = max(smax, max(su, sd))
+  let smin = min(smin, min(su, sd))
+  let nbad = nbad + (su le 0) + (sd le 0)
+  let m = m + 1
+end
+let mono = (nbad = 0)
+echo "trim_step_max_mv = $&smax"
+echo "trim_step_min_mv = $&smin"
+echo "trim_monotonic = $&mono"
+echo "trim_supply_uw_0 = $&p0"
+echo "trim_supply_uw_127 = $&p127"
+* --- transient: word 0 -> 64 -> 63 -> 1 -> 0 (sgn 0), bits through 5 ps edges, clock running
+let k = 0
+while k < 8
+  alter vt$&k dc = 0
+  let k = k + 1
+end
+tran 0.5p 9n
+let vt = (v(trp) - v(trn))*1e3
+meas tran f64 find vt at=2.9n
+meas tran f63 find vt at=4.9n
+meas tran f1 find vt at=6.9n
+meas tran f0 find vt at=8.9n
+let e64 = abs(vt - f64)
+let e63 = abs(vt - f63)
+let e1 = abs(vt - f1)
+let e0 = abs(vt - f0)
+meas tran s64 when e64=0.5 fall=last from=1n to=2.9n
+meas tran s63 when e63=0.5 fall=last from=3n to=4.9n
+meas tran s1 when e1=0.5 fall=last from=5n to=6.9n
+meas tran s0 when e0=0.5 fall=last from=7n to=8.9n
+let st64 = (s64 - 1n)*1e12
+let st63 = (s63 - 3n)*1e12
+let st1 = (s1 - 5n)*1e12
+let st0 = (s0 - 7n)*1e12
+echo "settle_64_ps = $&st64"
+echo "settle_63_ps = $&st63"
+echo "settle_1_ps = $&st1"
+echo "settle_0_ps = $&st0"
+* extreme words on +-384 mV: edges 1..70 (50 % at 107.5 ps + k x 125 ps), decision read 10 ps before the next edge
+let nbig = 0
+let k = 1
+while k < 71
+  let te = 107.5e-12 + k*125e-12
+  let tin = te - 5e-12
+  let tr = te + 115e-12
+  meas tran bv find v(big) at=$&tin
+  meas tran qpv find v(qp) at=$&tr
+  meas tran qmv find v(qm) at=$&tr
+  let nbig = nbig + abs((bv gt 0) - (qpv gt vsup/2)) + abs((bv gt 0) - (qmv gt vsup/2))
+  let k = k + 1
+end
+echo "decision_errors_384mv_code127 = $&nbig"
+meas tran rmax max vt from=2.5n to=2.9n
+meas tran rmin min vt from=2.5n to=2.9n
+let rpp = rmax - rmin
+echo "ripple_trim_mv = $&rpp"
+echo dabrel_end_of_run
+.endc
+.end

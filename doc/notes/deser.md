@@ -3,6 +3,20 @@
 Newest first. Runs: `benches/deser_chain.py` (chain run) and `benches/latency.py` (bench latency), by hand in the
 helper's run folder, 2026-12-20, on this session's tree.
 
+- **The latency bench at ff: its first checked bytes wrong, and its sampling phase left to chance.** At ff the
+  interpolator's clocks run from 3.2 ns, and the bytes captured at 3.2 to 4.2 ns were wrong while the front end
+  was still settling from rest (right from 4.73 ns on); and with the interpolator code and the transmitter's start
+  fixed, the sampling edges sat 25.7 ps (0.41 UI) before the eye's centre at ff but 4.8 ps after it at ss. Cause:
+  the checked window began at the divider's third edge, not after the lane had settled; the phase was not chosen.
+  Fix: bytes count only after 5 ns; a run whose edges sit more than a quarter UI from the centre (or that decides a
+  byte wrong) is repeated with the transmitter moved by the measured offset, as the CDR would move the clocks, and
+  only that run counts. Run: latency, ff, wire_scale 1 and 2.
+- **The latency bench named its bytes by their capture times.** Each byte's first bit was taken as
+  round((capture - start) / UI) - lag; at ss the clocks still drift by 2 to 3 ps a byte while the interpolator
+  settles, the rounding slipped by one bit after a few bytes, and correct bytes were counted wrong (2 of 6). Fix:
+  consecutive captures hold consecutive bytes (byte k starts at base + 8k), one base for the run, the latency
+  limited to (0, 64 UI) so that PRBS7's 127-UI period cannot alias it. Run: latency, ss, the same raw file analysed
+  again.
 - **The latency bench at ss checked bytes from before its clocks ran.** The first version sent 64 UI of PRBS7 before
   its 48 checked bits, sized on the tt run (first clk2g falling edge at 4.50 ns); at ss the interpolator's clocks
   first toggle at 6.6 ns and the first clk2g falling edge comes at 7.77 ns, so every "checked" byte was read before
@@ -32,21 +46,21 @@ helper's run folder, 2026-12-20, on this session's tree.
   each ck4 edge, a divider delay after ck rising, inside the streams' common window. Every delay in the window
   (retiming latch, odd slicer, divider, sampling latch) tracks the corner and the wire load; no delay chain is left.
   Chain run (two slicers, the retiming latch, the divider chain, one deser_1to8, ideal ck/ckb, PRBS7 at +-5, +-35
-  and +-300 mV per bit), 24 bytes a run, 0 errors everywhere; first-stage margins after the sampling latch's own
-  setup and hold (ps):
+  and +-300 mV per bit; netlist_sha1 94210ecc9c59, i.e. with the slicer's trim pair of 11:24 UTC), 24 bytes a run,
+  0 errors everywhere; first-stage margins after the sampling latch's own setup and hold (ps):
 
   | corner | wire_scale | setup | hold | ck -> ck4 | odd stream after ckb | retimed even after ckb | held level from vdd/2 (min) | droop (max) |
   |---|---|---|---|---|---|---|---|---|
-  | tt | 1 | 41.3 | 59.6 | 22.3 | 16.1-29.4 | 8.5-10.7 | 326 mV | 10.5 mV |
-  | tt | 2 | 36.2 | 59.6 | 27.0 | 19.8-35.3 | 10.2-13.3 | 338 mV | 9.6 mV |
-  | ss | 1 | 34.4 | 57.1 | 29.4 | 21.7-40.4 | 10.1-13.6 | 305 mV | 22.1 mV |
-  | ss | 2 | 24.7 | 56.9 | 37.0 | 27.8-50.6 | 12.6-18.3 | 313 mV | 22.8 mV |
-  | ff | 1 | 45.4 | 60.7 | 18.0 | 12.6-23.1 | 7.2-9.0 | 346 mV | 7.2 mV |
-  | ff | 2 | 42.8 | 61.0 | 21.0 | 15.0-26.7 | 8.5-10.6 | 359 mV | 6.5 mV |
+  | tt | 1 | 41.9 | 59.6 | 22.3 | 15.5-28.9 | 8.5-10.7 | 326 mV | 10.5 mV |
+  | tt | 2 | 37.5 | 59.6 | 27.0 | 18.4-33.9 | 10.2-13.3 | 338 mV | 9.6 mV |
+  | ss | 1 | 35.7 | 57.1 | 29.4 | 20.5-39.0 | 10.1-13.6 | 306 mV | 22.1 mV |
+  | ss | 2 | 28.0 | 56.9 | 37.0 | 25.1-47.3 | 12.6-18.0 | 314 mV | 22.8 mV |
+  | ff | 1 | 45.5 | 60.7 | 18.0 | 12.5-23.0 | 7.2-9.0 | 346 mV | 7.2 mV |
+  | ff | 2 | 43.4 | 61.0 | 21.0 | 14.3-26.1 | 8.5-10.6 | 359 mV | 6.5 mV |
 
-  The second stage's window is 128-132 ps (setup) and 96-111 ps (hold) wide, the outputs against clk2g falling
-  206-231 / 259-269 ps. The setup side is the tighter at ss (the odd slicer's slow decisions at a few mV); moving
-  the sampling later by a slower divider would even the two out, but 24.7 ps (0.4 UI) is kept as it stands.
+  The second stage's window is 128-132 ps (setup) and 96-111 ps (hold), the outputs against clk2g falling
+  206-231 / 259-269 ps. The setup side is the tighter at ss (the odd slicer's slow decisions at a few mV); a slower
+  divider would even the two out, but 28 ps (0.45 UI) is kept as it stands.
 - **Cost (R7).** The trees, the retiming latches and the divider chain are dynamic C2MOS (no keepers, no local
   clock buffers: every cell takes both clock phases from the divider's complementary outputs). Counts: deser_1to2
   58 -> 22, deser_1to8 348 -> 132, div2 62 -> 22, retime_latch 4; in the lane: two trees and two retiming latches
@@ -57,4 +71,4 @@ helper's run folder, 2026-12-20, on this session's tree.
   intermediate and four output latches): about 116 transistors a tree with the polarity fixes, i.e. about 232 for
   both, at the price of a new leaf and two more inputs per tree (each stream's complement). It was not taken: its
   gated samplers put three devices in series on each side, which slows the sampling latches that already set the
-  tightest margin (setup 24.7 ps at ss with doubled wires), and it saves about 40 of the lane's 1,310 transistors.
+  tightest margin (setup 28.0 ps at ss with doubled wires), and it would save only about 40 transistors of the lane.

@@ -33,3 +33,24 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
   0.75 UI; ss code 8 366 mV x 0.85 UI, code 15 379 mV x 0.74 UI; ff code 8 329 mV x 0.91 UI. Runs: scratch decks
   in /tmp/dabrel/frontend/exp and /eye, and bench ctle at tt, ss and ff (benches/crossed.py tt|ss|ff deck
   benches/ctle.sp), 2026-12-20.
+
+## Interpolator (pi, bench pi)
+
+- **The interpolator cost half a lane's devices' worth of evaluation for a static job.** 235 transistors, 192 of
+  them in the 16 mixer cells (a th inverter, four gate switches, two tails and a pair of pairs per cell), every one
+  evaluated at every time step of a lane transient. Fix: one I pair and one Q pair shared by all cells, and each
+  cell's tail gates driven by two inverters supplied from vbn (gi = not th, gq = not gi): six devices a cell, 143 in
+  all (bench pi prints `devices`). Bench pi's own CPU at tt fell from 796 s to 453 s (both with the machine loaded,
+  2026-12-20).
+- **Shared pairs bend the interpolation law.** A shared pair's current moves with the code, and at low density
+  (weak inversion) a unit's gm is larger than at full current, so the unit next to a pure phase weighs more than
+  1/16. With 64-fin pairs (the first cut's total gate area) the steps at tt ran 1.38..3.24 ps, largest next to the
+  pure phases (bench pi via scratch netlists in /tmp/dabrel/frontend/pi, tt, 2026-12-20). Cause: too much of the
+  pair in moderate inversion at full weight. Fix: 192-fin pairs (3.1 uA/fin at full weight), whose gate load is
+  taken out of Cg (16 -> 12 fF): tt 1.73..2.81 ps, ss 1.34..3.18 ps, flatter than the first cut's linear weights
+  (1.18..2.31 tt, 0.78..2.57 ss) in the middle of a quadrant. 128 fins gave 1.65..2.90 ps at tt but 3.60 ps at ss.
+- **The last step into a pure phase is the largest (not fixed).** In every quadrant the step into the pure phase
+  (codes 15 -> 16 and alike: 2.81 ps at tt against 1.73 ps for the step before) stands out; the first cut had the
+  same pattern (1.19 then 2.01 ps). Cross-coupled neutralisation caps for the pairs' Cgd (2.25 fF, own op), meant
+  to cancel the feedthrough of the flipped, current-less pair, moved it by 0.05 ps only, so the feedthrough is not
+  its cause; they are kept (they cost no device). The row holds (<= 4 ps) at tt, ss and ff.

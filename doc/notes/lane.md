@@ -41,3 +41,15 @@ Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, on
   trajectory depends on the first words' votes, so two solvers that agree on every bit still sampled 2 ps apart
   and their slicer inputs (the slicers' kickback) differed by up to 196 mV at single instants; the comparison
   above holds the code.
+- **A 3 ps step cap stopped the lane at a ck edge once the slicers had their threshold and trim pairs.** The first
+  closed-loop run at tt (tree of 11:35, 867 transistors, `--start bench --checked 254`) ended at 6.003 ns with
+  "Timestep too small ... cause unrecorded" on a ck rising edge (and "singular matrix" at xsd0's internal node at
+  the start, from rest). The same deck with a 2 ps cap ran past that point (to 6.6 ns, 171 CPU-s). Cause: the
+  StrongARM's regeneration at a clock edge needs steps under 3 ps (the offset bench met the same at 4 to 5 ps);
+  the solver study had been made on the slicers before that change. Fix: the lane bench keeps a 2 ps cap (klu,
+  xtrtol 7), which the study showed equal to the reference.
+- **The lane now takes 5.3 ns from rest to its first clk2g edge.** In that run ck first switched at 3.67 ns and
+  clk2g at 5.30 ns (3.41 and 3.32 ns on the tree of 10:58): the interpolator's AC coupling and the new divider
+  chain start late. The loop's reset falls after the channel's delay plus 24 UI (5.9 ns on the project's channel),
+  and the checked bits reach the pads after 7.5 ns of transmitter time plus the channel, so the settling preamble
+  still covers the start; a channel of much less delay would leave the loop released before the first bytes.

@@ -53,3 +53,13 @@ unless they say otherwise.
   front end's delay. Fix: the printed figure is the front end's group delay at 8 GHz from the lone symbol's spectra
   at the pads and at the slicer inputs. The model never needed it for its timing: its symbol response runs from the
   transmitter's EMF to the slicer inputs, so channel, pad and front end delays are all in it (R4).
+- **The planted isolation fault stopped the block runs instead of failing the lock row.** With
+  tests/faults/rx_term_gate_phase.patch applied (series gates on the wrong phase of cal) the .ac symbol response
+  stopped at a check that H(1 MHz) stays within 5 degrees ("turned by -90.0 deg", tt): the faulty front end
+  couples only through the open gates' capacitance. Cause: a sanity check written for the healthy front end made a
+  designer's fault look like a bench failure. Fix: the DC bin is Re H(1 MHz) (for the healthy lane the channel's
+  delay turns it by about 1.2 degrees, 0.03 % from |H|) and the largest phase over the codes is printed
+  (model_dc_phase_deg). Rerun (model stage at tt on a patched copy, 20 Dec): every one of the 32 bring-ups fails,
+  in step 1 with cause 2 (input not quiet: with cal high the gates now pass the neighbour's data) or in step 2 with
+  cause 4 (too few valid error samples: the input is dead outside cal), lock_runs = 0, and the bench stops because
+  lock_us cannot be computed.

@@ -42,8 +42,9 @@
 ## Planted fault of the logic
 
 `tests/faults/checker_flat_words.patch` makes the PRBS checker check an all-zero word like any other (the second
-review's case 2 without its rule). Run on a patched copy (tests/rtl case silent_input, stand-in lane, 2026-12-20):
-the RTL parted from the reference's checker count at word 123 and the case failed, so `rtl_failures` > 0.
+review's case 2 without its rule). Bench rtl on a patched copy (model lane, 2026-12-20): failures = 2 of 14, cases
+silent_input (the RTL's checker count parted from the reference at word 1,729, where the dead input's all-zero words
+began to count) and train_twice (at word 1,233); on the clean tree the same bench gave failures = 0 of 14.
 
 ## Cases on the model: what the bench's channels had to be (2026-12-20, tests/rtl on model/params/tt.json)
 
@@ -64,7 +65,10 @@ the RTL parted from the reference's checker count at word 123 and the case faile
   locked without that latency and not with it. **Fix:** none in the logic; the model's bring-up should carry the
   lane's latency (reported to the model's owner).
 - **Seen:** at tt the boost search ends at code 4 on the project's channel (the first window at code 8 reads h1
-  negative; the model's symbol response at code 8 has h1 = -81 mV at its peak against 311 mV): code 8 over-equalises
-  the project's channel at tt. Not a logic failure; reported to the front end's owner.
-- Without the vote bias (CDR_CFG 0x08) the low-loss channel's search ended at code 9 and its bring-up failed,
-  against code 2 and a lock with the bias (cocotb case low_loss_channel): the second review's case 1.
+  negative; in model/params/tt.json of 11:38 the symbol response at code 8 has h1 = -80 mV one UI after its 311 mV
+  peak, code 4 +3 mV after 215 mV); at ss it ends at 3, at ff at 5 (bench rtl, 2026-12-20): code 8 over-equalises
+  the project's channel. Not a logic failure; reported to the front end's owner.
+- With the vote bias (CDR_CFG 0x48) the low-loss channel's search ends low (code 1 or 2 in the runs of
+  2026-12-20); trained again with the bias at 0 (CDR_CFG 0x08) it ended at code 9 with a failed bring-up in one run
+  and at code 6 in the next (bench rtl, case low_loss_channel): without the bias the search stops where the
+  dither of h1's sign happens to stop it (the second review's case 1).
