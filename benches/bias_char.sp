@@ -5,7 +5,7 @@
 * carry 20 uA in each. The filter's settling is also printed: iref steps from 0 to 20 uA at 1 ns.
 * Prints: vbn_v, mirror2_ua_vds0p20, mirror2_ua_vds0p35, mirror2_ua_vds0p50 (operating point), bias_power_uw
 * (iref's 20 uA times vdd: the reference the lane counts), vbn_settle_ns (from the step to within 1 mV of the
-* final vbn, transient).
+* final vbn, transient: start-up from no reference, the diode and the 200 fF slewing at 20 uA).
 * A plain deck: the corner's header (models, .temp, .param vdd and the corner's parameters) and the leaves come from
 * signoff, or from `python3 benches/crossed.py CORNER deck benches/bias_char.sp` by hand.
 * Cells: bias.
@@ -31,7 +31,7 @@ echo "mirror2_ua_vds0p50 = $&i3"
 set vfinal = "$&v(vbn)"
 let p = 20e-6*v(vdd)*1e6
 echo "bias_power_uw = $&p"
-tran 5p 6n 0 5p
+tran 5p 20n 0 5p
 let dv = abs(v(vbn) - $vfinal)
 meas tran tlast when dv=1e-3 fall=last
 let settle = (tlast - 1e-9)*1e9

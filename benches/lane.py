@@ -327,8 +327,10 @@ def eye(t, v, bits, start, ui, indices, centre, step=0.25e-12):
 def sampling(raw, vdd, start, ui, t0, t1, left, right, aperture=0.0):
     """Where the slicers sample in the eye over [t0, t1]: the ck and ckb edges at the slicer clock pins plus the
     slicer's aperture (its effective sampling instant after the pin's edge, from the block runs). Returns the mean
-    distance (UI) from the eye centre (positive: late), the sampling margin (UI) of that mean phase to the nearer
-    eye edge (negative: outside the eye), and the phase's peak-to-peak wander (UI) over the window."""
+    distance (UI) from the eye centre (positive: late), the margin (UI) of that mean phase to the nearer eye edge,
+    the phase's peak-to-peak wander (UI) over the window, and the sampling margin: the smallest distance of any
+    sampling instant in the window to the nearer eye edge (negative: outside the eye), the loop's dither included,
+    as the model states its margin over the phases its loop holds."""
     t = raw["time"]
     edges = aperture + np.concatenate([crossings(t, raw["v(xlane.ck)"], vdd / 2),
                                        crossings(t, raw["v(xlane.ckb)"], vdd / 2)])
@@ -337,7 +339,8 @@ def sampling(raw, vdd, start, ui, t0, t1, left, right, aperture=0.0):
     offset = ((edges - start - centre) / ui + 0.5) % 1 - 0.5
     mean = float(np.mean(offset))
     half = (right - left) / ui / 2
-    return mean, float(half - abs(mean)), float(np.max(offset) - np.min(offset))
+    return (mean, float(half - abs(mean)), float(np.max(offset) - np.min(offset)),
+            float(half - np.max(np.abs(offset))))
 
 
 def unwrap_codes(trajectory):
@@ -496,7 +499,7 @@ def main():
     height, width, tau, left, right = eye(t, v, bits, start, ui_tx, indices, lag)
     t0, t1 = start + first * ui_tx + left, start + (indices[-1] + 1) * ui_tx + left
     aperture = float(state.get("blocks", {}).get("aperture_s", 0.0))
-    offset, margin, offset_pp = sampling(raw, vdd, start, ui_tx, t0, t1, left, right, aperture)
+    offset, margin_mean, offset_pp, margin = sampling(raw, vdd, start, ui_tx, t0, t1, left, right, aperture)
 
     # energy over the checked bits as they pass the slicers
     sel = (t >= t0) & (t <= t1)
@@ -551,6 +554,7 @@ def main():
     print(f"aperture_ps = {1e12 * aperture:.3f}")
     print(f"sampling_offset_ui = {offset:.4f}")
     print(f"sampling_offset_pp_ui = {offset_pp:.4f}")
+    print(f"margin_mean_phase_ui = {margin_mean:.4f}")
     print(f"margin_ui = {margin:.4f}")
     print(f"pi_code_span = {span:g}")
     print(f"pi_code_pp_checked = {pp:g}")

@@ -552,8 +552,25 @@ def ics(keys, vdd):
             for i in range(0, len(keys), 8)]
 
 
-def stepped_run(sp, setup, period, vth, plan, cycles, tstep, boost=MID_CODE, extra=(), saves=(), front=None, settle=0,
-                count=1, levels=None, ideal=()):
+def stepped_run(sp, setup, period, vth, plan, cycles, tstep, **kw):
+    """plan: a function returning the plan (fresh programs), so that a run the solver stops ("timestep too small",
+    met at ff with a 4 ps step) is made again from its start with a maximum step of 3, then 2 ps."""
+    step = tstep
+    for attempt in range(3):
+        try:
+            return _stepped_run(sp, setup, period, vth, plan(), cycles, step, **kw)
+        except SimError as err:
+            if "Timestep too small" not in str(err) or attempt == 2:
+                raise
+            sp.lib.ngSpice_Command(b"destroy all")
+            sp.lib.ngSpice_Command(b"remcirc")
+            print(f"  the solver stopped at a {step * 1e12:.1f} ps maximum step (its time step fell below its minimum; "
+                  f"ngspice's log): the run is made again at {step * 0.75 * 1e12:.1f} ps", flush=True)
+            step *= 0.75
+
+
+def _stepped_run(sp, setup, period, vth, plan, cycles, tstep, boost=MID_CODE, extra=(), saves=(), front=None,
+                 settle=0, count=1, levels=None, ideal=()):
     """ideal: groups whose slicers take the ideal trim sources at `levels` (all groups when ideal is None)."""
     """One stepped transient: plan is a list of (dvt row of 12, {slicer: program}) per group. Returns the programs'
     results {(slicer, g): value}, the undecided count and, for the saved vectors, their values."""
@@ -666,14 +683,16 @@ def run_trim_curve(sp, setup, period, vth, span, cycles, tstep, levels, settle=1
     zero = [0.0] * 12
     words = trim_words()
     anchors = [w for w in words if (w & 127) % 16 == 0 or (w & 127) == 127]
-    plan, ideal = [], set()
-    for twin in (False, True):
-        for i in range(0, len(anchors), 4):
-            chunk = (anchors[i:i + 4] + anchors[:4])[:4]
-            if twin:
-                ideal.add(len(plan))
-            plan.append((zero, {s: trim_program(w, span, cycles) for s, w in zip(SLICERS, chunk)}))
-    res, und, _ = stepped_run(sp, setup, period, vth, plan, cycles + 1, tstep, settle=settle, count=count,
+    def make():
+        plan = []
+        for twin in (False, True):
+            for i in range(0, len(anchors), 4):
+                chunk = (anchors[i:i + 4] + anchors[:4])[:4]
+                plan.append((zero, {s: trim_program(w, span, cycles) for s, w in zip(SLICERS, chunk)}))
+        return plan
+    plan = make()
+    ideal = set(range(len(plan) // 2, len(plan)))
+    res, und, _ = stepped_run(sp, setup, period, vth, make, cycles + 1, tstep, settle=settle, count=count,
                               levels=levels, ideal=ideal)
     real, twin = {}, {}
     half = len(plan) // 2
@@ -769,7 +788,6 @@ def main():
             print(f"leakage run: cpu {cpu_seconds() - c0:.0f} s")
     except SimError as err:
         fail(f"simulation failed: {err}")
-    print(f"offset.cpu_s = {cpu_seconds():.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - t0:.0f}")
     if failed:
@@ -795,14 +813,14 @@ def report_trim(curve, vt, settle_s):
     real = [i for i in range(len(steps)) if i != z]          # the two zero words (0x80, 0x00) are the same code
     st = steps[real]
     dac_steps = np.diff([vt[w] for w in words])[real]
-    print(f"offset.trim_zero_words_mv = {(thr[zero] - thr[z]) * 1e3:.3f}")
-    print(f"offset.trim_dac_step_max_mv = {np.max(np.abs(dac_steps)) * 1e3:.3f}")
-    print(f"offset.trim_lsb_max_mv = {np.nanmax(st) * 1e3:.3f}")
-    print(f"offset.trim_lsb_min_mv = {np.nanmin(st) * 1e3:.3f}")
-    print(f"offset.trim_range_pos_mv = {(thr[-1] - thr[zero]) * 1e3:.2f}")
-    print(f"offset.trim_range_neg_mv = {(thr[0] - thr[zero]) * 1e3:.2f}")
-    print(f"offset.trim_monotonic = {int(not np.isnan(st).any() and bool((st > 0).all()))}")
-    print(f"offset.trim_settle_ps = {settle_s * 1e12:.0f}")
+    print(f"trim_zero_words_mv = {(thr[zero] - thr[z]) * 1e3:.3f}")
+    print(f"trim_dac_step_max_mv = {np.max(np.abs(dac_steps)) * 1e3:.3f}")
+    print(f"trim_lsb_max_mv = {np.nanmax(st) * 1e3:.3f}")
+    print(f"trim_lsb_min_mv = {np.nanmin(st) * 1e3:.3f}")
+    print(f"trim_range_pos_mv = {(thr[-1] - thr[zero]) * 1e3:.2f}")
+    print(f"trim_range_neg_mv = {(thr[0] - thr[zero]) * 1e3:.2f}")
+    print(f"trim_monotonic = {int(not np.isnan(st).any() and bool((st > 0).all()))}")
+    print(f"trim_settle_ps = {settle_s * 1e12:.0f}")
     big = [(words[i], words[i + 1], steps[i] * 1e3) for i in real if not steps[i] < 3e-3 or steps[i] <= 0]
     if big:
         print(f"trim steps above 3 mV or not rising: {len(big)} (signed code -> code: mV) " +
@@ -831,10 +849,11 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
     res, undecided, saved = {}, 0, {}
     for c0 in range(0, S, args.chunk):                # decks of `chunk` samples: the solver's cost grows faster
         part = range(c0, min(S, c0 + args.chunk))     # than the device count
-        plan = [(dvt[g], {s: mismatch_program(args.res_cycles, args.untrim_cycles, guess, args.warmup)
-                          for s in SLICERS}) for g in part]
+        def make(part=part):
+            return [(dvt[g], {s: mismatch_program(args.res_cycles, args.untrim_cycles, guess, args.warmup)
+                              for s in SLICERS}) for g in part]
         saves = [f"sp{k}" for k in range(len(part))] + [f"sn{k}" for k in range(len(part))]
-        r, u, sv = stepped_run(sp, setup, period, vth, plan, cycles, args.tstep, saves=saves, settle=args.settle,
+        r, u, sv = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, saves=saves, settle=args.settle,
                                count=args.count, levels=levels, ideal=None)
         undecided += u
         for (s, k), v in r.items():
@@ -899,18 +918,18 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
         if not np.isnan(derived).all():
             print(f"  against the trimmed threshold minus the trim curve's value at its word: largest difference "
                   f"{np.nanmax(np.abs(untrim - derived)) * 1e3:.2f} mV")
-        print(f"offset.untrimmed_mv = {np.nanmax(np.abs(untrim)) * 1e3:.2f}")
+        print(f"untrimmed_mv = {np.nanmax(np.abs(untrim)) * 1e3:.2f}")
     elif not np.isnan(derived).all():
         print(f"untrimmed offset (trimmed threshold minus the nominal slicer's trim at the word found, trim curve "
               f"run): sigma {np.nanstd(derived[:, :, MID_CODE]) * 1e3:.2f} mV at code 8")
-        print(f"offset.untrimmed_mv = {np.nanmax(np.abs(derived)) * 1e3:.2f}")
+        print(f"untrimmed_mv = {np.nanmax(np.abs(derived)) * 1e3:.2f}")
     if correction is None:
         print("no trim curve run: the figures are with ideal trim sources, uncorrected")
     else:
         print(f"the same with ideal trim sources, uncorrected: worst {np.nanmax(np.abs(ideal_t)) * 1e3:.3f} mV")
     n_ok = sum(1 for g in range(S) if not np.isnan(trimmed[g]).any())
-    print(f"offset.samples = {n_ok}")
-    print(f"offset.trimmed_mv = {np.nanmax(np.abs(trimmed)) * 1e3:.3f}")
+    print(f"samples = {n_ok}")
+    print(f"trimmed_mv = {np.nanmax(np.abs(trimmed)) * 1e3:.3f}")
     quiet_words = {s: res[(s, 0)]["word"] for s in SLICERS}
     # the slicer inputs of sample 0 over the search, quiet: the reference for the leakage run (clock kickback)
     t = saved["time"]
@@ -943,8 +962,9 @@ def run_leak(sp, setup, args, period, vth, quiet_words, levels):
         tx = transmitter.sources(send, ui, LEAK_IDLE_UI * ui, p) if len(send) else \
             "Vtxp txep 0 dc 0\nVtxn txen 0 dc 0\nRtxp txep txp 50\nRtxn txen txn 50"
         extra = [f".include {path}", f"Xch txp txn padp0 padn0 {chan}", *tx.splitlines()]
-        plan = [(dvt, {s: mismatch_program(args.res_cycles, 0, None, warm) for s in SLICERS})]
-        runs[name] = stepped_run(sp, setup, period, vth, plan, cycles, args.tstep, extra=extra, saves=saves,
+        def make():
+            return [(dvt, {s: mismatch_program(args.res_cycles, 0, None, warm) for s in SLICERS})]
+        runs[name] = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, extra=extra, saves=saves,
                                  settle=args.settle, count=args.count, levels=levels, ideal=None)
     undecided = runs["sending"][1] + runs["idle"][1]
     search_from = (warm * per_step + 0.5) * period
@@ -971,9 +991,9 @@ def run_leak(sp, setup, args, period, vth, quiet_words, levels):
     print(f"  over the search: pads {pp['sending'][0] * 1e3:.1f} mVpp sending; slicer inputs "
           f"{pp['sending'][2] * 1e3:.4f} mVpp sending, {pp['idle'][2] * 1e3:.4f} idle (the slicers' own kickback)")
     print(f"  sending minus idle, {(search_from - period - first) * 1e9:.2f} ns of data before the search, trims at 0:")
-    print(f"offset.leak_pad_mvpp = {np.ptp(pad[win]) * 1e3:.1f}")
-    print(f"offset.leak_ctle_in_mvpp = {leak['ctle_in'] * 1e3:.5f}")
-    print(f"offset.leak_mvpp = {leak['slicer_in'] * 1e3:.4f}")
+    print(f"leak_pad_mvpp = {np.ptp(pad[win]) * 1e3:.1f}")
+    print(f"leak_ctle_in_mvpp = {leak['ctle_in'] * 1e3:.5f}")
+    print(f"leak_mvpp = {leak['slicer_in'] * 1e3:.4f}")
     same = 0
     for s in SLICERS:
         a, b = runs["sending"][0][(s, 0)], runs["idle"][0][(s, 0)]
@@ -984,7 +1004,7 @@ def run_leak(sp, setup, args, period, vth, quiet_words, levels):
         print(f"  slicer {s}: trim 0x{a['word']:02x} sending, 0x{b['word']:02x} idle; threshold after trim "
               f"{fig(a)} sending, {fig(b)} idle; input not quiet: {int(not a['quiet'])}"
               + (f"; quiet run (no channel, no warm-up) 0x{quiet_words[s]:02x}" if quiet_words else ""))
-    print(f"offset.leak_trims_equal = {same}")
+    print(f"leak_trims_equal = {same}")
     return undecided
 
 

@@ -46,14 +46,16 @@ def dac_levels(setup):
     body = ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref vbn vdd 0 bias"]
     body += [f"Vd{k} d{k} 0 dc 0" for k in range(6)]
     body += ["Xth d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn vdd 0 thresh_dac",
-             f"Cw1 vthp 0 {WIRE}", f"Cw2 vthn 0 {WIRE}", f"Cw3 vmid 0 {WIRE}", ".control"]
+             f"Cw1 vthp 0 {WIRE}", f"Cw2 vthn 0 {WIRE}", f"Cw3 vmid 0 {WIRE}", ".control",
+             f"let vpv = vector({CODES})", f"let vnv = vector({CODES})", f"let vmv = vector({CODES})"]
     vdd = setup.params["vdd"]
     for code in range(CODES):
         for k in range(6):
             body.append(f"alter vd{k} dc={vdd if (code >> k) & 1 else 0}")
-        body += ["op", "let vp = v(vthp)", "let vn = v(vthn)", "let vm = v(vmid)",
-                 f"echo dac_{code} $&vp $&vn $&vm"]
-    body += ["echo dabrel_end_of_run", ".endc"]
+        body += ["op", f"let vpv[{code}] = v(vthp)", f"let vnv[{code}] = v(vthn)", f"let vmv[{code}] = v(vmid)"]
+    # printed after every .op, so that no solver note falls inside a line
+    body += ["let c = 0", f"while c < {CODES}", "let vp = vpv[c]", "let vn = vnv[c]", "let vm = vmv[c]",
+             "echo dac_$&c $&vp $&vn $&vm", "let c = c + 1", "end", "echo dabrel_end_of_run", ".endc"]
     log = setup.run("thresh_dac_op", setup.deck("threshold DAC per code", "\n".join(body), levels=False))
     levels = {}
     for m in re.finditer(r"^dac_(\d+) (\S+) (\S+) (\S+)$", log, re.M):

@@ -10,7 +10,8 @@
 *    own supply at code 0 and 127).
 * 2. Transient, clock running (8 GHz) so the slicer kicks its trim pair: the word steps 0 -> 64 (at 1 ns) -> 63
 *    (3 ns) -> 1 (5 ns) -> 0 (7 ns), sgn 0; prints settle_64_ps, settle_63_ps, settle_1_ps, settle_0_ps (from the
-*    word's change until trp - trn stays within 0.5 mV of its value 1.9 ns later) and ripple_trim_mv (peak to peak
+*    word's change to the last clock edge at which trp - trn is more than 0.5 mV from its value at the last edge
+*    before the next change; 0 when the first edge is already within) and ripple_trim_mv (peak to peak
 *    of trp - trn over 2.5 to 2.9 ns, code 64, under the slicer's kickback); decision_errors_384mv_code127 (two
 *    more slicers with their DACs at sgn 0 / sgn 1 magnitude 127, input +-384 mV alternating, 70 edges each).
 * Plain ngspice deck; corner header lines below (tt). For ss and ff replace the model file, .param line and .temp.
@@ -58,11 +59,24 @@ Xsp ap an vmid vmid clk qp qbp tpp tpn vdd 0 slicer
 Xsm ap an vmid vmid clk qm qbm tmp tmn vdd 0 slicer
 Cqp qp 0 1f
 Cqm qm 0 1f
+* the supply as a vector of the constant plot, for the control loops
+.csparam vsupc={vdd}
 .control
-op
-let vsup = v(vdd)
+* every vector the loops use is made before the first analysis, in the constant plot that every plot sees
 let res = vector(256)
+let p0 = vector(2)
+let p127 = vector(2)
 let w = 0
+let b = 0
+let k = 0
+let bit = 0
+let m = 0
+let su = 0
+let sd = 0
+let smax = 0
+let smin = 0
+let nbad = 0
+op
 while w < 256
   let b = w
   let k = 0
@@ -70,7 +84,7 @@ while w < 256
     let bit = b - 2*floor(b/2)
     let b = floor(b/2)
     if bit > 0
-      alter vt$&k dc = $&vsup
+      alter vt$&k dc = $&vsupc
     else
       alter vt$&k dc = 0
     end
@@ -79,10 +93,10 @@ while w < 256
   op
   let res[w] = (v(trp) - v(trn))*1e3
   if w = 0
-    let p0 = -i(vdt)*vsup*1e6
+    let p0[0] = -i(vdt)*vsupc*1e6
   end
   if w = 127
-    let p127 = -i(vdt)*vsup*1e6
+    let p127[0] = -i(vdt)*vsupc*1e6
   end
   let w = w + 1
 end
@@ -109,12 +123,14 @@ while m < 127
   let nbad = nbad + (su le 0) + (sd le 0)
   let m = m + 1
 end
-let mono = (nbad = 0)
+let mono = 1 - (nbad gt 0)
 echo "trim_step_max_mv = $&smax"
 echo "trim_step_min_mv = $&smin"
 echo "trim_monotonic = $&mono"
-echo "trim_supply_uw_0 = $&p0"
-echo "trim_supply_uw_127 = $&p127"
+let p0s = p0[0]
+echo "trim_supply_uw_0 = $&p0s"
+let p127s = p127[0]
+echo "trim_supply_uw_127 = $&p127s"
 * --- transient: word 0 -> 64 -> 63 -> 1 -> 0 (sgn 0), bits through 5 ps edges, clock running
 let k = 0
 while k < 8
@@ -123,22 +139,38 @@ while k < 8
 end
 tran 0.5p 9n
 let vt = (v(trp) - v(trn))*1e3
-meas tran f64 find vt at=2.9n
-meas tran f63 find vt at=4.9n
-meas tran f1 find vt at=6.9n
-meas tran f0 find vt at=8.9n
-let e64 = abs(vt - f64)
-let e63 = abs(vt - f63)
-let e1 = abs(vt - f1)
-let e0 = abs(vt - f0)
-meas tran s64 when e64=0.5 fall=last from=1n to=2.9n
-meas tran s63 when e63=0.5 fall=last from=3n to=4.9n
-meas tran s1 when e1=0.5 fall=last from=5n to=6.9n
-meas tran s0 when e0=0.5 fall=last from=7n to=8.9n
-let st64 = (s64 - 1n)*1e12
-let st63 = (s63 - 3n)*1e12
-let st1 = (s1 - 5n)*1e12
-let st0 = (s0 - 7n)*1e12
+* settling as the slicer sees it: trp - trn at each clock edge (50 % at 107.5 ps + k x 125 ps), against its value at
+* the last edge before the next change; settle = from the change to the first edge after which every edge is within
+* 0.5 mV (the kickback between edges is printed as ripple_trim_mv)
+let stp = vector(4)
+let stp[0] = 1e-9
+let stp[1] = 3e-9
+let stp[2] = 5e-9
+let stp[3] = 7e-9
+let sres = vector(4)
+let n = 0
+while n < 4
+  let t0 = stp[n]
+  let kf = floor((t0 + 1.9e-9 - 107.5e-12)/125e-12)
+  let tf = 107.5e-12 + kf*125e-12
+  meas tran vfin find vt at=$&tf
+  let k = floor((t0 - 107.5e-12)/125e-12) + 1
+  let lastbad = t0
+  while k le kf
+    let te = 107.5e-12 + k*125e-12
+    meas tran ve find vt at=$&te
+    if abs(ve - vfin) gt 0.5
+      let lastbad = te
+    end
+    let k = k + 1
+  end
+  let sres[n] = (lastbad - t0)*1e12
+  let n = n + 1
+end
+let st64 = sres[0]
+let st63 = sres[1]
+let st1 = sres[2]
+let st0 = sres[3]
 echo "settle_64_ps = $&st64"
 echo "settle_63_ps = $&st63"
 echo "settle_1_ps = $&st1"
@@ -153,7 +185,7 @@ while k < 71
   meas tran bv find v(big) at=$&tin
   meas tran qpv find v(qp) at=$&tr
   meas tran qmv find v(qm) at=$&tr
-  let nbig = nbig + abs((bv gt 0) - (qpv gt vsup/2)) + abs((bv gt 0) - (qmv gt vsup/2))
+  let nbig = nbig + abs((bv gt 0) - (qpv gt vsupc/2)) + abs((bv gt 0) - (qmv gt vsupc/2))
   let k = k + 1
 end
 echo "decision_errors_384mv_code127 = $&nbig"

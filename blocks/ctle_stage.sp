@@ -6,8 +6,9 @@
 * 1/(2*pi*Rs*Cs) moves down and the 8 GHz gain rises with the code b[3:0] (R5). A fixed R-C branch across Rs
 * adds a mid-band shelf (about 3 dB, 200-320 MHz) for the channel's skin-effect tail; it carries no DC and does not
 * move with the code. Both stages of the lane take the same code. Resistive loads; no common-mode feedback: the
-* common modes follow from the loads and the mirrored tails, and each stage keeps its tail's drain at least 60 mV
-* above its Vdsat at ss (figures below), so the chain holds its bias over the input range without one.
+* common modes follow from the loads and the mirrored tails (they move with vdd and R, figures below), and each
+* stage's tail drain sits at least 60 mV above its Vdsat at ss; over the +-0.225 V input the low side's tail
+* comes to 10 mV under Vdsat at ss (0.173 V), which the linearity figures below include.
 *
 * Ports: inp inn outp outn b3 b2 b1 b0 vbn vdd vss
 *   inp, inn     input; common mode 0.50 V at tt for stage 1 (rx_term's vcm), 0.53 V for stage 2 (stage 1's

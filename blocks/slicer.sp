@@ -7,7 +7,7 @@
 * (trn, trp) -- the cross-coupled pair regenerates, and the NAND SR latch holds q, qb at CMOS levels until the next
 * decision. A pair's gates facing the signal pair's (same size, same common mode) balance it exactly at any
 * amplitude, so a threshold or a trim applied as a symmetric voltage about the signal's common mode is referred
-* linearly; applied one-sided (the common mode moving with it) it compresses (notes, "trim by current").
+* linearly; applied one-sided (the common mode moving with it) it compresses (design notes).
 *   Threshold (dlev): the data slicers take thp = thn = vmid; the error slicers take nth = 8, so vthp - vthn from the
 *     threshold DAC is referred 2:1 and the DAC stays inside the rails for dlev up to 0.5 V.
 *   Trim (offset calibration, F3): trp, trn are the trim DAC's output voltages about vmid; the trim pair draws no
@@ -22,8 +22,23 @@
 *   q, qb     CMOS, held from the decision until the next rising edge
 *   trp, trn  trim pair gates, from the trim DAC (must be driven: tie them to vmid where no trim DAC is present)
 * Budget: 0.2 mW at 8 GHz.
-* Figures: see "Measured" below (benches/slicer_char.sp at tt; the same deck with the ss and ff headers).
-* Measured: the figures follow once the corner runs of this revision are done (doc/notes/slicer.md).
+* Measured (benches/slicer_char.sp at tt, and the same deck with the ss and ff header lines, 2026-12-20; data slicer
+* with its trim DAC at code 0 and thp = thn = vmid, 1 fF on q and qb), tt / ss / ff:
+*   clk-to-q (50 % clk to 50 % q), rising / falling q: 50 mV 19.8 / 29.8, 27.0 / 40.8, 15.6 / 23.4 ps;
+*     10 mV 23.7 / 33.6, 32.3 / 45.8, 18.7 / 26.2 ps; 2 mV 27.8 / 37.0, 37.8 / 49.9, 22.3 / 28.8 ps;
+*     1 mV 29.4 / 38.1, 39.8 / 51.0, 24.1 / 29.5 ps (q falls one gate later than it rises: the SR latch's second NAND);
+*   regeneration time constant 3.5 / 5.0 / 2.7 ps; smallest input whose clk-to-q still ends by the half period
+*     (extrapolated from 1 mV) 1 uV / 0.1 mV / under 1 nV;
+*   effective sampling instant 1.7 / 3.7 / 1.7 ps after the clock's 50 % crossing, aperture (10 to 90 % of the
+*     weight) 4 / 6 / 4 ps (2 ps grid);
+*   decisions: 17 of 17 right at 2, 50, 10 and 1 mV at tt and ff; at ss 15 of 17: +2 mV after a 1 decides 0 on both
+*     such edges (decision memory, next line); q or qb short of 10 / 90 % at the clock's falling edge on 9 of 19 edges at
+*     ss (decisions of 2 mV and less), none at tt and ff;
+*   decision memory: after a 1 the threshold rises by 1 to 2 mV at tt and ff and by 2 to 4 mV at ss (edge pairs
+*     +-50 mV then +-a, scratch runs, 2026-12-20; design notes);
+*   supply 15.2 / 14.5 / 20.0 uW at 8 GHz; clock 0.98 / 0.86 / 1.17 fF switched per rising edge; kickback through
+*     300 Ohm per side 0.71 / 0.45 / 1.00 mV pp differential, 6.2 / 4.0 / 9.6 mV pp common mode.
+* Thresholds through the threshold and trim pairs: benches/thresh.py (dlev) and the trim DAC's header.
 * Sized at: tt (7nm_TT, 0.70 V, 25 C); decisions and timing checked at ss and ff.
 *
 .subckt slicer inp inn thp thn clk q qb trp trn vdd vss dvtp=0 dvtn=0 nth=4

@@ -20,13 +20,26 @@
 * with one 4-fin diode the sink carried 1.6 times the source at code 1 (drain-induced barrier lowering of the
 * subthreshold copies, notes), which also pushes the difference into vmid.
 *
-* Measured: the figures follow once the corner runs of this revision are done (benches/trim_dac_char.sp).
+* Measured, Vtrim = trp - trn (benches/trim_dac_char.sp at tt, 2026-12-20; ss and ff: the same .op sweep of all
+* 256 words run as a scratch deck on this netlist, vmid held at the buffer's common mode, 2026-12-20):
+*   full scale (magnitude 127) +-178.9 mV tt, +-183.6 mV ss, +-164.8 mV ff; code 1 +2.32 / +2.53 / +2.12 mV;
+*   steps between adjacent magnitudes 0.96 to 2.32 mV tt, 0.74 to 2.53 mV ss, 1.00 to 2.12 mV ff (largest at code 1,
+*   shrinking towards full scale), monotonic for both signs at all three; code 0 gives +-0.05 mV tt, +-0.61 mV ss
+*   (off-state leakage at 100 C), +-0.02 mV ff with sgn 0 / 1.
+*   The slicer refers Vtrim 1:1: trp - trn = 50 / 100 / 200 / 250 mV on ideal sources moved the threshold by 49.5 /
+*   99.0 / 198.8 / 248.7 mV at tt, 48.9 / 100.9 / 198.0 / 247.8 at ss, 49.3 / 99.3 / 199.1 / 249.1 at ff (threshold by
+*   a tracking loop, scratch runs, 2026-12-20).
+*   Supply of the DAC 8.6 uW at code 0, 49.4 uW at code 127 (tt).
+*   Settling, clock running, Vtrim read at the slicer's clock edges (tt): within 0.5 mV 233 ps after 0 -> 64, 108 ps
+*   after 64 -> 63, 483 ps after 63 -> 1, 733 ps after 1 -> 0 (the mirrors' small currents near code 0); between
+*   edges the trim pair's kickback ripples Vtrim by 3.0 mV pp and recovers before the next edge.
+*   Two slicers with their DACs at magnitude 127 (sgn 0 and sgn 1) decided +-384 mV right on all 140 edges (tt).
 *
 * Ports: t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn vdd vss
 *   vmid      the reference of trp and trn (the threshold DAC's vmid, which follows the buffer's common mode)
 *   trp, trn  to the slicer's trim pair gates
-* Budget: 0.05 mW. Reference 12.5 uA (8.8 uW at tt) plus three times Itrim (the array, the source, the sink's
-*   diode): 0 to 72 uA, so 9 uW at code 0 and about 60 uW at full scale.
+* Budget: 0.05 mW. Reference 12.5 uA (8.6 uW at tt, code 0) plus about three times Itrim (the array, the source,
+*   the sink's diode): 49 uW at full scale at tt.
 * Sized at: tt (7nm_TT, 0.70 V, 25 C); the transfer checked at ss and ff.
 *
 .subckt trim_dac t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn vdd vss

@@ -273,7 +273,7 @@ def front_end_check(setup, pulses, dt, code=8, channel_path=CHANNEL, scale=0.1, 
 
 # ---- interpolator: one transient walking the codes ----------------------------------------------------------------
 
-def pi_delays(setup, codes=range(64), hold=1.5, hold_flip=3.0, start_periods=10, settle=55e-12, both=False,
+def pi_delays(setup, codes=range(64), hold=2.0, hold_flip=3.0, start_periods=10, settle=120e-12, both=False,
               step=1e-12):
     """Delay from the bench I rising edge (vdd/2) to ck rising (vdd/2) at the slicer clock pins, per code, folded
     into one period, from one transient that walks the codes in the order given (F4: every edge is found in a

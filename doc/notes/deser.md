@@ -3,6 +3,21 @@
 Newest first. Runs: `benches/deser_chain.py` (chain run) and `benches/latency.py` (bench latency), by hand in the
 helper's run folder, 2026-12-20, on this session's tree.
 
+- **Latency (bench latency, rows latency and latency_2x), 2026-12-20, runs by hand (`benches/latency.py --corner C
+  --wire-scale W`), netlist_sha1 ea3de2a77d3e (ff wire_scale 1: e96c294951c4, differing only in header comments).**
+  All checked bytes right (8 to 13 a run); rtl/rx_capture.sv counted in Icarus: 3.5 clk2g cycles (1.75 ns) from
+  byte 0's capture to the clkw edge that registers its word. Figures in ns, worst byte, referred to the eye's centre:
+
+  | corner | wire_scale | total_ns | analog (pad to capture) | pad to sample | sample to launch | launch to capture | capture setup | cpu_s |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 1 | 2.7060 | 0.9560 | 0.0383 | 0.6715 | 0.2463 | 215 ps | 114 |
+  | tt | 2 | 2.7152 | 0.9652 | 0.0384 | 0.6809 | 0.2466 | 204 ps | 112 |
+  | ss | 1 | 2.7186 | 0.9686 | 0.0403 | 0.6886 | 0.2405 | 195 ps | 112 |
+  | ss | 2 | 2.7340 | 0.9840 | 0.0404 | 0.7041 | 0.2396 | 174 ps | 108 |
+  | ff | 1 | 2.6942 | 0.9442 | 0.0356 | 0.6613 | 0.2478 | 227 ps | 303 (two runs) |
+  | ff | 2 | 2.7008 | 0.9508 | 0.0355 | 0.6677 | 0.2478 | 225 ps | 250 (two runs) |
+
+  Doubled wire loads add 9 to 15 ps. The ff rows take two runs because the first one samples 25 to 28 ps early.
 - **The latency bench at ff: its first checked bytes wrong, and its sampling phase left to chance.** At ff the
   interpolator's clocks run from 3.2 ns, and the bytes captured at 3.2 to 4.2 ns were wrong while the front end
   was still settling from rest (right from 4.73 ns on); and with the interpolator code and the transmitter's start

@@ -54,3 +54,20 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
   same pattern (1.19 then 2.01 ps). Cross-coupled neutralisation caps for the pairs' Cgd (2.25 fF, own op), meant
   to cancel the feedthrough of the flipped, current-less pair, moved it by 0.05 ps only, so the feedthrough is not
   its cause; they are kept (they cost no device). The row holds (<= 4 ps) at tt, ss and ff.
+
+## Bias (bias, bench bias_char)
+
+- **bias_char's settling measure failed on its first run.** The new start-up figure (vbn within 1 mV of its final
+  value after iref steps from 0 to 20 uA) read the operating point's vbn through a vector of the `op` plot, which
+  the transient plot cannot see ("no such vector as 'dv'"), and then a 5 ns window that ended before vbn settled
+  ("out of interval"): from no reference the diode and the 200 fF on vbn slew at 20 uA, about 0.1 V/ns. Fix: the
+  final value is carried as a control-language variable, and the window is 20 ns. Start-up 10.1 ns at tt, 8.0 to
+  13.1 ns at the crossings (benches/crossed.py, 2026-12-20 12:35 UTC). In the lane the mirror gates and the
+  interpolator's 100 fF add to what vbn slews, so a run from rest needs an idle time longer than that.
+
+## Crossed corners
+
+- Nothing of rx_term, ctle_stage, gain_buf, pi or bias missed at the four crossings (ss cold, ff hot at the low
+  supply, R and C +15 % with ff devices at 0.735 V and 0 C, R and C -15 % with ss devices at 0.665 V and 100 C);
+  doc/crossed_corners.md has the table. The interpolator's worst step of all seven conditions is at the locked ss
+  corner (3.18 ps), not at a crossing (2.89 ps at rc_hi_ff).

@@ -53,3 +53,11 @@ Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, on
   chain start late. The loop's reset falls after the channel's delay plus 24 UI (5.9 ns on the project's channel),
   and the checked bits reach the pads after 7.5 ns of transmitter time plus the channel, so the settling preamble
   still covers the start; a channel of much less delay would leave the loop released before the first bytes.
+- **The transistor margin and the model's margin first measured different things.** The lane bench first printed
+  the margin of the mean sampling phase over the checked bits; the model states the smallest margin over the
+  phases its loop holds (its dither included). At ss (`benches/lane.py --corner ss --checked 127`, 12:37-12:50)
+  the mean phase gave 0.4223 UI against the model's 0.3255 (22.9 %), while the CDR's own dither there was
+  0.150 UIpp. Fix: `margin_ui` is now the smallest distance of any ck or ckb edge (plus the slicer's aperture)
+  in the checked window to the nearer eye edge, as the model's; the mean phase's margin is printed beside it
+  (`margin_mean_phase_ui`). Recomputed from the same runs' waveforms: tt 0.3305 UI (model 0.3707, 12.2 %), ss
+  0.3568 UI (model 0.3255, 8.8 %).

@@ -63,3 +63,11 @@ unless they say otherwise.
   in step 1 with cause 2 (input not quiet: with cal high the gates now pass the neighbour's data) or in step 2 with
   cause 4 (too few valid error samples: the input is dead outside cal), lock_runs = 0, and the bench stops because
   lock_us cannot be computed.
+- **The faster interpolator walk read false steps at ss.** With each code held 1.5 periods and measured from 55 ps
+  after the change, the ss model stage printed steps from -4.2 to +8.3 ps, alternating code by code over quadrants
+  0 and 2 (walk of 20 Dec 12:13, new pi.sp), where tt and ff read 0.7 to 3.9 ps. Cause: the measurement, not the
+  interpolator: at ss a code change settles over well above 55 ps (codes 0 to 8 held 3 periods: 2.0 to 2.9 ps steps,
+  monotonic; held 1.5: 87.6, 91.1, 91.9, 88.4, 96.7 ps), and with a 1.5-period hold every other code's last edge
+  fell early in its window. Fix: hold 2 periods (3 at the polarity flips) and measure from 120 ps after the change
+  (the window is still longer than a period, so it holds one ck and one ckb edge): codes 0 to 8 at ss then within
+  0.75 ps of the 3-period hold, monotonic, for 27 % more periods (142 for the 64 codes).

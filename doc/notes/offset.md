@@ -34,6 +34,9 @@ phases), "new leaves" those of 11:25 UTC (a trim pair in the slicer, a static vo
   resolve in the first picoseconds. Fix: both clocks start low (ckb's first rising edge half a period after ck's),
   `.ic` puts every NAND latch at q = 1, and the maximum step is 4 ps. Checked on two samples at tt (old leaves):
   2, 3 and 4 ps gave the same trim words and thresholds within one 0.25 mV bisection step.
+- **At ff the 4 ps step stops the transient too.** Run 2 at ff (12:29 UTC) ended at the first ck edge with
+  "timestep too small" (node iref0). Fix: a stepped run that the solver stops is made again from its start at
+  three quarters of the step (4, 3, then 2 ps); the retry is printed.
 - **ngspice's `stop when time > t` fires at every later time point** (shared library: `resume` advanced one step
   at a time). Fix: `delete all` and a new `stop when` before every `resume`.
 - **The first leakage figure was the slicers' own kickback.** The first leakage run printed 2.29 mVpp at the
@@ -47,9 +50,12 @@ phases), "new leaves" those of 11:25 UTC (a trim pair in the slicer, a static vo
   run 2 when the new leaves landed): thresholds -255.5 mV at sign 1, magnitude 120, and +239.4 mV at sign 0; steps
   grow to 8.9 mV a code at the top magnitudes (26 steps above 3 mV, from magnitude 97 up), and the anchors at
   magnitudes 112 and 127 could not be bracketed within +-512 mV: the slicer stops deciding there, as F3 found at ss.
-- **Cost.** Device evaluation is nearly all of the stepped transient's time: 9.6 us per device and Newton
-  iteration, about 4 iterations and 50 time points a clock cycle at a 4 ps maximum step. With ideal trim sources a
-  sample (front end and four slicers, 123 devices) costs about 0.24 CPU-s a clock cycle at tt; the search and the
-  trimmed threshold take 15 steps of two cycles, so 100 samples take about 12 CPU-minutes, over the five a corner
-  that the plan gave the whole bench (its estimate took one decision a step). The report of the run gives the
-  measured figures per corner.
+- **Cost, and a deck too large for the solver.** Device evaluation is nearly all of the stepped transient's time:
+  9.6 us per device and Newton iteration, about 4 iterations and 50 time points a clock cycle at a 4 ps maximum
+  step. With ideal trim sources one sample (front end and four slicers, 123 devices) costs about 0.24 CPU-s a clock
+  cycle at tt when it runs alone. All 100 samples in one deck did not finish the mismatch run in 21 CPU-minutes
+  (tt, 12:05 to 12:26 UTC; stopped), against about 13 expected from one sample: the cost grows faster than the
+  device count. Fix: the mismatch run steps its samples in decks of ten (`--chunk`): 100 samples then took 736
+  CPU-s at tt (bench offset by hand, tt, 12:30 UTC; the whole bench 951 CPU-s: trim curve 119 s, leakage 53 s).
+  That is still three times the five CPU-minutes a corner that the plan gave the bench (its estimate took one
+  decision a step, and the search alone is nine steps of two clock cycles for 400 slicers).

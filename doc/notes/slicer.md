@@ -12,9 +12,9 @@
   sgn = 1. No current reaches the slicer at all (F3): the DAC's current flows in its own resistors to vmid.
 - `thresh_dac d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn vdd vss`: `vbn` added, for the replica of the gain buffer's
   output common mode that sets vmid.
-- Settling, for benches that change codes: the trim outputs are 5 kOhm x 5 fF (25 ps), but the DAC's mirrors run
-  at 0.2 to 24 uA, so a code change settles within a few hundred ps at mid codes and slower near code 0 (to be
-  measured); the threshold ladder's output is 400 kOhm into about 6 fF (about 2.5 ns). Hold a new code for
+- Settling, for benches that change codes: a trim word settles to 0.5 mV at the slicer's clock edges within 108
+  ps (64 -> 63) to 733 ps (1 -> 0) at tt (benches/trim_dac_char.sp, 2026-12-20): the mirrors run at 0.2 to 24 uA,
+  slowest near code 0. The threshold ladder's output is 400 kOhm into about 6 fF (about 2.5 ns). Hold a new code for
   several clock periods (the logic waits `settle` words).
 
 ## Design failures and fixes
@@ -38,14 +38,14 @@
   200 / 250 mV at tt (the same within 10 % at ss and ff). Cause: the trim pair's overdrive falls with its common
   mode. Fix: the trim DAC both sources into one side and sinks from the other, equal currents, so the common mode
   stays at vmid.
-- **Subthreshold mirror copies made the first trim code 1.6 times too large.** Seen (.op of all 256 words, first
-  cut without cascodes, 4-fin PMOS copies, one 4-fin sink diode; 2026-12-20): code 1 gave 3.1 mV at tt against a
-  mean of 1.9 mV over codes 1 to 64, and the top codes compressed (190 mV at 127); the sink carried 1.6 times the
-  source at code 1, the difference flowing into vmid. Cause: drain-induced barrier lowering of copies in weak
-  inversion at drain voltages 0.1 to 0.4 V apart from their diodes'. Fix: a cascode on the unit array (units'
-  drains within 30 mV of their diode's), 16-fin PMOS diode and copies, a stacked sink diode with a cascoded copy;
-  now code 1 gives 2.32 / 2.53 / 2.12 mV (tt / ss / ff; at ss measured from the code-0 leakage offset), full scale
-  178.5 / 183.6 / 164.8 mV (same sweep, final netlist).
+- **Subthreshold mirror copies made the first trim code too large and the top codes too small.** Seen (.op of
+  all 256 words, scratch sweeps, 2026-12-20): the first cut (no cascodes, 4-fin PMOS copies, one 4-fin sink diode)
+  gave 3.1 mV at code 1 at tt against a mean of 1.9 mV over codes 1 to 64, and 190 mV at 127; with the array's
+  cascode added the sink still carried 1.6 to 1.7 times the source at code 1, the difference flowing into vmid.
+  Cause: drain-induced barrier lowering of copies in weak inversion whose drains sit 0.1 to 0.4 V from their
+  diodes'. Fix: a cascode on the unit array, 16-fin PMOS diode and copies, a stacked 8-fin sink diode with a copy
+  cascoded by its upper gate; now code 1 gives 2.32 / 2.53 / 2.12 mV (tt / ss / ff), full scale 178.9 / 183.6 /
+  164.8 mV, monotonic (benches/trim_dac_char.sp at tt; the same sweep as a scratch deck at ss and ff).
 - **The threshold ladders moved their own references.** Seen (.op of all 64 codes, first replica at 19 uA with
   200 / 400 kOhm ladders, 2026-12-20): steps of vthp - vthn from 2.45 to 6.75 mV at tt (mean 4.54 mV), the jumps at
   the ladder's major carries. Cause: each ladder draws a code-dependent current (up to 2 % of the replica's) from
@@ -58,3 +58,43 @@
   9 mV at the bottom of the range and about 6 mV at the top (the 2:1 referral compresses there). Fix proposed: an
   8-bit dlev (rx_lane ports dlev7..dlev0, DLEV [7:0], dlev_adapt 8 bits): two more legs in each ladder
   (8 devices each side), LSB about 2.3 mV at the bottom.
+- **Decision memory of 1 to 4 mV after a 1 (open).** Seen (scratch bench: on edge pairs, first +-50 mV, then +-a;
+  data slicer with its DACs, 2026-12-20): after a 1, +a decides 0 for a = 1 mV at tt and ff and for a = 2 mV at
+  ss (4 mV decides right at every corner); after a 0, -0.5 mV decides right at tt and ff. The first-light slicer
+  (two pairs, same bench at ss) failed 0.5 mV after a 1 and 1 mV after a 0, and decided 2 mV right. Waveforms at
+  ss: for 20 ps after the edge both StrongARM outputs sit near 0.31 V and part by only a few mV, in the direction
+  of the latch's last state; likely cause, not proven: the NAND SR latch loads outp and outn differently in its two
+  states while both outputs are falling together, and the third pair (more current into the integrating nodes)
+  makes that common fall deeper. Tried: inverters between the StrongARM and a NOR SR latch: at tt the memory fell
+  under 0.5 mV after a 1 (but 0.5 mV failed after a 0), at ss 2 mV failed after a 0 instead, and q was slower; not
+  kept. The memory acts like a threshold that moves up after a 1 (as a small first-tap feedback would); it is far
+  under the eye's 70 mV, but it widens the offset search's result by up to its size. Left open; the model can
+  take it as a threshold shift after a 1.
+
+## For the model (slicer figures at tt / ss / ff)
+
+From benches/slicer_char.sp (tt header, and the same deck with the ss and ff header lines), 2026-12-20; data slicer
+with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
+- clk-to-q, 50 % clk to 50 % q, rising / falling q (ps): 50 mV 19.8 / 29.8, 27.0 / 40.8, 15.6 / 23.4; 10 mV
+  23.7 / 33.6, 32.3 / 45.8, 18.7 / 26.2; 2 mV 27.8 / 37.0, 37.8 / 49.9, 22.3 / 28.8; 1 mV 29.4 / 38.1,
+  39.8 / 51.0, 24.1 / 29.5.
+- regeneration time constant (latch outputs' difference from 20 to 200 mV): 3.5 / 5.0 / 2.7 ps.
+- smallest input whose clk-to-q still ends by the half period (62.5 ps), from the 1 mV decisions and tau:
+  about 1 uV / 0.1 mV / under 1 nV.
+- effective sampling instant (half the weight of a step before it): 1.7 / 3.7 / 1.7 ps after the clock pin's
+  50 % crossing; aperture 10 to 90 %: 4 / 6 / 4 ps (2 ps grid).
+- decision memory: the threshold rises after a 1, by 1 to 2 mV at tt and ff and 2 to 4 mV at ss (under 0.5 mV
+  after a 0 at tt and ff); see the failure above.
+- thresholds: dlev through an error slicer per code from benches/thresh.py (its printed table); the trim DAC's
+  Vtrim per word from benches/trim_dac_char.sp, referred 1:1 by the slicer.
+
+## Runs of this revision
+
+- benches/thresh.py --corner tt / ss / ff (2026-12-20): dlev_max_mv 487.95 / 524.22 / 440.79, dlev_lsb_mv 7.745 /
+  8.321 / 6.997, dlev_lsb_max_mv 9.351 / 9.977 / 8.251, dlev_lsb_min_mv 6.120 / 6.664 / 5.603, dlev_monotonic 1 / 1 /
+  1, vmid_v 0.4978 / 0.4471 / 0.5561, cpu_s 314.0 / 331.3 / 300.5.
+- benches/slicer_char.sp at tt / ss / ff: the figures above; decision_errors 0 / 2 / 0 (of 17), non-CMOS at the half
+  period 0 / 9 / 0 (of 19).
+- benches/trim_dac_char.sp at tt: trim_code1_mv 2.32, trim_max_mv 178.95, trim_min_mv -178.95, trim_step_max_mv
+  2.32, trim_monotonic 1, trim_supply_uw_0 8.58, trim_supply_uw_127 49.36, settle 233 / 108 / 483 / 733 ps,
+  ripple_trim_mv 3.04, decision_errors_384mv_code127 0.
