@@ -54,7 +54,8 @@ CLOCK_START = blockruns.CLOCK_START  # first rising edge of the bench's I clock 
 # Solver (the lane bench's solver study, doc/notes.md): gear with KLU, a 2 ps step cap, and the transient's own
 # truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1):
 # the same decisions as gear with the default solver, a 1 ps cap and trtol 1, the slicer inputs within 4.3 mV and
-# the ck edges within 0.32 ps, for 42 % less CPU (a 3 ps cap stopped with "timestep too small" at a ck edge)
+# the ck edges within 0.32 ps, for 42 % less CPU (a 3 ps cap stopped with "timestep too small" at a ck edge; at ff
+# the 2 ps cap stopped in the start from rest, so a run that stops so is made again at the reference's 1 ps)
 SOLVER = ".options method=gear klu xtrtol=7"
 TMAX = 2e-12
 
@@ -242,7 +243,19 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
             lane_instance(boost, dlev, code, trims, cosim=cdr is not None), logic, ic, solver, ".control",
             "set filetype=binary", f"save {' '.join(saved)}", f"tran 0.5p {stop:.6e} 0 {tmax:.3e} uic",
             f"write {name}.raw {' '.join(saved)}", "echo dabrel_end_of_run", ".endc"]
-    log = setup.run(name, setup.deck("lane transient, PRBS7", "\n".join(body)), minutes=minutes)
+    deck = setup.deck("lane transient, PRBS7", "\n".join(body))
+    try:
+        log = setup.run(name, deck, minutes=minutes)
+    except SimFailed as error:
+        # A 2 ps cap stopped the ff lane at 2.98 ns in its start from rest ("Timestep too small"; a 1 ps cap ran
+        # on, doc/notes.md): the run is made again with the solver study's reference cap, 1 ps, and says so.
+        if "Timestep too small" not in str(error) or tmax <= 1e-12:
+            raise
+        print(f"lane transient retried with a 1 ps cap: {str(error)[:120]}", file=sys.stderr)
+        print("lane_retry = 1")
+        first, tmax = tmax, 1e-12
+        log = setup.run(name, deck.replace(f" 0 {first:.3e} uic", f" 0 {tmax:.3e} uic"), minutes=minutes)
+    print(f"tmax_ps = {1e12 * tmax:g}")
     raw = read_raw(setup.folder / f"{name}.raw")
     if abs(raw["time"][-1] - stop) > 1e-12:
         raise SimFailed(f"{name}: the transient ended at {raw['time'][-1]:.4e} s, not {stop:.4e} s")
@@ -398,7 +411,7 @@ def start_code(state, p, release):
     return (code + int(round(shift)) % 32) % 64
 
 
-def model_state(setup, channel_path):
+def model_state(setup, channel_path, bench="lane"):
     """The model stage's results, or None while model/bench.py does not exist."""
     try:
         from model.bench import model_stage
@@ -406,10 +419,18 @@ def model_state(setup, channel_path):
         if "model.bench" in str(error) or "model/bench" in str(error) or "No module named 'model.bench'" in str(error):
             return None
         raise
+    from model.bench import NoLock
     try:
         return model_stage(setup, channel_path)
     except SimFailed:
         raise
+    except NoLock as error:
+        if bench == "model":
+            # the model bench ran; its lock rows fail on lock_runs = 0 and the missing lock_us (never printed as 0)
+            print(f"model stage: {error}", file=sys.stderr)
+            print(f"cpu_s = {cpu_seconds():.1f}")
+            raise SystemExit(0)
+        raise SimFailed(f"model stage: no trained state to start the lane from: {error}") from None
     except Exception as error:  # the model stage's own failure (ModelFailed): no trained state, no lane run
         raise SimFailed(f"model stage: {type(error).__name__}: {error}") from None
 
@@ -434,7 +455,7 @@ def main():
     try:
         if args.start == "bench" and setup.env.get("SIGNOFF_HEADER"):
             fail("--start bench is for runs by hand; sign-off's lane starts from the model's trained state")
-        state = model_state(setup, args.channel) if args.start == "model" else None
+        state = model_state(setup, args.channel, args.bench) if args.start == "model" else None
         if args.bench == "model":
             if state is None:
                 fail("the model stage (model/bench.py) is not built")

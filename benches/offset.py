@@ -552,20 +552,25 @@ def ics(keys, vdd):
             for i in range(0, len(keys), 8)]
 
 
+_STEP = {"working": 1.0}
+
+
 def stepped_run(sp, setup, period, vth, plan, cycles, tstep, **kw):
     """plan: a function returning the plan (fresh programs), so that a run the solver stops ("timestep too small",
     met at ff with a 4 ps step) is made again from its start with a maximum step of 3, then 2 ps."""
-    step = tstep
+    step = min(tstep, _STEP["working"])
     for attempt in range(3):
         try:
-            return _stepped_run(sp, setup, period, vth, plan(), cycles, step, **kw)
+            out = _stepped_run(sp, setup, period, vth, plan(), cycles, step, **kw)
+            _STEP["working"] = step        # later runs of this bench start from the step that ran
+            return out
         except SimError as err:
             if "Timestep too small" not in str(err) or attempt == 2:
                 raise
             sp.lib.ngSpice_Command(b"destroy all")
             sp.lib.ngSpice_Command(b"remcirc")
-            print(f"  the solver stopped at a {step * 1e12:.1f} ps maximum step (its time step fell below its minimum; "
-                  f"ngspice's log): the run is made again at {step * 0.75 * 1e12:.1f} ps", flush=True)
+            print(f"  the solver stopped at a {step * 1e12:.2f} ps maximum step (its time step fell below its "
+                  f"minimum; ngspice's log): the run is made again at {step * 0.75 * 1e12:.2f} ps", flush=True)
             step *= 0.75
 
 

@@ -9,7 +9,7 @@
 * resistors: none reaches the slicer's integrating nodes in either clock phase (F3), and none depends on the clock.
 * Why a voltage on a trim pair: a current sunk from an integrating node during evaluation only was tried first; the
 * threshold grew 1.3 to 4 times faster than the current and the growth doubled from ff to ss (the signal pair
-* compresses at large inputs, the current does not: notes, "trim by current"). The trim pair compresses exactly as
+* compresses at large inputs, the current does not: design notes). The trim pair compresses exactly as
 * the signal pair does, provided its common mode stays at the signal's: hence the source AND the sink, equal, about
 * vmid (a one-sided sink saturated near 105 mV).
 * Structure: a vbn mirror (1 fin, 10 uA) and a PMOS 4:1 mirror put 2.5 uA into a cascode-bias diode (vcas) over a
@@ -20,20 +20,24 @@
 * with one 4-fin diode the sink carried 1.6 times the source at code 1 (drain-induced barrier lowering of the
 * subthreshold copies, notes), which also pushes the difference into vmid.
 *
-* Measured, Vtrim = trp - trn (benches/trim_dac_char.sp at tt, 2026-12-20; ss and ff: the same .op sweep of all
-* 256 words run as a scratch deck on this netlist, vmid held at the buffer's common mode, 2026-12-20):
-*   full scale (magnitude 127) +-178.9 mV tt, +-183.6 mV ss, +-164.8 mV ff; code 1 +2.32 / +2.53 / +2.12 mV;
-*   steps between adjacent magnitudes 0.96 to 2.32 mV tt, 0.74 to 2.53 mV ss, 1.00 to 2.12 mV ff (largest at code 1,
-*   shrinking towards full scale), monotonic for both signs at all three; code 0 gives +-0.05 mV tt, +-0.61 mV ss
-*   (off-state leakage at 100 C), +-0.02 mV ff with sgn 0 / 1.
+* Measured, Vtrim = trp - trn (benches/trim_dac_char.sp at tt, ss and ff, 2026-12-20; vmid from the threshold DAC):
+*   full scale (magnitude 127) +-178.9 mV tt, +-181.5 mV ss, +-167.7 mV ff; code 1 +2.32 / +2.53 / +2.13 mV;
+*   steps between adjacent magnitudes 0.96 to 2.32 mV tt, 0.71 to 2.53 mV ss, up to 2.13 mV ff (largest at code 1,
+*   shrinking towards full scale; 1.00 mV the smallest at ff in a scratch sweep with vmid ideal), monotonic for both
+*   signs at all three; code 0 gives +-0.05 mV tt, +-0.61 mV ss (off-state leakage at 100 C), +-0.02 mV ff with
+*   sgn 0 / 1, so the step across zero is twice that.
 *   The slicer refers Vtrim 1:1: trp - trn = 50 / 100 / 200 / 250 mV on ideal sources moved the threshold by 49.5 /
 *   99.0 / 198.8 / 248.7 mV at tt, 48.9 / 100.9 / 198.0 / 247.8 at ss, 49.3 / 99.3 / 199.1 / 249.1 at ff (threshold by
 *   a tracking loop, scratch runs, 2026-12-20).
 *   Supply of the DAC 8.6 uW at code 0, 49.4 uW at code 127 (tt).
-*   Settling, clock running, Vtrim read at the slicer's clock edges (tt): within 0.5 mV 233 ps after 0 -> 64, 108 ps
-*   after 64 -> 63, 483 ps after 63 -> 1, 733 ps after 1 -> 0 (the mirrors' small currents near code 0); between
-*   edges the trim pair's kickback ripples Vtrim by 3.0 mV pp and recovers before the next edge.
-*   Two slicers with their DACs at magnitude 127 (sgn 0 and sgn 1) decided +-384 mV right on all 140 edges (tt).
+*   Settling, clock running, Vtrim read at the slicer's clock edges: within 0.5 mV 233 / 358 / 233 ps after
+*   0 -> 64, 108 / 233 / 108 ps after 64 -> 63, 483 / 608 / 483 ps after 63 -> 1, 733 / 858 / 608 ps after 1 -> 0
+*   (tt / ss / ff; the mirrors' small currents near code 0); between edges the trim pair's kickback ripples Vtrim by
+*   3.0 / 2.6 / 3.6 mV pp and recovers before the next edge.
+*   Two slicers with their DACs at magnitude 127 (sgn 0 and sgn 1) decided +-384 mV right on all 140 edges at tt, ss
+*   and ff.
+*   Supply of the DAC 8.1 uW at code 0 and 43.6 uW at 127 at ss, 9.2 and 55.4 uW at ff (over the 0.05 mW budget at
+*   the top codes at ff only).
 *
 * Ports: t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn vdd vss
 *   vmid      the reference of trp and trn (the threshold DAC's vmid, which follows the buffer's common mode)

@@ -44,6 +44,12 @@ R6_SJ_UIPP = 0.3
 BER_TARGET = 1e-12
 
 
+class NoLock(RuntimeError):
+    """No bring-up locked: lock_runs = 0 is printed and lock_us cannot be computed, so it is not printed (the row
+    lock_time then fails for its missing figure). The simulations themselves ran: bench `model` ends normally, while
+    the lane bench, which has no trained state to start from, stops."""
+
+
 class ModelFailed(RuntimeError):
     """A model figure that could not be computed: the bench fails."""
 
@@ -194,7 +200,7 @@ def model_figures(blocks, ppm, lib, log=print):
     log(f"lock_runs = {len(times)}")
     log(f"lock_failures = {len(failed)}")
     if not times:
-        raise ModelFailed("no bring-up locked: lock_us cannot be computed")
+        raise NoLock("no bring-up locked: lock_us cannot be computed")
     log(f"lock_us = {max(times):.4f}")
     log(f"lock_us_median = {float(np.median(times)):.4f}")
     log(f"model_trim_residual_mv = {1e3 * float(np.max(np.abs(residual))):.3f}")
@@ -276,6 +282,8 @@ def main():
             import params as params_file
             Path(args.params_out).write_text(params_file.to_json(out["params"], params_file.note(
                 setup.corner, args.channel, "model/bench.py --params-out")) + "\n")
+    except NoLock as error:
+        print(f"model stage: {error}", file=sys.stderr)
     except (ModelFailed, blockruns.SimFailed) as error:
         print(f"model stage stopped: {error}", file=sys.stderr)
         raise SystemExit(1)

@@ -86,9 +86,26 @@ mV), whose input common mode it takes by the locked corner whose devices the cro
 | div2, deser_1to2, retime_latch | deser_chain | ff_hot_lowv | 24 bytes, 0 errors; margins 42.1 / 59.5 ps; droop 15.0 mV | 0 errors | pass | 12:43 |
 | div2, deser_1to2, retime_latch | deser_chain | rc_hi_ff | 24 bytes, 0 errors; margins 44.5 / 61.1 ps; droop 6.8 mV | 0 errors | pass | 12:45 |
 | div2, deser_1to2, retime_latch | deser_chain | rc_lo_ss | 24 bytes, 0 errors; margins 36.9 / 57.4 ps; droop 23.7 mV | 0 errors | pass | 12:38 |
-TRIM_ROWS
+| trim_dac | trim_dac_char | ss_cold | monotonic 1; step 0.019 to 2.10 mV (trim pair); range +-156.8 mV; word 0 at +-0.010 mV; 0 decision errors at +-384 mV, word 127 | step <= 3 mV (R11, on the trim pair here); monotonic | pass | deck trim_dac_char, 12:52 |
+| trim_dac | trim_dac_char | ff_hot_lowv | monotonic 1; step 0.87 to 2.22 mV; range +-168.5 mV; word 0 at +-0.87 mV; 0 decision errors | as above | pass | 12:58 |
+| trim_dac | trim_dac_char | rc_hi_ff, rc_lo_ss | not run: the bench costs 5 to 6 CPU-minutes a run and the window closed | - | not run | - |
+| thresh_dac | thresh_dac_char | all four | not run: the window closed before it (one ngspice at a time) | - | not run | - |
+
 What failed: the slicer's characterisation at both hot crossings (ff devices at 100 C and 0.665 V; ss devices at
 100 C with R and C -15 %) got 2 of its 17 decisions wrong; the bench counts them but does not say which, and its 17
 include the +-1 mV and +-2 mV decisions, so an offset of a millivolt or two on the nominal slicer (for example
 leakage into one integrating node at 100 C, with the trim DAC at word 0) would do it. Its cause was not found in
-these runs; it belongs to the slicer's owner. The cold and the fast-cold crossings pass.
+these runs; it belongs to the slicer's owner. A lead: at ff_hot_lowv the trim DAC at word 0 already leaves +-0.87 mV
+on the trim pair (+-0.010 mV at ss_cold), leakage of its off sources at 100 C, and the slicer bench holds its trim
+DAC at word 0. The cold and the fast-cold crossings pass. The slicer is not compared here with the locked ss corner
+(also 100 C), which these runs did not repeat.
+
+Not run, for time: the threshold DAC at all four crossings, the trim DAC at rc_hi_ff and rc_lo_ss, and the
+interpolator at wire_scale 2 outside tt.
+
+## Cases kept
+
+None of the front end's blocks missed at a crossing, so no case was added to the project's configuration for them.
+The slicer's two hot crossings are listed for its owner (signoff/pending, part/crossed_slicer_hot); the issue stays
+open until the threshold DAC's and the remaining trim DAC's crossings have run and the slicer's misses are mended or
+kept as cases.

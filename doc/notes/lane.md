@@ -61,3 +61,10 @@ Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, on
   in the checked window to the nearer eye edge, as the model's; the mean phase's margin is printed beside it
   (`margin_mean_phase_ui`). Recomputed from the same runs' waveforms: tt 0.3305 UI (model 0.3707, 12.2 %), ss
   0.3568 UI (model 0.3255, 8.8 %).
+- **At ff the 2 ps cap stopped the lane in its start from rest.** `benches/lane.py --corner ff --checked 127`
+  (12:50-12:59) stopped at 2.982 ns with "Timestep too small" after "singular matrix" warnings at iref (the
+  supply ramping from 0) and at the interpolator's xpi.on. The same deck with a 1 ps cap ran to 6 ns (165 CPU-s,
+  /tmp/dabrel/lane/repff). Cause: at ff the start-up edges are sharper than the 2 ps cap's Newton steps can follow.
+  Fix (bench): a lane transient that stops with "Timestep too small" is made again once with the study's
+  reference cap, 1 ps, and the run prints `lane_retry = 1` and `tmax_ps`. The whole ff run with it has not been
+  made yet.

@@ -36,7 +36,8 @@ phases), "new leaves" those of 11:25 UTC (a trim pair in the slicer, a static vo
   2, 3 and 4 ps gave the same trim words and thresholds within one 0.25 mV bisection step.
 - **At ff the 4 ps step stops the transient too.** Run 2 at ff (12:29 UTC) ended at the first ck edge with
   "timestep too small" (node iref0). Fix: a stepped run that the solver stops is made again from its start at
-  three quarters of the step (4, 3, then 2 ps); the retry is printed.
+  three quarters of the step (4, 3, then 2.25 ps), the retry printed, and the bench's later runs start from the step
+  that ran. At ff (12:47 UTC) 4 and 3 ps both stopped and 2.25 ps ran the trim curve (183 CPU-s against 119 at tt).
 - **ngspice's `stop when time > t` fires at every later time point** (shared library: `resume` advanced one step
   at a time). Fix: `delete all` and a new `stop when` before every `resume`.
 - **The first leakage figure was the slicers' own kickback.** The first leakage run printed 2.29 mVpp at the

@@ -97,4 +97,20 @@ with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
   period 0 / 9 / 0 (of 19).
 - benches/trim_dac_char.sp at tt: trim_code1_mv 2.32, trim_max_mv 178.95, trim_min_mv -178.95, trim_step_max_mv
   2.32, trim_monotonic 1, trim_supply_uw_0 8.58, trim_supply_uw_127 49.36, settle 233 / 108 / 483 / 733 ps,
-  ripple_trim_mv 3.04, decision_errors_384mv_code127 0.
+  ripple_trim_mv 3.04, decision_errors_384mv_code127 0; at ss: trim_code1_mv 2.53, trim_max_mv 181.49,
+  trim_step_min_mv 0.71, trim_monotonic 1, settle 358 / 233 / 608 / 858 ps, ripple 2.62 mV,
+  decision_errors_384mv_code127 0; at ff: trim_code1_mv 2.13, trim_max_mv 167.66, trim_monotonic 1, supply 9.2 /
+  55.4 uW (code 0 / 127: over the 0.05 mW budget at full scale), settle 233 / 108 / 483 / 608 ps, ripple 3.56 mV,
+  decision_errors_384mv_code127 0.
+- benches/thresh_dac_char.sp at tt: dlev_dac_code12_mv 54.89, vmid_v 0.4983, dac_power_uw 26.86; under two error
+  and two data slicers at 8 GHz ripple_vthp_mv 8.61, ripple_vthn_mv 5.53, ripple_vmid_mv 2.08, ripple_dlev_dac_mv
+  3.58 (about 7 mV pp at the error slicers' inputs, 2:1), dlev_dac_code63_mv 283.94 (the .op gives 288.3: the
+  kickback moves the mean by 4.4 mV), settle_ns 9.99 (never within 2 mV: the ripple is wider). See the failure
+  below.
+- **The error slicers' kickback ripples the threshold ladder's outputs (open).** Seen (benches/thresh_dac_char.sp
+  at tt, 2026-12-20): 3.6 mV pp on vthp - vthn between clock edges (8.6 mV pp on vthp), about 7 mV pp referred to
+  the error slicers' inputs, and a 4.4 mV shift of its mean at code 63. Cause: 8-fin threshold pairs kick a 400
+  kOhm ladder output held by only 5 fF. Fix not yet made: more decoupling on vthp and vthn (ideal capacitors cost no
+  simulation time; 20 fF would cut the ripple about four-fold and slow a code step to about 8 ns, two dlev_adapt
+  windows) or a lower ladder resistance with a stiffer replica; to be rerun with benches/thresh_dac_char.sp and
+  benches/thresh.py.
