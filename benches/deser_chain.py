@@ -41,7 +41,7 @@ import transmitter  # noqa: E402
 START_UI = 24      # the divider chain and the first bytes settle (ideal clocks from t = 0)
 BITS = 200         # PRBS7 bits sent after START_UI
 AMPS = (0.005, 0.035, 0.300)  # half the differential input, V
-# slicer input common mode: gain_buf's output common mode at the corner (front-end helper's own op of rx_term, two
+# slicer input common mode: gain_buf's output common mode at the corner (an own op of rx_term, two
 # ctle_stage and gain_buf, 2026-12-20: 0.498 V tt, 0.444 V ss, 0.557 V ff)
 CM = {"tt": 0.498, "ss": 0.444, "ff": 0.557}
 GATE_FIN = 54e-18  # gate capacitance of one lvt fin (slicer header, sizing/tables/tt/gmid_summary.csv)

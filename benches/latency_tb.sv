@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 // Counting bench for the latency bench (benches/latency.py): how many clk2g cycles the logic's 8:32 capture
-// (rtl/rx_capture.sv, ports as contract 2 of the deserialiser and logic helpers: clk2g, rst_n, d[7:0], e[7:0] in;
+// (rtl/rx_capture.sv, ports as the interfaces' contract 2 gives them: clk2g, rst_n, d[7:0], e[7:0] in;
 // clkw, dword[31:0], eword[31:0] out) takes from a byte's capture edge (clk2g falling) to the clkw rising edge
 // that registers the word holding it, for each of the word's four byte positions.
 // The lane launches each byte on clk2g rising (here 100 ps after it, the transistor run's order of magnitude);

@@ -68,8 +68,8 @@ doubled wire loads.
 
 ### The other blocks (run 12:35 to 13:05 UTC with the tree as it stood then)
 
-The slicer, trim DAC, threshold DAC, divider, deserialiser and retiming latch belong to other helpers, who were
-changing them during the session: these runs are of the files in the tree at the times given (2026-12-20), through
+The slicer, trim DAC, threshold DAC, divider, deserialiser and retiming latch were being changed during the
+session: these runs are of the files in the tree at the times given (2026-12-20), through
 the same runner. The slicer's, trim DAC's and threshold DAC's benches carry their own tt header lines, which the
 runner leaves out. div2, deser_1to2 and retime_latch are run together in the deserialiser's chain run (two data
 slicers, the retiming latch, the divider chain and one deser_1to8, PRBS7 with per-bit amplitudes of 5, 35 and 300
@@ -95,7 +95,7 @@ What failed: the slicer's characterisation at both hot crossings (ff devices at 
 100 C with R and C -15 %) got 2 of its 17 decisions wrong; the bench counts them but does not say which, and its 17
 include the +-1 mV and +-2 mV decisions, so an offset of a millivolt or two on the nominal slicer (for example
 leakage into one integrating node at 100 C, with the trim DAC at word 0) would do it. Its cause was not found in
-these runs; it belongs to the slicer's owner. A lead: at ff_hot_lowv the trim DAC at word 0 already leaves +-0.87 mV
+these runs; it is listed in signoff/pending (part/crossed_slicer_hot). A clue: at ff_hot_lowv the trim DAC at word 0 already leaves +-0.87 mV
 on the trim pair (+-0.010 mV at ss_cold), leakage of its off sources at 100 C, and the slicer bench holds its trim
 DAC at word 0. The cold and the fast-cold crossings pass. The slicer is not compared here with the locked ss corner
 (also 100 C), which these runs did not repeat.

@@ -2,6 +2,585 @@
 
 Newest first within each block. Figures name the run that gave them (deck or bench, corner).
 
+The sections dated 2026-12-20 are this session's (the issue "Logic, model and corners"); the sections after them
+are first light's.
+
+## Logic (rtl/, tests/rtl/, bench rtl), 2026-12-20
+
+### The co-simulation top and ngspice's d_cosim (2026-12-20)
+
+- **Seen:** `rtl/cdr_cosim.sv` in a small d_cosim deck (Icarus through `ivlng`, a clock, a reset and a toggling data
+  byte from `adc_bridge`s; a scratch run folder) came out of reset at the right code (32) and then
+  gave unknown outputs on every pin. A monitor written from inside the Icarus model showed `cin[39:32]` arriving as
+  `00xxzz0z` while bits 31:0 were right: init_int[15:8] unknown, so the integral and the code went unknown at the
+  first word.
+  **Cause:** ngspice 45's Icarus bridge passes only the low 32 bits of a port. **Fix:** `cdr_cosim` keeps the
+  contract's 40-bit `cin`, and takes the initial integral from a parameter under Icarus
+  (`iverilog -Pcdr_cosim.INIT_INT_BY_PARAM=1 -Pcdr_cosim.INIT_INT=<value>`); with it the same deck ran clean (code
+  28 at 39 ns from 32, controls decoding that code). Verilator (`ngspice vlnggen`) passed all 40 bits in the same
+  deck.
+- **Seen:** the first deck gave nonsense codes. **Cause:** d_cosim lists each vector MSB first: the first node of the
+  input list is `cin[39]`, the first output node `cout[23]`. **Fix:** list the nodes from the top bit down.
+- **Seen:** under Verilator the controls stayed at 0 during reset. **Cause:** an asynchronous reset already asserted
+  at time 0 has no edge, and Verilator does not run the reset branch until one comes. **Fix:** in a Verilator deck,
+  start rst low and raise it after the first time step.
+
+### Loop filter: two-code steps (2026-12-20)
+
+- **Seen:** the first cocotb run of the CDR path (`tests/rtl/test_cdr_path.py`, stand-in lane at +200 ppm) locked
+  with zero errors but the code moved by two codes in some word cycles.
+  **Cause:** the integral (0.2 code a word at 200 ppm) rides on the one-code proportional step, so the phase moved
+  1.2 codes and its integer part could move by two; the capture's clock-uncertainty budget assumes one code
+  (architecture, section 3). **Fix:** the phase step (proportional plus integral) is clamped to one code.
+  The integral then settles a little beyond the frequency (-290 LSB against -205 in that run), since the clamped
+  steps and the vote's ties shift the balance; the loop tracks with zero errors.
+
+### Register handshake: an access lost after reset (2026-12-20)
+
+- **Seen:** the first cocotb bring-up (tests/rtl/test_logic.py on the bench's stand-in lane) never started step 1:
+  the host's CMD 1 write came back acknowledged, STATUS stayed 0, and the reference (which took the write) and the
+  RTL parted from word 3 on.
+  **Cause:** the first cut re-aligned the handshake for three word edges after rst_n (so that a lane reset with
+  reg_req high could not replay the last access) by copying the request into the acknowledge without serving it;
+  the host's first access fell inside those edges and was acknowledged unserved. **Fix:** the handshake's flops on
+  both sides reset with hrst_n (the host's reset, asserted with reg_req low), not with rst_n; a lane reset neither
+  loses nor replays an access. The same run then matched the reference at every word (1,526 words, 0 mismatches).
+
+### Planted fault of the logic
+
+`tests/faults/checker_flat_words.patch` makes the PRBS checker check an all-zero word like any other (the second
+review's case 2 without its rule). Bench rtl on a patched copy (model lane, 2026-12-20): failures = 2 of 14, cases
+silent_input (the RTL's checker count parted from the reference at word 1,729, where the dead input's all-zero words
+began to count) and train_twice (at word 1,233); on the clean tree the same bench gave failures = 0 of 14.
+
+### Cases on the model: what the bench's channels had to be (2026-12-20, tests/rtl on model/params/tt.json)
+
+- **Seen:** the unopenable-channel case built as the project's channel with a further first-order low-pass
+  (12 dB at 8 GHz) ended step 3 at code 15 with cause 5, and then step 4 locked: code 15 still opened it. With 16.5
+  dB the same; with 17 dB the search stopped at code 7 and step 4 timed out; with a skin-effect loss the eye stayed
+  open up to 24 dB, and at 30 dB the loop could not lock at code 8 in two of three seeds (step 2, cause 3: the
+  integral ran away, +1,256 LSB and rising over 1,300 words), once the lane's two word cycles of latency were in
+  the loop. **Cause:** a loss that the CTLE cannot follow closes the eye only where the phase detector's own gain is
+  gone too, so "no code opens it" and "the loop locks at code 8" hardly overlap for loss alone. **Fix (of the
+  case):** the unopenable channel is the project's channel with an echo one UI late, 1.5 times the main cursor: no
+  CTLE code cancels a first post-cursor larger than the main cursor, and the loop still locks on it. Step 3 then ends
+  with cause 5 at code 15 and step 4 with cause 7, in every seed and loop latency tried (0, 2, 3 words; seeds 1 to 5).
+  A channel beyond the loop's reach at code 8 ends in step 2 with cause 3; the training code could retry step 2 at
+  code 15 before it gives up (not done).
+- **Seen:** model/train.py's bring-up feeds the lane's word to the reference in the same word cycle, while in the
+  RTL (and in the lane) a code takes two word cycles to come back as captured decisions; the closed-eye case above
+  locked without that latency and not with it. **Fix:** none in the logic; the model's bring-up should carry the
+  lane's latency (reported to the model's owner).
+- **Seen:** at tt the boost search ends at code 4 on the project's channel (the first window at code 8 reads h1
+  negative; in model/params/tt.json of 11:38 the symbol response at code 8 has h1 = -80 mV one UI after its 311 mV
+  peak, code 4 +3 mV after 215 mV); at ss it ends at 3, at ff at 5 (bench rtl, 2026-12-20): code 8 over-equalises
+  the project's channel. Not a logic failure; reported to the front end's owner.
+- With the vote bias (CDR_CFG 0x48) the low-loss channel's search ends low (code 1 or 2 in the runs of
+  2026-12-20); trained again with the bias at 0 (CDR_CFG 0x08) it ended at code 9 with a failed bring-up in one run
+  and at code 6 in the next (bench rtl, case low_loss_channel): without the bias the search stops where the
+  dither of h1's sign happens to stop it (the second review's case 1).
+
+## Model, block runs and training code (model/, sw/, bench model), 2026-12-20
+
+Runs named here are hand runs in /tmp/dabrel/model at tt (2026-12-20) of the functions in model/blockruns.py,
+unless they say otherwise.
+
+- **The front end compresses a full-swing symbol; the .ac pulse alone overstates the eye.** F7's check (a lone
+  symbol through channel and front end by transient, code 8) first gave a 231 mV peak against 281.5 mV from the
+  .ac pulse, a 50 mV miss. At a tenth of the swing the two agree within 0.5 mV over all cursors (281.0 against
+  281.5 mV main, -43.8 both for h1), so the .ac pulse and its new DC bin (F7's fix: a 15.6 MHz grid and the DC bin
+  from a 1 MHz point, past the board's 16 kHz coupling corner) are right, and the difference is the front end's
+  large-signal compression. Cause: superposition assumes a linear front end; with 0.8 Vppd into the channel the
+  CTLE chain and buffer compress the peaks by some 18 %. Fix: the check runs at a tenth of the swing (F7's row in
+  the review), and the same transient sends a full-swing PRBS7 burst whose samples fit a compression
+  v = V_c tanh(v_lin / V_c) that the model applies at the slicer input (printed: model_compress_v and the rms error
+  with and without it).
+- **The interpolator delay walk cost 6 CPU-minutes.** One transient walking 64 codes (held 2 periods, 4 at the
+  polarity flips, 0.5 ps step) with four slicers on ck/ckb was stopped after more than 6 CPU-minutes at tt; eight
+  codes took 108 CPU-s (3.6 CPU-s a period). Causes: the slicer loads sat with balanced inputs (metastable every
+  cycle, though this did not change the delays) and the 0.5 ps step. Fix: 1 ps step (the delays moved by at most
+  0.06 ps against 0.5 ps, eight codes), and each code held 1.5 periods (3 at the flips) with the edges measured in
+  the window from 55 ps after the change to the next change: that window is longer than a period, so it holds a ck
+  and a ckb edge of that code alone, wherever the delay puts them (at most 0.18 ps from the 2-period hold, eight
+  codes). The slicers decide a 50 mV input, with their operating point taken balanced (an unbalanced StrongARM on a
+  clock at its trip point has no operating point that ngspice finds: "timestep too small" in the transient op).
+- **The first slicer-threshold search read a wrong trim curve.** A bisection on a DC input, one decision on the
+  first clock edge after the operating point, gave a non-monotonic curve (code 8: +17.1 mV, code 16: +10.1 mV) and
+  6.6 mV at code 0. Cause: the first decision after the operating point is not settled (the trim DAC's inner
+  nodes and the slicer's precharge start from the .op). Fix: the decision on the third clock edge: -0.8 mV at
+  code 0, +39.8 / -39.8 mV at +-32, +88 / -93 mV at +-64, +246 / -280 mV at +-127.
+- **ngspice's notes split a figure line.** The threshold DAC's .op per code echoed `dlev_code_N vp vn vm`; one of
+  64 lines came out as `dlev_code_Note: Starting dynamic gmin stepping` (stderr, unbuffered, merged into the piped
+  stdout in the middle of the line), and the parse stopped. Fix: every block-run deck appends its figures to its own
+  file (`echo ... >> name.fig`) and the parse reads that file.
+- **The block runs cost 6.5 to 7 CPU-minutes a corner, against about 3 asked.** Measured at tt on the loaded
+  machine (eight workers on eight cores, 20 Dec): .ac over 16 codes 22 CPU-s, the front-end transient 38, the
+  interpolator walk 208, the slicer thresholds 98 to 117 (11 bisection steps of 11 slicer copies, each with its
+  trim DAC), the slicer's aperture and regeneration 22, the DAC ladder 5. Cause: every interpolator period costs
+  about 1.5 CPU-s here (235 devices plus four slicers at a 1 ps step) and the walk needs 112 periods for 64 codes;
+  a 2 ps step saved only 23 % and moved every delay by +0.2 ps, so it was not taken. Not fixed: the model bench
+  stays over its CPU share (listed in the report's pending rows); cheaper ways left open are capacitor loads for
+  the slicer clocks (a quarter of the devices) and fewer trim codes.
+- **The slicer leaves changed under the block runs (slicer, trim_dac, thresh_dac).** The error slicers now refer
+  the threshold pair 2:1 (nth = 8), the trim DAC drives a trim pair around vmid (new port vmid) and the threshold
+  DAC takes vbn (its vmid is a replica of the buffer's common mode). A single dlev ratio fitted through zero no
+  longer holds (the 2:1 referral compresses at the top codes: 150.6, 284.2, 396.7, 490.4 mV at codes 16, 32, 48,
+  63, tt, against a ladder that is linear), and at +-0.35 V the bisection could not bracket code 48. Fix: dlev is
+  measured through an error slicer (nth = 8) at codes 16, 32, 48 and 63 over +-0.6 V and the referral is
+  interpolated per code; the trim curve at 0, +-32, +-64, +-127 (tt: -0.6, +-55.7, +102.5 / -100.2, +-174 mV).
+- **The pad-to-slicer delay came out negative.** Taken first as the lone symbol's peak at the slicers less its peak
+  at the pads (-8 ps), then as the same for the rising edges at half the peak (-2.9 ps), tt, code 8. Cause: the
+  CTLE's zero leads the phase below a few GHz (group delay -22 ps at 1 GHz, -14 ps at 2 GHz, +5 ps at 4 GHz,
+  +21 ps at 8 GHz, from the same run's spectra), so an equalised pulse's peak and edges move earlier than the
+  front end's delay. Fix: the printed figure is the front end's group delay at 8 GHz from the lone symbol's spectra
+  at the pads and at the slicer inputs. The model never needed it for its timing: its symbol response runs from the
+  transmitter's EMF to the slicer inputs, so channel, pad and front end delays are all in it (R4).
+- **The planted isolation fault stopped the block runs instead of failing the lock row.** With
+  tests/faults/rx_term_gate_phase.patch applied (series gates on the wrong phase of cal) the .ac symbol response
+  stopped at a check that H(1 MHz) stays within 5 degrees ("turned by -90.0 deg", tt): the faulty front end
+  couples only through the open gates' capacitance. Cause: a sanity check written for the healthy front end made a
+  designer's fault look like a bench failure. Fix: the DC bin is Re H(1 MHz) (for the healthy lane the channel's
+  delay turns it by about 1.2 degrees, 0.03 % from |H|) and the largest phase over the codes is printed
+  (model_dc_phase_deg). Rerun (model stage at tt on a patched copy, 20 Dec): every one of the 32 bring-ups fails,
+  in step 1 with cause 2 (input not quiet: with cal high the gates now pass the neighbour's data) or in step 2 with
+  cause 4 (too few valid error samples: the input is dead outside cal), lock_runs = 0, and the bench stops because
+  lock_us cannot be computed.
+- **The faster interpolator walk read false steps at ss.** With each code held 1.5 periods and measured from 55 ps
+  after the change, the ss model stage printed steps from -4.2 to +8.3 ps, alternating code by code over quadrants
+  0 and 2 (walk of 20 Dec 12:13, new pi.sp), where tt and ff read 0.7 to 3.9 ps. Cause: the measurement, not the
+  interpolator: at ss a code change settles over well above 55 ps (codes 0 to 8 held 3 periods: 2.0 to 2.9 ps steps,
+  monotonic; held 1.5: 87.6, 91.1, 91.9, 88.4, 96.7 ps), and with a 1.5-period hold every other code's last edge
+  fell early in its window. Fix: hold 2 periods (3 at the polarity flips) and measure from 120 ps after the change
+  (the window is still longer than a period, so it holds one ck and one ckb edge): codes 0 to 8 at ss then within
+  0.75 ps of the 3-period hold, monotonic, for 27 % more periods (142 for the 64 codes).
+
+## Lane bench (benches/lane.py, benches/lane_cosim.sv), 2026-12-20
+
+- **The R3 test reached three of the four divider states.** `tests/test_divider_states.py` (pytest at tt,
+  2026-12-20, after the dynamic divider chain and the retiming latches) shifted the transmitter's start by 0, 2, 4
+  and 6 UI: every e byte equalled its d byte and no d bit was wrong in all four runs, but shifts 0 and 2 both opened
+  their bytes on sent bit 7 (then 5 and 3). Cause: the dynamic divider chain does not start in the same state in
+  every run from rest, so a 2-UI shift of the data need not move the byte boundary. Not mended: the test keeps its
+  checks and reports the missing coverage as a listed miss (xfail; signoff/pending fault/R3).
+- **The model bench stopped with an error when no bring-up locked.** With the planted fault
+  `tests/faults/rx_term_gate_phase.patch` the model stage printed lock_runs = 0 and then stopped with exit 1 (no
+  lock_us to print), which a sign-off run counts as a crash, not as a caught fault. Fix: that case raises NoLock;
+  bench model ends normally with lock_runs = 0 and no lock_us (the row lock_time fails on its missing figure), while
+  bench lane, which has no trained state to start from, still stops.
+
+Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, one thread) on the tree of
+2026-12-20, unless they name a signoff run.
+
+- **The Icarus bridge drops the top bits of a port wider than 32 bits.** The logic's co-simulation top takes one
+  40-bit input vector (cin[39:0]). Driven through ngspice 45's d_cosim with Icarus (`simulation="ivlng"`), each of
+  its 40 nodes stepped in turn (port-mapping deck, tt, 2026-12-20): nodes 1 to 8 of the instance's list reached
+  cin[7:0] and nodes 9 to 32 cin[31:8], both in reverse order, and cin[39:32] stayed x/z whatever the nodes did.
+  With ports of at most 32 bits every node reached its bit, each port MSB first in the list, in the ports' order.
+  Cause: the bridge packs a port in 32-bit words and mishandles the word above the first. Fix: the bench
+  compiles the logic's top inside a wrapper of its own (benches/lane_cosim.sv) whose ports are at most 16 bits
+  wide, with the constant inputs (initial code and integral, the time at which the loop's reset falls) as
+  parameters set at compile time; the contract's ports of the logic's top are unchanged.
+- **The logic's asynchronous reset needs an edge.** The wrapper first held rst high from time 0: the loop's
+  flops never saw a reset edge and pi_code stayed x (an Icarus testbench of the wrapper and the RTL). Fix: rst
+  rises at 1 ps and falls at the release time.
+- **A bridged output arrives a nanosecond late unless d_cosim is given a delay.** In the port-mapping deck every
+  output of the Verilog appeared 1 ns after the Verilog set it. d_cosim, like the XSPICE gates and bridges,
+  defaults to a 1 ns delay (known traps); the bench gives d_cosim, every adc_bridge and dac_bridge 1 ps (the
+  dac_bridge's 10 ps edges are the logic's drive into the interpolator's controls).
+- **Solver options for the lane transient (R7).** One deck, four solver settings (tt, 2026-12-20, the lane of the
+  tree at 10:58 with 1,358 transistors: 256 UI from rest, the transmitter on the pads at +200 ppm, boost 0, dlev
+  code 20, the interpolator code held at 16 by a stand-in of the logic through d_cosim so that the XSPICE bridges
+  are in the deck; /tmp/dabrel/lane/study.py and compare.py, one ngspice at a time). Reference: gear with the
+  default sparse solver, a 1 ps step cap and trtol 1 (ngspice lowers trtol to 1 whenever XSPICE devices are
+  present: "Reducing trtol to 1 for xspice 'A' devices").
+
+  | setting | CPU-s | CPU-s a UI | time points | decisions (96 checked, d and e) | slicer input, max / at the ck edges | ck edges | clk2g edges | supply charge |
+  |---|---|---|---|---|---|---|---|---|
+  | gear, 1 ps, trtol 1 (reference) | 742 | 2.90 | 20,139 | all right | - | - | - | - |
+  | gear, klu, 2 ps, trtol 1 | 689 (loop running) | 2.69 | 12,082 | all right | (loop ran: not comparable) | | | |
+  | gear, klu, 2 ps, xtrtol 7 | 430 | 1.68 | 12,063 | same as reference | 4.3 / 1.3 mV | 0.32 ps | 0.63 ps | 0.04 % |
+  | gear, klu, 3 ps, xtrtol 7 (kept) | 348 | 1.36 | 9,594 | same as reference | 8.8 / 2.4 mV | 0.65 ps | 1.26 ps | 0.08 % |
+
+  The step cap alone saves little while trtol is 1 (the local truncation error keeps the step near 1.3 ps); the
+  option `xtrtol=7` restores ngspice's default truncation tolerance with the XSPICE devices in the deck, and the
+  3 ps cap then takes a third fewer points. Kept: `.options method=gear klu xtrtol=7` and a 3 ps cap. What it costs
+  in accuracy: the eye at the slicer inputs may move by up to 9 mV (2 % of a 375 mV eye), the sampling phase by
+  0.65 ps (a third of an interpolator step). A first comparison with the loop running was not usable: the loop's
+  trajectory depends on the first words' votes, so two solvers that agree on every bit still sampled 2 ps apart
+  and their slicer inputs (the slicers' kickback) differed by up to 196 mV at single instants; the comparison
+  above holds the code.
+- **A 3 ps step cap stopped the lane at a ck edge once the slicers had their threshold and trim pairs.** The first
+  closed-loop run at tt (tree of 11:35, 867 transistors, `--start bench --checked 254`) ended at 6.003 ns with
+  "Timestep too small ... cause unrecorded" on a ck rising edge (and "singular matrix" at xsd0's internal node at
+  the start, from rest). The same deck with a 2 ps cap ran past that point (to 6.6 ns, 171 CPU-s). Cause: the
+  StrongARM's regeneration at a clock edge needs steps under 3 ps (the offset bench met the same at 4 to 5 ps);
+  the solver study had been made on the slicers before that change. Fix: the lane bench keeps a 2 ps cap (klu,
+  xtrtol 7), which the study showed equal to the reference.
+- **The lane now takes 5.3 ns from rest to its first clk2g edge.** In that run ck first switched at 3.67 ns and
+  clk2g at 5.30 ns (3.41 and 3.32 ns on the tree of 10:58): the interpolator's AC coupling and the new divider
+  chain start late. The loop's reset falls after the channel's delay plus 24 UI (5.9 ns on the project's channel),
+  and the checked bits reach the pads after 7.5 ns of transmitter time plus the channel, so the settling preamble
+  still covers the start; a channel of much less delay would leave the loop released before the first bytes.
+- **The transistor margin and the model's margin first measured different things.** The lane bench first printed
+  the margin of the mean sampling phase over the checked bits; the model states the smallest margin over the
+  phases its loop holds (its dither included). At ss (`benches/lane.py --corner ss --checked 127`, 12:37-12:50)
+  the mean phase gave 0.4223 UI against the model's 0.3255 (22.9 %), while the CDR's own dither there was
+  0.150 UIpp. Fix: `margin_ui` is now the smallest distance of any ck or ckb edge (plus the slicer's aperture)
+  in the checked window to the nearer eye edge, as the model's; the mean phase's margin is printed beside it
+  (`margin_mean_phase_ui`). Recomputed from the same runs' waveforms: tt 0.3305 UI (model 0.3707, 12.2 %), ss
+  0.3568 UI (model 0.3255, 8.8 %).
+- **At ff the 2 ps cap stopped the lane in its start from rest.** `benches/lane.py --corner ff --checked 127`
+  (12:50-12:59) stopped at 2.982 ns with "Timestep too small" after "singular matrix" warnings at iref (the
+  supply ramping from 0) and at the interpolator's xpi.on. The same deck with a 1 ps cap ran to 6 ns (165 CPU-s,
+  /tmp/dabrel/lane/repff). Cause: at ff the start-up edges are sharper than the 2 ps cap's Newton steps can follow.
+  Fix (bench): a lane transient that stops with "Timestep too small" is made again once with the study's
+  reference cap, 1 ps, and the run prints `lane_retry = 1` and `tmax_ps`. The whole ff run with it has not been
+  made yet.
+
+## Deserialiser, divider chain and latency (deser_1to2, deser_1to8, div2, retime_latch; benches deser_chain, latency), 2026-12-20
+
+Newest first. Runs: `benches/deser_chain.py` (chain run) and `benches/latency.py` (bench latency), by hand in a
+scratch run folder, 2026-12-20, on this session's tree.
+
+- **Latency (bench latency, rows latency and latency_2x), 2026-12-20, runs by hand (`benches/latency.py --corner C
+  --wire-scale W`), netlist_sha1 ea3de2a77d3e (ff wire_scale 1: e96c294951c4, differing only in header comments).**
+  All checked bytes right (8 to 13 a run); rtl/rx_capture.sv counted in Icarus: 3.5 clk2g cycles (1.75 ns) from
+  byte 0's capture to the clkw edge that registers its word. Figures in ns, worst byte, referred to the eye's centre:
+
+  | corner | wire_scale | total_ns | analog (pad to capture) | pad to sample | sample to launch | launch to capture | capture setup | cpu_s |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 1 | 2.7060 | 0.9560 | 0.0383 | 0.6715 | 0.2463 | 215 ps | 114 |
+  | tt | 2 | 2.7152 | 0.9652 | 0.0384 | 0.6809 | 0.2466 | 204 ps | 112 |
+  | ss | 1 | 2.7186 | 0.9686 | 0.0403 | 0.6886 | 0.2405 | 195 ps | 112 |
+  | ss | 2 | 2.7340 | 0.9840 | 0.0404 | 0.7041 | 0.2396 | 174 ps | 108 |
+  | ff | 1 | 2.6942 | 0.9442 | 0.0356 | 0.6613 | 0.2478 | 227 ps | 303 (two runs) |
+  | ff | 2 | 2.7008 | 0.9508 | 0.0355 | 0.6677 | 0.2478 | 225 ps | 250 (two runs) |
+
+  Doubled wire loads add 9 to 15 ps. The ff rows take two runs because the first one samples 25 to 28 ps early.
+- **The latency bench at ff: its first checked bytes wrong, and its sampling phase left to chance.** At ff the
+  interpolator's clocks run from 3.2 ns, and the bytes captured at 3.2 to 4.2 ns were wrong while the front end
+  was still settling from rest (right from 4.73 ns on); and with the interpolator code and the transmitter's start
+  fixed, the sampling edges sat 25.7 ps (0.41 UI) before the eye's centre at ff but 4.8 ps after it at ss. Cause:
+  the checked window began at the divider's third edge, not after the lane had settled; the phase was not chosen.
+  Fix: bytes count only after 5 ns; a run whose edges sit more than a quarter UI from the centre (or that decides a
+  byte wrong) is repeated with the transmitter moved by the measured offset, as the CDR would move the clocks, and
+  only that run counts. Run: latency, ff, wire_scale 1 and 2.
+- **The latency bench named its bytes by their capture times.** Each byte's first bit was taken as
+  round((capture - start) / UI) - lag; at ss the clocks still drift by 2 to 3 ps a byte while the interpolator
+  settles, the rounding slipped by one bit after a few bytes, and correct bytes were counted wrong (2 of 6). Fix:
+  consecutive captures hold consecutive bytes (byte k starts at base + 8k), one base for the run, the latency
+  limited to (0, 64 UI) so that PRBS7's 127-UI period cannot alias it. Run: latency, ss, the same raw file analysed
+  again.
+- **The latency bench at ss checked bytes from before its clocks ran.** The first version sent 64 UI of PRBS7 before
+  its 48 checked bits, sized on the tt run (first clk2g falling edge at 4.50 ns); at ss the interpolator's clocks
+  first toggle at 6.6 ns and the first clk2g falling edge comes at 7.77 ns, so every "checked" byte was read before
+  the tree carried data (4 of 4 wrong; the bytes after 8.2 ns were right). Cause: a settling time fixed for one
+  corner, the same mistake as F6. Fix: the run lasts 11.5 ns at every corner and checks every byte captured from the
+  divider chain's third clk2g falling edge on (at least four), wherever that falls. Run: latency, ss, before and after.
+- **A 2 ps step cap in the latency bench.** The 1 ps cap cost 380 CPU-s at tt (224 UI); with 2 ps the figures moved
+  by a few ps (total_ns 2.7012 against 2.7050 at tt, pad-to-slicer 7.9 against 6.1 ps), far below the 10 ns row, for
+  160 CPU-s. Run: latency, tt, both caps (the 1 ps run with a longer preamble).
+- **The first stage's sampling latches settled too slowly at ss with doubled wires.** The chain run gave every byte
+  right, but a held node of the first-stage cell on din1 sat 176 mV (then, with `ld` fixed, `a` 158 mV) from vdd/2,
+  against 300 mV and more everywhere else. Cause: `la` and `ld` at 1 fin (two in series) drive 2 and 4 gate fins plus
+  doubled wire, and the odd slicer's latest decisions (50 ps after ckb at ss, doubled wires, +-5 mV inputs) leave
+  them about 50 ps; a 1-fin stack needs about 60 ps for the whole swing there. Fix: `la` and `ld` at 2 fins (no
+  added transistors). Run: chain run, ss, wire_scale 2: held_from_trip_mv 176 -> 158 -> 313.
+- **The chain run's first margins read 0.1 ps and the dynamic nodes' droop 166 mV at tt, both bench errors.** The
+  first-stage edges were the mean of the n-th ck4 and n-th ck4b crossings, and ck4b had one crossing more from the
+  start-up, so each "edge" sat half a period off; and the droop was read up to 1 ps before the opening edge's 50 %
+  point, when the node already follows its input (the clock edges last about 10 ps). Fix: each ck4 crossing is paired
+  with the nearest ck4b crossing; a held level is read from 30 ps after the closing edge (past its clock
+  feedthrough) to 10 ps before the opening edge. Run: chain run, tt, the same raw file analysed again.
+- **F1, retiming by delay (first-light review): fixed by logic.** The first-light tree sampled both slicer streams
+  on one ck4b edge whose place was set by nine inverters in each div2 output; at ss the even stream's hold margin
+  was 2.8 ps, and at ss with doubled wires the stage took the next even bit. Now the even slicers' complement
+  passes a latch transparent while ck is low (`retime_latch`, a new leaf), so both streams of a tree change after
+  ckb rises; the divider chain toggles on ck rising (rx_lane: `Xdv4 ck ckb ...`), and the first stage samples on
+  each ck4 edge, a divider delay after ck rising, inside the streams' common window. Every delay in the window
+  (retiming latch, odd slicer, divider, sampling latch) tracks the corner and the wire load; no delay chain is left.
+  Chain run (two slicers, the retiming latch, the divider chain, one deser_1to8, ideal ck/ckb, PRBS7 at +-5, +-35
+  and +-300 mV per bit; netlist_sha1 94210ecc9c59, i.e. with the slicer's trim pair of 11:24 UTC), 24 bytes a run,
+  0 errors everywhere; first-stage margins after the sampling latch's own setup and hold (ps):
+
+  | corner | wire_scale | setup | hold | ck -> ck4 | odd stream after ckb | retimed even after ckb | held level from vdd/2 (min) | droop (max) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 1 | 41.9 | 59.6 | 22.3 | 15.5-28.9 | 8.5-10.7 | 326 mV | 10.5 mV |
+  | tt | 2 | 37.5 | 59.6 | 27.0 | 18.4-33.9 | 10.2-13.3 | 338 mV | 9.6 mV |
+  | ss | 1 | 35.7 | 57.1 | 29.4 | 20.5-39.0 | 10.1-13.6 | 306 mV | 22.1 mV |
+  | ss | 2 | 28.0 | 56.9 | 37.0 | 25.1-47.3 | 12.6-18.0 | 314 mV | 22.8 mV |
+  | ff | 1 | 45.5 | 60.7 | 18.0 | 12.5-23.0 | 7.2-9.0 | 346 mV | 7.2 mV |
+  | ff | 2 | 43.4 | 61.0 | 21.0 | 14.3-26.1 | 8.5-10.6 | 359 mV | 6.5 mV |
+
+  The second stage's window is 128-132 ps (setup) and 96-111 ps (hold), the outputs against clk2g falling
+  206-231 / 259-269 ps. The setup side is the tighter at ss (the odd slicer's slow decisions at a few mV); a slower
+  divider would even the two out, but 28 ps (0.45 UI) is kept as it stands.
+- **Cost (R7).** The trees, the retiming latches and the divider chain are dynamic C2MOS (no keepers, no local
+  clock buffers: every cell takes both clock phases from the divider's complementary outputs). Counts: deser_1to2
+  58 -> 22, deser_1to8 348 -> 132, div2 62 -> 22, retime_latch 4; in the lane: two trees and two retiming latches
+  272 (first light: 696, i.e. 39 %), dividers 44 (124); 316 in all against 820. A dynamic node holds for at most
+  250 ps (second stage at 2 GHz); the leakiest corner (ss, 100 C) moves a held level by at most 23 mV (table above).
+  Not reached: a third of 696 (232). The next cut would be a 1:4 per stream on ck4 and clk2g (four samplers gated
+  by clk2g's level inside ck4's low phases, which clk2g never crosses, one ungated latch on ck4 high, two
+  intermediate and four output latches): about 116 transistors a tree with the polarity fixes, i.e. about 232 for
+  both, at the price of a new leaf and two more inputs per tree (each stream's complement). It was not taken: its
+  gated samplers put three devices in series on each side, which slows the sampling latches that already set the
+  tightest margin (setup 28.0 ps at ss with doubled wires), and it would save only about 40 transistors of the lane.
+
+## Slicer, threshold DAC and trim DAC (slicer, thresh_dac, trim_dac; bench thresh), 2026-12-20
+
+### Ports (decided 2026-12-20 11:25 UTC; every instance line in the repository was edited with the blocks)
+
+- `slicer inp inn thp thn clk q qb trp trn vdd vss`, parameters `dvtp=0 dvtn=0 nth=4`. The port list is
+  unchanged, but `trp`, `trn` are now the gates of a trim pair (voltages), not current inputs into the integrating
+  nodes: q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn). They must be driven (by a trim_dac, or tied to
+  vmid); a floating trp/trn is a floating gate. `nth` is the threshold pair's fins: 4 for the data slicers
+  (thp = thn = vmid), 8 for the error slicers (dlev referred 2:1).
+- `trim_dac t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn vdd vss`: one port added (`vmid`, the reference of its
+  outputs). trp = vmid + Vt/2, trn = vmid - Vt/2 with Vt = Vtrim(code) for sgn = 0 (threshold up), the opposite for
+  sgn = 1. No current reaches the slicer at all (F3): the DAC's current flows in its own resistors to vmid.
+- `thresh_dac d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn vdd vss`: `vbn` added, for the replica of the gain buffer's
+  output common mode that sets vmid.
+- Settling, for benches that change codes: a trim word settles to 0.5 mV at the slicer's clock edges within 108
+  ps (64 -> 63) to 733 ps (1 -> 0) at tt (benches/trim_dac_char.sp, 2026-12-20): the mirrors run at 0.2 to 24 uA,
+  slowest near code 0. The threshold ladder's output is 400 kOhm into about 6 fF (about 2.5 ns). Hold a new code for
+  several clock periods (the logic waits `settle` words).
+
+### Design failures and fixes
+
+- **The trim DAC starved the slicer's precharge (F3, first-light review).** Seen at first light: at ss, codes 112
+  to 127 left the slicer unable to decide over +-384 mV and the step grew from 2.0 to 4.9 mV a code. Cause: the
+  trim current was sunk from an integrating node in both clock phases; the precharge devices carried it, so the
+  node started low. Fix: no current reaches the slicer at all; the trim is a voltage on a trim pair (below).
+- **A trim current injected only during evaluation is neither linear nor corner-stable.** Seen (scratch runs of
+  the first-light slicer with an ideal current sunk from xb while clk is high, threshold found by a bang-bang
+  tracking loop on the input, buffer common mode of each corner, 2026-12-20): threshold against current at tt
+  12.5 / 26.7 / 51.9 / 111 / 199 mV at 2 / 5 / 10 / 20 / 30 uA (5 to 9 mV per uA), at ss 17.3 / 39.2 / 79.2 / 189 /
+  355 mV, at ff 9.7 / 19.3 / 36.1 / 73 / 116 mV: the slope grows 1.3 to 4 times over the range and doubles from ff
+  to ss. Cause: the signal pair's differential current compresses at large inputs (the inn device nears cut-off),
+  while the trim current does not; a step of at most 3 mV at ss up to +-200 mV then leaves under +-90 mV at ff.
+  Fix: trim by a symmetric voltage on a third pair of the signal pair's size, whose compression matches the
+  signal pair's: threshold against trp - trn = 20 / 50 / 100 / 200 / 250 mV gave 19.4 / 49.4 / 99.3 / 199.2 /
+  249.0 mV at tt, 19.5 / 49.0 / 98.9 / 198.6 / 248.5 at ss, 19.5 / 49.5 / 99.5 / 199.4 / 249.3 at ff (same bench).
+- **A one-sided trim voltage compresses.** Seen (same bench): with thn = vcm - V and thp = vcm (the pair's common
+  mode falling by V/2) the threshold was 18.5 / 43.4 / 75.4 / 94.3 / 102.3 / 104.7 mV for V = 20 / 50 / 100 / 150 /
+  200 / 250 mV at tt (the same within 10 % at ss and ff). Cause: the trim pair's overdrive falls with its common
+  mode. Fix: the trim DAC both sources into one side and sinks from the other, equal currents, so the common mode
+  stays at vmid.
+- **Subthreshold mirror copies made the first trim code too large and the top codes too small.** Seen (.op of
+  all 256 words, scratch sweeps, 2026-12-20): the first cut (no cascodes, 4-fin PMOS copies, one 4-fin sink diode)
+  gave 3.1 mV at code 1 at tt against a mean of 1.9 mV over codes 1 to 64, and 190 mV at 127; with the array's
+  cascode added the sink still carried 1.6 to 1.7 times the source at code 1, the difference flowing into vmid.
+  Cause: drain-induced barrier lowering of copies in weak inversion whose drains sit 0.1 to 0.4 V from their
+  diodes'. Fix: a cascode on the unit array, 16-fin PMOS diode and copies, a stacked 8-fin sink diode with a copy
+  cascoded by its upper gate; now code 1 gives 2.32 / 2.53 / 2.12 mV (tt / ss / ff), full scale 178.9 / 183.6 /
+  164.8 mV, monotonic (benches/trim_dac_char.sp at tt; the same sweep as a scratch deck at ss and ff).
+- **The threshold ladders moved their own references.** Seen (.op of all 64 codes, first replica at 19 uA with
+  200 / 400 kOhm ladders, 2026-12-20): steps of vthp - vthn from 2.45 to 6.75 mV at tt (mean 4.54 mV), the jumps at
+  the ladder's major carries. Cause: each ladder draws a code-dependent current (up to 2 % of the replica's) from
+  the replica's taps, and the taps' resistance turns it into a code-dependent reference. Fix: ladders of 400 / 800
+  kOhm and the replica at 38 uA (a 4-fin tail, loads halved): steps 4.03 to 5.17 mV at tt, 4.43 to 5.48 at ss,
+  3.54 to 4.60 at ff.
+- **dlev's 6 bits cannot give both the range and the LSB asked (open).** F2 asks 0 to about 500 mV at the slicer
+  input with an LSB of at most 1 % of the main cursor (about 2.7 mV): 500 / 2.7 = 185 codes, more than the 64 of
+  dlev[5:0] (rx_lane's ports and the register map keep 6 bits). With the range (0.5 V) kept, the LSB is about
+  9 mV at the bottom of the range and about 6 mV at the top (the 2:1 referral compresses there). Fix proposed: an
+  8-bit dlev (rx_lane ports dlev7..dlev0, DLEV [7:0], dlev_adapt 8 bits): two more legs in each ladder
+  (8 devices each side), LSB about 2.3 mV at the bottom.
+- **Decision memory of 1 to 4 mV after a 1 (open).** Seen (scratch bench: on edge pairs, first +-50 mV, then +-a;
+  data slicer with its DACs, 2026-12-20): after a 1, +a decides 0 for a = 1 mV at tt and ff and for a = 2 mV at
+  ss (4 mV decides right at every corner); after a 0, -0.5 mV decides right at tt and ff. The first-light slicer
+  (two pairs, same bench at ss) failed 0.5 mV after a 1 and 1 mV after a 0, and decided 2 mV right. Waveforms at
+  ss: for 20 ps after the edge both StrongARM outputs sit near 0.31 V and part by only a few mV, in the direction
+  of the latch's last state; likely cause, not proven: the NAND SR latch loads outp and outn differently in its two
+  states while both outputs are falling together, and the third pair (more current into the integrating nodes)
+  makes that common fall deeper. Tried: inverters between the StrongARM and a NOR SR latch: at tt the memory fell
+  under 0.5 mV after a 1 (but 0.5 mV failed after a 0), at ss 2 mV failed after a 0 instead, and q was slower; not
+  kept. The memory acts like a threshold that moves up after a 1 (as a small first-tap feedback would); it is far
+  under the eye's 70 mV, but it widens the offset search's result by up to its size. Left open; the model can
+  take it as a threshold shift after a 1.
+
+### For the model (slicer figures at tt / ss / ff)
+
+From benches/slicer_char.sp (tt header, and the same deck with the ss and ff header lines), 2026-12-20; data slicer
+with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
+- clk-to-q, 50 % clk to 50 % q, rising / falling q (ps): 50 mV 19.8 / 29.8, 27.0 / 40.8, 15.6 / 23.4; 10 mV
+  23.7 / 33.6, 32.3 / 45.8, 18.7 / 26.2; 2 mV 27.8 / 37.0, 37.8 / 49.9, 22.3 / 28.8; 1 mV 29.4 / 38.1,
+  39.8 / 51.0, 24.1 / 29.5.
+- regeneration time constant (latch outputs' difference from 20 to 200 mV): 3.5 / 5.0 / 2.7 ps.
+- smallest input whose clk-to-q still ends by the half period (62.5 ps), from the 1 mV decisions and tau:
+  about 1 uV / 0.1 mV / under 1 nV.
+- effective sampling instant (half the weight of a step before it): 1.7 / 3.7 / 1.7 ps after the clock pin's
+  50 % crossing; aperture 10 to 90 %: 4 / 6 / 4 ps (2 ps grid).
+- decision memory: the threshold rises after a 1, by 1 to 2 mV at tt and ff and 2 to 4 mV at ss (under 0.5 mV
+  after a 0 at tt and ff); see the failure above.
+- thresholds: dlev through an error slicer per code from benches/thresh.py (its printed table); the trim DAC's
+  Vtrim per word from benches/trim_dac_char.sp, referred 1:1 by the slicer.
+
+### Runs of this revision
+
+- benches/thresh.py --corner tt / ss / ff (2026-12-20): dlev_max_mv 487.95 / 524.22 / 440.79, dlev_lsb_mv 7.745 /
+  8.321 / 6.997, dlev_lsb_max_mv 9.351 / 9.977 / 8.251, dlev_lsb_min_mv 6.120 / 6.664 / 5.603, dlev_monotonic 1 / 1 /
+  1, vmid_v 0.4978 / 0.4471 / 0.5561, cpu_s 314.0 / 331.3 / 300.5.
+- benches/slicer_char.sp at tt / ss / ff: the figures above; decision_errors 0 / 2 / 0 (of 17), non-CMOS at the half
+  period 0 / 9 / 0 (of 19).
+- benches/trim_dac_char.sp at tt: trim_code1_mv 2.32, trim_max_mv 178.95, trim_min_mv -178.95, trim_step_max_mv
+  2.32, trim_monotonic 1, trim_supply_uw_0 8.58, trim_supply_uw_127 49.36, settle 233 / 108 / 483 / 733 ps,
+  ripple_trim_mv 3.04, decision_errors_384mv_code127 0; at ss: trim_code1_mv 2.53, trim_max_mv 181.49,
+  trim_step_min_mv 0.71, trim_monotonic 1, settle 358 / 233 / 608 / 858 ps, ripple 2.62 mV,
+  decision_errors_384mv_code127 0; at ff: trim_code1_mv 2.13, trim_max_mv 167.66, trim_monotonic 1, supply 9.2 /
+  55.4 uW (code 0 / 127: over the 0.05 mW budget at full scale), settle 233 / 108 / 483 / 608 ps, ripple 3.56 mV,
+  decision_errors_384mv_code127 0.
+- benches/thresh_dac_char.sp at tt: dlev_dac_code12_mv 54.89, vmid_v 0.4983, dac_power_uw 26.86; under two error
+  and two data slicers at 8 GHz ripple_vthp_mv 8.61, ripple_vthn_mv 5.53, ripple_vmid_mv 2.08, ripple_dlev_dac_mv
+  3.58 (about 7 mV pp at the error slicers' inputs, 2:1), dlev_dac_code63_mv 283.94 (the .op gives 288.3: the
+  kickback moves the mean by 4.4 mV), settle_ns 9.99 (never within 2 mV: the ripple is wider). See the failure
+  below.
+- **The error slicers' kickback ripples the threshold ladder's outputs (open).** Seen (benches/thresh_dac_char.sp
+  at tt, 2026-12-20): 3.6 mV pp on vthp - vthn between clock edges (8.6 mV pp on vthp), about 7 mV pp referred to
+  the error slicers' inputs, and a 4.4 mV shift of its mean at code 63. Cause: 8-fin threshold pairs kick a 400
+  kOhm ladder output held by only 5 fF. Fix not yet made: more decoupling on vthp and vthn (ideal capacitors cost no
+  simulation time; 20 fF would cut the ripple about four-fold and slow a code step to about 8 ns, two dlev_adapt
+  windows) or a lower ladder resistance with a stiffer replica; to be rerun with benches/thresh_dac_char.sp and
+  benches/thresh.py.
+
+## Offset bench (bench offset), 2026-12-20
+
+Failures met building `benches/offset.py` (bench `offset`), each with its cause and fix. Runs are scratch runs in
+/tmp/dabrel/offset unless named otherwise, all on 2026-12-20, on the leaves in the tree at the time given; "old
+leaves" are the slicer and trim DAC of 10:23 UTC (trim current into the slicer's integrating nodes in both clock
+phases), "new leaves" those of 11:25 UTC (a trim pair in the slicer, a static voltage trim DAC, F3).
+
+- **One decision a search step is not the logic's decision (R7's plan).** The plan took one slicer decision a search
+  step, a transient having no noise. Old leaves, sample 0's slicer D0 at tt: the search ended at word 21 with
+  -2.5 mV left, while the same slicer held at each word has its threshold at -2.81 (word 20), -2.19 (21), -0.69 (22)
+  and +2.56 mV (24): the decision taken at word 22 right after word 20 said 0 where the settled slicer says 1.
+  Held at one word near its threshold, the slicer's decisions alternate from cycle to cycle (18 of about 80 steps
+  tied). New leaves (ideal trim sources, below), three samples: one decision a step changed 4 of 12 search results
+  by a code and a fixed word's threshold by up to 2.3 mV. Cause: a noise-free slicer near its threshold has a
+  period-2 cycle (its decision memory), so a single decision depends on the one before; with the old leaves the
+  trim DAC's nodes also needed about two cycles to settle after a code change and carried the last decision into
+  the next (F3). The logic waits `settle` words after each change and takes the majority over `words` words, a tie
+  deciding 0. Fix (bench): a step's decision is 1 only if its two counted decisions are both 1 (`--count 2`; a
+  tie decides 0, as in the logic), after `--settle` discarded ones. New leaves: settle 0, 1 and 3 gave the same 12
+  search words and trimmed thresholds; one fixed-word threshold moved by 0.375 mV between settle 0 and 1 (exp2,
+  11:48 UTC). Old leaves needed settle 1 as well (settle 1 and 3 agreed within 0.125 mV; exp_settle, 11:05 UTC).
+  The bench runs settle 0, count 2: two clock cycles a step.
+- **The trim DAC settles in up to a nanosecond, not in a clock cycle.** New leaves at tt, one DAC through word
+  changes 0 -> 14 -> 15 -> 64 -> 63: trp - trn was within 0.1 mV after 230 to 410 ps, and 125 ps after the change it
+  was still 0.9 to 19.9 mV off (dac_settle.py); the bench's six-change sequence gives 979 ps worst (full-scale sign
+  change). The logic waits 4 words (8 ns) after each trim change, so the lane is not affected, but a bench taking a
+  step every cycle or two on the real DAC decides on an unsettled trim. Fix (bench): the DAC is static, so its
+  settled outputs at every word come from its .op, and the mismatch run drives each slicer's trim gates with ideal
+  sources at those voltages; run 2 measures its anchors with the real DAC (held at its word from the operating
+  point) and with the ideal sources and prints the difference; the settling time is printed (trim_settle_ps).
+- **Larger time steps and metastable starts stop the transient.** A maximum step of 5 ps or more (and 4 ps before
+  the next fix) ended in "timestep too small" at a slicer clock edge (node named ir0, xa or ns); from the operating
+  point a slicer whose clock is high sits balanced in evaluation, and every NAND latch balanced at q = qb, and both
+  resolve in the first picoseconds. Fix: both clocks start low (ckb's first rising edge half a period after ck's),
+  `.ic` puts every NAND latch at q = 1, and the maximum step is 4 ps. Checked on two samples at tt (old leaves):
+  2, 3 and 4 ps gave the same trim words and thresholds within one 0.25 mV bisection step.
+- **At ff the 4 ps step stops the transient too.** Run 2 at ff (12:29 UTC) ended at the first ck edge with
+  "timestep too small" (node iref0). Fix: a stepped run that the solver stops is made again from its start at
+  three quarters of the step (4, 3, then 2.25 ps), the retry printed, and the bench's later runs start from the step
+  that ran. At ff (12:47 UTC) 4 and 3 ps both stopped and 2.25 ps ran the trim curve (183 CPU-s against 119 at tt).
+- **ngspice's `stop when time > t` fires at every later time point** (shared library: `resume` advanced one step
+  at a time). Fix: `delete all` and a new `stop when` before every `resume`.
+- **The first leakage figure was the slicers' own kickback.** The first leakage run printed 2.29 mVpp at the
+  slicer inputs while the transmitter sent; the quiet run showed 2.14 mVpp with nothing sent: the four slicers'
+  kickback into the buffer's outputs. With the transmitter idle and sending on the same deck, the searches still
+  ended a code apart on three of four slicers (old leaves): near its threshold a slicer follows any disturbance of a
+  fraction of a millivolt. Fix: the leakage is the difference of the two runs while both still hold trim 0 (data at
+  the pads, search not begun), at the CTLE input (rx_term's outputs) and at the slicer inputs; the trims found are
+  printed side by side.
+- **Old leaves at tt fail R11 (the F3 record).** Run 2 on the old leaves (100-sample bench, 11:18 UTC, stopped after
+  run 2 when the new leaves landed): thresholds -255.5 mV at sign 1, magnitude 120, and +239.4 mV at sign 0; steps
+  grow to 8.9 mV a code at the top magnitudes (26 steps above 3 mV, from magnitude 97 up), and the anchors at
+  magnitudes 112 and 127 could not be bracketed within +-512 mV: the slicer stops deciding there, as F3 found at ss.
+- **Cost, and a deck too large for the solver.** Device evaluation is nearly all of the stepped transient's time:
+  9.6 us per device and Newton iteration, about 4 iterations and 50 time points a clock cycle at a 4 ps maximum
+  step. With ideal trim sources one sample (front end and four slicers, 123 devices) costs about 0.24 CPU-s a clock
+  cycle at tt when it runs alone. All 100 samples in one deck did not finish the mismatch run in 21 CPU-minutes
+  (tt, 12:05 to 12:26 UTC; stopped), against about 13 expected from one sample: the cost grows faster than the
+  device count. Fix: the mismatch run steps its samples in decks of ten (`--chunk`): 100 samples then took 736
+  CPU-s at tt (bench offset by hand, tt, 12:30 UTC; the whole bench 951 CPU-s: trim curve 119 s, leakage 53 s).
+  That is still three times the five CPU-minutes a corner that the plan gave the bench (its estimate took one
+  decision a step, and the search alone is nine steps of two clock cycles for 400 slicers).
+
+## Front end, interpolator and bias after first light (ctle_stage, gain_buf, rx_term, pi, bias), 2026-12-20
+
+**Fixed for the slicer's replica (written 2026-12-20 10:40 UTC, kept fixed from 11:45 UTC on):** gain_buf keeps its
+load, RL = 285 Ohm x res_scale per side; its tails change from 76 to 74 fins of nmos_lvt per side, mirrored from vbn
+(the bias leaf's 2-fin diode at 20 uA), i.e. a tail ratio of 37:1 to the diode (was 38:1); its input pair goes from
+160 to 240 fins of nmos_slvt (lower Vgs: more tail headroom, which raises each tail's current by about 2.6 % through
+the mirror's output conductance, so the 74 fins carry what 76 carried before); Rs stays 150 Ohm x res_scale. Output
+common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2026-12-20): 0.498 V tt, 0.444 V ss,
+0.557 V ff; tail Vds 0.283 / 0.231 / 0.348 V. The figures per corner also stand in gain_buf's header.
+
+### Front end (rx_term, ctle_stage, gain_buf, bench ctle)
+
+- **The CTLE's and the buffer's tails sat at the edge of saturation at ss.** Seen (first-light review; own op of
+  rx_term -> two ctle_stage -> gain_buf at ss, 2026-12-20): tail Vds 0.201 / 0.190 / 0.192 V (stage 1, stage 2,
+  buffer) against a tail Vdsat of 0.183 V; over a +-0.225 V swing at 1 GHz stage 1's low-side tail fell to 0.139 V,
+  and to 0.126 V at a 0.25 V DC input. Cause: 192-fin input pairs at 4.4 uA/fin need Vgs 0.27 V, taken from a
+  0.475 V input common mode, and 220 Ohm loads drop 0.215 V at ss (R +15 %, current nearly constant), so stage 2
+  and the buffer saw 0.46 V at their inputs. Tried first: tails at a quarter of the current density (a local wide
+  diode) -- a mirror's current between 0.15 and 0.2 V of Vds is set by its output conductance, not its Vdsat: at
+  0.15 V it kept 0.87 of its 0.3 V current against 0.83 at the lane's density (own mirror sweep, ss), too little
+  for four extra devices a stage. Fix: wider input pairs at a lower density (384 fins in each stage, Vgs 0.23 V at
+  tt; 240 in the buffer, 0.247 V), 200 Ohm stage loads, tails cut to 88 and 74 fins to stay inside the power
+  budgets (the higher Vds raises a tail's current through that same output conductance). Tail Vds at ss now 0.247 /
+  0.250 / 0.231 V; stage 1's tail stays at or above 0.173 V over the +-0.225 V swing.
+- **A wider pair with the same Rs is less linear, not more.** With 384-fin pairs and Rs still 500 Ohm, stage 1's
+  fundamental at +-0.225 V and 1 GHz fell to 0.936 / 0.915 of its small-signal gain at ss (codes 0 / 15; first cut
+  0.945 / 0.928). Cause: the pair's linear range is about I_tail x (Rs + 2/gm); a larger gm shrinks 2/gm and steers
+  more of the tail at the same input. Fix: Rs 550 Ohm: 0.944 / 0.923 at ss, 0.970 / 0.958 at tt, 0.975 / 0.968 at
+  ff. It also lowers the DC gain (two stages -7.99 dB at tt, was -6.0) and raises the top code's peaking (21.54 dB
+  at tt, 20.15 dB at ss, 19.99 dB at ff; ctle_peaking asks 12 dB at ss); the buffer's larger pair gives back
+  about 1 dB. PRBS7 through the channel at the buffer output (own runs, scratch eye deck with four slicer loads,
+  2026-12-20), eye height x width: tt code 8 378 mV x 0.88 UI (first cut 402 mV x 0.90 UI), code 15 391 mV x
+  0.75 UI; ss code 8 366 mV x 0.85 UI, code 15 379 mV x 0.74 UI; ff code 8 329 mV x 0.91 UI. Runs: scratch decks
+  in /tmp/dabrel/frontend/exp and /eye, and bench ctle at tt, ss and ff (benches/crossed.py tt|ss|ff deck
+  benches/ctle.sp), 2026-12-20.
+
+### Interpolator (pi, bench pi)
+
+- **The interpolator cost half a lane's devices' worth of evaluation for a static job.** 235 transistors, 192 of
+  them in the 16 mixer cells (a th inverter, four gate switches, two tails and a pair of pairs per cell), every one
+  evaluated at every time step of a lane transient. Fix: one I pair and one Q pair shared by all cells, and each
+  cell's tail gates driven by two inverters supplied from vbn (gi = not th, gq = not gi): six devices a cell, 143 in
+  all (bench pi prints `devices`). Bench pi's own CPU at tt fell from 796 s to 453 s (both with the machine loaded,
+  2026-12-20).
+- **Shared pairs bend the interpolation law.** A shared pair's current moves with the code, and at low density
+  (weak inversion) a unit's gm is larger than at full current, so the unit next to a pure phase weighs more than
+  1/16. With 64-fin pairs (the first cut's total gate area) the steps at tt ran 1.38..3.24 ps, largest next to the
+  pure phases (bench pi via scratch netlists in /tmp/dabrel/frontend/pi, tt, 2026-12-20). Cause: too much of the
+  pair in moderate inversion at full weight. Fix: 192-fin pairs (3.1 uA/fin at full weight), whose gate load is
+  taken out of Cg (16 -> 12 fF): tt 1.73..2.81 ps, ss 1.34..3.18 ps, flatter than the first cut's linear weights
+  (1.18..2.31 tt, 0.78..2.57 ss) in the middle of a quadrant. 128 fins gave 1.65..2.90 ps at tt but 3.60 ps at ss.
+- **The last step into a pure phase is the largest (not fixed).** In every quadrant the step into the pure phase
+  (codes 15 -> 16 and alike: 2.81 ps at tt against 1.73 ps for the step before) stands out; the first cut had the
+  same pattern (1.19 then 2.01 ps). Cross-coupled neutralisation caps for the pairs' Cgd (2.25 fF, own op), meant
+  to cancel the feedthrough of the flipped, current-less pair, moved it by 0.05 ps only, so the feedthrough is not
+  its cause; they are kept (they cost no device). The row holds (<= 4 ps) at tt, ss and ff.
+
+### Bias (bias, bench bias_char)
+
+- **bias_char's settling measure failed on its first run.** The new start-up figure (vbn within 1 mV of its final
+  value after iref steps from 0 to 20 uA) read the operating point's vbn through a vector of the `op` plot, which
+  the transient plot cannot see ("no such vector as 'dv'"), and then a 5 ns window that ended before vbn settled
+  ("out of interval"): from no reference the diode and the 200 fF on vbn slew at 20 uA, about 0.1 V/ns. Fix: the
+  final value is carried as a control-language variable, and the window is 20 ns. Start-up 10.1 ns at tt, 8.0 to
+  13.1 ns at the crossings (benches/crossed.py, 2026-12-20 12:35 UTC). In the lane the mirror gates and the
+  interpolator's 100 fF add to what vbn slews, so a run from rest needs an idle time longer than that.
+
+### Crossed corners
+
+- Nothing of rx_term, ctle_stage, gain_buf, pi or bias missed at the four crossings (ss cold, ff hot at the low
+  supply, R and C +15 % with ff devices at 0.735 V and 0 C, R and C -15 % with ss devices at 0.665 V and 100 C);
+  doc/crossed_corners.md has the table. The interpolator's worst step of all seven conditions is at the locked ss
+  corner (3.18 ps), not at a crossing (2.89 ps at rc_hi_ff).
+
 ## Lane (levels and lane bench)
 
 - **The whole lane has no operating point that ngspice finds.** `benches/lane.py` first started the transient from
