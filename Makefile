@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabrel.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup lane test pytest signoff pending cpu plots sizing channel ctle
+.PHONY: setup lane model rtl test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -37,8 +37,16 @@ cpu:
 
 # One bench at one corner while working, e.g. `make ctle CORNER=ss`
 CORNER ?= tt
-ctle channel pi:
+ctle channel pi offset latency thresh:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# The model stage alone (block runs, model, C bring-ups, jitter tolerance) at a corner: bench `model`
+model: setup
+	$(PYTHON) benches/lane.py --bench model --corner $(CORNER) --folder build/model/$(CORNER)
+
+# The logic's tests (cocotb on Icarus, the C training code through ctypes): bench `rtl`
+rtl: setup
+	$(PYTHON) benches/rtl.py
 
 sizing:
 	for c in tt ss ff; do $(PYTHON) sizing/sweep.py --corner $$c || exit 1; done
@@ -48,3 +56,4 @@ channel-fit:
 
 plots: setup
 	$(PYTHON) channel/plot.py
+	$(PYTHON) model/plot_training.py

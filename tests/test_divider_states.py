@@ -38,8 +38,11 @@ def test_divider_start_states(tmp_path):
     rows, boundaries = [], set()
 
     def run(shift):
+        # each run in a folder of its own: the transient's helper decks (the pads' common mode) share file names,
+        # and four runs side by side in one folder overwrote each other's decks (CI run of commit 4c63f9b)
+        own = spice.Setup.from_environment("tt", folder=tmp_path / f"shift_{shift}")
         return shift, lane.lane_transient(
-            setup, boost, 0, code, 0.0, checked=CHECKED, name=f"shift_{shift}", channel=False,
+            own, boost, 0, code, 0.0, checked=CHECKED, name=f"shift_{shift}", channel=False,
             preamble=PREAMBLE, tail=TAIL, idle=IDLE + shift)
 
     jobs = int(os.environ.get("DABREL_R3_JOBS", max(1, min(4, (os.cpu_count() or 2) // 2))))

@@ -156,6 +156,10 @@ unless they say otherwise.
 
 ## Lane bench (benches/lane.py, benches/lane_cosim.sv), 2026-12-20
 
+- **The R3 test stopped on a deck it shared.** In the CI run of commit 4c63f9b the R3 test stopped before its
+  transients with "incomplete or empty netlist" in pad_cm.log: its four runs side by side each wrote and ran the
+  same helper deck (the pads' common mode, pad_cm.sp) in one folder, and one ngspice read it while another wrote
+  it. Fix: each run has a folder of its own.
 - **The R3 test reached three of the four divider states.** `tests/test_divider_states.py` (pytest at tt,
   2026-12-20, after the dynamic divider chain and the retiming latches) shifted the transmitter's start by 0, 2, 4
   and 6 UI: every e byte equalled its d byte and no d bit was wrong in all four runs, but shifts 0 and 2 both opened

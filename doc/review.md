@@ -1,19 +1,32 @@
 # Review table
 
-Each serious finding of the design review of the plan (R1 to R8) and each smaller one (R9 to R11), the test or run
-that must show it handled, and where it stands. "Built" means the circuit carries the fix; "shown" means the named
-test or run has been run and shows it. The cases of the second review are in `doc/design_review.rst`.
+Each serious finding of the design review of the plan (R1 to R8), each smaller one (R9 to R11), each case of the
+second review (`doc/design_review.rst`) and each finding of the review of first light (F1 to F7): the fix, the test or
+run that shows it handled, and where it stands. "Shown" means the named test or run was run and shows it; each run
+names its date and corner. Runs "by hand" were made on this session's tree (2026-12-20) outside CI; the CI run
+(`.ci/run`: pytest, then `signoff run signoff/dabrel.toml`) makes the sign-off figures again at every corner.
 
 | Finding | Fix in the design | Test or run that shows it | Where it stands |
 |---|---|---|---|
-| R1 calibration switch cannot silence a transmitting neighbour | `blocks/rx_term.sp`: series transmission gates between the terminated pads and the CTLE; `cal` opens them and ties the CTLE inputs to vcm | offset bench: cal-mode leakage at the slicer inputs with the transmitter sending PRBS7; model and cocotb bring-ups with the transmitter sending through step 1 | built in the circuit; its test comes with the offset bench and the logic (pending `fault/R1`) |
-| R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs, only the Cs bank switches | offset bench: residual per code, worst over codes, samples and slicers | built in the circuit; the offset bench is not built (pending `fault/R2`) |
-| R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: the lane with dlev = 0 in each of the divider chain's four states against the data (reached by shifting the transmitter's start by 0, 2, 4, 6 UI, since `.ic` forcing does not hold from rest: doc/notes.md), every e byte equal to its d byte; a cocotb test with an error stream rotated by two bits | built; the lane deck part is run by pytest (see the README's results for its run); the cocotb part comes with the logic (pending `fault/R3_cocotb`) |
-| R4 a PI code from the model has no common time reference | the model takes absolute delays from block runs; the lane closes the loop through the RTL | lane bench: the sampling edge's distance from the eye centre beside the model's, and the code trajectory | first light prints the ck edge's distance from the eye centre (`ck_offset_ui`); the model and the closed loop are not built (pending `fault/R4`) |
-| R5 two 2-bit banks cannot make 16 monotonic codes; no end to the search | `blocks/ctle_stage.sp`: one 1:2:4:8 bank on boost[3:0] in each stage | bench `ctle`: peaking at all 16 codes and the smallest step (row `ctle_monotonic`), at every corner; the planted fault `tests/faults/ctle_boost_switch.patch` must fail it; cocotb unopenable channel ends "boost at limit" | circuit and ctle bench built; the cocotb part comes with the logic (pending `fault/R5_cocotb`) |
-| R6 loop slew four times too high; a two-code step dithers the margin away | logic: one-code proportional step, integral path with >= 8 fractional bits | model at ss with +200 ppm and 0.3 UIpp at 4 MHz; row `jtol` | not built (pending `fault/R6`) |
-| R7 the benches did not fit CI on two cores | offset bench from `.op` plus short slicer transients; each bench prints CPU seconds | CI's log lists CPU seconds per bench and their total, within 200 CPU-minutes | the lane bench prints `cpu_s`; CI prints the per-bench list (`tools/cpu_report.py`) |
-| R8 rail-to-rail clocks fit neither the PI's common mode nor linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's own common mode, slowed edges | pi bench at ss and ff: step per code, input common mode, tail headroom | built; bench `pi` (`benches/pi_sweep.py`) prints the step for every code, `vcm_v` and `tail_vds_v` at every corner (rows pi_step, pi_monotonic, pi_codes) |
-| R9 register port in the recovered clock's domain | logic: hclk port with a request/acknowledge handshake | cocotb with hclk asynchronous to the word clock | not built (pending `fault/R9`) |
-| R10 AC coupling starts charged | the bench transmitter starts in electrical idle | lane bench: idle, then a settling preamble before the checked bits | built and run in every lane run (`benches/lane.py`: 16 UI idle, 112 UI preamble) |
-| R11 trim resolution | `blocks/trim_dac.sp`: signed 8-bit current DAC | offset bench prints the trim LSB and range per corner | circuit built; the offset bench is not built (pending `fault/R11`) |
+| R1 calibration switch cannot silence a transmitting neighbour | `blocks/rx_term.sp`: series transmission gates; `cal` opens them and ties the CTLE inputs to vcm; offset_cal reports "input not quiet" (cause 2) | bench offset's leakage run: PRBS7 through the channel with cal high, 0.009 mVpp at the CTLE input and 0.40 mVpp at the slicer inputs (tt, by hand); bench model: 32 C bring-ups a corner with the transmitter sending through step 1, worst trim residual 1.88 / 2.08 / 1.54 mV at tt / ss / ff (`model_trim_residual_mv`, by hand); cocotb bring-ups on the model (bench rtl) | shown |
+| R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs, only the Cs bank switches | bench offset: the chain's DC offset at each of the 16 codes (it moves by 0.0000 mV), trimmed residual the worst over codes, samples and slicers (2.00 mV tt, 2.25 mV ss, 100 samples, by hand) | shown at tt and ss; ff in CI |
+| R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0 and the transmitter's start shifted by 0, 2, 4, 6 UI: every e byte equal to its d byte, no d error (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | the e-equals-d checks shown; only three of the chain's four states were reached (dynamic divider start), listed as a miss (`fault/R3`) |
+| R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (tt: 0 errors over 1016 bits, agreement 0.06 % and 12.2 %; ss over 127 bits: 7.0 % and 8.8 %; by hand) | shown at tt and ss by hand; all corners in CI |
+| R5 16 monotonic boost codes; code 8 the middle; an end to the search | one 1:2:4:8 Cs bank on boost[3:0] in each stage; boost_search saturates and reports cause 5 | bench ctle (peaking at all 16 codes, smallest step, every corner) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
+| R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm with 0.3 UIpp at 4 MHz: code 12.4 / 13.4 / 13.6 pp after lock, smallest margin 0.383 / 0.340 / 0.348 UI at tt / ss / ff (by hand); row `jtol` | shown |
+| R7 the benches must fit in CI | leaner lane (775 transistors against 1,814 at first light), solver options from a study, block runs shortened, offset bench from `.op` plus stepped transients; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`) | not met: the lane costs about 1.85 CPU-s a UI at tt, the offset bench about 16 CPU-minutes a corner (`fault/R7`) |
+| R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (143 devices now) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom | shown |
+| R9 register port in the recovered clock's domain | `rtl/regs.sv`: hclk port, two-phase toggle handshake through two-flop synchronisers | cocotb `hclk_async` (123.457 MHz hclk, 200 write / read-backs, 0 wrong, then a bring-up) | shown |
+| R10 AC coupling starts charged | the bench transmitter starts in electrical idle | every lane run: idle, then the settling preamble | shown |
+| R11 trim resolution | `blocks/trim_dac.sp`: signed 8-bit voltage DAC into the slicer's trim pair | bench offset: trim step per code over the whole range, both signs: largest 2.30 / 2.61 / 2.07 mV, range +-177 / +-190 / +-155 mV at tt / ss / ff (by hand) | step met; range at ff short of +-5 sigma (`fault/R11`) |
+| Case 1 the running MM loop hides the boost search's sign change | `rtl/boost_search.sv` and `rtl/mm_pd.sv`: a fixed bias on the vote during step 3 (CDR_CFG) | cocotb `low_loss_channel`: the search stops at code 1 | shown |
+| Case 2 a dead input passes training | `rtl/prbs_check.sv`: all-zero or all-one words count as errors; step 2 needs a minimum of valid error samples | cocotb `silent_input`: step 2 ends with cause 4, step 4 times out; the planted fault `tests/faults/checker_flat_words.patch` turns `rtl_failures` to 2 | shown |
+| Case 3 retraining trims the old dlev into the error slicers | `rtl/train_seq.sv`: dlev forced to 0 and dlev_adapt held through step 1 | cocotb `train_twice`: identical trims both times | shown |
+| Case 4 lock time leaves out register accesses | each model register access advances 20 word cycles (`T_ACCESS_NS` 40 ns at the lowest hclk, 100 MHz; the RTL's longest access 30 ns) | bench model's bring-ups; cocotb bring-ups print the RTL's lock time beside the model's (tt: 2.27 us in the RTL, 2.36 us in the model, by hand) | shown |
+| F1 deserialiser first stage timed by inverter delays | `blocks/retime_latch.sp` on each even slicer's output (transparent while ck is low); dynamic deser_1to2 on both clock phases | chain run `benches/deser_chain.py` at tt, ss, ff and wire_scale 1, 2: every byte right, first-stage margins 28.0 to 45.5 ps setup and 56.9 to 61.0 ps hold (by hand); in CI at ss with doubled wires (`tests/test_deser_chain.py`) | shown |
+| F2 the error threshold cannot reach the main cursor | error slicers' threshold pair referred 2:1 (nth = 8); vmid from a replica of the buffer's output common mode | bench thresh (through an error slicer): range 0 to 488 / 524 / 441 mV, LSB 7.7 / 8.3 / 7.0 mV at tt / ss / ff | range met; the LSB (at most 1 % of the main cursor, about 2.7 mV) is not: six bits (`fault/F2`) |
+| F3 the trim DAC starves the slicer's precharge | the trim is a voltage on a third pair in the slicer; no trim current reaches the slicer | bench offset's trim curve (above, R11) and `benches/trim_dac_char.sp` (0 decision errors at +-384 mV at code 127, every corner) | shown |
+| F4 the lane bench stops at ss | the interpolator's delays from one transient walking the codes, edges found by time (`model/blockruns.py`) | the lane at ss (by hand, 127 bits; CI at 1016) | shown |
+| F5 the lane run was first light's | the closed-loop run at +freq_offset_ppm from the model's trained state; marginal captures are errors; e against d printed | bench lane at tt (by hand, 1016 bits) and at every corner in CI | shown at tt by hand |
+| F6 the lane bench's windows were fixed for one channel | tail, eye and energy windows from the latency and channel delay measured in the run; `--channel FILE` | the lane on `tests/cases/channel_long.sp` (6.7 ns) | built, not yet run (`fault/F6`) |
+| F7 the pulse response's DC bin | a 64 ns grid whose DC bin takes H at 1 MHz; checked against a transient symbol through the same front end | bench model prints `model_pulse_check_mv`: 0.80 / 1.38 / 0.36 mV at tt / ss / ff (by hand) | shown |
