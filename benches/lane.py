@@ -55,9 +55,11 @@ CLOCK_START = blockruns.CLOCK_START  # first rising edge of the bench's I clock 
 # truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1):
 # the same decisions as gear with the default solver, a 1 ps cap and trtol 1, the slicer inputs within 4.3 mV and
 # the ck edges within 0.32 ps, for 42 % less CPU (a 3 ps cap stopped with "timestep too small" at a ck edge; at ff
-# the 2 ps cap stopped in the start from rest, so a run that stops so is made again at the reference's 1 ps)
+# the 2 ps cap stopped in the start from rest, so the ff corner runs at the reference's 1 ps from the start; a run
+# that stops so elsewhere is made again at 1 ps, and the stop it met stays in its output for the sign-off to see)
 SOLVER = ".options method=gear klu xtrtol=7"
 TMAX = 2e-12
+TMAX_BY_CORNER = {"ff": 1e-12}  # the ff lane stopped at 2.98 ns with 2 ps (CI run of commit 4c63f9b, doc/notes.md)
 
 
 def bus(name, width, value):
@@ -212,7 +214,7 @@ def cosim_lines(setup, init_code, init_int, release, rtl_dir):
 
 def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="lane", ic="", channel=True,
                    preamble=PREAMBLE_UI, tail=None, ramp=True, idle=IDLE_UI, trims=(0, 0, 0, 0), cdr=None,
-                   channel_path=CHANNEL, solver=SOLVER, tmax=TMAX, minutes=105):
+                   channel_path=CHANNEL, solver=SOLVER, tmax=None, minutes=105):
     """The transistor lane: idle, preamble, `checked` bits and a tail; returns the raw vectors and what was sent.
 
     cdr: None holds the interpolator code (the R3 test); else a dict(init_int, release, rtl_dir) closes the loop
@@ -220,6 +222,8 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
     ramp: the supply rises in 100 ps from 0; without it the supply is up at t = 0. idle: UIs of electrical idle
     before the first bit (a later start moves the data against the lane's clocks by whole UIs)."""
     p = setup.params
+    if tmax is None:
+        tmax = TMAX_BY_CORNER.get(setup.corner, TMAX)
     ui_tx = 1.0 / (p["data_rate"] * (1 + tx_ppm * 1e-6))
     if tail is None:
         tail = math.ceil(channel_delay(setup, channel_path) / ui_tx) + LANE_ALLOWANCE_UI if channel else 48

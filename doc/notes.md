@@ -156,6 +156,15 @@ unless they say otherwise.
 
 ## Lane bench (benches/lane.py, benches/lane_cosim.sv), 2026-12-20
 
+- **The lane at ff ran to its end, and sign-off still took no figure from it.** In the CI run of commit 4c63f9b the
+  ff lane stopped at 2.98 ns with the 2 ps step cap ("Timestep too small"), was made again at 1 ps and decided all
+  1016 bits (eye 288 mV x 0.91 UI, 3288 CPU-s); the bench printed the first attempt's stop, and sign-off voids a
+  run whose output holds that line, so prbs, prbs_bits and the agreement rows had no ff value. Cause: a retry that
+  the bench made after a known stop at ff. Fix: the ff corner runs at 1 ps from the start (`TMAX_BY_CORNER`); a stop
+  met at any other corner still shows in the output and voids the run.
+- **The planted front-end fault no longer applied.** `tests/faults/rx_term_gate_phase.patch` failed its hunk in the
+  same CI run (the header lines above the series gates had been rewritten after the patch was made). Fix: the patch
+  made again against the present rx_term.sp.
 - **The R3 test stopped on a deck it shared.** In the CI run of commit 4c63f9b the R3 test stopped before its
   transients with "incomplete or empty netlist" in pad_cm.log: its four runs side by side each wrote and ran the
   same helper deck (the pads' common mode, pad_cm.sp) in one folder, and one ngspice read it while another wrote
