@@ -53,8 +53,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from spice import ROOT, Setup, SimFailed, crossings, cpu_seconds, read_raw  # noqa: E402
 import transmitter  # noqa: E402
+from model.blockruns import clock_sources  # noqa: E402  (the bench's quadrature clocks, as the lane's)
 
 IDLE_UI = 16        # electrical idle before the first bit
 RUN_UI = 168        # PRBS7 bits sent: from rest the interpolator's clocks start late (first clk2g falling edge at
@@ -78,20 +80,6 @@ def pi_controls(code):
     on_q = step if quadrant in (0, 2) else 16 - step
     node = lambda b: "vdd" if b else "0"  # noqa: E731
     return " ".join([node(sel_i), node(sel_q)] + [node(j < on_q) for j in range(15, -1, -1)])
-
-
-def clock_sources(p):
-    """The bench's quadrature 8 GHz clocks: rail to rail, tx_edge 10-90 %, Q a quarter period after I."""
-    period = 2.0 / p["data_rate"]
-    ramp = p["tx_edge"] / 0.8
-    width = period / 2 - ramp
-    lines = []
-    for name, node, delay, low, high in (("Vcki", "cki", 0, "0", "{vdd}"), ("Vckib", "ckib", 0, "{vdd}", "0"),
-                                         ("Vckq", "ckq", period / 4, "0", "{vdd}"),
-                                         ("Vckqb", "ckqb", period / 4, "{vdd}", "0")):
-        start = CLOCK_START + delay - ramp / 2
-        lines.append(f"{name} {node} 0 pulse({low} {high} {start:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})")
-    return "\n".join(lines)
 
 
 def receive_path():
