@@ -78,8 +78,8 @@ a listed miss), and its planted front-end fault did not apply (patch made again)
 Design-review runs: `doc/review.md` names the test or run for each finding R1 to R11, the second review's cases 1
 to 4 (`doc/design_review.rst`) and the first-light review's F1 to F7, and where each stands. Design failures met,
 with cause and fix: `doc/notes.md`. The crossed corners (ss cold, ff hot at the low supply, passives against the
-transistors): `doc/crossed_corners.md`. Plots: `doc/plots/` (channel loss, eyes at tt and ss with the code
-trajectory, the training trace under the C code on the model and on the RTL).
+transistors): `doc/crossed_corners.md`. Plots: `doc/plots/` (channel loss; eyes at tt, ss and ff with the code trajectory, written by bench
+lane in the CI run of commit 4c63f9b; the training trace under the C code on the model and on the RTL).
 
 ## Two commands
 
