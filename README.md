@@ -48,7 +48,7 @@ the bench run alone on this session's tree. Limits are the specification's; a ro
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | channel_loss: channel loss at 8 GHz | >= 15 dB | 15.30 dB | CI, bench channel, every corner | met |
-| prbs, prbs_bits: PRBS7 errors at the 1:8 output, closed loop at +200 ppm (T) | 0; >= 1016 bits | 0 errors in 1016 bits at tt, ss and ss with doubled wires; ff 0 in 1016 (see the note below) | CI, bench lane | met at tt and ss; ff in the next CI |
+| prbs, prbs_bits: PRBS7 errors at the 1:8 output, closed loop at +200 ppm (T) | 0; >= 1016 bits | 0 errors in 1016 bits at tt, ss and ss with doubled wires (CI); ff 0 in 1016 at a 1 ps cap from the start (`signoff sim ... lane --corner ff` on commit 5c09936, 3014 CPU-s) | CI; sim | met |
 | first_light, first_light_bits (tt) | 0; >= 1016 | 0 in 1016 | CI, bench lane, tt | met |
 | eye_height, eye_width: slicer inputs, ss (T) | >= 70 mVppd, >= 0.40 UI | 269.7 mVppd x 0.860 UI (tt 331.5 x 0.904, ff 288.2 x 0.908) | CI, bench lane | met |
 | ctle_peaking: 8 GHz over DC, top code, ss | >= 12 dB | 20.15 dB (tt 21.54, ff 19.99 by hand) | CI, bench ctle | met |
