@@ -51,15 +51,17 @@ LANE_ALLOWANCE_UI = 24  # pad -> capture at the 1:8 output: 15.8 UI measured at 
                         # bench's solver study), plus a byte; the run prints the latency it measured and the tail
                         # left after the last checked bit's capture, and a bit not captured counts as an error
 CLOCK_START = blockruns.CLOCK_START  # first rising edge of the bench's I clock at vdd/2 (the model's reference too)
-# Solver (the lane bench's solver study, doc/notes.md): gear with KLU, a 2 ps step cap, and the transient's own
-# truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1):
-# the same decisions as gear with the default solver, a 1 ps cap and trtol 1, the slicer inputs within 4.3 mV and
-# the ck edges within 0.32 ps, for 42 % less CPU (a 3 ps cap stopped with "timestep too small" at a ck edge; at ff
-# the 2 ps cap stopped in the start from rest, so the ff corner runs at the reference's 1 ps from the start; a run
-# that stops so elsewhere is made again at 1 ps, and the stop it met stays in its output for the sign-off to see)
+# Solver (the lane bench's solver studies, doc/notes.md): gear with KLU, a 2 ps step cap, and the transient's own
+# truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1).
+# The bench's clocks and transmitter are B-sources of time (no breakpoints), and the bias starts at its operating
+# point. Against a 1 ps cap on the same deck (tt, interpolator code held, 16 ns): the same d decisions, the ck edges
+# within 0.36 ps, the slicer inputs at the ck edges within 1.8 mV, the supply charge within 0.07 %, for 53 % fewer
+# time points. A 3 ps cap (and 2.5 ps) stopped with "timestep too small" at ff at a ck edge, with or without the
+# logic's co-simulation in the deck, so every corner runs at 2 ps (at ff, 1 ps before the bias started at its
+# operating point). A run that stops so is made again at 1 ps, and the stop stays in its output for sign-off to see.
 SOLVER = ".options method=gear klu xtrtol=7"
 TMAX = 2e-12
-TMAX_BY_CORNER = {"ff": 1e-12}  # the ff lane stopped at 2.98 ns with 2 ps (CI run of commit 4c63f9b, doc/notes.md)
+TMAX_BY_CORNER = {}
 
 
 def bus(name, width, value):
@@ -86,7 +88,7 @@ def lane_instance(boost, dlev, code, trims=(0, 0, 0, 0), clocks=True, cosim=Fals
         pi = f"{nodes([sel_i, sel_q])} {nodes(th)}"
     ck = "cki ckib ckq ckqb" if clocks else "0 vdd 0 vdd"
     trim = " ".join(bus("t", 8, t) for t in trims)
-    return (f"Xlane padp padn {ck} iref 0 {bus('b', 4, boost)} {bus('d', 6, dlev)} {trim} {pi} "
+    return (f"Xlane padp padn {ck} iref 0 {bus('b', 4, boost)} {bus('d', 8, dlev)} {trim} {pi} "
             f"d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 clk2g vdd 0 rx_lane")
 
 
@@ -239,12 +241,20 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
     supply = supply_and_channel(channel, channel_path)
     if ramp:
         supply = supply.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 pwl(0 0 100p {vdd})")
+    # The bias reference starts at its operating point (the bias leaf's .op at the corner): from rest its 200 fF
+    # filter took about 6 ns to charge on the 20 uA, the front end's tails starved meanwhile, and the slicers' first
+    # decisions met inputs near vdd (a 2 ps cap stopped there at ff; doc/notes.md).
+    vbn = blockruns.bias_vbn(setup)
+    ic = f".ic v(iref)={vbn:.4f} v(xlane.vbn)={vbn:.4f}\n" + ic
     logic = ""
     if cdr is not None:
         logic = cosim_lines(setup, code, cdr["init_int"], cdr["release"], cdr.get("rtl_dir", ROOT / "rtl"))
     body = [supply, capture_loads(),
             transmitter.sources(bits, ui_tx, start, p, cm=blockruns.pad_cm(setup)), blockruns.clock_sources(p),
-            lane_instance(boost, dlev, code, trims, cosim=cdr is not None), logic, ic, solver, ".control",
+            lane_instance(boost, dlev, code, trims, cosim=cdr is not None), logic, ic,
+            # the threshold DAC's outputs start at its operating point for this dlev code: its decoupling (review F2's
+            # ripple fix) settles in about 31 ns at tt, longer than idle and preamble (blockruns.dlev_start)
+            blockruns.dlev_start(setup, dlev), solver, ".control",
             "set filetype=binary", f"save {' '.join(saved)}", f"tran 0.5p {stop:.6e} 0 {tmax:.3e} uic",
             f"write {name}.raw {' '.join(saved)}", "echo dabrel_end_of_run", ".endc"]
     deck = setup.deck("lane transient, PRBS7", "\n".join(body))

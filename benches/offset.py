@@ -12,20 +12,31 @@ to vcm), two ctle_stage, gain_buf, and four slicers (D0, E0 on ck, D1, E1 on ckb
 level's own instance parameters), with the level's wire loads on the nets between blocks. The threshold DAC is at
 dlev = 0, as offset calibration forces it: its outputs (vmid, vthp, vthn) come from its own .op at the corner and
 are applied as ideal sources. The trim DAC is a static circuit (no current reaches the slicer): its settled outputs
-at all 256 words come from its .op, and the slicers' trim gates are driven by ideal sources at those voltages; the
-anchors of run 2 measure the same words with the real DAC held at its word, and print the difference.
+at all 256 words come from a .dc sweep of one DAC over its words, and the slicers' trim gates are driven by ideal
+sources at those voltages; the anchors of run 2 measure the same words with the real DAC held at its word, and print
+the difference.
+In the stepped transients of runs 2 and 3 (design review R7) the CTLE chain, whose offset is a DC voltage, is not
+simulated again: each sample's slicers hang on its own gain buffer (and bias leaf), whose inputs are ideal sources at
+the second CTLE stage's outputs from the sample's .op (run 1). The slicers see the buffer's DC, its output impedance,
+its common mode and their own kickback through it, as in the lane; what is left out is the kickback's way back
+through the buffer into the CTLE's outputs. Run 4 (leakage) keeps the whole front end, since its figure is what
+passes rx_term's isolation.
 
 Runs (one ngspice at a time, one thread; the shared-library ngspice, so that one transient carries every step):
-  0. The threshold DAC's .op at dlev 0; the trim DAC's .op at every word; the trim DAC's settling after six word
-     changes (printed against the logic's settling window).
-  1. chain: one .op deck with every sample's bias, rx_term, CTLE and buffer, solved again at each of the 16 boost
-     codes (alter on the shared boost sources): the differential DC at the slicer inputs, Voc[sample, code].
-  2. trim (R11, F3): a nominal slicer's threshold, found by bisection on a differential test voltage in series with
-     its inputs, at 18 anchor words (magnitudes 0, 16, ..., 112, 127, both signs), with the real trim DAC and again
-     with ideal trim sources. Every word's threshold is the slicer's transfer from trim voltage to threshold (a
-     monotone cubic through the anchors) at the DAC's own output for that word, so each code's step carries the
-     DAC's measured step: the step per code over the whole range, both signs, the range, monotonicity.
-  3. mismatch: one stepped transient of all samples at boost code 8. Each slicer runs the logic's search (the
+  0. The threshold DAC's .op at dlev 0; the trim DAC's outputs at every word (.dc); the trim DAC's settling after
+     six word changes (printed against the logic's settling window).
+  1. chain: one deck with every sample's bias, rx_term, CTLE and buffer, solved at each of the 16 boost codes (one
+     .dc sweep of the shared boost bits): the differential DC at the slicer inputs, Voc[sample, code], and the
+     second stage's outputs at code 8 that hold each sample's buffer inputs in runs 2 and 3. A trim made at code 8
+     and measured at code k is o_k = t - (Voc_k - Voc_8): the 16 codes are 16 DC solutions, not 16 transients
+     (the trim and the slicer do not see the boost code; only the chain's DC at the slicers moves).
+  2. trim (R11, F3): a nominal slicer's threshold, found on a differential test voltage in series with its inputs
+     (bracketed outward from the DAC's own output at the word, then bisected), at 18 anchor words (magnitudes 0,
+     16, ..., 112, 127, both signs), with the real trim DAC and again with ideal trim sources. Every word's
+     threshold is the slicer's transfer from trim voltage to threshold (a monotone cubic through the anchors) at the
+     DAC's own output for that word, so each code's step carries the DAC's measured step: the step per code over the
+     whole range, both signs, the range, monotonicity.
+  3. mismatch: one stepped transient a sample (`--chunk`) at boost code 8. Each slicer runs the logic's search (the
      contract of the offset search: m at trim 0, sign from m, bits 6..0 kept while the decision stays m, the check
      at magnitude 127 for "input not quiet"), then finds its trimmed threshold (the test voltage at which its
      decision flips) by bracketing from zero and bisecting. The offset at code k is that threshold minus the chain's
@@ -38,10 +49,22 @@ Runs (one ngspice at a time, one thread; the shared-library ngspice, so that one
 A step's decision: its settings (trim word, test voltage) change 10 ps after the slicer's clock has fallen,
 through 5 ps RC edges on the bench's control lines; the slicer then decides `--count` times (default 2) after
 `--settle` discarded decisions (default 0), and the step's decision is 1 only if every counted one is 1 (the logic's
-majority over a word, in which a tie decides 0). Near its threshold a slicer's decisions alternate from cycle to
-cycle (its decision memory; a transient has no noise), so a single decision is not the logic's decision (design
-notes). A decision is read from q and qb at the middle of the slicer's precharge; a q or qb not at CMOS levels (10 %
-/ 90 % of vdd) there is an undecided slicer and fails the bench.
+majority over a word, in which a tie decides 0). A counted 0 therefore settles the step: with `--early 1` (default)
+the slicer's program moves on at the first counted 0, in runs 2 and 3, instead of deciding again (run 4 keeps two
+decisions a step, since its warm-up is counted in steps). Near its threshold a slicer's decisions alternate from
+cycle to cycle (its decision memory; a transient has no noise), so a single decision is not the logic's decision
+(design notes). A decision is read from q and qb early in the slicer's precharge; a slicer still regenerating there
+(its input within a fraction of a millivolt of its threshold) is read again 25 ps later, 10 ps before the next
+rising edge, where the lane takes q (printed: late_reads); a q or qb not at CMOS levels (10 % / 90 % of vdd) then
+is an undecided slicer and fails the bench.
+
+Cost (R7): device evaluation is nearly all of it (about 10 us per BSIM-CMG device and Newton iteration, about 45
+time points and 4 iterations a clock cycle at the 4 ps step). The mismatch run therefore simulates per sample only
+the buffer, its bias and the four slicers (97 devices, 123 with the whole front end), one sample a deck (a deck runs
+until its slowest slicer is done), and ends a step at its first counted 0; the DC runs (trim DAC words, chain at 16
+codes) are sweeps. A larger step does not pay: at 6 ps and above the transient stops ("timestep too small", at the
+first clock edges), and the trims found move by one code on some slicers between 2, 3, 4 and 4.5 ps alike (design
+notes), the transient's own resolution of a slicer sitting on its threshold.
 
 Prints `name = number`: the offset rows (trimmed_mv, untrimmed_mv, samples), the residual per boost code (R2), R11's
 trim figures, R1's leakage, and cpu_s. Exits non-zero when a simulation fails, a slicer stays undecided or a
@@ -67,8 +90,11 @@ SLICERS = ["d0", "d1", "e0", "e1"]
 PHASE = {"d0": 0, "e0": 0, "d1": 1, "e1": 1}   # 0: clocked by ck, 1: by ckb (rx_lane)
 MID_CODE = 8             # the middle boost code: trim is made there
 CLOCK_EDGE = 15e-12      # the bench's clock edges (the specification's bench clocks)
+LATE_READ = 25e-12       # a second read of a slicer still regenerating at the first (10 ps before the next edge)
 CTRL_TAU = 5e-12         # RC of the bench's control lines (trim bits, test voltage)
 LEAK_IDLE_UI = 16        # transmitter idle before PRBS7 in the leakage run (R10)
+FIRST_RISE = 40e-12      # the clocks' first rising edge (clocks())
+START_CYCLES = 1         # clock cycles at the start whose decisions are not read (the first, slow edge)
 
 
 def fail(message):
@@ -219,6 +245,20 @@ def front_end(setup, g, dvt, boost_nets, pads=None):
     return lines
 
 
+def front_buffer(setup, g, c2, boost_nets=None):
+    """Sample g's gain buffer on its own bias leaf, its inputs held by ideal sources at the second CTLE stage's
+    outputs from the chain's .op (run 1, code 8): the buffer drives the slicers (their load, kickback and common
+    mode are the buffer's), while the CTLE chain, whose offset is DC, is taken from its .op (design review R7).
+    c2: (c2p, c2n) in volts. Slicer inputs at sp{g}, sn{g}."""
+    lines = [f"Iref{g} vdd iref{g} dc 20u",
+             instance(setup, f"Xbias{g}", "bias", {"iref": f"iref{g}", "vbn": f"vbn{g}", "vdd": "vdd", "vss": "0"}),
+             f"Vc2p{g} c2p{g} 0 dc {c2[0]:.9e}", f"Vc2n{g} c2n{g} 0 dc {c2[1]:.9e}",
+             instance(setup, f"Xbuf{g}", "gain_buf", {"inp": f"c2p{g}", "inn": f"c2n{g}", "outp": f"sp{g}",
+                                                     "outn": f"sn{g}", "vbn": f"vbn{g}", "vdd": "vdd", "vss": "0"})]
+    lines += [wire(n) for n in (f"iref{g}", f"vbn{g}", f"sp{g}", f"sn{g}")]
+    return lines
+
+
 def lane_params(cell_name):
     """The instance parameters that rx_lane gives a slicer (other than its mismatch), e.g. a threshold pair's size:
     the bench's slicers are the lane's. From the level's Xsd0 (data) and Xse0 (error) lines."""
@@ -268,28 +308,42 @@ def slicer_group(setup, g, dvt, trims, deltas, levels=None):
 
 def clocks(period):
     """ck and ckb, both low at the start (both slicer groups precharged at the operating point), then
-    complementary: ck's first rising edge at T/2, ckb's at T."""
+    complementary: ck's first rising edge at T/2, ckb's at T. Each clock's first rising edge takes FIRST_RISE
+    (a pwl in series with the pulse, which begins one period later): from the operating point the first evaluation
+    on a 15 ps edge stopped the transient at ff ("timestep too small" at a 4 and a 3 ps step; design notes), later
+    edges do not. The decisions of that first cycle are not read (START_CYCLES)."""
     high = period / 2 - CLOCK_EDGE
-    return [f"Vck ck 0 pulse(0 {{vdd}} {period / 2:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.6e} {period:.6e})",
-            f"Vckb ckb 0 pulse(0 {{vdd}} {period:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.6e} {period:.6e})",
-            wire("ck"), wire("ckb")]
+    out = []
+    for name, t0 in (("ck", period / 2), ("ckb", period)):
+        fall = t0 + CLOCK_EDGE + high
+        out += [f"V{name} {name} {name}_r pwl(0 0 {t0:.6e} 0 {t0 + FIRST_RISE:.6e} {{vdd}} {fall:.6e} {{vdd}} "
+                f"{fall + CLOCK_EDGE:.6e} 0)",
+                f"V{name}_r {name}_r 0 pulse(0 {{vdd}} {t0 + period:.6e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.6e} "
+                f"{period:.6e})", wire(name)]
+    return out
 
 
 def thresholds(sp, setup):
     """The threshold DAC at dlev = 0, alone with its bias, at the corner: (vmid, vthp, vthn) from its .op."""
-    nets = {f"d{k}": "0" for k in range(6)}
+    nets = {w: "0" for w in ports(setup, "thresh_dac") if re.fullmatch(r"d\d+", w)}   # every dlev bit low
     nets.update({"vthp": "vthp", "vthn": "vthn", "vmid": "vmid", "vdd": "vdd", "vss": "0", "vbn": "vbn",
                  "iref": "iref"})
     lines = [f"* threshold DAC at dlev = 0 ({setup.corner})", "Vdd vdd 0 {vdd}",
              "Iref vdd iref dc 20u",
              instance(setup, "Xbias", "bias", {"iref": "iref", "vbn": "vbn", "vdd": "vdd", "vss": "0"}),
-             instance(setup, "Xth", "thresh_dac", nets), wire("vthp"), wire("vthn"), wire("vmid")]
+             instance(setup, "Xth", "thresh_dac", nets), wire("vthp"), wire("vthn"), wire("vmid"),
+             # KLU: with the default solver the eight-bit DAC's .op at ff (leaves of 17:34 UTC) ended on vmid =
+             # -44617 V after gmin stepping; KLU (and a nodeset) give 0.5561 V, and the same values as the default
+             # solver at tt and ss within 0.03 uV (design notes)
+             ".options klu"]
     sp.circuit(deck_lines(setup, lines))
     sp.command("op")
     vals = [sp.last(n) for n in ("vmid", "vthp", "vthn")]
     sp.remove()
     if any(v is None for v in vals):
         fail("threshold DAC .op gave no vmid/vthp/vthn")
+    if not all(0.0 < v < setup.params["vdd"] for v in vals):
+        fail(f"threshold DAC .op: vmid, vthp, vthn = {vals} V, not between the rails")
     return vals
 
 
@@ -394,6 +448,18 @@ def trim_program(word, span, cycles, guess=None, step=0.25e-3):
 # ---------------------------------------------------------------------------------------------------------------
 # The stepped transient: every slicer's program advanced one decision a clock cycle.
 
+def step_decision(seen, settle, count, early):
+    """A step's decision from the decisions seen since its settings changed, or None while it is still open: the
+    first `settle` are discarded, and the step decides 1 only if all `count` counted ones are 1 (the logic's
+    majority, a tie deciding 0). early: a counted 0 settles the step at once (its decision is 0 whatever follows)."""
+    counted = seen[settle:]
+    if early and 0 in counted:
+        return 0
+    if len(counted) < count:
+        return None
+    return int(all(counted))
+
+
 class Stepper:
     def __init__(self, sp, setup, groups, programs, period, extra_saves=(), start_cycle=0, settle=0, count=1,
                  levels=None):
@@ -403,11 +469,14 @@ class Stepper:
         self.programs = programs
         self.vdd = setup.params["vdd"]
         self.undecided = 0
+        self.late = 0                # reads made again LATE_READ later (a slicer still regenerating)
         self.saves = [f"q_{s}_{g}" for (s, g) in programs] + [f"qb_{s}_{g}" for (s, g) in programs]
         self.saves += list(extra_saves)
         self.results, self.current, self.start_cycle = {}, {}, start_cycle
         self.settle, self.count, self.seen, self.flips, self.ties = settle, count, {}, 0, 0
         self.levels = levels
+        self.early = False
+        self.names = None        # a name for each group in messages (the mismatch run's sample numbers)
 
     @staticmethod
     def first_settings(programs):
@@ -438,12 +507,12 @@ class Stepper:
         """Run until every program has returned, or cycles; tstep: the transient's maximum step."""
         T = self.period
         self.current = dict(first)
-        stop_final = (cycles + 1) * T + 0.5 * T + 40e-12
+        stop_final = (cycles + START_CYCLES + 1) * T + 0.5 * T + 40e-12
         for i in range(0, len(self.saves), 40):
             self.sp.command("save " + " ".join(self.saves[i:i + 40]))
-        # stops: phase 0 (ck) at nT + 25 ps, phase 1 (ckb) at nT + T/2 + 25 ps, n = 1..cycles
+        # stops: phase 0 (ck) at nT + 25 ps, phase 1 (ckb) at nT + T/2 + 25 ps, after the first START_CYCLES cycles
         stops = []
-        for n in range(1, cycles + 1):
+        for n in range(1 + START_CYCLES, cycles + START_CYCLES + 1):
             stops += [(n * T + CLOCK_EDGE + 10e-12, 0, n), (n * T + T / 2 + CLOCK_EDGE + 10e-12, 1, n)]
         started = False
         for t_stop, phase, n in stops:
@@ -458,24 +527,38 @@ class Stepper:
             if now is None or now < t_stop - 1e-15 or now > t_stop + 2 * tstep:
                 raise SimError(f"transient stopped at {now} instead of {t_stop:.4e}")
             live = [k for k in self.programs if PHASE[k[0]] == phase and k not in self.results]
+            lo, hi = 0.1 * self.vdd, 0.9 * self.vdd
+            read = {k: (self.sp.last(f"q_{k[0]}_{k[1]}"), self.sp.last(f"qb_{k[0]}_{k[1]}")) for k in live}
+            slow = [k for k, (q, qb) in read.items() if not ((q > hi and qb < lo) or (q < lo and qb > hi))]
+            if slow:
+                # A slicer whose input sits within a fraction of a millivolt of its threshold (the search's last
+                # steps, no noise in a transient) may still be regenerating at the first read (at ss: q 0.51 to
+                # 0.60 V with qb under 0.04 V). The lane takes q at the next clock edge (the retiming latch holds
+                # at ck rising; the odd slicers' first deserialiser stage samples on ck4, after it), so such a
+                # slicer is read again LATE_READ later, still before the next rising edge; one not at CMOS levels
+                # then is undecided and fails the bench (design notes).
+                self.sp.command("delete all")
+                self.sp.command(f"stop when time > {t_stop + LATE_READ:.6e}")
+                self.sp.command("resume")
+                self.late += len(slow)
+                for k in slow:
+                    read[k] = (self.sp.last(f"q_{k[0]}_{k[1]}"), self.sp.last(f"qb_{k[0]}_{k[1]}"))
             for key in live:
                 s, g = key
-                q, qb = self.sp.last(f"q_{s}_{g}"), self.sp.last(f"qb_{s}_{g}")
-                lo, hi = 0.1 * self.vdd, 0.9 * self.vdd
+                q, qb = read[key]
                 if not ((q > hi and qb < lo) or (q < lo and qb > hi)):
                     self.undecided += 1
-                    print(f"undecided: slicer {s} of group {g}, cycle {n}: q {q:.3f} V, qb {qb:.3f} V",
-                          file=sys.stderr)
+                    print(f"undecided: slicer {s} of {self.names[g] if self.names else f'group {g}'}, cycle "
+                          f"{n - START_CYCLES}: q {q:.3f} V, qb {qb:.3f} V", file=sys.stderr)
                 d = 1 if q > qb else 0
                 seen = self.seen.setdefault(key, [])
                 seen.append(d)
-                if len(seen) < self.settle + self.count:
+                d = step_decision(seen, self.settle, self.count, self.early)
+                if d is None:
                     continue                     # a settling decision, or the first of the counted pair
-                counted = seen[self.settle:]
                 self.flips += int(len(set(seen)) > 1)
-                if len(set(counted)) > 1:
+                if len(set(seen[self.settle:])) > 1:
                     self.ties += 1
-                d = int(all(counted))            # the logic's majority: a tie decides 0
                 self.seen[key] = []
                 try:
                     new = self.programs[key].send(d)
@@ -483,6 +566,7 @@ class Stepper:
                     self.results[key] = done.value
                     continue
                 self.apply(key, new)
+            self.cycles_run = n - START_CYCLES
             if len(self.results) == len(self.programs):
                 break
         if os.environ.get("OFFSET_RUSAGE"):
@@ -506,29 +590,30 @@ def slicer_dvt(row):
 
 
 def chain_offsets(sp, setup, dvt):
-    """Run 1: .op of every sample's chain at each boost code: Voc[sample, code] and the common mode at code 8."""
+    """Run 1: every sample's chain at each boost code, one .dc sweep of the code (the four boost bits decoded by the
+    bench from a swept code voltage; each code starts from the last one's solution, where 16 separate .op runs each
+    began from nothing): Voc[sample, code], the common mode at code 8 and the second stage's outputs at code 8."""
     S = len(dvt)
-    vdd = setup.params["vdd"]
-    body = ["Vdd vdd 0 {vdd}", "Vcal cal 0 {vdd}"] + [f"Vb{k} bst{k} 0 dc 0" for k in (3, 2, 1, 0)]
+    body = ["Vdd vdd 0 {vdd}", "Vcal cal 0 {vdd}", "Vcode code 0 dc 0"]
+    body += [f"Bb{k} bst{k} 0 v = {{vdd}} * (floor((v(code) + 0.25) / {2 ** k}) - "
+             f"2 * floor((v(code) + 0.25) / {2 ** (k + 1)}))" for k in (3, 2, 1, 0)]
     for g in range(S):
         body += front_end(setup, g, dvt[g][:4], ["bst3", "bst2", "bst1", "bst0"])
     sp.circuit(deck_lines(setup, body))
+    sp.command("dc vcode 0 15 1")
+    code = sp.values("code")
+    if len(code) != 16 or np.abs(code - np.arange(16)).max() > 1e-6:
+        raise SimError(f"chain sweep: {len(code)} points instead of the 16 codes")
     voc = np.zeros((S, 16))
     cm = np.zeros(S)
-    for code in range(16):
-        for k, level in zip((3, 2, 1, 0), bus_levels(code, vdd)):
-            sp.command(f"alter Vb{k} dc = {level}")
-        sp.command("op")
-        for g in range(S):
-            a, b = sp.last(f"sp{g}"), sp.last(f"sn{g}")
-            if a is None or b is None:
-                raise SimError(f"chain .op: no sp{g}/sn{g}")
-            voc[g, code] = a - b
-            if code == MID_CODE:
-                cm[g] = (a + b) / 2
-        sp.command("destroy all")
-    sp.command("remcirc")
-    return voc, cm
+    c2 = np.zeros((S, 2))
+    for g in range(S):
+        a, b = sp.values(f"sp{g}"), sp.values(f"sn{g}")
+        voc[g] = a - b
+        cm[g] = (a[MID_CODE] + b[MID_CODE]) / 2
+        c2[g] = sp.values(f"c2p{g}")[MID_CODE], sp.values(f"c2n{g}")[MID_CODE]
+    sp.remove()
+    return voc, cm, c2
 
 
 def stepped_deck(setup, groups, period, vth, extra=()):
@@ -552,17 +637,19 @@ def ics(keys, vdd):
             for i in range(0, len(keys), 8)]
 
 
-_STEP = {"working": 1.0}
+_STEP = {}              # the step that last ran, per kind of deck (trim curve, mismatch, leakage)
+LAST = {}                # the last stepped run's counts (slicers, steps not all equal, ties, clock cycles)
 
 
-def stepped_run(sp, setup, period, vth, plan, cycles, tstep, **kw):
+def stepped_run(sp, setup, period, vth, plan, cycles, tstep, kind="", **kw):
     """plan: a function returning the plan (fresh programs), so that a run the solver stops ("timestep too small",
-    met at ff with a 4 ps step) is made again from its start with a maximum step of 3, then 2 ps."""
-    step = min(tstep, _STEP["working"])
+    met at ff with a 4 ps step) is made again from its start with a maximum step of 3, then 2 ps. Later runs of the
+    same kind start from the step that ran."""
+    step = min(tstep, _STEP.get(kind, 1.0))
     for attempt in range(3):
         try:
             out = _stepped_run(sp, setup, period, vth, plan(), cycles, step, **kw)
-            _STEP["working"] = step        # later runs of this bench start from the step that ran
+            _STEP[kind] = step
             return out
         except SimError as err:
             if "Timestep too small" not in str(err) or attempt == 2:
@@ -575,19 +662,22 @@ def stepped_run(sp, setup, period, vth, plan, cycles, tstep, **kw):
 
 
 def _stepped_run(sp, setup, period, vth, plan, cycles, tstep, boost=MID_CODE, extra=(), saves=(), front=None,
-                 settle=0, count=1, levels=None, ideal=()):
+                 settle=0, count=1, levels=None, ideal=(), early=False, report=True, names=None):
     """ideal: groups whose slicers take the ideal trim sources at `levels` (all groups when ideal is None)."""
     """One stepped transient: plan is a list of (dvt row of 12, {slicer: program}) per group. Returns the programs'
     results {(slicer, g): value}, the undecided count and, for the saved vectors, their values."""
     vdd = setup.params["vdd"]
     programs, keys, groups = {}, [], []
-    for g, (row, progs) in enumerate(plan):
+    for g, (row, progs, *_) in enumerate(plan):
         for s in SLICERS:
             programs[(s, g)] = progs[s]
             keys.append((s, g))
     first = Stepper.first_settings(programs)
-    for g, (row, progs) in enumerate(plan):
-        lines = (front or front_end)(setup, g, row[:4], ["bst3", "bst2", "bst1", "bst0"])
+    for g, (row, progs, *c2) in enumerate(plan):
+        if c2 and c2[0] is not None:
+            lines = front_buffer(setup, g, c2[0])
+        else:
+            lines = (front or front_end)(setup, g, row[:4], ["bst3", "bst2", "bst1", "bst0"])
         use = levels if (ideal is None or g in ideal) else None
         lines += slicer_group(setup, g, slicer_dvt(row), {s: first[(s, g)][0] for s in SLICERS},
                               {s: first[(s, g)][1] for s in SLICERS}, use)
@@ -596,9 +686,14 @@ def _stepped_run(sp, setup, period, vth, plan, cycles, tstep, boost=MID_CODE, ex
     sp.circuit(deck_lines(setup, body))
     stepper = Stepper(sp, setup, list(range(len(plan))), programs, period, saves, settle=settle, count=count,
                       levels=levels if ideal is None else None)
+    stepper.early, stepper.names = early, names
     res = stepper.run(first, (cycles + 1) * (settle + count), tstep)
-    print(f"  stepped run: {len(programs)} slicers, {settle} settling and {count} counted decisions a step; "
-          f"{stepper.flips} steps whose decisions were not all equal, {stepper.ties} ties in the counted ones")
+    LAST.update(slicers=len(programs), flips=stepper.flips, ties=stepper.ties, cycles=stepper.cycles_run,
+                late=stepper.late)
+    if report:
+        print(f"  stepped run: {len(programs)} slicers, {settle} settling and {count} counted decisions a step"
+              f"{' (a step ends at its first counted 0)' if early else ''}; {stepper.flips} steps whose decisions "
+              f"were not all equal, {stepper.ties} ties in the counted ones; {stepper.cycles_run} clock cycles")
     saved = {name: sp.values(name) for name in saves}
     if saves:
         saved["time"] = sp.values("time")
@@ -614,27 +709,45 @@ def trim_words(stride=1):
 
 
 def dac_levels(sp, setup, vmid):
-    """The trim DAC's settled outputs (trp, trn) at every word: one .op of 256 DACs, each at its own word, on one
-    bias leaf and an ideal vmid (the DAC carries no mismatch)."""
+    """The trim DAC's settled outputs (trp, trn) at every word: one DAC on its bias leaf and an ideal vmid (the DAC
+    carries no mismatch), in one .dc sweep over its 256 words (a .op of 256 DACs cost 44 CPU-s at tt in gmin
+    stepping). The bench decodes the eight bits from a swept voltage x: the words follow the Gray code (one bit
+    changes from a word to the next) and a changing bit ramps over the quarter steps between two words, so each
+    point starts close to the last one's solution (a sweep in binary order, several bits thrown at once, stopped in
+    gmin stepping at word 234 on the leaves of 16:40 UTC). The points at whole x are the words."""
     vdd = setup.params["vdd"]
-    words = trim_words()
+    def gray_bit(k, x):
+        b = [f"(floor(({x}) / {2 ** j}) - 2 * floor(({x}) / {2 ** (j + 1)}))" for j in (k, k + 1)]
+        return f"abs({b[0]} - {b[1]})"
+    i0, i1 = "floor(v(x) + 1e-6)", "(floor(v(x) + 1e-6) + 1)"
     body = ["Vdd vdd 0 {vdd}", "Iref vdd iref dc 20u", f"Vmid vmid 0 dc {vmid:.9e}",
             instance(setup, "Xbias", "bias", {"iref": "iref", "vbn": "vbn", "vdd": "vdd", "vss": "0"}),
-            "Vhi hi 0 {vdd}", wire("vbn")]
-    for i, w in enumerate(words):
-        bits = {f"t{k}": ("hi" if w >> k & 1 else "0") for k in range(7)}
-        bits["sgn"] = "hi" if w >> 7 else "0"
-        body.append(instance(setup, f"Xt{i}", "trim_dac", {**bits, "trp": f"p{i}", "trn": f"n{i}", "vmid": "vmid",
-                                                           "vbn": "vbn", "vdd": "vdd", "vss": "0"}))
+            "Vx x 0 dc 0", wire("vbn"), wire("trp"), wire("trn"),
+            # reltol 1e-5: at the default 1e-3 the sweep and a .op of 256 DACs differed by up to 0.24 mV at some
+            # words (leaves of 17:34 UTC); at 1e-5 by 5 uV (design notes)
+            ".options reltol=1e-5"]
+    for k in range(8):
+        a, b = gray_bit(k, i0), gray_bit(k, i1)
+        body.append(f"Bt{k} b{k} 0 v = {{vdd}} * ({a} + ({b} - {a}) * (v(x) - {i0}))")
+    nets = {f"t{k}": f"b{k}" for k in range(7)}
+    nets["sgn"] = "b7"
+    body.append(instance(setup, "Xt", "trim_dac", {**nets, "trp": "trp", "trn": "trn", "vmid": "vmid", "vbn": "vbn",
+                                                   "vdd": "vdd", "vss": "0"}))
     sp.circuit(deck_lines(setup, body))
-    sp.command("op")
-    out = {}
-    for i, w in enumerate(words):
-        a, b = sp.last(f"p{i}"), sp.last(f"n{i}")
-        if a is None or b is None:
-            raise SimError(f"trim DAC .op: no output for word {w}")
-        out[w] = (a, b)
+    sp.command("dc vx 0 255 0.25")
+    x, a, b = sp.values("x"), sp.values("trp"), sp.values("trn")
+    bits = np.array([sp.values(f"b{k}") for k in range(8)])
     sp.remove()
+    whole = np.nonzero(np.abs(x - np.round(x)) < 1e-6)[0]
+    if len(whole) != 256 or np.abs(x[whole] - np.arange(256)).max() > 1e-6:
+        raise SimError(f"trim DAC sweep: {len(whole)} whole points instead of the 256 words")
+    out = {}
+    for i, n in enumerate(whole):
+        word = i ^ (i >> 1)
+        got = sum(int(bits[k, n] > vdd / 2) << k for k in range(8))
+        if got != word or np.abs(bits[:, n] - vdd * np.array([word >> k & 1 for k in range(8)])).max() > 1e-6:
+            raise SimError(f"trim DAC sweep: bits {got} at x = {i}, not the word {word}")
+        out[word] = (a[n], b[n])
     return out
 
 
@@ -676,14 +789,19 @@ def dac_settling(sp, setup, vmid, levels):
     return worst
 
 
-def run_trim_curve(sp, setup, period, vth, span, cycles, tstep, levels, settle=1, count=2):
+def run_trim_curve(sp, setup, period, vth, span, cycles, tstep, levels, settle=1, count=2, c2=None, early=False):
     """Run 2 (R11, F3): the threshold of a nominal slicer at every trim word, both signs. The trim DAC is static:
     its settled outputs at every word are its .op (dac_levels). The slicer's threshold is measured through the
     slicer, by bisection on the test voltage, at anchor words (magnitudes 0, 16, ..., 112, 127 of both signs) with
     the real trim DAC held at the word from the start, and at the same anchors with the trim gates driven by ideal
     sources at the DAC's .op outputs (the check that the mismatch run's ideal trim sources are the DAC). Every
     word's threshold is then the slicer's transfer from trim voltage to threshold (monotone cubic through the
-    anchors) at the DAC's own output for that word, so each code's step carries the DAC's measured step."""
+    anchors) at the DAC's own output for that word, so each code's step carries the DAC's measured step.
+    Each anchor's threshold is bracketed outward from the DAC's own output trp - trn at the word (the trim pair
+    refers it 1:1), steps of 2, 4, 8 ... mV, then bisected (span None), or bisected on +-span: ten decisions bracket
+    a threshold up to 30 mV from the DAC's output to 0.25 mV.
+    c2: the nominal chain's second-stage outputs (the slicers' gain buffer on ideal inputs, as in the mismatch
+    run), or None for the whole front end."""
     from scipy.interpolate import PchipInterpolator
     zero = [0.0] * 12
     words = trim_words()
@@ -693,12 +811,14 @@ def run_trim_curve(sp, setup, period, vth, span, cycles, tstep, levels, settle=1
         for twin in (False, True):
             for i in range(0, len(anchors), 4):
                 chunk = (anchors[i:i + 4] + anchors[:4])[:4]
-                plan.append((zero, {s: trim_program(w, span, cycles) for s, w in zip(SLICERS, chunk)}))
+                plan.append((zero, {s: trim_program(w, span, cycles, None if span else
+                                                    levels[w][0] - levels[w][1], 2e-3)
+                                     for s, w in zip(SLICERS, chunk)}, c2))
         return plan
     plan = make()
     ideal = set(range(len(plan) // 2, len(plan)))
-    res, und, _ = stepped_run(sp, setup, period, vth, make, cycles + 1, tstep, settle=settle, count=count,
-                              levels=levels, ideal=ideal)
+    res, und, _ = stepped_run(sp, setup, period, vth, make, cycles + 1, tstep, "trim", settle=settle, count=count,
+                              levels=levels, ideal=ideal, early=early)
     real, twin = {}, {}
     half = len(plan) // 2
     for g in range(len(plan)):
@@ -752,9 +872,15 @@ def main():
     ap.add_argument("--res-cycles", type=int, default=4, help="decisions for each trimmed threshold")
     ap.add_argument("--untrim-cycles", type=int, default=0,
                     help="decisions for each untrimmed threshold (0: untrimmed from the trimmed one and the trim curve)")
-    ap.add_argument("--trim-cycles", type=int, default=12, help="bisection steps for each anchor of the trim curve")
-    ap.add_argument("--trim-span", type=float, default=0.512, help="the trim curve's bisection bracket, +- volts")
-    ap.add_argument("--chunk", type=int, default=10, help="samples a stepped transient (the mismatch run)")
+    ap.add_argument("--trim-cycles", type=int, default=10, help="decisions for each anchor of the trim curve")
+    ap.add_argument("--trim-span", type=float, default=0.0,
+                    help="the trim curve's bisection bracket, +- volts (0: bracket outward from the DAC's output)")
+    ap.add_argument("--chunk", type=int, default=1, help="samples a stepped transient (the mismatch run)")
+    ap.add_argument("--front", default="buffer", choices=["buffer", "full"],
+                    help="slicers driven by their gain buffer on the chain's .op (buffer), or by the whole front end "
+                         "in the transient (full; development only)")
+    ap.add_argument("--early", type=int, default=1,
+                    help="1: a step ends at its first counted 0 (its decision is then 0 whatever follows)")
     ap.add_argument("--skip", default="", help="comma list of runs to skip: trim, mismatch, leak (development only)")
     args = ap.parse_args()
     t0 = time.time()
@@ -776,8 +902,10 @@ def main():
         trim_curve, correction = None, None
         if "trim" not in skip:
             c0 = cpu_seconds()
-            curve, und, vt, correction = run_trim_curve(sp, setup, period, vth, args.trim_span, args.trim_cycles,
-                                                        args.tstep, levels, args.settle, args.count)
+            c2 = chain_offsets(sp, setup, np.zeros((1, 12)))[2][0] if args.front == "buffer" else None
+            curve, und, vt, correction = run_trim_curve(sp, setup, period, vth, args.trim_span or None,
+                                                        args.trim_cycles, args.tstep, levels, args.settle,
+                                                        args.count, c2, bool(args.early))
             failed += und
             trim_curve, nb = report_trim(curve, vt, settle_s)
             failed += nb
@@ -838,7 +966,7 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
     p = setup.params
     sigma, S = p["vt_sigma"], args.samples
     dvt = mismatch_draw(S, sigma)
-    voc, cm = chain_offsets(sp, setup, dvt)
+    voc, cm, c2 = chain_offsets(sp, setup, dvt)
     print(f"chain .op: common mode at the slicers {cm.min():.4f} .. {cm.max():.4f} V; "
           f"Voc at code 8 sigma {voc[:, MID_CODE].std() * 1e3:.2f} mV, worst {np.abs(voc[:, MID_CODE]).max() * 1e3:.2f}"
           f" mV; largest change over the 16 codes {np.abs(voc - voc[:, [MID_CODE]]).max() * 1e3:.4f} mV")
@@ -852,14 +980,17 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
 
     cycles = args.warmup + 9 + args.res_cycles + 1 + args.untrim_cycles
     res, undecided, saved = {}, 0, {}
-    for c0 in range(0, S, args.chunk):                # decks of `chunk` samples: the solver's cost grows faster
-        part = range(c0, min(S, c0 + args.chunk))     # than the device count
+    tally = {"slicers": 0, "flips": 0, "ties": 0, "cycles": []}
+    late = 0
+    for c0 in range(0, S, args.chunk):                # decks of `chunk` samples: a deck runs until its slowest
+        part = range(c0, min(S, c0 + args.chunk))     # slicer is done, so small decks waste fewest cycles
         def make(part=part):
             return [(dvt[g], {s: mismatch_program(args.res_cycles, args.untrim_cycles, guess, args.warmup)
-                              for s in SLICERS}) for g in part]
+                              for s in SLICERS}, c2[g] if args.front == "buffer" else None) for g in part]
         saves = [f"sp{k}" for k in range(len(part))] + [f"sn{k}" for k in range(len(part))]
-        r, u, sv = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, saves=saves, settle=args.settle,
-                               count=args.count, levels=levels, ideal=None)
+        r, u, sv = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, "mismatch", saves=saves,
+                               settle=args.settle, count=args.count, levels=levels, ideal=None,
+                               early=bool(args.early), report=False, names=[f"sample {g}" for g in part])
         undecided += u
         for (s, k), v in r.items():
             res[(s, part[k])] = v
@@ -867,7 +998,19 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
             saved[f"sp{g}"], saved[f"sn{g}"] = sv[f"sp{k}"], sv[f"sn{k}"]
         if c0 == 0:
             saved["time"] = sv["time"]
-        print(f"  samples {part[0]}..{part[-1]} done, cpu {cpu_seconds():.0f} s", flush=True)
+        for k in ("slicers", "flips", "ties"):
+            tally[k] += LAST[k]
+        late += LAST["late"]
+        tally["cycles"].append(LAST["cycles"])
+        if (part[-1] + 1) % 10 == 0 or part[-1] == S - 1:
+            print(f"  samples ..{part[-1]} done: {tally['slicers']} slicers in decks of {args.chunk} sample(s), "
+                  f"{args.settle} settling and {args.count} counted decisions a step"
+                  f"{' (a step ends at its first counted 0)' if args.early else ''}; {tally['flips']} steps whose "
+                  f"decisions were not all equal, {tally['ties']} ties; clock cycles a deck "
+                  f"{min(tally['cycles'])}..{max(tally['cycles'])}, mean {np.mean(tally['cycles']):.1f}; "
+                  f"cpu {cpu_seconds():.0f} s", flush=True)
+            tally = {"slicers": 0, "flips": 0, "ties": 0, "cycles": []}
+    print(f"late_reads = {late}")     # decisions read a second time, still regenerating at the first read
     v0 = np.array([saved[f"sp{g}"][0] - saved[f"sn{g}"][0] for g in range(S)])
     print(f"chain offset at code 8, the transient's operating point against the .op run: largest difference "
           f"{np.abs(v0 - voc[:, MID_CODE]).max() * 1e6:.2f} uV")
@@ -939,7 +1082,8 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
     # the slicer inputs of sample 0 over the search, quiet: the reference for the leakage run (clock kickback)
     t = saved["time"]
     per_step = args.settle + args.count
-    win = (t >= (args.warmup * per_step + 0.5) * period) & (t <= ((args.warmup + 9) * per_step + 0.5) * period)
+    begin = (args.warmup * per_step + 0.5 + START_CYCLES) * period
+    win = (t >= begin) & (t <= begin + 9 * per_step * period)
     quiet_words["pp"] = np.ptp((saved["sp0"] - saved["sn0"])[win]) if win.any() else np.nan
     return undecided + len([u for u in unbr if u[2] == "trimmed"]), quiet_words, dvt[0]
 
@@ -969,10 +1113,10 @@ def run_leak(sp, setup, args, period, vth, quiet_words, levels):
         extra = [f".include {path}", f"Xch txp txn padp0 padn0 {chan}", *tx.splitlines()]
         def make():
             return [(dvt, {s: mismatch_program(args.res_cycles, 0, None, warm) for s in SLICERS})]
-        runs[name] = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, extra=extra, saves=saves,
+        runs[name] = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, "leak", extra=extra, saves=saves,
                                  settle=args.settle, count=args.count, levels=levels, ideal=None)
     undecided = runs["sending"][1] + runs["idle"][1]
-    search_from = (warm * per_step + 0.5) * period
+    search_from = (warm * per_step + 0.5 + START_CYCLES) * period
     pp = {}
     for name, (res, _, saved) in runs.items():
         t = saved["time"]

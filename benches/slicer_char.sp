@@ -14,6 +14,10 @@
 *   slicer weighs the input over its aperture with a window w(t); it decides 1 while the weight before the step,
 *   W(d), is below v2 / (v1 + v2), so the three flips give W = 0.1, 0.5 and 0.9: the effective sampling instant
 *   (0.5) and the aperture (0.9 - 0.1).
+* Edges 113..164: decision memory, 26 edge pairs. Each pair is a +-50 mV decision, then +a: after a 1 (+50 mV)
+*   a = -1.0 .. +2.0 mV in 0.25 mV steps (13 pairs), after a 0 (-50 mV) a = -2.0 .. +1.0 mV (13 pairs). The
+*   threshold after a 1 (after a 0) is where the second decisions turn from 0 to 1; their difference is the
+*   slicer's decision memory, their mean its offset (the trim DAC at word 0 included).
 * Prints (name = number): decision_errors (of 17: 11 at 2 mV, then 50, 10 and 1 mV, both signs),
 * decision_errors_0p1mv (of 2: +-0.1 mV, below the slicer's decision memory, printed), non_cmos_at_half_period
 * (q or qb between 10 % and 90 % of vdd at the clock's falling edge, edges 1..19; the decisions themselves are
@@ -25,7 +29,11 @@
 * alone over six cycles),
 * clock_switched_cap_ff (charge from the clock source on one rising edge over vdd), kick_diff_mv, kick_cm_mv
 * (peak-to-peak at the twin's pins over one cycle), sample_ps_w10 / sample_ps_w50 / sample_ps_w90 (the flip
-* points, ps after the clock's 50 % crossing), aperture_ps (w90 - w10).
+* points, ps after the clock's 50 % crossing), aperture_ps (w90 - w10), mem_threshold_after1_mv /
+* mem_threshold_after0_mv (0.25 mV grid; a value at a range end, with memory_out_of_range non-zero, is a bound),
+* decision_memory_mv (after1 - after0), mem_offset_mv (their mean), trim_offset_code0_mv (trp - trn of the trim
+* DAC at word 0, averaged), memory_nonmonotonic (groups with a 1 below a 0), memory_prefix_errors (of the 26
+* +-50 mV decisions).
 * Plain ngspice deck; corner header lines below (tt). For ss and ff replace the four header lines (model file,
 * .param line, .temp). Run from benches/: ngspice -b slicer_char.sp
 *
@@ -44,7 +52,7 @@ iref vdd ir 20u
 Xbias ir vbn vdd 0 bias
 * threshold DAC at code 0 (data slicer: thp = thn = vmid); the input's common mode follows vmid
 vdl d0 0 0
-Xth d0 d0 d0 d0 d0 d0 vthp vthn vmid vbn vdd 0 thresh_dac
+Xth d0 d0 d0 d0 d0 d0 d0 d0 vthp vthn vmid vbn vdd 0 thresh_dac
 * clock: rising edge starts at 100p + k*125p; 50 % crossing at 107.5p + k*125p
 vclk clk 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
 * edges 0..11: decisions - + + - - + - + + - - + at 2 mV (edges 1..11 are counted), then on edges 12..19
@@ -64,8 +72,21 @@ Bap apr 0 V = (time > {tap0-62.5p}) * (time < {tap0+93*125p-62.5p}) *
 +     - (-30p + 2p*(floor((time-{tap0}+62.5p)/125p) - 31*floor((floor((time-{tap0}+62.5p)/125p)+0.5)/31)))) / 0.3p)) )
 Rap apr apf 1k
 Cap apf 0 1f
-einp inp 0 vol='v(vmid)+(v(dif)+v(apf))/2'
-einn inn 0 vol='v(vmid)-(v(dif)+v(apf))/2'
+* edges 113..164: memory pairs (+50 mV, a), a = -1 .. +2 mV, then (-50 mV, a), a = -2 .. +1 mV, 0.25 mV steps
+vmem mem 0 pwl(0 0 14165p 0 14166p 50m 14290p 50m 14291p -1m 14415p -1m 14416p 50m 14540p 50m 14541p -0.75m
++ 14665p -0.75m 14666p 50m 14790p 50m 14791p -0.5m 14915p -0.5m 14916p 50m 15040p 50m 15041p -0.25m 15165p -0.25m
++ 15166p 50m 15290p 50m 15291p 0m 15415p 0m 15416p 50m 15540p 50m 15541p 0.25m 15665p 0.25m 15666p 50m 15790p 50m
++ 15791p 0.5m 15915p 0.5m 15916p 50m 16040p 50m 16041p 0.75m 16165p 0.75m 16166p 50m 16290p 50m 16291p 1m
++ 16415p 1m 16416p 50m 16540p 50m 16541p 1.25m 16665p 1.25m 16666p 50m 16790p 50m 16791p 1.5m 16915p 1.5m
++ 16916p 50m 17040p 50m 17041p 1.75m 17165p 1.75m 17166p 50m 17290p 50m 17291p 2m 17415p 2m 17416p -50m
++ 17540p -50m 17541p -2m 17665p -2m 17666p -50m 17790p -50m 17791p -1.75m 17915p -1.75m 17916p -50m 18040p -50m
++ 18041p -1.5m 18165p -1.5m 18166p -50m 18290p -50m 18291p -1.25m 18415p -1.25m 18416p -50m 18540p -50m
++ 18541p -1m 18665p -1m 18666p -50m 18790p -50m 18791p -0.75m 18915p -0.75m 18916p -50m 19040p -50m 19041p -0.5m
++ 19165p -0.5m 19166p -50m 19290p -50m 19291p -0.25m 19415p -0.25m 19416p -50m 19540p -50m 19541p 0m 19665p 0m
++ 19666p -50m 19790p -50m 19791p 0.25m 19915p 0.25m 19916p -50m 20040p -50m 20041p 0.5m 20165p 0.5m 20166p -50m
++ 20290p -50m 20291p 0.75m 20415p 0.75m 20416p -50m 20540p -50m 20541p 1m 20665p 1m 20666p 0)
+einp inp 0 vol='v(vmid)+(v(dif)+v(apf)+v(mem))/2'
+einn inn 0 vol='v(vmid)-(v(dif)+v(apf)+v(mem))/2'
 * slicer under test with its trim DAC at code 0
 vt0 tz 0 0
 Xtrim tz tz tz tz tz tz tz tz vmid trp trn vbn vdd 0 trim_dac
@@ -81,7 +102,7 @@ Xtrim2 tz tz tz tz tz tz tz tz vmid ktrp ktrn vbn vdd 0 trim_dac
 X2 kinp kinn vmid vmid clk kq kqb ktrp ktrn vdd 0 slicer
 Ckq kq 0 1f
 Ckqb kqb 0 1f
-.tran 0.5p 14.2n
+.tran 0.5p 20.74n
 .control
 run
 meas tran vsup find v(vdd) at=50p
@@ -224,6 +245,51 @@ echo "sample_ps_w50 = $&w50"
 echo "sample_ps_w90 = $&w90"
 let apw = w90 - w10
 echo "aperture_ps = $&apw"
+* --- decision memory: per group, the count of second decisions that went 0 places the threshold on the grid
+let npre = 0
+let nmono = 0
+let nrange = 0
+let g = 0
+while g < 2
+  let n0 = 0
+  let seen1 = 0
+  let j = 0
+  while j < 13
+    let ke = 113 + 26*g + 2*j
+    let t1 = 107.5e-12 + ke*125e-12 + 115e-12
+    let t2 = t1 + 125e-12
+    meas tran qm1 find v(q) at=$&t1
+    meas tran qm2 find v(q) at=$&t2
+    let npre = npre + abs((qm1 gt vh) - (g eq 0))
+    if qm2 gt vh
+      let seen1 = 1
+    else
+      let n0 = n0 + 1
+      let nmono = nmono + seen1
+    end
+    let j = j + 1
+  end
+  let nrange = nrange + (n0 eq 0) + (n0 eq 13)
+  if g = 0
+    let th1 = -1.0 - 0.125 + 0.25*n0
+  else
+    let th0 = -2.0 - 0.125 + 0.25*n0
+  end
+  let g = g + 1
+end
+let memv = th1 - th0
+let moff = (th1 + th0)/2
+meas tran trpav avg v(trp) from=225p to=20.7n
+meas tran trnav avg v(trn) from=225p to=20.7n
+let troff = (trpav - trnav)*1e3
+echo "mem_threshold_after1_mv = $&th1"
+echo "mem_threshold_after0_mv = $&th0"
+echo "decision_memory_mv = $&memv"
+echo "mem_offset_mv = $&moff"
+echo "trim_offset_code0_mv = $&troff"
+echo "memory_nonmonotonic = $&nmono"
+echo "memory_out_of_range = $&nrange"
+echo "memory_prefix_errors = $&npre"
 echo dabrel_end_of_run
 .endc
 .end

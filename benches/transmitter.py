@@ -48,9 +48,12 @@ def sources(bits, ui, start, p, cm=0.0):
     cm is the EMFs' common mode. The link is AC-coupled on the board, so it carries no signal; a bench that starts
     from rest (uic) sets it to the receiver pads' own common mode so that the coupling capacitors start uncharged."""
     t, e = pwl(bits, ui, start, p["tx_vppd"], p["tx_post"], p["tx_edge"])
+    # Each EMF is a B-source whose value is the same piecewise-linear function of time as a PWL source would give;
+    # a PWL source sets a breakpoint at every corner (two a UI), each forcing a time point and cutting the steps
+    # after it, which cost the lane transient a tenth of its CPU (design review R7, doc/notes.md).
     def card(name, node, sign):
-        pairs = " ".join(f"{a:.6e} {cm + sign * b:.6e}" for a, b in zip(t, e / 2))
-        return f"{name} {node} 0 pwl({pairs})"
+        pairs = ", ".join(f"{a:.6e}, {cm + sign * b:.6e}" for a, b in zip(t, e / 2))
+        return f"{name} {node} 0 V=pwl(time, {pairs})"
     # The bench transmitter's source impedance is the specification's 50 ohm per side (not a corner parameter).
-    return "\n".join([card("Vtxp", "txep", +1), card("Vtxn", "txen", -1),
+    return "\n".join([card("Btxp", "txep", +1), card("Btxn", "txen", -1),
                       "Rtxp txep txp 50", "Rtxn txen txn 50"])

@@ -7,7 +7,9 @@
 *    trim_zero_sgn0_mv / trim_zero_sgn1_mv (code 0 with either sign), trim_step_max_mv / trim_step_min_mv (the
 *    largest and smallest step between adjacent magnitudes, both signs, including the step from either sign's code 0
 *    to its code 1), trim_monotonic (1 when every step has the sign's direction), trim_supply_uw_0 / _127 (the DAC's
-*    own supply at code 0 and 127).
+*    own supply at code 0 and 127, the power that its bit lines deliver into its bit resistors included),
+*    trim_cm_mv_0 / _127 ((trp + trn)/2 - vmid at sgn 0 code 0 and 127) and trim_cm_max_mv (the largest
+*    |(trp + trn)/2 - vmid| over all 256 words): the trim voltage's centre against vmid (F3).
 * 2. Transient, clock running (8 GHz) so the slicer kicks its trim pair: the word steps 0 -> 64 (at 1 ns) -> 63
 *    (3 ns) -> 1 (5 ns) -> 0 (7 ns), sgn 0; prints settle_64_ps, settle_63_ps, settle_1_ps, settle_0_ps (from the
 *    word's change to the last clock edge at which trp - trn is more than 0.5 mV from its value at the last edge
@@ -29,7 +31,7 @@ vdt vdt 0 {vdd}
 iref vdd ir 20u
 Xbias ir vbn vdd 0 bias
 vz z 0 0
-Xth z z z z z z vthp vthn vmid vbn vdd 0 thresh_dac
+Xth z z z z z z z z vthp vthn vmid vbn vdd 0 thresh_dac
 * word bits: the .op sweep alters their dc values; the transient follows their pwl (0 -> 64 -> 63 -> 1 -> 0)
 vt0 t0 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 7n {vdd} 7.005n 0)
 vt1 t1 0 dc 0 pwl(0 0 3n 0 3.005n {vdd} 5n {vdd} 5.005n 0)
@@ -66,6 +68,8 @@ Cqm qm 0 1f
 let res = vector(256)
 let p0 = vector(2)
 let p127 = vector(2)
+let cmv = vector(256)
+let pb = 0
 let w = 0
 let b = 0
 let k = 0
@@ -92,11 +96,13 @@ while w < 256
   end
   op
   let res[w] = (v(trp) - v(trn))*1e3
+  let cmv[w] = ((v(trp) + v(trn))/2 - v(vmid))*1e3
+  let pb = -(i(vt0)*v(t0) + i(vt1)*v(t1) + i(vt2)*v(t2) + i(vt3)*v(t3) + i(vt4)*v(t4) + i(vt5)*v(t5) + i(vt6)*v(t6) + i(vt7)*v(t7))*1e6
   if w = 0
-    let p0[0] = -i(vdt)*vsupc*1e6
+    let p0[0] = -i(vdt)*vsupc*1e6 + pb
   end
   if w = 127
-    let p127[0] = -i(vdt)*vsupc*1e6
+    let p127[0] = -i(vdt)*vsupc*1e6 + pb
   end
   let w = w + 1
 end
@@ -131,6 +137,12 @@ let p0s = p0[0]
 echo "trim_supply_uw_0 = $&p0s"
 let p127s = p127[0]
 echo "trim_supply_uw_127 = $&p127s"
+let cm0 = cmv[0]
+let cm127 = cmv[127]
+let cmx = vecmax(abs(cmv))
+echo "trim_cm_mv_0 = $&cm0"
+echo "trim_cm_mv_127 = $&cm127"
+echo "trim_cm_max_mv = $&cmx"
 * --- transient: word 0 -> 64 -> 63 -> 1 -> 0 (sgn 0), bits through 5 ps edges, clock running
 let k = 0
 while k < 8

@@ -19,7 +19,8 @@
 *   about half a UI inside each end of their common window (the chain run's margins: blocks/deser_1to8.sp).
 *
 * State nodes: m and s (q = sb = not s). Forcing them by .ic does not hold in a lane started from rest (both clocks
-*   sit low until the interpolator starts, doc/notes.md, R3), so benches move the data against the chain instead.
+*   sit low until the interpolator starts, doc/notes.md, R3); the R3 test holds m, s and sb through bench-only
+*   switches until the clocks run, then releases them (tests/test_divider_states.py).
 *   A chain of two div2 (ck -> ck4 -> clk2g) has four states against the data.
 * Timing: see blocks/deser_1to8.sp (ck rising to the ck4 edges at the first stage's cells, per corner and wire scale,
 *   from the chain run).

@@ -3,7 +3,8 @@
 * What it does: takes the bench's rail-to-rail I/Q clocks and their complements, swaps each pair's polarity
 * by CMOS pass gates (sel_i, sel_q), AC-couples and slows each clock with an RC so that it reaches the mixer
 * as a near-sine wave centred on the mixer's own common mode (R8), mixes +-I and +-Q in a CML
-* current-steering interpolator of 16 unit tails (tail j on the Q pair when th[j] = 1, else on the I pair),
+* current-steering interpolator of 16 unit cells (cell j's tail steered to the Q pair when th[j] = 1, else to the
+* I pair, through two switches, so that its current stays on while the code changes),
 * and turns the mixer output into complementary rail-to-rail ck, ckb by AC-coupled inverters that a replica
 * biases at their trip point.
 *
@@ -20,14 +21,23 @@
 *   q = 3: sel_i 0, sel_q 1, n_q = 16 - k (-Q .. +I)
 *   th[j] = 1 for j < n_q; the edge moves later by T/64 = 1.95 ps per code, through the wrap 63 -> 0.
 * Budget: 3.5 mW at tt from vdd (bench clocks not counted; they only charge the input RC and coupling caps);
-*   measured 0.564 mW tt, 0.519 mW ss, 0.624 mW ff (bench pi, 2026-12-20).
-* Devices: 143 transistors (bench pi prints the count; the first cut had 235, one pair of pairs per cell).
-* Steps (bench pi, 64 codes and the wrap, 2026-12-20): tt 1.73..2.81 ps, ss 1.34..3.18 ps, ff 1.25..2.67 ps,
-*   monotonic; absolute delay bench I -> ck at code 0: 67.8 ps tt, 91.7 ps ss, 52.8 ps ff. ck/ckb: duty within
-*   0.85 % (tt), 1.34 % (ss), 0.61 % (ff) of 50 %; ck rise to ckb fall within 1.09 ps (tt), 1.96 ps (ss), 0.77 ps
-*   (ff) at every code. The tt and ss figures are from the scratch runs of this netlist (bench pi on a netlist
-*   equal to this file but for comments, /tmp/dabrel/frontend/pi), ff from bench pi on this file. Doubled wire
-*   loads (bench pi, tt, wire_scale 2, 2026-12-20): 1.72..2.75 ps, skew 1.09 ps.
+*   measured 0.530 mW tt, 0.444 mW ss, 0.608 mW ff (bench pi on this file, 2026-12-20; the gate-switched cells
+*   before: 0.564 / 0.520 / 0.625 mW: the steered tail stands 0.13..0.24 V below its switch and draws a little less).
+* Devices: 127 transistors (bench pi prints the count; 143 with the gate-switched cells, 235 in the first cut).
+* Steps (bench pi on this file, 64 codes and the wrap, 2026-12-20): tt 1.710..2.586 ps, ss 1.654..2.703 ps,
+*   ff 1.205..2.673 ps, monotonic; absolute delay bench I -> ck at code 0: 68.5 ps tt, 88.6 ps ss, 53.4 ps ff.
+*   ck/ckb: duty within 0.57 % (tt), 0.67 % (ss), 0.44 % (ff) of 50 %; ck rise to ckb fall within 0.70 ps (tt),
+*   0.85 ps (ss), 0.60 ps (ff) at every code. Before (gate-switched cells, the same bench on scratch copies,
+*   2026-12-20): tt 1.699..2.776, ss 1.352..3.242, ff 1.223..2.654 ps; duty 0.88 / 1.46 / 0.64 %; skew 1.09 / 2.12 /
+*   0.82 ps. Doubled wire loads (bench pi, tt, wire_scale 2, 2026-12-20): 1.680..2.544 ps, skew 0.71 ps.
+* Code changes (glitch deck, doc/notes.md Interpolator, 2026-12-20; codes 42 <-> 43, 42 -> 38, 38 <-> 46, 38 -> 47,
+*   47 -> 42 at eight update phases over the period): after a +-1 change no ck edge lies outside the span of the
+*   old and new delay by more than 0.22 ps at tt, ss and ff (gate-switched cells: 4.87 ps at ss); after 4 to 9 code
+*   changes 0.95 / 1.00 / 1.56 ps at ss / tt / ff, the converter's AC coupling (Rfp, Ckp) recalling the old phase
+*   (gate-switched cells: a ck pulse lost at ss).
+*   Where sel flips (codes 15/16, 31/32, 47/48, 63/0): +-1 changes up to 1.73 / 3.49 / 0.72 ps at tt / ss / ff
+*   (32 -> 31; gate-switched cells 0.39 / 1.90 / 0.21 ps): the unit enters the freshly flipped pair at once, while
+*   its clock still settles through the input RC and its 104 ps coupling (not mended).
 * Sized at: tt (and checked at ss, ff). Operating points quoted below: own op and transient probes of this
 * netlist at tt (ss, ff where given).
 *
@@ -88,25 +98,25 @@ Rbqp qp vcm {4k*res_scale}
 Rbqn qn vcm {4k*res_scale}
 *
 * ---- mixer input common mode (R8): vcm = (vdd + Vgs)/2 from a replica of the bias diode, so the tails keep
-*      (vdd - Vgs)/2 of headroom at every corner: vcm 0.549 / 0.530 / 0.568 V, tail Vds 0.211 / 0.183 / 0.244 V
-*      at tt / ss / ff (op).
+*      (vdd - Vgs)/2 of headroom at every corner: vcm 0.549 / 0.530 / 0.568 V, pair sources 0.273 / 0.265 / 0.296 V
+*      at tt / ss / ff (bench pi's tail_vds_v, v(si) at code 0); each tail sits below a 2-fin switch (pi_cell).
 * Rv1 = Rv2: (0.70 - 0.40) V / 15 kOhm = 20 uA, 10 uA per fin in the 2-fin replica, the bias diode's density
 Rv1 vdd vcm {7.5k*res_scale}
 Rv2 vcm vx {7.5k*res_scale}
 Nvx vx vx vss vss nmos_lvt nfin=2
 * 200 fF holds vcm; the four Rb currents cancel in pairs (complementary clocks)
 Cvcm vcm vss {200f*cap_scale}
-* local decoupling of vbn against the tail gates' coupling
+* local decoupling of vbn against the tails' gate-drain coupling (the tails' gates no longer switch: pi_cell)
 Cvbn vbn vss {100f*cap_scale}
 *
-* ---- mixer: one I pair and one Q pair, shared by 16 unit cells, each a 40 uA tail on the I pair's sources or on
-*      the Q pair's. A shared pair's current, and with it its gm/ID, moves with the code: at low current density it
-*      sits in weak inversion, where the gm of a unit is larger than at full current, so the small weight next to a
-*      pure phase counts more than (16 - n_q) : n_q. That evens out the sine law's short steps near the pure
-*      phases (atan(n_q / (16 - n_q)): 3.6 deg next to a pure phase, 7.2 deg mid-quadrant); how far depends on
-*      the pairs' fins (bench pi at tt, 2026-12-20: 64 fins 1.38..3.24 ps, too far; 128 fins 1.65..2.90 ps, both
-*      with Cg 16 fF and no neutralisation; 192 fins as below 1.73..2.81 ps; the first cut's per-cell pairs,
-*      linear weights, 1.18..2.31 ps).
+* ---- mixer: one I pair and one Q pair, shared by 16 unit cells, each a 40 uA tail steered to the I pair's
+*      sources or to the Q pair's. A shared pair's current, and with it its gm/ID, moves with the code: at low
+*      current density it sits in weak inversion, where the gm of a unit is larger than at full current, so the
+*      small weight next to a pure phase counts more than (16 - n_q) : n_q. That evens out the sine law's short
+*      steps near the pure phases (atan(n_q / (16 - n_q)): 3.6 deg next to a pure phase, 7.2 deg mid-quadrant);
+*      how far depends on the pairs' fins (bench pi at tt, 2026-12-20: 64 fins 1.38..3.24 ps, too far; 128 fins
+*      1.65..2.90 ps, both with Cg 16 fF and no neutralisation; 192 fins as below 1.73..2.81 ps; the first cut's
+*      per-cell pairs, linear weights, 1.18..2.31 ps).
 * 192 fins: 0.6 mA at full weight is 3.1 uA/fin (the first cut's per-cell pairs ran at 9.3 uA/fin); the
 * gate load (Cgg 4.5 fF off, 6.8 fF at full current, own op) is taken from Cg (12 fF, first cut 16 fF), so the
 * gates' swing stays where it was
@@ -121,7 +131,14 @@ CNIP ip op {2.25f*cap_scale}
 CNIN in on {2.25f*cap_scale}
 CNQP qp op {2.25f*cap_scale}
 CNQN qn on {2.25f*cap_scale}
-X0 si sq th0 vbn vdd vss pi_cell
+* cells 0 and 15 are the ones that move where sel flips (n_q 1 <-> 0 at codes 31/32 and 63/0, 15 <-> 16 at 15/16
+* and 47/48). Entering a pair whose clock was just inverted, a unit saw that clock still settling through the input
+* RC and its 104 ps coupling: 32 -> 31 put the first ck edge 3.49 ps late at ss. 20 kOhm into 2 fF (about 40 ps with
+* the cell's gates) delays their handover past the worst of it: 0.73 ps at ss over eight update phases (glitch
+* deck, codes 31 <-> 32, 31 -> 33, 2026-12-20); 80 ps made the units leave the flipped pair too late (3.03 ps)
+Rd0 th0 thd0 {20k*res_scale}
+Cd0 thd0 vss {2f*cap_scale}
+X0 si sq thd0 vbn vdd vss pi_cell
 X1 si sq th1 vbn vdd vss pi_cell
 X2 si sq th2 vbn vdd vss pi_cell
 X3 si sq th3 vbn vdd vss pi_cell
@@ -136,7 +153,9 @@ X11 si sq th11 vbn vdd vss pi_cell
 X12 si sq th12 vbn vdd vss pi_cell
 X13 si sq th13 vbn vdd vss pi_cell
 X14 si sq th14 vbn vdd vss pi_cell
-X15 si sq th15 vbn vdd vss pi_cell
+Rd15 th15 thd15 {20k*res_scale}
+Cd15 thd15 vss {2f*cap_scale}
+X15 si sq thd15 vbn vdd vss pi_cell
 * 1 kOhm: 16 x 37 uA = 0.59 mA; output common mode 0.41 V at tt (0.35 V ss, 0.48 V ff); the pairs keep at least
 * 0.12 V of Vds at the lowest swing, so they stay saturated. First cut's swing per side at a pure phase /
 * mid-quadrant: 0.15 / 0.10 Vpp tt, 0.07 / 0.05 Vpp ss, 0.23 / 0.17 Vpp ff.
@@ -215,26 +234,37 @@ Cw_y2p y2p vss {wire_cap*wire_scale*cap_scale}
 Cw_y2n y2n vss {wire_cap*wire_scale*cap_scale}
 Cw_y3p y3p vss {wire_cap*wire_scale*cap_scale}
 Cw_y3n y3n vss {wire_cap*wire_scale*cap_scale}
+Cw_thd0 thd0 vss {wire_cap*wire_scale*cap_scale}
+Cw_thd15 thd15 vss {wire_cap*wire_scale*cap_scale}
 .ends pi
 *
-* ---- unit cell: one 40 uA tail on the I pair's sources (th = 0) or one on the Q pair's (th = 1). The tails'
-*      gates are switched between vbn and vss, so no switch sits in the current path (0.7 V leaves no room for
-*      one). Six devices: the first cut's twelve (a th inverter, four gate switches and a pair of pairs per cell)
-*      were half of the lane's interpolator cost.
+* ---- unit cell: one tail, always on at vbn, steered by two switches to the I pair's sources (th = 0) or to the
+*      Q pair's (th = 1), so the cell's current does not stop or double while the code changes. Five devices
+*      (the previous cell had six: 16 fewer in the pi, R7).
+*      The previous cell switched two tails' gates between vbn and vss (gi = not th, gq = not gi, from vbn): on
+*      th 0 -> 1 gi fell within 10 ps and gq rose over 30 ps only after it (a 1-fin pmos at Vsg = vbn), so the
+*      cell's 37 uA stopped for about 20 ps; on th 1 -> 0 gq fell only as gi rose; and each change drew one gate's
+*      charge from vbn (100 fF, about 200 ps to recover), which moved all 16 tails at once. Both are common-mode
+*      current steps, and the converter below is single-ended per side, so they moved ck: the first edge after
+*      42 -> 43 came 4.84 ps early at ss (doc/notes.md, Interpolator; glitch deck, 2026-12-20).
 .subckt pi_cell si sq th vbn vdd vss
-* gi = vbn when th = 0, else 0: an inverter supplied from vbn (no DC current; 1 fin each drives one 4-fin gate).
-* Its pmos sees Vsg = vbn (0.40 V tt, 0.43 V ss) when on and is held off by th = vdd above its source
-Ngip gi th vbn vdd pmos_lvt nfin=1
-Ngin gi th vss vss nmos_lvt nfin=1
-* gq = vbn when gi = 0 (th = 1), else 0: a second inverter from vbn, driven by gi (0 or vbn), so no th inverter is
-* needed; 1 fin each
-Ngqp gq gi vbn vdd pmos_lvt nfin=1
-Ngqn gq gi vss vss nmos_lvt nfin=1
-* tails 4 fins: twice the 2-fin bias diode, 40 uA nominal, 37 uA at the 0.21..0.27 V they get (own dc sweep)
-Nti si gi vss vss nmos_lvt nfin=4
-Ntq sq gq vss vss nmos_lvt nfin=4
-Cw_gi gi vss {wire_cap*wire_scale*cap_scale}
-Cw_gq gq vss {wire_cap*wire_scale*cap_scale}
+* thb for the I switch. 8 pmos fins against one rvt nmos fin put its trip point high, so the I switch turns on
+* early when th falls and off late when th rises: the switches overlap in both directions (both on splits the
+* tail's current, which is harmless), where a gap would starve the tail and pull nt and the pairs' sources down
+* (the first try, 2+1 lvt fins with 8-fin lvt switches, left a gap on th 1 -> 0: 46 -> 38 came 5.8 ps early, ss)
+Ntbp thb th vdd vdd pmos_lvt nfin=8
+Ntbn thb th vss vss nmos_rvt nfin=1
+* tail 4 fins: twice the 2-fin bias diode; its gate stays at vbn, so a code change draws no charge from vbn.
+* Vds (nt) 0.17..0.19 / 0.13..0.14 / 0.21..0.24 V at tt / ss / ff (glitch deck, code 42): the 2-fin switch stands
+* as a cascode above it, so the pair's source level no longer reaches the tail
+Nt nt vbn vss vss nmos_lvt nfin=4
+* switches 2 fins slvt: a switch's gate edge (0.7 V) injects its gate charge into nt and the pair's source, a
+* common-mode kick; 8 fins kicked the mixer's common mode by 20 mV (2.1 to 2.8 ps early edges at ss), 2 fins do
+* not. slvt keeps the on switch's drop and the both-off window small at 2 fins
+Nsi si thb nt vss nmos_slvt nfin=2
+Nsq sq th nt vss nmos_slvt nfin=2
+Cw_thb thb vss {wire_cap*wire_scale*cap_scale}
+Cw_nt nt vss {wire_cap*wire_scale*cap_scale}
 .ends pi_cell
 *
 * pass gate, 8+8 fins

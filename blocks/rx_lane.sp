@@ -5,11 +5,12 @@
 * device count at tt, 2026-12-20).
 * The interpolator makes ck/ckb from the bench's I/Q clocks; ONE div2 chain (ck -> ck4 -> clk2g) clocks both
 * trees, so d[k] and e[k] always hold the same UI (design review R3).
-* Ports (doc/interfaces.md): padp padn cki ckib ckq ckqb iref cal boost[3:0] dlev[5:0] trim_d0[7:0] trim_d1[7:0]
+* Ports (doc/interfaces.md): padp padn cki ckib ckq ckqb iref cal boost[3:0] dlev[7:0] trim_d0[7:0] trim_d1[7:0]
 * trim_e0[7:0] trim_e1[7:0] pi_sel_i pi_sel_q pi_th[15:0] d[7:0] e[7:0] clk2g vdd vss; a trim word's bit 7 is sgn.
 * Mismatch: each CTLE and slicer input device takes a threshold offset from the parameters below (zero by default).
 * Nets between blocks carry {wire_cap*wire_scale*cap_scale} to vss here; each block loads its own nets.
-.subckt rx_lane padp padn cki ckib ckq ckqb iref cal boost3 boost2 boost1 boost0 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0
+.subckt rx_lane padp padn cki ckib ckq ckqb iref cal boost3 boost2 boost1 boost0 dlev7 dlev6 dlev5 dlev4 dlev3 dlev2
++ dlev1 dlev0
 + trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
 + trim_d1_7 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0
 + trim_e0_7 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0
@@ -28,8 +29,9 @@ Xc1 tp tn c1p c1n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c
 Xc2 c1p c1n c2p c2n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c2p} dvtn={dvt_c2n}
 Xbuf c2p c2n sp sn vbn vdd vss gain_buf
 
-* thresholds: vmid for the data slicers, vmid +- dlev/4 for the error slicers (their threshold pair refers it 2:1)
-Xth dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 vthp vthn vmid vbn vdd vss thresh_dac
+* thresholds: vmid for the data slicers, vmid +- dlev/4 for the error slicers (their threshold pair refers it 2:1);
+* dlev is 8 bits (first-light review F2; doc/interfaces.md records the deviation from the architecture's dlev[5:0])
+Xth dlev7 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 vthp vthn vmid vbn vdd vss thresh_dac
 
 * slicers: D0 and E0 on ck (even UIs), D1 and E1 on ckb (odd UIs)
 Xsd0 sp sn vmid vmid ck sd0 sd0b trd0p trd0n vdd vss slicer dvtp={dvt_d0p} dvtn={dvt_d0n}

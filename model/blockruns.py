@@ -15,9 +15,11 @@ Each run is a short ngspice deck of the leaves as $SIGNOFF_NETLIST gives them (b
   pi_delays        delay from the bench's I rising edge to ck (and ckb) rising at the slicer clock pins for each
                    code, from ONE transient walking the codes (as benches/pi_sweep.py does), each edge measured from
                    a time, never from an edge count (F4)
-  dlev_levels      the threshold DAC's vthp, vthn, vmid by .op at all 64 codes (dlev_ladder: vthp - vthn); dlev_table
-                   refers dlev to the slicer input by the ratio measured through an error slicer (nth = 8) at
-                   DLEV_CODES, interpolated per code (dlev_referred)
+  dlev_levels      the threshold DAC's vthp, vthn, vmid by .op at all 256 codes (dlev_ladder: vthp - vthn; the model
+                   takes every eighth code and 255, dlev_levels_model); dlev_table refers dlev to the slicer input
+                   by the ratio measured through an error slicer (nth = 8, its trim pair on vmid) at DLEV_CODES,
+                   interpolated per code (dlev_referred); dlev_start: the .ic line that starts a lane transient's
+                   thresholds at the DAC's operating point
   slicer_thresholds  data slicer: offset at trim 0 and the trim curve (threshold per trim code, both signs, by
                    bisection over +-0.6 V in 10 steps, +-0.6 mV, all codes in one deck); error slicer: threshold
                    at DLEV_CODES
@@ -28,6 +30,7 @@ Each run is a short ngspice deck of the leaves as $SIGNOFF_NETLIST gives them (b
 
 Times are seconds, voltages volts (differential at the slicer inputs unless named otherwise).
 """
+import math
 import re
 import sys
 from pathlib import Path
@@ -42,7 +45,10 @@ CHANNEL = ROOT / "channel" / "channel.sp"
 CLOCK_START = 20e-12      # first rising edge of the bench's I clock at vdd/2 (as the lane bench places it)
 WIRE = "{wire_cap*wire_scale*cap_scale}"
 TRIM_CODES = (0, 32, 64, 127)      # magnitudes measured through the slicer, both signs (interpolated between)
-DLEV_CODES = (16, 32, 48, 63)      # codes measured through an error slicer (the referral interpolated between)
+DLEV_BITS = 8                      # dlev[7:0] (first-light review F2)
+DLEV_N = 1 << DLEV_BITS
+DLEV_CODES = (64, 128, 192, 255)   # codes measured through an error slicer (the referral interpolated between)
+DLEV_OP_CODES = tuple(range(0, 256, 8)) + (255,)   # the model's DAC .op codes (interpolated between)
 
 
 def channel_subckt(path):
@@ -68,16 +74,23 @@ def pi_bits(code):
 
 
 def clock_sources(p, start=CLOCK_START):
-    """The bench's quadrature 8 GHz clocks: rail to rail, tx_edge edges (10-90 %), Q a quarter period after I."""
-    period = 2.0 / p["data_rate"]
-    ramp = p["tx_edge"] / 0.8
-    width = period / 2 - ramp
+    """The bench's quadrature 8 GHz clocks, rail to rail, Q a quarter period after I:
+
+        v(t) = vdd / 2 * (1 + tanh(a * sin(2 pi f (t - t_rise)))),   a = atanh(0.8) / sin(pi f tx_edge),
+
+    so each edge lasts tx_edge from 10 to 90 % (as the transmitter's), rising at vdd/2 at t_rise = start + m T (I)
+    and start + T/4 + m T (Q); the complements are the mirror image. Written as B-sources of time: a smooth clock
+    sets no breakpoints, where a PULSE source's four corners a period each forced time points and cut the steps
+    after them (design review R7: 17 % of the lane transient's CPU; doc/notes.md). The interpolator's input stage
+    AC-couples and slows each clock (architecture, block table), so the clock's shape between its edges does not
+    reach the mixer. The clocks run from t = 0; every bench measures edges in windows of time (F4)."""
+    f = p["data_rate"] / 2.0
+    a = math.atanh(0.8) / math.sin(math.pi * f * p["tx_edge"])
     lines = []
-    for name, node, delay, low, high in (("Vcki", "cki", 0, "0", "{vdd}"), ("Vckib", "ckib", 0, "{vdd}", "0"),
-                                         ("Vckq", "ckq", period / 4, "0", "{vdd}"),
-                                         ("Vckqb", "ckqb", period / 4, "{vdd}", "0")):
-        t0 = start + delay - ramp / 2
-        lines.append(f"{name} {node} 0 pulse({low} {high} {t0:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})")
+    for name, node, delay, sign in (("Bcki", "cki", 0, "+"), ("Bckib", "ckib", 0, "-"),
+                                    ("Bckq", "ckq", 0.25 / f, "+"), ("Bckqb", "ckqb", 0.25 / f, "-")):
+        lines.append(f"{name} {node} 0 V={{vdd}}/2*(1{sign}tanh({a:.6f}*sin({2 * math.pi * f:.6e}*"
+                     f"(time-{start + delay:.6e}))))")
     return "\n".join(lines)
 
 
@@ -217,7 +230,8 @@ def front_end_check(setup, pulses, dt, code=8, channel_path=CHANNEL, scale=0.1, 
        end stays linear) against the .ac symbol response: the largest difference over the cursors within +-8 UI of
        the peak, referred to full swing; and the pad-to-slicer delay (the front end's group delay at 8 GHz, from the
        lone symbol's spectra at the pads and at the slicer inputs).
-    2. the front end's large-signal compression: PRBS7 at full swing (from 5 ns, when the symbol has passed)
+    2. the front end's large-signal compression: PRBS7 at full swing (from 5 ns, or later on a channel of more
+       delay, when the symbol has passed)
        against the superposition of the .ac symbol response, fitted as v = V_c tanh(v_lin / V_c) over seven
        phases of every UI around its main cursor.
     Returns a dict: pulse_check_v, pad_to_slicer_s, compress_v, compress_rms_v, linear_rms_v."""
@@ -226,7 +240,13 @@ def front_end_check(setup, pulses, dt, code=8, channel_path=CHANNEL, scale=0.1, 
     ui = 1.0 / p["data_rate"]
     ramp = p["tx_edge"] / 0.8
     a, v = p["tx_post"], scale * p["tx_vppd"] / (1 + p["tx_post"])
-    t0, t1 = 100e-12, 5e-9
+    ref = pulses[code]
+    k = int(np.argmax(ref))
+    t_pk = k * dt
+    # the PRBS part starts when the lone symbol's window (+-8 UI about its peak at the slicers) has passed: 5 ns on
+    # the project's channel, later on a channel of more delay (F6: no window is fixed for one channel)
+    t0 = 100e-12
+    t1 = max(5e-9, t0 + t_pk + 10 * ui)
     # one +1 symbol from idle: +v for a UI, the post-cursor -a v for a UI, then idle (differential EMF)
     pts = [(0, 0), (t0 - ramp / 2, 0), (t0 + ramp / 2, v), (t0 + ui - ramp / 2, v), (t0 + ui + ramp / 2, -a * v),
            (t0 + 2 * ui - ramp / 2, -a * v), (t0 + 2 * ui + ramp / 2, 0)]
@@ -236,9 +256,6 @@ def front_end_check(setup, pulses, dt, code=8, channel_path=CHANNEL, scale=0.1, 
     card = lambda name, node, s: f"{name} {node} 0 pwl(" + " ".join(  # noqa: E731
         f"{x:.6e} {s * y / 2:.6e}" for x, y in pts) + ")"
     source = "\n".join([card("Vtxp", "txep", 1), card("Vtxn", "txen", -1), "Rtxp txep txp 50", "Rtxn txen txn 50"])
-    ref = pulses[code]
-    k = int(np.argmax(ref))
-    t_pk = k * dt
     stop = t1 + t_pk + (nbits + 1) * ui
     t, vs, vp = _front_end_tran(setup, "front_end_tran", source, code, stop, channel_path)
     step = int(round(ui / dt))
@@ -273,8 +290,32 @@ def front_end_check(setup, pulses, dt, code=8, channel_path=CHANNEL, scale=0.1, 
 
 # ---- interpolator: one transient walking the codes ----------------------------------------------------------------
 
+def _slicer_clock_load(setup):
+    """Capacitance at the clock pin of a data slicer and of an error slicer (nth = 8), each deciding a clear 50 mV
+    input as in pi_delays: the charge its pin draws from the bench's I clock (clock_sources) over the first half of
+    a rising edge, from the middle of the low half to the crossing at vdd/2, over that rise of the pin's voltage
+    (the charge that the driver must deliver before its output crosses vdd/2, where the delay is measured); one short
+    transient of four periods. Returns (C_data, C_error) in farads."""
+    p = setup.params
+    period = 2.0 / p["data_rate"]
+    edge = CLOCK_START + 3 * period                     # the third rising edge of cki at vdd/2
+    body = ["Vdd vdd 0 {vdd}", clock_sources(p), f"Vmid vmid 0 {{{0.5 / 0.7}*vdd}}",
+            f"Vsig vsig 0 pwl(0 {{{0.5 / 0.7}*vdd}} 20p {{{0.5 / 0.7}*vdd + 0.05}})",
+            "Vpd cki ckd 0", "Vpe cki cke 0",
+            "Xsd vsig vmid vmid vmid ckd qd qbd vmid vmid vdd 0 slicer",
+            "Xse vmid vsig vmid vmid cke qe qbe vmid vmid vdd 0 slicer nth=8",
+            "Cqd qd 0 1f", "Cqbd qbd 0 1f", "Cqe qe 0 1f", "Cqbe qbe 0 1f",
+            ".control", f"tran 0.25p {edge + period / 2:.6e} 0 0.25p",
+            f"meas tran qd integ i(vpd) from={edge - period / 4:.6e} to={edge:.6e}",
+            f"meas tran qe integ i(vpe) from={edge - period / 4:.6e} to={edge:.6e}",
+            f"meas tran v0 find v(cki) at={edge - period / 4:.6e}", f"meas tran v1 find v(cki) at={edge:.6e}",
+            "let dv = v1 - v0", "echo slicer_clk_q $&qd $&qe $&dv >> @FIG", "echo dabrel_end_of_run", ".endc"]
+    words = _ends(_run(setup, "pi_clk_load", "slicer clock-pin charge", "\n".join(body)), "slicer_clk_q")[0]
+    return abs(float(words[1])) / float(words[3]), abs(float(words[2])) / float(words[3])
+
+
 def pi_delays(setup, codes=range(64), hold=2.0, hold_flip=3.0, start_periods=10, settle=120e-12, both=False,
-              step=1e-12):
+              step=1.5e-12, slicers=False):
     """Delay from the bench I rising edge (vdd/2) to ck rising (vdd/2) at the slicer clock pins, per code, folded
     into one period, from one transient that walks the codes in the order given (F4: every edge is found in a
     window of time, never counted from the operating point). Code i is set at a fixed time and held `hold`
@@ -282,8 +323,17 @@ def pi_delays(setup, codes=range(64), hold=2.0, hold_flip=3.0, start_periods=10,
     after the change to the next change is longer than a period, so it holds a ck and a ckb edge of that code
     alone, and the last of each is measured. With both=True also returns the ckb delays.
 
-    The interpolator drives the lane's clock loads: two slicers on each of ck and ckb (deciding a 50 mV input),
-    their wires, and the div2 input as 1 fF (the div2 itself has no operating point with its clocks at rest)."""
+    The interpolator drives the lane's clock loads on ck and on ckb: a data slicer's and an error slicer's clock
+    pins, each as the capacitance of the charge it draws up to vdd/2 on a rising edge while deciding a 50 mV input
+    (_slicer_clock_load, at the corner), the wire, and the div2 input as 1 fF (the div2 itself has no operating
+    point with its clocks at rest). slicers=True hangs the four slicers themselves there instead (deciding a 50 mV
+    input), the check of those capacitances: at tt they moved no delay by more than 0.03 ps and no step by more than
+    0.02 ps (1 ps step cap, 2026-12-20; Design notes, Interpolator). Cost (design review R7): the slicers were 92 of
+    the walk's 236 transistors; a 1.5 ps step cap (the old 1 ps cost twice the CPU; at 2 ps the steps at ff
+    scattered by up to 0.13 ps against it, at 1.5 ps by 0.06 ps) and KLU: about 45 CPU-s a corner, from 141 (tt,
+    2026-12-20).
+    Known limit (not changed here): at ss two periods a code do not settle; against a walk of six periods a code the
+    delays read up to 2 ps and the steps up to 0.9 ps off, the old walk's alike (Design notes, Interpolator)."""
     p = setup.params
     period = 2.0 / p["data_rate"]
     codes = list(codes)
@@ -307,16 +357,23 @@ def pi_delays(setup, codes=range(64), hold=2.0, hold_flip=3.0, start_periods=10,
     body = ["Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", "Iref vddb iref 20u", "Xb iref vbn vddb 0 bias",
             clock_sources(p)]
     body += [f"V{n} {n} 0 {pwl(levels)}" for n, levels in zip(names, ctl)]
-    body += [f"Xpi cki ckib ckq ckqb {' '.join(names)} ck ckb vbn vdd 0 pi",
-             f"Vmid vmid 0 {{{0.5 / 0.7}*vdd}}", f"Vsig vsig 0 pwl(0 {{{0.5 / 0.7}*vdd}} 20p {{{0.5 / 0.7}*vdd + 0.05}})",
-             # the slicers decide a clear 50 mV input (balanced, they would sit metastable every cycle; the op is taken
-             # balanced, as the op of an unbalanced StrongARM on a clock at its trip point is not found)
-             "Xs0 vsig vmid vmid vmid ck q0 qb0 vmid vmid vdd 0 slicer",
-             "Xs1 vmid vsig vmid vmid ck q1 qb1 vmid vmid vdd 0 slicer nth=8",
-             "Xs2 vsig vmid vmid vmid ckb q2 qb2 vmid vmid vdd 0 slicer",
-             "Xs3 vmid vsig vmid vmid ckb q3 qb3 vmid vmid vdd 0 slicer nth=8",
-             f"Cwck ck 0 {{1f + {WIRE[1:-1]}}}", f"Cwckb ckb 0 {{1f + {WIRE[1:-1]}}}",
-             ".control", "set filetype=binary", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+    body += [f"Xpi cki ckib ckq ckqb {' '.join(names)} ck ckb vbn vdd 0 pi"]
+    if slicers:
+        body += [f"Vmid vmid 0 {{{0.5 / 0.7}*vdd}}",
+                 f"Vsig vsig 0 pwl(0 {{{0.5 / 0.7}*vdd}} 20p {{{0.5 / 0.7}*vdd + 0.05}})",
+                 # the slicers decide a clear 50 mV input (balanced, they would sit metastable every cycle; the op is
+                 # taken balanced, as the op of an unbalanced StrongARM on a clock at its trip point is not found)
+                 "Xs0 vsig vmid vmid vmid ck q0 qb0 vmid vmid vdd 0 slicer",
+                 "Xs1 vmid vsig vmid vmid ck q1 qb1 vmid vmid vdd 0 slicer nth=8",
+                 "Xs2 vsig vmid vmid vmid ckb q2 qb2 vmid vmid vdd 0 slicer",
+                 "Xs3 vmid vsig vmid vmid ckb q3 qb3 vmid vmid vdd 0 slicer nth=8",
+                 f"Cwck ck 0 {{1f + {WIRE[1:-1]}}}", f"Cwckb ckb 0 {{1f + {WIRE[1:-1]}}}"]
+    else:
+        c_data, c_error = _slicer_clock_load(setup)
+        load = f"{{{c_data + c_error:.4e} + 1f + {WIRE[1:-1]}}}"
+        body += [f"Cwck ck 0 {load}", f"Cwckb ckb 0 {load}"]
+    # KLU: the same delays as the default solver's to 0.001 ps, at 75 % of its CPU (tt, 2026-12-20)
+    body += [".options klu", ".control", "set filetype=binary", f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
              "write pi_walk.raw v(ck) v(ckb)", "echo dabrel_end_of_run", ".endc"]
     setup.run("pi_walk", setup.deck("interpolator code walk", "\n".join(body), levels=False))
     raw = read_raw(setup.folder / "pi_walk.raw")
@@ -333,30 +390,96 @@ def pi_delays(setup, codes=range(64), hold=2.0, hold_flip=3.0, start_periods=10,
             table[code] = float((e[-1] - CLOCK_START) % period)
     return (delays, delays_b) if both else delays
 
-
 # ---- threshold DAC and slicer -------------------------------------------------------------------------------------
 
 def dlev_ladder(setup):
-    """vthp - vthn at each of the 64 threshold codes (.op of the DAC), {code: V}: the ladder alone; the error
+    """vthp - vthn at each of the 256 threshold codes (.op of the DAC), {code: V}: the ladder alone; the error
     slicers refer it 2:1 and compress at the top (dlev_table refers it through the slicer)."""
     return {c: vp - vn for c, (vp, vn, _) in dlev_levels(setup).items()}
 
 
-def dlev_levels(setup):
-    """(vthp, vthn, vmid) at each of the 64 threshold codes (.op of the DAC)."""
+def _dlev_deck(setup, codes, nodeset=""):
+    """The DAC with its bias, an .op at each code; figures `dlev_code_N vthp vthn vmid` into @FIG."""
     p = setup.params
-    body = ["Vdd vdd 0 {vdd}"] + [f"Vd{k} dn{k} 0 dc 0" for k in range(6)]
-    body += ["Iref vdd iref 20u\nXbias iref vbn vdd 0 bias\nXth dn5 dn4 dn3 dn2 dn1 dn0 vthp vthn vmid vbn vdd 0 thresh_dac", ".control"]
-    for code in range(64):
-        for k in range(6):
-            body.append(f"alter vd{k} dc={p['vdd'] if (code >> k) & 1 else 0}")
-        body += ["op", "let vp = v(vthp)", "let vn = v(vthn)", "let vm = v(vmid)", f"echo dlev_code_{code} $&vp $&vn $&vm >> @FIG"]
+    body = ["Vdd vdd 0 {vdd}"] + [f"Vd{k} dn{k} 0 dc 0" for k in range(DLEV_BITS)]
+    body += ["Iref vdd iref 20u\nXbias iref vbn vdd 0 bias\nXth "
+             + " ".join(f"dn{k}" for k in range(DLEV_BITS - 1, -1, -1)) + " vthp vthn vmid vbn vdd 0 thresh_dac",
+             nodeset, ".control"]
+    prev = None
+    for code in codes:
+        for k in range(DLEV_BITS):
+            if prev is None or ((code ^ prev) >> k) & 1:
+                body.append(f"alter vd{k} dc={p['vdd'] if (code >> k) & 1 else 0}")
+        prev = code
+        body += ["op", "let vp = v(vthp)", "let vn = v(vthn)", "let vm = v(vmid)",
+                 f"echo dlev_code_{code} $&vp $&vn $&vm >> @FIG"]
     body += ["echo dabrel_end_of_run", ".endc"]
     log = _run(setup, "dlev", "threshold DAC per code", "\n".join(body))
-    table = {int(w[0][10:]): (float(w[1]), float(w[2]), float(w[3])) for w in _ends(log, "dlev_code_")}
-    if len(table) != 64:
-        raise SimFailed(f"dlev: {len(table)} of 64 codes measured")
+    return {int(w[0][10:]): (float(w[1]), float(w[2]), float(w[3])) for w in _ends(log, "dlev_code_")}
+
+
+def dlev_levels(setup, codes=None):
+    """(vthp, vthn, vmid) at each threshold code (.op of the DAC; all 256 unless `codes` is given).
+
+    An .op at code 0 first; the sweep then starts every .op from that code's replica taps (.nodeset): without it
+    one .op in 256 at ff (code 241) converged to a false point, the replica's taps 18 mV low and 15 uA more from
+    the supply, which a transient from it left at once (doc/notes.md). A code whose vmid still strays more than
+    2 mV from code 0's is taken again from a transient (_dlev_relaxed); one that strays after that stops the run."""
+    codes = list(range(DLEV_N)) if codes is None else list(codes)
+    body = ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u\nXbias iref vbn vdd 0 bias\nXth "
+            + " ".join("0" for _ in range(DLEV_BITS)) + " vthp vthn vmid vbn vdd 0 thresh_dac", ".control", "op",
+            "let hp = v(xth.vhp)", "let hn = v(xth.vhn)", "let vm = v(vmid)", "echo dlev_taps $&hp $&hn $&vm >> @FIG",
+            "echo dabrel_end_of_run", ".endc"]
+    tap = _ends(_run(setup, "dlev_taps", "threshold DAC taps at code 0", "\n".join(body)), "dlev_taps")
+    if not tap:
+        raise SimFailed("dlev: no operating point at code 0")
+    vhp, vhn, vm0 = (float(x) for x in tap[0][1:4])
+    nodeset = f".nodeset v(xth.vhp)={vhp:.6f} v(vmid)={vm0:.6f} v(xth.vhn)={vhn:.6f}"
+    table = _dlev_deck(setup, codes, nodeset)
+    if len(table) != len(codes):
+        raise SimFailed(f"dlev: {len(table)} of {len(codes)} codes measured")
+    for c in [c for c in codes if abs(table[c][2] - vm0) > 2e-3]:
+        table[c] = _dlev_relaxed(setup, c, nodeset)
+    stray = [c for c in codes if abs(table[c][2] - vm0) > 2e-3]
+    if stray:
+        raise SimFailed(f"dlev: vmid strays from code 0's at codes {stray[:8]} (a false operating point)")
     return table
+
+
+def _dlev_relaxed(setup, code, nodeset):
+    """(vthp, vthn, vmid) at one code from a 2 us transient that starts at its .op: the way out of a false operating
+    point (one code of 256 at ff_hot_lowv, code 7, even with the .nodeset: vmid 10 mV low; a transient leaves such
+    a point at once). 2 us is about a hundred of the DAC's output time constants."""
+    p = setup.params
+    body = ["Vdd vdd 0 {vdd}"] + [f"Vd{k} dn{k} 0 dc {p['vdd'] if (code >> k) & 1 else 0}" for k in range(DLEV_BITS)]
+    body += ["Iref vdd iref 20u\nXbias iref vbn vdd 0 bias\nXth "
+             + " ".join(f"dn{k}" for k in range(DLEV_BITS - 1, -1, -1)) + " vthp vthn vmid vbn vdd 0 thresh_dac",
+             nodeset, ".control", "tran 2n 2u 0 2n",
+             "let vp = v(vthp)[length(time)-1]", "let vn = v(vthn)[length(time)-1]", "let vm = v(vmid)[length(time)-1]",
+             f"echo dlev_code_{code} $&vp $&vn $&vm >> @FIG", "echo dabrel_end_of_run", ".endc"]
+    log = _run(setup, "dlev_relax", "threshold DAC at one code, relaxed", "\n".join(body))
+    got = {int(w[0][10:]): (float(w[1]), float(w[2]), float(w[3])) for w in _ends(log, "dlev_code_")}
+    if code not in got:
+        raise SimFailed(f"dlev: no relaxed levels at code {code}")
+    return got[code]
+
+
+def dlev_levels_model(setup):
+    """(vthp, vthn, vmid) at every code for the model: the DAC's .op at DLEV_OP_CODES (every eighth code and 255),
+    linear between. This leaves out the ladder's DNL (at most 0.31 LSB, 0.36 mV of vthp - vthn at tt, ss, ff:
+    benches/thresh.py, which takes all 256 codes) for an eighth of the .op runs (about 4 CPU-s against 32)."""
+    table = dlev_levels(setup, DLEV_OP_CODES)
+    known = list(DLEV_OP_CODES)
+    cols = [[table[c][j] for c in known] for j in range(3)]
+    return {c: tuple(float(np.interp(c, known, col)) for col in cols) for c in range(DLEV_N)}
+
+
+def dlev_start(setup, code, instance="xlane"):
+    """The .ic line that starts a transient's vthp and vthn (inside `instance`) at the DAC's operating point for
+    `code`: the DAC's decoupling (tens of fF behind its 800 kOhm ladders, about 31 ns at tt) would otherwise still be
+    charging from 0 V when a lane transient started from rest reaches its checked bits."""
+    vp, vn, _ = dlev_levels(setup, [code])[code]
+    return f".ic v({instance}.vthp)={vp:.6f} v({instance}.vthn)={vn:.6f}"
 
 
 def _threshold_search(setup, configs, cm, vmid, span=0.6, iterations=10, edges=2):
@@ -410,10 +533,11 @@ def slicer_thresholds(setup, cm, ladder):
     for code in DLEV_CODES:
         name = f"d{code}"
         vp, vn, _ = ladder[code]
+        # the trim pair on vmid (the trim DAC at code 0 puts both outputs there): no trim DAC, 33 devices fewer
+        # a copy (review F2's cheaper block run)
         configs.append((name, f"Vthp_{name} vthp_{name} 0 {vp:.6f}\nVthn_{name} vthn_{name} 0 {vn:.6f}\n"
-                              f"Xt_{name} 0 0 0 0 0 0 0 0 vmid trp_{name} trn_{name} vbn vdd 0 trim_dac\n"
                               f"Xs_{name} inp_{name} inn_{name} vthp_{name} vthn_{name} clk q_{name} qb_{name} "
-                              f"trp_{name} trn_{name} vdd 0 slicer nth=8"))
+                              f"vmid vmid vdd 0 slicer nth=8"))
     thr = _threshold_search(setup, configs, cm, ladder[0][2])
     trims = {}
     for mag in TRIM_CODES:
@@ -509,18 +633,28 @@ def pad_cm(setup):
     return float(_ends(log, "pad_cm ")[0][1])
 
 
+def bias_vbn(setup):
+    """The bias leaf's output vbn at the bench's 20 uA (.op of the bias leaf alone; no current flows in its filter
+    resistor, so vbn is the diode's gate voltage). A lane run from rest starts vbn here: the leaf's 90 MHz filter
+    (200 fF) on the 20 uA would otherwise take about 6 ns to charge, with the front end's tails starved meanwhile."""
+    body = ["Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref vbn vdd 0 bias", ".control", "op",
+            "let v = v(vbn)", "echo bias_vbn $&v >> @FIG", "echo dabrel_end_of_run", ".endc"]
+    log = _run(setup, "bias_vbn", "bias reference", "\n".join(body))
+    return float(_ends(log, "bias_vbn ")[0][1])
+
+
 def dlev_referred(ladder, through, offset):
     """dlev at the slicer input per code: the ladder's vthp - vthn times the referral (threshold through the error
     slicer, less its offset, over the ladder's difference) measured at DLEV_CODES and interpolated over the codes
     (the referral compresses at the top codes: the signal pair's own compression)."""
     codes = list(DLEV_CODES)
     ratio = [(through[c] - offset) / (ladder[c][0] - ladder[c][1]) for c in codes]
-    return {c: float(np.interp(c, codes, ratio)) * (ladder[c][0] - ladder[c][1]) for c in range(64)}
+    return {c: float(np.interp(c, codes, ratio)) * (ladder[c][0] - ladder[c][1]) for c in range(DLEV_N)}
 
 
 def dlev_table(setup, cm=None):
     """The error threshold per dlev code at the slicer input, {code: V} (the lane bench's name for it)."""
-    ladder = dlev_levels(setup)
+    ladder = dlev_levels_model(setup)
     cm = cm if cm is not None else getattr(setup, "slicer_cm", ladder[0][2])
     trims, through = slicer_thresholds(setup, cm, ladder)
     return dlev_referred(ladder, through, trims[0])
@@ -553,10 +687,10 @@ def run_all(setup, channel_path=CHANNEL, log=None):
     d_ck, d_ckb = pi_delays(setup, range(64), both=True)
     out.update(pi_delay_ck=[d_ck[c] for c in range(64)], pi_delay_ckb=[d_ckb[c] for c in range(64)])
     lap("pi_walk")
-    ladder = dlev_levels(setup)
+    ladder = dlev_levels_model(setup)
     trims, through = slicer_thresholds(setup, setup.slicer_cm, ladder)
     table = dlev_referred(ladder, through, trims[0])
-    out.update(dlev=[table[c] for c in range(64)], dlev_through={c: through[c] for c in DLEV_CODES})
+    out.update(dlev=[table[c] for c in range(DLEV_N)], dlev_through={c: through[c] for c in DLEV_CODES})
     out.update(slicer_offset=trims[0], trim_curve={c: trims[c] - trims[0] for c in trims})
     lap("thresholds")
     out.update(slicer_dynamics(setup, setup.slicer_cm, ladder[0][2]))

@@ -7,7 +7,7 @@ API (small on purpose; the cocotb bench and the model bench both drive it):
     lane.time_s                                                     # model time at the end of the last word
 
 `params` is the dict of a corner's block runs (`from_blocks`) or a file model/params/<corner>.json
-(`load_params`). The controls are the codes on the lane's pins during that word: boost 0..15, dlev 0..63, trims a
+(`load_params`). The controls are the codes on the lane's pins during that word: boost 0..15, dlev 0..255, trims a
 list of four 8-bit sign-magnitude codes (D0, D1, E0, E1; bit 7 sgn, sgn = 0 raises the threshold), cal 0/1,
 pi_code 0..63. Noise, random jitter and slicer offsets are stated inputs (keyword arguments), printed by the
 benches that use them.
@@ -150,7 +150,11 @@ class LaneModel:
     """The lane from pads (through the channel) to the four slicers' decisions, one word cycle a call."""
 
     def __init__(self, params, ppm=200.0, sj_uipp=0.0, sj_hz=4e6, start_ui=0.0, sigma_n_v=1.0e-3,
-                 sigma_rj_ui=0.01, offsets_v=(0.0, 0.0, 0.0, 0.0), seed=1):
+                 sigma_rj_ui=0.01, offsets_v=(0.0, 0.0, 0.0, 0.0), seed=1, loop_delay_ui=0):
+        """loop_delay_ui: the UI, counted from the start of the word after the one the logic has just consumed, at
+        which the code it then sets reaches the slicers' clocks (0: at that word's first bit). A logic reference
+        with no pipeline of its own (model/logic_ref.py) needs the lane's: see model/bench.py, LOOP_DELAY_UI; a
+        bench around the RTL, whose registers are the pipeline, leaves it 0."""
         p = params
         self.p = p
         self.ui = p["ui_s"]
@@ -165,6 +169,8 @@ class LaneModel:
         self.d_ck = unwrap_delays(p["pi_delay_ck"], self.T)
         self.d_ckb = self.d_ck + np.mod(np.asarray(p["pi_delay_ckb"]) - self.d_ck, self.T)
         self.u = None            # unwrapped interpolator code
+        self.loop_delay = int(loop_delay_ui)
+        self.pending = []        # (absolute bit index from which it holds, code): codes on their way to the clocks
         self.w = 0               # words done
         self.time_s = 0.0
         self.last_q = [0, 0, 0, 0]   # each slicer's last decision (a metastable decision keeps it)
@@ -185,13 +191,25 @@ class LaneModel:
             self.u += step
 
     def sample_times(self, code):
-        """Effective sampling instants of the next word's 32 bits (even on ck, odd on ckb), before random jitter."""
-        self._advance_code(code)
+        """Effective sampling instants of the next word's 32 bits (even on ck, odd on ckb), before random jitter.
+        `code` is the logic's code after the last word; it reaches the clocks loop_delay UI into this word (at once
+        on the first call: the start state)."""
+        first = 32 * self.w
+        if self.u is None or not self.loop_delay:
+            self._advance_code(code)
+            us = np.full(32, self.u)
+        else:
+            self.pending.append((first + self.loop_delay, code))
+            us = np.empty(32, dtype=np.int64)
+            for i in range(32):
+                while self.pending and self.pending[0][0] <= first + i:
+                    self._advance_code(self.pending.pop(0)[1])
+                us[i] = self.u
         j = 16 * self.w + np.arange(16)
         base = self.p["clock_start_s"] + j * self.T + self.p["aperture_s"]
         t = np.empty(32)
-        t[0::2] = base + self.delay(self.d_ck, self.u)
-        t[1::2] = base + self.delay(self.d_ckb, self.u)
+        t[0::2] = base + self.delay(self.d_ck, us[0::2])
+        t[1::2] = base + self.delay(self.d_ckb, us[1::2])
         return t
 
     def sj(self, t):

@@ -22,7 +22,7 @@ a lone `reg_write` is a write at an edge with no other change. Each access costs
 Equations (F = CDR_INT_FRAC fractional bits; d, e as bits, +-1 where said):
     vote  = sum_k [d_k=1] e_k d_(k-1) - [d_(k-1)=1] e_(k-1) d_k  (+ bias in step 3),   pd = sign(vote)
     int'  = sat16(int + pd 2^(F-ki));   phase' = phase + clamp(pd 2^F + int', +-2^F)   (mod 64 2^F)
-    dlev' = dlev + sign(sum over 4 words of [d_k=1] e_k),  0..63
+    dlev' = dlev + sign(sum over 4 words of [d_k=1] e_k),  0..255 (8 bits)
     h1    = sum over a window of [d_k=1] e_k d_(k-1)        (boost search: step boost while sign(h1) holds)
 """
 try:
@@ -101,7 +101,7 @@ class LogicRef:
         self.c_mag = [0, 0, 0, 0]
         # step 2: settling window
         self.w_cnt = self.w_valid = 0
-        self.w_dmin, self.w_dmax, self.w_imin, self.w_imax = 63, 0, 32767, -32768
+        self.w_dmin, self.w_dmax, self.w_imin, self.w_imax = R.DLEV_MAX, 0, 32767, -32768
         self.w_valid_ok = 0
         # step 3: boost search
         self.b_cnt = self.b_acc = self.b_dir = 0
@@ -190,7 +190,7 @@ class LogicRef:
         elif dlev_run:
             s = (d & e).bit_count() - (d & ~e & M32).bit_count()
             if self.dl_cnt == R.DLEV_WINDOW - 1:
-                self.regs[R.DLEV] = max(0, min(63, self.regs[R.DLEV] + _sign(self.dl_acc + s)))
+                self.regs[R.DLEV] = max(0, min(R.DLEV_MAX, self.regs[R.DLEV] + _sign(self.dl_acc + s)))
                 self.dl_acc = self.dl_cnt = 0
             else:
                 self.dl_acc += s
@@ -306,7 +306,7 @@ class LogicRef:
 
     def _window_restart(self):
         self.w_cnt = self.w_valid = 0
-        self.w_dmin, self.w_dmax, self.w_imin, self.w_imax = 63, 0, 32767, -32768
+        self.w_dmin, self.w_dmax, self.w_imin, self.w_imax = R.DLEV_MAX, 0, 32767, -32768
 
     # step 3: boost search on the sign of the residual first post-cursor
     def _boost_search(self, h1):

@@ -56,7 +56,9 @@ RESET = {
     CAL_CFG: 0x0408,     # 8 words a decision, 4 words of settling after each trim change
     BOOST_CFG: 0x1020,   # 32-word window, 16 words of settling after each boost step
     STEP2_CFG: 0x1840,   # at least 64 x 16 = 1024 valid error samples in a 24 x 8 = 192-word window
-    STEP2_LIM: 0x2044,   # dlev span <= 4 codes, dlev >= 4 codes, integral span <= 32 x 4 = 128 LSB
+    STEP2_LIM: 0x20F8,   # dlev span <= 8 codes, dlev >= 15 codes (8-bit dlev, about 2 mV a code: 16 and 30 mV at
+                         # the slicer input; 0x2044 held 4 and 4 codes of the 6-bit dlev, 32 mV each), integral
+                         # span <= 32 x 4 = 128 LSB
 }
 
 # CTRL fields
@@ -88,6 +90,8 @@ ERR_NONE, ERR_NO_REG, ERR_READ_ONLY, ERR_RANGE, ERR_BUSY = 0, 1, 2, 3, 4
 # Fixed parameters of the logic
 STEP2_BOOST = 8          # step 2 runs at the middle boost code
 DLEV_WINDOW = 4          # dlev adaptation: one code a 4-word window, on the sign of the summed error votes
+DLEV_BITS = 8            # dlev[7:0] (first-light review F2; rtl/dabrel_pkg.sv DLEV_BITS)
+DLEV_MAX = (1 << DLEV_BITS) - 1
 LOCK_RUN_WORDS = 256     # step 4 ends after this many error-free words in a row (design review R5)
 KI_MAX = CDR_INT_FRAC    # largest integral shift accepted
 
@@ -111,7 +115,7 @@ def in_range(addr, value):
     """Whether a write of value to a read-write register (or CMD) is in range."""
     if not 0 <= value <= 0xFFFF:
         return False
-    limits = {CTRL: CTRL_MASK, BOOST: 15, DLEV: 63, TRIM_D0: 255, TRIM_D1: 255, TRIM_E0: 255, TRIM_E1: 255,
+    limits = {CTRL: CTRL_MASK, BOOST: 15, DLEV: DLEV_MAX, TRIM_D0: 255, TRIM_D1: 255, TRIM_E0: 255, TRIM_E1: 255,
               PI_CODE: 63}
     if addr in limits:
         return value <= limits[addr]

@@ -12,4 +12,8 @@ package dabrel_pkg;
   localparam logic [3:0] KI_DEFAULT = 4'd8;
   // Vote bias of the phase detector during step 3 (second review, case 1), in votes (one vote = one pair term).
   localparam logic [3:0] BIAS_DEFAULT = 4'd4;
+  // Width of the error-threshold code dlev (first-light review F2: 8 bits, about 2 mV a code at the slicer input;
+  // six bits gave 7 to 8.3 mV). rx_lane's ports dlev7..dlev0, register DLEV [7:0], dlev_adapt, train_seq.
+  localparam int DLEV_BITS = 8;
+  localparam logic [DLEV_BITS-1:0] DLEV_MAX = '1;   // 255
 endpackage

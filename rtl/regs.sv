@@ -39,7 +39,7 @@ module regs (
   input  wire        locked,
   input  wire [15:0] causes,
   input  wire [3:0]  boost,
-  input  wire [5:0]  dlev,
+  input  wire [7:0]  dlev,
   input  wire [7:0]  trim_d0,
   input  wire [7:0]  trim_d1,
   input  wire [7:0]  trim_e0,
@@ -123,7 +123,8 @@ module regs (
       A_CTRL:                          in_range = (reg_wdata <= 16'h001F);
       A_CMD:                           in_range = (reg_wdata <= 16'd4);
       A_BOOST:                         in_range = (reg_wdata <= 16'd15);
-      A_DLEV, A_PI_CODE:               in_range = (reg_wdata <= 16'd63);
+      A_DLEV:                          in_range = (reg_wdata <= {8'd0, dabrel_pkg::DLEV_MAX});
+      A_PI_CODE:                       in_range = (reg_wdata <= 16'd63);
       A_TRIM_D0, A_TRIM_D1, A_TRIM_E0, A_TRIM_E1:
                                        in_range = (reg_wdata <= 16'd255);
       A_CDR_CFG:                       in_range = (reg_wdata <= 16'h00FF) && ({28'd0, ki} <= dabrel_pkg::CDR_INT_FRAC);
@@ -156,7 +157,7 @@ module regs (
       A_CTRL:      rmux = ctrl;
       A_STATUS:    rmux = {5'd0, locked, step, cause, fail, done, busy};
       A_BOOST:     rmux = {12'd0, boost};
-      A_DLEV:      rmux = {10'd0, dlev};
+      A_DLEV:      rmux = {8'd0, dlev};
       A_TRIM_D0:   rmux = {8'd0, trim_d0};
       A_TRIM_D1:   rmux = {8'd0, trim_d1};
       A_TRIM_E0:   rmux = {8'd0, trim_e0};
@@ -186,7 +187,7 @@ module regs (
     if (!rst_n) begin
       ctrl <= 16'h0001; cdr_cfg <= {8'd0, dabrel_pkg::BIAS_DEFAULT, dabrel_pkg::KI_DEFAULT};
       to_step1 <= 16'd64; to_step2 <= 16'd96; to_step3 <= 16'd128; to_step4 <= 16'd64;
-      cal_cfg <= 16'h0408; boost_cfg <= 16'h1020; step2_cfg <= 16'h1840; step2_lim <= 16'h2044;
+      cal_cfg <= 16'h0408; boost_cfg <= 16'h1020; step2_cfg <= 16'h1840; step2_lim <= 16'h20F8;
       wtime <= 32'd0; wtime_hi <= 16'd0; acc_err <= 3'd0; rdata_w <= 16'd0;
     end else begin
       wtime <= wtime + 32'd1;

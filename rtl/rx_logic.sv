@@ -3,7 +3,7 @@
 // port on the host's clock.
 //
 //   clk2g, rst_n (asynchronous, low active), d[7:0], e[7:0]   the lane's 2 GHz byte clock and its bytes
-//   cal, boost[3:0], dlev[5:0], trim_d0..e1[7:0]              the lane's controls (static CMOS levels)
+//   cal, boost[3:0], dlev[7:0], trim_d0..e1[7:0]              the lane's controls (static CMOS levels)
 //   pi_sel_i, pi_sel_q, pi_th[15:0]                           the interpolator's controls
 //   hclk, hrst_n, reg_req, reg_we, reg_addr[5:0], reg_wdata[15:0], reg_ack, reg_rdata[15:0]   register port (regs)
 //
@@ -19,7 +19,7 @@ module rx_logic (
   input  wire [7:0]  e,
   output wire        cal,
   output wire [3:0]  boost,
-  output wire [5:0]  dlev,
+  output wire [7:0]  dlev,
   output wire [7:0]  trim_d0,
   output wire [7:0]  trim_d1,
   output wire [7:0]  trim_e0,
@@ -50,7 +50,8 @@ module rx_logic (
   wire [3:0]  cause;
   wire [2:0]  step;
   wire [15:0] causes, err_cnt, run_cnt, run_next;
-  wire [5:0]  pi_code, code_next, dlev_next;
+  wire [5:0]  pi_code, code_next;
+  wire [7:0]  dlev_next;
   wire [15:0] cdr_int, phase;
 
   wire run          = ctrl[0];
@@ -91,7 +92,7 @@ module rx_logic (
 
   // threshold adaptation
   dlev_adapt u_dlev (.clkw(clkw), .rst_n(rst_n), .force0(active && step == 3'd1), .run(dlev_running),
-                     .clear(cmd_start && cmd_val == 3'd1), .wr_dlev(wr_dlev), .wr_data(wr_data[5:0]),
+                     .clear(cmd_start && cmd_val == 3'd1), .wr_dlev(wr_dlev), .wr_data(wr_data[7:0]),
                      .dword(dword), .eword(eword), .dlev(dlev), .dlev_next(dlev_next));
 
   // searches

@@ -29,7 +29,7 @@ module train_seq (
   input  wire [15:0]       step2_cfg,
   input  wire [15:0]       step2_lim,
   input  wire [31:0]       dword,
-  input  wire [5:0]        dlev,
+  input  wire [7:0]        dlev,
   input  wire signed [15:0] cdr_int,
   input  wire              off_ok,
   input  wire              off_fail,
@@ -53,7 +53,7 @@ module train_seq (
   reg  [19:0]        tcnt;
   reg  [10:0]        w_cnt;
   reg  [15:0]        w_valid;
-  reg  [5:0]         w_dmin, w_dmax;
+  reg  [7:0]         w_dmin, w_dmax;
   reg  signed [15:0] w_imin, w_imax;
   reg                w_valid_ok;
 
@@ -72,16 +72,16 @@ module train_seq (
   // step 2's window
   wire [16:0]        vsum     = {1'b0, w_valid} + {11'd0, popcount32(dword)};
   wire [15:0]        valid_n  = vsum[16] ? 16'hFFFF : vsum[15:0];
-  wire [5:0]         dmin_n   = (dlev < w_dmin) ? dlev : w_dmin;
-  wire [5:0]         dmax_n   = (dlev > w_dmax) ? dlev : w_dmax;
+  wire [7:0]         dmin_n   = (dlev < w_dmin) ? dlev : w_dmin;
+  wire [7:0]         dmax_n   = (dlev > w_dmax) ? dlev : w_dmax;
   wire signed [15:0] imin_n   = (cdr_int < w_imin) ? cdr_int : w_imin;
   wire signed [15:0] imax_n   = (cdr_int > w_imax) ? cdr_int : w_imax;
   wire [10:0]        window   = {step2_cfg[15:8], 3'd0};
   wire               w_end    = (w_cnt == window - 11'd1);
   wire               vok_n    = (valid_n >= {4'd0, step2_cfg[7:0], 4'd0});
   wire signed [17:0] ispan    = {{2{imax_n[15]}}, imax_n} - {{2{imin_n[15]}}, imin_n};
-  wire               settled  = vok_n && ((dmax_n - dmin_n) <= {2'b00, step2_lim[3:0]}) &&
-                                (dmin_n >= {2'b00, step2_lim[7:4]}) &&
+  wire               settled  = vok_n && ((dmax_n - dmin_n) <= {4'd0, step2_lim[3:0]}) &&
+                                (dmin_n >= {4'd0, step2_lim[7:4]}) &&
                                 (ispan <= $signed({8'd0, step2_lim[15:8], 2'b00}));
   wire               vok_eff  = w_end ? vok_n : w_valid_ok;
 
@@ -113,7 +113,7 @@ module train_seq (
   reg [15:0]        causes_n, w_valid_nx;
   reg [19:0]        tcnt_n;
   reg [10:0]        w_cnt_n;
-  reg [5:0]         w_dmin_nx, w_dmax_nx;
+  reg [7:0]         w_dmin_nx, w_dmax_nx;
   reg signed [15:0] w_imin_nx, w_imax_nx;
   always @(*) begin
     busy_n = busy; done_n = done; fail_n = fail; locked_n = locked; cause_n = cause; step_n = step;
@@ -126,7 +126,7 @@ module train_seq (
         if (w_end) begin
           w_valid_ok_n = vok_n;
           w_cnt_n = 11'd0; w_valid_nx = 16'd0;
-          w_dmin_nx = 6'd63; w_dmax_nx = 6'd0; w_imin_nx = 16'sh7FFF; w_imax_nx = 16'sh8000;
+          w_dmin_nx = 8'd255; w_dmax_nx = 8'd0; w_imin_nx = 16'sh7FFF; w_imax_nx = 16'sh8000;
         end else begin
           w_cnt_n = w_cnt + 11'd1; w_valid_nx = valid_n;
           w_dmin_nx = dmin_n; w_dmax_nx = dmax_n; w_imin_nx = imin_n; w_imax_nx = imax_n;
@@ -149,7 +149,7 @@ module train_seq (
       loop_on_n = (cmd_val != 3'd1); dlev_on_n = (cmd_val != 3'd1);
       if (cmd_val == 3'd2) begin
         w_cnt_n = 11'd0; w_valid_nx = 16'd0; w_valid_ok_n = 1'b0;
-        w_dmin_nx = 6'd63; w_dmax_nx = 6'd0; w_imin_nx = 16'sh7FFF; w_imax_nx = 16'sh8000;
+        w_dmin_nx = 8'd255; w_dmax_nx = 8'd0; w_imin_nx = 16'sh7FFF; w_imax_nx = 16'sh8000;
       end
     end
   end
@@ -158,7 +158,7 @@ module train_seq (
     if (!rst_n) begin
       busy <= 1'b0; done <= 1'b0; fail <= 1'b0; cause <= C_NONE; step <= 3'd0; locked <= 1'b0;
       causes <= 16'd0; loop_on <= 1'b0; dlev_on <= 1'b0; cal <= 1'b0; tcnt <= 20'd0;
-      w_cnt <= 11'd0; w_valid <= 16'd0; w_dmin <= 6'd63; w_dmax <= 6'd0; w_imin <= 16'sh7FFF;
+      w_cnt <= 11'd0; w_valid <= 16'd0; w_dmin <= 8'd255; w_dmax <= 8'd0; w_imin <= 16'sh7FFF;
       w_imax <= 16'sh8000; w_valid_ok <= 1'b0;
     end else begin
       busy <= busy_n; done <= done_n; fail <= fail_n; cause <= cause_n; step <= step_n; locked <= locked_n;

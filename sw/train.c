@@ -38,7 +38,7 @@ static struct reg reg_info(uint32_t addr)
     case DABREL_CMD: r.access = WO; r.max = 4; break;
     case DABREL_STATUS: r.access = RO; r.max = 0xFFFF; break;
     case DABREL_BOOST: r.access = RW; r.max = 15; break;
-    case DABREL_DLEV: r.access = RW; r.max = 63; break;
+    case DABREL_DLEV: r.access = RW; r.max = 255; break;   /* dlev[7:0] (review F2) */
     case DABREL_TRIM_D0: case DABREL_TRIM_D1: case DABREL_TRIM_E0: case DABREL_TRIM_E1:
         r.access = RW; r.max = 255; break;
     case DABREL_PI_CODE: r.access = RW; r.max = 63; break;

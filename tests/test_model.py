@@ -31,7 +31,7 @@ def synthetic_params(main=0.3, h1=0.03, delay=3.4e-9):
         "pulse": {b: pulse for b in range(16)}, "pulse_cal": 0.01 * pulse,
         "pi_delay_ck": np.array([(60e-12 + c * T / 64) % T for c in range(64)]),
         "pi_delay_ckb": np.array([(60e-12 + T / 2 + c * T / 64) % T for c in range(64)]),
-        "dlev": np.arange(64) * 6e-3, "trim_curve": {-127: -0.3, 0: 0.0, 127: 0.3}, "slicer_offset_v": 0.0,
+        "dlev": np.arange(256) * 1.5e-3, "trim_curve": {-127: -0.3, 0: 0.0, 127: 0.3}, "slicer_offset_v": 0.0,
         "aperture_s": 5e-12, "aperture_width_s": 4e-12, "v_meta": 1e-6, "tau_reg_s": 3e-12, "compress_v": 0.0,
         "pad_to_slicer_s": 0.0, "slicer_cm_v": 0.5, "clock_start_s": 20e-12,
     }
@@ -144,7 +144,7 @@ def test_c_refuses_bad_writes(lib, monkeypatch):
     res = train.Result()
     assert lib.dabrel_write_checked(rd, wr, 0x03, 1, res) == -4          # STATUS is read-only
     assert lib.dabrel_write_checked(rd, wr, 0x04, 16, res) == -3         # boost 16 is out of range
-    assert lib.dabrel_write_checked(rd, wr, 0x05, 64, res) == -3         # dlev 64
+    assert lib.dabrel_write_checked(rd, wr, 0x05, 256, res) == -3        # dlev 256 (dlev[7:0])
     assert lib.dabrel_write_checked(rd, wr, 0x20, 0, res) == -5          # no register
     assert logic.writes == []                                            # nothing written
     assert lib.dabrel_write_checked(rd, wr, 0x04, 9, res) == 0

@@ -89,3 +89,21 @@ def test_threshold_brackets():
         except StopIteration as done:
             lo, hi = done.value
         assert lo is not None and hi is not None and lo <= edge <= hi and hi - lo <= 0.5e-3
+
+
+def test_early_step_is_the_counted_rule():
+    """A step that ends at its first counted 0 (--early 1) decides as the step that takes all its counted decisions
+    (1 only if all are 1), for every sequence of decisions, and never takes more of them."""
+    import itertools
+    for settle, count in itertools.product((0, 1, 2), (1, 2, 3)):
+        for seq in itertools.product((0, 1), repeat=settle + count):
+            full = offset.step_decision(list(seq), settle, count, False)
+            seen = []
+            for d in seq:
+                seen.append(d)
+                early = offset.step_decision(seen, settle, count, True)
+                if early is not None:
+                    break
+            assert early == full and len(seen) <= len(seq)
+            if 0 in seq[settle:]:
+                assert len(seen) == settle + seq[settle:].index(0) + 1

@@ -31,7 +31,7 @@ def prbs7_bits(count, seed=0x7F):
 class StandIn:
     def __init__(self, main_mv=300.0, edge_ui=0.2, tail_ui=1.0, rho_per_code=0.04, b_open=10, ppm=200.0,
                  delay_ps=37.0, noise_mv=1.0, offsets_mv=(12.0, -9.0, 7.0, -15.0), trim_lsb_mv=2.5,
-                 dlev_lsb_mv=6.0, seed=1, rotate_e=0, silent=False, bits=None):
+                 dlev_lsb_mv=1.5, seed=1, rotate_e=0, silent=False, bits=None):
         self.a = main_mv * 1e-3
         self.s = edge_ui * UI
         self.tau = tail_ui * UI

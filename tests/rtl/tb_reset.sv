@@ -7,7 +7,7 @@ module tb_reset;
   reg  [7:0] d = 8'bx, e = 8'bx;
   wire       cal, pi_sel_i, pi_sel_q, reg_ack;
   wire [3:0] boost;
-  wire [5:0] dlev;
+  wire [7:0] dlev;
   wire [7:0] trim_d0, trim_d1, trim_e0, trim_e1;
   wire [15:0] pi_th, reg_rdata;
   wire [23:0] cout;
@@ -21,7 +21,7 @@ module tb_reset;
   always #250 clk2g = ~clk2g;
   always #5000 hclk = ~hclk;
 
-  wire [102:0] outs = {cal, boost, dlev, trim_d0, trim_d1, trim_e0, trim_e1, pi_sel_i, pi_sel_q, pi_th, reg_ack,
+  wire [104:0] outs = {cal, boost, dlev, trim_d0, trim_d1, trim_e0, trim_e1, pi_sel_i, pi_sel_q, pi_th, reg_ack,
                        reg_rdata, cout};
   integer checks = 0, unknown = 0, k;
   task check;

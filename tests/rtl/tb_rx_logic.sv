@@ -18,7 +18,7 @@ module tb_rx_logic (
   output wire [15:0] reg_rdata,
   output wire        cal,
   output wire [3:0]  boost,
-  output wire [5:0]  dlev,
+  output wire [7:0]  dlev,
   output wire [7:0]  trim_d0,
   output wire [7:0]  trim_d1,
   output wire [7:0]  trim_e0,

@@ -38,7 +38,7 @@ async def run_path(dut, init_code, init_int, ppm, words, seed=3):
             code = int(dut.pi_code.value)
             codes.append(code)
             ints.append(dut.dut.u_filter.cdr_int.value.to_signed())
-            dw, ew = lane.word(code, boost=10, dlev=40, trims=[0, 0, 0, 0], cal=0)
+            dw, ew = lane.word(code, boost=10, dlev=160, trims=[0, 0, 0, 0], cal=0)
             dbits += [(dw >> k) & 1 for k in range(32)]
             queue = [((dw >> (8 * b)) & 255, (ew >> (8 * b)) & 255) for b in range(4)]
         byte_d, byte_e = queue.pop(0)

@@ -225,7 +225,7 @@ async def hclk_async(dut):
     task = b.start_words()
     rng = random.Random(7)
     regs = [(R.TO_STEP1, 1, 0xFFFF), (R.TO_STEP2, 1, 0xFFFF), (R.CAL_CFG, 0x0101, 0xFFFF),
-            (R.BOOST_CFG, 0x0101, 0xFFFF), (R.STEP2_LIM, 0, 0xFFFF), (R.DLEV, 0, 63), (R.BOOST, 0, 15),
+            (R.BOOST_CFG, 0x0101, 0xFFFF), (R.STEP2_LIM, 0, 0xFFFF), (R.DLEV, 0, 255), (R.BOOST, 0, 15),
             (R.TRIM_E1, 0, 255)]
     bad = 0
     for _ in range(200):

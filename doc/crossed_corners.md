@@ -78,34 +78,82 @@ mV), whose input common mode it takes by the locked corner whose devices the cro
 | Block | Bench | Crossing | Figure | Limit | Result | Run (UTC) |
 |---|---|---|---|---|---|---|
 | channel | channel | ss_cold, ff_hot_lowv, rc_hi_ff, rc_lo_ss | loss_db 15.2965 at each (passive, no corner parameter acts on it) | >= 15 (channel_loss) | pass | deck channel, 12:35 to 12:38 |
-| slicer | slicer_char | ss_cold | decision_errors 0 of 17; non_cmos_at_half_period 2; tcq 36.1 / 48.2 ps at 2 mV; tau 4.67 ps; aperture 6 ps | no row; every decision right (the bench's own count) | pass | deck slicer_char, 12:35 |
-| slicer | slicer_char | ff_hot_lowv | decision_errors 2 of 17; non_cmos 0; tcq 27.2 / 34.3 ps; tau 3.53 ps | every decision right | **fail** | 12:37 |
-| slicer | slicer_char | rc_hi_ff | decision_errors 0; non_cmos 0; tcq 22.5 / 29.8 ps; tau 2.83 ps | every decision right | pass | 12:48 |
-| slicer | slicer_char | rc_lo_ss | decision_errors 2 of 17; non_cmos 3; tcq 35.7 / 47.8 ps; tau 4.71 ps | every decision right | **fail** | 12:50 |
+| slicer | slicer_char | ss_cold | decision_errors 0 of 17; decision_memory_mv 0.25 (0.75 before the mend); non_cmos_at_half_period 2; tcq 36.4 / 48.8 ps at 2 mV; tau 4.83 ps; aperture 6 ps (the slicer with its memory dummies; the 12:35 run of the earlier slicer: 0 of 17, tcq 36.1 / 48.2 ps, tau 4.67 ps) | no row; every decision right (the bench's own count) | pass | deck slicer_char (memory edges added), 17:46 |
+| slicer | slicer_char | ff_hot_lowv | decision_errors 0 of 17; decision_memory_mv 0 (3.25 before); non_cmos 0; tcq 27.5 / 36.6 ps; tau 3.67 ps (12:37, earlier slicer and trim DAC: 2 of 17) | every decision right | pass | 17:49 |
+| slicer | slicer_char | rc_hi_ff | decision_errors 0; decision_memory_mv -0.25 (1.25 before); non_cmos 0; tcq 22.9 / 30.5 ps; tau 2.93 ps | every decision right | pass | 17:52 |
+| slicer | slicer_char | rc_lo_ss | decision_errors 0 of 17; decision_memory_mv 0.75 (3.75 before); non_cmos 2; tcq 36.8 / 50.0 ps; tau 4.88 ps (12:50, earlier slicer and trim DAC: 2 of 17) | every decision right | pass | 17:54 (own runner on crossed.py's header and leaves); 18:31 through benches/crossed.py, the same figures |
 | div2, deser_1to2, retime_latch | deser_chain | ss_cold | 24 bytes, 0 byte errors, 0 marginal bits; first-stage margins 36.0 ps setup / 58.9 ps hold; droop 16.4 mV | 0 errors (the chain run's own check, F1) | pass | command deser_chain, 12:40 |
 | div2, deser_1to2, retime_latch | deser_chain | ff_hot_lowv | 24 bytes, 0 errors; margins 42.1 / 59.5 ps; droop 15.0 mV | 0 errors | pass | 12:43 |
 | div2, deser_1to2, retime_latch | deser_chain | rc_hi_ff | 24 bytes, 0 errors; margins 44.5 / 61.1 ps; droop 6.8 mV | 0 errors | pass | 12:45 |
 | div2, deser_1to2, retime_latch | deser_chain | rc_lo_ss | 24 bytes, 0 errors; margins 36.9 / 57.4 ps; droop 23.7 mV | 0 errors | pass | 12:38 |
-| trim_dac | trim_dac_char | ss_cold | monotonic 1; step 0.019 to 2.10 mV (trim pair); range +-156.8 mV; word 0 at +-0.010 mV; 0 decision errors at +-384 mV, word 127 | step <= 3 mV (R11, on the trim pair here); monotonic | pass | deck trim_dac_char, 12:52 |
-| trim_dac | trim_dac_char | ff_hot_lowv | monotonic 1; step 0.87 to 2.22 mV; range +-168.5 mV; word 0 at +-0.87 mV; 0 decision errors | as above | pass | 12:58 |
-| trim_dac | trim_dac_char | rc_hi_ff, rc_lo_ss | not run: the bench costs 5 to 6 CPU-minutes a run and the window closed | - | not run | - |
-| thresh_dac | thresh_dac_char | all four | not run: the window closed before it (one ngspice at a time) | - | not run | - |
+| trim_dac (33-device netlist of 13:06) | trim_dac_char | ss_cold | monotonic 1; step 0.019 to 2.10 mV (trim pair); range +-156.8 mV; word 0 at +-0.010 mV; 0 decision errors at +-384 mV, word 127 | step <= 3 mV (R11, on the trim pair here); monotonic | pass | deck trim_dac_char, 12:52 |
+| trim_dac (33-device netlist of 13:06) | trim_dac_char | ff_hot_lowv | monotonic 1; step 0.87 to 2.22 mV; range +-168.5 mV; word 0 at +-0.87 mV; 0 decision errors | as above | pass | 12:58 |
+| trim_dac (19-device netlist of 16:50) | trim_dac_char | ss_cold | range +-251.5 mV; largest step 2.04 mV; monotonic 1; word 0 at 0.000 mV; centre - vmid +11.0 / +26.4 mV (code 0 / 127); 32.2 uW; settle 733 ps; 0 decision errors | step <= 3 mV and range >= +-182 mV (R11: 5 x 36.3 mV, on the trim pair here); monotonic; centre within +-10 mV of vmid (F3, our own margin) | range and step pass; **centre misses** (+26 mV) | deck trim_dac_char, 17:22 (scratch: /tmp/dabrel/trim/runs) |
+| trim_dac (19-device netlist of 16:50) | trim_dac_char | ff_hot_lowv | range +-228.4 mV; largest step 1.89 mV; monotonic 1; centre -14.1 / -3.1 mV; 36.8 uW; settle 608 ps; 0 decision errors | as above | range and step pass; **centre misses** (-14 mV) | 17:27 |
+| trim_dac (19-device netlist of 16:50) | trim_dac_char | rc_hi_ff | range +-313.5 mV; largest step 2.59 mV; monotonic 1; centre -10.5 / +5.3 mV; 39.3 uW; settle 858 ps; 0 decision errors | as above | range and step pass; **centre misses** by 0.5 mV (-10.5 mV) | 17:18 |
+| trim_dac (19-device netlist of 16:50) | trim_dac_char | rc_lo_ss | range +-203.3 mV; largest step 1.67 mV; monotonic 1; centre +0.4 / +10.7 mV; 34.4 uW; settle 483 ps; 0 decision errors | as above | range (12 % over 182 mV) and step pass; **centre misses** by 0.7 mV (+10.7 mV) | 17:12 |
+| thresh_dac | thresh_dac_char | all four | not run then: the 8-bit DAC's crossings are in the section "The threshold DAC, 8 bits" below | - | - | - |
 
 What failed: the slicer's characterisation at both hot crossings (ff devices at 100 C and 0.665 V; ss devices at
-100 C with R and C -15 %) got 2 of its 17 decisions wrong; the bench counts them but does not say which, and its 17
-include the +-1 mV and +-2 mV decisions, so an offset of a millivolt or two on the nominal slicer (for example
-leakage into one integrating node at 100 C, with the trim DAC at word 0) would do it. Its cause was not found in
-these runs; it is listed in signoff/pending (part/crossed_slicer_hot). A clue: at ff_hot_lowv the trim DAC at word 0 already leaves +-0.87 mV
-on the trim pair (+-0.010 mV at ss_cold), leakage of its off sources at 100 C, and the slicer bench holds its trim
-DAC at word 0. The cold and the fast-cold crossings pass. The slicer is not compared here with the locked ss corner
-(also 100 C), which these runs did not repeat.
+100 C with R and C -15 %), and at the locked ss corner, got 2 of its 17 decisions wrong: a +2 mV input decided 0
+after a 1. Cause (found later the same day, doc/notes.md, slicer section): the NAND SR latch's state fed back onto
+the StrongARM's outputs through its input devices' gate capacitance, so the slicer leaned towards repeating its last
+decision (a memory of 2 to 4 mV at ss); with the trim DAC of that time at word 0 it left +0.6 mV more when hot.
+Mended in blocks/slicer.sp (two dummy capacitors, the holding pmos at 1 fin): 0 of 17 wrong at all seven conditions,
+memory -0.25 to +0.75 mV (slicer rows below).
 
-Not run, for time: the threshold DAC at all four crossings, the trim DAC at rc_hi_ff and rc_lo_ss, and the
-interpolator at wire_scale 2 outside tt.
+Run since, by the blocks' helpers the same day: the threshold DAC at all four crossings (the 8-bit DAC, below), the
+trim DAC at rc_hi_ff and rc_lo_ss and the interpolator at wire_scale 2 at ss cold and ff hot at low supply (the
+sections below).
+
+### The interpolator with doubled wire loads (pi, run 17:36 to 17:40 UTC)
+
+Bench pi as it stands after design review R7's cut (benches/pi_sweep.py as of 2026-12-20 17:28 UTC: the lane's smooth
+clocks from clock_sources, 5 periods a code, a 2 ps step cap, KLU), one run each of
+`python3 benches/crossed.py CROSSING command "python3 benches/pi_sweep.py" --wire-scale 2` on 2026-12-20, one
+ngspice at a time, in /tmp/dabrel/pi/. blocks/pi.sp and blocks/bias.sp as in the tree then.
+
+| Block | Bench | Crossing | Figure | Limit | Result | Run (UTC) |
+|---|---|---|---|---|---|---|
+| pi | pi | ss_cold, wire_scale 2 | codes 64; max_step_ps 2.732; min_step_ps 1.621; wrap 2.442; duty within 0.61 %; skew 0.804 ps; vcm 0.534 V, tail Vds 0.226 V | <= 4 (pi_step_2x); >= 0 (pi_monotonic); 64 (pi_codes) | pass | command pi_sweep, 17:36 |
+| pi | pi | ff_hot_lowv, wire_scale 2 | codes 64; max_step_ps 2.591; min_step_ps 1.467; wrap 2.534; duty within 0.91 %; skew 1.142 ps; vcm 0.521 V, tail Vds 0.277 V | <= 4; >= 0; 64 | pass | 17:38 |
+
+The same bench at the locked corners with doubled wire loads (by hand, 17:33 to 17:37 UTC): 1.694..2.729 ps at tt,
+1.218..3.653 ps at ss, 1.207..2.639 ps at ff. Neither crossing misses; the worst step with doubled wires stays at
+the locked ss corner (ss devices at 100 C and 0.665 V, R and C +15 %: 3.653 ps against the 4 ps of pi_step_2x, duty
+within 2.43 %, skew 3.56 ps), not at a crossing. No case is added for the interpolator.
+
+### The threshold DAC, 8 bits (thresh_dac; bench thresh, run 17:35 to 18:01 UTC)
+
+Bench thresh as it stands with the 8-bit DAC (first-light review F2), one run each of
+`python3 benches/crossed.py CROSSING command "python3 benches/thresh.py"` on 2026-12-20, one ngspice at a time, in
+/tmp/dabrel/dlev/runs/: the DAC's .op at all 256 codes, then error slicers (nth = 8) at every eighth code, 255 and
+both codes of the DAC's six smallest and six largest steps, thresholds by bisection (the bench's header). The
+figures are dlev through the slicer in slicer-input mV: the range (code 255), the mean step, the smallest step
+(measured, at the DAC's smallest steps), the largest step (the estimate, which overstates it; at the bottom codes)
+and the largest over the main cursor's span (266 to 353 mV: F2's figures at the locked corners, not measured at the
+crossings). The test: a range above 353 mV with margin, monotonic, a step of at most 1 % of the main cursor (2.66 mV)
+where the main cursor lies.
+
+| Block | Bench | Crossing | Figure | Limit | Result | Run (UTC) |
+|---|---|---|---|---|---|---|
+| thresh_dac | thresh | ss_cold | 0 to 520.6 mV; mean step 2.04, smallest 1.55, largest 2.68 (estimate, bottom codes), over the main cursor 2.30 mV (codes 110 to 155); monotonic 1; DAC DNL -0.26..+0.27 LSB; vmid 0.445 V | range > 353 mV; monotonic; <= 2.66 mV over the main cursor (F2, no row) | pass | command thresh, 17:35 |
+| thresh_dac | thresh | ff_hot_lowv | 0 to 441.8 mV; mean 1.73, smallest 1.33, largest 2.12, over the main cursor 1.97 mV (codes 140 to 195); monotonic 1; DNL -0.30..+0.32 LSB; vmid 0.490 V | as above | pass (second run) | 17:38 (stopped), 17:56 |
+| thresh_dac | thresh | rc_hi_ff | 0 to 544.4 mV; mean 2.14, smallest 1.61, largest 2.82 (estimate, bottom codes), over the main cursor 2.40 mV (codes 104 to 147); monotonic 1; DNL -0.29..+0.30 LSB; vmid 0.504 V | as above | pass | 17:39 |
+| thresh_dac | thresh | rc_lo_ss | 0 to 444.3 mV; mean 1.74, smallest 1.34, largest 2.11, over the main cursor 2.01 mV (codes 140 to 194); monotonic 1; DNL -0.30..+0.31 LSB; vmid 0.493 V | as above | pass | 17:42 |
+
+The same bench at the locked corners (by hand, 17:24 to 17:35 UTC): 0 to 492.7 / 529.4 / 445.2 mV at tt / ss / ff,
+mean step 1.93 / 2.08 / 1.75 mV, over the main cursor at most 2.22 / 2.40 / 1.95 mV, monotonic at all three. The
+largest step anywhere (estimate) passes 2.66 mV only at rc_hi_ff and ss_cold (2.82 and 2.68 mV), at the bottom codes
+(dlev under 100 mV), where no main cursor lies: R and C +15 % raise the replica's span (Rb) and with it the whole
+range (544 mV). At ff_hot_lowv the first run stopped on the bench's own guard: one of the 256 .op runs
+(code 7) converged to a false point (vmid 10 mV low) although it started from code 0's taps; the bench now takes
+such a code again from a 2 us transient (model/blockruns.dlev_levels), which gave vmid 0.4902 V there, and the
+second run passed. No case is added for the threshold DAC.
 
 ## Cases kept
 
-None of the front end's blocks missed at a crossing, so no case was added to the project's configuration for them.
-The slicer's two hot crossings are listed for its owner (signoff/pending, part/crossed_slicer_hot); the issue stays
-open until the threshold DAC's and the remaining trim DAC's crossings have run and the slicer's misses are mended or
-kept as cases.
+No block stops working or misses a row of the specification at a crossing since the slicer's mend, so no case was
+added to the project's configuration. Open items found at the crossings stay in signoff/pending with their figures:
+the trim DAC's output centre off vmid (part/trim_centre); the threshold DAC's step, estimated from its .op, passes
+2.66 mV below 100 mV at rc_hi_ff and ss_cold (at most 2.40 mV over the main cursor, where dlev works).

@@ -27,7 +27,7 @@ design review of the plan.
 | gain_buf | inp inn outp outn vbn | CML stage; output common mode 0.45 to 0.55 V at tt, drives four slicers |
 | slicer | inp inn thp thn clk q qb trp trn (parameters dvtp dvtn nth=4) | StrongARM with three pairs on one clocked tail: signal (inp, inn), threshold (thp, thn; nth fins: 4 for the data slicers, 8 for the error slicers, which refers vthp - vthn 2:1) and trim (trp, trn; the signal pair's size, 1:1): q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn); evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are gates and must be driven (trim_dac outputs, or tied to vmid) |
 | trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
-| thresh_dac | d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/37 of its current); two R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[5:0]; the error slicers refer it 2:1 |
+| thresh_dac | d7 d6 d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/18.5 of its current); two 8-bit R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[7:0]; the error slicers refer it 2:1 (first-light review F2: 8 bits, about 2 mV a code at the slicer input) |
 | pi | cki ckib ckq ckqb sel_i sel_q th15 ... th0 ck ckb vbn | bench I/Q: rail-to-rail 8 GHz, Q lags I by T/4 = 31.25 ps, 15 ps edges; AC-coupled and slowed to >= 31 ps mixing edges (R8); CML mixer on +-I, +-Q with 16 unit cells; th[j] = 1 steers cell j to the Q pair; sel_i = 1 inverts I, sel_q = 1 inverts Q; ck, ckb rail-to-rail CMOS, complementary, each driving two slicer clocks, two retiming latches and one div2 input |
 | div2 | ckin ckinb q qb | dynamic CMOS divide-by-two; q toggles on ckin rising; q, qb complementary |
 | deser_1to2 | din ck ckb q0 q1 | 1:2 demultiplexer: on each rising edge of ck launches the two bits that din carried in the last ck period, q0 the earlier, q1 the later; ck, ckb complementary from the divider chain (dynamic C2MOS latches, no local clock buffer) |
@@ -53,10 +53,15 @@ At each quadrant boundary the sign that flips belongs to the pair with no cells,
   stage 2 on clk2g/clk2gb; six deser_1to2;
   every output launched on clk2g rising. `q[k]` holds UI k of the byte, q0 the earliest: q0, q2, q4, q6 from din0,
   q1, q3, q5, q7 from din1.
-- `rx_lane` (blocks/rx_lane.sp): ports `padp padn cki ckib ckq ckqb iref cal boost3..boost0 dlev5..dlev0
+- `rx_lane` (blocks/rx_lane.sp): ports `padp padn cki ckib ckq ckqb iref cal boost3..boost0 dlev7..dlev0
   trim_d0_7..trim_d0_0 trim_d1_7..trim_d1_0 trim_e0_7..trim_e0_0 trim_e1_7..trim_e1_0 pi_sel_i pi_sel_q
   pi_th15..pi_th0 d7..d0 e7..e0 clk2g vdd vss`; a trim word's bit 7 is sgn, bits 6..0 the magnitude. One div2
   chain (ck -> ck4 -> clk2g) clocks both deserialiser trees (R3).
+  Deviation from the architecture's port list (section 2, `dlev[5:0]`): dlev is eight bits, `dlev7..dlev0`.
+  Reason: the first-light review's F2 asks a range of 0 to about 0.5 V at the slicer input with a step of at most
+  1 % of the main cursor (about 2.7 mV); 0.5 V / 2.7 mV is 185 codes, more than six bits hold (they gave 7.0 to
+  8.3 mV a step, benches/thresh.py at tt, ss, ff, 2026-12-20). The register DLEV, dlev_adapt and train_seq carry
+  [7:0] with it (rtl/dabrel_pkg.sv DLEV_BITS).
 
 ## Contracts between the lane, the logic, the model and the benches
 

@@ -85,6 +85,31 @@ began to count) and train_twice (at word 1,233); on the clean tree the same benc
 Runs named here are hand runs in /tmp/dabrel/model at tt (2026-12-20) of the functions in model/blockruns.py,
 unless they say otherwise.
 
+- **R6's margin was read on another boost code's eye, and training under R6's jitter can time out.** With the loop
+  delay in the model, the model stage at tt printed r6_margin_ui_min = 0.0151 (lane bench by hand on the tree of
+  17:59 UTC, 2026-12-20). Cause: R6's run trained under 0.3 UIpp of 4 MHz jitter and its boost search ended at code
+  9, while its margin was read on the eye of the handoff run's code 4 (on code 9's own eye: 0.0575 UI). At ss the
+  lane bench then stopped in its model stage ("the bring-up with sinusoidal jitter did not lock", 19:04 UTC): trained
+  under the jitter, step 2 timed out on seeds 1, 4 and 5 of 1 to 5 (model/params/ss.json): the loop's integral
+  follows the jitter's frequency deviation (about +-240 ppm peak at 0.3 UIpp, 4 MHz) and its span passes step 2's
+  limit (STEP2_LIM[15:8] x 4 = 128 LSB). Fix: R6's run trains without the jitter, takes it up for half an SJ period
+  and is measured over two (as jtol is), on its own boost code's eye: at ss code pp 14.4, margin 0.322 UI; at tt 12.8
+  and 0.355 UI (model/params/ss.json and the tt block runs of 18:19 UTC). The count of bring-ups that lock under
+  the jitter is printed (`r6_trained_under_sj`); not mended: training under that jitter (step 2's integral span).
+- **The model stage stopped on a channel of twice the delay (F6).** `benches/lane.py --corner tt --channel
+  tests/cases/channel_long.sp` (2026-12-20, 16:28 UTC) stopped in `front_end_check`: "the symbol's window runs into
+  the PRBS part". Cause: the check's PRBS part started at a fixed 5 ns, while on a 6.7 ns channel the lone symbol
+  peaks at the slicers after about 6.8 ns. Fix: the PRBS part starts 10 UI after the lone symbol's peak (at 5 ns or
+  later). The same run then went through: 0 errors in 1016 bits (doc/review.md, F6).
+- **The model's loop ran two words faster than the transistors'.** At ss the transistor lane's sampling phase
+  wandered 0.275 UI pp over the checked bits (CI run of commit 4c63f9b) where the model's held 0.16 UI. Cause, part
+  one: the logic reference changed the code for the word right after the one it had consumed, while in the lane
+  word k's bits reach the logic's word register 2.7 ns after the word's first bit (bench latency) and cdr_filter and
+  pi_decode register the code a word edge later: the code reaches the clocks about 75 UI after word k's first bit.
+  Fix: `LaneModel(loop_delay_ui=...)` applies each code that many UI into the next word (44, model/bench.py's
+  LOOP_DELAY_UI). On model/params/ss.json (bring-up at +200 ppm, phase 0): margin 0.3254 -> 0.3110 UI, phase pp
+  0.160 -> 0.188 UI, detrended code pp 5.0 -> 6.1; tt 0.3707 -> 0.3596 UI. Part two is in the interpolator (its
+  section: the first edge after a code change).
 - **The front end compresses a full-swing symbol; the .ac pulse alone overstates the eye.** F7's check (a lone
   symbol through channel and front end by transient, code 8) first gave a 231 mV peak against 281.5 mV from the
   .ac pulse, a 50 mV miss. At a tenth of the swing the two agree within 0.5 mV over all cursors (281.0 against
@@ -156,6 +181,26 @@ unless they say otherwise.
 
 ## Lane bench (benches/lane.py, benches/lane_cosim.sv), 2026-12-20
 
+- **The lane's sources set most of its time points (R7, second solver study).** Decks: the lane decks of the CI run
+  of commit 4c63f9b cut to 12 to 25 ns, one ngspice each (/tmp/dabrel/r7, 2026-12-20 16:30-17:20 UTC, machine
+  loaded). At tt the 2 ps cap took 47.7 time points a UI where the cap alone asks 32: every PULSE clock corner (four
+  clocks, eight corners a period) and every PWL corner of the transmitter (two a UI) is a breakpoint that forces a
+  point and cuts the steps after it. With the clocks written as B-sources of time (vdd/2 (1 + tanh(a sin(2 pi f t))),
+  the same 10-90 % edge) and the transmitter as a B-source pwl() of time (the same waveform), 192 UI from rest took
+  203 CPU-s against 266 (-24 %, 31.5 points a UI). Accuracy, interpolator code held at 22 (tt, 16 ns), against the
+  same smooth deck at a 1 ps cap: the same d decisions, ck edges within 0.36 ps, slicer inputs at the ck edges
+  within 1.8 mV, supply charge within 0.07 %; the smooth clocks against the PULSE clocks (both 2 ps): ck edges within
+  0.54 ps, slicer inputs within 1.3 mV (the interpolator's input RC turns either into a near-sine). A 3 ps cap took
+  another 22 % off at tt but stopped with "timestep too small" at ff at a ck edge (1.76 ns), with or without the
+  logic's co-simulation in the deck, with gmin, abstol/vntol, itl4, rshunt or maxord 2 changed, and with trap; 2.5 ps
+  stopped too. Kept: B-sources, 2 ps at every corner.
+- **At ff the 2 ps cap stopped the start from rest.** The bias leaf's 200 fF filter charges on 20 uA: vbn took over
+  6 ns to settle (0.338 V at 5.8 ns against 0.374 V at its .op, ff), the front end's tails were starved meanwhile
+  and the slicers met their first clocks with inputs near vdd. Fix (bench): the lane run starts vbn and iref at the
+  bias leaf's .op (`blockruns.bias_vbn`, an `.ic`). With it the ff lane runs at 2 ps: `benches/lane.py --corner ff`
+  by hand on commit a08d07d with these changes (2026-12-20, 17:09-17:35 UTC): 0 errors in 1016 bits, eye 289 mV x
+  0.91 UI, agree 0.98 % / 1.31 %, 1751 CPU-s (1.43 CPU-s a UI all in; block runs 392 s) against 3288 CPU-s at 1 ps
+  in the CI run of commit 4c63f9b.
 - **The lane at ff ran to its end, and sign-off still took no figure from it.** In the CI run of commit 4c63f9b the
   ff lane stopped at 2.98 ns with the 2 ps step cap ("Timestep too small"), was made again at 1 ps and decided all
   1016 bits (eye 288 mV x 0.91 UI, 3288 CPU-s); the bench printed the first attempt's stop, and sign-off voids a
@@ -173,8 +218,9 @@ unless they say otherwise.
   2026-12-20, after the dynamic divider chain and the retiming latches) shifted the transmitter's start by 0, 2, 4
   and 6 UI: every e byte equalled its d byte and no d bit was wrong in all four runs, but shifts 0 and 2 both opened
   their bytes on sent bit 7 (then 5 and 3). Cause: the dynamic divider chain does not start in the same state in
-  every run from rest, so a 2-UI shift of the data need not move the byte boundary. Not mended: the test keeps its
-  checks and reports the missing coverage as a listed miss (xfail; signoff/pending fault/R3).
+  every run from rest, so a 2-UI shift of the data need not move the byte boundary. Mended later the same day: the
+  test holds the chain's state through bench-only switches until the clocks run (deserialiser section, newest
+  note); all four states shown.
 - **The model bench stopped with an error when no bring-up locked.** With the planted fault
   `tests/faults/rx_term_gate_phase.patch` the model stage printed lock_runs = 0 and then stopped with exit 1 (no
   lock_us to print), which a sign-off run counts as a crash, not as a caught fault. Fix: that case raises NoLock;
@@ -254,6 +300,20 @@ Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, on
 
 Newest first. Runs: `benches/deser_chain.py` (chain run) and `benches/latency.py` (bench latency), by hand in a
 scratch run folder, 2026-12-20, on this session's tree.
+
+- **R3: the divider chain's four states, forced by switches; m and s alone were not enough.** The R3 test
+  (`tests/test_divider_states.py`) now holds the chain from t = 0 with bench-only `sw` switches (100 ohm) from each
+  div2's state nodes to a rail, and opens them at 5.47 ns. That is mid-way through a low half of ck, 1.3 ns after the
+  interpolator's clocks reach full swing (4.16 ns at tt). The product netlist is unchanged. First cut: only m and s
+  were held. Forced states 00 and 01 then both opened their bytes on sent bit 7 (tt, by hand, 2026-12-20). Cause: sb
+  was left to the clocked slave, which copies m, so while held sb = s and the first div2's q and qb (ck4, ck4b) were
+  both low. The second div2 then sat with one side of both C2MOS halves open, and it lost its forced state at the
+  release. Fix: hold sb = not s as well, and set m as the master leaves it in that half period. For the first div2
+  that is m = not s (ck low). For the second it is m = not s when its clock ck4 is held low and m = s when held high.
+  Run: pytest at tt, 2026-12-20, one run at a time. The four states gave byte boundaries 3, 7, 1 and 5, with
+  5 bytes compared in each run. No e byte differed from its d byte and there were no d bit errors. Each release came
+  31 ps from a ck edge, and clk2g made no edge in the nanosecond before it. CPU: 149 to 185 s a run, 711 s for the
+  whole test. This replaces the 0/2/4/6-UI shifted starts, which showed 3 of 4 states (Lane bench section).
 
 - **Latency (bench latency, rows latency and latency_2x), 2026-12-20, runs by hand (`benches/latency.py --corner C
   --wire-scale W`), netlist_sha1 ea3de2a77d3e (ff wire_scale 1: e96c294951c4, differing only in header comments).**
@@ -342,6 +402,73 @@ scratch run folder, 2026-12-20, on this session's tree.
 
 ## Slicer, threshold DAC and trim DAC (slicer, thresh_dac, trim_dac; bench thresh), 2026-12-20
 
+### 8-bit threshold DAC (first-light review F2), 2026-12-20
+
+dlev is eight bits (rx_lane dlev7..dlev0, DLEV [7:0], dlev_adapt, train_seq; doc/interfaces.md records the
+deviation from the architecture's dlev[5:0]). thresh_dac: two 8-bit R-2R ladders of 800 kOhm / 1.6 MOhm whose legs
+have one device to each reference (49 transistors, against 61 for the 6-bit ladders of transmission gates); 20 fF
+across vthp, vthn and 3 fF from each to vss. Figures in blocks/thresh_dac.sp; runs below.
+
+- **The ladders' own current made the 8-bit steps uneven (DNL +-0.6 LSB).** Seen (scratch .op sweeps of all 256
+  codes, 2026-12-20): R = 400 kOhm gave steps of vthp - vthn from 0.47 to 1.85 mV at tt (LSB 1.14 mV, worst at the
+  carries of codes 208, 224, 240), 0.39 to 1.66 mV at ff; with ideal references the same ladder gave DNL
+  -0.14..0. Cause: in a voltage-mode R-2R every leg thrown changes the current drawn from the high tap by about
+  span / 6R whatever its weight, and the replica's Rb turns that into a change of the span: about 256 Rb / 6R =
+  0.4 LSB a leg. Fix: R = 800 kOhm: DNL -0.30..+0.31 / -0.26..+0.26 / -0.31..+0.32 LSB at tt / ss / ff. Through the
+  slicer the unevenness almost vanishes (the same loading moves the pair's common mode, which the slicer refers
+  back): DAC steps of 0.81 and 1.50 mV come out 1.50 and 1.55 mV at tt (benches/thresh.py).
+- **One .op in 256 converged to a false point.** Seen (the same sweep at ff, code 241): the replica's taps 18 mV
+  low and 15 uA more from the supply, with vbn unchanged; a transient from that point went straight back to the
+  right one (vhp 0.686 V), and the same .op with a .nodeset of the taps found it. Fix: model/blockruns.dlev_levels
+  takes the taps from an .op at code 0 and starts every code's .op from them (.nodeset). That was not enough at
+  ff_hot_lowv (code 7: vmid 10 mV low; the bench stopped on its guard, crossed run of 17:38): a code whose vmid
+  still strays more than 2 mV from code 0's is now taken from a 2 us transient that starts at its .op (vmid 0.4902
+  V there, run of 17:56); one that strays after that stops the run.
+- **12 fF across the pair left the ripple over one LSB at ff.** Seen (benches/thresh_dac_char.sp through
+  benches/crossed.py, 17:46 UTC; 12 fF across vthp, vthn and 3 fF to vss): vthp - vthn 0.76 / 0.57 / 0.97 mV pp at
+  tt / ss / ff, 1.95 mV at the error slicer's input at ff against its 1.75 mV mean step. Cause: the kick grows at ff
+  (common mode 17 mV pp there) and the LSB shrinks. Fix: 20 fF: 0.48 / 0.36 / 0.62 mV pp, 0.97 / 0.72 / 1.25 mV at
+  the slicer input (18:01 to 18:12 UTC).
+- **More decoupling slows the DAC to about 31 ns a time constant.** Seen (the same deck at tt): a code step
+  48 -> 255 takes 166 ns to come within one LSB (118 ns with 12 fF). Consequences: dlev_adapt's one code a 4-word
+  window runs about four windows ahead of the DAC (a dither of a few codes, about +-3 mV, which the model does not
+  carry: STEP2_LIM's dlev span went from 4 codes of 8 mV to 8 codes of 2 mV); and a lane transient started from
+  rest (uic) would reach its checked bits (8 ns) with vthp - vthn far from its value. Fix for the bench:
+  benches/lane.py starts vthp and vthn at the DAC's .op for the run's code (blockruns.dlev_start, an .ic); on
+  silicon the DAC has microseconds from power-up. Checked on the DAC and the bias alone started as the lane starts
+  (uic, supply ramped in 100 ps, code 150 at tt, scratch deck, 18:13 UTC; the .op gives 171.4 mV): vthp - vthn
+  22.8 / 53.3 / 138.4 mV at 8 / 16 / 60 ns without the .ic, 157.7 / 160.3 / 168.3 mV with it (the bias's own start,
+  vbn's 200 fF charged from 20 uA over about 5 ns, pulls the ladders while vmid is high), 170.1 / 170.4 / 171.1 mV
+  with vbn also started at its .op (a lane-wide start, left to the lane bench's owner). The deck's own settling
+  run from rest (uic, slicers unclocked)
+  ran over 12 minutes and was dropped; its code-step run stops at ss and ff ("timestep too small" at 91 ps, node
+  ir, clocks and input stopped), not mended.
+- **A per-code threshold table through the slicer costs four times the 6-bit one.** 256 slicers in each of 13
+  transients would take about 1,300 CPU-s a corner. Fix: benches/thresh.py measures every eighth code, 255 and both
+  codes of the DAC's six smallest and six largest steps (57 slicers), and estimates the rest through the slicer's
+  transfer at each code's .op: 197 to 250 CPU-s a corner against 300 to 331 for the 6-bit table. The estimate
+  (vthp - vthn alone) overstates the steps' spread (1.09 to 2.48 mV at tt against 1.50 to 1.66 mV measured at the
+  DAC's extreme steps), so the bench prints the measured smallest step and the estimate's largest.
+- **The model's slicer-threshold block run.** The error-slicer copies lost their trim DACs (trim pair on vmid, as
+  the trim DAC at code 0 leaves it): 484 devices in each of its 11 transients against 616; the DAC's .op at every
+  eighth code and 255 (34 .op runs, the ladder's DNL of 0.3 LSB left out) instead of 256 (32 CPU-s at tt). The run
+  took 70.7 / 59.5 / 71.9 CPU-s at tt / ss / ff (model/params.py, 2026-12-20, machine shared by eight workers)
+  against 70 to 110 before.
+- Runs (2026-12-20): benches/thresh.py --corner tt / ss / ff: dlev_max_mv 492.72 / 529.36 / 445.15, dlev_lsb_mv
+  1.932 / 2.076 / 1.746, dlev_lsb_min_mv 1.499 / 1.608 / 1.272, dlev_lsb_est_max_mv 2.475 / 2.655 / 2.212,
+  dlev_lsb_main_max_mv 2.220 / 2.404 / 1.949, dlev_monotonic 1 / 1 / 1, dlev_offset_mv -0.925 / -1.650 / -0.608,
+  vmid_v 0.4978 / 0.4472 / 0.5561, cpu_s 210.3 / 196.9 / 250.4. benches/thresh_dac_char.sp at tt:
+  dlev_dac_code48_mv 54.98, vmid_v 0.4980, dac_power_uw 26.85, ripple_vthp_mv 10.81, ripple_vthn_mv 10.21,
+  ripple_vmid_mv 1.95, ripple_dlev_dac_mv 0.76, ripple_slicer_mv 1.52, dlev_dac_code255_mv 292.11, lsb_dac_mv
+  1.146, settle_ns 117.9, settle_half_ns 132.9 (Cdd 12 fF); with 20 fF (through benches/crossed.py at tt / ss /
+  ff) ripple_dlev_dac_mv 0.485 / 0.359 / 0.624, ripple_slicer_mv 0.970 / 0.718 / 1.247, dac_power_uw 26.85 /
+  23.91 / 29.33, settle_ns 165.6 at tt (ss, ff: the run stopped, above). Crossed corners (benches/crossed.py,
+  bench thresh): doc/crossed_corners.md, every crossing monotonic, 0 to 441.8 .. 544.4 mV. python3
+  benches/lane.py --bench model --corner tt (17:50 UTC): lock_runs 32, lock_failures 0, lock_us 2.792, trained
+  dlev 82 at boost 4, model_cpu_thresholds_s 57.8, cpu_s 185.7 (its model_dlev_lsb_mv and model_dlev_top_mv still
+  read code 63: model/bench.py). python3 benches/rtl.py: failures = 0 of 14 (lock_us 2.69 / 2.69 /
+  2.57 at tt / ss / ff's model parameters; trained dlev 83 / 74 / 85).
+
 ### Ports (decided 2026-12-20 11:25 UTC; every instance line in the repository was edited with the blocks)
 
 - `slicer inp inn thp thn clk q qb trp trn vdd vss`, parameters `dvtp=0 dvtn=0 nth=4`. The port list is
@@ -351,16 +478,97 @@ scratch run folder, 2026-12-20, on this session's tree.
   (thp = thn = vmid), 8 for the error slicers (dlev referred 2:1).
 - `trim_dac t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn vdd vss`: one port added (`vmid`, the reference of its
   outputs). trp = vmid + Vt/2, trn = vmid - Vt/2 with Vt = Vtrim(code) for sgn = 0 (threshold up), the opposite for
-  sgn = 1. No current reaches the slicer at all (F3): the DAC's current flows in its own resistors to vmid.
+  sgn = 1. No current reaches the slicer at all (F3). Since the rework of 16:50 UTC (trim DAC rework, below) the
+  outputs hang on resistors from vdd and vmid drives only the DAC's cascode gates.
 - `thresh_dac d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn vdd vss`: `vbn` added, for the replica of the gain buffer's
   output common mode that sets vmid.
 - Settling, for benches that change codes: a trim word settles to 0.5 mV at the slicer's clock edges within 108
-  ps (64 -> 63) to 733 ps (1 -> 0) at tt (benches/trim_dac_char.sp, 2026-12-20): the mirrors run at 0.2 to 24 uA,
-  slowest near code 0. The threshold ladder's output is 400 kOhm into about 6 fF (about 2.5 ns). Hold a new code for
+  ps (64 -> 63) to 608 ps (0 -> 64) at tt, 858 ps at rc_hi_ff the longest (benches/trim_dac_char.sp, 2026-12-20,
+  netlist of 16:50 UTC). The threshold ladder's output is 400 kOhm into about 6 fF (about 2.5 ns). Hold a new code for
   several clock periods (the logic waits `settle` words).
+
+### Trim DAC rework: resistor loads, a steered pair, 19 devices (trim_dac, bench trim_dac_char), 2026-12-20 evening
+
+Design review R11 (range +-5 sigma of the total offset at ff, step at most 3 mV at the slicer input), the 0.05 mW
+budget and R7 (the lane's cost follows its transistor count). Failures met, newest first; runs are scratch .op
+sweeps in /tmp/dabrel/trim/scratch over tt, ss, ff and the four crossings unless a bench is named.
+
+- **A diode master for the pair's tails moved the outputs' centre with the corner.** Seen: with Npd as a plain
+  diode the centre (trp + trn)/2 sat -23 to +12 mV from vmid at code 0 over the seven conditions. Cause: the tails'
+  Vsd (0.23 to 0.30 V) and the diode's Vsg (0.20 to 0.27 V) move opposite ways over the corners, and ASAP7's short
+  copies follow their drain voltage by several % per 0.1 V. Fix: Npr (gate g2, the pair's size) holds the master's
+  drain where the tails' drains sit at code 0: -11 to +11 mV.
+- **Standing sinks beside an injecting pair put the centre 28 to 94 mV above vmid.** Seen (first resistor-loaded
+  cut: the PMOS pair injecting into the sinks' nodes, 2-fin vbn sinks, 2026-12-20): centre 28 to 94 mV above vmid
+  and the range 133 to 221 mV over the seven conditions. Cause: each output's current was the difference of two
+  mirror currents (20 - 15 uA), which multiplies their errors by four, and the sinks' output conductance (a 1-fin
+  vbn mirror carries 7.07 / 9.05 / 10.0 uA at 0.1 / 0.2 / 0.4 V, tt) took part of the pair's signal as their drains
+  moved. Fix: the pair feeds two diodes whose 1:1 copies are the whole sinks, under cascodes on vmid.
+- **The source-and-sink trim DAC could not reach +-5 sigma at ff, and drew 55 uW there (R11, budget).** Seen:
+  +-167.7 mV at ff (benches/trim_dac_char.sp) and +-155 mV through the slicer (bench offset's trim curve at ff,
+  12:47 UTC: 164.6 mV on the trim pair gave 155.9 mV), against +-182 mV (5 x 36.3 mV, the untrimmed sigma at tt;
+  35.5 mV at ss); 55.4 uW at code 127 at ff. Cause: the PMOS copy that sourced the trim current into the higher
+  output had 0.05 to 0.09 V of Vsd at the top codes at ff (vmid 0.556 V plus 84 mV under vdd 0.735 V), so it
+  compressed and the outputs' centre fell with the code; three copies of the trim current flowed at full scale.
+  A larger current or resistor only moves trp closer to vdd. An NMOS differential pair straight into the outputs
+  does not fit either: the lower output reaches 0.33 V at ss_cold (vmid 0.445 V), and a vbn tail alone wants 0.2 V.
+  Fix: no current is sourced into an output. Each output hangs on 20 kOhm from vdd and is pulled down by an NMOS
+  sink; a degenerated PMOS pair, steered by a resistor DAC on the bits, moves current from one sink to the other
+  at a constant sum, so the centre stays at the load drop (the gain buffer's, scaled: 10 uA into 21 kOhm, as
+  vmid's replica). 19 devices (33 before), 36 uW at tt at every code. Results and what stays open: below.
+- **Cost (R7).** 33 -> 19 transistors a trim DAC: four trim DACs 132 -> 76, 56 fewer in every lane run.
+- **Results** (benches/trim_dac_char.sp through benches/crossed.py, 2026-12-20 16:56 to 17:31 UTC; figures in the
+  block's header): range +-263.2 / +-231.7 / +-275.6 mV at tt / ss / ff on the trim pair, +-203.3 (rc_lo_ss) to
+  +-313.5 mV (rc_hi_ff) over the crossings; largest step 2.59 mV (rc_hi_ff), monotonic everywhere; 30.8 to 40.1 uW;
+  settling to 0.5 mV at the clock edges 108 to 858 ps. Against +-5 sigma (182 mV for 36.3 mV): 12 % margin at the
+  lowest condition (rc_lo_ss), on the trim pair.
+- **Open: the range through the slicer is not measured for this netlist.** Bench offset stopped at 17:31 UTC
+  (`--corner ff --skip mismatch,leak`): it wires the threshold DAC with six bits, and the threshold DAC now has
+  eight. Its trim curve at ff is the run to make once the bench follows.
+- **Open: the centre moves with the corner and the code.** (trp + trn)/2 - vmid spans -14.1 mV (ff_hot_lowv, code
+  0) to +26.4 mV (ss_cold, code 127). Causes: the sinks' drains sit at vmid - 0.25 V while their diodes sit at
+  0.20 to 0.27 V (vmid moves 0.445 to 0.556 V over the corners, the diodes do not), and tail 1 loses current as its
+  drain rises at the top codes (+10 to +15 mV from code 0 to 127). The slicer's gain on the trim pair follows the
+  pair's overdrive (a 10 mV one-sided shift cost 7.5 % at 20 mV, slicer notes), so the range through the slicer may
+  differ from the trim pair's by several % at ss_cold and ff_hot_lowv. A fix would give the diodes the sinks' drain
+  voltage (a cascode in each diode branch) at two more devices and about 0.1 V of the pair's headroom.
+- **Open: the range spreads by 1.54 between rc_lo_ss and rc_hi_ff.** The pair's gain is RL / (Rs + 2/gm) with 2/gm
+  about a third of the sum and not scaled by res_scale, so R +15 % with fast cold devices raises the range and
+  R -15 % with slow hot ones lowers it. 203 to 313 mV still keeps the range over 182 mV and the step under 3 mV.
+- **Open: the kickback ripple is larger.** 20 kOhm and 3 fF (against 5 kOhm and 5 fF) give 8.2 / 3.9 / 15.7 mV pp
+  of ripple on trp - trn between the clock edges (tt / ss / ff); the edge values agree from cycle to cycle, but
+  whether a slicer near its threshold sees a decision-dependent residual at its edge (a longer decision memory) is
+  for the offset bench's anchors (the real DAC against ideal sources).
 
 ### Design failures and fixes
 
+- **Decision memory: the NAND latch's state loaded the StrongARM outputs (mended 2026-12-20).** Seen:
+  benches/slicer_char.sp got 2 of 17 decisions wrong at ss, ff_hot_lowv and rc_lo_ss (+2 mV after a 1 decided 0).
+  Memory sweep (scratch deck, data slicer with trp = trn = vmid; edge pairs +-50 mV then a in 0.25 mV steps;
+  threshold after a 1 minus threshold after a 0; 2026-12-20): 1.75 / 2.75 / 1.25 mV at tt / ss / ff, 0.75 ss_cold,
+  3.25 ff_hot_lowv, 1.25 rc_hi_ff, 3.75 rc_lo_ss, symmetric about 0; the trim DAC of that hour added +0.6 mV at
+  word 0 at ss (100 C), which is how +2 mV after a 1 failed. Cause, by runs at ss: twice the precharge time (4 GHz
+  clock) left the memory as it was (2.5 mV, 0.5 mV grid), so the internal and tail nodes do precharge; the NAND
+  inputs driven through ideal buffers of outn / outp (a fixed 0.35 fF in their place) gave 0; buffering only the
+  NAND's input PMOS gave -1.5 mV, only its NMOS +4.5 mV. While both StrongARM outputs fall together (to about 0.31
+  V at ss, 10 to 25 ps after the edge), the input PMOS of the NAND whose output is high (source and drain at vdd)
+  forms its whole channel, the other (drain at 0) part of it, so the output that went low last time falls slower
+  and the decision leans to the other side; the NAND's NMOS and the Miller charge of the low latch output (which
+  rises while both NAND inputs are low) lean the other way, less. Waveforms (ss, +1 mV): 10 ps after the edge
+  outp - outn was +0.41 mV after a 1 and +2.31 mV after a 0, and after a 1 it turned negative by 15 ps. Fix: a
+  PMOS capacitor (1-fin rvt, source = drain) from each StrongARM output to the opposite latch output, which forms
+  its channel in the state where the input PMOS's is short (2 devices, 25 a slicer, 8 more in the lane), and the
+  latch's feedback PMOS 3 -> 1 fin (it only holds q, qb while outn, outp are high; more fins load q and qb). At 2
+  fins (same dummies; 18:24 to 18:29 UTC) the supply stayed at 15.22 / 14.38 / 20.00 uW (tt / ss / ff) against
+  16.09 / 14.22 / 18.57 at 1 fin, but clk-to-q at 2 mV was 0.3 to 1.0 ps slower and q or qb missed 10 / 90 % at
+  the half period on 11 of 19 edges at ss (4 at 1 fin): 1 fin kept.
+  Tried at ss and not kept: input PMOS at 2 / 1 fins (memory 1.5 / -0.5 mV; 1 fin cost 19 ps clk-to-q), input
+  PMOS rvt at 3 / 4 fins (1.75 / 2.25 mV), the NAND's NMOS at 8 / 12 fins (1.5 / -0.25 mV; 12 fins: tau 6.9 ps,
+  clk-to-q +13 ps), a 1-fin lvt dummy (-1.75 mV), no xa / xb precharge (memory beyond +-2.5 mV, 2 devices fewer), a
+  6-device latch without the outn / outp NMOS (clk-to-q +10 to +19 ps, more supply). Result: see the runs of this
+  revision; the memory is -0.25 to +0.75 mV at the seven conditions. Toggling decisions at 1 to 2 mV are now 0.6
+  to 2.8 ps slower: the memory had helped every toggle (the ideal-buffer reference, with no memory, was slower
+  still at ss: 39.95 / 53.96 ps at 2 mV, 17:20 UTC).
 - **The trim DAC starved the slicer's precharge (F3, first-light review).** Seen at first light: at ss, codes 112
   to 127 left the slicer unable to decide over +-384 mV and the step grew from 2.0 to 4.9 mV a code. Cause: the
   trim current was sunk from an integrating node in both clock phases; the precharge devices carried it, so the
@@ -394,15 +602,16 @@ scratch run folder, 2026-12-20, on this session's tree.
   the replica's taps, and the taps' resistance turns it into a code-dependent reference. Fix: ladders of 400 / 800
   kOhm and the replica at 38 uA (a 4-fin tail, loads halved): steps 4.03 to 5.17 mV at tt, 4.43 to 5.48 at ss,
   3.54 to 4.60 at ff.
-- **dlev's 6 bits cannot give both the range and the LSB asked (open).** F2 asks 0 to about 500 mV at the slicer
+- **dlev's 6 bits cannot give both the range and the LSB asked (closed: the 8-bit DAC above).** F2 asks 0 to about 500 mV at the slicer
   input with an LSB of at most 1 % of the main cursor (about 2.7 mV): 500 / 2.7 = 185 codes, more than the 64 of
   dlev[5:0] (rx_lane's ports and the register map keep 6 bits). With the range (0.5 V) kept, the LSB is about
   9 mV at the bottom of the range and about 6 mV at the top (the 2:1 referral compresses there). Fix proposed: an
   8-bit dlev (rx_lane ports dlev7..dlev0, DLEV [7:0], dlev_adapt 8 bits): two more legs in each ladder
   (8 devices each side), LSB about 2.3 mV at the bottom.
-- **Decision memory of 1 to 4 mV after a 1 (open).** Seen (scratch bench: on edge pairs, first +-50 mV, then +-a;
-  data slicer with its DACs, 2026-12-20): after a 1, +a decides 0 for a = 1 mV at tt and ff and for a = 2 mV at
-  ss (4 mV decides right at every corner); after a 0, -0.5 mV decides right at tt and ff. The first-light slicer
+- **Decision memory of 1 to 4 mV after a 1 (mended: the first note of this list).** Seen (scratch bench: on edge
+  pairs, first +-50 mV, then +-a; data slicer with its DACs, 2026-12-20): after a 1, +a decides 0 for a = 1 mV
+  at tt and ff and for a = 2 mV at ss (4 mV decides right at every corner); after a 0, -0.5 mV decides right at
+  tt and ff. The first-light slicer
   (two pairs, same bench at ss) failed 0.5 mV after a 1 and 1 mV after a 0, and decided 2 mV right. Waveforms at
   ss: for 20 ps after the edge both StrongARM outputs sit near 0.31 V and part by only a few mV, in the direction
   of the latch's last state; likely cause, not proven: the NAND SR latch loads outp and outn differently in its two
@@ -410,23 +619,23 @@ scratch run folder, 2026-12-20, on this session's tree.
   makes that common fall deeper. Tried: inverters between the StrongARM and a NOR SR latch: at tt the memory fell
   under 0.5 mV after a 1 (but 0.5 mV failed after a 0), at ss 2 mV failed after a 0 instead, and q was slower; not
   kept. The memory acts like a threshold that moves up after a 1 (as a small first-tap feedback would); it is far
-  under the eye's 70 mV, but it widens the offset search's result by up to its size. Left open; the model can
-  take it as a threshold shift after a 1.
+  under the eye's 70 mV, but it widens the offset search's result by up to its size. (The cause and the fix are in
+  the first note of this list.)
 
 ### For the model (slicer figures at tt / ss / ff)
 
-From benches/slicer_char.sp (tt header, and the same deck with the ss and ff header lines), 2026-12-20; data slicer
-with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
-- clk-to-q, 50 % clk to 50 % q, rising / falling q (ps): 50 mV 19.8 / 29.8, 27.0 / 40.8, 15.6 / 23.4; 10 mV
-  23.7 / 33.6, 32.3 / 45.8, 18.7 / 26.2; 2 mV 27.8 / 37.0, 37.8 / 49.9, 22.3 / 28.8; 1 mV 29.4 / 38.1,
-  39.8 / 51.0, 24.1 / 29.5.
-- regeneration time constant (latch outputs' difference from 20 to 200 mV): 3.5 / 5.0 / 2.7 ps.
+From benches/slicer_char.sp through benches/crossed.py's header (tt / ss / ff, 2026-12-20 17:40 to 17:44 UTC, the
+slicer with its memory dummies); data slicer with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
+- clk-to-q, 50 % clk to 50 % q, rising / falling q (ps): 50 mV 19.7 / 29.3, 26.8 / 39.9, 15.4 / 23.0; 10 mV
+  23.8 / 33.5, 32.5 / 45.7, 18.6 / 26.2; 2 mV 28.3 / 38.0, 38.5 / 51.8, 22.3 / 29.9; 1 mV 30.2 / 39.9,
+  41.0 / 54.2, 24.2 / 31.7.
+- regeneration time constant (latch outputs' difference from 20 to 200 mV): 3.66 / 5.19 / 2.79 ps.
 - smallest input whose clk-to-q still ends by the half period (62.5 ps), from the 1 mV decisions and tau:
-  about 1 uV / 0.1 mV / under 1 nV.
+  about 2 uV / 0.2 mV / 0.02 uV.
 - effective sampling instant (half the weight of a step before it): 1.7 / 3.7 / 1.7 ps after the clock pin's
   50 % crossing; aperture 10 to 90 %: 4 / 6 / 4 ps (2 ps grid).
-- decision memory: the threshold rises after a 1, by 1 to 2 mV at tt and ff and 2 to 4 mV at ss (under 0.5 mV
-  after a 0 at tt and ff); see the failure above.
+- decision memory (threshold after a 1 minus after a 0, 0.25 mV grid): 0.25 / 0.75 / -0.25 mV; 0.25 ss_cold,
+  0 ff_hot_lowv, -0.25 rc_hi_ff, 0.75 rc_lo_ss (17:46 to 17:54 UTC). The model may take the slicer as memoryless.
 - thresholds: dlev through an error slicer per code from benches/thresh.py (its printed table); the trim DAC's
   Vtrim per word from benches/trim_dac_char.sp, referred 1:1 by the slicer.
 
@@ -435,8 +644,27 @@ with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
 - benches/thresh.py --corner tt / ss / ff (2026-12-20): dlev_max_mv 487.95 / 524.22 / 440.79, dlev_lsb_mv 7.745 /
   8.321 / 6.997, dlev_lsb_max_mv 9.351 / 9.977 / 8.251, dlev_lsb_min_mv 6.120 / 6.664 / 5.603, dlev_monotonic 1 / 1 /
   1, vmid_v 0.4978 / 0.4471 / 0.5561, cpu_s 314.0 / 331.3 / 300.5.
-- benches/slicer_char.sp at tt / ss / ff: the figures above; decision_errors 0 / 2 / 0 (of 17), non-CMOS at the half
-  period 0 / 9 / 0 (of 19).
+- benches/slicer_char.sp through benches/crossed.py's header, the tree of 17:40 UTC (trim DAC of 17:34, threshold
+  DAC of 16:50), 2026-12-20; before (the slicer of 12:57, 23 devices) -> after (25 devices), tt / ss / ff /
+  ss_cold / ff_hot_lowv / rc_hi_ff / rc_lo_ss:
+  decision_errors 0 -> 0 at all seven (of 17; 2 of 17 at ss, ff_hot_lowv, rc_lo_ss in the 12:35 to 12:50 runs,
+  with the earlier trim DAC's +0.6 to +0.9 mV at word 0 when hot); decision_memory_mv 1.75 / 2.75 / 1.25 / 0.75 /
+  3.25 / 1.25 / 3.75 -> 0.25 / 0.75 / -0.25 / 0.25 / 0 / -0.25 / 0.75 (the old slicer's threshold after a 1 sat
+  at +1.875 mV at rc_lo_ss, 0.125 mV from the +2 mV decision); non-CMOS at the half period 0 / 4 / 0 / 2 / 0 / 0 /
+  0 -> 0 / 4 / 0 / 2 / 0 / 0 / 2 (of 19); clk-to-q at 2 mV rising 27.27 / 36.72 / 21.43 / 35.71 / 25.63 / 22.17 /
+  34.64 -> 28.29 / 38.52 / 22.34 / 36.39 / 27.49 / 22.92 / 36.82 ps, falling 37.45 / 50.73 / 29.31 / 48.59 / 35.24 /
+  30.07 / 48.61 -> 38.01 / 51.75 / 29.90 / 48.75 / 36.56 / 30.49 / 50.00 ps; at 1 mV rising 28.52 / 38.15 / 22.49
+  -> 30.22 / 40.96 / 24.17, falling 38.70 / 52.15 / 30.37 -> 39.91 / 54.20 / 31.71 ps (tt / ss / ff); at 50 and
+  10 mV within -0.9 to +0.5 ps (tt, ss, ff); regen_tau_ps 3.531 / 5.018 / 2.696 / 4.668 / 3.550 / 2.830 / 4.717 ->
+  3.655 / 5.187 / 2.793 / 4.828 / 3.670 / 2.929 / 4.881 (+3.4 to +3.6 %); aperture 4 / 6 / 4 / 6 / 4 / 4 / 6 ps and
+  sampling instant unchanged; kick_diff_mv 0.706 / 0.453 / 0.987 -> 0.714 / 0.462 / 1.006, kick_cm_mv 6.23 / 3.99 /
+  9.63 -> 6.22 / 3.99 / 9.56; clock 0.984 / 0.859 / 1.173 fF unchanged; slicer_supply_uw 15.21 / 14.40 / 19.87 /
+  12.88 / 16.49 / 20.04 / 14.56 -> 16.09 / 14.22 / 18.57 / 12.79 / 16.81 / 18.71 / 13.93; cpu_s 114 to 166 a run.
+  The slower 1 and 2 mV toggles are the memory's lost help: every clk-to-q edge of the deck toggles q, and the old
+  memory added half its size to each (at ss 1 mV acted as 2.375 mV, now 1.375: tau x ln(2.375 / 1.375) = 2.8 ps,
+  measured +2.8 ps rising, +2.05 falling). The runs were made by a scratch runner that writes benches/crossed.py's
+  header and leaves (the slicer leaf swapped); rc_lo_ss repeated through benches/crossed.py itself (18:31 UTC) gave
+  the same figures to the last digit.
 - benches/trim_dac_char.sp at tt: trim_code1_mv 2.32, trim_max_mv 178.95, trim_min_mv -178.95, trim_step_max_mv
   2.32, trim_monotonic 1, trim_supply_uw_0 8.58, trim_supply_uw_127 49.36, settle 233 / 108 / 483 / 733 ps,
   ripple_trim_mv 3.04, decision_errors_384mv_code127 0; at ss: trim_code1_mv 2.53, trim_max_mv 181.49,
@@ -449,7 +677,7 @@ with its trim DAC at code 0, 1 fF on q and qb, input about vmid:
   3.58 (about 7 mV pp at the error slicers' inputs, 2:1), dlev_dac_code63_mv 283.94 (the .op gives 288.3: the
   kickback moves the mean by 4.4 mV), settle_ns 9.99 (never within 2 mV: the ripple is wider). See the failure
   below.
-- **The error slicers' kickback ripples the threshold ladder's outputs (open).** Seen (benches/thresh_dac_char.sp
+- **The error slicers' kickback ripples the threshold ladder's outputs (closed: the 8-bit DAC above).** Seen (benches/thresh_dac_char.sp
   at tt, 2026-12-20): 3.6 mV pp on vthp - vthn between clock edges (8.6 mV pp on vthp), about 7 mV pp referred to
   the error slicers' inputs, and a 4.4 mV shift of its mean at code 63. Cause: 8-fin threshold pairs kick a 400
   kOhm ladder output held by only 5 fF. Fix not yet made: more decoupling on vthp and vthn (ideal capacitors cost no
@@ -463,6 +691,71 @@ Failures met building `benches/offset.py` (bench `offset`), each with its cause 
 /tmp/dabrel/offset unless named otherwise, all on 2026-12-20, on the leaves in the tree at the time given; "old
 leaves" are the slicer and trim DAC of 10:23 UTC (trim current into the slicer's integrating nodes in both clock
 phases), "new leaves" those of 11:25 UTC (a trim pair in the slicer, a static voltage trim DAC, F3).
+
+Design review R7 (bench cost), 2026-12-20 16:35 to 18:50 UTC, scratch runs in /tmp/dabrel/offset/r2 and r3.
+"Snapshot leaves" are the leaves of 16:40 UTC, frozen for the comparison; "live leaves" the tree of 17:34 UTC
+(eight-bit threshold DAC, the trim DAC and slicer then being reworked). CPU seconds are the bench's own `cpu_s` on
+this machine, shared with other runs (the same deck's CPU time moved by up to 30 % between hours).
+
+- **R7: the bench cost 983 / 1063 / 1417 CPU-s at tt / ss / ff in CI, three to five times its five CPU-minutes.**
+  Cause: device evaluation, 10 us per BSIM-CMG device and Newton iteration at about 44 time points and 3.5 to 4
+  iterations a 125 ps clock cycle; the time points are set by the truncation error, not by the 4 ps cap (one sample
+  free-running at tt: 706 points in 16 cycles at a 4 ps cap, 659 at an 8 ps cap with chgtol 1e-16). That times 100
+  samples of 123 devices and about 28 cycles; and two DC runs that each started from nothing: the .op of 256 trim
+  DACs (44 CPU-s at tt, gmin stepping) and the chain's 16 separate .op runs (67 CPU-s). At ff the 4 ps step stopped
+  the first run, and every later run went at 2.25 ps. Fix (bench): (1) the CTLE chain's offset is DC and comes from
+  its .op, as R7 planned: in the trim-curve and mismatch transients each sample's slicers hang on its own gain
+  buffer and bias leaf, the buffer's inputs held at the second CTLE stage's .op outputs (97 devices a sample, not
+  123); 10 samples at tt: the same 40 trims, 3 thresholds moved by one 0.5 mV bisection step. (2) A step ends at
+  its first counted 0 (the step's decision is then 0 whatever follows; tests/test_offset_search.py checks the rule
+  against the two-decision one for every sequence). (3) One sample a deck: a deck lasts as long as its slowest
+  slicer, 22 to 24 cycles on average against 26 to 28 for ten samples. (4) The DC runs are sweeps: the trim DAC's
+  256 words in Gray order with ramped bits (0.7 to 2 CPU-s), the chain's 16 codes (16 CPU-s, the same Voc as 16
+  .op runs within 0.003 uV, 100 samples at tt). (5) The trim curve's anchors are bracketed outward from the DAC's
+  own output at the word (10 decisions, 0.03 mV bracket at tt) instead of 12 bisection steps on +-512 mV.
+  (6) Each clock's first rising edge takes 40 ps and its cycle's decisions are not read (next note).
+  Comparison, snapshot leaves at tt, the same seeds, 100 samples: old bench 1085.7 CPU-s (trim curve 111,
+  mismatch 852 with the chain .op, leakage 60; 17:01 UTC) against 569.0 (58, 457, 48; 18:06 UTC). Trims found: 393
+  of 400 the same, 7 one code apart (the old found 0x80 where the new found 0x81 on two, and so on); on the same
+  word the trimmed thresholds' bracket middles agree within 0.56 mV (327 of 393 equal). offset_trimmed 2.000 ->
+  1.938 mV (residual sigma 0.815 -> 0.770 mV at code 8), offset_untrimmed 106.45 -> 106.65 mV (sigma 36.26 ->
+  36.28), trim_lsb_max 2.301 -> 2.314 mV, trim_lsb_min 0.941 -> 0.937, range +176.50 / -178.00 -> +176.30 / -178.21,
+  trim_zero_words 1.250 -> 1.401 mV; leakage 0.2549 -> 0.4413 mVpp at the slicer inputs, 3 of 4 leakage trims equal
+  in both (the leakage figure moves from run to run by that much: 0.40, 0.25, 0.39 and 0.44 mVpp in four runs of
+  the same deck; it is the difference of two runs whose slicers sit on their thresholds). Not met: the mismatch
+  run's floor is about 100 samples x 22 cycles x 0.19 CPU-s a sample and cycle at tt, over 400 CPU-s, before the
+  trim curve and the leakage run; the five CPU-minutes assumed one decision a step and no threshold measurement
+  after the search. Final runs by hand on the tree of 18:34 UTC (slicer of 18:34, trim DAC of 17:34, threshold DAC
+  of 18:12), /tmp/dabrel/offset/final: tt (18:48 UTC) cpu_s 663.3 (trim curve 76, mismatch 443, leakage 141, the
+  idle leakage run stopped at 8.26 ns at 4 ps and was made again at 3 ps); ff (18:36) 640.0 (83, 500 at 3 ps, 51);
+  ss (18:58) 513.0 (64, 396, 49), but the bench exits non-zero there: 5 decisions of the mismatch run (and one of
+  the trim curve's) left q at 0.51 to 0.60 V with qb under 0.04 V at the read, short of 90 % of 0.665 V (the
+  slicer's slow q at ss, its header's "q or qb short of 10 / 90 %"; the run on the slicer of 18:31 had 2). Against
+  the CI run's 983 / 1063 / 1417 CPU-s, still about twice the five CPU-minutes.
+- **The first clock edge from the operating point stops the transient at ff.** With a 4 or 3 ps cap the stepped
+  runs at ff ended in "timestep too small" 8 to 10 ps into the first ck edge (node iref0 or sp0); at tt the same
+  happened at a 6 and an 8 ps cap (first ck and ckb edges); with the edge delayed to 562 ps it failed there, with
+  40 ps edges it ran: it is the first evaluation from the .op state, not the time. Fix: a pwl in series with each
+  clock's pulse makes only the first rising edge 40 ps, and the first cycle's decisions are not read (one sample
+  free-running at ff: 16 cycles at 4 ps). Not fully fixed: at ff the trim-curve deck still stopped at 216 ps and a
+  mismatch deck at 396 ps on later edges at 4 ps (live leaves, 17:45 UTC), so those run at 3 ps; the retry's step
+  is now kept per kind of deck. method=gear (maxord 2) did not help at ff, nor gear, rshunt, reltol or trtol at 8 ps
+  at tt.
+- **The transient resolves a trim to about one code.** 10 samples at tt (snapshot leaves), against the 4 ps cap:
+  2 ps moved 11 of 40 trims by one code, 3 ps 5 of 40, 4.5 ps 19 of 40 (all up by one signed code), and bracket
+  middles by up to 2.2 mV; the worst residual stayed 2.0 to 2.5 mV. A slicer without noise that sits within its
+  decision memory of its threshold follows the integration error. So "the same trims" between two versions of the
+  bench means within a code on a few slicers, as above; the figure (worst residual against 8 mV) does not move.
+- **The threshold DAC's .op ended on vmid = -44617 V at ff** (eight-bit thresh_dac of 16:50 UTC, default solver,
+  gmin stepping reported "completed"), and the trim DAC sweep then failed. KLU (or a nodeset) gives 0.5561 V, and the
+  same as the default solver at tt and ss within 0.03 uV. Fix (bench): KLU for that .op, and the bench stops when
+  vmid, vthp or vthn is not between the rails.
+- **The trim DAC's words in one binary .dc sweep: stops, and 0.24 mV loose.** The first sweep (words in binary
+  order, several bits thrown at once) stopped in gmin stepping at word 234 on the snapshot leaves once vmid moved by
+  27 nV, and on the live leaves it differed from the .op of 256 DACs by up to 0.24 mV at words 240, 160, 80: at the
+  default reltol (1e-3) the DC solution is only that exact. Fix: Gray order with each changing bit ramped over the
+  quarter steps between words, and reltol 1e-5 in that deck: the sweep and the 256-DAC .op then agree within 5 uV
+  (live leaves, tt) and 0.45 uV (snapshot leaves).
 
 - **One decision a search step is not the logic's decision (R7's plan).** The plan took one slicer decision a search
   step, a transient having no noise. Old leaves, sample 0's slicer D0 at tt: the search ended at word 21 with
@@ -558,6 +851,86 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
 
 ### Interpolator (pi, bench pi)
 
+- **A code change moved the next ck edge the wrong way (found in the lane).** In the CI run of commit 4c63f9b
+  (bench lane, ss) the first ck edge after 42 -> 43 (+1.7 ps settled) came 4.9 ps early, a glitch on every code
+  change, about 0.08 UI of the lane's sampling margin at ss (row agree_margin). Glitch deck (the lead's deck on the
+  pi alone: bias leaf, bench clocks, 8 fF on ck and ckb; codes 42, 43, 42, 38, 46, 38, 47 repeated, each held 8
+  periods, the change at eight phases over the period; scratch runs in /tmp/dabrel/piglitch2, 2026-12-20), figure:
+  how far any ck edge after a change lies outside the span of the old and the new settled delay. Gate-switched
+  cells at ss: 4.87 ps for +-1, and on 8-code steps at two phases a ck pulse was lost (a 263 ps ck period).
+  Cause, by runs: (1) the handover. Probes at ss: on th 0 -> 1 gi fell within 10 ps (1-fin nmos, full drive) and gq
+  rose over the next 30 ps (1-fin pmos at Vsg = vbn, only once gi was low), so the cell's 37 uA stopped for about
+  20 ps; the mixer's common mode rose 8 mV. (2) vbn: each change charged one tail gate from vbn (100 fF, about
+  200 ps to recover), moving all 16 tails together; with vbn from an ideal buffer the slow tail after 38 <-> 46
+  went away (variant with a follower-driven gq: 46 -> 38 out 5.37 -> 4.03 ps, settled in two edges). Both are
+  common-mode current steps; the CML-to-CMOS converter is single-ended per side, so they move ck. A cell of ideal
+  current sources moving 37 uA linearly over 10 ps gave 0.00 / 0.02 ps for +1 / -1 at the lane's phase (ss): the
+  cell is the cause. Tried (ss): the lead's 5 fF on gi, gq (worse), RC on th (worse), 4 or 8 pmos fins (+1 down to
+  -2.3 ps, -1 overshoot up); a follower for gq (+1 fixed, vbn tail left). Fix: one tail per cell, its gate
+  always at vbn, steered by two switches (si gated by thb, sq by th) and one inverter for thb: five devices a cell
+  (127 in the pi, from 143). A steered tail's current cannot stop or double; only a both-off gap or a switch's gate
+  charge can move the common mode. With 8-fin switches the th edge's charge kicked the common mode by 20 mV (2.1 to 2.8 ps early
+  edges at some phases); 2-fin slvt switches do not. A thb inverter of 8 pmos fins on one rvt nmos fin trips high,
+  so the switches overlap in both directions (2+1 lvt fins left a gap on th 1 -> 0: 46 -> 38 5.8 ps early).
+  After (glitch deck, eight phases): +-1 changes 0.12 / 0.22 / 0.14 ps outside the span at tt / ss / ff (before
+  0.31 / 4.87 / 0.23), the same at ss with 3 ps and 30 ps control edges (0.22, 0.21); 4- to 9-code changes 1.00 /
+  0.95 / 1.56 ps (before 13.15 / 39.13 / 7.16, the 39 being the lost pulse), no ck pulse lost (rise to rise 108 to
+  143 ps).
+  Bench pi on the new file: steps tt 1.710..2.586, ss 1.654..2.703, ff 1.205..2.673 ps (before, the same bench:
+  1.699..2.776, 1.352..3.242, 1.223..2.654); duty 0.57 / 0.67 / 0.44 % (0.88 / 1.46 / 0.64); skew 0.70 / 0.85 /
+  0.60 ps (1.09 / 2.12 / 0.82); power 0.530 / 0.444 / 0.608 mW (0.564 / 0.520 / 0.625): the tail stands at
+  0.13..0.24 V under its switch (a cascode) and draws a little less. Not mended, outside the cell: (a) on steps of
+  4 codes and more the edge after the change overshoots and returns with about 100 ps: the converter's AC coupling
+  (Rfp, Ckp) recalls the old phase; a scratch copy with Rfp, Rfn at 50 kOhm gave 0.33 ps worst at ff (from 1.56).
+  (b) Where sel flips (codes 15/16, 31/32, 47/48, 63/0 with their +-1 and +-2 neighbours, one phase each; glitch
+  deck): +-1 changes 1.73 / 3.49 / 0.72 ps at tt / ss / ff, worse than the gate-switched cells' 0.39 / 1.90 / 0.21
+  (32 -> 31: the unit now enters the Q pair at once, while its flipped clock still settles through the input RC and
+  the 104 ps coupling; the old cell's slow gq hid part of it); +-2 changes across a flip, where th does not move
+  and one unit sits on the flipped pair, 0.84 / 1.23 / 0.51 ps (before 0.93 / 1.71 / 0.56). Not mended: the
+  polarity swap sits ahead of the input RC (R8).
+- **Bench pi and the model's interpolator walk cost too much CPU for CI (design review R7).** Bench pi took 356 to
+  381 CPU-s a run (CI run of commit 4c63f9b; 367 s at tt by hand), six runs at sign-off; the walk in the model's
+  block runs (model/blockruns.py pi_delays) 125 to 176 CPU-s a corner (141 s tt, 149 s ss, 116 s ff by hand).
+  Cause, bench pi: 337 periods (12 to start, 5 a code) at a 0.5 ps step cap, so every one of its 84,870 time
+  points was set by the cap, at 3.0 Newton iterations each, 90 % of the time in device evaluation (ngspice rusage,
+  bench pi at tt on the lane's clocks). The 5 periods were not waste: a code change settles slowly. In that run
+  the ck edge of each period of a hold, against the fifth, still moved by up to 0.37 / 0.11 / 0.04 ps in the
+  second / third / fourth period at tt and 1.88 / 0.60 / 0.24 ps at ss, and where sel flips (a pair turns
+  current-less) by 0.14 ps (tt) and 0.48 ps (ss) in the fourth. Tried and dropped: 4 periods a code with 5 where
+  sel flips (tt steps within 0.044 ps of the 5-period walk, but at ss the steps into the pure phases moved by up
+  to 0.27 ps), and 5 also for the codes beside each flip (ss: 0.28 ps, now at the step before them): wherever two
+  neighbouring codes are held differently their step takes the difference of their lags. Fix, bench pi: the same
+  schedule, a 2 ps step cap (the lane transient's) and KLU; KLU gave every printed figure equal to the default
+  solver's (tt, 2 ps) at 70.5 against 102.2 CPU-s. Against the 5-period, 0.5 ps walk on the same clocks, largest
+  change of any step / range of the delays' change: tt 0.036 ps / +0.18..+0.23 ps (max_step_ps 2.764 -> 2.776,
+  min 1.724 -> 1.699), ss 0.020 / +0.11..+0.15 (3.242 -> 3.242, 1.338 -> 1.352), ff 0.054 / +0.22..+0.31
+  (2.621 -> 2.654, 1.267 -> 1.223): the 2 ps cap puts every edge 0.1 to 0.3 ps later, alike for all codes. A
+  1.5 ps cap at ff gave 0.024 ps but 126 CPU-s. CPU now 79 / 72 / 83 s at tt / ss / ff and 85 / 74 / 77 s with
+  doubled wires, from 334 to 377 s on the same machine (bench pi by hand, one ngspice at a time, machine loaded).
+  The bench's clocks are now the lane's (model/blockruns.py clock_sources: smooth, tx_edge 10-90 %, I at vdd/2 at
+  20 ps); against its own PULSE clocks (15 ps linear edges) at 0.5 ps and tt every delay moved by +0.18 to
+  +0.27 ps and no step by more than 0.045 ps (max_step_ps 2.805 -> 2.764); CPU alike (361 against 367 s).
+  Fix, model walk: the four slicers on ck and ckb (92 of the walk's 236 transistors) became capacitors of the
+  charge a slicer's clock pin draws up to the vdd/2 crossing, over that swing, measured at the corner in a short
+  side run (_slicer_clock_load: 0.78 fF for the data and the error slicer at tt, 0.67 fF at ss); the full-swing
+  charge (0.98 fF at tt) put every edge 0.28 ps late. With the pins as capacitors at the old 1 ps cap no delay
+  moved by more than 0.029 ps and no step by more than 0.019 ps against the slicers (tt). Then KLU (equal to
+  0.001 ps) and a 1.5 ps cap: at 2 ps the steps at ff scattered by up to 0.13 ps against the old walk, at 1.5 ps
+  by 0.06. Against the old walk (ck and ckb), largest change of any step / range of the delays' change: tt
+  0.067 ps / +0.08..+0.18 ps, ff 0.062 / +0.10..+0.17, ss 0.026 / +0.04..+0.07 but for one code (below). CPU
+  60.5 / 60.4 / 43.0 s at tt / ss / ff (pi_delays by hand; 61.6 s on a second tt run).
+  Not fixed, found on the way: at ss two periods a code do not settle. Against a walk of six periods a code
+  (pi_delays hold=6, hold_flip=6, 2 ps cap, ss) the old walk reads the delays -1.97 to +1.39 ps off and the steps up to
+  0.89 ps off (the new one alike: -1.91..+1.45 ps, 0.90 ps), smoothly over each quadrant (a slow node lags the
+  walk) and most at the steps beside a flip; 3 periods a code (4 at a flip) halve it (-0.96..+0.76 ps, steps
+  0.46 ps) at 53 CPU-s (2 ps cap). Changing the codes on a schedule that follows the delay (T/64 a code, so that
+  every code's edge is measured at one age) did not help (steps 1.06 ps off). Besides, one code a walk is
+  measured a period later than its neighbour (where the delay passes the change's phase the measured edge's age
+  jumps from 250 to 125 ps); at ss code 35's edge fell 0.04 ps inside that window in the old walk and 0.01 ps
+  outside it in the new, so that code's delay moved by 0.69 ps and its two steps by 0.76 and 0.75 ps between them.
+- **Bench pi loads ck with 3 fF a slicer clock input; the slicer's pin draws 0.78 fF up to vdd/2 (0.98 fF over the
+  full swing) at tt** (_slicer_clock_load, 2026-12-20). Not changed: bench pi has only pi and bias among its cells,
+  and its figures stay comparable with the runs before; the model's walk takes the measured pins.
 - **The interpolator cost half a lane's devices' worth of evaluation for a static job.** 235 transistors, 192 of
   them in the 16 mixer cells (a th inverter, four gate switches, two tails and a pair of pairs per cell), every one
   evaluated at every time step of a lane transient. Fix: one I pair and one Q pair shared by all cells, and each
@@ -589,6 +962,10 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
 
 ### Crossed corners
 
+- The interpolator with doubled wire loads (bench pi after design review R7's cut, 2026-12-20 17:36 to 17:40 UTC):
+  steps 1.621..2.732 ps at ss_cold and 1.467..2.591 ps at ff_hot_lowv, monotonic, no miss; with doubled wires the
+  worst stays at the locked ss corner, 1.218..3.653 ps (against the 4 ps of pi_step_2x; duty within 2.43 %, skew
+  3.56 ps). Crossed corners (the interpolator with doubled wire loads) has the rows.
 - Nothing of rx_term, ctle_stage, gain_buf, pi or bias missed at the four crossings (ss cold, ff hot at the low
   supply, R and C +15 % with ff devices at 0.735 V and 0 C, R and C -15 % with ss devices at 0.665 V and 100 C);
   doc/crossed_corners.md has the table. The interpolator's worst step of all seven conditions is at the locked ss

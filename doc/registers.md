@@ -42,7 +42,7 @@ sgn = 0 raises the slicer's threshold). "Reset" is the value after rst_n.
 | 0x02 | CMD | WO | - | write 1..4 to start that training step; 0 aborts a running step (cause 8); reads 0 |
 | 0x03 | STATUS | RO | 0 | [0] busy, [1] done, [2] fail, [6:3] cause, [9:7] step last run, [10] locked (step 4 ended well) |
 | 0x04 | BOOST | RW | 8 | [3:0] boost code (CTLE, both stages) |
-| 0x05 | DLEV | RW | 0 | [5:0] error-slicer threshold code |
+| 0x05 | DLEV | RW | 0 | [7:0] error-slicer threshold code (about 2 mV a code at the slicer input, 0 to about 0.5 V; first-light review F2) |
 | 0x06 | TRIM_D0 | RW | 0 | [7:0] trim of data slicer D0 (even UIs) |
 | 0x07 | TRIM_D1 | RW | 0 | [7:0] data slicer D1 (odd UIs) |
 | 0x08 | TRIM_E0 | RW | 0 | [7:0] error slicer E0 |
@@ -62,13 +62,13 @@ sgn = 0 raises the slicer's threshold). "Reset" is the value after rst_n.
 | 0x16 | WTIME_LO | RO | 0 | word cycles since rst_n, low half; reading it latches the high half for WTIME_HI |
 | 0x17 | WTIME_HI | RO | 0 | the high half latched by the last WTIME_LO read |
 | 0x18 | CAUSES | RO | 0 | the last cause of each step: [3:0] step 1, [7:4] step 2, [11:8] step 3, [15:12] step 4 (a step's nibble clears when it starts) |
-| 0x19 | STEP2_LIM | RW | 0x2044 | step 2's settling limits: [3:0] dlev span (codes), [7:4] dlev floor (codes), [15:8] integral span, units of 4 LSB |
+| 0x19 | STEP2_LIM | RW | 0x20F8 | step 2's settling limits: [3:0] dlev span (codes; 8 at reset, about 16 mV), [7:4] dlev floor (codes; 15 at reset, about 30 mV), [15:8] integral span, units of 4 LSB |
 | 0x3F | ACC_ERR | RO, clears on read | 0 | last access error: 0 none, 1 no such register, 2 write to a read-only register, 3 value out of range, 4 write while busy |
 
 Access errors: a refused write changes nothing (nothing already trained is lost). The checks, in this order: 1 an
 address not in the table (a read of one returns 0 and also sets 1); 2 a read-only register; 4 while a step runs
 (anything but CTRL and CMD 0), PI_CODE or CDR_INT while the loop runs, DLEV while dlev adapts; 3 out of range (CTRL
-above 0x1F, CMD above 4, BOOST above 15, DLEV and PI_CODE above 63, TRIM_* above 255, CDR_CFG above 0xFF or ki
+above 0x1F, CMD above 4, BOOST above 15, DLEV above 255, PI_CODE above 63, TRIM_* above 255, CDR_CFG above 0xFF or ki
 above 10, a time-out of 0, a window of 0 words).
 
 ## Training (steps, time-outs, causes)
@@ -116,5 +116,6 @@ code 0 or 15 reached with the sign unchanged ends the step with cause 5.
 row; an all-zero or all-one word counts as errors (second review, case 2).
 
 Budget at the defaults (the specification's 5 us from reset release is 2,500 word cycles): step 1 108 words; step 2
-the loop's pull-in (up to 32 codes at one code a word) and dlev's (one code a 4-word window) plus one 192-word
+the loop's pull-in (up to 32 codes at one code a word) and dlev's (one code a 4-word window: about 150 codes to
+the main cursor at boost 8, 600 words) plus one 192-word
 window; step 3 up to 8 steps of 48 words; step 4 256 words; each register access 20 words.

@@ -10,7 +10,7 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 |---|---|---|---|
 | R1 calibration switch cannot silence a transmitting neighbour | `blocks/rx_term.sp`: series transmission gates; `cal` opens them and ties the CTLE inputs to vcm; offset_cal reports "input not quiet" (cause 2) | bench offset's leakage run: PRBS7 through the channel with cal high, 0.009 mVpp at the CTLE input and 0.40 mVpp at the slicer inputs (tt, by hand); bench model: 32 C bring-ups a corner with the transmitter sending through step 1, worst trim residual 1.88 / 2.08 / 1.54 mV at tt / ss / ff (`model_trim_residual_mv`, by hand); cocotb bring-ups on the model (bench rtl) | shown |
 | R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs, only the Cs bank switches | bench offset: the chain's DC offset at each of the 16 codes (it moves by 0.0000 mV), trimmed residual the worst over codes, samples and slicers (2.00 / 2.25 / 1.75 mV at tt / ss / ff, 100 samples; CI run of commit 4c63f9b) | shown |
-| R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0 and the transmitter's start shifted by 0, 2, 4, 6 UI: every e byte equal to its d byte, no d error (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | the e-equals-d checks shown; only three of the chain's four states were reached (dynamic divider start), listed as a miss (`fault/R3`) |
+| R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0, each with both div2 held in one of the chain's four states by bench-only switches on m, s and sb until the interpolator's clocks run (released mid-way through a low half of ck): every e byte equal to its d byte, no d error, and four different byte boundaries (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | met: boundaries 3, 7, 1, 5; 0 e bytes differing, 0 d errors in 5 bytes a run (pytest at tt, 2026-12-20, 711 CPU-s) |
 | R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (CI run of commit 4c63f9b: 0 errors in 1016 bits at tt, ss and ff; height 0.06 / 6.98 / 1.15 %, margin 17.21 / 41.92 / 6.95 % at tt / ss / ff; the ff run was a retry that sign-off voided) | the closed loop shown; agree_margin not met at ss (pending) |
 | R5 16 monotonic boost codes; code 8 the middle; an end to the search | one 1:2:4:8 Cs bank on boost[3:0] in each stage; boost_search saturates and reports cause 5 | bench ctle (peaking at all 16 codes, smallest step, every corner) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
 | R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm with 0.3 UIpp at 4 MHz: code 12.4 / 13.4 / 13.6 pp after lock, smallest margin 0.383 / 0.340 / 0.348 UI at tt / ss / ff (by hand); row `jtol` | shown |
@@ -24,9 +24,9 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | Case 3 retraining trims the old dlev into the error slicers | `rtl/train_seq.sv`: dlev forced to 0 and dlev_adapt held through step 1 | cocotb `train_twice`: identical trims both times | shown |
 | Case 4 lock time leaves out register accesses | each model register access advances 20 word cycles (`T_ACCESS_NS` 40 ns at the lowest hclk, 100 MHz; the RTL's longest access 30 ns) | bench model's bring-ups; cocotb bring-ups print the RTL's lock time beside the model's (tt: 2.27 us in the RTL, 2.36 us in the model, by hand) | shown |
 | F1 deserialiser first stage timed by inverter delays | `blocks/retime_latch.sp` on each even slicer's output (transparent while ck is low); dynamic deser_1to2 on both clock phases | chain run `benches/deser_chain.py` at tt, ss, ff and wire_scale 1, 2: every byte right, first-stage margins 28.0 to 45.5 ps setup and 56.9 to 61.0 ps hold (by hand); in CI at ss with doubled wires (`tests/test_deser_chain.py`) | shown |
-| F2 the error threshold cannot reach the main cursor | error slicers' threshold pair referred 2:1 (nth = 8); vmid from a replica of the buffer's output common mode | bench thresh by hand (sign-off does not run it: no row uses it), through an error slicer: range 0 to 488 / 524 / 441 mV, LSB 7.7 / 8.3 / 7.0 mV at tt / ss / ff | range met; the LSB (at most 1 % of the main cursor, about 2.7 mV) is not: six bits (`fault/F2`) |
+| F2 the error threshold cannot reach the main cursor | error slicers' threshold pair referred 2:1 (nth = 8); vmid from a replica of the buffer's output common mode; 8-bit dlev (thresh_dac two 8-bit R-2R ladders, rx_lane dlev7..dlev0, DLEV [7:0], dlev_adapt, train_seq) | bench thresh by hand at tt / ss / ff (2026-12-20; sign-off does not run it: no row uses it), through an error slicer: range 0 to 492.7 / 529.4 / 445.2 mV, mean step 1.93 / 2.08 / 1.75 mV, at most 2.22 / 2.40 / 1.95 mV over the main cursor's span (266 to 353 mV), monotonic at all three | shown by hand; not yet in CI |
 | F3 the trim DAC starves the slicer's precharge | the trim is a voltage on a third pair in the slicer; no trim current reaches the slicer | bench offset's trim curve (above, R11) and `benches/trim_dac_char.sp` (0 decision errors at +-384 mV at code 127, every corner) | shown |
 | F4 the lane bench stops at ss | the interpolator's delays from one transient walking the codes, edges found by time (`model/blockruns.py`) | the lane at ss in the CI run of commit 4c63f9b (1016 bits, 0 errors) | shown |
 | F5 the lane run was first light's | the closed-loop run at +freq_offset_ppm from the model's trained state; marginal captures are errors; e against d printed | bench lane in the CI run of commit 4c63f9b: 0 errors in 1016 bits at tt, ss, ss with doubled wires, and ff (retry); no marginal capture; e = 1 where d = 0 never | shown |
-| F6 the lane bench's windows were fixed for one channel | tail, eye and energy windows from the latency and channel delay measured in the run; `--channel FILE` | the lane on `tests/cases/channel_long.sp` (6.7 ns) | built, not yet run (`fault/F6`) |
+| F6 the lane bench's windows were fixed for one channel | tail, eye and energy windows from the latency and channel delay measured in the run; `--channel FILE`; the model stage's front-end check starts its PRBS part after the lone symbol's window on any channel | `benches/lane.py --corner tt --channel tests/cases/channel_long.sp` by hand (2026-12-20, commit a08d07d with the front-end check's window fix): channel delay 6.74 ns, tail 132 UI with 13.1 UI to spare after the last checked capture, 0 errors in 1016 bits, eye 330 mV x 0.90 UI, energy 0.256 pJ/bit, agree 0.32 % / 5.37 %, 2238 CPU-s | met |
 | F7 the pulse response's DC bin | a 64 ns grid whose DC bin takes H at 1 MHz; checked against a transient symbol through the same front end | bench model prints `model_pulse_check_mv`: 0.80 / 1.38 / 0.36 mV at tt / ss / ff (by hand) | shown |
