@@ -16,8 +16,9 @@ between blocks. Printed (name = number):
   max_step_ps, min_step_ps, codes   the rows pi_step, pi_monotonic, pi_codes
   duty_pct_max_err, skew_ps_max     worst ck duty-cycle error and ck-rise to ckb-fall skew over the codes
   power_mw      mean power of the pi from vdd over the code walk (bench clocks and bias reference not counted)
-  vcm_v, tail_vds_v                 the mixer's input common mode and the I pair's source, the drain of its
-                                    tails, at code 0 (R8)
+  vcm_v, tail_vds_v                 the mixer's input common mode and the I pair's common source at code 0
+                                    (R8; the name is kept: each cell's tail now sits below its steering switch,
+                                    its own drain 0.13 to 0.24 V, blocks/pi.sp)
   devices       transistors in the pi subcircuit, its cells expanded (the lane's cost follows the count, R7)
   cpu_s         CPU seconds of the bench
 Cost (design review R7): a 2 ps step cap (the lane transient's), not 0.5 ps, and KLU (the same figures as the

@@ -24,20 +24,21 @@
 *   measured 0.530 mW tt, 0.444 mW ss, 0.608 mW ff (bench pi on this file, 2026-12-20; the gate-switched cells
 *   before: 0.564 / 0.520 / 0.625 mW: the steered tail stands 0.13..0.24 V below its switch and draws a little less).
 * Devices: 127 transistors (bench pi prints the count; 143 with the gate-switched cells, 235 in the first cut).
-* Steps (bench pi on this file, 64 codes and the wrap, 2026-12-20): tt 1.710..2.586 ps, ss 1.654..2.703 ps,
+* Steps (bench pi on this file, 64 codes and the wrap, 2026-12-20): tt 1.710..2.592 ps, ss 1.654..2.810 ps,
 *   ff 1.205..2.673 ps, monotonic; absolute delay bench I -> ck at code 0: 68.5 ps tt, 88.6 ps ss, 53.4 ps ff.
-*   ck/ckb: duty within 0.57 % (tt), 0.67 % (ss), 0.44 % (ff) of 50 %; ck rise to ckb fall within 0.70 ps (tt),
-*   0.85 ps (ss), 0.60 ps (ff) at every code. Before (gate-switched cells, the same bench on scratch copies,
+*   ck/ckb: duty within 0.57 % (tt), 0.70 % (ss), 0.44 % (ff) of 50 %; ck rise to ckb fall within 0.70 ps (tt),
+*   0.94 ps (ss), 0.60 ps (ff) at every code. Before (gate-switched cells, the same bench on scratch copies,
 *   2026-12-20): tt 1.699..2.776, ss 1.352..3.242, ff 1.223..2.654 ps; duty 0.88 / 1.46 / 0.64 %; skew 1.09 / 2.12 /
-*   0.82 ps. Doubled wire loads (bench pi, tt, wire_scale 2, 2026-12-20): 1.680..2.544 ps, skew 0.71 ps.
+*   0.82 ps. Doubled wire loads (bench pi, tt, wire_scale 2, 2026-12-20): 1.680..2.548 ps, skew 0.71 ps.
 * Code changes (glitch deck, doc/notes.md Interpolator, 2026-12-20; codes 42 <-> 43, 42 -> 38, 38 <-> 46, 38 -> 47,
 *   47 -> 42 at eight update phases over the period): after a +-1 change no ck edge lies outside the span of the
 *   old and new delay by more than 0.22 ps at tt, ss and ff (gate-switched cells: 4.87 ps at ss); after 4 to 9 code
 *   changes 0.95 / 1.00 / 1.56 ps at ss / tt / ff, the converter's AC coupling (Rfp, Ckp) recalling the old phase
 *   (gate-switched cells: a ck pulse lost at ss).
-*   Where sel flips (codes 15/16, 31/32, 47/48, 63/0): +-1 changes up to 1.73 / 3.49 / 0.72 ps at tt / ss / ff
-*   (32 -> 31; gate-switched cells 0.39 / 1.90 / 0.21 ps): the unit enters the freshly flipped pair at once, while
-*   its clock still settles through the input RC and its 104 ps coupling (not mended).
+*   Where sel flips (codes 31 <-> 32, 31 -> 33 at eight phases): +-1 changes 0.38 / 0.75 / 0.35 ps at tt / ss / ff
+*   with cells 0 and 15 delayed (below; gate-switched cells 2.51 ps at ss), 15 -> 16 1.05 ps at one phase (ss);
+*   +-2 across a flip, th unchanged, 0.95 / 1.40 / 0.58 ps: the flipped clock settles through the input RC and its
+*   104 ps coupling (not mended).
 * Sized at: tt (and checked at ss, ff). Operating points quoted below: own op and transient probes of this
 * netlist at tt (ss, ff where given).
 *
@@ -134,8 +135,9 @@ CNQN qn on {2.25f*cap_scale}
 * cells 0 and 15 are the ones that move where sel flips (n_q 1 <-> 0 at codes 31/32 and 63/0, 15 <-> 16 at 15/16
 * and 47/48). Entering a pair whose clock was just inverted, a unit saw that clock still settling through the input
 * RC and its 104 ps coupling: 32 -> 31 put the first ck edge 3.49 ps late at ss. 20 kOhm into 2 fF (about 40 ps with
-* the cell's gates) delays their handover past the worst of it: 0.73 ps at ss over eight update phases (glitch
-* deck, codes 31 <-> 32, 31 -> 33, 2026-12-20); 80 ps made the units leave the flipped pair too late (3.03 ps)
+* the cell's gates) delays their handover past the worst of it: 0.38 / 0.75 / 0.35 ps at tt / ss / ff over eight
+* update phases (glitch deck, codes 31 <-> 32, 31 -> 33, 2026-12-20), but 15 -> 16 (leaving) 1.05 ps at one phase
+* at ss; 80 ps made the units leave the flipped pair too late (3.03 ps at ss)
 Rd0 th0 thd0 {20k*res_scale}
 Cd0 thd0 vss {2f*cap_scale}
 X0 si sq thd0 vbn vdd vss pi_cell

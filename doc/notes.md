@@ -697,6 +697,17 @@ Design review R7 (bench cost), 2026-12-20 16:35 to 18:50 UTC, scratch runs in /t
 (eight-bit threshold DAC, the trim DAC and slicer then being reworked). CPU seconds are the bench's own `cpu_s` on
 this machine, shared with other runs (the same deck's CPU time moved by up to 30 % between hours).
 
+- **The offset bench stopped at ss on a slicer still regenerating.** On the slicer with the mended decision memory
+  (18:34 UTC), bench offset at ss exited non-zero: 5 decisions read with q at 0.51 to 0.60 V and qb under 0.04 V
+  (bench offset by hand, ss, 18:58 UTC); with the holding pmos at 2 or 3 fins it still met 2 and 3 such reads (one at
+  q 0.354 V, qb 0.264 V), so the count follows the search, not the size. Cause: the search steps the slicer's input
+  to within a fraction of a millivolt of its threshold, with no noise in a transient, and at ss (regeneration tau
+  5 ps) such a decision is not complete at the bench's read, early in precharge; the lane takes q only at the next
+  clock edge (the retiming latch holds at ck rising, the odd slicers' first deserialiser stage samples on ck4 after
+  it). Fix: a slicer not at CMOS levels at the first read is read again 25 ps later, 10 ps before the next rising
+  edge; one still not at CMOS levels then fails the bench as before, and the count is printed (`late_reads`). Run:
+  bench offset by hand, ss, commit b2b8709 with this change (19:15-19:25 UTC): late_reads = 4, no undecided slicer,
+  trimmed 2.707 mV, untrimmed 102.38 mV, trim range +248.3 / -248.7 mV, LSB 1.67 to 2.26 mV, 595 CPU-s.
 - **R7: the bench cost 983 / 1063 / 1417 CPU-s at tt / ss / ff in CI, three to five times its five CPU-minutes.**
   Cause: device evaluation, 10 us per BSIM-CMG device and Newton iteration at about 44 time points and 3.5 to 4
   iterations a 125 ps clock cycle; the time points are set by the truncation error, not by the 4 ps cap (one sample
@@ -868,26 +879,31 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
   cell is the cause. Tried (ss): the lead's 5 fF on gi, gq (worse), RC on th (worse), 4 or 8 pmos fins (+1 down to
   -2.3 ps, -1 overshoot up); a follower for gq (+1 fixed, vbn tail left). Fix: one tail per cell, its gate
   always at vbn, steered by two switches (si gated by thb, sq by th) and one inverter for thb: five devices a cell
-  (127 in the pi, from 143). A steered tail's current cannot stop or double; only a both-off gap or a switch's gate
-  charge can move the common mode. With 8-fin switches the th edge's charge kicked the common mode by 20 mV (2.1 to 2.8 ps early
-  edges at some phases); 2-fin slvt switches do not. A thb inverter of 8 pmos fins on one rvt nmos fin trips high,
-  so the switches overlap in both directions (2+1 lvt fins left a gap on th 1 -> 0: 46 -> 38 5.8 ps early).
+  (127 in the pi, from 143; two resistors and two caps for cells 0 and 15, below). A steered tail's current
+  cannot stop or double; only a both-off gap or a switch's gate charge can move the common mode. With 8-fin
+  switches the th edge's charge kicked the common mode by 20 mV (2.1 to 2.8 ps early edges at some phases);
+  2-fin slvt switches do not. A thb inverter of 8 pmos fins on one rvt nmos fin trips high, so the switches
+  overlap in both directions (2+1 lvt fins left a gap on th 1 -> 0: 46 -> 38 5.8 ps early).
   After (glitch deck, eight phases): +-1 changes 0.12 / 0.22 / 0.14 ps outside the span at tt / ss / ff (before
   0.31 / 4.87 / 0.23), the same at ss with 3 ps and 30 ps control edges (0.22, 0.21); 4- to 9-code changes 1.00 /
   0.95 / 1.56 ps (before 13.15 / 39.13 / 7.16, the 39 being the lost pulse), no ck pulse lost (rise to rise 108 to
   143 ps).
-  Bench pi on the new file: steps tt 1.710..2.586, ss 1.654..2.703, ff 1.205..2.673 ps (before, the same bench:
-  1.699..2.776, 1.352..3.242, 1.223..2.654); duty 0.57 / 0.67 / 0.44 % (0.88 / 1.46 / 0.64); skew 0.70 / 0.85 /
+  Bench pi on the new file: steps tt 1.710..2.592, ss 1.654..2.810, ff 1.205..2.673 ps (before, the same bench:
+  1.699..2.776, 1.352..3.242, 1.223..2.654); duty 0.57 / 0.70 / 0.44 % (0.88 / 1.46 / 0.64); skew 0.70 / 0.94 /
   0.60 ps (1.09 / 2.12 / 0.82); power 0.530 / 0.444 / 0.608 mW (0.564 / 0.520 / 0.625): the tail stands at
   0.13..0.24 V under its switch (a cascode) and draws a little less. Not mended, outside the cell: (a) on steps of
   4 codes and more the edge after the change overshoots and returns with about 100 ps: the converter's AC coupling
   (Rfp, Ckp) recalls the old phase; a scratch copy with Rfp, Rfn at 50 kOhm gave 0.33 ps worst at ff (from 1.56).
   (b) Where sel flips (codes 15/16, 31/32, 47/48, 63/0 with their +-1 and +-2 neighbours, one phase each; glitch
-  deck): +-1 changes 1.73 / 3.49 / 0.72 ps at tt / ss / ff, worse than the gate-switched cells' 0.39 / 1.90 / 0.21
-  (32 -> 31: the unit now enters the Q pair at once, while its flipped clock still settles through the input RC and
-  the 104 ps coupling; the old cell's slow gq hid part of it); +-2 changes across a flip, where th does not move
-  and one unit sits on the flipped pair, 0.84 / 1.23 / 0.51 ps (before 0.93 / 1.71 / 0.56). Not mended: the
-  polarity swap sits ahead of the input RC (R8).
+  deck): the steered cells made +-1 changes worse, 1.73 / 3.49 / 0.72 ps at tt / ss / ff against the gate-switched
+  cells' 0.39 / 1.90 / 0.21 (32 -> 31: the unit enters the Q pair at once, while its just inverted clock still
+  settles through the input RC and the 104 ps coupling; the old cell's slow gq hid part of it). Mended in part:
+  cells 0 and 15, the only ones that move where sel flips, take th through 20 kOhm into 2 fF (about 40 ps): over
+  eight phases at 31 <-> 32 (and 31 -> 33) +-1 changes 0.38 / 0.75 / 0.35 ps (ss before: 2.51 gate-switched, 3.49
+  undelayed); 80 ps made it 3.03 ps (ss), the unit leaving the flipped pair too late, and at 40 ps 15 -> 16 still
+  reads 1.05 ps at one phase (ss). Not mended: +-2 changes across a flip, where th does not move and one unit sits
+  on the flipped pair, 0.95 / 1.40 / 0.58 ps (eight phases; gate-switched 2.25 ps at ss): the polarity swap sits
+  ahead of the input RC (R8).
 - **Bench pi and the model's interpolator walk cost too much CPU for CI (design review R7).** Bench pi took 356 to
   381 CPU-s a run (CI run of commit 4c63f9b; 367 s at tt by hand), six runs at sign-off; the walk in the model's
   block runs (model/blockruns.py pi_delays) 125 to 176 CPU-s a corner (141 s tt, 149 s ss, 116 s ff by hand).

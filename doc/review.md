@@ -18,7 +18,7 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (143 devices now) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom | shown |
 | R9 register port in the recovered clock's domain | `rtl/regs.sv`: hclk port, two-phase toggle handshake through two-flop synchronisers | cocotb `hclk_async` (123.457 MHz hclk, 200 write / read-backs, 0 wrong, then a bring-up) | shown |
 | R10 AC coupling starts charged | the bench transmitter starts in electrical idle | every lane run: idle, then the settling preamble | shown |
-| R11 trim resolution | `blocks/trim_dac.sp`: signed 8-bit voltage DAC into the slicer's trim pair | bench offset: trim step per code over the whole range, both signs: largest 2.30 / 2.61 / 2.07 mV, range +-177 / +-190 / +-155 mV at tt / ss / ff (by hand) | step met; range at ff short of +-5 sigma (`fault/R11`) |
+| R11 trim resolution | `blocks/trim_dac.sp`: signed 8-bit DAC, a pmos pair moving a constant current between two sinks under 20 kOhm loads, driven by binary resistors from the bits (19 devices), into the slicer's trim pair | bench offset: trim step per code over the whole range, both signs, through the slicer: LSB 1.96 to 2.50 / 1.67 to 2.26 / 1.88 to 2.56 mV, range +288 / -289, +248 / -249, +292 / -294 mV at tt / ss / ff (by hand, 2026-12-20: tt and ff 18:36-18:48 UTC on the tree of 18:34, ss 19:15 UTC on commit b2b8709), against +-5 sigma of the untrimmed offset (sigma about 36 mV: +-182 mV); supply 30.8 to 40.1 uW over every code (budget 50; benches/trim_dac_char.sp) | met |
 | Case 1 the running MM loop hides the boost search's sign change | `rtl/boost_search.sv` and `rtl/mm_pd.sv`: a fixed bias on the vote during step 3 (CDR_CFG) | cocotb `low_loss_channel`: the search stops at code 1 | shown |
 | Case 2 a dead input passes training | `rtl/prbs_check.sv`: all-zero or all-one words count as errors; step 2 needs a minimum of valid error samples | cocotb `silent_input`: step 2 ends with cause 4, step 4 times out; the planted fault `tests/faults/checker_flat_words.patch` turns `rtl_failures` to 2 | shown |
 | Case 3 retraining trims the old dlev into the error slicers | `rtl/train_seq.sv`: dlev forced to 0 and dlev_adapt held through step 1 | cocotb `train_twice`: identical trims both times | shown |
