@@ -56,7 +56,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from spice import ROOT, Setup, SimFailed, crossings, cpu_seconds, read_raw  # noqa: E402
 import transmitter  # noqa: E402
-from model.blockruns import clock_sources  # noqa: E402  (the bench's quadrature clocks, as the lane's)
+from model.blockruns import bias_vbn, clock_sources  # noqa: E402  (the bench's quadrature clocks, as the lane's)
 
 IDLE_UI = 16        # electrical idle before the first bit
 RUN_UI = 168        # PRBS7 bits sent: from rest the interpolator's clocks start late (first clk2g falling edge at
@@ -66,6 +66,10 @@ MIN_BYTES = 4       # fewer checked bytes than this: the run proves nothing, the
 SETTLE_S = 5.0e-9   # no byte captured before this is checked: from rest the front end and the slicers settle in
                     # about 4.7 ns (ff: the clocks run from 3.2 ns on, the bytes are right from 4.73 ns, 2026-12-20)
 STEP_CAP = "2p"     # largest time step: total_ns within 4 ps of a 1 ps run at tt (doc/notes/deser.md)
+# at ff the 2 ps cap stopped with "timestep too small" at the bias node iref (6.2 ns in the CI run of commit 429bbdb;
+# 7.07 ns with the bias started at its operating point, with or without KLU): ff runs at 1 ps, which runs through
+# (bench latency by hand at ff, 2026-12-20 20:05 UTC; doc/notes.md)
+STEP_CAP_BY_CORNER = {"ff": "1p"}
 BOOST = 8           # the middle boost code
 PI_CODE = 0
 CLOCK_START = 20e-12
@@ -149,10 +153,16 @@ def transient(setup, cm, shift, name, reuse=False):
     stop = IDLE_UI * ui + RUN_UI * ui
     saved = " ".join(["v(padp)", "v(padn)", "v(sp)", "v(sn)", "v(ck)", "v(ckb)", "v(clk2g)"] +
                      [f"v(d{k})" for k in range(8)])
+    # the bias starts at its operating point, as in the lane bench: from rest its 200 fF filter charges on the
+    # 20 uA for about 6 ns, and at ff the run stopped at 6.2 ns with "timestep too small" at iref (CI run of
+    # commit 429bbdb; doc/notes.md)
+    vbn = bias_vbn(setup)
     body = ["Vdd vdd 0 pwl(0 0 100p {vdd})", "Iref vdd iref 20u",
             transmitter.sources(bits, ui, start, p, cm=cm), "Rpadp txp padp 0.001", "Rpadn txn padn 0.001",
-            clock_sources(p), receive_path(), ".options method=gear", ".control", "set filetype=binary",
-            f"save {saved}", f"tran 0.5p {stop:.6e} 0 {STEP_CAP} uic", f"write {name}.raw {saved}",
+            clock_sources(p), receive_path(), f".ic v(iref)={vbn:.4f} v(vbn)={vbn:.4f}", ".options method=gear",
+            ".control", "set filetype=binary",
+            f"save {saved}", f"tran 0.5p {stop:.6e} 0 {STEP_CAP_BY_CORNER.get(setup.corner, STEP_CAP)} uic",
+            f"write {name}.raw {saved}",
             "echo dabrel_end_of_run", ".endc"]
     level = (ROOT / "blocks" / "deser_1to8.sp").read_text()  # the one level it needs (rx_lane is not instantiated)
     if not reuse:

@@ -301,6 +301,13 @@ Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, on
 Newest first. Runs: `benches/deser_chain.py` (chain run) and `benches/latency.py` (bench latency), by hand in a
 scratch run folder, 2026-12-20, on this session's tree.
 
+- **The latency bench stopped at ff after the bench's sources and the leaves changed.** In the CI run of commit
+  429bbdb bench latency at ff stopped at 6.2 ns with "timestep too small ... trouble with node iref" (2 ps cap; the
+  same bench at ff with doubled wires, and at tt and ss, ran). With the bias started at its operating point (as the
+  lane bench does) it stopped at 7.07 ns at the same node, with or without KLU (by hand, ff, 20:00-20:05 UTC). Cause
+  not found: the node is the bias diode's own, a few fF behind 2 kOhm from vbn, and the leaves on vbn changed that
+  day (the interpolator's tails now sit on vbn for good, the slicer took two dummies). Fix: at ff the bench runs at
+  a 1 ps cap (its first run went through: by hand, ff, 20:05-20:08 UTC); tt and ss keep 2 ps.
 - **R3: the divider chain's four states, forced by switches; m and s alone were not enough.** The R3 test
   (`tests/test_divider_states.py`) now holds the chain from t = 0 with bench-only `sw` switches (100 ohm) from each
   div2's state nodes to a rail, and opens them at 5.47 ns. That is mid-way through a low half of ck, 1.3 ns after the
