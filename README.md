@@ -43,8 +43,10 @@ a deviation from the architecture's port list, recorded in `doc/interfaces.md`).
 ## Results
 
 Each figure names the run that made it. "CI" is the clean-clone run of `.ci/run` on commit 429bbdb (2026-12-20):
-`signoff run signoff/dabrel.toml`, every bench at every corner its rows name; "by hand" is the bench run alone on
-this session's tree. Limits are the specification's; a row not met is in `signoff/pending`.
+`signoff run signoff/dabrel.toml`, every bench at every corner its rows name; the clean-clone run on commit 3421a09
+(the same circuits and benches but the latency bench's cap at ff and the R3 test's listing) printed the same figures
+for every row, and the ff latency. "By hand" is the bench run alone on this session's tree. Limits are the
+specification's; a row not met is in `signoff/pending`.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -57,7 +59,7 @@ this session's tree. Limits are the specification's; a row not met is in `signof
 | offset_trimmed, offset_samples (T) | <= 8 mV; >= 100 | 4.67 mV worst (ff; tt 4.11, ss 2.71); 100 samples a corner | CI, bench offset | met |
 | offset_untrimmed (printed) | - | 104.85 mV worst (ff) | CI, bench offset | printed |
 | pi_step, pi_monotonic, pi_codes (T) | <= 4 ps; >= 0; 64 | 2.81 ps worst (ss); 1.21 ps smallest (ff); 64 | CI, bench pi, every corner | met |
-| latency: pad to registered word (T + RTL) | <= 10 ns | 2.72 ns worst at tt and ss (0.96 ns pad to capture at tt + 3.5 clk2g cycles); ff: @FFLAT@ | CI, bench latency; ff @FFRUN@ | met |
+| latency: pad to registered word (T + RTL) | <= 10 ns | 2.72 ns worst at tt and ss (0.96 ns pad to capture at tt + 3.5 clk2g cycles); ff 2.69 ns at a 1 ps cap | CI, bench latency (ff: the CI run of commit 3421a09) | met |
 | energy at tt (T) | <= 1.0 pJ/bit | 0.261 pJ/bit | CI, bench lane, tt | met |
 | lock_time, lock_runs (M, C code) | <= 5 us; >= 32 | 3.30 us worst (ss; tt 2.79, ff 2.72), 32 of 32 runs locked at each corner | CI, bench model | met |
 | agree_height: model against transistors | <= 20 % | 0.12 % tt, 1.99 % ss, 0.47 % ff | CI, bench lane | met |
@@ -65,7 +67,7 @@ this session's tree. Limits are the specification's; a row not met is in `signof
 | rtl_failures | 0 | 0 of 14 cases | CI, bench rtl | met |
 | capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | the flow is not built | - | pending |
 | jtol (stretch, M) | >= 0.3 UIpp | 1.42 UIpp worst (tt; ss 1.50, ff 1.47), RJ 0.01 UI rms and noise 1 mV rms assumed | CI, bench model | met |
-| eye_height_2x, eye_width_2x (stretch) | >= 60 mVppd, >= 0.40 UI | @EYE2X@ | CI, bench lane, ss, wire_scale 2 | @EYE2XST@ |
+| eye_height_2x, eye_width_2x (stretch) | >= 60 mVppd, >= 0.40 UI | 334.2 mVppd x 0.884 UI at ss, 0 errors in 1016 bits | CI, bench lane, ss, wire_scale 2 | met |
 | pi_step_2x, latency_2x (stretch) | <= 4 ps; <= 10 ns | 3.05 ps (ss); 2.74 ns (ss) | CI, benches pi and latency, wire_scale 2 | met |
 
 The same CI run stopped on two things, mended since: the latency bench at ff ("timestep too small" at the bias node
@@ -73,7 +75,11 @@ iref at 6.2 ns: its run now starts the bias at its operating point, as the lane'
 choice (a listed miss, `signoff/pending`). Cost in that run: 699 transistors in the lane; 1.21 / 1.18 / 1.28 CPU-s
 a UI all in at tt / ss / ff with the machine shared by the whole run (1.06 to 1.13 by hand), against 1.71 / 1.69 /
 2.69 in the CI run of commit 4c63f9b; design review R7's 1 CPU-s a UI is not yet met (`signoff/pending`). The
-whole run's CPU: @CPU@.
+whole run's CPU in the CI run of commit 3421a09: 170.4 CPU-minutes over the sign-off benches
+(`tools/cpu_report.py`; lane 1.19 / 1.15 / 1.21 CPU-s a UI at tt / ss / ff, 1.01 at ss with doubled wires), plus
+the pytest suite's transistor runs (the R3 test 716 CPU-s, the chain run about 130). That whole `.ci/run` (commit
+3421a09, clean clone, this 8-core machine) ended SIGNOFF OPEN with exit 0, the three planted faults caught, in 43
+minutes of wall time and 197.7 CPU-minutes of user time (bash's `time`), inside the 200 but with little to spare.
 
 Design-review runs: `doc/review.md` names the test or run for each finding R1 to R11, the second review's cases 1
 to 4 (`doc/design_review.rst`) and the first-light review's F1 to F7, and where each stands. Design failures met,
