@@ -1,8 +1,8 @@
 * rx_lane: the Dabrel receive lane, pad to bytes (a level: it instantiates leaves only; architecture section 1).
 * padp/padn -> rx_term -> ctle_stage x2 -> gain_buf -> slicers D0, D1 (data, thp = thn = vmid) and E0, E1
 * (error, threshold +dlev, referred 2:1 by their threshold pair) -> a retiming latch on each even slicer (first-light
-* review F1) -> two deser_1to8 trees -> d[7:0], e[7:0], launched on clk2g rising. 775 transistors in all (bench lane's
-* device count at tt, 2026-12-20).
+* review F1) -> two deser_1to8 trees -> d[7:0], e[7:0], launched on clk2g rising. 699 transistors in all (bench lane's
+* device count in the CI run of commit 429bbdb, 2026-12-20).
 * The interpolator makes ck/ckb from the bench's I/Q clocks; ONE div2 chain (ck -> ck4 -> clk2g) clocks both
 * trees, so d[k] and e[k] always hold the same UI (design review R3).
 * Ports (doc/interfaces.md): padp padn cki ckib ckq ckqb iref cal boost[3:0] dlev[7:0] trim_d0[7:0] trim_d1[7:0]
