@@ -65,7 +65,7 @@ RUN_UI = 168        # PRBS7 bits sent: from rest the interpolator's clocks start
 MIN_BYTES = 4       # fewer checked bytes than this: the run proves nothing, the bench fails
 SETTLE_S = 5.0e-9   # no byte captured before this is checked: from rest the front end and the slicers settle in
                     # about 4.7 ns (ff: the clocks run from 3.2 ns on, the bytes are right from 4.73 ns, 2026-12-20)
-STEP_CAP = "2p"     # largest time step: total_ns within 4 ps of a 1 ps run at tt (doc/notes/deser.md)
+STEP_CAP = "2p"     # largest time step: total_ns within 4 ps of a 1 ps run at tt (doc/notes.md)
 # at ff the 2 ps cap stopped with "timestep too small" at the bias node iref (6.2 ns in the CI run of commit 429bbdb;
 # 7.07 ns with the bias started at its operating point, with or without KLU): ff runs at 1 ps, which runs through
 # (bench latency by hand at ff, 2026-12-20 20:05 UTC; doc/notes.md)

@@ -192,8 +192,9 @@ class LaneModel:
 
     def sample_times(self, code):
         """Effective sampling instants of the next word's 32 bits (even on ck, odd on ckb), before random jitter.
-        `code` is the logic's code after the last word; it reaches the clocks loop_delay UI into this word (at once
-        on the first call: the start state)."""
+        `code` is the logic's code after the last word; it reaches the clocks loop_delay UI after this word's first
+        bit, which may fall in a later word (44 UI: the next word's bit 12), and at once on the first call (the start
+        state)."""
         first = 32 * self.w
         if self.u is None or not self.loop_delay:
             self._advance_code(code)

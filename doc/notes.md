@@ -301,6 +301,15 @@ Runs named here were made by hand in /tmp/dabrel/lane (one ngspice at a time, on
 Newest first. Runs: `benches/deser_chain.py` (chain run) and `benches/latency.py` (bench latency), by hand in a
 scratch run folder, 2026-12-20, on this session's tree.
 
+- **The R3 test's sampling phase fell on the data's transitions in CI.** In the CI runs of commits 429bbdb and
+  3421a09 the four forced states gave four byte boundaries (3, 6, 1, 4) and every e byte equalled its d byte, but
+  every state read 10 to 12 d errors in 40 bits (code 58; by hand at about 17:20 UTC, before the interpolator's and
+  slicer's changes, code 22 and 0 errors). Cause, as far as found: the test takes its phase from the peak-distortion
+  best phase of the no-channel pulse at boost 0, which is a doublet there (pre-cursor -11.3 mV against a 15.1 mV
+  main cursor, opening 0.8 mV; scratch run, tt): its best phase sat 12 ps into the UI, on the transitions the
+  transient shows at the slicer inputs (10 to 16 ps), while the interpolator's delay at code 58 matched its walk
+  within 0.3 ps. Not mended: the test is a listed miss (xfail; signoff/pending fault/R3); a phase taken from the
+  transient's own transitions, or the project's channel in the run, are the ways left open.
 - **The latency bench stopped at ff after the bench's sources and the leaves changed.** In the CI run of commit
   429bbdb bench latency at ff stopped at 6.2 ns with "timestep too small ... trouble with node iref" (2 ps cap; the
   same bench at ff with doubled wires, and at tt and ss, ran). With the bias started at its operating point (as the
