@@ -113,6 +113,23 @@ Cw6 d4b vss {wire_cap*wire_scale*cap_scale}
 Cw7 d5b vss {wire_cap*wire_scale*cap_scale}
 Cw8 d6b vss {wire_cap*wire_scale*cap_scale}
 Cw9 d7b vss {wire_cap*wire_scale*cap_scale}
+* the legs' nodes, joined here between a leg and its ladder (tests/test_wire_loads.py found them unloaded)
+Cw10 sp0 vss {wire_cap*wire_scale*cap_scale}
+Cw11 sp1 vss {wire_cap*wire_scale*cap_scale}
+Cw12 sp2 vss {wire_cap*wire_scale*cap_scale}
+Cw13 sp3 vss {wire_cap*wire_scale*cap_scale}
+Cw14 sp4 vss {wire_cap*wire_scale*cap_scale}
+Cw15 sp5 vss {wire_cap*wire_scale*cap_scale}
+Cw16 sp6 vss {wire_cap*wire_scale*cap_scale}
+Cw17 sp7 vss {wire_cap*wire_scale*cap_scale}
+Cw18 sn0 vss {wire_cap*wire_scale*cap_scale}
+Cw19 sn1 vss {wire_cap*wire_scale*cap_scale}
+Cw20 sn2 vss {wire_cap*wire_scale*cap_scale}
+Cw21 sn3 vss {wire_cap*wire_scale*cap_scale}
+Cw22 sn4 vss {wire_cap*wire_scale*cap_scale}
+Cw23 sn5 vss {wire_cap*wire_scale*cap_scale}
+Cw24 sn6 vss {wire_cap*wire_scale*cap_scale}
+Cw25 sn7 vss {wire_cap*wire_scale*cap_scale}
 .ends thresh_dac
 
 * thresh_dac_ref -- the gain buffer's output common mode, replicated at 1/18.5 of its current, and vmid +- I x Rb
