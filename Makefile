@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabrel.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup lane model rtl test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh
+.PHONY: setup lane model rtl test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh wire-loads
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -57,3 +57,20 @@ channel-fit:
 plots: setup
 	$(PYTHON) channel/plot.py
 	$(PYTHON) model/plot_training.py
+
+# The layout step's report (doc/wire_loads.md): the lane, interpolator and latency benches at tt, ss and ff with wire
+# loads at 1 and 2 times, the deserialiser's chain run likewise, and the per-group reruns of the block benches at ss
+# (benches/wire_blame.py); about 4 CPU-hours, WL_JOBS runs at a time. The report and doc/plots/eye_ss_2x.png are
+# written by tools/wire_loads_report.py from these runs.
+WL := build/wire_loads
+WL_JOBS ?= 6
+wire-loads: setup
+	mkdir -p $(WL)/deser
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- blocks benches model rtl || echo ' with local changes'), started $$(date -u '+%Y-%m-%d %H:%M UTC')" > $(WL)/run.txt
+	$(SIGNOFF) sim $(CONFIG) lane pi latency --corner tt,ss,ff --at wire_scale=1,2 -j $(WL_JOBS) --out $(WL)/signoff
+	printf '%s\n' tt_ws1 tt_ws2 ss_ws1 ss_ws2 ff_ws1 ff_ws2 | xargs -P $(WL_JOBS) -I{} sh -c \
+	  '$(PYTHON) benches/deser_chain.py --corner $${1%_ws*} --wire-scale $${1#*_ws} --folder $(WL)/deser/$$1 > $(WL)/deser/$$1.log' _ {}
+	$(PYTHON) benches/wire_blame.py --bench pi --corner ss -j $(WL_JOBS) --folder $(WL)/blame_pi_ss > $(WL)/blame_pi_ss.log
+	$(PYTHON) benches/wire_blame.py --bench latency --corner ss -j $(WL_JOBS) --folder $(WL)/blame_latency_ss > $(WL)/blame_latency_ss.log
+	$(PYTHON) benches/wire_blame.py --bench deser --corner ss -j $(WL_JOBS) --folder $(WL)/blame_deser_ss > $(WL)/blame_deser_ss.log
+	$(PYTHON) tools/wire_loads_report.py --runs $(WL)

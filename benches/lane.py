@@ -555,7 +555,8 @@ def main():
 
     png = setup.folder / "eye.png"
     plot_eye(png, (t, v), start, ui_tx, tau, indices,
-             f"bench lane, {setup.corner}, {datetime.date.today()}: +{ppm:g} ppm, CDR closed, boost {state['boost']},\n"
+             f"bench lane, {setup.corner}" + (f", wire_scale {p['wire_scale']:g}" if p.get("wire_scale", 1) != 1 else "")
+             + f", {datetime.date.today()}: +{ppm:g} ppm, CDR closed, boost {state['boost']},\n"
              f"{len(indices)} bits, eye {1e3 * height:.0f} mV x {width:.2f} UI, errors {errors}", traj)
     if args.plot:
         Path(args.plot).write_bytes(png.read_bytes())

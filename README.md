@@ -87,6 +87,31 @@ with cause and fix: `doc/notes.md`. The crossed corners (ss cold, ff hot at the 
 transistors): `doc/crossed_corners.md`. Plots: `doc/plots/` (channel loss; eyes at tt, ss and ff with the code trajectory, written by bench
 lane in the CI run of commit 429bbdb; the training trace under the C code on the model and on the RTL).
 
+## Doubled wire loads
+
+On ASAP7 nothing analog is drawn: the layout step is every net's wire load doubled (`wire_scale = 2`); a test
+(`tests/test_wire_loads.py`, in CI) holds that every net in `blocks/` carries the scaled load. All figures below
+are from one set of runs on commit 70bb665 (`signoff sim` of benches lane, pi and latency at tt, ss and ff and
+wire_scale 1 and 2; the deserialiser's chain run; 2026-12-20), written out with the per-block attribution in
+`doc/wire_loads.md` by `make wire-loads`. x1 / x2: wire_scale 1 / 2.
+
+| Figure | tt x1 / x2 | ss x1 / x2 | ff x1 / x2 |
+|---|---|---|---|
+| eye at the slicer inputs, mVppd x UI (closed loop, 1016 bits, 0 errors each) | 330.9 x 0.900 / 331.7 x 0.900 | 332.7 x 0.884 / 334.2 x 0.884 | 290.2 x 0.908 / 290.5 x 0.908 |
+| interpolator largest / smallest step, ps | 2.592, 1.710 / 2.548, 1.680 | 2.810, 1.654 / 3.049, 1.570 | 2.673, 1.205 / 2.640, 1.209 |
+| interpolator delay at code 0, ps | 68.48 / 72.15 | 88.60 / 95.03 | 53.36 / 55.61 |
+| latency pad to registered word, ns (analog + 3.5 clk2g cycles) | 2.704 / 2.714 | 2.723 / 2.740 | 2.693 / 2.699 |
+| energy, pJ/bit | 0.2610 / 0.2629 | 0.2346 / 0.2365 | 0.2869 / 0.2888 |
+| deserialiser first stage, setup / hold margin, ps (review F1) | 42.1, 59.6 / 37.8, 59.6 | 35.8, 57.1 / 28.2, 56.9 | 45.7, 60.7 / 43.6, 61.0 |
+| model against transistors, height / sampling margin, % | 0.12, 13.63 / 0.07, 8.68 | 1.99, 22.38 / 1.67, 4.61 | 0.47, 14.90 / 0.44, 6.38 |
+
+The four stretch rows at doubled wire loads are met. What moves most is the deserialiser's first-stage setup
+margin at ss (-7.6 ps, -21 %) and the interpolator's delay (+6.4 ps at ss, which the CDR absorbs); rerunning the
+block benches with one block's wires doubled at a time puts the interpolator's movement in its output buffers'
+nets (5.45 of 6.43 ps) and the latency's and the divider chain's in div2 (14.8 of 16.8 ps; 7.1 of 7.6 ps), while
+the setup margin is the sum of the deserialiser latches' (-7.0 ps), the slicers' outputs (-5.5) and the nets
+between blocks (-2.0), less div2's later clock (+7.0) (`doc/wire_loads.md`, `doc/notes.md`).
+
 ## Two commands
 
 On a fresh machine with the tools of this workplace (ngspice 45 with d_cosim, Icarus Verilog 13, gcc, the ASAP7 kit
@@ -97,7 +122,8 @@ under `$PDK_ROOT`, `signoff`):
 
 Both install the Python packages first (`requirements.txt`, pinned). `.ci/run` installs what CI needs and runs
 `make test`. Other targets: `make model CORNER=ss` (block runs, model, C bring-ups), `make rtl` (cocotb and the C
-code on the RTL), `make offset|latency|thresh|pi|ctle CORNER=..` (one bench at one corner), `make plots`.
+code on the RTL), `make offset|latency|thresh|pi|ctle CORNER=..` (one bench at one corner), `make plots`, `make wire-loads` (the
+doubled-wire-load report, about 4 CPU-hours).
 
 ## Sign-off
 
@@ -111,8 +137,9 @@ Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 
 `blocks/` transistor leaves and levels · `behav/` behavioural views · `channel/` the channel's fit and netlist ·
 `sizing/` gm/ID and delay tables with their sweep · `benches/` ngspice decks and command benches (lane and model,
-offset, latency, pi, thresh, rtl, the deserialiser's chain run, crossed corners) · `rtl/` the logic · `model/` the
+offset, latency, pi, thresh, rtl, the deserialiser's chain run, crossed corners, the per-block wire-load reruns) · `rtl/` the logic · `model/` the
 bit-by-bit model, block runs, the logic's Python reference, the register map · `sw/` the C training code ·
 `tests/` pytest, `rtl/` (cocotb), `cases/`, `faults/` (deliberate test bugs as patches) · `signoff/`
-configuration, locked limits, pending list · `doc/` interfaces, registers, notes, review table, crossed corners,
+configuration, locked limits, pending list · `tools/` report generators (CPU per bench, the wire-load report, the training plot,
+the register header) · `doc/` interfaces, registers, notes, review table, crossed corners, doubled wire loads,
 plots.

@@ -15,7 +15,7 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | R5 16 monotonic boost codes; code 8 the middle; an end to the search | one 1:2:4:8 Cs bank on boost[3:0] in each stage; boost_search saturates and reports cause 5 | bench ctle (peaking at all 16 codes, smallest step, every corner) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
 | R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm, trained, then 0.3 UIpp at 4 MHz (CI run of commit 429bbdb): code 13.4 / 13.8 / 14.9 pp after lock, smallest margin 0.349 / 0.316 / 0.329 UI at tt / ss / ff; trained under that jitter, 5 / 3 / 5 of 5 bring-ups lock (step 2's integral span, doc/notes.md); row `jtol` | shown |
 | R7 the benches must fit in CI | leaner lane (699 transistors against 1,814 at first light: trim DAC 19 devices, threshold DAC 49, interpolator 127), breakpoint-free bench sources, the bias started at its operating point, 2 ps at every corner, block runs shortened (interpolator walk on capacitor loads, thresholds), offset bench from `.op` plus stepped transients of one sample a deck; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`); CI run of commit 429bbdb: lane 1.21 / 1.18 / 1.28 CPU-s a UI all in at tt / ss / ff (1.71 / 1.69 / 2.69 before), offset 631 to 759 CPU-s a corner, model 239 to 243, pi 83 to 99 a run | lane still over 1 CPU-s a UI, offset over its 300 (`fault/R7`) |
-| R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (143 devices now) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom | shown |
+| R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (143 devices now) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom; at wire_scale 2 the largest step is 2.548 / 3.049 / 2.640 ps at tt / ss / ff (signoff sim on commit 70bb665, `doc/wire_loads.md`) | shown |
 | R9 register port in the recovered clock's domain | `rtl/regs.sv`: hclk port, two-phase toggle handshake through two-flop synchronisers | cocotb `hclk_async` (123.457 MHz hclk, 200 write / read-backs, 0 wrong, then a bring-up) | shown |
 | R10 AC coupling starts charged | the bench transmitter starts in electrical idle | every lane run: idle, then the settling preamble | shown |
 | R11 trim resolution | `blocks/trim_dac.sp`: signed 8-bit DAC, a pmos pair moving a constant current between two sinks under 20 kOhm loads, driven by binary resistors from the bits (19 devices), into the slicer's trim pair | bench offset: trim step per code over the whole range, both signs, through the slicer: LSB 1.96 to 2.50 / 1.67 to 2.26 / 1.88 to 2.56 mV, range +288 / -289, +248 / -249, +292 / -294 mV at tt / ss / ff (by hand, 2026-12-20: tt and ff 18:36-18:48 UTC on the tree of 18:34, ss 19:15 UTC on commit b2b8709), against +-5 sigma of the untrimmed offset (sigma about 36 mV: +-182 mV); supply 30.8 to 40.1 uW over every code (budget 50; benches/trim_dac_char.sp) | met |
@@ -23,7 +23,7 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | Case 2 a dead input passes training | `rtl/prbs_check.sv`: all-zero or all-one words count as errors; step 2 needs a minimum of valid error samples | cocotb `silent_input`: step 2 ends with cause 4, step 4 times out; the planted fault `tests/faults/checker_flat_words.patch` turns `rtl_failures` to 2 | shown |
 | Case 3 retraining trims the old dlev into the error slicers | `rtl/train_seq.sv`: dlev forced to 0 and dlev_adapt held through step 1 | cocotb `train_twice`: identical trims both times | shown |
 | Case 4 lock time leaves out register accesses | each model register access advances 20 word cycles (`T_ACCESS_NS` 40 ns at the lowest hclk, 100 MHz; the RTL's longest access 30 ns) | bench model's bring-ups; cocotb bring-ups print the RTL's lock time beside the model's (tt: 2.27 us in the RTL, 2.36 us in the model, by hand) | shown |
-| F1 deserialiser first stage timed by inverter delays | `blocks/retime_latch.sp` on each even slicer's output (transparent while ck is low); dynamic deser_1to2 on both clock phases | chain run `benches/deser_chain.py` at tt, ss, ff and wire_scale 1, 2: every byte right, first-stage margins 28.0 to 45.5 ps setup and 56.9 to 61.0 ps hold (by hand); in CI at ss with doubled wires (`tests/test_deser_chain.py`) | shown |
+| F1 deserialiser first stage timed by inverter delays | `blocks/retime_latch.sp` on each even slicer's output (transparent while ck is low); dynamic deser_1to2 on both clock phases | chain run `benches/deser_chain.py` at tt, ss, ff and wire_scale 1, 2: every byte right, first-stage margins 28.2 to 45.7 ps setup and 56.9 to 61.0 ps hold (by hand on commit 70bb665, `doc/wire_loads.md`; the least, 28.2 ps, at ss with doubled wires: the latches' and slicers' nets take 12.5 ps of setup, div2's later clock gives 7.0 back); in CI at ss with doubled wires (`tests/test_deser_chain.py`) | shown |
 | F2 the error threshold cannot reach the main cursor | error slicers' threshold pair referred 2:1 (nth = 8); vmid from a replica of the buffer's output common mode; 8-bit dlev (thresh_dac two 8-bit R-2R ladders, rx_lane dlev7..dlev0, DLEV [7:0], dlev_adapt, train_seq) | bench thresh by hand at tt / ss / ff (2026-12-20; sign-off does not run it: no row uses it), through an error slicer: range 0 to 492.7 / 529.4 / 445.2 mV, mean step 1.93 / 2.08 / 1.75 mV, at most 2.22 / 2.40 / 1.95 mV over the main cursor's span (266 to 353 mV), monotonic at all three | shown by hand; not yet in CI |
 | F3 the trim DAC starves the slicer's precharge | the trim is a voltage on a third pair in the slicer; no trim current reaches the slicer | bench offset's trim curve (above, R11) and `benches/trim_dac_char.sp` (0 decision errors at +-384 mV at code 127, every corner) | shown |
 | F4 the lane bench stops at ss | the interpolator's delays from one transient walking the codes, edges found by time (`model/blockruns.py`) | the lane at ss in the CI run of commit 4c63f9b (1016 bits, 0 errors) | shown |
