@@ -43,10 +43,11 @@ a deviation from the architecture's port list, recorded in `doc/interfaces.md`).
 ## Results
 
 Each figure names the run that made it. "CI" is the clean-clone run of `.ci/run` on commit 429bbdb (2026-12-20):
-`signoff run signoff/dabrel.toml`, every bench at every corner its rows name; the clean-clone run on commit 3421a09
-(the same circuits and benches but the latency bench's cap at ff and the R3 test's listing) printed the same figures
-for every row, and the ff latency. "By hand" is the bench run alone on this session's tree. Limits are the
-specification's; a row not met is in `signoff/pending`.
+`signoff run signoff/dabrel.toml`, every bench at every corner its rows name; the clean-clone runs on commits 3421a09
+(the same circuits and benches but the latency bench's cap at ff and the R3 test's listing) and 633c5ff (with the
+threshold DAC's sixteen wire loads of the layout step) printed the same figures for every row, and the ff latency.
+"By hand" is the bench run alone on this session's tree. Limits are the specification's; a row not met is in
+`signoff/pending`.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -66,7 +67,7 @@ specification's; a row not met is in `signoff/pending`.
 | agree_margin: model against transistors | <= 20 % | 13.63 % tt, 22.38 % ss, 14.90 % ff (ss 15.46 % in a run by hand on the tree of 19:05 UTC) | CI, bench lane | **not met at ss** (pending) |
 | rtl_failures | 0 | 0 of 14 cases | CI, bench rtl | met |
 | capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | the flow is not built | - | pending |
-| jtol (stretch, M) | >= 0.3 UIpp | 1.42 UIpp worst (tt; ss 1.50, ff 1.47), RJ 0.01 UI rms and noise 1 mV rms assumed | CI, bench model | met |
+| jtol (stretch, M) | >= 0.3 UIpp | 1.42 UIpp worst (ff; tt 1.47, ss 1.50), RJ 0.01 UI rms and noise 1 mV rms assumed | CI, bench model | met |
 | eye_height_2x, eye_width_2x (stretch) | >= 60 mVppd, >= 0.40 UI | 334.2 mVppd x 0.884 UI at ss, 0 errors in 1016 bits | CI, bench lane, ss, wire_scale 2 | met |
 | pi_step_2x, latency_2x (stretch) | <= 4 ps; <= 10 ns | 3.05 ps (ss); 2.74 ns (ss) | CI, benches pi and latency, wire_scale 2 | met |
 
@@ -75,11 +76,12 @@ iref at 6.2 ns: its run now starts the bias at its operating point, as the lane'
 choice (a listed miss, `signoff/pending`). Cost in that run: 699 transistors in the lane; 1.21 / 1.18 / 1.28 CPU-s
 a UI all in at tt / ss / ff with the machine shared by the whole run (1.06 to 1.13 by hand), against 1.71 / 1.69 /
 2.69 in the CI run of commit 4c63f9b; design review R7's 1 CPU-s a UI is not yet met (`signoff/pending`). The
-whole run's CPU in the CI run of commit 3421a09: 170.4 CPU-minutes over the sign-off benches
-(`tools/cpu_report.py`; lane 1.19 / 1.15 / 1.21 CPU-s a UI at tt / ss / ff, 1.01 at ss with doubled wires), plus
-the pytest suite's transistor runs (the R3 test 716 CPU-s, the chain run about 130). That whole `.ci/run` (commit
-3421a09, clean clone, this 8-core machine) ended SIGNOFF OPEN with exit 0, the three planted faults caught, in 43
-minutes of wall time and 197.7 CPU-minutes of user time (bash's `time`), inside the 200 but with little to spare.
+whole run's CPU in the CI run of commit 633c5ff (the latest): 153.3 CPU-minutes over the sign-off benches
+(`tools/cpu_report.py`; lane 1.07 / 1.04 / 1.08 CPU-s a UI at tt / ss / ff, 0.93 at ss with doubled wires; offset
+574 to 670 CPU-s a corner), plus the pytest suite's transistor runs (the R3 test 697 CPU-s, the chain run 147).
+That whole `.ci/run` (commit 633c5ff, clean clone, this 8-core machine) ended SIGNOFF OPEN with exit 0, the three
+planted faults caught, in 37 minutes of wall time and 176.5 CPU-minutes of user time (bash's `time`); the run on
+commit 3421a09 had taken 43 minutes and 197.7 CPU-minutes (170.4 over the sign-off benches) on a busier machine.
 
 Design-review runs: `doc/review.md` names the test or run for each finding R1 to R11, the second review's cases 1
 to 4 (`doc/design_review.rst`) and the first-light review's F1 to F7, and where each stands. Design failures met,

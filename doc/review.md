@@ -14,7 +14,7 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (CI run of commit 429bbdb: 0 errors in 1016 bits at tt, ss and ff; height 0.12 / 1.99 / 0.47 %, margin 13.63 / 22.38 / 14.90 % at tt / ss / ff). The model now applies each code 44 UI into the next word, the lane's loop delay (the model's loop had run two words faster), and the interpolator no longer jumps at a code change (doc/notes.md) | height met; margin met at tt and ff, 22.38 % at ss (`dabrel:spec:agree_margin`) |
 | R5 16 monotonic boost codes; code 8 the middle; an end to the search | one 1:2:4:8 Cs bank on boost[3:0] in each stage; boost_search saturates and reports cause 5 | bench ctle (peaking at all 16 codes, smallest step, every corner) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
 | R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm, trained, then 0.3 UIpp at 4 MHz (CI run of commit 429bbdb): code 13.4 / 13.8 / 14.9 pp after lock, smallest margin 0.349 / 0.316 / 0.329 UI at tt / ss / ff; trained under that jitter, 5 / 3 / 5 of 5 bring-ups lock (step 2's integral span, doc/notes.md); row `jtol` | shown |
-| R7 the benches must fit in CI | leaner lane (699 transistors against 1,814 at first light: trim DAC 19 devices, threshold DAC 49, interpolator 127), breakpoint-free bench sources, the bias started at its operating point, 2 ps at every corner, block runs shortened (interpolator walk on capacitor loads, thresholds), offset bench from `.op` plus stepped transients of one sample a deck; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`); CI run of commit 429bbdb: lane 1.21 / 1.18 / 1.28 CPU-s a UI all in at tt / ss / ff (1.71 / 1.69 / 2.69 before), offset 631 to 759 CPU-s a corner, model 239 to 243, pi 83 to 99 a run | lane still over 1 CPU-s a UI, offset over its 300 (`fault/R7`) |
+| R7 the benches must fit in CI | leaner lane (699 transistors against 1,814 at first light: trim DAC 19 devices, threshold DAC 49, interpolator 127), breakpoint-free bench sources, the bias started at its operating point, 2 ps at every corner, block runs shortened (interpolator walk on capacitor loads, thresholds), offset bench from `.op` plus stepped transients of one sample a deck; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`); CI run of commit 633c5ff: lane 1.07 / 1.04 / 1.08 CPU-s a UI all in at tt / ss / ff, 0.93 at ss with doubled wires (1.21 / 1.18 / 1.28 in that of commit 429bbdb; 1.71 / 1.69 / 2.69 before the lane was made leaner), offset 574 to 670 CPU-s a corner, model 196 to 225, pi 79 to 91 a run; the whole run 176.5 CPU-minutes of user time | lane still over 1 CPU-s a UI, offset over its 300 (`fault/R7`) |
 | R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (143 devices now) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom; at wire_scale 2 the largest step is 2.548 / 3.049 / 2.640 ps at tt / ss / ff (signoff sim on commit 70bb665, `doc/wire_loads.md`) | shown |
 | R9 register port in the recovered clock's domain | `rtl/regs.sv`: hclk port, two-phase toggle handshake through two-flop synchronisers | cocotb `hclk_async` (123.457 MHz hclk, 200 write / read-backs, 0 wrong, then a bring-up) | shown |
 | R10 AC coupling starts charged | the bench transmitter starts in electrical idle | every lane run: idle, then the settling preamble | shown |
