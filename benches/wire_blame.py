@@ -30,7 +30,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FACTOR = re.compile(r"(?<![\w*])wire_cap\*wire_scale\*cap_scale")
+# as tests/test_wire_loads.py reads the factor (spaces allowed), so that no wire-load line of a group is passed over
+FACTOR = re.compile(r"(?<![\w*])wire_cap\s*\*\s*wire_scale\s*\*\s*cap_scale")
 DOUBLED = "2*wire_cap*wire_scale*cap_scale"
 TREE = ["benches", "blocks", "model", "rtl", "signoff", "channel", "sw", "behav"]
 

@@ -20,7 +20,7 @@ EXCEPTIONS = {}
 
 
 def logical_lines(text):
-    """Netlist lines with '+' continuations joined and '$' / ';' comments cut."""
+    """Netlist lines with '+' continuations joined, '*' comment lines dropped and '$' comments cut."""
     out = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()

@@ -57,37 +57,37 @@ def delta(runs, corner, bench, name, fmt):
 
 
 ROWS = [
-    # (section, label, bench, figure, format, corners)
-    ("Eye at the slicer inputs (bench lane, closed loop, 1016 checked bits)", "eye height, mVppd", "lane", "eye_mv", "{:.1f}", CORNERS),
-    (None, "eye width, UI", "lane", "eye_ui", "{:.3f}", CORNERS),
-    (None, "bit errors in 1016", "lane", "errors", "{:.0f}", CORNERS),
-    (None, "sampling margin, UI", "lane", "margin_ui", "{:.3f}", CORNERS),
-    (None, "energy, pJ/bit", "lane", "energy_pj", "{:.4f}", CORNERS),
-    ("Interpolator (bench pi, code walk 0..63, 0)", "largest step, ps", "pi", "max_step_ps", "{:.3f}", CORNERS),
-    (None, "smallest step, ps", "pi", "min_step_ps", "{:.3f}", CORNERS),
-    (None, "delay at code 0, ps (bench I edge to ck)", "pi", "delay_ps_00", "{:.2f}", CORNERS),
-    (None, "ck duty error, %", "pi", "duty_pct_max_err", "{:.2f}", CORNERS),
-    (None, "ck to ckb skew, ps", "pi", "skew_ps_max", "{:.3f}", CORNERS),
-    ("Latency, pad to registered word (bench latency)", "total, ns", "latency", "total_ns", "{:.4f}", CORNERS),
-    (None, "analog: pad to the 1:8 output's capture, ns", "latency", "analog_ns", "{:.4f}", CORNERS),
-    (None, "  pad to the sampling instant, ns", "latency", "pad_to_sample_ns", "{:.4f}", CORNERS),
-    (None, "  sampling instant to the byte's launch, ns", "latency", "sample_to_launch_ns", "{:.4f}", CORNERS),
-    (None, "  launch to the logic's capture (clk2g falling), ns", "latency", "launch_to_capture_ns", "{:.4f}", CORNERS),
-    (None, "RTL: clk2g cycles, capture to registering edge", "latency", "rtl_cycles", "{:.2f}", CORNERS),
-    (None, "RTL part, ns", "latency", "rtl_ns", "{:.3f}", CORNERS),
-    (None, "capture setup at the logic (clk2g falling less the latest q), ps", "latency", "capture_setup_ps", "{:.1f}", CORNERS),
-    ("Deserialiser retiming margins (benches/deser_chain.py, review F1)", "first stage: setup margin, ps", "deser", "margin_s1_setup_ps", "{:.1f}", CORNERS),
-    (None, "first stage: hold margin, ps", "deser", "margin_s1_hold_ps", "{:.1f}", CORNERS),
-    (None, "second stage: setup window, ps", "deser", "setup_s2_ps", "{:.1f}", CORNERS),
-    (None, "second stage: hold window, ps", "deser", "hold_s2_ps", "{:.1f}", CORNERS),
-    (None, "output to clk2g falling: setup, ps", "deser", "setup_out_ps", "{:.1f}", CORNERS),
-    (None, "output to clk2g falling: hold, ps", "deser", "hold_out_ps", "{:.1f}", CORNERS),
-    (None, "ck rising to the first stage's ck4 edge (divider chain), ps", "deser", "ck_to_ck4_ps", "{:.1f}", CORNERS),
-    (None, "byte errors", "deser", "byte_errors", "{:.0f}", CORNERS),
-    ("The model against the transistors (bench lane)", "eye height: model, mVppd", "lane", "model_eye_mv", "{:.1f}", CORNERS),
-    (None, "eye height agreement, %", "lane", "agree_height_pct", "{:.2f}", CORNERS),
-    (None, "sampling margin: model, UI", "lane", "model_margin_ui", "{:.3f}", CORNERS),
-    (None, "sampling margin agreement, %", "lane", "agree_margin_pct", "{:.2f}", CORNERS),
+    # (section, label, bench, figure, format)
+    ("Eye at the slicer inputs (bench lane, closed loop, 1016 checked bits)", "eye height, mVppd", "lane", "eye_mv", "{:.1f}"),
+    (None, "eye width, UI", "lane", "eye_ui", "{:.3f}"),
+    (None, "bit errors in 1016", "lane", "errors", "{:.0f}"),
+    (None, "sampling margin, UI", "lane", "margin_ui", "{:.3f}"),
+    (None, "energy, pJ/bit", "lane", "energy_pj", "{:.4f}"),
+    ("Interpolator (bench pi, code walk 0..63, 0)", "largest step, ps", "pi", "max_step_ps", "{:.3f}"),
+    (None, "smallest step, ps", "pi", "min_step_ps", "{:.3f}"),
+    (None, "delay at code 0, ps (bench I edge to ck)", "pi", "delay_ps_00", "{:.2f}"),
+    (None, "ck duty error, %", "pi", "duty_pct_max_err", "{:.2f}"),
+    (None, "ck to ckb skew, ps", "pi", "skew_ps_max", "{:.3f}"),
+    ("Latency, pad to registered word (bench latency)", "total, ns", "latency", "total_ns", "{:.4f}"),
+    (None, "analog: pad to the 1:8 output's capture, ns", "latency", "analog_ns", "{:.4f}"),
+    (None, "  pad to the sampling instant, ns", "latency", "pad_to_sample_ns", "{:.4f}"),
+    (None, "  sampling instant to the byte's launch, ns", "latency", "sample_to_launch_ns", "{:.4f}"),
+    (None, "  launch to the logic's capture (clk2g falling), ns", "latency", "launch_to_capture_ns", "{:.4f}"),
+    (None, "RTL: clk2g cycles, capture to registering edge", "latency", "rtl_cycles", "{:.2f}"),
+    (None, "RTL part, ns", "latency", "rtl_ns", "{:.3f}"),
+    (None, "capture setup at the logic (clk2g falling less the latest q), ps", "latency", "capture_setup_ps", "{:.1f}"),
+    ("Deserialiser retiming margins (benches/deser_chain.py, review F1)", "first stage: setup margin, ps", "deser", "margin_s1_setup_ps", "{:.1f}"),
+    (None, "first stage: hold margin, ps", "deser", "margin_s1_hold_ps", "{:.1f}"),
+    (None, "second stage: setup window, ps", "deser", "setup_s2_ps", "{:.1f}"),
+    (None, "second stage: hold window, ps", "deser", "hold_s2_ps", "{:.1f}"),
+    (None, "output to clk2g falling: setup, ps", "deser", "setup_out_ps", "{:.1f}"),
+    (None, "output to clk2g falling: hold, ps", "deser", "hold_out_ps", "{:.1f}"),
+    (None, "ck rising to the first stage's ck4 edge (divider chain), ps", "deser", "ck_to_ck4_ps", "{:.1f}"),
+    (None, "byte errors", "deser", "byte_errors", "{:.0f}"),
+    ("The model against the transistors (bench lane)", "eye height: model, mVppd", "lane", "model_eye_mv", "{:.1f}"),
+    (None, "eye height agreement, %", "lane", "agree_height_pct", "{:.2f}"),
+    (None, "sampling margin: model, UI", "lane", "model_margin_ui", "{:.3f}"),
+    (None, "sampling margin agreement, %", "lane", "agree_margin_pct", "{:.2f}"),
 ]
 
 
@@ -99,7 +99,7 @@ def table(runs):
     out = []
     head = "| figure | " + " | ".join(f"{c} x1 | {c} x2 | {c} move" for c in CORNERS) + " |"
     rule = "|---|" + "---|---|---|" * len(CORNERS)
-    for section, label, bench, name, fmt, corners in ROWS:
+    for section, label, bench, name, fmt in ROWS:
         if section:
             out += ["", f"**{section}**", "", head, rule]
         cells = []
@@ -179,7 +179,7 @@ def main():
         """Of the figures that the specification limits (eye, interpolator steps, latency, energy) and the
         deserialiser's retiming margins (review F1), the one whose relative movement is largest at any corner."""
         best = None
-        for _, label, bench, name, _, _ in ROWS:
+        for _, label, bench, name, _ in ROWS:
             if name not in JUDGED:
                 continue
             for c in CORNERS:

@@ -17,7 +17,9 @@ The report with every figure at wire_scale 1 and 2 and the per-group reruns is `
   the ladders and legs became subcircuits in the 8-bit rework and their joining nets were not given loads. Fix:
   sixteen wire-load capacitors in thresh_dac; the list is now empty, with no exception. The lane's row figures at
   wire_scale 1 in the runs on commit 70bb665 equal those of the CI run of commit 3421a09 (0.15 fF on nodes behind
-  1.6 MOhm legs that change only with the code).
+  1.6 MOhm legs that change only with the code), and benches/thresh_dac_char.sp at tt after the change (through
+  benches/crossed.py, 22:59 UTC) gives the header's figures again: 0.48 mV pp ripple of vthp - vthn, settling to
+  one LSB in 165.6 ns, 26.8 uW (ss and ff not rerun).
 - **No stretch row at doubled wire loads misses, so no design iteration was made.** At ss with doubled wire loads
   the lane's eye is 334.2 mVppd x 0.884 UI (limit 60 mVppd, 0.40 UI), the interpolator's largest step 3.049 ps
   (limit 4), the latency 2.740 ns (limit 10); 0 errors in 1016 bits at tt, ss and ff (signoff sim, commit 70bb665).
