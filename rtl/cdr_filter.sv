@@ -1,27 +1,5 @@
 `timescale 1ps/1ps
-// cdr_filter: second-order bang-bang loop filter and phase accumulator (design review R6).
-//
-// Units: the phase accumulator is 6 + F bits (F = CDR_INT_FRAC = 10 fractional bits), in interpolator codes, and
-// wraps mod 64 codes (one 8 GHz period, 64 x 1.95 ps). The integral cdr_int is signed 16-bit, codes per word with
-// F fractional bits (1 LSB = 2^-10 code per word; range +-32 codes per word).
-//
-// Each word cycle with run = 1, pd = +1 (up), -1 (dn) or 0:
-//   cdr_int' = sat16(cdr_int + pd * 2^(F - ki))                        integral: 2^-ki code per word per word
-//   step     = clamp(pd * 2^F + cdr_int', -2^F, +2^F)                  proportional: one code, plus the integral
-//   phase'   = phase + step   (mod 64 * 2^F)
-//   pi_code  = phase'[F+5:F]                                           its integer part
-// The clamp keeps the phase's move within one code a word cycle, so pi_code changes by at most one code (the
-// capture's clock uncertainty is one step, 1.95 ps; architecture, section 3): at +-200 ppm the integral's 0.2 code
-// a word rides on the proportional step, and a step of 1.2 codes is taken as 1.0.
-// ki above F is taken as F (one LSB). With run = 0 both hold.
-// Loads (host writes, priority over the update): load_code sets the phase to code + 1/2 (so that a small integral
-// of either sign keeps the code); load_int sets cdr_int. Reset loads init_code + 1/2 and init_int (constants in
-// the product; the co-simulation top drives them from the bench and holds them while rst_n is low).
-//
-// Timing: mm_pd is combinational on the word registered at clkw edge n; this block registers the new code at
-// edge n + 1, and pi_decode registers the interpolator controls of that same code (code_next) at the same edge.
-// From the capture of a word's last byte (clk2g falling) to the interpolator controls: 0.5 + 4 clk2g cycles =
-// 2.25 ns = 1.125 word cycles (R6 asks at most two).
+// cdr_filter: second-order bang-bang loop filter and phase accumulator.
 module cdr_filter #(
   parameter int F = dabrel_pkg::CDR_INT_FRAC
 ) (
@@ -38,7 +16,9 @@ module cdr_filter #(
   input  wire        load_int,
   input  wire [15:0] int_in,
   output wire [5:0]  pi_code,
-  output wire [5:0]  code_next,
+  output wire [5:0]  code_up,
+  output wire [5:0]  code_dn,
+  output wire [5:0]  code_hold,
   output wire [15:0] cdr_int,
   output wire [15:0] phase
 );
@@ -48,32 +28,57 @@ module cdr_filter #(
 
   wire [3:0]         ki_c     = (ki > F[3:0]) ? F[3:0] : ki;
   wire signed [16:0] int_step = 17'sd1 <<< (F[4:0] - {1'b0, ki_c});
-  wire signed [16:0] int_sum  = up ? ({integ[15], integ} + int_step)
-                              : dn ? ({integ[15], integ} - int_step)
-                              :      {integ[15], integ};
-  wire signed [15:0] int_sat  = (int_sum > 17'sd32767)  ? 16'sh7FFF
-                              : (int_sum < -17'sd32768) ? 16'sh8000
-                              :  int_sum[15:0];
-  wire signed [17:0] one      = 18'sd1 <<< F;
-  wire signed [17:0] step_raw = (up ? one : dn ? -one : 18'sd0) + {{2{int_sat[15]}}, int_sat};
-  wire signed [17:0] step     = (step_raw > one) ? one : (step_raw < -one) ? -one : step_raw;
-  wire [W-1:0]       ph_upd   = ph + step[W-1:0];
   wire [W-1:0]       half     = W'(1) << (F - 1);
+  wire [W-1:0]       one      = W'(1) << F;
+  wire [W-1:0]       ph_load  = {code_in, half[F-1:0]};
+  wire [W-1:0]       integ_w  = W'(integ);
+  wire [W-1:0]       step_w   = W'(int_step);
 
-  wire [W-1:0] ph_next  = load_code ? {code_in, half[F-1:0]} : run ? ph_upd : ph;
-  wire [15:0]  int_next = load_int ? int_in : run ? int_sat : integ;
+  // integral candidates, saturated
+  wire signed [16:0] sum_up = {integ[15], integ} + int_step;
+  wire signed [16:0] sum_dn = {integ[15], integ} - int_step;
+  wire [15:0]        int_up = (sum_up[16:15] == 2'b01) ? 16'h7FFF : sum_up[15:0];
+  wire [15:0]        int_dn = (sum_dn[16:15] == 2'b10) ? 16'h8000 : sum_dn[15:0];
+
+  // The step is pd plus the new integral, clamped to one code. Where it is not clamped the integral is not
+  // saturated either, so that phase is summed from the registers, beside the clamp's range checks. The range
+  // checks are bit patterns: a comparator would add a carry chain after the integral's.
+  wire [W-1:0] ph_fwd  = ph + one;
+  wire [W-1:0] ph_back = ph - one;
+  // unclamped ranges: -2 one .. -1 (up), 1 .. 2 one (dn), -one .. one (hold)
+  wire up_mid   = &sum_up[16:F+1];
+  wire dn_pos   = !sum_dn[16] && (sum_dn[15:0] != 16'd0);
+  wire dn_mid   = dn_pos && ((sum_dn[15:F+1] == '0) || (sum_dn[15:0] == 16'd1 << (F + 1)));
+  wire hold_mid = (&integ[15:F]) || (integ[15:F] == '0) || (integ == 16'd1 << F);
+  wire [W-1:0] ph_up   = up_mid   ? ph + one + integ_w + step_w : sum_up[16] ? ph_back : ph_fwd;
+  wire [W-1:0] ph_dn   = dn_mid   ? ph - one + integ_w - step_w : dn_pos ? ph_fwd : ph_back;
+  wire [W-1:0] ph_hold = hold_mid ? ph + integ_w : integ[15] ? ph_back : ph_fwd;
+
+  // loads and run over the update
+  wire          keep_ph   = load_code || !run;
+  wire          keep_int  = load_int || !run;
+  wire [W-1:0]  ph_keep   = load_code ? ph_load : ph;
+  wire [15:0]   int_keep  = load_int ? int_in : integ;
+  wire [W+15:0] next_up   = {keep_ph ? ph_keep : ph_up,   keep_int ? int_keep : int_up};
+  wire [W+15:0] next_dn   = {keep_ph ? ph_keep : ph_dn,   keep_int ? int_keep : int_dn};
+  wire [W+15:0] next_hold = {keep_ph ? ph_keep : ph_hold, keep_int ? int_keep : integ};
+
+  // late select
+  wire [W+15:0] next = up ? next_up : dn ? next_dn : next_hold;
 
   always @(posedge clkw or negedge rst_n)
     if (!rst_n) begin
       ph    <= {init_code, half[F-1:0]};
       integ <= init_int;
     end else begin
-      ph    <= ph_next;
-      integ <= int_next;
+      ph    <= next[W+15:16];
+      integ <= next[15:0];
     end
 
   assign pi_code   = ph[W-1:F];
-  assign code_next = ph_next[W-1:F];
+  assign code_up   = next_up[W+15:F+16];
+  assign code_dn   = next_dn[W+15:F+16];
+  assign code_hold = next_hold[W+15:F+16];
   assign cdr_int   = integ;
   assign phase     = W'(ph);
 endmodule

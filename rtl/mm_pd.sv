@@ -1,56 +1,97 @@
 `timescale 1ps/1ps
-// mm_pd: sign-sign Mueller-Muller phase detector over a word's 32 pairs (k-1, k), baud-rate.
-//
-// With d, e as +-1 and an error sample valid only where its bit was decided 1 (it compares with +dlev):
-//   vote = sum_k [d_k = 1] e_k d_(k-1)  -  [d_(k-1) = 1] e_(k-1) d_k   (+ bias)
-// The first term estimates the sign of h1, the second that of h-1. The pair k = 0 takes the previous word's last
-// bit, held here in two flops. pd = sign(vote): up = 1 means sampling early (h1 > h-1), so the interpolator code
-// goes up (a later edge). The vote spans -64..+64; bias (0..15, unsigned) is added during the boost search so that
-// lock holds h1 below h-1 and the sign of h1 can change there (second review, case 1).
-// Combinational from the registered word to up/dn; cdr_filter registers the result (one word cycle, R6).
-// h1 is the first term's sum alone, sum [d_k = 1] e_k d_(k-1): the residual first post-cursor's sign (boost_search).
+// mm_pd: sign-sign Mueller-Muller phase detector, the word's first half summed while its second half arrives.
 module mm_pd (
-  input  wire              clkw,
+  input  wire              clk2g,
   input  wire              rst_n,
+  input  wire [16:0]       dhalf,
+  input  wire [16:0]       ehalf,
+  input  wire              half_sum,
   input  wire [31:0]       dword,
   input  wire [31:0]       eword,
   input  wire [3:0]        bias,
   output wire              up,
   output wire              dn,
   output wire signed [7:0] vote,
-  output wire signed [6:0] h1        // sum of the first term alone: the sign of h1, for the boost search
+  output wire signed [6:0] h1
 );
-  reg d_last, e_last;  // bit 31 of the previous word
-  always @(posedge clkw or negedge rst_n)
-    if (!rst_n) begin
-      d_last <= 1'b0;
-      e_last <= 1'b0;
-    end else begin
-      d_last <= dword[31];
-      e_last <= eword[31];
-    end
-
-  wire [31:0] dp = {dword[30:0], d_last};   // d_(k-1)
-  wire [31:0] ep = {eword[30:0], e_last};   // e_(k-1)
-  // First term, e_k d_(k-1) where d_k = 1: +1 when e_k equals d_(k-1), -1 otherwise.
-  wire [31:0] t1_pos = dword & ~(eword ^ dp);
-  wire [31:0] t1_neg = dword &  (eword ^ dp);
-  // Second term, e_(k-1) d_k where d_(k-1) = 1 (subtracted): +1 when e_(k-1) equals d_k, -1 otherwise.
-  wire [31:0] t2_pos = dp & ~(ep ^ dword);
-  wire [31:0] t2_neg = dp &  (ep ^ dword);
-
-  function automatic [5:0] popcount32(input [31:0] x);
-    integer i;
+  // Pair terms offset to be unsigned, so that the carry-save trees need no sign extension: a pair's vote plus 2
+  // (0..4) and its h1 term plus 1 (0..2), for 16 pairs, bit 0 of d and e the bit before the first pair.
+  function automatic [127:0] vote_terms(input [16:0] d, input [16:0] e);
+    integer j;
+    reg dk, dp, ek, ep;
     begin
-      popcount32 = 6'd0;
-      for (i = 0; i < 32; i = i + 1) popcount32 = popcount32 + {5'd0, x[i]};
+      for (j = 0; j < 16; j = j + 1) begin
+        dk = d[j + 1]; dp = d[j]; ek = e[j + 1]; ep = e[j];
+        vote_terms[8 * j +: 8] = {5'd0,
+                                  dk & dp & ek & !ep,                                                  // +2
+                                  (dk ~^ dp) & (!dk | (ek ~^ ep)) | (dk & !dp & !ek) | (!dk & dp & ep), // 0, +1
+                                  dk ^ dp};                                                            // -1, +1
+      end
     end
   endfunction
 
-  wire [6:0] n_plus  = {1'b0, popcount32(t1_pos)} + {1'b0, popcount32(t2_neg)};
-  wire [6:0] n_minus = {1'b0, popcount32(t1_neg)} + {1'b0, popcount32(t2_pos)};
-  assign vote = $signed({1'b0, n_plus}) - $signed({1'b0, n_minus}) + $signed({4'd0, bias});
-  assign h1 = $signed({1'b0, popcount32(t1_pos)}) - $signed({1'b0, popcount32(t1_neg)});
-  assign up = (vote > 8'sd0);
-  assign dn = (vote < 8'sd0);
+  function automatic [127:0] h1_terms(input [16:0] d, input [16:0] e);
+    integer j;
+    begin
+      for (j = 0; j < 16; j = j + 1)
+        h1_terms[8 * j +: 8] = {6'd0, d[j + 1] & (e[j + 1] ~^ d[j]), !d[j + 1]};                    // +1, 0
+    end
+  endfunction
+
+  // carry-save adder: {carry, sum} of three vectors
+  function automatic [15:0] csa(input [7:0] a, input [7:0] b, input [7:0] c);
+    reg [7:0] carry;
+    begin
+      carry = (a & b) | (a & c) | (b & c);
+      csa   = {carry[6:0], 1'b0, a ^ b ^ c};
+    end
+  endfunction
+
+  // 19 vectors to {carry, sum} in six carry-save levels
+  function automatic [15:0] sum19(input [151:0] x);
+    reg [7:0] a [0:18];
+    reg [7:0] b [0:12];
+    reg [7:0] c [0:8];
+    reg [7:0] f [0:5];
+    reg [7:0] g [0:3];
+    reg [7:0] h [0:2];
+    integer i;
+    begin
+      for (i = 0; i < 19; i = i + 1) a[i] = x[8 * i +: 8];
+      for (i = 0; i < 6; i = i + 1) {b[2 * i + 1], b[2 * i]} = csa(a[3 * i], a[3 * i + 1], a[3 * i + 2]);
+      b[12] = a[18];
+      for (i = 0; i < 4; i = i + 1) {c[2 * i + 1], c[2 * i]} = csa(b[3 * i], b[3 * i + 1], b[3 * i + 2]);
+      c[8] = b[12];
+      for (i = 0; i < 3; i = i + 1) {f[2 * i + 1], f[2 * i]} = csa(c[3 * i], c[3 * i + 1], c[3 * i + 2]);
+      for (i = 0; i < 2; i = i + 1) {g[2 * i + 1], g[2 * i]} = csa(f[3 * i], f[3 * i + 1], f[3 * i + 2]);
+      {h[1], h[0]} = csa(g[0], g[1], g[2]);
+      h[2] = g[3];
+      sum19 = csa(h[0], h[1], h[2]);
+    end
+  endfunction
+
+  // first half: bytes 0 and 1, summed in the two clk2g cycles before the word clock edge
+  wire [15:0] vfirst = sum19({24'd0, vote_terms(dhalf, ehalf)});
+  wire [15:0] hfirst = sum19({24'd0, h1_terms(dhalf, ehalf)});
+  reg  [15:0] vhalf, hhalf;   // {carry, sum}
+  always @(negedge clk2g or negedge rst_n)
+    if (!rst_n) begin
+      vhalf <= 16'd32;        // the sums of a zero half
+      hhalf <= 16'd16;
+    end else if (half_sum) begin
+      vhalf <= vfirst;
+      hhalf <= hfirst;
+    end
+
+  // Multicycle: vhalf and hhalf change 250 ps after a clkw rising edge and are read at the next one, 1,750 ps
+  // later (setup 4, hold 3 clk2g cycles in the SDC).
+  // second half: bytes 2 and 3 of the registered word, with the first half, the bias and the offsets (32 pairs:
+  // less 64 for the vote, less 32 for h1)
+  wire [15:0] vsum = sum19({{4'b1100, bias}, vhalf, vote_terms(dword[31:15], eword[31:15])});
+  wire [15:0] hsum = sum19({8'hE0, hhalf, h1_terms(dword[31:15], eword[31:15])});
+  wire [7:0]  h1_8 = hsum[15:8] + hsum[7:0];
+  assign vote = vsum[15:8] + vsum[7:0];
+  assign h1   = h1_8[6:0];
+  assign up   = (vote > 8'sd0);
+  assign dn   = (vote < 8'sd0);
 endmodule

@@ -1,21 +1,5 @@
 `timescale 1ps/1ps
-// rx_capture: the lane's bytes to 32-bit words (8:32), and the word clock.
-//
-// Ports: clk2g, rst_n (asynchronous, low active), d[7:0], e[7:0] in; clkw, dword[31:0], eword[31:0] out.
-// d[k], e[k] hold UI k of a byte, d[0] the earliest (the deserialiser's q0). The lane launches every byte on clk2g
-// rising; this block captures it on clk2g FALLING, half a 2 GHz cycle (250 ps) later, so the lane's output delay
-// and the clock-tree skew sit inside a half-cycle window (architecture, section 3).
-//
-// Word clock: clkw = clk2g / 4, bit 1 of a two-bit counter on clk2g rising (a clock generated from clk2g, one
-// domain). rst_n low holds clkw low; clkw first rises on the second clk2g rising edge after rst_n is released.
-//
-// Word: four bytes captured on the four clk2g falling edges before a clkw rising edge, earliest byte in bits 7:0,
-// so word bit 0 is the earliest UI. dword and eword are registered on clkw rising.
-//
-// Latency, in clk2g cycles from a byte's capture (clk2g falling) to the clkw rising edge that registers its word:
-//   byte 0 (bits 7:0, the word's earliest UI): 3.5 cycles    byte 2 (bits 23:16): 1.5 cycles
-//   byte 1 (bits 15:8):                        2.5 cycles    byte 3 (bits 31:24): 0.5 cycles
-// plus the divider flop's clock-to-output delay on clkw. The worst bit of a word is bit 0: 3.5 cycles = 1.75 ns.
+// rx_capture: the lane's bytes to 32-bit words, the word's first half held for the vote, and the word clock.
 module rx_capture (
   input  wire        clk2g,
   input  wire        rst_n,
@@ -23,17 +7,29 @@ module rx_capture (
   input  wire [7:0]  e,
   output wire        clkw,
   output reg  [31:0] dword,
-  output reg  [31:0] eword
+  output reg  [31:0] eword,
+  output reg  [16:0] dhalf,
+  output reg  [16:0] ehalf,
+  output reg         half_sum
 );
-  reg [1:0]  div;        // clk2g rising: 0, 1, 2, 3; clkw = div[1] rises on 1 -> 2
-  reg [31:0] dsh, esh;   // byte shift registers on clk2g falling: the newest byte enters at bits 31:24
+  reg [1:0]  div;
+  reg [31:0] dsh, esh;
+  reg        half_load;
 
+  // word clock divider
   always @(posedge clk2g or negedge rst_n)
     if (!rst_n) div <= 2'd0;
     else        div <= div + 2'd1;
 
+  // The flow defines clkw on this buffer's output: a generated clock on the divider flop itself crashes the
+  // clock-tree builder.
+`ifdef SYNTHESIS
+  BUFx4_ASAP7_75t_R u_clkw_buf (.A(div[1]), .Y(clkw));
+`else
   assign clkw = div[1];
+`endif
 
+  // byte capture, no logic ahead of these flops
   always @(negedge clk2g or negedge rst_n)
     if (!rst_n) begin
       dsh <= 32'd0;
@@ -43,6 +39,7 @@ module rx_capture (
       esh <= {e, esh[31:8]};
     end
 
+  // word register
   always @(posedge clkw or negedge rst_n)
     if (!rst_n) begin
       dword <= 32'd0;
@@ -50,5 +47,22 @@ module rx_capture (
     end else begin
       dword <= dsh;
       eword <= esh;
+    end
+
+  // First half: bytes 0 and 1 and the bit before them, held from the falling edge after byte 1's capture for
+  // four cycles. Multicycle: mm_pd sums them over two cycles, at the edge where half_sum is high.
+  always @(negedge clk2g or negedge rst_n)
+    if (!rst_n) begin
+      half_load <= 1'b0;
+      half_sum  <= 1'b0;
+      dhalf     <= 17'd0;
+      ehalf     <= 17'd0;
+    end else begin
+      half_load <= (div == 2'd3);
+      half_sum  <= (div == 2'd1);
+      if (half_load) begin
+        dhalf <= dsh[31:15];
+        ehalf <= esh[31:15];
+      end
     end
 endmodule

@@ -1,17 +1,5 @@
 `timescale 1ps/1ps
-// rx_logic: Dabrel's logic (architecture, section 4). The lane's bytes in, the lane's controls out, the register
-// port on the host's clock.
-//
-//   clk2g, rst_n (asynchronous, low active), d[7:0], e[7:0]   the lane's 2 GHz byte clock and its bytes
-//   cal, boost[3:0], dlev[7:0], trim_d0..e1[7:0]              the lane's controls (static CMOS levels)
-//   pi_sel_i, pi_sel_q, pi_th[15:0]                           the interpolator's controls
-//   hclk, hrst_n, reg_req, reg_we, reg_addr[5:0], reg_wdata[15:0], reg_ack, reg_rdata[15:0]   register port (regs)
-//
-// Word clock clkw = clk2g / 4 (rx_capture); every flop but the capture's byte registers and the register port's
-// hclk side is on clkw. A word registered at clkw edge n is consumed at edge n + 1 by the phase detector and loop,
-// dlev adaptation, the searches, the checker and the sequencer; the interpolator controls of the new code leave
-// their flops at that edge (design review R6: 2.25 ns from the capture of the word's last byte).
-// Every control output is a flop output (no logic between flop and pin).
+// rx_logic: Dabrel's logic, from the lane's bytes to the lane's controls, with the host's register port.
 module rx_logic (
   input  wire        clk2g,
   input  wire        rst_n,
@@ -38,7 +26,10 @@ module rx_logic (
 );
   wire        clkw;
   wire [31:0] dword, eword;
-  rx_capture u_capture (.clk2g(clk2g), .rst_n(rst_n), .d(d), .e(e), .clkw(clkw), .dword(dword), .eword(eword));
+  wire [16:0] dhalf, ehalf;
+  wire        half_sum;
+  rx_capture u_capture (.clk2g(clk2g), .rst_n(rst_n), .d(d), .e(e), .clkw(clkw), .dword(dword), .eword(eword),
+                        .dhalf(dhalf), .ehalf(ehalf), .half_sum(half_sum));
 
   // register file and sequencer state
   wire [15:0] ctrl, cdr_cfg, to_step1, to_step2, to_step3, to_step4, cal_cfg, boost_cfg, step2_cfg, step2_lim;
@@ -50,7 +41,7 @@ module rx_logic (
   wire [3:0]  cause;
   wire [2:0]  step;
   wire [15:0] causes, err_cnt, run_cnt, run_next;
-  wire [5:0]  pi_code, code_next;
+  wire [5:0]  pi_code, code_up, code_dn, code_hold;
   wire [7:0]  dlev_next;
   wire [15:0] cdr_int, phase;
 
@@ -79,16 +70,18 @@ module rx_logic (
   wire              up, dn;
   wire signed [7:0] vote;
   wire signed [6:0] h1;
-  mm_pd u_pd (.clkw(clkw), .rst_n(rst_n), .dword(dword), .eword(eword),
-              .bias((active && step == 3'd3) ? cdr_cfg[7:4] : 4'd0), .up(up), .dn(dn), .vote(vote), .h1(h1));
+  mm_pd u_pd (.clk2g(clk2g), .rst_n(rst_n), .dhalf(dhalf), .ehalf(ehalf), .half_sum(half_sum), .dword(dword),
+              .eword(eword), .bias((active && step == 3'd3) ? cdr_cfg[7:4] : 4'd0), .up(up), .dn(dn),
+              .vote(vote), .h1(h1));
 
   cdr_filter u_filter (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .init_int(16'd0), .run(loop_running),
                        .up(up), .dn(dn), .ki(cdr_cfg[3:0]), .load_code(wr_pi_code), .code_in(wr_data[5:0]),
-                       .load_int(wr_cdr_int), .int_in(wr_data), .pi_code(pi_code), .code_next(code_next),
-                       .cdr_int(cdr_int), .phase(phase));
+                       .load_int(wr_cdr_int), .int_in(wr_data), .pi_code(pi_code), .code_up(code_up),
+                       .code_dn(code_dn), .code_hold(code_hold), .cdr_int(cdr_int), .phase(phase));
 
-  pi_decode u_decode (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .code_next(code_next),
-                      .pi_sel_i(pi_sel_i), .pi_sel_q(pi_sel_q), .pi_th(pi_th));
+  pi_decode u_decode (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .code_up(code_up), .code_dn(code_dn),
+                      .code_hold(code_hold), .up(up), .dn(dn), .pi_sel_i(pi_sel_i), .pi_sel_q(pi_sel_q),
+                      .pi_th(pi_th));
 
   // threshold adaptation
   dlev_adapt u_dlev (.clkw(clkw), .rst_n(rst_n), .force0(active && step == 3'd1), .run(dlev_running),

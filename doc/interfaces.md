@@ -71,8 +71,9 @@ Code comments cite these as "contract N".
    logic's 32-bit word holds four bytes, earliest byte in bits 7:0, so word bit 0 is the earliest UI. d0, d2, ... come
    from slicer D0 (on ck), odd bits from D1 (on ckb); likewise e from E0 / E1. An error sample e_k is valid only where
    d_k = 1 (it compares the slicer input with +dlev).
-2. rtl/rx_capture.sv: ports clk2g, rst_n, d[7:0], e[7:0] in; clkw, dword[31:0], eword[31:0] out; it captures on clk2g
-   falling, and its header states the clk2g cycles from a byte's capture to the registered word.
+2. rtl/rx_capture.sv: ports clk2g, rst_n, d[7:0], e[7:0] in; clkw, dword[31:0], eword[31:0] out (and the first half
+   for mm_pd); it captures on clk2g falling, and the section "Logic: rx_capture" below states the clk2g cycles from a
+   byte's capture to the registered word.
 3. Phase detector (mm_pd), sign-sign Mueller-Muller over a word's 32 pairs (k-1, k), the pair k = 0 taking the
    previous word's last bit, d and e as +-1: vote = sum over k of [d_k = 1] e_k d_(k-1) - [d_(k-1) = 1] e_(k-1) d_k
    (plus a fixed bias during the boost search, second review case 1); pd = sign(vote): +1 means the sampling is early
@@ -101,3 +102,247 @@ Code comments cite these as "contract N".
    state trained at +freq_offset_ppm from phase 0 (boost, dlev, trims, pi_code, cdr_int), the model's eye and
    sampling margin for it, and the block-run results that the lane bench uses. The channel is a netlist with the
    ports of channel/channel.sp (`--channel FILE`).
+
+## Logic: rx_logic
+
+rx_logic is Dabrel's logic (architecture, section 4). It takes the lane's bytes, drives the lane's controls and
+serves the register port on the host's clock.
+
+| port | dir | function |
+|---|---|---|
+| clk2g | in | the lane's 2 GHz byte clock |
+| rst_n | in | reset, asynchronous, low active |
+| d[7:0], e[7:0] | in | the lane's data and error bytes |
+| cal, boost[3:0], dlev[7:0], trim_d0[7:0], trim_d1[7:0], trim_e0[7:0], trim_e1[7:0] | out | the lane's controls, static CMOS levels |
+| pi_sel_i, pi_sel_q, pi_th[15:0] | out | the interpolator's controls |
+| hclk, hrst_n, reg_req, reg_we, reg_addr[5:0], reg_wdata[15:0] | in | register port (regs) |
+| reg_ack, reg_rdata[15:0] | out | register port (regs) |
+
+The word clock clkw is clk2g / 4 (rx_capture). Every flop is on clkw except rx_capture's divider (clk2g rising),
+rx_capture's byte registers, strobes and hold of the word's first half and mm_pd's sum of that half (clk2g falling),
+and the register port's hclk side. A word registered at clkw edge n is consumed at edge n + 1 by the phase detector
+and loop, dlev adaptation, the searches, the checker and the sequencer. The interpolator controls of the new code
+leave their flops at that edge, 2.25 ns after the capture of the word's last byte (design review R6). Every control
+output is a flop output, with no logic between flop and pin.
+
+## Logic: rx_capture
+
+rx_capture turns the lane's bytes into 32-bit words, holds each word's first half for the phase detector, and makes
+the word clock.
+
+| port | dir | function |
+|---|---|---|
+| clk2g | in | byte clock |
+| rst_n | in | reset, asynchronous, low active |
+| d[7:0], e[7:0] | in | d[k], e[k] hold UI k of a byte, d[0] the earliest (the deserialiser's q0) |
+| clkw | out | word clock, clk2g / 4 |
+| dword[31:0], eword[31:0] | out | the word, registered on clkw rising |
+| dhalf[16:0], ehalf[16:0] | out | bytes 0 and 1 of the word being captured in bits 16:1, the previous word's last bit in bit 0 |
+| half_sum | out | high at the clk2g falling edge where mm_pd takes the sum of dhalf and ehalf |
+
+The lane launches every byte on clk2g rising. rx_capture captures it on clk2g falling, half a 2 GHz cycle (250 ps)
+later, so the lane's output delay and the clock-tree skew sit inside a half-cycle window (architecture, section 3).
+No logic stands between d, e and the capture flops. The bytes shift into a 32-bit register, the newest at bits 31:24.
+
+The word clock clkw is bit 1 of a two-bit counter div on clk2g rising, a clock generated from clk2g in one domain.
+rst_n low holds clkw low, and clkw first rises on the second clk2g rising edge after rst_n is released. With
+SYNTHESIS defined (the flow's slang front end), clkw leaves through the buffer u_clkw_buf (BUFx4_ASAP7_75t_R), so
+that the SDC defines the generated clock on u_capture/u_clkw_buf/Y: a generated clock on the divider flop's own
+output crashes the clock-tree builder (`signoff help closing`). In simulation clkw is div[1].
+
+A word holds the four bytes captured on the four clk2g falling edges before a clkw rising edge, the earliest byte in
+bits 7:0, so word bit 0 is the earliest UI. dword and eword are registered on clkw rising. The table gives, for each
+byte, the value of div at its capture edge and the clk2g cycles from that edge to the clkw rising edge that
+registers its word, to which the divider flop's clock-to-output delay on clkw adds. The worst bit of a word is bit 0,
+3.5 cycles or 1.75 ns.
+
+| byte | word bits | div at capture | cycles to the word register |
+|---|---|---|---|
+| 0 | 7:0 | 2 | 3.5 |
+| 1 | 15:8 | 3 | 2.5 |
+| 2 | 23:16 | 0 | 1.5 |
+| 3 | 31:24 | 1 | 0.5 |
+
+dhalf and ehalf load at the falling edge with div = 0, the first after byte 1's capture, and hold for four cycles.
+half_sum is high at the falling edge with div = 2, two cycles later and 250 ps after the clkw edge that registers
+the word.
+
+## Logic: mm_pd
+
+mm_pd is a sign-sign Mueller-Muller phase detector over a word's 32 pairs (k-1, k), baud-rate. With d and e as +-1,
+and an error sample valid only where its bit was decided 1 (it compares the slicer input with +dlev),
+
+    vote = sum over k of [d_k = 1] e_k d_(k-1)  -  [d_(k-1) = 1] e_(k-1) d_k   (+ bias)
+
+The first term estimates the sign of h1, the second that of h-1. The pair k = 0 takes the previous word's last bit.
+pd = sign(vote): up = 1 means the sampling is early (h1 > h-1), so the interpolator code goes up, to a later edge.
+The vote spans -64 to +64. bias (0 to 15, unsigned) is added during the boost search so that lock holds h1 below
+h-1 and the sign of h1 can change there (second review, case 1). h1 is the first term's sum alone,
+sum of [d_k = 1] e_k d_(k-1), the sign of the residual first post-cursor for boost_search.
+
+| port | dir | function |
+|---|---|---|
+| clk2g, rst_n | in | byte clock, reset |
+| dhalf[16:0], ehalf[16:0], half_sum | in | the word's first half, from rx_capture |
+| dword[31:0], eword[31:0] | in | the registered word, from rx_capture |
+| bias[3:0] | in | vote bias, from clkw registers |
+| up, dn | out | pd = +1 and pd = -1; both 0 for a zero vote |
+| vote[7:0] | out | the vote with its bias, signed |
+| h1[6:0] | out | the h1 sum, signed |
+
+The sums are split at the word's middle. Bytes 0 and 1 (pairs 0 to 15) are summed from rx_capture's dhalf over the
+two clk2g cycles after it loads and held from half_sum's edge, 250 ps after the clkw edge that registers the word,
+until the same edge of the next word. Bytes 2 and 3 (pairs 16 to 31) are summed in the word cycle from dword, whose
+bit 15 is the bit before pair 16, together with the held first half and the bias. cdr_filter and pi_decode register
+the result at the next clkw edge, and boost_search reads h1 there. So up, dn, vote and h1 for the word registered at
+clkw edge n are valid at edge n + 1, as the loop, the searches and the reference model (model/logic_ref.py) expect.
+
+Each pair contributes -2 to +2 to the vote and -1 to +1 to h1. They enter carry-save trees offset to be unsigned
+(vote terms plus 2, h1 terms plus 1), so that no operand needs sign extension; the constant that the offsets leave
+over 32 pairs (-64 for the vote, -32 for h1) enters the second tree, the vote's with the bias. The held first half is
+a carry-save pair. After reset it holds the sums of a zero half (32 and 16), and dword is zero, so the vote is the
+bias alone, that of an all-zero word.
+
+## Logic: cdr_filter
+
+cdr_filter is the second-order bang-bang loop filter and phase accumulator (design review R6).
+
+The phase accumulator has 6 + F bits (F = CDR_INT_FRAC = 10 fractional bits), in interpolator codes, and wraps mod
+64 codes (one 8 GHz period, 64 x 1.95 ps). The integral cdr_int is signed 16-bit in codes per word with F fractional
+bits: 1 LSB is 2^-10 code per word, and the range is +-32 codes per word. Each word cycle with run = 1 and pd = +1
+(up), -1 (dn) or 0:
+
+| quantity | next value |
+|---|---|
+| cdr_int' | sat16(cdr_int + pd 2^(F - ki)), the integral: 2^-ki code per word per word |
+| step | clamp(pd 2^F + cdr_int', -2^F, +2^F), the proportional one code plus the integral |
+| phase' | phase + step, mod 64 2^F |
+| pi_code | phase'[F+5:F], its integer part |
+
+The clamp keeps the phase's move within one code a word cycle, so pi_code changes by at most one code (the capture's
+clock uncertainty is one step, 1.95 ps; architecture, section 3). At +-200 ppm the integral's 0.2 code a word rides
+on the proportional step, and a step of 1.2 codes is taken as 1.0. ki above F is taken as F (one LSB). With run = 0
+both registers hold.
+
+Loads are host writes and take priority over the update. load_code sets the phase to code + 1/2, so that a small
+integral of either sign keeps the code, and load_int sets cdr_int. Reset loads init_code + 1/2 and init_int. These
+are constants in the product; the co-simulation top drives them from the bench and holds them while rst_n is low.
+
+| port | dir | function |
+|---|---|---|
+| clkw, rst_n | in | word clock, reset |
+| init_code[5:0], init_int[15:0] | in | reset state |
+| run, up, dn, ki[3:0] | in | update enable, pd, integral shift |
+| load_code, code_in[5:0], load_int, int_in[15:0] | in | host loads |
+| pi_code[5:0], cdr_int[15:0], phase[15:0] | out | registered state |
+| code_up[5:0], code_dn[5:0], code_hold[5:0] | out | next code for pd = +1, -1 and 0, for pi_decode |
+
+The next state for each of pd = +1, -1 and 0 is computed in parallel from the registers and the loads, and up and dn
+select it last. Where the step is not clamped the new integral is not saturated either, so the phase for that case
+is summed directly from the registers (phase +- 2^F + cdr_int +- 2^(F - ki)), beside the clamp's range checks. The
+range checks are bit patterns on the new integral, with no comparator after its carry chain.
+
+Timing: the vote of the word registered at clkw edge n is valid in that word cycle (mm_pd). cdr_filter registers the
+new code at edge n + 1, and pi_decode registers the interpolator controls of that same code at the same edge. From
+the capture of a word's last byte (clk2g falling) to the interpolator controls is 0.5 + 4 clk2g cycles, 2.25 ns or
+1.125 word cycles; R6 asks at most two.
+
+## Logic: pi_decode
+
+pi_decode turns the interpolator code into the interpolator's controls, registered, as the table "Interpolator code"
+above gives them: code = {q[1:0], k[3:0]}, n_q of the 16 cells on the Q pair, th[j] = 1 for j < n_q. Each code is
+later by T/64 = 1.95 ps, through the wrap 63 -> 0.
+
+It decodes cdr_filter's three candidate codes and selects with up and dn at the flops' inputs. Every output is a flop
+on one clkw edge, with no decoder logic after the flops, and the flops take the code that cdr_filter registers at
+the same edge, so the controls change with pi_code and do not glitch. A one-code step toggles one th bit; at a
+quadrant boundary it also toggles the sign of the pair that is empty at the boundary code. Reset gives the controls
+of init_code.
+
+## Logic: cdr_cosim
+
+cdr_cosim is the lane bench's co-simulation top (ngspice d_cosim on Icarus): rx_capture, mm_pd, cdr_filter and
+pi_decode, the logic's CDR path and nothing else. dlev and boost stay as the model trained them. It has one input
+vector and one output vector, as d_cosim needs.
+
+| bits | signal |
+|---|---|
+| cin[0] | clk2g |
+| cin[1] | rst (high: hold, and load the initial state) |
+| cin[9:2] | d[7:0] |
+| cin[17:10] | e[7:0] |
+| cin[23:18] | init_code[5:0] |
+| cin[39:24] | init_int[15:0], CDR_INT format with CDR_INT_FRAC fractional bits |
+| cout[0] | pi_sel_i |
+| cout[1] | pi_sel_q |
+| cout[17:2] | pi_th[15:0] |
+| cout[23:18] | pi_code[5:0] |
+
+The bytes are captured on clk2g falling (rx_capture). While rst is high the word clock stops and the controls hold
+those of init_code. The loop runs from the first word after rst falls, with the integral gain at its reset value
+(CDR_CFG, dabrel_pkg::KI_DEFAULT) and no vote bias, which belongs to training step 3 only.
+
+Three limits of ngspice 45's d_cosim were met here (runs in the logic's design notes, 2026-12-20):
+
+- Icarus (simulation="ivlng") passes only bits 31:0 of a port: cin[39:32], init_int[15:8], arrived as 00xxzz0z.
+  Under Icarus the initial integral is set by parameter instead, iverilog -Pcdr_cosim.INIT_INT_BY_PARAM=1
+  -Pcdr_cosim.INIT_INT=<16-bit value>, while init_code (cin[23:18]) still comes in by the port. Verilator
+  (vlnggen) passes all 40 bits. The lane bench wraps the top in benches/lane_cosim.sv, whose ports are at most 16
+  bits wide.
+- Each d_cosim vector is listed MSB first: the first node of the input list is cin[39], the first of the output list
+  cout[23]. This was found with Icarus; check the order under Verilator, which the trap list says reorders ports.
+- Verilator does not run an asynchronous reset that is already asserted at time 0, since there is no edge. Start
+  rst low, raise it after the first time step, then release it.
+
+## Logic timing
+
+At the review of the trained lane a trial synthesis of rx_logic put the word-to-code path (word register, popcounts,
+vote, integral, step, phase, pi_decode flops) at 3.67 ns with RVT cells at the slow corner, against the 2 ns word
+cycle, and design review R6 forbids another word-cycle stage. The vote is therefore split at the word's middle.
+Bytes 0 and 1 are summed in the two clk2g cycles after byte 1's capture, while bytes 2 and 3 arrive, so the word
+cycle holds the terms of bytes 2 and 3, one carry-save tree with the held first half and the bias, the sign, the
+loop filter's late select and the decoder. The loop filter's own path, from its registers, is shortened too
+(Logic: cdr_filter). The split is invisible from outside: up, dn, vote and h1 for the word registered at clkw edge n
+are valid at edge n + 1, and the code follows the word in the same word cycles.
+
+A single 2 GHz step per byte (the pair terms of a byte added to a running sum within one 500 ps cycle) does not fit
+at the slow corner: a byte's sum alone took 580 to 620 ps with DFF clock-to-output near 100 ps, and two pipelined
+carry-save stages per byte still missed 500 ps by 60 to 120 ps in the same synthesis as below.
+
+| path | from | to | time |
+|---|---|---|---|
+| capture | pins d, e (launched on clk2g rising) | shift register, clk2g falling | half cycle, no logic |
+| word register | shift register, clk2g falling | dword, eword, clkw rising | 250 ps, no logic |
+| strobes | div, clk2g rising | half_load, half_sum, clk2g falling | 250 ps |
+| first half held | shift register | dhalf, ehalf (enable) | 500 ps, no logic |
+| first half summed | dhalf, ehalf | mm_pd vhalf, hhalf (enable) | 1,000 ps, multicycle |
+| word cycle | dword, eword, vhalf, hhalf, the loop's registers | cdr_filter, pi_decode, boost_search and on, clkw | 2,000 ps; 1,750 ps from vhalf, hhalf, multicycle |
+
+The two multicycle paths need these lines in the SDC; the cell names are those of the flow's flat netlist.
+
+    set half_in  [get_cells {u_capture.dhalf* u_capture.ehalf*}]
+    set half_sum [get_cells {u_pd.vhalf* u_pd.hhalf*}]
+    set_multicycle_path -setup 2 -from $half_in -to $half_sum
+    set_multicycle_path -hold 1 -from $half_in -to $half_sum
+    set_multicycle_path -setup -start 4 -from $half_sum -to [get_clocks clkw]
+    set_multicycle_path -hold -start 3 -from $half_sum -to [get_clocks clkw]
+
+The estimate below is Yosys and ABC in the sequence of the kit flow's synth.tcl (Kogge-Stone carry map, abc -fast,
+then the platform's adder map by extract_fa, the speed script at -D 500), on the RVT slow-corner Liberty
+(WC_NLDM_LIB_FILES), without sizing, buffering or wires, then OpenSTA with ideal clocks and flow/rx_logic.sdc plus
+the lines above; worst setup slack in ps, runs of 2026-12-21 on commit 18bca82 (HEAD) and on this RTL (the work tree
+on top of it).
+The last two columns leave out the adder map (ADDER_MAP_FILE empty); with it, every adder becomes a ripple of FAx1
+and HAxp5 cells.
+
+| endpoints | HEAD | this RTL | HEAD, no adder map | this RTL, no adder map |
+|---|---|---|---|---|
+| pi_decode flops | -1615 | +167 | -291 | +464 |
+| cdr_filter registers | -1487 | +177 | -232 | +429 |
+| mm_pd's first-half sum | | -26 | | +120 |
+| rx_capture | +102 | +51 | +102 | +70 |
+
+The other blocks are as at HEAD. In the same runs of this RTL, the paths from the word
+register and from h1 into boost_search, train_seq and dlev_adapt miss by 434, 519 and 269 ps with the adder map
+(679, 726 and 289 at HEAD) and pass without it (+297, +231, +395). The reset's fan-out and the register port's
+hclk-to-clkw limits are left to the flow's buffering and constraints.
