@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabrel.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup lane model rtl test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh wire-loads
+.PHONY: setup lane model rtl flow datasheet plots-model plots-pi plots-rtl power test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh wire-loads
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -48,6 +48,15 @@ model: setup
 rtl: setup
 	$(PYTHON) benches/rtl.py
 
+# The logic's OpenROAD flow (asap7, slow and fast Liberty): bench `flow`, about 15 minutes on 4 cores
+flow:
+	$(PYTHON) benches/flow.py --folder build/flow
+
+# The datasheet's generated parts from a sign-off run folder: make datasheet RUN=build/signoff/dabrel LABEL="..."
+RUN ?= build/signoff/dabrel
+datasheet:
+	$(PYTHON) tools/datasheet.py $(RUN) --run-label "$(LABEL)"
+
 sizing:
 	for c in tt ss ff; do $(PYTHON) sizing/sweep.py --corner $$c || exit 1; done
 
@@ -57,6 +66,19 @@ channel-fit:
 plots: setup
 	$(PYTHON) channel/plot.py
 	$(PYTHON) model/plot_training.py
+
+# The datasheet's other plots and the power per block (each names its run in the PNG's footer): bathtub and jitter
+# tolerance from the model at tt, ss, ff (about 13 CPU-min), interpolator steps from bench pi (about 10 CPU-min),
+# the RTL's training trace under the C code (bench rtl), power per block at a corner (about 9 CPU-min at tt)
+plots-model: setup
+	$(PYTHON) tools/plot_model.py --jobs 3 --folder build/plot_model
+plots-pi:
+	$(PYTHON) tools/plot_pi_steps.py --folder build/pi_steps
+plots-rtl: setup
+	DABREL_TRACE_DIR=$(CURDIR)/build/trace $(PYTHON) benches/rtl.py --folder build/trace/rtl
+	$(PYTHON) tools/plot_training.py build/trace/training_rtl_tt.csv doc/plots/training_rtl_tt.png
+power: setup
+	$(PYTHON) benches/power.py --corner $(CORNER) --folder build/power/$(CORNER)
 
 # The layout step's report (doc/wire_loads.md): the lane, interpolator and latency benches at tt, ss and ff with wire
 # loads at 1 and 2 times, the deserialiser's chain run likewise, and the per-group reruns of the block benches at ss
