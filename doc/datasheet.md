@@ -1,0 +1,332 @@
+# Dabrel datasheet
+
+Dabrel is one receive lane for an accelerator chip's links to its neighbours over a short cable. It takes 16 Gb/s
+NRZ from the pads to a registered 32-bit word, with half-rate clocking and a baud-rate Mueller-Muller CDR, on the
+ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 100 °C. It is a pre-layout design: on ASAP7 nothing analog is
+drawn, so the layout step is every net's wire load doubled. The lane is 699 transistors (bench lane's device count in
+the CI run of commit 429bbdb); the logic is synthesisable SystemVerilog; C code trains the lane over the register
+port.
+
+Each figure names the run that made it. The parts marked as generated are written by `tools/datasheet.py` from one
+sign-off run and name that run in their first line; the rest is written by hand, and copies figures only from files
+that name their run (the README, `doc/wire_loads.md`, `doc/review.md`), saying which. The specification's rows that
+are not met or not built yet are under "Known limitations".
+
+## The lane
+
+```
+ bench TX (0.8 Vppd, -0.2 post-cursor, 15 ps edges, +200 ppm)
+   |
+ channel: RLGC cable and board traces, 15.3 dB at 8 GHz, AC-coupled on the board
+   |
+ padp/padn - rx_term - ctle_stage - ctle_stage - gain_buf -+- slicer D0 (ck)  - retime_latch -+- deser_1to8 - d[7:0]
+  50 ohm, 150 fF |                 boost[3:0]              +- slicer D1 (ckb) ----------------+
+  cal -----------+                                         +- slicer E0 (ck)  - retime_latch -+- deser_1to8 - e[7:0]
+                       thresh_dac (dlev[7:0]), trim_dac x4 +- slicer E1 (ckb) ----------------+
+ bench I/Q 8 GHz - pi (64 codes a period) - ck, ckb - div2 - ck4 - div2 - clk2g (one chain for both trees)
+ iref 20 uA - bias - vbn to every tail and DAC
+
+ rx_logic (500 MHz word clock = clk2g / 4): rx_capture (8:32 on clk2g falling) - mm_pd - cdr_filter - pi_decode -> pi
+   dlev_adapt, offset_cal, boost_search, prbs_gen, prbs_check, train_seq, regs on hclk <- sw/train.c
+```
+
+Two source-degenerated CTLE stages share one 4-bit boost code, which switches only their degeneration capacitors, so
+the DC gain and hence the slicer trims do not move with the code. A gain buffer drives two data and two error
+StrongARM slicers. The data slicers sample the even bits on ck and the odd bits on ckb; the error slicers sample at
+the same instants against +dlev. Each slicer has a signed 8-bit trim DAC. A current-steering interpolator makes ck
+and ckb from the bench's quadrature 8 GHz clocks with 64 codes a period (1.95 ps nominal). One divider chain clocks
+both 1:8 trees, so d[k] and e[k] always hold the same bit. The logic captures each byte on clk2g's falling edge,
+builds 32-bit words on the 500 MHz word clock, and closes the CDR through a sign-sign Mueller-Muller phase
+detector, a second-order loop and the interpolator's decoder. The ports and contracts between the blocks are in
+`doc/interfaces.md`.
+
+## Pins
+
+### Analog lane (`blocks/rx_lane.sp`)
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| padp, padn | in | differential, AC-coupled on the board; common mode vcm = 0.714 x vdd inside the lane | line input, 50 Ω from each pad to vcm and 150 fF of pad and ESD on each |
+| cki, ckib, ckq, ckqb | in | rail-to-rail 8 GHz, 15 ps edges, Q lagging I by 31.25 ps | the bench's quadrature clocks; the interpolator AC-couples them |
+| iref | in | 20 µA into the lane, drawn from vdd | bias reference for every tail and DAC |
+| cal | in | CMOS | 1 opens the series gates behind the pads and ties the CTLE inputs to vcm (offset calibration) |
+| boost[3:0] | in | CMOS | CTLE boost code of both stages, 0 (least) to 15 (most) |
+| dlev[7:0] | in | CMOS | error slicers' threshold code, unsigned |
+| trim_d0, trim_d1, trim_e0, trim_e1 [7:0] | in | CMOS | each slicer's offset trim, bit 7 the sign (0 raises the threshold) and bits 6..0 the magnitude |
+| pi_sel_i, pi_sel_q, pi_th[15:0] | in | CMOS | the interpolator's quadrant signs and its 16 cells' steering (from pi_decode) |
+| d[7:0] | out | CMOS | data byte, d0 the earliest bit, launched on clk2g rising |
+| e[7:0] | out | CMOS | error byte, the same bits as d, launched with it |
+| clk2g | out | CMOS, 2 GHz | byte clock, ck divided by four |
+| vdd, vss | supply | 0.70 V (0.665 V at ss, 0.735 V at ff) | the lane's one supply |
+
+The control inputs are static levels at 0 or vdd. The common mode on the pads is 0.50 V at tt, 0.475 V at ss and
+0.525 V at ff (`blocks/rx_term.sp`, its own runs of 2026-12-20). One dlev code is about 2 mV at the slicer input, over
+a range of 0 to 492.7 / 529.4 / 445.2 mV at tt / ss / ff, and one trim code is 1.67 to 2.56 mV at the slicer input
+over every corner (bench thresh and bench offset by hand on 2026-12-20, as `doc/review.md` records them under F2 and
+R11).
+
+### Logic (`rtl/rx_logic.sv`)
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| clk2g | in | - | the lane's 2 GHz byte clock; the word clock clkw is clk2g / 4 |
+| rst_n | in | asynchronous | lane logic reset, low active |
+| d[7:0], e[7:0] | in | clk2g falling | the lane's bytes |
+| cal, boost[3:0], dlev[7:0], trim_d0..trim_e1[7:0] | out | clkw | the lane's controls, each a flop output |
+| pi_sel_i, pi_sel_q, pi_th[15:0] | out | clkw | the interpolator's controls, each a flop output |
+| hclk | in | - | host clock, asynchronous to clkw, 100 MHz or more |
+| hrst_n | in | asynchronous | reset of the register port's handshake, low active; asserted with rst_n and with reg_req low |
+| reg_req | in | hclk | toggled by the host to start an access |
+| reg_we | in | hclk | 1 for a write, 0 for a read |
+| reg_addr[5:0], reg_wdata[15:0] | in | hclk | address and write data, held until the access completes |
+| reg_ack | out | hclk | equals reg_req again when the access is complete |
+| reg_rdata[15:0] | out | hclk | read data, valid once reg_ack equals reg_req |
+
+An access crosses into the word clock and back through two-flop synchronisers. At the lowest hclk of 100 MHz it
+takes at most 36 ns, and the model and the training code count 40 ns for each (`T_ACCESS_NS` in `model/regmap.py`).
+
+## Register map
+
+Sixteen-bit registers on a six-bit address. Codes are unsigned unless named otherwise. The full description of each
+field, the access rules and the refusals are in `doc/registers.md`; `model/regmap.py` holds the same map for the model
+and generates `sw/dabrel_regs.h`.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | ID | RO | 0xDAB7 | identity |
+| 0x01 | CTRL | RW | 0x0001 | run, prbs31, loop_en, dlev_en, checker_en |
+| 0x02 | CMD | WO | - | 1 to 4 start that training step; 0 aborts a running step |
+| 0x03 | STATUS | RO | 0 | busy, done, fail, cause, the step last run, locked |
+| 0x04 | BOOST | RW | 8 | CTLE boost code [3:0] |
+| 0x05 | DLEV | RW | 0 | error threshold code [7:0] |
+| 0x06 to 0x09 | TRIM_D0, TRIM_D1, TRIM_E0, TRIM_E1 | RW | 0 | slicer trims [7:0], sign and magnitude |
+| 0x0A | PI_CODE | RW | 0 | interpolator code [5:0] |
+| 0x0B | CDR_INT | RW | 0 | loop integral, signed, 10 fractional bits (codes a word) |
+| 0x0C | CDR_CFG | RW | 0x0048 | integral gain as a shift [3:0], the phase detector's bias during step 3 [7:4] |
+| 0x0D to 0x10 | TO_STEP1 to TO_STEP4 | RW | 64, 96, 128, 64 | each step's time-out, in units of 16 word cycles |
+| 0x11 | CAL_CFG | RW | 0x0408 | offset search: words a decision [7:0], settling words [15:8] |
+| 0x12 | BOOST_CFG | RW | 0x1020 | boost search: words a window [7:0], settling words [15:8] |
+| 0x13 | STEP2_CFG | RW | 0x1840 | step 2: least valid error samples [7:0] (x16), settling window [15:8] (x8 words) |
+| 0x14 | PRBS_ERR | RO | 0 | the checker's bit errors, saturating |
+| 0x15 | PRBS_RUN | RO | 0 | the current run of error-free words, saturating |
+| 0x16, 0x17 | WTIME_LO, WTIME_HI | RO | 0 | word cycles since rst_n (a read of the low half latches the high half) |
+| 0x18 | CAUSES | RO | 0 | the last cause of each step, a nibble each |
+| 0x19 | STEP2_LIM | RW | 0x20F8 | step 2's settling limits: dlev span, dlev floor, integral span |
+| 0x3F | ACC_ERR | RO, clears on read | 0 | last access error: none, no such register, read-only, out of range, busy |
+
+A refused write changes nothing, so nothing already trained is lost.
+
+## Training sequence
+
+The C code in `sw/train.c` brings the lane up over the register port in the specification's order. It reads ID,
+writes the configuration the host asked for, then writes each step's number to CMD and polls STATUS every 16 word
+cycles until the step ends. A step that fails returns its cause; a step that stays busy past its own time-out plus a
+quarter and 64 polls is reported as hung. Once step 4 is done and locked, the code sets CTRL to keep the loop, the
+threshold adaptation and the checker running. `rtl/train_seq.sv` is the sequencer behind CMD. A step's time-out counts
+only the word cycles in which CTRL.run is 1.
+
+| Step | What it does | Ends done when | Time-out register (reset value) | Causes |
+|---|---|---|---|---|
+| 1 offset calibration | raises cal, forces dlev to 0 and holds its adaptation, holds the loop, and searches each slicer's trim from sign to least significant bit | all four trims are found (nine decisions, 108 word cycles at the defaults) | TO_STEP1 (64, 1,024 word cycles, 2.05 µs) | 2, 1 |
+| 2 CDR lock with threshold adaptation | sets boost 8 and starts the loop and dlev adaptation, which stay on from here | over one settling window dlev and the loop's integral stay within the spans of STEP2_LIM, dlev stays at or above its floor, and enough valid error samples came in | TO_STEP2 (96, 1,536 word cycles, 3.07 µs) | 3, 4 |
+| 3 boost search | biases the phase detector by CDR_CFG[7:4] and steps boost one code a window on the sign of the residual first post-cursor | that sign changes | TO_STEP3 (128, 2,048 word cycles, 4.10 µs) | 5, 6 |
+| 4 re-convergence | clears the PRBS checker's counts | 256 error-free words in a row (STATUS.locked) | TO_STEP4 (64, 1,024 word cycles, 2.05 µs) | 7 |
+
+| Cause | Meaning |
+|---|---|
+| 0 | none |
+| 1 | step 1 time-out |
+| 2 | input not quiet: no trim code changes a slicer's decision, so something reaches the slicers while the input is isolated |
+| 3 | step 2 time-out: the loop or dlev did not settle |
+| 4 | step 2 time-out with too few valid error samples in its last window: a dead input |
+| 5 | step 3 reached boost 0 or 15 with the sign unchanged (boost at limit) |
+| 6 | step 3 time-out |
+| 7 | step 4 time-out: no run of 256 error-free words |
+| 8 | the step was aborted by a write of 0 to CMD |
+
+CAUSES keeps the last cause of each step. An all-zero or all-one word counts as errors in the checker, so a silent
+input cannot pass step 4. The training trace under the C code is plotted below.
+
+## Electrical characteristics
+
+The conditions are the specification's corners: tt (0.70 V, 25 °C), ss (0.665 V, 100 °C, resistors and capacitors
++15 %) and ff (0.735 V, 0 °C, -15 %), with the bench transmitter at +200 ppm from the bench clocks. A row that the
+specification states at one corner, or at doubled wire loads (wire_scale 2), says so in its conditions. The status is
+signoff's word for the row ("missed" is written "not met"). "On the schematic" means that the bench simulated the
+hand-written netlists of the blocks, as it does for every block of this pre-layout design.
+
+<!-- generated by tools/datasheet.py (part: electrical) from run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC: do not edit -->
+Every figure in this table is from the run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC, as signoff wrote it to the run's spec/values.csv, and from the bench named in its line. Min and max are over the corners that the run measured the row at (the corner in brackets); typ is the figure at tt.
+
+| Row | Quantity | Min | Typ (tt) | Max | Limit | Conditions | Status | Bench |
+|---|---|---|---|---|---|---|---|---|
+| channel_loss | Channel insertion loss at 8 GHz, pad to pad, the same at every corner | 15.296 (tt) | 15.296 | 15.296 (tt) | at least 15 dB | tt, ss, ff | met | bench channel |
+| prbs | PRBS7 at 16 Gb/s through the 15 dB channel, bit errors at the 1:8 output (transistors) | not in this run | not in this run | not in this run | at most 0 | tt, ss, ff | not in this run | bench lane |
+| prbs_bits | Bits checked in that run: eight whole PRBS7 periods after settling | not in this run | not in this run | not in this run | at least 1016 | tt, ss, ff | not in this run | bench lane |
+| first_light | PRBS7 bit errors at typical | not in this run | not in this run | not in this run | at most 0 | tt only | not in this run | bench lane |
+| first_light_bits | Bits checked at typical | not in this run | not in this run | not in this run | at least 1016 | tt only | not in this run | bench lane |
+| eye_height | Eye height at the slicer inputs | not in this run | not in this run | not in this run | at least 70 mVppd | ss only | not in this run | bench lane |
+| eye_width | Eye width at the slicer inputs | not in this run | not in this run | not in this run | at least 0.4 UI | ss only | not in this run | bench lane |
+| ctle_peaking | CTLE gain at 8 GHz over DC, top boost code | 19.99 (ff) | 21.545 | 21.545 (tt) | at least 12 dB | tt, ss, ff | met on the schematic | bench ctle |
+| ctle_monotonic | Smallest rise of the 8 GHz-over-DC gain from one boost code to the next, over all 16 codes | 0.321 (ss) | 0.4537 | 0.5681 (ff) | at least 0.1 dB | tt, ss, ff | met on the schematic | bench ctle |
+| offset_trimmed | Slicer offset after trim at the middle boost code, worst slicer, boost code and sample; CTLE and slicer mismatch at vt_sigma | not in this run | not in this run | not in this run | at most 8 mV | tt, ss, ff | not in this run | bench offset |
+| offset_samples | Mismatch samples in that run, each with all four slicers | not in this run | not in this run | not in this run | at least 100 | tt, ss, ff | not in this run | bench offset |
+| pi_step | Largest interpolator step over all 64 codes and the wrap | not in this run | not in this run | not in this run | at most 4 ps | tt, ss, ff | not in this run | bench pi |
+| pi_monotonic | Smallest interpolator step over all 64 codes and the wrap (monotonic) | not in this run | not in this run | not in this run | at least 0 ps | tt, ss, ff | not in this run | bench pi |
+| pi_codes | Interpolator codes measured | not in this run | not in this run | not in this run | at least 64 | tt, ss, ff | not in this run | bench pi |
+| latency | Pad to registered 32-bit word, worst bit of the word: transistors to the 1:8 output plus counted RTL cycles | not in this run | not in this run | not in this run | at most 10 ns | tt, ss, ff | not in this run | bench latency |
+| energy | Energy per bit from the lane's supply, bench clocks excluded | not in this run | not in this run | not in this run | at most 1 pJ/bit | tt only | not in this run | bench lane |
+| lock_time | Reset release to locked and adapted under the C training code, +-freq_offset_ppm (model) | not in this run | not in this run | not in this run | at most 5 us | tt, ss, ff | not in this run | bench model |
+| lock_runs | Bring-up runs behind lock_time: both signs of the frequency offset, 16 start phases each | not in this run | not in this run | not in this run | at least 32 | tt, ss, ff | not in this run | bench model |
+| agree_height | Model against transistors: eye height | not in this run | not in this run | not in this run | at most 20 % | tt, ss, ff | not in this run | bench lane |
+| agree_margin | Model against transistors: sampling margin | not in this run | not in this run | not in this run | at most 20 % | tt, ss, ff | not in this run | bench lane |
+| rtl_failures | Failing RTL tests (cocotb around the model, C code through ctypes) | not in this run | not in this run | not in this run | at most 0 | tt only | not in this run | bench rtl |
+| capture_setup | Worst setup slack of the logic, 2 GHz capture and 500 MHz word clock | not in this run | not in this run | not in this run | at least 0 ps | tt only | not in this run | bench flow |
+| capture_hold | Worst hold slack of the logic | not in this run | not in this run | not in this run | at least 0 ps | tt only | not in this run | bench flow |
+| flow_violations | Routing, DRC and electrical violations of the logic's flow | not in this run | not in this run | not in this run | at most 0 | tt only | not in this run | bench flow |
+| offset_untrimmed (stretch) | Slicer offset before trim, worst slicer and sample | not in this run | not in this run | not in this run | none (printed) | tt, ss, ff | not in this run | bench offset |
+| jtol (stretch) | Sinusoidal jitter tolerated at 4 MHz at an estimated 1e-12 (model; random jitter and noise stated) | not in this run | not in this run | not in this run | at least 0.3 UIpp | tt, ss, ff | not in this run | bench model |
+| eye_height_2x (stretch) | Eye height with doubled wire loads | not in this run | not in this run | not in this run | at least 60 mVppd | ss only, wire_scale 2 | not in this run | bench lane |
+| eye_width_2x (stretch) | Eye width with doubled wire loads | not in this run | not in this run | not in this run | at least 0.4 UI | ss only, wire_scale 2 | not in this run | bench lane |
+| pi_step_2x (stretch) | Largest interpolator step with doubled wire loads | not in this run | not in this run | not in this run | at most 4 ps | tt, ss, ff, wire_scale 2 | not in this run | bench pi |
+| latency_2x (stretch) | Latency with doubled wire loads | not in this run | not in this run | not in this run | at most 10 ns | tt, ss, ff, wire_scale 2 | not in this run | bench latency |
+<!-- end of generated part -->
+
+## Power per block at tt
+
+The lane's energy at tt is the row `energy` above, from the lane's one supply with the bench's clock sources left
+out; at 16 Gb/s each 0.1 pJ/bit is 1.6 mW. The split by block comes from a measurement that is still running.
+
+| Block | Instances | Power at tt, mW | Run |
+|---|---|---|---|
+| measurement in progress | - | measurement in progress | - |
+
+## Latency
+
+The latency is counted, as the specification defines it, from the start of a word's worst bit at the pad to the
+500 MHz edge that registers the word. The latency bench runs the lane's receive path in transistors to the logic's
+capture edge and adds the RTL's counted cycles.
+
+- Pad to the sampling instant is the time from the start of the bit's UI at the pad to the middle of its UI at the
+  slicer inputs, where the CDR holds the sampling clock.
+- Sampling instant to the byte's launch is the slicer's decision, the retiming latch and the 1:8 tree, up to the
+  clk2g rising edge that launches the byte.
+- Launch to the capture edge is the half 2 GHz cycle from that launch to the logic's capture on clk2g falling.
+- The analog part is the worst byte's time from the pad to the capture edge; each part above is its own worst byte,
+  so the parts need not add up to it exactly.
+- The RTL part is the clk2g cycles from the capture edge to the clkw edge that registers the word: 3.5 for the
+  word's first byte, which waits longest.
+- The total is the analog part plus the RTL part.
+
+<!-- generated by tools/datasheet.py (part: latency) from run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC: do not edit -->
+Every figure in this table is from the run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC, as bench latency printed it in its log at each point (bench latency is not in this run).
+
+| Figure | Name | Unit | tt | ss | ff |
+|---|---|---|---|---|---|
+| total, pad to registered word | total_ns | ns | not in this run | not in this run | not in this run |
+| analog, pad to the logic's capture edge | analog_ns | ns | not in this run | not in this run | not in this run |
+| pad to the sampling instant | pad_to_sample_ns | ns | not in this run | not in this run | not in this run |
+| sampling instant to the byte's launch | sample_to_launch_ns | ns | not in this run | not in this run | not in this run |
+| launch to the capture edge (clk2g falling) | launch_to_capture_ns | ns | not in this run | not in this run | not in this run |
+| RTL, capture edge to registering edge | rtl_cycles | clk2g cycles | not in this run | not in this run | not in this run |
+| RTL part | rtl_ns | ns | not in this run | not in this run | not in this run |
+| bytes checked, each decided right | bytes_checked |  | not in this run | not in this run | not in this run |
+<!-- end of generated part -->
+
+## Doubled wire loads
+
+The layout step on ASAP7 is every net's wire load doubled (wire_scale 2). The summary below is copied from
+`doc/wire_loads.md`, whose runs are on commit 70bb665 (2026-12-20): `signoff sim` of benches lane, pi and latency at
+tt, ss and ff and wire_scale 1 and 2 on a clean clone of that commit, and the deserialiser's chain runs
+(`benches/deser_chain.py`) on the working tree of the same commit. x1 and x2 are wire_scale 1 and 2.
+
+| Figure | tt x1 / x2 | ss x1 / x2 | ff x1 / x2 |
+|---|---|---|---|
+| eye at the slicer inputs, mVppd (1016 bits, 0 errors each) | 330.9 / 331.7 | 332.7 / 334.2 | 290.2 / 290.5 |
+| eye width, UI | 0.900 / 0.900 | 0.884 / 0.884 | 0.908 / 0.908 |
+| sampling margin, UI | 0.305 / 0.324 | 0.245 / 0.284 | 0.365 / 0.352 |
+| interpolator largest step, ps | 2.592 / 2.548 | 2.810 / 3.049 | 2.673 / 2.640 |
+| interpolator smallest step, ps | 1.710 / 1.680 | 1.654 / 1.570 | 1.205 / 1.209 |
+| interpolator delay at code 0, ps | 68.48 / 72.15 | 88.60 / 95.03 | 53.36 / 55.61 |
+| latency, pad to registered word, ns | 2.7041 / 2.7138 | 2.7228 / 2.7396 | 2.6934 / 2.6994 |
+| energy, pJ/bit | 0.2610 / 0.2629 | 0.2346 / 0.2365 | 0.2869 / 0.2888 |
+| deserialiser first stage, setup margin, ps | 42.1 / 37.8 | 35.8 / 28.2 | 45.7 / 43.6 |
+| deserialiser first stage, hold margin, ps | 59.6 / 59.6 | 57.1 / 56.9 | 60.7 / 61.0 |
+| model against transistors, eye height, % | 0.12 / 0.07 | 1.99 / 1.67 | 0.47 / 0.44 |
+| model against transistors, sampling margin, % | 13.63 / 8.68 | 22.38 / 4.61 | 14.90 / 6.38 |
+
+The figure that moves most is the deserialiser's first-stage setup margin at ss, by -7.6 ps (-21 %). The
+interpolator's delay grows by 6.4 ps at ss, which the CDR absorbs. `doc/wire_loads.md` gives each block's share.
+
+## Logic
+
+The logic's figures come from the OpenROAD flow of `rx_logic` (bench flow), which times the kit's slow and fast
+Liberty corners with the 2 GHz capture and the 500 MHz word clock constrained. The flow is being built; until a run
+holds its bench, the table says so.
+
+<!-- generated by tools/datasheet.py (part: flow) from run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC: do not edit -->
+Every figure in this table is from the run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC, as bench flow printed it in its log at each point (bench flow is not in this run).
+
+| Figure | Name | Unit | tt |
+|---|---|---|---|
+| worst setup slack | setup_slack_ps | ps | not in this run |
+| worst hold slack | hold_slack_ps | ps | not in this run |
+| routing, DRC and electrical violations | violations |  | not in this run |
+| standard cells | cells |  | not in this run |
+| cell area | area_um2 | um2 | not in this run |
+<!-- end of generated part -->
+
+## Plots
+
+| Plot | What it shows | Run |
+|---|---|---|
+| [channel_loss.png](plots/channel_loss.png) | the channel's differential insertion loss, 0 to 20 GHz, against its RLGC fit target | `channel/plot.py` (ngspice .ac of `channel/channel.sp`), committed with first light, commit 7d8922e; the channel has not changed since |
+| [eye_tt.png](plots/eye_tt.png), [eye_ss.png](plots/eye_ss.png), [eye_ff.png](plots/eye_ff.png) | the eye at the slicer inputs over 1016 bits, closed loop, and the interpolator code that the CDR drove | bench lane at tt, ss and ff in the CI run of commit 429bbdb (README) |
+| [eye_ss_2x.png](plots/eye_ss_2x.png) | the same at ss with doubled wire loads | bench lane at ss, wire_scale 2, `signoff sim` on commit 70bb665 (`doc/wire_loads.md`) |
+| `doc/plots/bathtub_ss.png` | the model's bathtub at ss, with the random jitter and noise it assumes | being made (not in `doc/plots/` yet) |
+| [training_tt.png](plots/training_tt.png) | one bring-up under the C code on the model at tt, +200 ppm: codes, trims, the steps and the lock | `model/plot_training.py`, committed with 4535da6 (2026-12-20) |
+| [training_rtl_tt.png](plots/training_rtl_tt.png) | one bring-up under the C code on the RTL (bench rtl's case bringup_tt) | `tools/plot_training.py`, committed with f08579a (2026-12-20), before dlev became 8 bits in b2b8709, so its dlev codes are those of the 6-bit DAC |
+| `doc/plots/jtol_curve.png` | the model's jitter tolerance against the jitter's frequency | being made (not in `doc/plots/` yet) |
+| `doc/plots/pi_steps.png` | the interpolator's step at each code, at each corner | being made (not in `doc/plots/` yet) |
+
+## Known limitations
+
+Each row of `signoff/pending` is something the specification asks for that is not met or not built yet, with its
+reason. Sign-off prints them in every run; the lane is not signed off while any stands.
+
+<!-- generated by tools/datasheet.py (part: limitations) from signoff/pending, with the run by hand of signoff sim, benches channel and ctle at tt, ss and ff, on the working tree of commit 18bca82 (blocks and benches unchanged from it), 2026-12-21 02:05 UTC: do not edit -->
+The rows of signoff/pending at commit 18bca82, read when this part was generated; each reason is the project's own.
+
+| Key | Reason |
+|---|---|
+| `dabrel:spec:agree_margin` | model against transistors on the sampling margin: 13.63 % tt, 22.38 % ss, 14.90 % ff (CI run of commit 429bbdb, bench lane; the same bench by hand at ss on the tree of 19:05 UTC gave 15.46 %, at ff 18.06 %): the closed loop's trajectory differs from run to run and ss straddles the 20 % limit; attempts so far: (1) the model given the lane's loop delay (44 UI; ss 41.92 -> 15.46 to 22.38 %), (2) the interpolator's glitch at a code change mended (steered cells), both 2026-12-20; the transistors' margin now exceeds the model's at tt and ff |
+| `dabrel:spec:capture_setup` | the logic's OpenROAD flow (bench flow) is not built yet: the issue "The logic's OpenROAD flow, the datasheet and the rest" |
+| `dabrel:spec:capture_hold` | the flow (bench flow) is not built yet |
+| `dabrel:spec:flow_violations` | the flow (bench flow) is not built yet |
+| `part/flow` | the logic's OpenROAD flow (flow/) is not built yet; the word clock is bit 1 of rx_capture's divider flop (a generated clock, clk2g / 4, for its SDC) |
+| `part/bench_flow` | bench flow is not built yet |
+| `part/datasheet` | doc/datasheet.md is not written yet (the issue "The logic's OpenROAD flow, the datasheet and the rest") |
+| `part/layout_fault` | the specification's fourth planted fault, in the layout (flow), comes with the flow |
+| `part/thresh_settle` | the threshold DAC's code step settles to one LSB in 166 ns at tt (about 31 ns a time constant behind its 20 fF ripple decoupling; benches/thresh_dac_char.sp, 2026-12-20), about four dlev adaptation windows, and the model applies each dlev code at once; the deck's settling run stops at ss and ff (timestep too small at 91 ps), so settling is known at tt only |
+| `part/pi_walk_ss` | the model's interpolator walk (blockruns.pi_delays, 2 periods a code) at ss reads delays -1.91 to +1.45 ps and steps up to 0.90 ps off a 6-period walk (the interpolator settles slowly after a code change at ss; pi_delays by hand, ss, 2026-12-20): the model's code-to-phase table at ss carries that error; 3 periods a code halve it at 53 CPU-s; measured on the interpolator's gate-switched cells, not yet again on the steered cells of 19:00 UTC, which settle faster after a code change |
+| `part/trim_centre` | the trim DAC's output pair centres off vmid by up to +26.4 mV (ss cold, code 127) and -14.1 mV (ff hot at low supply), +-10.5 mV at the passive crossings (benches/trim_dac_char.sp, 2026-12-20): the sinks' diodes do not follow vmid; a cascode in each diode branch (two devices) is the fix, not made |
+| `part/trim_ripple` | the trim pair ripples 8.2 / 3.9 / 15.7 mV pp between clock edges under the slicer's kickback at tt / ss / ff (benches/trim_dac_char.sp, 2026-12-20); the edge values repeat from cycle to cycle, but their offset from the DC value has not been measured |
+| `fault/R7` | one lane run costs more than 1 CPU-s a UI all in (design review R7): 1.07 / 1.04 / 1.08 CPU-s a UI at tt / ss / ff and 0.93 at ss with doubled wires in the CI run of commit 633c5ff (1.19 / 1.15 / 1.21 in that of commit 3421a09 on a busier machine), against 1.71 / 1.69 / 2.69 in the CI run of commit 4c63f9b; the transient alone is about 0.92 CPU-s a UI by hand at a 2 ps step cap, which the slicers need at ff (3 and 2.5 ps stopped there); bench offset 574 to 670 CPU-s a corner against about 300 planned (CI run of commit 633c5ff). That run's sign-off benches took 153.3 CPU-minutes (tools/cpu_report.py) and the whole .ci/run 176.5 CPU-minutes of user time (197.7 for commit 3421a09 on a busier machine), within the 200 |
+| `fault/R3` | tests/test_divider_states.py (a listed miss, xfail): in the CI run of commit 429bbdb the four forced states gave four byte boundaries (3, 6, 1, 4) and every e byte equalled its d byte, but the test's sampling phase, chosen from the no-channel boost-0 pulse (a doublet: opening 0.8 mV), fell on the data's transitions and each state read 10 to 12 d errors in 40 bits; its phase choice is not mended |
+<!-- end of generated part -->
+
+## How to reproduce
+
+Every figure here comes from the project's make targets, on a machine with ngspice 45 (d_cosim), Icarus Verilog, gcc,
+the ASAP7 kit under `$PDK_ROOT` and `signoff`.
+
+| Command | What it runs |
+|---|---|
+| `make test` | what CI runs: pytest, then `signoff run signoff/dabrel.toml`, which leaves the run in `build/signoff/dabrel` |
+| `python3 tools/datasheet.py build/signoff/dabrel --run-label "CI run of commit ..."` | this datasheet's generated parts from that run |
+| `make lane` | the whole transistor lane at tt, closed loop (about 25 CPU-minutes), with `doc/plots/eye_tt.png` |
+| `make model CORNER=ss` | the block runs, the model and the C bring-ups at a corner |
+| `make rtl` | the cocotb tests of the logic, with the C code through ctypes |
+| `make ctle CORNER=ss` (also channel, pi, offset, latency, thresh) | one sign-off bench at one corner |
+| `make plots` | the channel loss and the model's training trace |
+| `make wire-loads` | `doc/wire_loads.md` and the eye at ss with doubled wire loads (about 4 CPU-hours) |
