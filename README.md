@@ -7,12 +7,14 @@ SystemVerilog (`rtl/`), its bit-by-bit model Python with numba (`model/`), its t
 a shared library that Python drives through ctypes). It is a pre-layout design: on ASAP7 nothing analog is drawn, and
 the layout step is doubled wire loads.
 
-Where it stands: the lane trains itself and carries PRBS7 at tt, ss and ff. The logic (twelve modules, register
-block on the host's clock), the model, the C training code and the closed-loop lane bench are built: the transmitter
-runs at +200 ppm from the bench clocks, the CDR is closed through the RTL's phase detector, loop filter and
-interpolator decoder co-simulated in ngspice (d_cosim with Icarus), starting from the state that the C code trained
-on the model at that corner. Not built yet: the logic's OpenROAD flow and the datasheet (the issue after the doubled
-wire loads). What is not met, and why, is in `signoff/pending`, which CI prints.
+Where it stands: the lane trains itself and carries PRBS7 at tt, ss and ff; every block, row, part and fault of the
+specification is built. The logic (twelve modules, register block on the host's clock), the model, the C training
+code and the closed-loop lane bench are built: the transmitter runs at +200 ppm from the bench clocks, the CDR is
+closed through the RTL's phase detector, loop filter and interpolator decoder co-simulated in ngspice (d_cosim with
+Icarus), starting from the state that the C code trained on the model at that corner. The logic goes through the
+kit's stock OpenROAD flow (`flow/`, bench flow) and closes timing, routed, at the slow and fast Liberty corners. The
+datasheet is `doc/datasheet.md`. What is not met, and why, is in `signoff/pending`, which CI prints: agree_margin at
+ss, design review R7's CPU budget, and the findings of the review of the trained lane that the next issues repair.
 
 ## Block diagram
 
@@ -66,7 +68,7 @@ threshold DAC's sixteen wire loads of the layout step) printed the same figures 
 | agree_height: model against transistors | <= 20 % | 0.12 % tt, 1.99 % ss, 0.47 % ff | CI, bench lane | met |
 | agree_margin: model against transistors | <= 20 % | 13.63 % tt, 22.38 % ss, 14.90 % ff (ss 15.46 % in a run by hand on the tree of 19:05 UTC) | CI, bench lane | **not met at ss** (pending) |
 | rtl_failures | 0 | 0 of 14 cases | CI, bench rtl | met |
-| capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | the flow is not built | - | pending |
+| capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | +17.57 ps (slow corner); +2.81 ps (fast corner); 0 | bench flow by hand, 2026-12-21, RTL of commit 9ca84f2 (11,007 cells, 1,281.7 um2) | met |
 | jtol (stretch, M) | >= 0.3 UIpp | 1.42 UIpp worst (ff; tt 1.47, ss 1.50), RJ 0.01 UI rms and noise 1 mV rms assumed | CI, bench model | met |
 | eye_height_2x, eye_width_2x (stretch) | >= 60 mVppd, >= 0.40 UI | 334.2 mVppd x 0.884 UI at ss, 0 errors in 1016 bits | CI, bench lane, ss, wire_scale 2 | met |
 | pi_step_2x, latency_2x (stretch) | <= 4 ps; <= 10 ns | 3.05 ps (ss); 2.74 ns (ss) | CI, benches pi and latency, wire_scale 2 | met |
@@ -86,8 +88,14 @@ commit 3421a09 had taken 43 minutes and 197.7 CPU-minutes (170.4 over the sign-o
 Design-review runs: `doc/review.md` names the test or run for each finding R1 to R11, the second review's cases 1
 to 4 (`doc/design_review.rst`) and the first-light review's F1 to F7, and where each stands. Design failures met,
 with cause and fix: `doc/notes.md`. The crossed corners (ss cold, ff hot at the low supply, passives against the
-transistors): `doc/crossed_corners.md`. Plots: `doc/plots/` (channel loss; eyes at tt, ss and ff with the code trajectory, written by bench
-lane in the CI run of commit 429bbdb; the training trace under the C code on the model and on the RTL).
+transistors): `doc/crossed_corners.md`. Plots: `doc/plots/` (channel loss; eyes at tt, ss and ff with the code
+trajectory, written by bench lane in the CI run of commit 429bbdb; the training trace under the C code on the model
+and on the RTL; the model's bathtub and jitter-tolerance curve; the interpolator's steps), each named with its run in
+the datasheet. Four planted faults (`tests/faults/`, each a `[[fault]]` in `signoff/dabrel.toml`): two in circuits
+(a boost switch that never closes, caught by ctle_monotonic; the isolation gates on the wrong phase of cal, caught
+by the model's lock_runs), one in the logic (the checker without the rule for flat words, caught by rtl_failures)
+and one in the layout (the word clock declared a domain of its own in the flow's constraints, caught by
+flow_violations).
 
 ## Doubled wire loads
 
@@ -117,14 +125,17 @@ between blocks (-2.0), less div2's later clock (+7.0) (`doc/wire_loads.md`, `doc
 ## Two commands
 
 On a fresh machine with the tools of this workplace (ngspice 45 with d_cosim, Icarus Verilog 13, gcc, the ASAP7 kit
-under `$PDK_ROOT`, `signoff`):
+under `$PDK_ROOT`, OpenROAD with Yosys and the kit's OpenROAD flow under `$FLOW_HOME`, KLayout, `signoff`):
 
     make lane     # the main job: the model stage and the whole transistor lane at typical, closed loop (~25 CPU-min)
     make test     # what CI runs: pytest, then `signoff run signoff/dabrel.toml`, the pending list, CPU per bench
 
 Both install the Python packages first (`requirements.txt`, pinned). `.ci/run` installs what CI needs and runs
 `make test`. Other targets: `make model CORNER=ss` (block runs, model, C bring-ups), `make rtl` (cocotb and the C
-code on the RTL), `make offset|latency|thresh|pi|ctle CORNER=..` (one bench at one corner), `make plots`, `make wire-loads` (the
+code on the RTL), `make flow` (the logic's OpenROAD flow, about 80 CPU-minutes), `make offset|latency|thresh|pi|ctle
+CORNER=..` (one bench at one corner), `make plots`, `make plots-model|plots-pi|plots-rtl` (the datasheet's bathtub,
+jitter-tolerance, interpolator and training plots), `make power CORNER=tt` (power per block), `make datasheet
+RUN=build/signoff/dabrel LABEL=".."` (the datasheet's generated parts from a sign-off run), `make wire-loads` (the
 doubled-wire-load report, about 4 CPU-hours).
 
 ## Sign-off
@@ -139,9 +150,10 @@ Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 
 `blocks/` transistor leaves and levels · `behav/` behavioural views · `channel/` the channel's fit and netlist ·
 `sizing/` gm/ID and delay tables with their sweep · `benches/` ngspice decks and command benches (lane and model,
-offset, latency, pi, thresh, rtl, the deserialiser's chain run, crossed corners, the per-block wire-load reruns) · `rtl/` the logic · `model/` the
+offset, latency, pi, thresh, rtl, flow, power per block, the deserialiser's chain run, crossed corners, the per-block
+wire-load reruns) · `rtl/` the logic · `flow/` the logic's OpenROAD flow (config, SDC, checks, run script) · `model/` the
 bit-by-bit model, block runs, the logic's Python reference, the register map · `sw/` the C training code ·
 `tests/` pytest, `rtl/` (cocotb), `cases/`, `faults/` (deliberate test bugs as patches) · `signoff/`
-configuration, locked limits, pending list · `tools/` report generators (CPU per bench, the wire-load report, the training plot,
-the register header) · `doc/` interfaces, registers, notes, review table, crossed corners, doubled wire loads,
-plots.
+configuration, locked limits, pending list · `tools/` report generators (CPU per bench, the wire-load report, the
+datasheet, the training, model and interpolator plots, the register header) · `doc/` datasheet, interfaces,
+registers, notes, review table, crossed corners, doubled wire loads, plots.

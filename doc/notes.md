@@ -5,6 +5,61 @@ Newest first within each block. Figures name the run that gave them (deck or ben
 The sections dated 2026-12-20 are the sessions' of that day (the issues "Logic, model and corners" and "Doubled wire
 loads"); the sections after them are first light's.
 
+## The logic's timing and flow (rtl/, flow/, bench flow), 2026-12-21
+
+Runs named here are the flow by hand (`benches/flow.py --folder ...`, 6 threads) on the RTL of commit 9ca84f2, and
+the helpers' Yosys and OpenSTA estimates on the kit's slow Liberty (RVT, no sizing or wires).
+
+| run | what changed | setup slack, slow | hold slack, fast | violations | CPU-min |
+|---|---|---|---|---|---|
+| trial at the review | the RTL of commit 18bca82, unsized | -1,700 ps (a 3.67 ns path) | - | - | - |
+| flow, RTL of 18bca82 | stock adder map | -1,371 ps after the clock tree (stopped in repair) | - | - | - |
+| flow, new RTL | adder map, no reset removal exception | -388 ps after the tree (train_seq) | - | - | stopped |
+| flow, new RTL | no adder map, 40 % utilisation, 5 ps setup margin | -17.86 ps | 11.47 ps | 0 | 91 |
+| flow, new RTL (kept) | 25 % utilisation, 40 ps setup margin | +17.57 ps | +2.81 ps | 0 | 83 |
+
+- **The word-to-code path did not fit the word cycle.** The word register, 32-pair popcounts, the vote, three 16 to
+  18-bit adders and the decoder took 3.67 ns against 2 ns (trial synthesis at the review). A 2 GHz sum per byte does
+  not fit either: one byte's sum alone took 580 to 620 ps against 500. Fix, keeping R6's word count: the first
+  half-word's vote is summed in the two clk2g cycles after byte 1's capture and held; the second half joins it and
+  the bias in one carry-save tree in the word cycle; cdr_filter computes the up, down and hold states in parallel
+  and selects last, and pi_decode decodes the three candidates. Unsized estimate: pi_decode -1615 -> +167 ps,
+  cdr_filter -1487 -> +177 ps. The behaviour is the same cycle for cycle: side-by-side Icarus runs against commit
+  18bca82 (900,000 clk2g cycles of rx_logic, 1,800,000 of cdr_cosim, random data, resets and register accesses) gave
+  0 mismatches, cdr_filter and pi_decode are proven equivalent by Yosys equiv_induct, and bench rtl gives
+  failures = 0 of 14 (doc/interfaces.md, "Logic timing").
+- **The kit's adder map made every adder a ripple.** With the platform's ADDER_MAP_FILE the unsized estimate still
+  missed in boost_search (-434 ps), train_seq (-519) and dlev_adapt (-269), and the flow's repair after the clock
+  tree stalled at -388 ps. Fix: flow/config.mk leaves adders to Yosys and ABC (all three +231 to +395 ps unsized).
+- **Hold repair ground on the reset net.** After the tree, hold repair worked through hundreds of iterations on
+  removal checks from rst_n (-356 ps), because the port's release was timed against clk2g at the port while the
+  flops see the tree's latency. The release comes from the product's reset synchroniser, whose place in the clock
+  tree sets its removal margin; the SDC now times recovery only and says so.
+- **The register port's crossing was timed as one word cycle including the host's delay.** reg_addr to pi_th missed
+  its 2 ns crossing budget because the port's 1.2 ns input delay counted in it. The host holds the request's fields
+  from its toggle to the acknowledge, so their budget is the host's delay plus a word cycle (3.2 ns) in the SDC.
+- **Setup failed after routing by 17.86 ps** (extracted parasitics against the global route's estimate). Fix: a 40 ps
+  setup margin for the repairs and 25 % utilisation; the routed design then met both corners (table).
+- **Detailed routing dominates the flow's cost**: 54 of 83 CPU-minutes, 2,095 violations after the first pass and 0
+  after the fourth. Lower utilisation cut the first pass's violations from 2,493 only. The constraint check after
+  the floorplan (flow/floorplan_checks.tcl) stops a flow whose constraints leave endpoints untimed, so the layout's
+  planted fault costs 98 CPU-s, not a second routing.
+
+## agree_margin: the attempts
+
+The row agree_margin (model against transistors on the sampling margin, at most 20 %) has been missed at ss in every
+CI run since the closed-loop lane: the runs are deterministic, so the miss is systematic (design review of the
+trained lane, T4 and T8).
+
+| attempt | change | ss (tt, ff) | run |
+|---|---|---|---|
+| before | - | 41.92 % | CI run of commit 4c63f9b |
+| 1 | the model applies each code 44 UI into the next word, the lane's loop delay | 15.46 % by hand, 22.38 % in CI (13.63, 14.90) | bench lane by hand on the tree of 19:05 UTC, 2026-12-20; CI run of commit 429bbdb |
+| 2 | the interpolator's cells steer an always-on tail, so the first edge after a code change no longer jumps 4.9 ps | 22.38 % (13.63, 14.90) | CI runs of commits 429bbdb, 633c5ff and 18bca82 |
+
+Attempt 1 is the note "The model's loop ran two words faster than the transistors'" (Model, block runs and training
+code), attempt 2 the note "A code change moved the next ck edge the wrong way" (Interpolator).
+
 ## Doubled wire loads (the layout step), 2026-12-20 evening
 
 The report with every figure at wire_scale 1 and 2 and the per-group reruns is `doc/wire_loads.md` (generated by

@@ -30,3 +30,4 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | F5 the lane run was first light's | the closed-loop run at +freq_offset_ppm from the model's trained state; marginal captures are errors; e against d printed | bench lane in the CI run of commit 4c63f9b: 0 errors in 1016 bits at tt, ss, ss with doubled wires, and ff (retry); no marginal capture; e = 1 where d = 0 never | shown |
 | F6 the lane bench's windows were fixed for one channel | tail, eye and energy windows from the latency and channel delay measured in the run; `--channel FILE`; the model stage's front-end check starts its PRBS part after the lone symbol's window on any channel | `benches/lane.py --corner tt --channel tests/cases/channel_long.sp` by hand (2026-12-20, commit a08d07d with the front-end check's window fix): channel delay 6.74 ns, tail 132 UI with 13.1 UI to spare after the last checked capture, 0 errors in 1016 bits, eye 330 mV x 0.90 UI, energy 0.256 pJ/bit, agree 0.32 % / 5.37 %, 2238 CPU-s | met |
 | F7 the pulse response's DC bin | a 64 ns grid whose DC bin takes H at 1 MHz; checked against a transient symbol through the same front end | bench model prints `model_pulse_check_mv`: 0.80 / 1.38 / 0.36 mV at tt / ss / ff (by hand) | shown |
+| Trained-lane review, smaller: the word-to-code path (about 105 gates in one word cycle) and the word clock a register's output | `rtl/mm_pd.sv`: the first half-word's vote summed over two clk2g cycles while the second half arrives, one carry-save sum with it in the word cycle; `rtl/cdr_filter.sv` and `rtl/pi_decode.sv` compute the up, down and hold states and select last (no added word cycle, R6); the word clock defined on a buffer after the divider flop (`u_capture.u_clkw_buf`) | bench flow by hand (2026-12-21, RTL of commit 9ca84f2): routed, setup +17.57 ps at the slow corner, hold +2.81 ps at the fast, 0 violations, 0 untimed endpoints; side-by-side Icarus against commit 18bca82 with 0 mismatches and bench rtl failures = 0 (doc/notes.md) | shown |
