@@ -346,3 +346,10 @@ The other blocks are as at HEAD. In the same runs of this RTL, the paths from th
 register and from h1 into boost_search, train_seq and dlev_adapt miss by 434, 519 and 269 ps with the adder map
 (679, 726 and 289 at HEAD) and pass without it (+297, +231, +395). The reset's fan-out and the register port's
 hclk-to-clkw limits are left to the flow's buffering and constraints.
+
+The flow (flow/config.mk) leaves the adder map out, and the routed design meets setup by 17.57 ps at the slow corner
+and hold by 2.81 ps at the fast, with no untimed endpoint (bench flow by hand, 2026-12-21, this RTL). Two more
+exceptions in flow/rx_logic.sdc rest on the logic's contracts. The reset's removal is not timed, since the product's
+reset synchroniser, whose place in the clock tree sets it, releases rst_n; its recovery is. The register port's
+fields (reg_we, reg_addr, reg_wdata) cross to the word clock within the host's delay plus one word cycle (3.2 ns),
+since the host holds them from its request toggle to the acknowledge (rtl/regs.sv, doc/registers.md).
