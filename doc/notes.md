@@ -56,9 +56,25 @@ trained lane, T4 and T8).
 | before | - | 41.92 % | CI run of commit 4c63f9b |
 | 1 | the model applies each code 44 UI into the next word, the lane's loop delay | 15.46 % by hand, 22.38 % in CI (13.63, 14.90) | bench lane by hand on the tree of 19:05 UTC, 2026-12-20; CI run of commit 429bbdb |
 | 2 | the interpolator's cells steer an always-on tail, so the first edge after a code change no longer jumps 4.9 ps | 22.38 % (13.63, 14.90) | CI runs of commits 429bbdb, 633c5ff and 18bca82 |
+| 3 | the slicer's aperture measured on the interpolator's own edges with the lane's loads, at about 0.17 ps, per clock phase, in the model and the lane bench | 6.83 % (20.69, 11.53) | bench lane by hand at tt, ss and ff on commit 89ed6f5 with `doc/attempts/agree_margin_aperture.patch`, 2026-12-21 |
 
 Attempt 1 is the note "The model's loop ran two words faster than the transistors'" (Model, block runs and training
 code), attempt 2 the note "A code change moved the next ck edge the wrong way" (Interpolator).
+
+- **Attempt 3: the aperture came from an ideal ramp on a 2 ps grid.** The model and the lane bench took the slicer's
+  effective sampling instant from a block run on an ideal 15 ps clock ramp (3.00 / 3.00 / 1.00 ps at tt / ss / ff),
+  and 1 ps of it moves the ss figure from 14.8 to 30.8 % (design review T4). The ramp run also read each step at its
+  start, 0.5 ps early. The change clocks D0 on ck and D1 on ckb from the interpolator's own edges with the lane's
+  loads and brackets the instant from the pin's vdd/2 crossing: 2.646 / 2.591 ps at tt, 4.062 / 4.068 at ss, 1.867 /
+  1.790 at ff (ck / ckb), resolution 0.15 to 0.18 ps, repeat runs within 0.16 ps, 145 CPU-s a corner. The lane's ss
+  margin rose from 0.2452 to 0.3021 UI and the row moved to 20.69 / 6.83 / 11.53 %: met at ss and ff, missed at tt,
+  where it had been met. Lock rows unchanged (3.296 us worst, 32 of 32), jtol at ss 1.500 -> 1.469 UIpp. What is
+  left: the figure compares two minima over dithering loops. Retraining the model with the aperture 0.25 ps off
+  moves its margin by up to 0.027 UI, and at ss the lane's start one code away moved its margin by 0.040 UI at the
+  same aperture, so each side moves 7 to 12 % below the aperture's resolution. The change is kept as a patch, not in
+  the design: it did not pass through CI in this session, it costs about 3 CPU-minutes a model stage, and it moves
+  tt from met to missed. The issue "The lock point" carries the rest (the phase detector's curves, the model's
+  margin over seeds).
 
 ## Doubled wire loads (the layout step), 2026-12-20 evening
 
