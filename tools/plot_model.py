@@ -236,6 +236,15 @@ def jtol_point(task):
 
 # ---- plots --------------------------------------------------------------------------------------------------------
 
+def save(fig, path, note):
+    """The run's note as a footer and in the PNG's metadata."""
+    import matplotlib.pyplot as plt
+    fig.text(0.01, 0.01, note, fontsize=6, color="dimgrey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, metadata={"Description": note, "Software": "tools/plot_model.py"})
+    plt.close(fig)
+
+
 def plot_bathtub(path, tubs, note):
     import matplotlib
     matplotlib.use("Agg")
@@ -271,10 +280,7 @@ def plot_bathtub(path, tubs, note):
                  fontsize=8.5)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7, loc="lower center")
-    fig.text(0.01, 0.01, note, fontsize=6, color="dimgrey")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, metadata={"Description": note, "Software": "tools/plot_model.py"})
-    plt.close(fig)
+    save(fig, path, note)
 
 
 def plot_jtol(path, points, note):
@@ -310,10 +316,7 @@ def plot_jtol(path, points, note):
                  f"{MIN_WORDS} words) after half a period, as the stretch row jtol", fontsize=8)
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7, loc="upper right")
-    fig.text(0.01, 0.01, note, fontsize=6, color="dimgrey")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(path, metadata={"Description": note, "Software": "tools/plot_model.py"})
-    plt.close(fig)
+    save(fig, path, note)
 
 
 def log10(x):
