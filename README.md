@@ -45,11 +45,10 @@ a deviation from the architecture's port list, recorded in `doc/interfaces.md`).
 ## Results
 
 Each figure names the run that made it. "CI" is the clean-clone run of `.ci/run` on commit 429bbdb (2026-12-20):
-`signoff run signoff/dabrel.toml`, every bench at every corner its rows name; the clean-clone runs on commits 3421a09
-(the same circuits and benches but the latency bench's cap at ff and the R3 test's listing) and 633c5ff (with the
-threshold DAC's sixteen wire loads of the layout step) printed the same figures for every row, and the ff latency.
-"By hand" is the bench run alone on this session's tree. Limits are the specification's; a row not met is in
-`signoff/pending`.
+`signoff run signoff/dabrel.toml`, every bench at every corner its rows name. The clean-clone runs of commits 633c5ff
+and 18bca82 and the release run of commit 2b4699e (`signoff run signoff/dabrel.toml --release`, 2026-12-21, with the
+restructured logic) printed the same figures for every row they share, to the last digit. "By hand" is the bench
+run alone on this session's tree. Limits are the specification's; a row not met is in `signoff/pending`.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -84,6 +83,11 @@ whole run's CPU in the CI run of commit 633c5ff (the latest): 153.3 CPU-minutes 
 That whole `.ci/run` (commit 633c5ff, clean clone, this 8-core machine) ended SIGNOFF OPEN with exit 0, the three
 planted faults caught, in 37 minutes of wall time and 176.5 CPU-minutes of user time (bash's `time`); the run on
 commit 3421a09 had taken 43 minutes and 197.7 CPU-minutes (170.4 over the sign-off benches) on a busier machine.
+The logic's flow adds about 83 CPU-minutes (bench flow by hand, 54 of them in detailed routing) and its planted
+fault about 2, since the flow's constraint check stops a fault's run after the floorplan. The release run of commit
+2b4699e took 77 minutes and 204 CPU-minutes of user time on a machine shared with a CI run; it ended SIGNOFF FAIL
+with agree_margin open and the flow's rows without a value (bench flow's 45-minute time-out, now 100), as the
+datasheet lists.
 
 Design-review runs: `doc/review.md` names the test or run for each finding R1 to R11, the second review's cases 1
 to 4 (`doc/design_review.rst`) and the first-light review's F1 to F7, and where each stands. Design failures met,
