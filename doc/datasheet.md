@@ -74,7 +74,7 @@ R11).
 | d[7:0], e[7:0] | in | clk2g falling | the lane's bytes |
 | cal, boost[3:0], dlev[7:0], trim_d0..trim_e1[7:0] | out | clkw | the lane's controls, each a flop output |
 | pi_sel_i, pi_sel_q, pi_th[15:0] | out | clkw | the interpolator's controls, each a flop output |
-| hclk | in | - | host clock, asynchronous to clkw, 100 MHz or more |
+| hclk | in | - | host clock, asynchronous to clkw, 100 MHz to 250 MHz (the access time is stated at 100 MHz; the flow closes timing at 250 MHz) |
 | hrst_n | in | asynchronous | reset of the register port's handshake, low active; asserted with rst_n and with reg_req low |
 | reg_req | in | hclk | toggled by the host to start an access |
 | reg_we | in | hclk | 1 for a write, 0 for a read |

@@ -11,7 +11,7 @@ and the cocotb bench all follow this page; its addresses, fields, reset values a
 
 | pin | dir | meaning |
 |---|---|---|
-| hclk | in | host clock, asynchronous to the word clock; lowest frequency 100 MHz (the figure the access time is stated at) |
+| hclk | in | host clock, asynchronous to the word clock; 100 MHz (the figure the access time is stated at) to 250 MHz (the highest the flow times, flow/rx_logic.sdc) |
 | hrst_n | in | asynchronous reset of the port's handshake (both ends), low active; assert it with rst_n, with reg_req low |
 | reg_req | in | toggled by the host to start an access (two-phase handshake) |
 | reg_we | in | 1 write, 0 read; held with reg_addr and reg_wdata from the toggle until the access completes |
