@@ -67,7 +67,7 @@ run alone on this session's tree. Limits are the specification's; a row not met 
 | agree_height: model against transistors | <= 20 % | 0.12 % tt, 1.99 % ss, 0.47 % ff | CI, bench lane | met |
 | agree_margin: model against transistors | <= 20 % | 13.63 % tt, 22.38 % ss, 14.90 % ff (ss 15.46 % in a run by hand on the tree of 19:05 UTC) | CI, bench lane | **not met at ss** (pending) |
 | rtl_failures | 0 | 0 of 14 cases | CI, bench rtl | met |
-| capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | +17.57 ps (slow corner); +2.81 ps (fast corner); 0 | bench flow by hand, 2026-12-21, RTL of commit 9ca84f2 (11,007 cells, 1,281.7 um2) | met |
+| capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | +17.57 ps (slow corner); +2.81 ps (fast corner); 0 | bench flow in the clean-clone CI run of commit 5fdc85c, 2026-12-21 (the same by hand on 9ca84f2's RTL; 11,007 cells, 1,281.7 um2, 87 CPU-minutes) | met |
 | jtol (stretch, M) | >= 0.3 UIpp | 1.42 UIpp worst (ff; tt 1.47, ss 1.50), RJ 0.01 UI rms and noise 1 mV rms assumed | CI, bench model | met |
 | eye_height_2x, eye_width_2x (stretch) | >= 60 mVppd, >= 0.40 UI | 334.2 mVppd x 0.884 UI at ss, 0 errors in 1016 bits | CI, bench lane, ss, wire_scale 2 | met |
 | pi_step_2x, latency_2x (stretch) | <= 4 ps; <= 10 ns | 3.05 ps (ss); 2.74 ns (ss) | CI, benches pi and latency, wire_scale 2 | met |
