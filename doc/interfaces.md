@@ -34,6 +34,63 @@ design review of the plan.
 | retime_latch | din ck ckb qb | the even slicers' retiming latch (first-light review F1): qb = not din while ck is low, held while ck is high (dynamic C2MOS); fed from the even slicer's qb, so qb carries the even bit and changes after ckb rises |
 | bias | iref vbn | iref: 20 uA from the bench (drawn from the lane's vdd) into a diode-connected nmos_lvt of 2 fins; vbn its gate |
 
+## Blocks: what each does and its measured figures
+
+What each block in `blocks/` does, its operating point and its measured figures, with the run that made each. The
+reasons for each device's size stand beside the device; the alternatives tried are in the design notes.
+
+### rx_term
+
+To be written.
+
+### ctle_stage
+
+To be written.
+
+### gain_buf
+
+To be written.
+
+### slicer
+
+To be written.
+
+### trim_dac
+
+To be written.
+
+### thresh_dac
+
+To be written.
+
+### pi
+
+To be written.
+
+### div2
+
+To be written.
+
+### deser_1to2
+
+To be written.
+
+### retime_latch
+
+To be written.
+
+### bias
+
+To be written.
+
+### deser_1to8 (level)
+
+To be written.
+
+### rx_lane (level)
+
+To be written.
+
 ## Interpolator code
 `pi_code[5:0]`: quadrant `q = code[5:4]`, step `k = code[3:0]`; `n_q` is the number of cells on the Q pair,
 `th[j] = 1` for `j < n_q`. The output edge moves later by T/64 (1.95 ps) per code, through the wrap 63 -> 0.

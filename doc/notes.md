@@ -5,6 +5,28 @@ Newest first within each block. Figures name the run that gave them (deck or ben
 The sections dated 2026-12-20 are the sessions' of that day (the issues "Logic, model and corners" and "Doubled wire
 loads"); the sections after them are first light's.
 
+## Circuit repairs (boost codes, static outputs, interpolator headroom, trims and bias), 2026-12-21
+
+### Front end (ctle_stage, bench ctle)
+
+To be written.
+
+### Deserialiser outputs and divider (deser_1to2, div2, chain run)
+
+To be written.
+
+### Interpolator headroom (pi, bench pi)
+
+To be written.
+
+### Trim DAC and bias start-up (trim_dac, bias)
+
+To be written.
+
+### Other blocks moved to the house style
+
+To be written.
+
 ## The logic's timing and flow (rtl/, flow/, bench flow), 2026-12-21
 
 Runs named here are the flow by hand (`benches/flow.py --folder ...`, 6 threads) on the RTL of commit 9ca84f2, and
