@@ -204,7 +204,8 @@ def cosim_lines(setup, init_code, init_int, release, rtl_dir):
         # at clk2g falling, half a byte period after they launch, so the bridge's time-step jitter does not matter.
         f".model adcb adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=1e-12 fall_delay=1e-12)",
         f".model dacb dac_bridge(out_low=0 out_high={p['vdd']:.4f} t_rise=10e-12 t_fall=10e-12)",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+        # ngspice lowercases the model line, so sim_args names the vvp relative to the run folder (ngspice's cwd)
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
         *[f"aadc_{n} [{n}] [x_{n}] adcb" for n in ["clk2g"] + [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]],
         "alogic [x_clk2g " + " ".join(f"x_d{k}" for k in range(7, -1, -1)) + " "
         + " ".join(f"x_e{k}" for k in range(7, -1, -1)) + "] [" + " ".join(f"x_{n}" for n in outs) + "] logic",
