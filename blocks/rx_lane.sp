@@ -1,14 +1,3 @@
-* rx_lane: the Dabrel receive lane, pad to bytes (a level: it instantiates leaves only; architecture section 1).
-* padp/padn -> rx_term -> ctle_stage x2 -> gain_buf -> slicers D0, D1 (data, thp = thn = vmid) and E0, E1
-* (error, threshold +dlev, referred 2:1 by their threshold pair) -> a retiming latch on each even slicer (first-light
-* review F1) -> two deser_1to8 trees -> d[7:0], e[7:0], launched on clk2g rising. 699 transistors in all (bench lane's
-* device count in the CI run of commit 429bbdb, 2026-12-20).
-* The interpolator makes ck/ckb from the bench's I/Q clocks; ONE div2 chain (ck -> ck4 -> clk2g) clocks both
-* trees, so d[k] and e[k] always hold the same UI (design review R3).
-* Ports (doc/interfaces.md): padp padn cki ckib ckq ckqb iref cal boost[3:0] dlev[7:0] trim_d0[7:0] trim_d1[7:0]
-* trim_e0[7:0] trim_e1[7:0] pi_sel_i pi_sel_q pi_th[15:0] d[7:0] e[7:0] clk2g vdd vss; a trim word's bit 7 is sgn.
-* Mismatch: each CTLE and slicer input device takes a threshold offset from the parameters below (zero by default).
-* Nets between blocks carry {wire_cap*wire_scale*cap_scale} to vss here; each block loads its own nets.
 .subckt rx_lane padp padn cki ckib ckq ckqb iref cal boost3 boost2 boost1 boost0 dlev7 dlev6 dlev5 dlev4 dlev3 dlev2
 + dlev1 dlev0
 + trim_d0_7 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
@@ -20,47 +9,50 @@
 + dvt_c1p=0 dvt_c1n=0 dvt_c2p=0 dvt_c2n=0 dvt_d0p=0 dvt_d0n=0 dvt_d1p=0 dvt_d1n=0 dvt_e0p=0 dvt_e0n=0
 + dvt_e1p=0 dvt_e1n=0
 
-* bias: iref (20 uA from the bench, drawn from vdd) -> vbn for every tail and DAC
+* BIAS
 Xbias iref vbn vdd vss bias
 
-* input network and equaliser: both CTLE stages take the same boost code (R5)
+* INPUT AND EQUALISER
+* Both CTLE stages take the same boost code.
 Xterm padp padn cal tp tn vdd vss rx_term
 Xc1 tp tn c1p c1n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c1p} dvtn={dvt_c1n}
 Xc2 c1p c1n c2p c2n boost3 boost2 boost1 boost0 vbn vdd vss ctle_stage dvtp={dvt_c2p} dvtn={dvt_c2n}
 Xbuf c2p c2n sp sn vbn vdd vss gain_buf
 
-* thresholds: vmid for the data slicers, vmid +- dlev/4 for the error slicers (their threshold pair refers it 2:1);
-* dlev is 8 bits (first-light review F2; doc/interfaces.md records the deviation from the architecture's dlev[5:0])
+* THRESHOLDS
 Xth dlev7 dlev6 dlev5 dlev4 dlev3 dlev2 dlev1 dlev0 vthp vthn vmid vbn vdd vss thresh_dac
 
-* slicers: D0 and E0 on ck (even UIs), D1 and E1 on ckb (odd UIs)
+* SLICERS
+* D0 and E0 on ck (even UIs), D1 and E1 on ckb (odd UIs)
 Xsd0 sp sn vmid vmid ck sd0 sd0b trd0p trd0n vdd vss slicer dvtp={dvt_d0p} dvtn={dvt_d0n}
 Xsd1 sp sn vmid vmid ckb sd1 sd1b trd1p trd1n vdd vss slicer dvtp={dvt_d1p} dvtn={dvt_d1n}
 Xse0 sp sn vthp vthn ck se0 se0b tre0p tre0n vdd vss slicer dvtp={dvt_e0p} dvtn={dvt_e0n} nth=8
 Xse1 sp sn vthp vthn ckb se1 se1b tre1p tre1n vdd vss slicer dvtp={dvt_e1p} dvtn={dvt_e1n} nth=8
 
-* trim DACs, one a slicer: bits 6..0 magnitude, bit 7 sign
+* TRIM DACS
 Xtd0 trim_d0_6 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 trim_d0_7 vmid trd0p trd0n vbn vdd vss trim_dac
 Xtd1 trim_d1_6 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 trim_d1_7 vmid trd1p trd1n vbn vdd vss trim_dac
 Xte0 trim_e0_6 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 trim_e0_7 vmid tre0p tre0n vbn vdd vss trim_dac
 Xte1 trim_e1_6 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 trim_e1_7 vmid tre1p tre1n vbn vdd vss trim_dac
 
-* sampling clocks: interpolator, then the one divider chain for both trees (R3); the first div2 toggles on ck
-* rising, so the deserialisers' first stage samples mid-way through the retimed streams' window (see deser_1to8.sp)
+* SAMPLING CLOCKS
+* One divider chain clocks both trees, so d[k] and e[k] hold the same UI.
 Xpi cki ckib ckq ckqb pi_sel_i pi_sel_q pi_th15 pi_th14 pi_th13 pi_th12 pi_th11 pi_th10 pi_th9 pi_th8 pi_th7
 + pi_th6 pi_th5 pi_th4 pi_th3 pi_th2 pi_th1 pi_th0 ck ckb vbn vdd vss pi
 Xdv4 ck ckb ck4 ck4b vdd vss div2
 Xdv2 ck4 ck4b clk2g clk2gb vdd vss div2
 
-* retiming of the even slicers (F1): each takes the slicer's complement and passes the bit while ck is low, so
-* both streams of a tree change after ckb rises (blocks/retime_latch.sp)
+* RETIMING OF THE EVEN SLICERS
+* Each takes its slicer's qb and passes it while ck is low.
 Xrd0 sd0b ck ckb sd0r vdd vss retime_latch
 Xre0 se0b ck ckb se0r vdd vss retime_latch
-* deserialisers: d from D0/D1, e from E0/E1, on the same ck4 and clk2g
+
+* DESERIALISERS
 Xdd sd0r sd1 ck4 ck4b clk2g clk2gb d7 d6 d5 d4 d3 d2 d1 d0 vdd vss deser_1to8
 Xde se0r se1 ck4 ck4b clk2g clk2gb e7 e6 e5 e4 e3 e2 e1 e0 vdd vss deser_1to8
 
-* wire loads of the nets between blocks
+* WIRE LOADS
+* The nets between blocks.
 Cw_vbn vbn vss {wire_cap*wire_scale*cap_scale}
 Cw_tp tp vss {wire_cap*wire_scale*cap_scale}
 Cw_tn tn vss {wire_cap*wire_scale*cap_scale}
