@@ -6,7 +6,7 @@ RLp vdd outp {285*res_scale} $ 0.71 mA x 285 Ohm: output common mode 0.50 V at t
 RLn vdd outn {285*res_scale} $ as RLp
 
 * INPUT PAIR
-N1 outn inp sp vss nmos_slvt nfin=240 $ 240 fins: gm/ID 18, 0.28 V left on the tail at tt, 0.23 V at ss (160 fins: 0.19 V)
+N1 outn inp sp vss nmos_slvt nfin=240 $ 240 fins, gm/ID 18: 0.23 V left on the tail at ss (160 fins: 0.19 V)
 N2 outp inn sn vss nmos_slvt nfin=240 $ as N1
 
 * TAILS

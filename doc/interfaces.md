@@ -24,7 +24,7 @@ design review of the plan.
 |---|---|---|
 | rx_term | padp padn cal outp outn | pads: `{term_res*res_scale}` each to an internal vcm, `{pad_cap*cap_scale}` each to vss; vcm from a divider; series transmission gates pad->out; cal = 1 opens them and ties outp, outn to vcm (R1) |
 | ctle_stage | inp inn outp outn b3 b2 b1 b0 vbn | source-degenerated pair, fixed Rs, binary Cs bank 1:2:4:8 switched by b[3:0] (R2, R5); both stages take the same code; outputs resistively loaded |
-| gain_buf | inp inn outp outn vbn | CML stage; output common mode 0.45 to 0.55 V at tt, drives four slicers |
+| gain_buf | inp inn outp outn vbn | CML stage; output common mode 0.498 V at tt (0.444 V ss, 0.557 V ff), drives four slicers |
 | slicer | inp inn thp thn clk q qb trp trn (parameters dvtp dvtn nth=4) | StrongARM with three pairs on one clocked tail: signal (inp, inn), threshold (thp, thn; nth fins: 4 for the data slicers, 8 for the error slicers, which refers vthp - vthn 2:1) and trim (trp, trn; the signal pair's size, 1:1): q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn); evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are gates and must be driven (trim_dac outputs, or tied to vmid) |
 | trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
 | thresh_dac | d7 d6 d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/18.5 of its current); two 8-bit R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[7:0]; the error slicers refer it 2:1 (first-light review F2: 8 bits, about 2 mV a code at the slicer input) |
@@ -41,7 +41,27 @@ reasons for each device's size stand beside the device; the alternatives tried a
 
 ### rx_term
 
-To be written.
+rx_term terminates each pad in `term_res` to an internal node vcm and carries the pad and ESD capacitance. A divider
+from vdd (2.8 kOhm over 7.0 kOhm) holds vcm at 0.714 x vdd, the first CTLE stage's input common mode. Each pad
+reaches the CTLE through a series transmission gate of slvt devices. With cal high the gates open and small ties
+hold outp and outn at vcm, while the termination stays on the pads (design review R1). A neighbour that keeps
+sending during offset calibration then reaches the CTLE only through the open gates' capacitance. An inverter
+makes calb from cal. The block has 10 transistors.
+
+| quantity | tt | ss | ff | run |
+|---|---|---|---|---|
+| vcm | 0.50 V | 0.475 V | 0.525 V | own runs, 2026-12-20; bench ctle prints 0.500 V at tt (cm_tp_v, 2026-12-21 07:39 UTC, commit 72e4bb4) |
+| divider current and power | 71 uA, 50 uW | | | own runs, 2026-12-20; budget 0.1 mW |
+| series gate resistance at a 0.50 V signal (48 + 48 fins) | 150 Ohm | 230 Ohm | | own sweep, 2026-12-20 (10 + 10 fins: 720 Ohm at tt) |
+| load on outp, outn at 8 GHz (first CTLE stage) | 10.7 fF (code 0), 19.8 fF (code 15) | | | own .ac of rx_term, two ctle_stage and gain_buf, 2026-12-20 |
+| pad to outp, outn at 8 GHz, pads driven from 0 Ohm | -0.08 dB (code 0), +0.14 dB (code 15) | | | the same .ac |
+| pad to outp - outn with cal = 1, 1 MHz to 20 GHz | at most -127 dB | | at most -148 dB | the same .ac (model-limited, below) |
+| supply of the cal inverter | leakage only | | | own runs, 2026-12-20 |
+
+The isolation figure is limited by the models. The kit's devices carry no drain-source coupling, and the gates'
+overlap charge lands on the shared gate nets, where the two sides cancel. The check that counts is the offset
+bench's cal-mode leakage run, with the transmitter sending through the channel. The block was sized at tt, and the
+gate resistance was checked at ss.
 
 ### ctle_stage
 
@@ -49,11 +69,78 @@ To be written.
 
 ### gain_buf
 
-To be written.
+gain_buf is a lightly degenerated NMOS pair into resistive loads between the second CTLE stage and the four
+slicers. It restores part of the CTLE chain's DC loss, sets the slicers' input common mode, and keeps the slicers'
+kickback and gate load off the CTLE. Each side has its own tail, mirrored from vbn (74 fins, 37:1 to the bias
+diode), and a resistor Rs between the sources sets the gain near RL/(Rs/2). The stage stays linear for the
+signal plus the CTLE's offset. The threshold DAC's vmid is a replica of this stage's output common mode, so RL
+(285 Ohm x res_scale) and the tail's fin count are shared with it. outp follows inp. The block has 4 transistors.
+
+| quantity | tt | ss | ff | run |
+|---|---|---|---|---|
+| input common mode (second CTLE stage's output) | 0.530 V | 0.478 V | 0.586 V | own op of rx_term, two ctle_stage and gain_buf with 6 fF a side, 2026-12-20 |
+| input capacitance a side (Cgg of the pair) | 9.2 fF | | | own op, 2026-12-20 |
+| output common mode | 0.498 V | 0.444 V | 0.557 V | the same op; bench ctle prints 0.498 V at tt (cm_out_v, 2026-12-21 07:39 UTC, commit 72e4bb4) |
+| tail current a side | 0.709 mA | 0.674 mA | 0.733 mA | the same op |
+| tail Vds (Vdsat) | 0.283 V (0.152 V) | 0.231 V (0.183 V) | 0.348 V (0.133 V) | the same op; bench ctle prints 0.283 V at tt (tail_vds_buf_v, 2026-12-21 07:39 UTC) |
+| pair at tt: gm/ID, gm, Vgs | 18, 12.8 mS, 0.247 V | | | own op, 2026-12-20 |
+| supply | 1.418 mA, 0.993 mW | | | own op, 2026-12-20; budget 1.0 mW |
+| DC gain | +4.8 dB | | | own DC sweep, 2026-12-20 (pad to buffer output -3.2 dB, against -8.0 dB for the two CTLE stages) |
+| chain's fundamental at +-0.225 V at the pads, 1 GHz, against its small-signal gain | 0.84 (code 0), 0.76 (code 15) | | | own runs, 2026-12-20 |
+| load assumed a side | about 1.5 fF a slicer input | | | sizing assumption |
+
+The buffer flattens the peaked transitions, not the inner eye. The block was sized at tt, and its common modes were
+checked at ss, ff and the crossed corners (the crossed-corners record, front end).
 
 ### slicer
 
-To be written.
+The slicer is a StrongARM latch with three pairs on one clocked tail and a NAND SR latch on its outputs. It samples
+on the rising edge of clk and decides q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn). While clk is low
+the four internal nodes precharge to vdd. While clk is high the signal pair (inp, inn), the threshold pair (thp,
+thn) and the trim pair (trp, trn) discharge the integrating nodes xa and xb, the cross-coupled pair regenerates,
+and the NAND latch holds q and qb at CMOS levels until the next decision. A pair facing the signal pair with the
+same size and common mode balances it at any amplitude, so a threshold or trim applied symmetrically about the
+signal's common mode is referred linearly. Applied one-sided it compresses (design notes).
+
+- The data slicers take thp = thn = vmid. The error slicers take nth = 8, so the threshold DAC's vthp - vthn is
+  referred 2:1 and the DAC stays inside the rails for a dlev of up to 0.5 V.
+- trp and trn are the trim DAC's output voltages about vmid. No trim current reaches the integrating nodes in either
+  phase, so the precharge is the same at every trim code (first-light review F3). The trim gates must be driven:
+  tie them to vmid where no trim DAC is present.
+- The signal pair takes the mismatch as delvtrand = dvtp (inp) and dvtn (inn).
+- Two memory dummies, pmos capacitors from each StrongARM output to the opposite latch output, cancel the decision
+  memory that the NAND's input gates left (design notes).
+
+The inputs sit at the gain buffer's output common mode, 0.44 to 0.56 V over the corners. clk is rail-to-rail at
+8 GHz. The block has 25 transistors.
+
+Figures from `benches/slicer_char.sp` through `benches/crossed.py`'s header at tt, ss and ff (2026-12-20 17:40 to
+17:44 UTC), a data slicer with its trim DAC at word 0, thp = thn = vmid and 1 fF on q and qb. The crossings
+(ss_cold, ff_hot_lowv, rc_hi_ff, rc_lo_ss) are the runs of 17:46 to 17:54 UTC.
+
+| quantity | tt | ss | ff |
+|---|---|---|---|
+| clk-to-q, 50 % clk to 50 % q, rising / falling q, at 50 mV | 19.7 / 29.3 ps | 26.8 / 39.9 ps | 15.4 / 23.0 ps |
+| the same at 10 mV | 23.8 / 33.5 ps | 32.5 / 45.7 ps | 18.6 / 26.2 ps |
+| the same at 2 mV | 28.3 / 38.0 ps | 38.5 / 51.8 ps | 22.3 / 29.9 ps |
+| the same at 1 mV | 30.2 / 39.9 ps | 41.0 / 54.2 ps | 24.2 / 31.7 ps |
+| regeneration time constant | 3.66 ps | 5.19 ps | 2.79 ps |
+| smallest input resolved by the half period (extrapolated from 1 mV) | 2 uV | 0.2 mV | 0.02 uV |
+| effective sampling instant after the clock's 50 % crossing | 1.7 ps | 3.7 ps | 1.7 ps |
+| aperture, 10 to 90 % of the weight (2 ps grid) | 4 ps | 6 ps | 4 ps |
+| decisions right (2, 50, 10 and 1 mV) | 17 of 17 | 17 of 17 | 17 of 17 |
+| edges with q or qb short of 10 / 90 % at the clock's falling edge | 0 of 19 | 4 of 19 | 0 of 19 |
+| decision memory (threshold after a 1 minus after a 0, 0.25 mV grid) | 0.25 mV | 0.75 mV | -0.25 mV |
+| supply at 8 GHz | 16.1 uW | 14.2 uW | 18.6 uW |
+| clock charge, capacitance switched a rising edge | 0.98 fF | 0.86 fF | 1.17 fF |
+| kickback through 300 Ohm a side, differential / common mode | 0.71 / 6.2 mV pp | 0.46 / 4.0 mV pp | 1.01 / 9.6 mV pp |
+
+At the crossings every decision was right (17 of 17 at each), q or qb was short at the falling edge on 2, 0, 0
+and 2 of 19 edges (decisions of 2 mV and less), and the decision memory was 0.25 mV (ss_cold), 0 (ff_hot_lowv),
+-0.25 mV (rc_hi_ff) and 0.75 mV (rc_lo_ss). q falls one gate later than it rises because of the second NAND. The
+budget is 0.2 mW at 8 GHz. The thresholds through the threshold and trim pairs are in the thresh_dac and trim_dac
+subsections. The block was sized at tt, and its decisions, memory and timing were checked at ss, ff and the four
+crossings.
 
 ### trim_dac
 
@@ -61,7 +148,63 @@ To be written.
 
 ### thresh_dac
 
-To be written.
+thresh_dac makes the error slicers' threshold pair, vthp = vmid + dlev_dac/2 and vthn = vmid - dlev_dac/2, with
+dlev_dac = (vhp - vhn) x code / 256 and code = d[7:0], unsigned. The error slicers refer vthp - vthn 2:1, so their
+threshold is dlev = 2 x dlev_dac at small codes, compressing at the top as the signal pair itself compresses. vmid
+is also the data slicers' threshold and the trim DACs' reference. At code 0 every leg sits on vmid, so vthp = vthn
+= vmid and the error slicers decide as data slicers. Eight bits give 0 to about 0.5 V at the slicer input in steps
+of about 2 mV, at most 1 % of the main cursor (first-light review F2).
+
+- vmid must sit at the slicers' input common mode at every corner, or the threshold pair is referred with a gain
+  other than its fin ratio. thresh_dac_ref is the gain buffer's half-circuit at 1/18.5 of its current: a 4-fin vbn
+  mirror into 285 Ohm x 18.5 from vdd, tapped for vhp. The same current through Rb below vmid gives vhn, so
+  vhp - vmid = vmid - vhn = I x Rb. Rc sets the mirror's Vds near the buffer tail's.
+- Two R-2R ladders of resistors only (thresh_dac_r2r, R = 800 kOhm) put vthp between vmid and vhp and vthn between
+  vmid and vhn. Each 2R leg is thrown by one device to each reference, each of a type that is well on at that
+  voltage: in thresh_dac_legp a pmos to vhp on the inverted bit and a pmos to vmid on the bit, in thresh_dac_legn an
+  nmos to vhn and a pmos to vmid, both on the bit. Eight code inverters serve legp.
+- The ladders' outputs carry 20 fF between them and 3 fF each to vss against the error slicers' kickback.
+
+The code bits are static CMOS levels from the logic, d7 the MSB. The block has 49 transistors. The lane bench
+starts vthp and vthn at the DAC's operating point (`benches/lane.py`), since a code step takes about 170 ns to
+settle.
+
+Figures from bench thresh (`benches/thresh.py` at tt, ss and ff, 2026-12-20): the DAC's .op at all 256 codes, then
+error slicers (nth = 8) at every eighth code, code 255 and both codes of the DAC's six smallest and six largest
+steps, thresholds by bisection after a 0, slicer input common mode at vmid. The kickback, settling and supply rows are
+from `benches/thresh_dac_char.sp` through `benches/crossed.py` at tt, ss and ff (2026-12-20 18:01 to 18:12 UTC,
+code 48, two error and two data slicers at 8 GHz).
+
+| quantity | tt | ss | ff | run |
+|---|---|---|---|---|
+| vmid | 0.498 V | 0.447 V | 0.556 V | bench thresh |
+| vthp - vthn at code 255 | 292.1 mV | 314.8 mV | 258.4 mV | bench thresh |
+| DAC DNL (vthp - vthn) | -0.30..+0.31 LSB | -0.26..+0.26 LSB | -0.31..+0.32 LSB | bench thresh |
+| dlev through the slicer at code 255 | 492.7 mV | 529.4 mV | 445.2 mV | bench thresh |
+| monotonic through the slicer | yes | yes | yes | bench thresh |
+| mean step through the slicer | 1.93 mV | 2.08 mV | 1.75 mV | bench thresh |
+| the DAC's smallest and largest steps, through the slicer | 1.50 to 1.66 mV | 1.61 to 1.80 mV | 1.27 to 1.50 mV | bench thresh |
+| largest step, estimate at the bottom codes | 2.48 mV | 2.66 mV | 2.21 mV | bench thresh |
+| largest step over the main cursor (266 to 353 mV) | 2.22 mV (codes 119 to 168) | 2.40 mV (111 to 154) | 1.95 mV (136 to 191) | bench thresh; 1 % of the main cursor is 2.66 mV |
+| threshold at code 0 (decision memory) | -0.9 mV | -1.7 mV | -0.6 mV | bench thresh |
+| kickback ripple on vthp - vthn | 0.48 mV pp | 0.36 mV pp | 0.62 mV pp | thresh_dac_char |
+| the same at the error slicers' inputs (one LSB: 1.93 / 2.08 / 1.75 mV) | 0.97 mV pp | 0.72 mV pp | 1.25 mV pp | thresh_dac_char |
+| kickback on vthp, vthn, common mode | 10.8 mV pp | 6.9 mV pp | 17.2 mV pp | thresh_dac_char |
+| code step 48 to 255, settled to one LSB (half an LSB) | 166 ns (177 ns) | run stopped | run stopped | thresh_dac_char at tt |
+| supply at code 48 (replica 38 uA, ladders under 0.1 uA) | 26.8 uW | 23.9 uW | 29.3 uW | thresh_dac_char; budget 0.05 mW |
+
+Bench thresh at tt on 2026-12-21 (07:40 UTC on commit 72e4bb4, and 07:44 UTC on the restyled blocks, with the same
+figures) gives vmid 0.4978 V, 292.12 mV of vthp - vthn at code 255, 494.60 mV through the slicer there, a mean step
+of 1.940 mV, 1.45 to 1.67 mV at the DAC's extreme steps, at most 2.228 mV over the main cursor (codes 119 to 167)
+and -0.134 mV at code 0. These differ slightly from the table's runs of 2026-12-20. The slicer, the bench and the
+wire loads of the DAC's leg nodes (commit 70bb665) changed after those runs, and which of them moved the figures was
+not looked into.
+
+The DAC's own steps of 0.81 and 1.50 mV at tt come out 1.50 and 1.55 mV through the slicer: the ladders' loading
+moves the pair's common mode with the span, and the slicer refers it back. The settling is about 31 ns a time
+constant, four dlev_adapt windows. At ss and ff the settling run stops ("timestep too small" at 91 ps, node ir,
+clocks stopped). The crossings are in the crossed-corners record (bench thresh: monotonic at each, 0 to 441.8 ..
+544.4 mV). The block was sized at tt, and vmid, range and steps were checked at ss and ff.
 
 ### pi
 
@@ -89,7 +232,37 @@ To be written.
 
 ### rx_lane (level)
 
-To be written.
+rx_lane is the receive lane from the pads to the bytes. It instantiates leaves and the deser_1to8 level only, and
+holds the wire loads of the nets it makes between instances; each block loads its own internal nets. The pads
+pass rx_term, two ctle_stage on one boost code (design review R5) and gain_buf, which drives four slicers: D0 and
+E0 on ck (even UIs), D1 and E1 on ckb (odd UIs). The data slicers take thp = thn = vmid, and the error slicers take
+vthp and vthn from thresh_dac with nth = 8, which refers them 2:1. Each slicer has its trim DAC, whose word's bit 7
+is the sign. A retiming latch on each even slicer takes the slicer's qb and passes it while ck is low, so both
+streams of a tree change after ckb rises (first-light review F1). The interpolator makes ck and ckb from the bench's
+I/Q clocks, and one div2 chain (ck to ck4 to clk2g) clocks both deser_1to8 trees, so d[k] and e[k] always hold
+the same UI (design review R3). The first div2 toggles on ck rising, which places the first deserialiser stage's
+sampling in the middle of the retimed streams' common window (the deser_1to8 subsection). Each CTLE and slicer input
+device takes its threshold offset from the level's parameters dvt_c1p to dvt_e1n, zero by default. The ports are
+under "Levels" below.
+
+| block | instances | transistors each | transistors |
+|---|---|---|---|
+| bias | 1 | 1 | 1 |
+| rx_term | 1 | 10 | 10 |
+| ctle_stage | 2 | 8 | 16 |
+| gain_buf | 1 | 4 | 4 |
+| thresh_dac | 1 | 49 | 49 |
+| slicer | 4 | 25 | 100 |
+| trim_dac | 4 | 19 | 76 |
+| pi | 1 | 127 | 127 |
+| div2 | 2 | 22 | 44 |
+| retime_latch | 2 | 4 | 8 |
+| deser_1to8 (six deser_1to2 of 22) | 2 | 132 | 264 |
+| lane | | | 699 |
+
+The counts are `benches/spice.py`'s device_counts on the blocks of commit 72e4bb4 (2026-12-21), and the total
+agrees with bench lane's device count in the CI run of commit 429bbdb (2026-12-20). The lane's figures (errors, eye,
+energy, latency) are the datasheet's electrical characteristics.
 
 ## Interpolator code
 `pi_code[5:0]`: quadrant `q = code[5:4]`, step `k = code[3:0]`; `n_q` is the number of cells on the Q pair,

@@ -25,7 +25,44 @@ To be written.
 
 ### Other blocks moved to the house style
 
-To be written.
+rx_term, gain_buf, slicer, thresh_dac and rx_lane lost their headers and long comments on 2026-12-21, with no
+change to any device, node or value. What each block does and its figures are now in the block interfaces (section
+"Blocks"), and the reason beside each device is one line. The alternatives that those comments carried are kept
+here, as sizing trials in a table and as short notes for the failures.
+
+| block, device | tried | result | kept | run |
+|---|---|---|---|---|
+| rx_term, series gates | 10 + 10 fins slvt | 720 Ohm at tt | 48 + 48 fins: 150 Ohm tt, 230 Ohm ss, pole near 48 GHz | own sweep, tt and ss, 2026-12-20 |
+| gain_buf, input pair | 160 fins slvt | 0.19 V across the tail at ss | 240 fins: 0.23 V at ss, 0.28 V at tt | own op of the front end, 2026-12-20 |
+| gain_buf, tails | 76 fins | 1.02 mW once the 240-fin pair had raised the tails' Vds | 74 fins: 0.993 mW at tt (1.0 mW budget) | the same op |
+| slicer, clocked tail | 6 / 10 fins (two pairs); 12 / 14 fins (three pairs) | 41 / 38 ps clk-to-q at 2 mV; 0.6 / 1.0 ps faster than 10 fins | 10 fins (the clock load) | own sweep at tt, 2026-12-20 |
+| slicer, signal pair | 2 fins | +3 ps clk-to-q at 2 mV | 4 fins, about 0.25 fF an input | own sweep at tt; sizing/tables/tt/gmid_summary.csv |
+| slicer, regeneration | nmos 3 fins; pmos 3 fins | +0.5 ps; the losing side fell slower | nmos 4, pmos 2 fins | own sweep at tt; sizing/tables/tt/delay.csv (tau 5.5 ps for 2 + 2 fins into 1 fF) |
+| slicer, NAND input pmos / nmos | 1 / 2 and 2 / 3 fins; pmos alone at 1 fin | 53 and 43 ps clk-to-q into 1 fF (38 ps at 3 / 4); 19 ps slower at ss | 3 / 4 fins | own sweep at tt and ss, 2026-12-20 |
+| slicer, NAND feedback pmos | 3 / 2 fins | clk-to-q at 2 mV, tt, 28.8 / 39.1 and 28.5 / 38.6 ps; at 2 fins 11 of 19 edges short at ss (4 at 1 fin), 0.9 uW less at tt | 1 fin (28.3 / 38.0 ps) | benches/slicer_char.sp, 18:24 to 18:29 UTC, 2026-12-20 |
+| slicer, memory dummies | lvt 1 fin | over-compensated, -1.75 mV at ss | rvt 1 fin: -0.25 to +0.75 mV at the seven conditions | benches/slicer_char.sp, 17:40 to 17:54 UTC, 2026-12-20 |
+| thresh_dac, legs | 32 fins | the same MSB step as 8 fins (0.14 LSB low, ideal references) | 8 fins | scratch sweeps at tt, 2026-12-20 |
+| thresh_dac, decoupling | 5 fF to vss alone; 12 fF across the pair | 3.6 mV pp at tt; 1.95 mV pp at the slicer input at ff, over its 1.75 mV LSB | 20 fF across, 3 fF to vss: 1.25 mV pp at ff | benches/thresh_dac_char.sp at tt (5 fF), then through benches/crossed.py at 17:46 (12 fF) and 18:01 to 18:12 UTC (20 fF), 2026-12-20 |
+
+- **The NAND latch driven on its top devices had 51 mV of hysteresis (slicer, first light).** The top nmos's drain
+  is the latch output, so the load it puts on the StrongARM output follows the latch state. Fix: the StrongARM
+  outputs drive the bottom nmos of each stack, whose source is at vss and whose drain is pulled to vss while the
+  output is high. Own runs at tt for first light (commit 7d8922e). The memory dummies later removed the remaining
+  0.75 to 3.75 mV (the decision-memory note under the slicer, below).
+- **An ideal buffer between the StrongARM and the NAND removes the memory, but costs speed.** It gave 0 mV. No
+  cheaper circuit that keeps the NAND's speed was found, so two dummy devices stay. Scratch deck at ss, 2026-12-20.
+- **Six dlev bits gave 7.0 to 8.3 mV a step (thresh_dac, F2).** The range of about 0.5 V needs 185 codes of 2.7 mV.
+  Fix: eight bits. bench thresh at tt, ss and ff, 2026-12-20.
+- **The 6-bit ladders of transmission-gate legs cost 61 transistors (thresh_dac).** A leg needs one device to each
+  reference, of the type that is well on at its voltage, so no transmission gates are needed. Fix: 49 transistors
+  for eight bits.
+- **A fraction of vdd missed the buffer's common mode by 27 to 30 mV at ss and ff (thresh_dac).** A 0.05 V
+  difference between vmid and the slicers' input common mode moved the threshold's scale by about 20 % in the first
+  cut. Fix: the replica of the gain buffer's half-circuit (thresh_dac_ref), within 3 mV of the buffer's own
+  operating point at tt, ss and ff.
+- **The replica at 19 uA (Rb 7.66 kOhm) made steps of 2.4 to 6.8 mV (thresh_dac).** The ladders' code-dependent
+  current moved the taps. Fix: 38 uA into Rb = 3.83 kOhm, and R = 800 kOhm in the ladders (the 8-bit DAC's notes
+  below).
 
 ## The logic's timing and flow (rtl/, flow/, bench flow), 2026-12-21
 
@@ -1175,7 +1212,8 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
 - **Divider phase for the deserialisers.** The lane first clocked its first div2 from ck; the deserialiser's first
   stage then sampled din0 17 ps before it changed. Fix (from the deserialiser's design): the first div2 toggles on
   ckb rising (`Xdv4 ckb ck ...` in rx_lane.sp), which puts ck4's edges half-way between the two slicer streams'
-  changes.
+  changes. Superseded by the first-light review's F1: with the even slicers retimed, the first div2 toggles on ck
+  rising again (`Xdv4 ck ckb ...`), which puts the first stage's sampling mid-way through the retimed streams' window.
 
 ## Channel
 
