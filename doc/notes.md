@@ -592,7 +592,7 @@ scratch run folder, 2026-12-20, on this session's tree.
 dlev is eight bits (rx_lane dlev7..dlev0, DLEV [7:0], dlev_adapt, train_seq; doc/interfaces.md records the
 deviation from the architecture's dlev[5:0]). thresh_dac: two 8-bit R-2R ladders of 800 kOhm / 1.6 MOhm whose legs
 have one device to each reference (49 transistors, against 61 for the 6-bit ladders of transmission gates); 20 fF
-across vthp, vthn and 3 fF from each to vss. Figures in blocks/thresh_dac.sp; runs below.
+across vthp, vthn and 3 fF from each to vss. Figures in the block interfaces (thresh_dac); runs below.
 
 - **The ladders' own current made the 8-bit steps uneven (DNL +-0.6 LSB).** Seen (scratch .op sweeps of all 256
   codes, 2026-12-20): R = 400 kOhm gave steps of vthp - vthn from 0.47 to 1.85 mV at tt (LSB 1.14 mV, worst at the
@@ -1017,7 +1017,7 @@ load, RL = 285 Ohm x res_scale per side; its tails change from 76 to 74 fins of 
 160 to 240 fins of nmos_slvt (lower Vgs: more tail headroom, which raises each tail's current by about 2.6 % through
 the mirror's output conductance, so the 74 fins carry what 76 carried before); Rs stays 150 Ohm x res_scale. Output
 common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2026-12-20): 0.498 V tt, 0.444 V ss,
-0.557 V ff; tail Vds 0.283 / 0.231 / 0.348 V. The figures per corner also stand in gain_buf's header.
+0.557 V ff; tail Vds 0.283 / 0.231 / 0.348 V. The figures per corner also stand in the block interfaces (gain_buf).
 
 ### Front end (rx_term, ctle_stage, gain_buf, bench ctle)
 
