@@ -1,4 +1,7 @@
 .subckt thresh_dac d7 d6 d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn vdd vss
+
+* REPLICA
+* vmid at the gain buffer's output common mode, vhp and vhn about it
 Xref vhp vmid vhn vbn vdd vss thresh_dac_ref
 
 * CODE INVERTERS
