@@ -23,7 +23,7 @@ design review of the plan.
 | leaf | ports | function and levels |
 |---|---|---|
 | rx_term | padp padn cal outp outn | pads: `{term_res*res_scale}` each to an internal vcm, `{pad_cap*cap_scale}` each to vss; vcm from a divider; series transmission gates pad->out; cal = 1 opens them and ties outp, outn to vcm (R1) |
-| ctle_stage | inp inn outp outn b3 b2 b1 b0 vbn | source-degenerated pair, fixed Rs, binary Cs bank 1:2:4:8 switched by b[3:0] (R2, R5); both stages take the same code; outputs resistively loaded |
+| ctle_stage | inp inn outp outn b3 b2 b1 b0 vbn | source-degenerated pair, fixed Rs; a switched capacitor bank and a switched mid-band shelf set the boost from b[3:0] (code 0 flat, code 15 the most; the shelf on with b3), DC gain the same at every code (R2, R5); both stages take the same code; outputs resistively loaded |
 | gain_buf | inp inn outp outn vbn | CML stage; output common mode 0.45 to 0.55 V at tt, drives four slicers |
 | slicer | inp inn thp thn clk q qb trp trn (parameters dvtp dvtn nth=4) | StrongARM with three pairs on one clocked tail: signal (inp, inn), threshold (thp, thn; nth fins: 4 for the data slicers, 8 for the error slicers, which refers vthp - vthn 2:1) and trim (trp, trn; the signal pair's size, 1:1): q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn); evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are gates and must be driven (trim_dac outputs, or tied to vmid) |
 | trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
@@ -45,7 +45,82 @@ To be written.
 
 ### ctle_stage
 
-To be written.
+Two stages in series equalise the channel ahead of gain_buf, and both take the same code (R5). Each stage is an
+NMOS pair with one tail per side and a fixed 550 Ohm resistor between the sources, so the DC gain is
+gm*RL/(1 + gm*Rs/2) at every code (R2). Capacitors between the sources lower the degeneration at high frequency
+and set the boost at 8 GHz. A fixed shelf (1 kOhm in series with 500 fF across the sources) used to lift 0.3 to
+8 GHz at every code, which left code 0 peaking 4.98 dB at tt; the shelf now has its own switch and is on only with
+b3, so code 0 is flat and the shelf helps the long cables that need it (design review of the trained lane, T3, and
+of the change, C5). The loads are resistors and there is no common-mode feedback: the common modes follow the loads
+and the mirrored tails.
+
+The code sets three groups of branches. Each group is a capacitor from each source to its own node, closed by a
+switch between the two nodes, so the switches sit at DC ground and carry no current.
+
+| code bit | branch closed | capacitor per side | switch |
+|---|---|---|---|
+| b0 | bank | 12 fF | 6 fins |
+| b1 | bank | 25 fF | 13 fins |
+| b2 | bank | 52 fF | 28 fins |
+| b3 | bank | 85 fF | 45 fins |
+| b3 | shelf | 1 pF, with 2 x 420 Ohm | 32 fins |
+| b0 and b3 | upper-half bank | 18 fF | 2 x 20 fins in series |
+| b1 and b3 | upper-half bank | 38 fF | 2 x 40 fins in series |
+| b2 and b3 | upper-half bank | 78 fF | 2 x 84 fins in series |
+
+The weights are not binary. In the lower half (codes 0 to 7) small steps of capacitor give about 1 dB a code, where
+short cables land. In the upper half the shelf and the 85 fF branch lift the boost, and each lower bit closes its
+branch at 2.5 times the lower half's capacitor, so the steps keep up with a boost that saturates towards
+1 + gm*Rs/2. The stage has 15 devices (8 before the change), 30 in the two stages.
+
+| port | figure (tt unless named) |
+|---|---|
+| inp, inn | common mode 0.50 V for stage 1 (rx_term's vcm), 0.53 V for stage 2; stage 1's input capacitance per side at 8 GHz 9.1 fF (code 0), 12.3 fF (code 8), 17.4 fF (code 15) |
+| outp, outn | common mode 0.532 V tt, 0.478 V ss, 0.589 V ff; outp follows inp |
+| b3 .. b0 | boost code, static CMOS, b3 the MSB |
+| vbn | mirror gate from the bias leaf (2-fin nmos_lvt diode at 20 uA) |
+
+Figures of the two stages from the pads to the second stage's output (bench ctle, commit 25465b9, 2026-12-21
+07:59 UTC; input capacitance from a scratch .ac of stage 1 driven by ideal sources into stage 2, tt, same tree):
+
+| figure | tt | ss | ff | ss, wire_scale 2 |
+|---|---|---|---|---|
+| DC gain, every code (dB) | -7.99 | -7.51 | -8.40 | -7.51 |
+| dc_spread_db | 0 | 0 | 0 | 0 |
+| code 0, 8 GHz over DC (dB) | -0.29 | -0.36 | -0.22 | -0.35 |
+| code 15, 8 GHz over DC (dB), peaking_db | 18.76 | 18.12 | 16.69 | 18.11 |
+| min_step_db | 0.734 | 0.610 | 0.416 | 0.599 |
+| largest step (dB) | 1.93 (7 to 8) | 1.73 (8 to 9) | 2.89 (7 to 8) | 1.71 (8 to 9) |
+| 300 MHz over DC, codes 0 to 7 (dB) | 0.03 to 0.05 | 0.05 to 0.08 | 0.03 | 0.05 to 0.08 |
+| 300 MHz over DC, codes 8 to 15 (dB) | 3.32 to 3.65 | 3.54 to 3.90 | 2.52 to 2.77 | 3.54 to 3.90 |
+| chain supply current, idd_ma (mA) | 4.885 | 4.685 | 5.043 | 4.685 |
+| tail Vds, stage 1 / stage 2 (V) | 0.270 / 0.301 | 0.247 / 0.250 | 0.303 / 0.365 | 0.247 / 0.250 |
+
+The 8 GHz gain over DC at each code (dB, same runs):
+
+| code | tt | ss | ff |
+|---|---|---|---|
+| 0 | -0.29 | -0.36 | -0.22 |
+| 1 | 0.45 | 0.73 | 0.20 |
+| 2 | 1.48 | 2.10 | 0.84 |
+| 3 | 2.60 | 3.45 | 1.58 |
+| 4 | 4.07 | 5.12 | 2.61 |
+| 5 | 5.28 | 6.38 | 3.52 |
+| 6 | 6.55 | 7.67 | 4.52 |
+| 7 | 7.67 | 8.75 | 5.45 |
+| 8 | 9.60 | 9.95 | 8.34 |
+| 9 | 11.29 | 11.68 | 9.63 |
+| 10 | 13.01 | 13.32 | 11.06 |
+| 11 | 14.39 | 14.56 | 12.28 |
+| 12 | 15.91 | 15.87 | 13.72 |
+| 13 | 16.96 | 16.72 | 14.76 |
+| 14 | 17.97 | 17.51 | 15.82 |
+| 15 | 18.76 | 18.12 | 16.69 |
+
+With h1 = 0 near (cable loss - 4 dB) of peaking (design review, C5), a 3 dB cable lands at code 0, and an 18 dB
+cable (14 to 15 dB of peaking) at codes 11 to 12 at ss and 13 to 14 at ff, with one to three codes to spare. The bias point, the loads and the tails are those of the
+first-light repair, so the power is unchanged: 2 x 0.838 mA in stage 1 and 2 x 0.850 mA in stage 2 at tt, 1.173 and
+1.190 mW against the 1.2 mW budget (the chain's idd_ma is the same to the last digit before and after the change).
 
 ### gain_buf
 

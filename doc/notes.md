@@ -9,7 +9,39 @@ loads"); the sections after them are first light's.
 
 ### Front end (ctle_stage, bench ctle)
 
-To be written.
+- **Code 0 peaked 4.98 dB, so short cables could not be brought up (design review of the trained lane, T3).**
+  Cause: the fixed 1 kOhm + 500 fF shelf across Rs lifted 0.3 to 8 GHz by about 5 dB over two stages at every code
+  (bench ctle, tt, commit 72e4bb4: 4.98 dB at code 0; a scratch run of the same bank with no shelf gave -0.3 dB). Fix: the shelf
+  gets its own switch (32 fins in the middle of the branch, its 2 x 500 Ohm cut to 420 Ohm to keep 1 kOhm) and is on
+  with b3 only. Code 0 now peaks -0.29 / -0.36 / -0.22 dB at tt / ss / ff, and codes 8 to 15 keep the shelf's
+  3.3 to 3.9 dB at 300 MHz (bench ctle, commit 25465b9).
+- **A binary bank cannot give 1 dB steps at the bottom and 16 dB at ff at the top.** The boost over the bank's
+  capacitance is flat at first (quadratic in C), then saturates towards 1 + gm*Rs/2, and it scales with Rs*C over
+  the corners (1.32 times tt's at ss, 0.72 times at ff), so ff sets the top and ss the bottom steps. A search over
+  four weights on curves of boost against capacitance (scratch runs of the ctle chain, tt, ss, ff) found no bank
+  with the shelf on b3 whose steps below 4 dB stay under 1.3 dB at tt with code 15 at 16 dB at ss and ff; the best,
+  22, 36, 81 and 150 fF, gave 1.36, 1.18 and 2.06 dB at tt and 1.99, 1.49 and 2.35 dB at ss for the first three
+  steps. Fix: a second bank for the upper half, each lower bit's branch again at 1.5 times its weight behind two
+  series switches (bk and b3), so that the upper half's steps grow with the saturating boost. First three steps
+  now 0.73, 1.04, 1.12 dB at tt and 1.09, 1.37, 1.35 dB at ss; code 15 16.69 dB at ff and 18.12 dB at ss; every
+  step at least 0.42 dB. Cost: six switches a stage, twelve in the lane. With 75 fF in the b3 branch (26 and
+  56 fF below it) the step from code 7 to 8 was 0.13 dB at ss (scratch run); 85 fF gives 1.20 dB at ss and 2.89 dB
+  at ff, the largest step anywhere.
+- **dc_spread_db could never show a spread.** Cause: the bench made its vector of DC gains with `compose dcg
+  values $dc00 $dc01 ...`, and ngspice reads `-7.99 -7.99` as one subtraction, so the vector held one value and the
+  spread was 0 whatever the gains were (peaking had the same hazard for negative codes). A failed second analysis
+  would also have been read from the previous plot. Fix: each value in parentheses, every plot destroyed before
+  each analysis, and the summary printed only when all 48 figures exist (checked by hand on copies of the deck with
+  one analysis broken, 2026-12-21).
+- **The behavioural view gave every code the same gain.** In the ctle bench both the old and the new view with
+  ngspice's `sw` switches printed one peaking for all sixteen codes (2.84 dB for the old view). Fix: the switches
+  are B-source conductances (1 S on, 1 nS off); the view then gives -1.29 dB at code 0 and 20.19 dB at code 15
+  against the block's -0.29 and 18.76 dB (tt, hand run of the bench deck on the behavioural view).
+- **Switch size per branch.** 16 fins per 30 fF (330 Ohm on at tt, a 5 ps RC) kept from the first cut; there 12
+  fins gave 0.45 dB less boost at ss and 24 fins 0.45 dB more for 1.5 times the off-state drain capacitance. The
+  series switches of the upper-half bank are twice as wide for the same RC.
+- **Not re-measured.** Stage 1's linearity at +-0.225 V (0.944 / 0.923 of small signal at ss, codes 0 / 15, with
+  the old bank) was not rerun with the new bank; code 15 now has 308 fF a side against 450 fF before.
 
 ### Deserialiser outputs and divider (deser_1to2, div2, chain run)
 
