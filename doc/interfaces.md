@@ -81,7 +81,10 @@ branch at 2.5 times the lower half's capacitor, so the steps keep up with a boos
 | vbn | mirror gate from the bias leaf (2-fin nmos_lvt diode at 20 uA) |
 
 Figures of the two stages from the pads to the second stage's output (bench ctle, commit 25465b9, 2026-12-21
-07:59 UTC; input capacitance from a scratch .ac of stage 1 driven by ideal sources into stage 2, tt, same tree):
+07:59 UTC, the same to the last digit at commit 1e3b583, 08:23 UTC). The input capacitance comes from a scratch .ac
+of stage 1 driven by ideal sources into stage 2 (tt), and the linearity from scratch transients of rx_term, two
+stages and the buffer with a 1 GHz sine at the pads (tran 2 ps, fourier over the last period), both on the same
+tree:
 
 | figure | tt | ss | ff | ss, wire_scale 2 |
 |---|---|---|---|---|
@@ -95,6 +98,8 @@ Figures of the two stages from the pads to the second stage's output (bench ctle
 | 300 MHz over DC, codes 8 to 15 (dB) | 3.32 to 3.65 | 3.54 to 3.90 | 2.52 to 2.77 | 3.54 to 3.90 |
 | chain supply current, idd_ma (mA) | 4.885 | 4.685 | 5.043 | 4.685 |
 | tail Vds, stage 1 / stage 2 (V) | 0.270 / 0.301 | 0.247 / 0.250 | 0.303 / 0.365 | 0.247 / 0.250 |
+| stage 1 at +-0.225 V, 1 GHz, against small signal, codes 0 / 15 | 0.990 / 0.963 | 0.975 / 0.932 | 0.990 / 0.971 | |
+| stage 1's least tail Vds over that swing (V) | 0.186 | 0.167 | 0.218 | |
 
 The 8 GHz gain over DC at each code (dB, same runs):
 

@@ -40,8 +40,12 @@ loads"); the sections after them are first light's.
 - **Switch size per branch.** 16 fins per 30 fF (330 Ohm on at tt, a 5 ps RC) kept from the first cut; there 12
   fins gave 0.45 dB less boost at ss and 24 fins 0.45 dB more for 1.5 times the off-state drain capacitance. The
   series switches of the upper-half bank are twice as wide for the same RC.
-- **Not re-measured.** Stage 1's linearity at +-0.225 V (0.944 / 0.923 of small signal at ss, codes 0 / 15, with
-  the old bank) was not rerun with the new bank; code 15 now has 308 fF a side against 450 fF before.
+- **Linearity with the new bank.** Stage 1's fundamental at +-0.225 V differential at the pads, 1 GHz, against its
+  small-signal gain at 1 GHz, codes 0 / 15: 0.975 / 0.932 at ss (0.944 / 0.923 with the old bank), 0.990 / 0.963
+  at tt, 0.990 / 0.971 at ff. Code 0 gained most, since it no longer has the shelf. The low side's tail falls to
+  0.167 V over the swing at ss, code 0 (0.173 V before), 16 mV under its Vdsat at the peaks. Scratch decks
+  /tmp/ctle/lin (rx_term, two stages and the buffer, tran 2 ps to 4 ns, fourier over the last period), commit
+  1e3b583, 2026-12-21.
 
 ### Deserialiser outputs and divider (deser_1to2, div2, chain run)
 
