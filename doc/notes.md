@@ -37,6 +37,13 @@ loads"); the sections after them are first light's.
   ngspice's `sw` switches printed one peaking for all sixteen codes (2.84 dB for the old view). Fix: the switches
   are B-source conductances (1 S on, 1 nS off); the view then gives -1.29 dB at code 0 and 20.19 dB at code 15
   against the block's -0.29 and 18.76 dB (tt, hand run of the bench deck on the behavioural view).
+- **Checked in the lane.** Bench model at ff (by hand, commit 1e3b583): 32 of 32 bring-ups lock in 2.72 us, the
+  logic trains boost 11 (5 before), model eye 309.6 mV x 0.910 UI (291.6 mV x 0.898 UI before, same command on
+  commit 72e4bb4), jtol 1.375 UIpp (1.422). Bench model at ss (by hand, commit 7e029bd): 32 of 32 in 2.65 us, boost
+  10, eye 357.6 mV x 0.878 UI, margin 0.189 UI, jtol 1.312 UIpp. Bench lane at tt (signoff sim, commit 1e3b583):
+  boost 10, 0 errors in 1016 bits, eye 342.7 mV x 0.896 UI (344.7 mV with doubled wires), energy 0.2605 pJ/bit,
+  agree_height 2.88 %, agree_margin 6.81 %, 1.139 CPU-s a UI with 713 transistors (699 before). Bench offset at ss
+  (signoff sim, commit 1e3b583): trimmed 2.707 mV worst over 100 samples.
 - **Switch size per branch.** 16 fins per 30 fF (330 Ohm on at tt, a 5 ps RC) kept from the first cut; there 12
   fins gave 0.45 dB less boost at ss and 24 fins 0.45 dB more for 1.5 times the off-state drain capacitance. The
   series switches of the upper-half bank are twice as wide for the same RC.
