@@ -37,7 +37,7 @@ loads"); the sections after them are first light's.
   ngspice's `sw` switches printed one peaking for all sixteen codes (2.84 dB for the old view). Fix: the switches
   are B-source conductances (1 S on, 1 nS off); the view then gives -1.29 dB at code 0 and 20.19 dB at code 15
   against the block's -0.29 and 18.76 dB (tt, hand run of the bench deck on the behavioural view).
-- **Checked in the lane.** Bench model at ff (by hand, commit 1e3b583): 32 of 32 bring-ups lock in 2.72 us, the
+- **Checked in the lane.** Bench model at ff (by hand, commit 126b691): 32 of 32 bring-ups lock in 2.72 us, the
   logic trains boost 11 (5 before), model eye 309.6 mV x 0.910 UI (291.6 mV x 0.898 UI before, same command on
   commit 72e4bb4), jtol 1.375 UIpp (1.422). Bench model at ss (by hand, commit 7e029bd): 32 of 32 in 2.65 us, boost
   10, eye 357.6 mV x 0.878 UI, margin 0.189 UI, jtol 1.312 UIpp. Bench lane at tt (signoff sim, commit 1e3b583):
