@@ -16,9 +16,16 @@ between blocks. Printed (name = number):
   max_step_ps, min_step_ps, codes   the rows pi_step, pi_monotonic, pi_codes
   duty_pct_max_err, skew_ps_max     worst ck duty-cycle error and ck-rise to ckb-fall skew over the codes
   power_mw      mean power of the pi from vdd over the code walk (bench clocks and bias reference not counted)
-  vcm_v, tail_vds_v                 the mixer's input common mode and the I pair's common source at code 0
-                                    (R8; the name is kept: each cell's tail now sits below its steering switch,
-                                    its own drain 0.13 to 0.24 V, blocks/pi.sp)
+  vcm_v, source_v                   the mixer's input common mode and the I pair's common source in the
+                                    operating point at code 0 (R8)
+  pair_vds_min_v, tail_vds_min_v    headroom (design review T6): the least drain-source voltage of any CML pair
+                                    device and of any of the 16 cells' tails, over the measured period of every
+                                    code (the last of its hold, the period whose edge gives delay_ps_NN), so over
+                                    the transient and all 64 codes, not in the operating point: the pairs' drains
+                                    and common sources swing with the clocks, and the least Vds falls at the
+                                    peaks. A pair counts at a code when at least one cell steers to it (the pair
+                                    with no cells carries no current). Also printed: pair_vds_code, tail_vds_code
+                                    (the code where each least falls)
   devices       transistors in the pi subcircuit, its cells expanded (the lane's cost follows the count, R7)
   cpu_s         CPU seconds of the bench
 Cost (design review R7): a 2 ps step cap (the lane transient's), not 0.5 ps, and KLU (the same figures as the
@@ -47,6 +54,10 @@ N_START = 12           # start-up periods (code 0's delay moves less than 0.04 p
 HOLD = 5               # periods per code, all alike; the last one is measured
 STEP = 2e-12           # step cap, as the lane transient's
 CODES = list(range(64)) + [0]
+# headroom probes: the pairs' drains and common sources, and each cell's tail drain
+PAIR_NODES = ["xpi.op", "xpi.on", "xpi.si", "xpi.sq"]
+TAIL_NODES = [f"xpi.x{j}.nt" for j in range(16)]
+HEAD_NODES = " ".join(f"v({n})" for n in PAIR_NODES + TAIL_NODES)
 
 
 def decode(code):
@@ -126,9 +137,9 @@ Cckb ckb 0 {{2*3f+1.5f+wire_cap*wire_scale*cap_scale}}
 .control
 op
 echo "vcm_v = $&v(xpi.vcm)"
-echo "tail_vds_v = $&v(xpi.si)"
+echo "source_v = $&v(xpi.si)"
 tran {STEP:.3e} {stop + period / 2:.4e} 0 {STEP:.3e}
-wrdata {wave} v(ck) v(ckb) i(vdd)
+wrdata {wave} v(ck) v(ckb) i(vdd) {HEAD_NODES}
 echo "pi_done = 1"
 .endc
 .end
@@ -139,7 +150,7 @@ def devices(text, top="pi"):
     """Transistors (instance lines starting with N) in subcircuit `top`, its X instances expanded."""
     subckts, name = {}, None
     for line in text.splitlines():
-        words = line.split()
+        words = re.split(r"\$ |;", line)[0].split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
@@ -181,7 +192,7 @@ def main():
     log.write_text(done.stdout + done.stderr)
     ops = {}
     for line in done.stdout.splitlines():
-        if line.startswith(("vcm_v =", "tail_vds_v =")):
+        if line.startswith(("vcm_v =", "source_v =")):
             ops[line.split()[0]] = float(line.split()[2])
     if done.returncode != 0 or "pi_done = 1" not in done.stdout or len(ops) != 2 or not wave.exists():
         print(f"ngspice failed, see {log}", file=sys.stderr)
@@ -189,12 +200,18 @@ def main():
     d = np.loadtxt(wave)
     wave.unlink()
     t, ck, ckb, idd = d[:, 0], d[:, 1], d[:, 3], d[:, 5]
+    op, on, si, sq = (d[:, 7 + 2 * k] for k in range(4))
+    nt = d[:, 15::2]
+    if nt.shape[1] != len(TAIL_NODES):
+        print("headroom probes missing from the wave file", file=sys.stderr)
+        return 1
     r = crossings(t, ck, vdd / 2, True)
     f = crossings(t, ck, vdd / 2, False)
     fb = crossings(t, ckb, vdd / 2, False)
     starts, end = schedule(period)
     ends = starts[1:] + [end]
     delay, duty, skew = [], [], []
+    pair_vds, tail_vds = [], []
     for i in range(len(CODES)):
         t0 = ends[i] - period / 4 - period       # I edge of the hold's last period
         r0 = r[(r >= t0) & (r < t0 + period)]
@@ -206,6 +223,11 @@ def main():
         f0 = f[f > r0][0]
         duty.append((f0 - r0) / period)
         skew.append(fb[np.argmin(abs(fb - r0))] - r0)
+        w = (t >= t0) & (t < t0 + period)
+        _, _, th = decode(CODES[i])
+        pairs = ([si] if sum(th) < 16 else []) + ([sq] if sum(th) > 0 else [])
+        pair_vds.append(min((np.minimum(op[w], on[w]) - src[w]).min() for src in pairs))
+        tail_vds.append(nt[w].min())
     # unwrap: the delay grows by about T/64 per code, so add T where it falls back across the period
     d = np.array(delay)
     d = d[0] + np.unwrap((d - d[0]) * 2 * np.pi / period) * period / (2 * np.pi)
@@ -228,6 +250,10 @@ def main():
     print(f"devices = {devices(netlist.read_text())}")
     for k, v in ops.items():
         print(f"{k} = {v:.4f}")
+    print(f"pair_vds_min_v = {min(pair_vds):.4f}")
+    print(f"pair_vds_code = {CODES[int(np.argmin(pair_vds))]}")
+    print(f"tail_vds_min_v = {min(tail_vds):.4f}")
+    print(f"tail_vds_code = {CODES[int(np.argmin(tail_vds))]}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
     return 0
