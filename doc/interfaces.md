@@ -28,7 +28,7 @@ design review of the plan.
 | slicer | inp inn thp thn clk q qb trp trn (parameters dvtp dvtn nth=4) | StrongARM with three pairs on one clocked tail: signal (inp, inn), threshold (thp, thn; nth fins: 4 for the data slicers, 8 for the error slicers, which refers vthp - vthn 2:1) and trim (trp, trn; the signal pair's size, 1:1): q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn); evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are gates and must be driven (trim_dac outputs, or tied to vmid) |
 | trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
 | thresh_dac | d7 d6 d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/18.5 of its current); two 8-bit R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[7:0]; the error slicers refer it 2:1 (first-light review F2: 8 bits, about 2 mV a code at the slicer input) |
-| pi | cki ckib ckq ckqb sel_i sel_q th15 ... th0 ck ckb vbn | bench I/Q: rail-to-rail 8 GHz, Q lags I by T/4 = 31.25 ps, 15 ps edges; AC-coupled and slowed to >= 31 ps mixing edges (R8); CML mixer on +-I, +-Q with 16 unit cells; th[j] = 1 steers cell j to the Q pair; sel_i = 1 inverts I, sel_q = 1 inverts Q; ck, ckb rail-to-rail CMOS, complementary, each driving two slicer clocks, two retiming latches and one div2 input |
+| pi | cki ckib ckq ckqb sel_i sel_q th15 ... th0 ck ckb vbn | bench I/Q: rail-to-rail 8 GHz, Q lags I by T/4 = 31.25 ps, 15 ps edges; AC-coupled and slowed to >= 31 ps mixing edges (R8); CML mixer on +-I, +-Q with 16 unit cells, every pair and tail at >= 0.1 V of Vds at ss and ff (T6); th[j] = 1 steers cell j to the Q pair; sel_i = 1 inverts I, sel_q = 1 inverts Q; ck, ckb rail-to-rail CMOS, complementary, each driving two slicer clocks, two retiming latches and one div2 input |
 | div2 | ckin ckinb q qb | dynamic CMOS divide-by-two; q toggles on ckin rising; q, qb complementary |
 | deser_1to2 | din ck ckb q0 q1 | 1:2 demultiplexer: on each rising edge of ck launches the two bits that din carried in the last ck period, q0 the earlier, q1 the later; ck, ckb complementary from the divider chain (dynamic C2MOS latches, no local clock buffer) |
 | retime_latch | din ck ckb qb | the even slicers' retiming latch (first-light review F1): qb = not din while ck is low, held while ck is high (dynamic C2MOS); fed from the even slicer's qb, so qb carries the even bit and changes after ckb rises |
@@ -65,7 +65,47 @@ To be written.
 
 ### pi
 
-To be written.
+The interpolator takes the bench's rail-to-rail I and Q clocks and their complements at 8 GHz and gives ck and ckb,
+rail to rail and complementary, 64 codes a period (the code's mapping is under "Interpolator code"). Pass gates swap
+each clock pair's polarity (sel_i, sel_q). Two RC poles and a coupling capacitor turn each clock into a near-sine of
+about +-32 mV at tt, centred on the mixer's own common mode vcm (R8). One I pair and one Q pair share 16 unit cells.
+Each cell's tail stays on at vbn and two switches steer it to the I pair's sources (th = 0) or the Q pair's (th = 1),
+so a code change neither stops nor doubles a cell's current. Resistor loads sum the pairs' currents, and AC-coupled
+inverters biased at their trip point by a replica turn the sum into ck and ckb.
+
+vcm comes from a replica of the bias diode through a 11.5 / 3.5 kOhm divider, so the pairs' sources sit near 0.2 V
+at every corner. The load drops 0.19 to 0.22 V, so every pair that carries current keeps at least 0.1 V of Vds at
+every code, the pair with one cell included (its source stands about 0.1 V above the full pair's), and every tail
+keeps at least 0.13 V (design review T6).
+
+| operating point (bench pi) | tt | ss | ff |
+|---|---|---|---|
+| mixer input common mode vcm, V | 0.469 | 0.458 | 0.478 |
+| I pair's common source at code 0 (op), V | 0.198 | 0.197 | 0.212 |
+| least pair Vds over all codes (transient), V | 0.151 | 0.127 | 0.174 |
+| least tail Vds over all codes (transient), V | 0.148 | 0.134 | 0.169 |
+| mixer swing op - on at code 0 / 8, Vpp | 0.36 / 0.30 | 0.22 / 0.19 | 0.45 / 0.38 |
+
+| figure (bench pi) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| largest step, ps (pi_step) | 2.381 | 2.938 | 2.767 | 4 |
+| smallest step, ps (pi_monotonic) | 1.675 | 1.668 | 1.132 | > 0 |
+| wrap 63 -> 0, ps | 1.699 | 1.754 | 1.242 | |
+| largest step with doubled wires, ps (pi_step_2x) | 2.407 | 3.071 | 2.687 | 4 |
+| smallest step with doubled wires, ps | 1.664 | 1.539 | 1.141 | > 0 |
+| delay bench I to ck at code 0, ps | 66.7 | 86.9 | 51.4 | |
+| ck duty error, % | 0.42 | 0.57 | 0.68 | |
+| ck rise to ckb fall, ps | 0.31 | 0.67 | 0.33 | |
+| power from vdd, mW | 0.528 | 0.460 | 0.603 | 3.5 at tt |
+
+Runs: `signoff sim signoff/dabrel.toml pi --corner tt,ss,ff` on commit c20ea8d (/tmp/pi/new_all, 2026-12-21
+08:05 to 08:13 UTC), each corner at wire_scale 1 and 2; bench pi measures each code in the last of its five
+periods and the headroom over that same period. The block has 127 transistors.
+
+At a code change (glitch deck after the design notes' Interpolator section, ss, the same devices, 2026-12-21 08:00
+UTC, eight update phases): after a +-1 change no ck edge lies outside the span of the old and the new delay by more
+than 0.29 ps. Changes of 4 to 9 codes read up to 1.06 ps, +-1 where sel flips 0.44 ps and +-2 across a flip 1.29 ps.
+No ck pulse was lost. The behavioural view (behav/pi.sp) keeps the ports and the code's mapping with ideal weights.
 
 ### div2
 

@@ -17,7 +17,54 @@ To be written.
 
 ### Interpolator headroom (pi, bench pi)
 
-To be written.
+- **The mixer's pairs had no Vds left at ss and ff (design review T6).** Bench pi now prints the least Vds of every
+  pair device that carries current and of every tail, over the measured period of each of the 64 codes. On the
+  interpolator of commit 72e4bb4 it read a pair at -1 mV at ss and -16 mV at ff, at the codes where a pair carries one
+  cell (1, 15, 17, 31 and alike), and the full pair at 86 / 58 mV (ss, codes 0 / 8), the review's figures.
+  Cause: the stack from vdd was the 1 kOhm load (0.32 V at ss with the swing), the pair, a 2-fin switch (0.14 V at
+  ss) and the tail, and vcm = (vdd + Vgs)/2 put the pairs' sources at 0.27 V. The review's codes were not the worst.
+  A pair carrying one cell of 16 runs at a sixteenth of the current, so in weak inversion its Vgs is about
+  nVt ln 16 (0.1 V) lower and its source stands that much above the full pair's. Fix: loads of 0.65 kOhm, vcm
+  from an 11.5 / 3.5 kOhm divider (vdd - 0.77 (vdd - Vgs)) so that the sources sit near 0.20 V, and 4-fin switches
+  (0.06 V at ss) so that the tail keeps what the sources lost. The swing did not fall: with its pairs saturated
+  the mixer gives 0.22 Vpp at ss (0.19 before), and the loads' lower drop costs no device. Tried (bench pi's
+  probes on scratch copies, 2026-12-21 07:45 to 08:00 UTC):
+
+  | load, divider, switch fins | ss pair / tail Vds, V | ff pair / tail Vds, V | largest step ss, ps |
+  |---|---|---|---|
+  | 1 kOhm, 7.5 / 7.5 k, 2 (before) | -0.001 / 0.125 | -0.016 / 0.199 | 2.810 |
+  | 0.85 kOhm, 10.5 / 4.5 k, 4 | 0.044 / 0.144 | 0.079 / 0.188 | 2.852 |
+  | 0.75 kOhm, 11 / 4 k, 4 | 0.084 / 0.139 | not run | 2.921 |
+  | 0.7 kOhm, 11.5 / 3.5 k, 4 | 0.112 / 0.134 | 0.156 / 0.169 | 2.949 |
+  | 0.65 kOhm, 11.5 / 3.5 k, 4 (kept) | 0.127 / 0.134 | 0.174 / 0.169 | 2.938 |
+
+  Bench pi before and after (before: bench pi with the new probes on 72e4bb4's blocks/pi.sp, by hand, 07:43 to 08:20
+  UTC; after: `signoff sim ... pi --corner tt,ss,ff` on commit c20ea8d, /tmp/pi/new_all, 08:05 to 08:13 UTC):
+
+  | figure | tt before / after | ss before / after | ff before / after |
+  |---|---|---|---|
+  | least pair Vds, V | -0.009 / 0.151 | -0.001 / 0.127 | -0.016 / 0.174 |
+  | least tail Vds, V | 0.156 / 0.148 | 0.125 / 0.134 | 0.199 / 0.169 |
+  | largest step, ps | 2.592 / 2.381 | 2.810 / 2.938 | 2.673 / 2.767 |
+  | smallest step, ps | 1.710 / 1.675 | 1.654 / 1.668 | 1.205 / 1.132 |
+  | largest step with doubled wires, ps | 2.548 / 2.407 | 3.049 / 3.071 | 2.640 / 2.687 |
+  | duty error, % | 0.57 / 0.42 | 0.70 / 0.57 | 0.44 / 0.68 |
+  | ck to ckb skew, ps | 0.70 / 0.31 | 0.94 / 0.67 | 0.60 / 0.33 |
+  | power, mW | 0.530 / 0.528 | 0.444 / 0.460 | 0.608 / 0.603 |
+
+  The transistor count stays at 127. At tt the largest step moved from the step into a pure phase to the step out
+  of it (15 -> 16 2.57 ps and 16 -> 17 1.87 ps before, 1.72 and 2.30 ps after; at ss 2.16 and 2.56 before, 1.80 and
+  2.75 after). The one-cell pair used to sit at no Vds, which lost part of its unit's weight at code 15. Saturated,
+  the first unit on a light pair weighs more than 1/16 (weak inversion), as the note "Shared pairs bend the
+  interpolation law" has it.
+  Code changes, glitch deck at ss (a scratch deck after the note "A code change moved the next ck edge the wrong
+  way", codes 42, 43, 42, 38, 46, 38, 47, 42, 31, 32, 31, 33, 31, 32 held 8 periods, eight update phases; figure:
+  how far any ck edge lies outside the span of the old and the new settled delay), before / after: +-1 changes
+  0.32 / 0.29 ps, 4 to 9 codes 0.95 / 1.06 ps, +-1 where sel flips 0.70 / 0.44 ps, +-2 across a flip 1.39 / 1.29 ps,
+  the deck's jumps of 10 and 11 codes (32 -> 42, 42 -> 31) 2.15 / 2.11 and 2.93 / 2.76 ps, no ck pulse lost
+  (/tmp/pi/g, 07:55 and 08:00 UTC). The 4-fin switches' gate charge did not bring back the kick that 8 fins gave.
+  Left open: the tails still run at 0.13 V against a Vdsat near 0.18 V at ss, in the knee of their curve (T6 asks
+  0.1 V). A wider tail at a lower gate voltage would need its own bias from vbn.
 
 ### Trim DAC and bias start-up (trim_dac, bias)
 
@@ -1108,11 +1155,10 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
   pair in moderate inversion at full weight. Fix: 192-fin pairs (3.1 uA/fin at full weight), whose gate load is
   taken out of Cg (16 -> 12 fF): tt 1.73..2.81 ps, ss 1.34..3.18 ps, flatter than the first cut's linear weights
   (1.18..2.31 tt, 0.78..2.57 ss) in the middle of a quadrant. 128 fins gave 1.65..2.90 ps at tt but 3.60 ps at ss.
-- **The last step into a pure phase is the largest (not fixed).** In every quadrant the step into the pure phase
-  (codes 15 -> 16 and alike: 2.81 ps at tt against 1.73 ps for the step before) stands out; the first cut had the
-  same pattern (1.19 then 2.01 ps). Cross-coupled neutralisation caps for the pairs' Cgd (2.25 fF, own op), meant
-  to cancel the feedthrough of the flipped, current-less pair, moved it by 0.05 ps only, so the feedthrough is not
-  its cause; they are kept (they cost no device). The row holds (<= 4 ps) at tt, ss and ff.
+- **The last step into a pure phase is the largest.** In every quadrant the step into the pure phase (codes
+  15 -> 16 and alike: 2.81 ps at tt against 1.73 ps for the step before) stood out. Neutralisation caps for the
+  pairs' Cgd (2.25 fF, kept, no device) moved it by 0.05 ps only. Cause, found on 2026-12-21: the pair carrying
+  one cell had no Vds and lost part of its weight. The headroom repair took it out (Interpolator headroom).
 
 ### Bias (bias, bench bias_char)
 
