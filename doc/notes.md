@@ -1058,87 +1058,37 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
 ### Interpolator (pi, bench pi)
 
 - **A code change moved the next ck edge the wrong way (found in the lane).** In the CI run of commit 4c63f9b
-  (bench lane, ss) the first ck edge after 42 -> 43 (+1.7 ps settled) came 4.9 ps early, a glitch on every code
-  change, about 0.08 UI of the lane's sampling margin at ss (row agree_margin). Glitch deck (the lead's deck on the
-  pi alone: bias leaf, bench clocks, 8 fF on ck and ckb; codes 42, 43, 42, 38, 46, 38, 47 repeated, each held 8
-  periods, the change at eight phases over the period; scratch runs in /tmp/dabrel/piglitch2, 2026-12-20), figure:
-  how far any ck edge after a change lies outside the span of the old and the new settled delay. Gate-switched
-  cells at ss: 4.87 ps for +-1, and on 8-code steps at two phases a ck pulse was lost (a 263 ps ck period).
-  Cause, by runs: (1) the handover. Probes at ss: on th 0 -> 1 gi fell within 10 ps (1-fin nmos, full drive) and gq
-  rose over the next 30 ps (1-fin pmos at Vsg = vbn, only once gi was low), so the cell's 37 uA stopped for about
-  20 ps; the mixer's common mode rose 8 mV. (2) vbn: each change charged one tail gate from vbn (100 fF, about
-  200 ps to recover), moving all 16 tails together; with vbn from an ideal buffer the slow tail after 38 <-> 46
-  went away (variant with a follower-driven gq: 46 -> 38 out 5.37 -> 4.03 ps, settled in two edges). Both are
-  common-mode current steps; the CML-to-CMOS converter is single-ended per side, so they move ck. A cell of ideal
-  current sources moving 37 uA linearly over 10 ps gave 0.00 / 0.02 ps for +1 / -1 at the lane's phase (ss): the
-  cell is the cause. Tried (ss): the lead's 5 fF on gi, gq (worse), RC on th (worse), 4 or 8 pmos fins (+1 down to
-  -2.3 ps, -1 overshoot up); a follower for gq (+1 fixed, vbn tail left). Fix: one tail per cell, its gate
-  always at vbn, steered by two switches (si gated by thb, sq by th) and one inverter for thb: five devices a cell
-  (127 in the pi, from 143; two resistors and two caps for cells 0 and 15, below). A steered tail's current
-  cannot stop or double; only a both-off gap or a switch's gate charge can move the common mode. With 8-fin
-  switches the th edge's charge kicked the common mode by 20 mV (2.1 to 2.8 ps early edges at some phases);
-  2-fin slvt switches do not. A thb inverter of 8 pmos fins on one rvt nmos fin trips high, so the switches
-  overlap in both directions (2+1 lvt fins left a gap on th 1 -> 0: 46 -> 38 5.8 ps early).
-  After (glitch deck, eight phases): +-1 changes 0.12 / 0.22 / 0.14 ps outside the span at tt / ss / ff (before
-  0.31 / 4.87 / 0.23), the same at ss with 3 ps and 30 ps control edges (0.22, 0.21); 4- to 9-code changes 1.00 /
-  0.95 / 1.56 ps (before 13.15 / 39.13 / 7.16, the 39 being the lost pulse), no ck pulse lost (rise to rise 108 to
-  143 ps).
-  Bench pi on the new file: steps tt 1.710..2.592, ss 1.654..2.810, ff 1.205..2.673 ps (before, the same bench:
-  1.699..2.776, 1.352..3.242, 1.223..2.654); duty 0.57 / 0.70 / 0.44 % (0.88 / 1.46 / 0.64); skew 0.70 / 0.94 /
-  0.60 ps (1.09 / 2.12 / 0.82); power 0.530 / 0.444 / 0.608 mW (0.564 / 0.520 / 0.625): the tail stands at
-  0.13..0.24 V under its switch (a cascode) and draws a little less. Not mended, outside the cell: (a) on steps of
-  4 codes and more the edge after the change overshoots and returns with about 100 ps: the converter's AC coupling
-  (Rfp, Ckp) recalls the old phase; a scratch copy with Rfp, Rfn at 50 kOhm gave 0.33 ps worst at ff (from 1.56).
-  (b) Where sel flips (codes 15/16, 31/32, 47/48, 63/0 with their +-1 and +-2 neighbours, one phase each; glitch
-  deck): the steered cells made +-1 changes worse, 1.73 / 3.49 / 0.72 ps at tt / ss / ff against the gate-switched
-  cells' 0.39 / 1.90 / 0.21 (32 -> 31: the unit enters the Q pair at once, while its just inverted clock still
-  settles through the input RC and the 104 ps coupling; the old cell's slow gq hid part of it). Mended in part:
-  cells 0 and 15, the only ones that move where sel flips, take th through 20 kOhm into 2 fF (about 40 ps): over
-  eight phases at 31 <-> 32 (and 31 -> 33) +-1 changes 0.38 / 0.75 / 0.35 ps (ss before: 2.51 gate-switched, 3.49
-  undelayed); 80 ps made it 3.03 ps (ss), the unit leaving the flipped pair too late, and at 40 ps 15 -> 16 still
-  reads 1.05 ps at one phase (ss). Not mended: +-2 changes across a flip, where th does not move and one unit sits
-  on the flipped pair, 0.95 / 1.40 / 0.58 ps (eight phases; gate-switched 2.25 ps at ss): the polarity swap sits
-  ahead of the input RC (R8).
+  (bench lane, ss) the first ck edge after 42 -> 43 came 4.9 ps early, about 0.08 UI of the sampling margin at ss.
+  Glitch deck (the lead's: the pi alone with its bias and 8 fF loads, codes 42, 43, 42, 38, 46, 38, 47 each held 8
+  periods, the change at eight phases; figure: how far a ck edge lies outside the span of the old and the new
+  settled delay; /tmp/dabrel/piglitch2, 2026-12-20): gate-switched cells 4.87 ps at ss for +-1, and a ck pulse lost
+  on 8-code steps. Cause: each cell switched two tails' gates between vbn and vss. On th 0 -> 1 one gate fell
+  within 10 ps and the other rose 30 ps later, so the cell's 37 uA stopped for about 20 ps, and each change drew a
+  gate's charge from vbn, moving all 16 tails. Both are common-mode current steps, and the converter is
+  single-ended per side. Fix: one tail per cell, always at vbn, steered by two switches and one inverter whose trip
+  point sits high (8 pmos fins on one rvt nmos fin), so the switches overlap in both directions. 8-fin switches
+  kicked the common mode by 20 mV with their gate charge (2.1 to 2.8 ps), 2-fin slvt did not; 2+1 lvt fins in the
+  inverter left a gap (46 -> 38 5.8 ps early). After, +-1 changes 0.12 / 0.22 / 0.14 ps at tt / ss / ff, 4 to 9
+  codes 1.00 / 0.95 / 1.56 ps, no pulse lost. Where sel flips, cells 0 and 15 take th through 20 kOhm into 2 fF
+  (about 40 ps), so that a unit does not enter a pair whose clock was just inverted and still settles: 31 <-> 32
+  0.38 / 0.75 / 0.35 ps (3.49 ps at ss undelayed, 3.03 ps with 80 ps). Not mended: after 4 codes or more the
+  converter's AC coupling (Rfp, Ckp) recalls the old phase for about 100 ps (50 kOhm gave 0.33 ps at ff from
+  1.56), and +-2 changes across a flip read 0.95 / 1.40 / 0.58 ps, the flipped clock settling through the input RC.
 - **Bench pi and the model's interpolator walk cost too much CPU for CI (design review R7).** Bench pi took 356 to
-  381 CPU-s a run (CI run of commit 4c63f9b; 367 s at tt by hand), six runs at sign-off; the walk in the model's
-  block runs (model/blockruns.py pi_delays) 125 to 176 CPU-s a corner (141 s tt, 149 s ss, 116 s ff by hand).
-  Cause, bench pi: 337 periods (12 to start, 5 a code) at a 0.5 ps step cap, so every one of its 84,870 time
-  points was set by the cap, at 3.0 Newton iterations each, 90 % of the time in device evaluation (ngspice rusage,
-  bench pi at tt on the lane's clocks). The 5 periods were not waste: a code change settles slowly. In that run
-  the ck edge of each period of a hold, against the fifth, still moved by up to 0.37 / 0.11 / 0.04 ps in the
-  second / third / fourth period at tt and 1.88 / 0.60 / 0.24 ps at ss, and where sel flips (a pair turns
-  current-less) by 0.14 ps (tt) and 0.48 ps (ss) in the fourth. Tried and dropped: 4 periods a code with 5 where
-  sel flips (tt steps within 0.044 ps of the 5-period walk, but at ss the steps into the pure phases moved by up
-  to 0.27 ps), and 5 also for the codes beside each flip (ss: 0.28 ps, now at the step before them): wherever two
-  neighbouring codes are held differently their step takes the difference of their lags. Fix, bench pi: the same
-  schedule, a 2 ps step cap (the lane transient's) and KLU; KLU gave every printed figure equal to the default
-  solver's (tt, 2 ps) at 70.5 against 102.2 CPU-s. Against the 5-period, 0.5 ps walk on the same clocks, largest
-  change of any step / range of the delays' change: tt 0.036 ps / +0.18..+0.23 ps (max_step_ps 2.764 -> 2.776,
-  min 1.724 -> 1.699), ss 0.020 / +0.11..+0.15 (3.242 -> 3.242, 1.338 -> 1.352), ff 0.054 / +0.22..+0.31
-  (2.621 -> 2.654, 1.267 -> 1.223): the 2 ps cap puts every edge 0.1 to 0.3 ps later, alike for all codes. A
-  1.5 ps cap at ff gave 0.024 ps but 126 CPU-s. CPU now 79 / 72 / 83 s at tt / ss / ff and 85 / 74 / 77 s with
-  doubled wires, from 334 to 377 s on the same machine (bench pi by hand, one ngspice at a time, machine loaded).
-  The bench's clocks are now the lane's (model/blockruns.py clock_sources: smooth, tx_edge 10-90 %, I at vdd/2 at
-  20 ps); against its own PULSE clocks (15 ps linear edges) at 0.5 ps and tt every delay moved by +0.18 to
-  +0.27 ps and no step by more than 0.045 ps (max_step_ps 2.805 -> 2.764); CPU alike (361 against 367 s).
-  Fix, model walk: the four slicers on ck and ckb (92 of the walk's 236 transistors) became capacitors of the
-  charge a slicer's clock pin draws up to the vdd/2 crossing, over that swing, measured at the corner in a short
-  side run (_slicer_clock_load: 0.78 fF for the data and the error slicer at tt, 0.67 fF at ss); the full-swing
-  charge (0.98 fF at tt) put every edge 0.28 ps late. With the pins as capacitors at the old 1 ps cap no delay
-  moved by more than 0.029 ps and no step by more than 0.019 ps against the slicers (tt). Then KLU (equal to
-  0.001 ps) and a 1.5 ps cap: at 2 ps the steps at ff scattered by up to 0.13 ps against the old walk, at 1.5 ps
-  by 0.06. Against the old walk (ck and ckb), largest change of any step / range of the delays' change: tt
-  0.067 ps / +0.08..+0.18 ps, ff 0.062 / +0.10..+0.17, ss 0.026 / +0.04..+0.07 but for one code (below). CPU
-  60.5 / 60.4 / 43.0 s at tt / ss / ff (pi_delays by hand; 61.6 s on a second tt run).
-  Not fixed, found on the way: at ss two periods a code do not settle. Against a walk of six periods a code
-  (pi_delays hold=6, hold_flip=6, 2 ps cap, ss) the old walk reads the delays -1.97 to +1.39 ps off and the steps up to
-  0.89 ps off (the new one alike: -1.91..+1.45 ps, 0.90 ps), smoothly over each quadrant (a slow node lags the
-  walk) and most at the steps beside a flip; 3 periods a code (4 at a flip) halve it (-0.96..+0.76 ps, steps
-  0.46 ps) at 53 CPU-s (2 ps cap). Changing the codes on a schedule that follows the delay (T/64 a code, so that
-  every code's edge is measured at one age) did not help (steps 1.06 ps off). Besides, one code a walk is
-  measured a period later than its neighbour (where the delay passes the change's phase the measured edge's age
-  jumps from 250 to 125 ps); at ss code 35's edge fell 0.04 ps inside that window in the old walk and 0.01 ps
-  outside it in the new, so that code's delay moved by 0.69 ps and its two steps by 0.76 and 0.75 ps between them.
+  381 CPU-s a run (CI run of commit 4c63f9b), the model's walk (model/blockruns.py pi_delays) 125 to 176 CPU-s a
+  corner. Cause: 337 periods at a 0.5 ps step cap, every time point set by the cap, 90 % of the time in device
+  evaluation. The 5 periods a code were not waste: after a change the edge still moved by up to 0.37 / 0.11 /
+  0.04 ps in the second / third / fourth period at tt and 1.88 / 0.60 / 0.24 ps at ss, and holding neighbours for
+  different counts moved their step by the difference of their lags (0.27 ps at ss). Fix, bench pi: the same
+  schedule at a 2 ps cap (the lane's) with KLU (equal figures at 70 % of the CPU). Against the 0.5 ps walk no step
+  moved by more than 0.036 / 0.020 / 0.054 ps at tt / ss / ff and every delay by +0.1 to +0.3 ps; CPU 72 to 83 s.
+  The bench's clocks became the lane's (model/blockruns.py clock_sources), which moved no step by more than
+  0.045 ps. Fix, model walk: the four slicers on ck and ckb became capacitors of the charge a slicer's clock pin
+  draws up to vdd/2 (0.78 fF at tt, 0.67 fF at ss), then KLU and a 1.5 ps cap (2 ps scattered the ff steps by
+  0.13 ps): no step moved by more than 0.067 ps, CPU 43 to 61 s. Not fixed: at ss two periods a code do not
+  settle. Against six periods a code the walk reads delays -1.91 to +1.45 ps and steps up to 0.90 ps off (3
+  periods a code, 4 at a flip, halve it at 53 CPU-s), and one code a walk is measured a period later than its
+  neighbour where the delay passes the change's phase (code 35 at ss: 0.69 ps).
 - **Bench pi loads ck with 3 fF a slicer clock input; the slicer's pin draws 0.78 fF up to vdd/2 (0.98 fF over the
   full swing) at tt** (_slicer_clock_load, 2026-12-20). Not changed: bench pi has only pi and bias among its cells,
   and its figures stay comparable with the runs before; the model's walk takes the measured pins.
@@ -1159,6 +1109,7 @@ common mode (own op, rx_term -> two ctle_stage -> gain_buf with 6 fF per side, 2
   15 -> 16 and alike: 2.81 ps at tt against 1.73 ps for the step before) stood out. Neutralisation caps for the
   pairs' Cgd (2.25 fF, kept, no device) moved it by 0.05 ps only. Cause, found on 2026-12-21: the pair carrying
   one cell had no Vds and lost part of its weight. The headroom repair took it out (Interpolator headroom).
+  The load caps went from 10 to 6 fF when the neutralisation caps came, as those add 4.5 fF to each output.
 
 ### Bias (bias, bench bias_char)
 
