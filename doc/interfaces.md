@@ -105,7 +105,11 @@ periods and the headroom over that same period. The block has 127 transistors.
 At a code change (glitch deck after the design notes' Interpolator section, ss, the same devices, 2026-12-21 08:00
 UTC, eight update phases): after a +-1 change no ck edge lies outside the span of the old and the new delay by more
 than 0.29 ps. Changes of 4 to 9 codes read up to 1.06 ps, +-1 where sel flips 0.44 ps and +-2 across a flip 1.29 ps.
-No ck pulse was lost. The behavioural view (behav/pi.sp) keeps the ports and the code's mapping with ideal weights.
+No ck pulse was lost. The 10- and 11-code jumps of that deck (32 -> 42, 42 -> 31), larger than the loop makes,
+read 2.11 and 2.76 ps.
+
+The behavioural view (behav/pi.sp) has the same ports and mapping: a 15 ps RC on each clock pair, ideal weights
+16 - n_q on +-I and n_q on +-Q, an ideal comparator and a 3 ps RC for the drivers.
 
 ### div2
 
