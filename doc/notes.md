@@ -63,6 +63,9 @@ To be written.
   0.32 / 0.29 ps, 4 to 9 codes 0.95 / 1.06 ps, +-1 where sel flips 0.70 / 0.44 ps, +-2 across a flip 1.39 / 1.29 ps,
   the deck's jumps of 10 and 11 codes (32 -> 42, 42 -> 31) 2.15 / 2.11 and 2.93 / 2.76 ps, no ck pulse lost
   (/tmp/pi/g, 07:55 and 08:00 UTC). The 4-fin switches' gate charge did not bring back the kick that 8 fins gave.
+  At the four crossings (benches/crossed.py with bench pi on commit c20ea8d, 08:20 to 08:30 UTC) the least pair /
+  tail Vds are 0.159 / 0.118 V at ss_cold, 0.118 / 0.161 V at ff_hot_lowv, 0.157 / 0.154 V at rc_hi_ff and
+  0.136 / 0.147 V at rc_lo_ss, the largest step 2.839 ps (ss_cold).
   Left open: the tails still run at 0.13 V against a Vdsat near 0.18 V at ss, in the knee of their curve (T6 asks
   0.1 V). A wider tail at a lower gate voltage would need its own bias from vbn.
 
