@@ -29,7 +29,7 @@ Cbip ipb vss {4f*cap_scale} $ second pole
 Cbin inb vss {4f*cap_scale} $ as Cbip
 Cbqp qpb vss {4f*cap_scale} $ as Cbip
 Cbqn qnb vss {4f*cap_scale} $ as Cbip
-Ccip ipb ip {10f*cap_scale} $ Cc/(Cc+Cg) 0.38: +-32 mV at the gates (tt), inside the pairs' steering window
+Ccip ipb ip {10f*cap_scale} $ Cc/(Cc+Cg) 0.38: +-31 mV at the gates (tt), inside the pairs' steering window
 Ccin inb in {10f*cap_scale} $ as Ccip
 Ccqp qpb qp {10f*cap_scale} $ as Ccip
 Ccqn qnb qn {10f*cap_scale} $ as Ccip
@@ -44,7 +44,7 @@ Rbqn qn vcm {4k*res_scale} $ as Rbip
 *
 * MIXER COMMON MODE
 * vcm = vdd - 0.77 (vdd - Vgs) from a replica of the bias diode (T6)
-Rv1 vdd vcm {11.5k*res_scale} $ 11.5 of 15 kOhm: pair sources at 0.20 V, pair and tail Vds >= 0.13 V at ss
+Rv1 vdd vcm {11.5k*res_scale} $ 11.5 of 15 kOhm: pair sources near 0.20 V, pair and tail Vds 0.127 / 0.134 V at ss
 Rv2 vcm vx {3.5k*res_scale} $ 15 kOhm in all: 20 uA, 10 uA per fin in the replica
 Nvx vx vx vss vss nmos_lvt nfin=2 $ 2 fins: the bias diode's density
 Cvcm vcm vss {200f*cap_scale} $ holds vcm; the four Rb currents cancel in pairs
@@ -85,7 +85,7 @@ Cd15 thd15 vss {2f*cap_scale} $ as Rd0
 X15 si sq thd15 vbn vdd vss pi_cell
 *
 * LOAD
-Rlp vdd op {0.65k*res_scale} $ 0.65 kOhm: 0.19 V drop at ss, the one-cell pair keeps 0.13 V of Vds (T6)
+Rlp vdd op {0.65k*res_scale} $ 0.65 kOhm: 0.18 to 0.19 V drop at ss, the one-cell pair keeps 0.127 V of Vds (T6)
 Rln vdd on {0.65k*res_scale} $ as Rlp
 Clp op vss {6f*cap_scale} $ with the drains and the coupling caps, a third pole that rounds the sum
 Cln on vss {6f*cap_scale} $ as Clp

@@ -68,15 +68,16 @@ To be written.
 The interpolator takes the bench's rail-to-rail I and Q clocks and their complements at 8 GHz and gives ck and ckb,
 rail to rail and complementary, 64 codes a period (the code's mapping is under "Interpolator code"). Pass gates swap
 each clock pair's polarity (sel_i, sel_q). Two RC poles and a coupling capacitor turn each clock into a near-sine of
-about +-32 mV at tt, centred on the mixer's own common mode vcm (R8). One I pair and one Q pair share 16 unit cells.
-Each cell's tail stays on at vbn and two switches steer it to the I pair's sources (th = 0) or the Q pair's (th = 1),
-so a code change neither stops nor doubles a cell's current. Resistor loads sum the pairs' currents, and AC-coupled
-inverters biased at their trip point by a replica turn the sum into ck and ckb.
++-31 mV at tt (+-23 mV at ss, +-41 mV at ff; a transient of the pi at code 0, 2026-12-21), centred on the mixer's own
+common mode vcm (R8). One I pair and one Q pair share 16 unit cells. Each cell's tail stays on at vbn and two
+switches steer it to the I pair's sources (th = 0) or the Q pair's (th = 1), so a code change neither stops nor
+doubles a cell's current. Resistor loads sum the pairs' currents, and AC-coupled inverters biased at their trip point
+by a replica turn the sum into ck and ckb.
 
-vcm comes from a replica of the bias diode through a 11.5 / 3.5 kOhm divider, so the pairs' sources sit near 0.2 V
-at every corner. The load drops 0.19 to 0.22 V, so every pair that carries current keeps at least 0.1 V of Vds at
-every code, the pair with one cell included (its source stands about 0.1 V above the full pair's), and every tail
-keeps at least 0.13 V (design review T6).
+vcm comes from a replica of the bias diode through a 11.5 / 3.5 kOhm divider, so the pairs' sources sit near 0.2 V at
+every corner. The loads drop 0.16 to 0.19 V at their common mode, so every pair that carries current keeps at least
+0.1 V of Vds at every code, the pair with one cell included (its source stands about 0.1 V above the full pair's),
+and every tail keeps at least 0.13 V (design review T6).
 
 | operating point (bench pi) | tt | ss | ff |
 |---|---|---|---|
