@@ -66,6 +66,10 @@ To be written.
   At the four crossings (benches/crossed.py with bench pi on commit c20ea8d, 08:20 to 08:30 UTC) the least pair /
   tail Vds are 0.159 / 0.118 V at ss_cold, 0.118 / 0.161 V at ff_hot_lowv, 0.157 / 0.154 V at rc_hi_ff and
   0.136 / 0.147 V at rc_lo_ss, the largest step 2.839 ps (ss_cold).
+  The lane at ss (`signoff sim ... lane --corner ss` on commit 0939cc8, /tmp/pi/lane_ss, 08:14 to 08:57 UTC) decides
+  every bit, 0 errors in 1016 at wire_scale 1 and 2, eye 333.1 mVppd x 0.884 UI (332.9 x 0.884 with doubled wires;
+  332.7 and 334.2 before). agree_margin read 4.42 % and 17.75 % with doubled wires, where the CI runs read 22.38 %
+  and 4.61 %. It moved both ways, so the repair is not shown to mend it.
   Left open: the tails still run at 0.13 V against a Vdsat near 0.18 V at ss, in the knee of their curve (T6 asks
   0.1 V). A wider tail at a lower gate voltage would need its own bias from vbn.
 
