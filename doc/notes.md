@@ -38,8 +38,9 @@ To be written.
   | 0.7 kOhm, 11.5 / 3.5 k, 4 | 0.112 / 0.134 | 0.156 / 0.169 | 2.949 |
   | 0.65 kOhm, 11.5 / 3.5 k, 4 (kept) | 0.127 / 0.134 | 0.174 / 0.169 | 2.938 |
 
-  Bench pi before and after (before: bench pi with the new probes on 72e4bb4's blocks/pi.sp, by hand and by signoff sim at ss, 07:40 to 08:20
-  UTC; after: `signoff sim ... pi --corner tt,ss,ff` on commit c20ea8d, /tmp/pi/new_all, 08:05 to 08:13 UTC):
+  Bench pi before and after (before: bench pi with the new probes on 72e4bb4's blocks/pi.sp, by hand and by signoff
+  sim at ss, 07:40 to 08:20 UTC; after: `signoff sim ... pi --corner tt,ss,ff` on commit c20ea8d, /tmp/pi/new_all,
+  08:05 to 08:13 UTC):
 
   | figure | tt before / after | ss before / after | ff before / after |
   |---|---|---|---|
