@@ -9,13 +9,13 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | Finding | Fix in the design | Test or run that shows it | Where it stands |
 |---|---|---|---|
 | R1 calibration switch cannot silence a transmitting neighbour | `blocks/rx_term.sp`: series transmission gates; `cal` opens them and ties the CTLE inputs to vcm; offset_cal reports "input not quiet" (cause 2) | bench offset's leakage run: PRBS7 through the channel with cal high, 0.009 mVpp at the CTLE input and 0.40 mVpp at the slicer inputs (tt, by hand); bench model: 32 C bring-ups a corner with the transmitter sending through step 1, worst trim residual 1.88 / 2.08 / 1.54 mV at tt / ss / ff (`model_trim_residual_mv`, by hand); cocotb bring-ups on the model (bench rtl) | shown |
-| R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs, only the Cs bank switches | bench offset: the chain's DC offset at each of the 16 codes (it moves by 0.0000 mV), trimmed residual the worst over codes, samples and slicers (2.00 / 2.25 / 1.75 mV at tt / ss / ff, 100 samples; CI run of commit 4c63f9b) | shown |
+| R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs; the capacitor banks and the mid-band shelf switch, and none carries DC | bench offset: the chain's DC offset at each of the 16 codes (it moves by 0.0000 mV); bench ctle's `dc_spread_db`, a real measure since its repair, 0 dB at tt, ss and ff (signoff sim on commit 1e3b583, 2026-12-21), trimmed residual the worst over codes, samples and slicers (2.00 / 2.25 / 1.75 mV at tt / ss / ff, 100 samples; CI run of commit 4c63f9b) | shown |
 | R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0, each with both div2 held in one of the chain's four states by bench-only switches on m, s and sb until the interpolator's clocks run (released mid-way through a low half of ck): every e byte equal to its d byte, no d error, four different byte boundaries (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | by hand (2026-12-20, ~17:20 UTC): met, boundaries 3, 7, 1, 5, 0 differing, 0 errors; CI run of commit 429bbdb: boundaries 3, 6, 1, 4 and 0 e bytes differing, but 10 to 12 d errors in 40 bits a state (the test's phase choice fell on the data's transitions): listed miss (`fault/R3`) |
 | R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (CI run of commit 429bbdb: 0 errors in 1016 bits at tt, ss and ff; height 0.12 / 1.99 / 0.47 %, margin 13.63 / 22.38 / 14.90 % at tt / ss / ff). The model now applies each code 44 UI into the next word, the lane's loop delay (the model's loop had run two words faster), and the interpolator no longer jumps at a code change (doc/notes.md) | height met; margin met at tt and ff, 22.38 % at ss (`dabrel:spec:agree_margin`) |
-| R5 16 monotonic boost codes; code 8 the middle; an end to the search | one 1:2:4:8 Cs bank on boost[3:0] in each stage; boost_search saturates and reports cause 5 | bench ctle (peaking at all 16 codes, smallest step, every corner) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
+| R5 16 monotonic boost codes; code 8 the middle; an end to the search | in each stage a capacitor bank of 12 / 25 / 52 / 85 fF on boost[3:0], an upper-half bank closed by each bit with b3, and the mid-band shelf on b3 (since the issue "Circuit repairs"); boost_search saturates and reports cause 5 | bench ctle (8 GHz and 300 MHz gain at all 16 codes, smallest step 0.734 / 0.610 / 0.416 dB at tt / ss / ff, signoff sim on commit 1e3b583) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
 | R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm, trained, then 0.3 UIpp at 4 MHz (CI run of commit 429bbdb): code 13.4 / 13.8 / 14.9 pp after lock, smallest margin 0.349 / 0.316 / 0.329 UI at tt / ss / ff; trained under that jitter, 5 / 3 / 5 of 5 bring-ups lock (step 2's integral span, doc/notes.md); row `jtol` | shown |
 | R7 the benches must fit in CI | leaner lane (699 transistors against 1,814 at first light: trim DAC 19 devices, threshold DAC 49, interpolator 127), breakpoint-free bench sources, the bias started at its operating point, 2 ps at every corner, block runs shortened (interpolator walk on capacitor loads, thresholds), offset bench from `.op` plus stepped transients of one sample a deck; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`); CI run of commit 633c5ff: lane 1.07 / 1.04 / 1.08 CPU-s a UI all in at tt / ss / ff, 0.93 at ss with doubled wires (1.21 / 1.18 / 1.28 in that of commit 429bbdb; 1.71 / 1.69 / 2.69 before the lane was made leaner), offset 574 to 670 CPU-s a corner, model 196 to 225, pi 79 to 91 a run; the whole run 176.5 CPU-minutes of user time | lane still over 1 CPU-s a UI, offset over its 300 (`fault/R7`) |
-| R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (143 devices now) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom; at wire_scale 2 the largest step is 2.548 / 3.049 / 2.640 ps at tt / ss / ff (signoff sim on commit 70bb665, `doc/wire_loads.md`) | shown |
+| R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (127 devices) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom; at wire_scale 2 the largest step is 2.548 / 3.049 / 2.640 ps at tt / ss / ff (signoff sim on commit 70bb665, `doc/wire_loads.md`) | shown |
 | R9 register port in the recovered clock's domain | `rtl/regs.sv`: hclk port, two-phase toggle handshake through two-flop synchronisers | cocotb `hclk_async` (123.457 MHz hclk, 200 write / read-backs, 0 wrong, then a bring-up) | shown |
 | R10 AC coupling starts charged | the bench transmitter starts in electrical idle | every lane run: idle, then the settling preamble | shown |
 | R11 trim resolution | `blocks/trim_dac.sp`: signed 8-bit DAC, a pmos pair moving a constant current between two sinks under 20 kOhm loads, driven by binary resistors from the bits (19 devices), into the slicer's trim pair | bench offset: trim step per code over the whole range, both signs, through the slicer: LSB 1.96 to 2.50 / 1.67 to 2.26 / 1.88 to 2.56 mV, range +288 / -289, +248 / -249, +292 / -294 mV at tt / ss / ff (by hand, 2026-12-20: tt and ff 18:36-18:48 UTC on the tree of 18:34, ss 19:15 UTC on commit b2b8709), against +-5 sigma of the untrimmed offset (sigma about 36 mV: +-182 mV); supply 30.8 to 40.1 uW over every code (budget 50; benches/trim_dac_char.sp) | met |
@@ -31,3 +31,6 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | F6 the lane bench's windows were fixed for one channel | tail, eye and energy windows from the latency and channel delay measured in the run; `--channel FILE`; the model stage's front-end check starts its PRBS part after the lone symbol's window on any channel | `benches/lane.py --corner tt --channel tests/cases/channel_long.sp` by hand (2026-12-20, commit a08d07d with the front-end check's window fix): channel delay 6.74 ns, tail 132 UI with 13.1 UI to spare after the last checked capture, 0 errors in 1016 bits, eye 330 mV x 0.90 UI, energy 0.256 pJ/bit, agree 0.32 % / 5.37 %, 2238 CPU-s | met |
 | F7 the pulse response's DC bin | a 64 ns grid whose DC bin takes H at 1 MHz; checked against a transient symbol through the same front end | bench model prints `model_pulse_check_mv`: 0.80 / 1.38 / 0.36 mV at tt / ss / ff (by hand) | shown |
 | Trained-lane review, smaller: the word-to-code path (about 105 gates in one word cycle) and the word clock a register's output | `rtl/mm_pd.sv`: the first half-word's vote summed over two clk2g cycles while the second half arrives, one carry-save sum with it in the word cycle; `rtl/cdr_filter.sv` and `rtl/pi_decode.sv` compute the up, down and hold states and select last (no added word cycle, R6); the word clock defined on a buffer after the divider flop (`u_capture.u_clkw_buf`) | bench flow by hand (2026-12-21, RTL of commit 9ca84f2): routed, setup +17.57 ps at the slow corner, hold +2.81 ps at the fast, 0 violations, 0 untimed endpoints; side-by-side Icarus against commit 18bca82 with 0 mismatches and bench rtl failures = 0 (doc/notes.md) | shown |
+| Trained-lane review T3, the circuit part: code 0 peaks 4.98 dB, so short cables cannot be brought up | `blocks/ctle_stage.sp`: the mid-band shelf switched with b3 (its own 32-fin switch), a non-binary bank with steps near 1 dB at the low codes, an upper-half bank for the top codes; 15 devices a stage, the lane 713 | bench ctle (signoff sim on commit 1e3b583, 2026-12-21 08:23 UTC): `peak_c00_db` -0.29 / -0.36 / -0.22 dB, code 15 18.76 / 18.12 / 16.69 dB, smallest step 0.734 / 0.610 / 0.416 dB at tt / ss / ff; bench model at ff on the project's channel 32 of 32 locked at code 11 (bench model by hand, ctle_stage as in commit 1e3b583) | circuit part shown; bring-ups on 3 to 18 dB cables carried by the issue "Bring-up on every cable" (`fault/T3`) |
+| Review of the change C5: code 0 cannot be flat with the capacitor bank alone | the shelf is part of the code (on with b3); the top code sized for an 18 dB cable at ss and ff | bench ctle prints `gain_300m_cNN_db` at every code: about 0.04 dB over DC at codes 0 to 7 and 3.3 to 3.7 dB at codes 8 to 15 at tt (2.5 to 2.8 dB at ff); code 15 18.12 dB at ss and 16.69 dB at ff (signoff sim on commit 1e3b583) | shown |
+| Trained-lane review T6: the interpolator's CML pairs leave saturation at ss and ff | `blocks/pi.sp`: loads 0.65 kOhm, vcm from an 11.5 / 3.5 kOhm replica divider (pair sources near 0.20 V), 4-fin steering switches; 127 devices | bench pi prints `pair_vds_min_v` and `tail_vds_min_v` (least over every pair device that carries current and every tail, over each code's measured period, all 64 codes): 0.151 / 0.127 / 0.174 V and 0.148 / 0.134 / 0.169 V at tt / ss / ff (signoff sim on commit c20ea8d, 2026-12-21 08:05 UTC), at least 0.118 V at the four crossed corners; pi_step 2.381 / 2.938 / 2.767 ps, pi_step_2x 3.071 ps at ss | shown |
