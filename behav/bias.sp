@@ -1,6 +1,6 @@
-* bias, behavioural view: the same ports as blocks/bias.sp. iref flows into a 15 kOhm load; vbn follows it.
-* Ports: iref vbn vdd vss
 .subckt bias iref vbn vdd vss
+* REFERENCE
+* iref into 15 kOhm (vbn 0.30 V at 20 uA); vbn follows it
 Rr iref vss 15k
 Eb vbn vss iref vss 1
 .ends bias

@@ -92,6 +92,10 @@ MID_CODE = 8             # the middle boost code: trim is made there
 CLOCK_EDGE = 15e-12      # the bench's clock edges (the specification's bench clocks)
 LATE_READ = 25e-12       # a second read of a slicer still regenerating at the first (10 ps before the next edge)
 CTRL_TAU = 5e-12         # RC of the bench's control lines (trim bits, test voltage)
+# The ideal trim sources reach the trim gates through 10 Ohm (the same 5 ps edge): behind 1 kOhm and 5 fF the
+# slicer's kick of its trim gates moved the threshold by 5 to 10 mV at the top words, which the anchors then
+# reported as the trim DAC's own error (design notes, trim DAC and bias start-up)
+TRIM_SOURCE_R = 10.0
 LEAK_IDLE_UI = 16        # transmitter idle before PRBS7 in the leakage run (R10)
 FIRST_RISE = 40e-12      # the clocks' first rising edge (clocks())
 START_CYCLES = 1         # clock cycles at the start whose decisions are not read (the first, slow edge)
@@ -291,8 +295,9 @@ def slicer_group(setup, g, dvt, trims, deltas, levels=None):
         word = trims[s]
         if levels is not None:
             for side, v in zip(("p", "n"), levels[word]):
-                lines += [f"Vtr{side}_{u} tr{side}_{u}r 0 dc {v:.9e}", f"Rtr{side}_{u} tr{side}_{u}r tr{side}_{u} 1k",
-                          f"Ctr{side}_{u} tr{side}_{u} 0 {CTRL_TAU / 1e3:.3e}"]
+                lines += [f"Vtr{side}_{u} tr{side}_{u}r 0 dc {v:.9e}",
+                          f"Rtr{side}_{u} tr{side}_{u}r tr{side}_{u} {TRIM_SOURCE_R:g}",
+                          f"Ctr{side}_{u} tr{side}_{u} 0 {CTRL_TAU / TRIM_SOURCE_R:.3e}"]
         else:
             bits = {f"t{k}": f"t{k}_{u}" for k in range(7)}
             bits["sgn"] = f"t7_{u}"
@@ -882,6 +887,12 @@ def main():
     ap.add_argument("--early", type=int, default=1,
                     help="1: a step ends at its first counted 0 (its decision is then 0 whatever follows)")
     ap.add_argument("--skip", default="", help="comma list of runs to skip: trim, mismatch, leak (development only)")
+    ap.add_argument("--mismatch-trim", default="sources", choices=["sources", "dac"],
+                    help="the mismatch run's trim gates: ideal sources at the DAC's .op outputs, corrected by the "
+                         "anchors (sources), or the real trim DACs, uncorrected, with --settle for their settling "
+                         "(dac; the check of the correction, development only)")
+    ap.add_argument("--dump", default="", help="JSON file for each slicer's trim word and trimmed threshold at code "
+                                               "8 (development only)")
     args = ap.parse_args()
     t0 = time.time()
     setup = Setup.from_environment(args.corner, folder=args.folder or ROOT / "build" / "offset" / args.corner)
@@ -989,7 +1000,8 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
                               for s in SLICERS}, c2[g] if args.front == "buffer" else None) for g in part]
         saves = [f"sp{k}" for k in range(len(part))] + [f"sn{k}" for k in range(len(part))]
         r, u, sv = stepped_run(sp, setup, period, vth, make, cycles, args.tstep, "mismatch", saves=saves,
-                               settle=args.settle, count=args.count, levels=levels, ideal=None,
+                               settle=args.settle, count=args.count, levels=levels,
+                               ideal=None if args.mismatch_trim == "sources" else (),
                                early=bool(args.early), report=False, names=[f"sample {g}" for g in part])
         undecided += u
         for (s, k), v in r.items():
@@ -1031,7 +1043,7 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
                 unbr.append((g, s, "trimmed"))
                 continue
             # the real trim DAC's shift against the ideal trim sources at this word (run 2's anchors)
-            c = correction.get(r["word"], np.nan) if correction else 0.0
+            c = correction.get(r["word"], np.nan) if correction and args.mismatch_trim == "sources" else 0.0
             lo_c, hi_c = lo + c, hi + c
             t = lo_c if abs(lo_c) > abs(hi_c) else hi_c    # the bracket end farther from zero
             trimmed[g, i] = t - shift[g]
@@ -1071,11 +1083,18 @@ def run_mismatch(sp, setup, args, period, vth, trim_curve, levels, correction):
         print(f"untrimmed offset (trimmed threshold minus the nominal slicer's trim at the word found, trim curve "
               f"run): sigma {np.nanstd(derived[:, :, MID_CODE]) * 1e3:.2f} mV at code 8")
         print(f"untrimmed_mv = {np.nanmax(np.abs(derived)) * 1e3:.2f}")
-    if correction is None:
+    if args.mismatch_trim == "dac":
+        print("the mismatch run's trim gates are the real trim DACs: the figures are uncorrected")
+    elif correction is None:
         print("no trim curve run: the figures are with ideal trim sources, uncorrected")
     else:
         print(f"the same with ideal trim sources, uncorrected: worst {np.nanmax(np.abs(ideal_t)) * 1e3:.3f} mV")
     n_ok = sum(1 for g in range(S) if not np.isnan(trimmed[g]).any())
+    if args.dump:
+        import json
+        Path(args.dump).write_text(json.dumps({f"{g} {s}": [res[(s, g)]["word"], trimmed[g, i, MID_CODE] * 1e3,
+                                                            ideal_t[g, i, MID_CODE] * 1e3]
+                                               for g in range(S) for i, s in enumerate(SLICERS)}, indent=0))
     print(f"samples = {n_ok}")
     print(f"trimmed_mv = {np.nanmax(np.abs(trimmed)) * 1e3:.3f}")
     quiet_words = {s: res[(s, 0)]["word"] for s in SLICERS}
