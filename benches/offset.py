@@ -42,6 +42,9 @@ Runs (one ngspice at a time, one thread; the shared-library ngspice, so that one
      decision flips) by bracketing from zero and bisecting. The offset at code k is that threshold minus the chain's
      change of DC from code 8 to code k (run 1): o_k = t - (Voc_k - Voc_8). The untrimmed offset is the trimmed
      threshold minus the trim that run 2 gives the word found (or, with --untrim-cycles, measured at trim 0).
+     The ideal trim sources carry run 2's difference of the real DAC at the word found; `--mismatch-trim dac` puts
+     the real trim DACs on the trim gates instead, uncorrected, as the check of that correction (development only,
+     with --settle for the DAC's settling).
   4. leakage (R1): sample 0 behind the channel, cal high, the bench transmitter sending PRBS7, and the same deck with
      the transmitter idle: the difference at the CTLE input and at the slicer inputs before the search begins, and
      the trims that the two searches find.
@@ -279,7 +282,7 @@ def slicer_group(setup, g, dvt, trims, deltas, levels=None):
     """Sample g's four slicers and their trims. Each slicer's inputs pass a test-voltage source pair in series with
     the buffer's outputs (ip - in = sp - sn + delta). With levels None each slicer has its trim DAC, every trim bit a
     bench source behind a 5 ps RC; with levels ({word: (trp, trn)}, the DAC's settled outputs from its .op) the
-    slicer's trim gates are bench sources at those voltages behind the same RC.
+    slicer's trim gates are bench sources at those voltages behind 10 Ohm, with the same 5 ps edge.
     dvt: {slicer: (dvtp, dvtn)}; trims: {slicer: 8-bit word}; deltas: {slicer: volts}."""
     lines = []
     for s in SLICERS:

@@ -26,13 +26,13 @@ design review of the plan.
 | ctle_stage | inp inn outp outn b3 b2 b1 b0 vbn | source-degenerated pair, fixed Rs, binary Cs bank 1:2:4:8 switched by b[3:0] (R2, R5); both stages take the same code; outputs resistively loaded |
 | gain_buf | inp inn outp outn vbn | CML stage; output common mode 0.45 to 0.55 V at tt, drives four slicers |
 | slicer | inp inn thp thn clk q qb trp trn (parameters dvtp dvtn nth=4) | StrongARM with three pairs on one clocked tail: signal (inp, inn), threshold (thp, thn; nth fins: 4 for the data slicers, 8 for the error slicers, which refers vthp - vthn 2:1) and trim (trp, trn; the signal pair's size, 1:1): q = 1 when (inp - inn) > (nth/4)(thp - thn) + (trp - trn); evaluates on clk rising; NAND SR latch holds q, qb (CMOS) until the next rising edge; trp, trn are gates and must be driven (trim_dac outputs, or tied to vmid) |
-| trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
+| trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed DAC (sgn + 7-bit magnitude): two outputs on 20 kOhm from vdd, centred near vmid, pulled down by sinks between which a degenerated pair steers current; trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, 0 at code 0; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
 | thresh_dac | d7 d6 d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/18.5 of its current); two 8-bit R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[7:0]; the error slicers refer it 2:1 (first-light review F2: 8 bits, about 2 mV a code at the slicer input) |
 | pi | cki ckib ckq ckqb sel_i sel_q th15 ... th0 ck ckb vbn | bench I/Q: rail-to-rail 8 GHz, Q lags I by T/4 = 31.25 ps, 15 ps edges; AC-coupled and slowed to >= 31 ps mixing edges (R8); CML mixer on +-I, +-Q with 16 unit cells; th[j] = 1 steers cell j to the Q pair; sel_i = 1 inverts I, sel_q = 1 inverts Q; ck, ckb rail-to-rail CMOS, complementary, each driving two slicer clocks, two retiming latches and one div2 input |
 | div2 | ckin ckinb q qb | dynamic CMOS divide-by-two; q toggles on ckin rising; q, qb complementary |
 | deser_1to2 | din ck ckb q0 q1 | 1:2 demultiplexer: on each rising edge of ck launches the two bits that din carried in the last ck period, q0 the earlier, q1 the later; ck, ckb complementary from the divider chain (dynamic C2MOS latches, no local clock buffer) |
 | retime_latch | din ck ckb qb | the even slicers' retiming latch (first-light review F1): qb = not din while ck is low, held while ck is high (dynamic C2MOS); fed from the even slicer's qb, so qb carries the even bit and changes after ckb rises |
-| bias | iref vbn | iref: 20 uA from the bench (drawn from the lane's vdd) into a diode-connected nmos_lvt of 2 fins; vbn its gate |
+| bias | iref vbn | iref: 20 uA from outside the lane (the bench's source, drawn from the lane's vdd), present at least 25 ns before the lane's reset is released, into a diode-connected nmos_lvt of 2 fins; vbn its gate behind 2 kOhm and 200 fF |
 
 ## Blocks: what each does and its measured figures
 
@@ -57,7 +57,61 @@ To be written.
 
 ### trim_dac
 
-To be written.
+The trim DAC sets one slicer's offset trim as a voltage across the slicer's trim pair. Its word is signed: sgn (bit
+7 of the trim word) and a 7-bit magnitude t6..t0, unsigned, t6 the MSB. Each output hangs on 20 kOhm from vdd and
+is pulled down by an NMOS sink under a cascode whose gate is vmid. At code 0 each sink carries 10 uA, the gain
+buffer's own load drop scaled (10 uA into 21 kOhm), so both outputs sit near vmid. The magnitude bits drive
+binary-weighted resistors (1.2 to 76.8 MOhm) into one gate of a degenerated PMOS pair; the pair steers current from
+one sink to the other at a constant sum, so trp - trn moves by twice the steered current times 20 kOhm and the
+centre stays near vmid. Four switches cross the sinks for the sign. No current reaches the slicer in either clock
+phase (first-light review F3) and nothing in the DAC is clocked, so its settled outputs at a word are its operating
+point. 19 transistors; budget 0.05 mW.
+
+| port | direction | what it carries |
+|---|---|---|
+| t6..t0, sgn | in | the trim word, static CMOS levels; the bits drive resistors only (at most 0.6 uA a bit line) |
+| vmid | in | the threshold DAC's vmid, on the cascodes' gates (no DC current) |
+| trp, trn | out | to the slicer's trim pair: trp - trn = +Vtrim(code) for sgn = 0 (the threshold rises), -Vtrim for sgn = 1, 0 at code 0 with either sign; 20 kOhm and 3 fF each |
+| vbn | in | the bias leaf's mirror gate: 1 fin, 10 uA |
+
+Measured by benches/trim_dac_char.sp through benches/crossed.py at commit 753bf15 (2026-12-21, tt 08:04, ss 08:10,
+ff 08:17 UTC): the DAC on the bias leaf, vmid from the threshold DAC at code 0, one data slicer on the outputs.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| full scale trp - trn, magnitude 127 (mV) | +-263.2 | +-231.7 | +-275.6 |
+| code 1 (mV) | 2.16 | 1.75 | 2.39 |
+| largest step between adjacent codes (mV) | 2.18 | 1.87 | 2.39 |
+| monotonic, both signs | yes | yes | yes |
+| trp - trn at code 0, either sign (mV) | 0.001 | 0.002 | 0.001 |
+| centre (trp + trn)/2 - vmid, code 0 / 127 (mV) | +0.2 / +12.6 | -8.6 / +5.4 | -5.4 / +6.9 |
+| supply with the bit lines' share, code 0 / 127 (uW) | 36.3 / 35.1 | 33.8 / 32.6 | 40.1 / 38.7 |
+| settling to 0.5 mV at the clock edges, 0 -> 64 / 64 -> 63 (ps) | 608 / 108 | 733 / 233 | 608 / 108 |
+| ripple of trp - trn under the slicer's kickback, code 64 (mV pp) | 8.0 | 3.9 | 15.5 |
+| decisions on +-384 mV at magnitude 127, both signs | 140 of 140 | 140 of 140 | 140 of 140 |
+
+At the crossings (the same circuit's operating point through benches/crossed.py's headers, a scratch deck,
+2026-12-21 08:06 UTC), full scale and centre at code 0 / 127 are +-251.5 mV and +11.0 / +26.4 mV at ss_cold,
++-228.4 mV and -14.1 / -3.1 mV at ff_hot_lowv, +-313.5 mV and -10.5 / +5.3 mV at rc_hi_ff, and +-203.3 mV and
++0.4 / +10.7 mV at rc_lo_ss.
+
+Through the slicer (bench offset's trim curve, by hand at tt, ss and ff on the tree of commit 753bf15): a nominal
+data slicer's threshold at the anchor words (magnitudes 0, 16, ..., 112, 127, both signs) with the real DAC, and
+with stiff ideal sources at the DAC's operating-point outputs. At full scale the slicer refers trp - trn at 1.06 to
+1.10, since the trim pair's centre sits 5 to 13 mV above vmid there.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| threshold step per code, least / largest (mV) | 1.96 / 2.50 | 1.67 / 2.26 | 1.88 / 2.56 |
+| range, sgn 0 / sgn 1 (mV) | +288.3 / -289.2 | +248.3 / -248.7 | +292.4 / -294.3 |
+| real DAC minus ideal sources, largest over the anchors (mV) | 3.6 | 1.9 | 3.1 |
+| the same at words 48 / 127 (mV) | 1.4 / 2.5 | 0.8 / 1.5 | 1.8 / 3.0 |
+
+The offset bench's mismatch run drives the trim gates from ideal sources at the DAC's operating-point outputs and
+adds the real DAC's difference at the word found. With the real DACs in the mismatch run instead (tt, 20 samples,
+80 slicers, 1 ns of settling after each change; 2026-12-21 08:01 UTC), the search found the same word on 60
+slicers, whose trimmed thresholds agree with the corrected figure within 0.84 mV (mean +0.02 mV, 0.5 mV bisection
+step); the worst trimmed offset was 2.50 mV against 2.43 mV.
 
 ### thresh_dac
 
@@ -81,7 +135,43 @@ To be written.
 
 ### bias
 
-To be written.
+The bias leaf turns the lane's reference current into the mirror gate voltage vbn. The 20 uA reference comes from
+outside the lane (in the benches an ideal source drawn from the lane's vdd) into a diode-connected nmos_lvt of
+2 fins, the lane's unit of 10 uA a fin. vbn is the diode's gate behind 2 kOhm and 200 fF, a pole near 90 MHz
+outside the diode's own loop, which keeps the mirror gates' kickback off the reference. Every tail and current
+source of the lane is an nmos_lvt mirror of the diode, sized by its fin count: 572 fins hang on vbn (two CTLE
+stages 352, the gain buffer 148, the interpolator 64 with its own 100 fF, the threshold DAC 4, four trim DACs 4).
+One transistor, one resistor and one capacitor; no supply current beyond iref (14 uW at tt).
+
+| port | direction | what it carries |
+|---|---|---|
+| iref | in | 20 uA into the diode's drain and gate |
+| vbn | out | the mirror gate, mirror gates only (no DC current) |
+
+Measured by benches/bias_char.sp through benches/crossed.py at commit 753bf15 (2026-12-21 08:03 UTC). The start-up
+begins from rest (every node at 0) with iref stepped from 0 to 20 uA at t = 0 and the lane's 572 mirror fins, the
+interpolator's 100 fF and the level's wire on vbn.
+
+| figure | tt | ss | ff | ss_cold | ff_hot_lowv | rc_hi_ff | rc_lo_ss |
+|---|---|---|---|---|---|---|---|
+| vbn (V) | 0.3985 | 0.4264 | 0.3741 | 0.4315 | 0.3628 | 0.3741 | 0.4263 |
+| 2-fin mirror at Vds 0.20 / 0.35 / 0.50 V (uA) | 18.11 / 19.69 / 20.55 | 17.60 / 19.52 / 20.37 | 18.34 / 19.83 / 20.77 | | | | |
+| start-up to within 1 % of vbn (ns) | 12.9 | 17.6 | 9.7 | 16.3 | 10.5 | 13.7 | 12.6 |
+| start-up to within 1 mV of vbn (ns) | 16.2 | 22.5 | 12.0 | 20.7 | 13.0 | 17.0 | 16.1 |
+
+The start-up takes the same course at every condition. The reference first slews vbn's capacitance (its own 200 fF,
+the interpolator's 100 fF and the mirror gates) until the diode takes the current, and vbn then settles through the
+diode's 1/gm and the 2 kOhm. A diode fed by a current has a single operating point, so the leaf needs no start-up
+circuit.
+
+**Why the lane bench starts biased.** The lane bench starts vbn and iref at the leaf's operating point (an `.ic`)
+and runs 8 ns of idle and preamble before its checked bits, less than the 17.6 ns that vbn takes from rest at ss.
+The lane's contract with its integration is that iref is present and steady for at least 25 ns before the host
+releases the lane's reset (22.5 ns to within 1 mV at ss, the slowest condition above). After reset, training opens
+with offset calibration, input isolated, for microseconds (the lock row allows 5 us), so no decision that the lane
+keeps is taken on a settling bias. This bench shows the start-up from rest at every corner; the lane bench may
+therefore skip it. Covering it in the lane run instead would add 10 to 15 ns of idle at ss (160 to 230 UIs, some
+150 to 250 CPU-s a transistor lane run) and show only what this bench shows.
 
 ### deser_1to8 (level)
 

@@ -21,7 +21,47 @@ To be written.
 
 ### Trim DAC and bias start-up (trim_dac, bias)
 
-To be written.
+Design review of the trained lane, T8 and the paragraph after T9. Bench offset's trim curve compares a nominal
+slicer's threshold on the real trim DAC with that on ideal sources at the DAC's operating-point outputs, at the
+anchor words (bisection step 0.5 mV). Runs by hand or through signoff on 2026-12-21 as named.
+
+- **The anchors' 4 to 12 mV were mostly the bench's ideal sources.** Seen: the real DAC sat 1.7 to 9.5 / 1.1 to
+  6.8 / 2.1 to 11.6 mV beyond the ideal sources at tt / ss / ff (commit 72e4bb4: tt by hand 07:41 UTC, ss through
+  signoff 07:40, ff by hand 08:24). Cause: the ideal sources reached the trim gates through the control lines'
+  1 kOhm and 5 fF, which let in the slicer's kick of its trim gates at each edge and gave it back within the
+  evaluation. On one data slicer at word 127, tt (scratch deck, inputs from ideal sources about vmid) the threshold
+  was 284.6 mV behind 1 Ohm, 285.0 mV on the real DAC, 283.1 mV behind 20 kOhm and 200 fF, and 279.3 mV behind
+  1 kOhm and 5 fF. Fix (bench): the ideal trim sources reach the gates through 10 Ohm and 500 fF, the same 5 ps
+  edge. The real DAC now differs by 0.8 to 3.6 / 0.4 to 1.9 / 0.1 to 3.1 mV (by hand, 07:56 UTC, on the
+  leaves of 72e4bb4; ss again through signoff on commit 753bf15 at 08:17, the same anchors).
+- **The rest is the DAC's own, and the bench's correction holds for it.** 20 fF on each output in place of 3 fF
+  (tt, the old bench, 07:43 UTC) moved the real DAC's anchors by 0.4 to 2.0 mV, about half the remaining
+  difference, though trp - trn at the clock edge came within 1 mV of its operating point instead of 4 mV (word
+  127); a code step would settle about six times slower. Not kept, since the correction below holds.
+  The mismatch run adds the real DAC's difference at the word found. A mismatch run with the real DACs on the trim
+  gates (`--mismatch-trim dac --settle 8`, tt, 20 samples, 08:01 UTC, 949 CPU-s) against the bench as it runs
+  (the same 20 samples, 08:01 UTC): the same word on 60 of 80 slicers, trimmed thresholds within 0.84 mV of the
+  corrected figure (mean +0.02 mV, sd 0.31 mV), worst trimmed offset 2.50 mV against 2.43 mV. On the other 20 the
+  real search ended one code nearer zero, 2.0 to 2.5 mV off; the bench's 1 ns of settling is short of the logic's
+  four words.
+- **The named centring fix, a cascode in each diode branch, does not centre the outputs.** Tried (operating
+  points through benches/crossed.py's headers at the seven conditions, 08:06 UTC): each diode as a low-voltage
+  cascoded mirror (master's gate at the pair's drain, its drain under a cascode on vmid) with the output cascodes
+  of the same size, 1, 2 and 4 fins. At 4 fins the centre at code 0 / 127 was -12.0 / +5.1 mV (ss), +0.6 / +20.5
+  (ss_cold), -12.8 / -2.7 (ff_hot_lowv), against -8.6 / +5.4, +11.0 / +26.4, -14.1 / -3.1 today; 1 fin starved the
+  master at ss (full scale 54 mV). Causes: at code 0 the sinks' 10 uA passes three mirrors (vbn to Nref, Npd to the
+  tails, the diodes to the sinks), whose errors against the buffer's 74-fin tail set the centre more than the
+  sinks' drain voltage does; from code 0 to 127 g1 rises by 0.17 V while g2 stays, so both of the pair's sources
+  rise (0.12 and 0.02 V at tt), both tails lose current, and the centre rises by 10 to 16 mV. One tail with the
+  degeneration split in two (18 devices) rose as much or more. A symmetric gate drive (g2 falling as g1 rises)
+  would hold the sum but needs the bits' complements, seven inverters. Not made: the centre sets the slicer's trim
+  gain (full scale referred at 1.06 to 1.10), which the offset bench measures through the slicer, and the step
+  stays under 3 mV (2.56 mV at most, ff).
+- **The lane's bias start was skipped by an initial condition.** benches/bias_char.sp now starts the bias leaf
+  from rest under the lane's 572 mirror fins and the interpolator's 100 fF: vbn is within 1 % after 12.9 / 17.6 /
+  9.7 ns at tt / ss / ff and within 1 mV after 22.5 ns at ss, the slowest of the seven conditions (08:03 UTC). The
+  lane bench keeps its `.ic`: the block interfaces (bias) state the reference's 25 ns before reset and why the
+  lane may start biased.
 
 ### Other blocks moved to the house style
 
@@ -665,28 +705,14 @@ sweeps in /tmp/dabrel/trim/scratch over tt, ss, ff and the four crossings unless
   at a constant sum, so the centre stays at the load drop (the gain buffer's, scaled: 10 uA into 21 kOhm, as
   vmid's replica). 19 devices (33 before), 36 uW at tt at every code. Results and what stays open: below.
 - **Cost (R7).** 33 -> 19 transistors a trim DAC: four trim DACs 132 -> 76, 56 fewer in every lane run.
-- **Results** (benches/trim_dac_char.sp through benches/crossed.py, 2026-12-20 16:56 to 17:31 UTC; figures in the
-  block's header): range +-263.2 / +-231.7 / +-275.6 mV at tt / ss / ff on the trim pair, +-203.3 (rc_lo_ss) to
-  +-313.5 mV (rc_hi_ff) over the crossings; largest step 2.59 mV (rc_hi_ff), monotonic everywhere; 30.8 to 40.1 uW;
-  settling to 0.5 mV at the clock edges 108 to 858 ps. Against +-5 sigma (182 mV for 36.3 mV): 12 % margin at the
-  lowest condition (rc_lo_ss), on the trim pair.
-- **Open: the range through the slicer is not measured for this netlist.** Bench offset stopped at 17:31 UTC
-  (`--corner ff --skip mismatch,leak`): it wires the threshold DAC with six bits, and the threshold DAC now has
-  eight. Its trim curve at ff is the run to make once the bench follows.
-- **Open: the centre moves with the corner and the code.** (trp + trn)/2 - vmid spans -14.1 mV (ff_hot_lowv, code
-  0) to +26.4 mV (ss_cold, code 127). Causes: the sinks' drains sit at vmid - 0.25 V while their diodes sit at
-  0.20 to 0.27 V (vmid moves 0.445 to 0.556 V over the corners, the diodes do not), and tail 1 loses current as its
-  drain rises at the top codes (+10 to +15 mV from code 0 to 127). The slicer's gain on the trim pair follows the
-  pair's overdrive (a 10 mV one-sided shift cost 7.5 % at 20 mV, slicer notes), so the range through the slicer may
-  differ from the trim pair's by several % at ss_cold and ff_hot_lowv. A fix would give the diodes the sinks' drain
-  voltage (a cascode in each diode branch) at two more devices and about 0.1 V of the pair's headroom.
-- **Open: the range spreads by 1.54 between rc_lo_ss and rc_hi_ff.** The pair's gain is RL / (Rs + 2/gm) with 2/gm
-  about a third of the sum and not scaled by res_scale, so R +15 % with fast cold devices raises the range and
-  R -15 % with slow hot ones lowers it. 203 to 313 mV still keeps the range over 182 mV and the step under 3 mV.
-- **Open: the kickback ripple is larger.** 20 kOhm and 3 fF (against 5 kOhm and 5 fF) give 8.2 / 3.9 / 15.7 mV pp
-  of ripple on trp - trn between the clock edges (tt / ss / ff); the edge values agree from cycle to cycle, but
-  whether a slicer near its threshold sees a decision-dependent residual at its edge (a longer decision memory) is
-  for the offset bench's anchors (the real DAC against ideal sources).
+- **Results** (benches/trim_dac_char.sp through benches/crossed.py, 2026-12-20 16:56 to 17:31 UTC, repeated on
+  2026-12-21 with the same figures; table in the block interfaces, trim_dac): range +-263.2 / +-231.7 / +-275.6 mV
+  at tt / ss / ff on the trim pair, +-203.3 (rc_lo_ss) to +-313.5 mV (rc_hi_ff) over the crossings, 12 % over
+  +-5 sigma (182 mV) at the lowest; largest step 2.59 mV, monotonic everywhere; 30.8 to 40.1 uW.
+- **The range spreads by 1.54 between rc_lo_ss and rc_hi_ff.** The pair's gain is RL / (Rs + 2/gm), and 2/gm, about
+  a third of the sum, does not follow res_scale. The range stays over 182 mV and the step under 3 mV.
+- The range through the slicer, the centre's drift and the kickback ripple, open here, are settled or recorded in
+  "Trim DAC and bias start-up" under the circuit repairs of 2026-12-21.
 
 ### Design failures and fixes
 
