@@ -95,10 +95,10 @@ At the crossings (the same circuit's operating point through benches/crossed.py'
 +-228.4 mV and -14.1 / -3.1 mV at ff_hot_lowv, +-313.5 mV and -10.5 / +5.3 mV at rc_hi_ff, and +-203.3 mV and
 +0.4 / +10.7 mV at rc_lo_ss.
 
-Through the slicer (bench offset's trim curve, by hand at tt, ss and ff on the tree of commit 753bf15): a nominal
-data slicer's threshold at the anchor words (magnitudes 0, 16, ..., 112, 127, both signs) with the real DAC, and
-with stiff ideal sources at the DAC's operating-point outputs. At full scale the slicer refers trp - trn at 1.06 to
-1.10, since the trim pair's centre sits 5 to 13 mV above vmid there.
+Through the slicer (bench offset's trim curve through signoff at commit 753bf15, 2026-12-21, ss 08:17, tt and ff
+08:25 UTC): a nominal data slicer's threshold at the anchor words (magnitudes 0, 16, ..., 112, 127, both signs)
+with the real DAC, and with stiff ideal sources at the DAC's operating-point outputs. At full scale the slicer
+refers trp - trn at 1.06 to 1.10, since the trim pair's centre sits 5 to 13 mV above vmid there.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -108,10 +108,20 @@ with stiff ideal sources at the DAC's operating-point outputs. At full scale the
 | the same at words 48 / 127 (mV) | 1.4 / 2.5 | 0.8 / 1.5 | 1.8 / 3.0 |
 
 The offset bench's mismatch run drives the trim gates from ideal sources at the DAC's operating-point outputs and
-adds the real DAC's difference at the word found. With the real DACs in the mismatch run instead (tt, 20 samples,
-80 slicers, 1 ns of settling after each change; 2026-12-21 08:01 UTC), the search found the same word on 60
-slicers, whose trimmed thresholds agree with the corrected figure within 0.84 mV (mean +0.02 mV, 0.5 mV bisection
-step); the worst trimmed offset was 2.50 mV against 2.43 mV.
+adds the real DAC's difference at the word found. With the real DACs in the mismatch run instead (20 samples, 80
+slicers, 1 ns of settling after each change; by hand at commit 753bf15's bench, 2026-12-21 08:01 to 08:53 UTC),
+against the bench as it runs on the same samples:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| slicers whose search found the same word | 60 | 70 | 59 |
+| on those, real DAC minus corrected threshold, mean / sd / worst (mV) | +0.02 / 0.31 / 0.84 | -0.02 / 0.24 / 0.52 | -0.12 / 0.30 / 0.99 |
+| slicers one code apart, the real DAC's word nearer zero | 19 of 20 | 9 of 9 | 21 of 21 |
+| worst trimmed offset, real DAC / corrected sources (mV) | 2.50 / 2.43 | 2.00 / 2.09 | 3.00 / 2.55 |
+
+The search on the real DAC ends a code nearer zero where the real DAC's trim, a little stronger than the ideal
+sources', already crosses the offset; 3 ns of settling in place of 1 ns gave the same words on all 40 slicers of
+10 samples at tt. The correction holds to within the 0.5 mV bisection step and one trim code.
 
 ### thresh_dac
 
@@ -159,10 +169,10 @@ interpolator's 100 fF and the level's wire on vbn.
 | start-up to within 1 % of vbn (ns) | 12.9 | 17.6 | 9.7 | 16.3 | 10.5 | 13.7 | 12.6 |
 | start-up to within 1 mV of vbn (ns) | 16.2 | 22.5 | 12.0 | 20.7 | 13.0 | 17.0 | 16.1 |
 
-The start-up takes the same course at every condition. The reference first slews vbn's capacitance (its own 200 fF,
-the interpolator's 100 fF and the mirror gates) until the diode takes the current, and vbn then settles through the
-diode's 1/gm and the 2 kOhm. A diode fed by a current has a single operating point, so the leaf needs no start-up
-circuit.
+The reference first slews vbn's capacitance (its own 200 fF, the interpolator's 100 fF and the mirror gates) until
+the diode takes the current, and vbn then settles through the diode's 1/gm and the 2 kOhm; it rises without
+overshoot (its largest value is its operating point at tt, ss and ff, the same decks). A diode fed by a current has
+a single operating point, so the leaf needs no start-up circuit.
 
 **Why the lane bench starts biased.** The lane bench starts vbn and iref at the leaf's operating point (an `.ic`)
 and runs 8 ns of idle and preamble before its checked bits, less than the 17.6 ns that vbn takes from rest at ss.

@@ -38,12 +38,13 @@ anchor words (bisection step 0.5 mV). Runs by hand or through signoff on 2026-12
   (tt, the old bench, 07:43 UTC) moved the real DAC's anchors by 0.4 to 2.0 mV, about half the remaining
   difference, though trp - trn at the clock edge came within 1 mV of its operating point instead of 4 mV (word
   127); a code step would settle about six times slower. Not kept, since the correction below holds.
-  The mismatch run adds the real DAC's difference at the word found. A mismatch run with the real DACs on the trim
-  gates (`--mismatch-trim dac --settle 8`, tt, 20 samples, 08:01 UTC, 949 CPU-s) against the bench as it runs
-  (the same 20 samples, 08:01 UTC): the same word on 60 of 80 slicers, trimmed thresholds within 0.84 mV of the
-  corrected figure (mean +0.02 mV, sd 0.31 mV), worst trimmed offset 2.50 mV against 2.43 mV. On the other 20 the
-  real search ended one code nearer zero, 2.0 to 2.5 mV off; the bench's 1 ns of settling is short of the logic's
-  four words.
+  The mismatch run adds the real DAC's difference at the word found. Mismatch runs with the real DACs on the trim
+  gates (`--mismatch-trim dac --settle 8`, 20 samples, 949 / 674 / 741 CPU-s at tt / ss / ff) against the bench
+  as it runs on the same samples: the same word on 60 / 70 / 59 of 80 slicers, whose trimmed thresholds agree with
+  the corrected figure within 0.84 / 0.52 / 0.99 mV; the worst trimmed offset 2.50 / 2.00 / 3.00 mV against 2.43 /
+  2.09 / 2.55 mV. Elsewhere the real search ended one code nearer zero (49 of 50 such slicers): the real DAC's trim
+  is a little stronger than the sources' during the search, which the correction only adds after it. 3 ns of
+  settling (`--settle 24`, tt, 10 samples) gave the same words as 1 ns on all 40 slicers.
 - **The named centring fix, a cascode in each diode branch, does not centre the outputs.** Tried (operating
   points through benches/crossed.py's headers at the seven conditions, 08:06 UTC): each diode as a low-voltage
   cascoded mirror (master's gate at the pair's drain, its drain under a cascode on vmid) with the output cascodes
