@@ -121,7 +121,7 @@ against the bench as it runs on the same samples:
 
 The search on the real DAC ends a code nearer zero where the real DAC's trim, a little stronger than the ideal
 sources', already crosses the offset; 3 ns of settling in place of 1 ns gave the same words on all 40 slicers of
-10 samples at tt. The correction holds to within the 0.5 mV bisection step and one trim code.
+10 samples at tt and at ff. The correction holds to within the 0.5 mV bisection step and one trim code.
 
 ### thresh_dac
 

@@ -44,7 +44,7 @@ anchor words (bisection step 0.5 mV). Runs by hand or through signoff on 2026-12
   the corrected figure within 0.84 / 0.52 / 0.99 mV; the worst trimmed offset 2.50 / 2.00 / 3.00 mV against 2.43 /
   2.09 / 2.55 mV. Elsewhere the real search ended one code nearer zero (49 of 50 such slicers): the real DAC's trim
   is a little stronger than the sources' during the search, which the correction only adds after it. 3 ns of
-  settling (`--settle 24`, tt, 10 samples) gave the same words as 1 ns on all 40 slicers.
+  settling (`--settle 24`, 10 samples, tt and ff) gave the same words as 1 ns on all 40 slicers at each.
 - **The named centring fix, a cascode in each diode branch, does not centre the outputs.** Tried (operating
   points through benches/crossed.py's headers at the seven conditions, 08:06 UTC): each diode as a low-voltage
   cascoded mirror (master's gate at the pair's drain, its drain under a cascode on vmid) with the output cascodes
