@@ -34,3 +34,5 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | Trained-lane review T3, the circuit part: code 0 peaks 4.98 dB, so short cables cannot be brought up | `blocks/ctle_stage.sp`: the mid-band shelf switched with b3 (its own 32-fin switch), a non-binary bank with steps near 1 dB at the low codes, an upper-half bank for the top codes; 15 devices a stage, the lane 713 | bench ctle (signoff sim on commit 1e3b583, 2026-12-21 08:23 UTC): `peak_c00_db` -0.29 / -0.36 / -0.22 dB, code 15 18.76 / 18.12 / 16.69 dB, smallest step 0.734 / 0.610 / 0.416 dB at tt / ss / ff; bench model at ff on the project's channel 32 of 32 locked at code 11 (bench model by hand, ctle_stage as in commit 1e3b583) | circuit part shown; bring-ups on 3 to 18 dB cables carried by the issue "Bring-up on every cable" (`fault/T3`) |
 | Review of the change C5: code 0 cannot be flat with the capacitor bank alone | the shelf is part of the code (on with b3); the top code sized for an 18 dB cable at ss and ff | bench ctle prints `gain_300m_cNN_db` at every code: about 0.04 dB over DC at codes 0 to 7 and 3.3 to 3.7 dB at codes 8 to 15 at tt (2.5 to 2.8 dB at ff); code 15 18.12 dB at ss and 16.69 dB at ff (signoff sim on commit 1e3b583) | shown |
 | Trained-lane review T6: the interpolator's CML pairs leave saturation at ss and ff | `blocks/pi.sp`: loads 0.65 kOhm, vcm from an 11.5 / 3.5 kOhm replica divider (pair sources near 0.20 V), 4-fin steering switches; 127 devices | bench pi prints `pair_vds_min_v` and `tail_vds_min_v` (least over every pair device that carries current and every tail, over each code's measured period, all 64 codes): 0.151 / 0.127 / 0.174 V and 0.148 / 0.134 / 0.169 V at tt / ss / ff (signoff sim on commit c20ea8d, 2026-12-21 08:05 UTC), at least 0.118 V at the four crossed corners; pi_step 2.381 / 2.938 / 2.767 ps, pi_step_2x 3.071 ps at ss | shown |
+| Trained-lane review T8, the trim DAC against ideal sources (4 to 12 mV at the offset bench's trim anchors) | none in the DAC: the bench's ideal trim sources had gone through 1 kOhm and 5 fF; they are stiff now (10 Ohm, 500 fF) and the real DAC's remaining difference is corrected per word as before | bench offset's anchors against stiff sources 0.1 to 3.6 mV (signoff sim on commit 753bf15, 2026-12-21, tt / ss / ff); the mismatch run with the real DACs, 20 samples a corner: worst trimmed offset 2.50 / 2.00 / 3.00 mV against the corrected 2.43 / 2.09 / 2.55 mV (by hand, design notes "Trim DAC and bias start-up") | shown; the DAC's centring off vmid stays pending (`part/trim_centre`) |
+| Trained-lane review, smaller: the lane's bias hangs on the bench's 20 uA and its start-up is skipped by an initial condition | the block interfaces (bias) require iref steady 25 ns before the logic's reset is released; training opens with microseconds of isolated offset calibration, so the lane bench may start biased | `benches/bias_char.sp` starts the leaf from rest under the lane's mirror load: 12.9 / 17.6 / 9.7 ns to within 1 % at tt / ss / ff, at most 17.6 ns at the four crossings, no overshoot (commit 753bf15, 2026-12-21) | shown; the lane keeps its `.ic` |
