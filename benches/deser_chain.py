@@ -3,20 +3,26 @@
 The deck: two data slicers (D0 on ck, D1 on ckb) on one differential input, the even slicer's retiming latch, the
 divider chain (ck -> ck4 -> clk2g) and one deser_1to8, wired as rx_lane wires them; ideal complementary 8 GHz ck/ckb
 with the bench's 15 ps edges (tx_edge); the second tree's clock gates as a capacitance on ck4, ck4b, clk2g, clk2gb
-(54 aF a gate fin: 12 fins on each ck4 phase, 24 on each clk2g phase); 1 fF on each output and 2 fF on clk2g (the
+(54 aF a gate fin); 1 fF on each output and 2 fF on clk2g (the
 logic's capture inputs, as the lane bench loads them); every net between blocks with its wire load.
+The second tree's clock gates are counted from deser_1to2's netlist (the fins of its gates on ck and on ckb).
 The input is PRBS7 at 16 Gb/s, each bit centred on its sampling edge, its amplitude drawn per bit (fixed seed) from
 +-5, +-35 and +-300 mV, so that slow decisions (a few mV, near metastability) sit next to fast ones, which is what
 narrows the window between the two streams. The run starts from rest (uic, supply ramp) and checks every byte
 captured at clk2g falling after the start-up against the bits sent (one alignment for the whole run).
+Clock stop (design review T5): after the checked bytes the clocks stop, ck low and ckb high, in the first late part of
+a ck low phase (past the last edge's effects) at which clk2g is low, and stay stopped for --stop-ns (20 ns); a
+bench-only latch (a behavioural current source into 1 fF) holds the stop. At the stop's end the bench prints each
+output's distance from its nearer rail (q0..q7 and clk2g, stop_rail_dist_*_mv, their largest stop_rail_dist_max_mv,
+and the limit, 10 % of vdd), how many output bits changed during the stop, and the stop's length.
 
 Printed (name = number): bytes checked and byte errors; at the first stage, the distance from the last change of
 either stream (50 %) to the sampling edge (the mean of the ck4/ck4b 50 % crossings) and from it to the next change,
 the smallest over the run (setup_s1_ps, hold_s1_ps); the same at the second stage (inputs against clk2g edges) and at
 the output (q[7:0] against clk2g falling, where the logic captures); the dynamic nodes of three cells and the
 dynamic outputs over their hold times: the largest change of a held level (droop_mv, leakage and input coupling;
-the check at ss, 100 C) and the smallest distance of a held level from vdd/2 (held_from_trip_mv); transistor
-counts; cpu_s.
+the check at ss, 100 C) and the smallest distance of a held level from vdd/2 (held_from_trip_mv); the clock stop's
+figures; transistor counts; cpu_s. Every figure but the stop's is taken before the stop.
 These distances are window margins. A second, short deck measures the sampling latches' own setup and hold (one
 deser_1to2 at 4 GHz, din's change swept across ck's edges in 1 ps steps: latch_setup_ps, latch_hold_ps; a negative
 hold means the old value is kept even when din changes that long before the edge), and the first stage's true
@@ -24,7 +30,8 @@ margins are printed as margin_s1_setup_ps = setup_s1_ps - latch_setup_ps and mar
 
 Run by hand: python3 benches/deser_chain.py --corner ss --wire-scale 2 [--folder /tmp/dabrel/deser/x] [--reuse]
 (--reuse reads the folder's last chain.raw again instead of running the chain; the aperture deck always runs).
-Exits non-zero when a simulation fails, a byte is wrong or a bit is marginal at its capture.
+Exits non-zero when a simulation fails, a byte is wrong, a bit is marginal at its capture, or an output ends the
+clock stop farther than 10 % of vdd from its rail or changed during it.
 """
 import argparse
 import hashlib
@@ -46,16 +53,44 @@ AMPS = (0.005, 0.035, 0.300)  # half the differential input, V
 CM = {"tt": 0.498, "ss": 0.444, "ff": 0.557}
 GATE_FIN = 54e-18  # gate capacitance of one lvt fin (slicer header, sizing/tables/tt/gmid_summary.csv)
 WIRE = "{wire_cap*wire_scale*cap_scale}"
+STOP_NS = 20.0     # clock stop (design review T5)
+RAIL_SHARE = 0.10  # an output ends the stop within this share of vdd from its rail
 
 
-def deck_body(p, bits, amps, ui, t0, stop, cm):
+def clock_fins(leaves):
+    """Gate fins of one deser_1to2 on its ck and on its ckb port: {'ck': n, 'ckb': n}."""
+    fins, inside = {"ck": 0, "ckb": 0}, False
+    for line in leaves.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "deser_1to2"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "nN" and words[2] in fins:
+            fins[words[2]] += int(next(w for w in words if w.startswith("nfin=")).split("=")[1])
+    return fins
+
+
+def deck_body(p, bits, amps, ui, t0, stop, cm, fins, stop_request):
     """Sources, the chain and the loads."""
     period = 2 * ui
     ramp = p["tx_edge"] / 0.8
     width = period / 2 - ramp
     # ck rises at t0 + n*period (the even bits' sampling edges), ckb half a period later
-    ck = f"Vck ck 0 pulse(0 {{vdd}} {t0 - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})"
-    ckb = f"Vckb ckb 0 pulse({{vdd}} 0 {t0 - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})"
+    ck = f"Vckr ckr 0 pulse(0 {{vdd}} {t0 - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})"
+    ckb = f"Vckbr ckbr 0 pulse({{vdd}} 0 {t0 - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})"
+    # clock stop: the latch sets in the window 0.8 to 0.9 of a period (ck fully low, the last rising edge's effects
+    # past) once clk2g is low, after stop_request; ck then stays low and ckb high
+    phase = f"((time-{t0:.6e})/{period:.6e}-floor((time-{t0:.6e})/{period:.6e}))"
+    stop_lines = [
+        ck, ckb, "Cstop stopped 0 1f",
+        f"Bstop 0 stopped I=(((time>{stop_request:.6e})&&(v(clk2g)<{{vdd}}/2)&&({phase}>0.8)&&({phase}<0.9))"
+        "||(v(stopped)>0.5)) ? 1e-5*(1-v(stopped)) : -1e-5*v(stopped)",
+        "Bck ck 0 V=v(ckr)*(1-v(stopped))",
+        "Bckb ckb 0 V=v(ckbr)+({vdd}-v(ckbr))*v(stopped)",
+    ]
     # bit n is sampled at t0 + (START_UI + n)*ui: the differential input holds it from half a UI before to half after
     edge = 20e-12
     pts = [(0.0, 0.0)]
@@ -68,7 +103,7 @@ def deck_body(p, bits, amps, ui, t0, stop, cm):
     pwl_p = " ".join(f"{t:.6e} {cm + v / 2:.6e}" for t, v in pts)
     pwl_n = " ".join(f"{t:.6e} {cm - v / 2:.6e}" for t, v in pts)
     lines = [
-        "Vdd vdd 0 pwl(0 0 50p {vdd})", ck, ckb,
+        "Vdd vdd 0 pwl(0 0 50p {vdd})", *stop_lines,
         f"Vinp inp 0 pwl({pwl_p})", f"Vinn inn 0 pwl({pwl_n})", f"Vth vth 0 {cm}",
         "Xsd0 inp inn vth vth ck sd0 sd0b vth vth vdd 0 slicer",
         "Xsd1 inp inn vth vth ckb sd1 sd1b vth vth vdd 0 slicer",
@@ -77,15 +112,16 @@ def deck_body(p, bits, amps, ui, t0, stop, cm):
         "Xdv2 ck4 ck4b clk2g clk2gb vdd 0 div2",
         "Xt sd0r sd1 ck4 ck4b clk2g clk2gb q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 deser_1to8",
         *[f"Cld{k} q{k} 0 1f" for k in range(8)], "Cclk clk2g 0 2f",
-        f"Ct2a ck4 0 {12 * GATE_FIN:.4e}", f"Ct2b ck4b 0 {12 * GATE_FIN:.4e}",
-        f"Ct2c clk2g 0 {24 * GATE_FIN:.4e}", f"Ct2d clk2gb 0 {24 * GATE_FIN:.4e}",
+        # the second tree: stage 1's two cells take ck4 on ckb and ck4b on ck, stage 2's four clk2g on ck
+        f"Ct2a ck4 0 {2 * fins['ckb'] * GATE_FIN:.4e}", f"Ct2b ck4b 0 {2 * fins['ck'] * GATE_FIN:.4e}",
+        f"Ct2c clk2g 0 {4 * fins['ck'] * GATE_FIN:.4e}", f"Ct2d clk2gb 0 {4 * fins['ckb'] * GATE_FIN:.4e}",
         # the error slicers' retiming latch on ck, ckb (two gate fins each) and the lane's other loads are the
         # interpolator's business; each slicer's threshold and trim pairs have their gates at the input common mode
         *[f"Cw_{n} {n} 0 {WIRE}" for n in ("ck", "ckb", "sd0", "sd0b", "sd1", "sd1b", "sd0r", "ck4", "ck4b",
                                            "clk2g", "clk2gb", "inp", "inn")],
     ]
     dyn = [f"v(xt.{c}.{n})" for c in ("xs1a", "xs1b", "xs2a0", "xs2b1") for n in ("a", "b", "c", "d")]
-    saved = " ".join(["v(ck)", "v(ckb)", "v(ck4)", "v(ck4b)", "v(clk2g)", "v(clk2gb)", "v(sd0r)", "v(sd1)",
+    saved = " ".join(["v(ck)", "v(ckb)", "v(stopped)", "v(ck4)", "v(ck4b)", "v(clk2g)", "v(clk2gb)", "v(sd0r)", "v(sd1)",
                       "v(xt.s1a0)", "v(xt.s1a1)", "v(xt.s1b0)", "v(xt.s1b1)"] +
                      [f"v(q{k})" for k in range(8)] + dyn)
     lines += [".options method=gear", ".control", "set filetype=binary", f"save {saved}",
@@ -198,6 +234,7 @@ def main():
     ap.add_argument("--wire-scale", type=float, default=None)
     ap.add_argument("--folder", default=None)
     ap.add_argument("--reuse", action="store_true", help="analyse the folder's last chain.raw again (no simulation)")
+    ap.add_argument("--stop-ns", type=float, default=STOP_NS, help="the clock stop's length after the checked bytes")
     args = ap.parse_args()
     setup = Setup.from_environment(args.corner, folder=args.folder or f"/tmp/dabrel/deser/chain_{args.corner}")
     if args.wire_scale is not None:
@@ -210,19 +247,29 @@ def main():
     bits = transmitter.prbs7(BITS)
     amps = rng.choice(AMPS, size=BITS)
     t0 = 40e-12
-    stop = t0 + (START_UI + BITS + 24) * ui
+    stop_request = t0 + (START_UI + BITS + 24) * ui
+    stop = stop_request + 4 * 2 * ui + args.stop_ns * 1e-9  # the stop sets within four ck periods of the request
     level = (ROOT / "blocks" / "deser_1to8.sp").read_text()  # the one level it needs (rx_lane is not instantiated)
+    fins = clock_fins(setup.leaves)
     text = setup.deck(f"deserialiser chain run, wire_scale {p['wire_scale']:g}",
-                      level + "\n" + deck_body(p, bits, amps, ui, t0, stop, CM[setup.corner]), levels=False)
+                      level + "\n" + deck_body(p, bits, amps, ui, t0, stop, CM[setup.corner], fins, stop_request),
+                      levels=False)
     try:
         if not args.reuse:
             setup.run("chain", text, minutes=30)
     except SimFailed as err:
         print(f"deser chain stopped: {err}", file=sys.stderr)
         raise SystemExit(1)
-    raw = read_raw(setup.folder / "chain.raw")
-    t = raw["time"]
+    whole = read_raw(setup.folder / "chain.raw")
     half = vdd / 2
+    set_at = crossings(whole["time"], whole["v(stopped)"], 0.5, True)
+    if not len(set_at):
+        print("deser chain: the clock stop never set", file=sys.stderr)
+        raise SystemExit(1)
+    t_stop = set_at[0]
+    # every figure but the stop's from the run before the stop
+    raw = {k: v[whole["time"] <= t_stop] for k, v in whole.items()}
+    t = raw["time"]
 
     # bytes at clk2g falling; bit n (sent) is sampled at t0 + (START_UI + n) ui
     cap = crossings(t, raw["v(clk2g)"], half, rising=False)
@@ -297,12 +344,31 @@ def main():
             v = raw[f"v(xt.{cell}.{node})"]
             w, c = droop(t, v, opn[opn > late], close[close > late], vdd)
             worst, closest = max(worst, w), min(closest, c)
-    # the outputs q1, q3, q5, q7 are le's nodes: they hold from clk2g falling to clk2g rising
+    # the outputs q1, q3, q5, q7 are latch E's nodes (kept while clk2g is low): their level from clk2g falling to rising
     for k in (1, 3, 5, 7):
         w, c = droop(t, raw[f"v(q{k})"], cgr[cgr > late], cgf[cgf > late], vdd)
         worst, closest = max(worst, w), min(closest, c)
     print(f"droop_mv = {worst * 1e3:.1f}")
     print(f"held_from_trip_mv = {closest * 1e3:.1f}")
+
+    # clock stop: each output's distance from its nearer rail at the stop's end, and bits that changed during it
+    tw = whole["time"]
+    stop_fail = 0
+    print(f"stop_ns = {(tw[-1] - t_stop) * 1e9:.2f}")
+    dist, changed = {}, 0
+    for name in [f"q{k}" for k in range(8)] + ["clk2g"]:
+        v = whole[f"v({name})"]
+        end = float(v[-1])
+        dist[name] = min(end, vdd - end)
+        at_stop = float(np.interp(t_stop, tw, v)) > half
+        changed += int((end > half) != at_stop or len(changes(tw[tw > t_stop], v[tw > t_stop], half)) > 0)
+        print(f"stop_rail_dist_{name}_mv = {dist[name] * 1e3:.1f}")
+    print(f"stop_clk2g_level = {int(whole['v(clk2g)'][-1] > half)}")
+    print(f"stop_rail_dist_max_mv = {max(dist.values()) * 1e3:.1f}")
+    print(f"stop_rail_limit_mv = {RAIL_SHARE * vdd * 1e3:.1f}")
+    print(f"stop_bits_changed = {changed}")
+    if max(dist.values()) > RAIL_SHARE * vdd or changed or whole["v(clk2g)"][-1] > half:
+        stop_fail = 1
 
     counts = device_counts(setup.leaves + "\n" + (ROOT / "blocks" / "deser_1to8.sp").read_text() +
                            "\n.subckt chain_top\nXa deser_1to8\nXb retime_latch\nXc div2\n.ends\n", "chain_top")
@@ -311,7 +377,7 @@ def main():
     print(f"transistors_div2 = {counts.get('div2', 0)}")
     print(f"transistors_lane_share = {2 * counts.get('deser_1to8', 0) + 2 * counts.get('retime_latch', 0) + 2 * counts.get('div2', 0)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    if errors or marginal:
+    if errors or marginal or stop_fail:
         raise SystemExit(1)
 
 
