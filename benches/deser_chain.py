@@ -14,13 +14,14 @@ Clock stop (design review T5): after the checked bytes the clocks stop, ck low a
 a ck low phase (past the last edge's effects) at which clk2g is low, and stay stopped for --stop-ns (20 ns); a
 bench-only latch (a behavioural current source into 1 fF) holds the stop. At the stop's end the bench prints each
 output's distance from its nearer rail (q0..q7 and clk2g, stop_rail_dist_*_mv, their largest stop_rail_dist_max_mv,
-and the limit, 10 % of vdd), how many output bits changed during the stop, and the stop's length.
+and the limit, 10 % of vdd), the divider chain's other outputs likewise (ck4, ck4b, clk2gb: stop_rail_dist_divider_max_mv), how many of
+these changed during the stop, and the stop's length. --stop-high stops with clk2g high instead (figures only).
 
 Printed (name = number): bytes checked and byte errors; at the first stage, the distance from the last change of
 either stream (50 %) to the sampling edge (the mean of the ck4/ck4b 50 % crossings) and from it to the next change,
 the smallest over the run (setup_s1_ps, hold_s1_ps); the same at the second stage (inputs against clk2g edges) and at
-the output (q[7:0] against clk2g falling, where the logic captures); the dynamic nodes of three cells and the
-dynamic outputs over their hold times: the largest change of a held level (droop_mv, leakage and input coupling;
+the output (q[7:0] against clk2g falling, where the logic captures); the dynamic nodes of four cells and the
+outputs of latch E over their hold times: the largest change of a held level (droop_mv, leakage and input coupling;
 the check at ss, 100 C) and the smallest distance of a held level from vdd/2 (held_from_trip_mv); the clock stop's
 figures; transistor counts; cpu_s. Every figure but the stop's is taken before the stop.
 These distances are window margins. A second, short deck measures the sampling latches' own setup and hold (one
@@ -73,7 +74,7 @@ def clock_fins(leaves):
     return fins
 
 
-def deck_body(p, bits, amps, ui, t0, stop, cm, fins, stop_request):
+def deck_body(p, bits, amps, ui, t0, stop, cm, fins, stop_request, stop_high=False):
     """Sources, the chain and the loads."""
     period = 2 * ui
     ramp = p["tx_edge"] / 0.8
@@ -86,8 +87,8 @@ def deck_body(p, bits, amps, ui, t0, stop, cm, fins, stop_request):
     phase = f"((time-{t0:.6e})/{period:.6e}-floor((time-{t0:.6e})/{period:.6e}))"
     stop_lines = [
         ck, ckb, "Cstop stopped 0 1f",
-        f"Bstop 0 stopped I=(((time>{stop_request:.6e})&&(v(clk2g)<{{vdd}}/2)&&({phase}>0.8)&&({phase}<0.9))"
-        "||(v(stopped)>0.5)) ? 1e-5*(1-v(stopped)) : -1e-5*v(stopped)",
+        f"Bstop 0 stopped I=(((time>{stop_request:.6e})&&(v(clk2g){'>' if stop_high else '<'}{{vdd}}/2)&&({phase}>0.8)&&({phase}<0.9))"
+        "||(v(stopped)>0.5)) ? 1e-3*(1-v(stopped)) : -1e-4*v(stopped)",
         "Bck ck 0 V=v(ckr)*(1-v(stopped))",
         "Bckb ckb 0 V=v(ckbr)+({vdd}-v(ckbr))*v(stopped)",
     ]
@@ -235,6 +236,8 @@ def main():
     ap.add_argument("--folder", default=None)
     ap.add_argument("--reuse", action="store_true", help="analyse the folder's last chain.raw again (no simulation)")
     ap.add_argument("--stop-ns", type=float, default=STOP_NS, help="the clock stop's length after the checked bytes")
+    ap.add_argument("--stop-high", action="store_true",
+                    help="stop with clk2g high instead of low (a case outside T5's test: figures only)")
     args = ap.parse_args()
     setup = Setup.from_environment(args.corner, folder=args.folder or f"/tmp/dabrel/deser/chain_{args.corner}")
     if args.wire_scale is not None:
@@ -252,7 +255,8 @@ def main():
     level = (ROOT / "blocks" / "deser_1to8.sp").read_text()  # the one level it needs (rx_lane is not instantiated)
     fins = clock_fins(setup.leaves)
     text = setup.deck(f"deserialiser chain run, wire_scale {p['wire_scale']:g}",
-                      level + "\n" + deck_body(p, bits, amps, ui, t0, stop, CM[setup.corner], fins, stop_request),
+                      level + "\n" + deck_body(p, bits, amps, ui, t0, stop, CM[setup.corner], fins, stop_request,
+                                                     args.stop_high),
                       levels=False)
     try:
         if not args.reuse:
@@ -344,8 +348,8 @@ def main():
             v = raw[f"v(xt.{cell}.{node})"]
             w, c = droop(t, v, opn[opn > late], close[close > late], vdd)
             worst, closest = max(worst, w), min(closest, c)
-    # the outputs q1, q3, q5, q7 are latch E's nodes (kept while clk2g is low): their level from clk2g falling to rising
-    for k in (1, 3, 5, 7):
+    # the outputs q4 to q7 are latch E's nodes of the second stage (kept while clk2g is low): from clk2g falling to rising
+    for k in (4, 5, 6, 7):
         w, c = droop(t, raw[f"v(q{k})"], cgr[cgr > late], cgf[cgf > late], vdd)
         worst, closest = max(worst, w), min(closest, c)
     print(f"droop_mv = {worst * 1e3:.1f}")
@@ -362,12 +366,21 @@ def main():
         dist[name] = min(end, vdd - end)
         at_stop = float(np.interp(t_stop, tw, v)) > half
         changed += int((end > half) != at_stop or len(changes(tw[tw > t_stop], v[tw > t_stop], half)) > 0)
-        print(f"stop_rail_dist_{name}_mv = {dist[name] * 1e3:.1f}")
+        print(f"stop_rail_dist_{name}_mv = {dist[name] * 1e3:.2f}")
+    # the divider chain's other outputs (inside the lane): div2 holds its state
+    inner = {}
+    for name in ("ck4", "ck4b", "clk2gb"):
+        end = float(whole[f"v({name})"][-1])
+        inner[name] = min(end, vdd - end)
+        changed += int(len(changes(tw[tw > t_stop], whole[f"v({name})"][tw > t_stop], half)) > 0)
+        print(f"stop_rail_dist_{name}_mv = {inner[name] * 1e3:.2f}")
     print(f"stop_clk2g_level = {int(whole['v(clk2g)'][-1] > half)}")
-    print(f"stop_rail_dist_max_mv = {max(dist.values()) * 1e3:.1f}")
+    print(f"stop_rail_dist_max_mv = {max(dist.values()) * 1e3:.2f}")
+    print(f"stop_rail_dist_divider_max_mv = {max(inner.values()) * 1e3:.2f}")
     print(f"stop_rail_limit_mv = {RAIL_SHARE * vdd * 1e3:.1f}")
     print(f"stop_bits_changed = {changed}")
-    if max(dist.values()) > RAIL_SHARE * vdd or changed or whole["v(clk2g)"][-1] > half:
+    if (max(dist.values()) > RAIL_SHARE * vdd or max(inner.values()) > RAIL_SHARE * vdd or changed
+            or (whole["v(clk2g)"][-1] > half) != args.stop_high):
         stop_fail = 1
 
     counts = device_counts(setup.leaves + "\n" + (ROOT / "blocks" / "deser_1to8.sp").read_text() +

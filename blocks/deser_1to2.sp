@@ -28,17 +28,17 @@ Nlen1 len1 d   vss  vss nmos_lvt nfin=2  $ as the pmos
 Nq0p q0 c vdd vdd pmos_lvt nfin=2        $ 2 fins: the drive of latch E, so that q0 and q1 see like loads alike
 Nq0n q0 c vss vss nmos_lvt nfin=2        $ as the pmos
 * KEEPER C (ck low)
-Nkcp1 kcp1 q0 vdd  vdd pmos_lvt nfin=1   $ 1 fin: holds c against leakage only; clocked, so it never fights latch C
-Nkcp2 c    ck kcp1 vdd pmos_lvt nfin=1   $ series clock device, 1 fin
-Nkcn2 c    ckb kcn1 vss nmos_lvt nfin=1  $ series clock device, 1 fin
-Nkcn1 kcn1 q0 vss  vss nmos_lvt nfin=1   $ as the pmos
+Nkcp1 kcp1 ck  vdd  vdd pmos_lvt nfin=1  $ 1 fin: holds c against leakage only; clocked, so it never fights latch C
+Nkcp2 c    q0  kcp1 vdd pmos_lvt nfin=1  $ data device next to c: the stack's inner node cannot share charge with c as the keeper opens
+Nkcn2 c    q0  kcn1 vss nmos_lvt nfin=1  $ as the pmos
+Nkcn1 kcn1 ckb vss  vss nmos_lvt nfin=1  $ series clock device, 1 fin
 * KEEPER Q1 (ck low)
 Nq1bp q1b q1 vdd vdd pmos_lvt nfin=1     $ 1 fin: feeds the keeper's two gate fins only
 Nq1bn q1b q1 vss vss nmos_lvt nfin=1     $ as the pmos
-Nkep1 kep1 q1b vdd  vdd pmos_lvt nfin=1  $ 1 fin: holds q1 and its wire against leakage only; clocked, so it never fights latch E
-Nkep2 q1   ck  kep1 vdd pmos_lvt nfin=1  $ series clock device, 1 fin
-Nken2 q1   ckb ken1 vss nmos_lvt nfin=1  $ series clock device, 1 fin
-Nken1 ken1 q1b vss  vss nmos_lvt nfin=1  $ as the pmos
+Nkep1 kep1 ck  vdd  vdd pmos_lvt nfin=1  $ 1 fin: holds q1 and its wire against leakage only; clocked, so it never fights latch E
+Nkep2 q1   q1b kep1 vdd pmos_lvt nfin=1  $ data device next to q1: with it outside, the inner node put 48 mV on q1 at clk2g falling (ss, wire_scale 2, chain run)
+Nken2 q1   q1b ken1 vss nmos_lvt nfin=1  $ as the pmos
+Nken1 ken1 ckb vss  vss nmos_lvt nfin=1  $ series clock device, 1 fin
 * WIRE LOADS
 Cw_a    a    vss {wire_cap*wire_scale*cap_scale}
 Cw_b    b    vss {wire_cap*wire_scale*cap_scale}

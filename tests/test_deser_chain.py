@@ -24,5 +24,6 @@ def test_chain_run_ss_doubled_wires(tmp_path):
     assert float(figures["stop_ns"]) >= 20.0
     assert int(float(figures["stop_clk2g_level"])) == 0
     assert float(figures["stop_rail_dist_max_mv"]) <= float(figures["stop_rail_limit_mv"])
+    assert float(figures["stop_rail_dist_divider_max_mv"]) <= float(figures["stop_rail_limit_mv"])
     assert int(float(figures["stop_bits_changed"])) == 0
     assert done.returncode == 0, "the chain run failed (see its output above)"
