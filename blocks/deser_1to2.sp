@@ -10,7 +10,7 @@ Nlbp2 b    ck  lbp1 vdd pmos_lvt nfin=1  $ series clock device, as its data devi
 Nlbn2 b    ckb lbn1 vss nmos_lvt nfin=1  $ series clock device, as its data device
 Nlbn1 lbn1 a   vss  vss nmos_lvt nfin=1  $ as the pmos
 * LATCH C (ck high)
-Nlcp1 lcp1 b   vdd  vdd pmos_lvt nfin=1  $ 1 fin: c drives the q0 inverter and its keeper only
+Nlcp1 lcp1 b   vdd  vdd pmos_lvt nfin=1  $ 1 fin: c drives only the q0 inverter (4 gate fins)
 Nlcp2 c    ckb lcp1 vdd pmos_lvt nfin=1  $ series clock device, as its data device
 Nlcn2 c    ck  lcn1 vss nmos_lvt nfin=1  $ series clock device, as its data device
 Nlcn1 lcn1 b   vss  vss nmos_lvt nfin=1  $ as the pmos

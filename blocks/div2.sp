@@ -1,6 +1,6 @@
 .subckt div2 ckin ckinb q qb vdd vss
 * MASTER (ckin low)
-Nmp1  mp1 s     vdd vdd pmos_lvt nfin=2  $ 2 fins: m drives mr, the sb side and its keeper and settles well inside the 62.5 ps half period
+Nmp1  mp1 s     vdd vdd pmos_lvt nfin=2  $ 2 fins: m drives mr and the sb side (6 gate fins) and settles well inside the 62.5 ps half period
 Nmp2  m   ckin  mp1 vdd pmos_lvt nfin=2  $ series clock device, as its data device
 Nmn2  m   ckinb mn1 vss nmos_lvt nfin=2  $ series clock device, as its data device
 Nmn1  mn1 s     vss vss nmos_lvt nfin=2  $ as the pmos: lvt p and n near equal a fin (sizing/tables/tt/delay.csv)
