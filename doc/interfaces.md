@@ -29,8 +29,8 @@ design review of the plan.
 | trim_dac | t6 t5 t4 t3 t2 t1 t0 sgn vmid trp trn vbn | signed current DAC (sgn + 7-bit magnitude) into its own resistors to vmid: trp - trn = +Vtrim(code) for sgn = 0 (the slicer's threshold rises), -Vtrim for sgn = 1, symmetric about vmid; no current reaches the slicer; step <= 3 mV, range about +-5 sigma of the total slicer-input offset (R11, F3) |
 | thresh_dac | d7 d6 d5 d4 d3 d2 d1 d0 vthp vthn vmid vbn | vmid from a replica of gain_buf's output common mode (vbn mirror, 1/18.5 of its current); two 8-bit R-2R ladders: vthp = vmid + dlev_dac/2, vthn = vmid - dlev_dac/2, dlev_dac proportional to the code d[7:0]; the error slicers refer it 2:1 (first-light review F2: 8 bits, about 2 mV a code at the slicer input) |
 | pi | cki ckib ckq ckqb sel_i sel_q th15 ... th0 ck ckb vbn | bench I/Q: rail-to-rail 8 GHz, Q lags I by T/4 = 31.25 ps, 15 ps edges; AC-coupled and slowed to >= 31 ps mixing edges (R8); CML mixer on +-I, +-Q with 16 unit cells; th[j] = 1 steers cell j to the Q pair; sel_i = 1 inverts I, sel_q = 1 inverts Q; ck, ckb rail-to-rail CMOS, complementary, each driving two slicer clocks, two retiming latches and one div2 input |
-| div2 | ckin ckinb q qb | dynamic CMOS divide-by-two; q toggles on ckin rising; q, qb complementary |
-| deser_1to2 | din ck ckb q0 q1 | 1:2 demultiplexer: on each rising edge of ck launches the two bits that din carried in the last ck period, q0 the earlier, q1 the later; ck, ckb complementary from the divider chain (dynamic C2MOS latches, no local clock buffer) |
+| div2 | ckin ckinb q qb | static CMOS divide-by-two (clocked latches, a clocked keeper on each state node, T5); q toggles on ckin rising; q, qb complementary |
+| deser_1to2 | din ck ckb q0 q1 | 1:2 demultiplexer: on each rising edge of ck launches the two bits that din carried in the last ck period, q0 the earlier, q1 the later; ck, ckb complementary from the divider chain (C2MOS latches, no local clock buffer); the two latches that drive q0 and q1 keep their state while ck is low, so both outputs are always driven (T5) |
 | retime_latch | din ck ckb qb | the even slicers' retiming latch (first-light review F1): qb = not din while ck is low, held while ck is high (dynamic C2MOS); fed from the even slicer's qb, so qb carries the even bit and changes after ckb rises |
 | bias | iref vbn | iref: 20 uA from the bench (drawn from the lane's vdd) into a diode-connected nmos_lvt of 2 fins; vbn its gate |
 
@@ -69,15 +69,87 @@ To be written.
 
 ### div2
 
-To be written.
+div2 divides its clock by two: q toggles on each rising edge of ckin, and q and qb are complementary rail-to-rail
+CMOS at half the input frequency. The lane has one chain of two, ck to ck4 and ck4 to clk2g, for both trees (R3).
+
+It is a master-slave toggle flop of clocked (C2MOS) inverters. The master, open while ckin is low, makes m = not s,
+and a static inverter makes mr = not m. The slave, open while ckin is high, makes sb = not m and s = not mr with two
+equal clocked inverters, so that s and sb switch together. The loop s, m, mr, s has three inversions. Each output
+has a two-inverter buffer, q from sb and qb from s, on equal paths, so that q and qb stay complementary. Both clock
+phases come in on ckin and ckinb; there is no local clock inverter.
+
+Every state node has a clocked keeper (design review T5), a tristate inverter that is on in the other clock phase:
+m takes mr back while ckin is high, and s and sb hold each other while ckin is low. The divider is therefore static.
+It keeps its state with its clock stopped at either level, and no keeper fights the latch that writes its node. In
+each keeper the clock device sits at the rail and the data device at the node, so that the stack's inner node cannot
+share its charge with the node as the keeper turns on. The R3 test forces m, s and sb through bench-only switches
+(its own description says why).
+
+| figure | value | run |
+|---|---|---|
+| transistors | 34 (22 before the keepers) | chain run, ss, commit 478c778 |
+| gate fins on each of ckin and ckinb | 9 (6 before) | netlist |
+| ck rising to the ck4 edges at the first stage, tt / ss / ff, wire_scale 1 | 26.6 / 35.0 / 21.7 ps (before: 22.3 / 29.4 / 18.0) | chain run |
+| the same at ss, wire_scale 2 | 42.6 ps (before: 37.0) | chain run |
+| ck stopped low for 20.4 ns with clk2g low, ss: ck4, ck4b, clk2gb from their rails at the end, wire_scale 1 / 2 | 0.02 / 0.00 mV, no edge | chain run |
+
+The chain runs are `benches/deser_chain.py` by hand on 2026-12-21: ss with wire_scale 2 on commit 478c778 at
+08:08 UTC, ss with wire_scale 1 on 478c778 at 08:15 UTC, tt and ff on 97a39f8 (the same netlist but for two sizing
+comments) at 08:21 and 08:25 UTC. The figures before are the same bench on commit 72e4bb4 at 07:39 to 07:50 UTC.
 
 ### deser_1to2
 
-To be written.
+deser_1to2 is the 1:2 demultiplexer of both stages of each tree. On each rising edge of ck it launches the two bits
+that din carried in the last ck period: q0 the earlier, sampled at ck falling, and q1 the later, sampled at ck
+rising. Both change together after ck rising and hold for a whole ck period.
+
+It has five latches of clocked inverters, each an inversion. The q0 path is latch A (open while ck is high), latch B
+(ck low) and latch C (ck high), then a static inverter that drives q0. The q1 path is latch D (ck low) and latch E
+(ck high), whose node is q1. ck and ckb come from the divider's two outputs, shared by every cell on them, with no
+local clock buffer.
+
+The two latches that drive the outputs keep their state while ck is low (design review T5). Latch C's node takes q0
+back through a clocked tristate inverter, and q1 takes its own complement (a 1-fin inverter) back the same way. So
+q0 and q1 are driven at all times: by their latch while ck is high, by their keeper while ck is low. In the second
+stage ck is clk2g, and the logic captures on clk2g falling, so every output the lane sends to standard cells is held
+statically from the capture edge on, and for as long as clk2g stays low. Nodes a, b and d remain dynamic. They
+float for at most half a ck period (125 ps in the first stage, 250 ps in the second) and stay inside the cell.
+
+Departure, clock stopped high. With ck high, latches C and E are open and pass b and d, which latches B and D hold
+dynamically, so a clock stopped high leaves the outputs driven but resting on floating nodes. The T5 test stops the
+clock low. STOPHIGH
+
+| figure | value | run |
+|---|---|---|
+| transistors | 32 (22 before the keepers) | chain run |
+| gate fins on each of ck and ckb | 10 (8 before) | netlist |
+| sampling latches' own setup / hold (latch A at ck falling, latch D at ck rising, worse of the two), tt / ss / ff | 14 / -11, 17 / -14, 12 / -9 ps; at ss with wire_scale 2, 24 / -19 ps (unchanged) | chain run's aperture deck |
+| clk2g stopped low for 20.4 ns at ss: q0 to q7 and clk2g from their rails at the end, wire_scale 1 / 2 | 0.02 / 0.00 mV, no bit changed | chain run |
+| the same on the cell before the keepers (ss, wire_scale 2) | OLDSTOP | chain run on commit 72e4bb4's blocks |
+| largest change of a held dynamic level, and its least distance from vdd/2, ss | 29.2 mV, 303 mV (wire_scale 1); 22.1 mV, 316 mV (wire_scale 2) | chain run |
+
+The runs are the chain runs listed under div2.
 
 ### retime_latch
 
-To be written.
+retime_latch is the even slicers' retiming latch (first-light review F1): qb = not din while ck is low, held while
+ck is high. It takes the even slicer's complement output, decided on ck rising, so its output is the even bit
+itself. That bit changes only after ck falls, that is after ckb rises, the edge on which the odd slicer decides. So
+both streams of a tree change after the same edge, and the first stage samples them together inside their common
+window. When a slicer decides later than ck falling (a tiny input at ss) the latch is already open and passes the
+late bit on, still well before the sampling edge. It is one clocked inverter, four transistors, with two gate fins
+on each of ck and ckb. Its node floats only while ck is high (62.5 ps) and stays inside the lane, so it has no
+keeper (T5 concerns the lane's outputs).
+
+| corner, wire_scale | retimed even stream after ckb rising | odd slicer's output after ckb rising |
+|---|---|---|
+| tt, 1 | 8.5 to 10.8 ps | 15.2 to 28.7 ps |
+| ss, 1 | 10.2 to 13.7 ps | 20.1 to 39.0 ps |
+| ss, 2 | 12.6 to 18.0 ps | 24.8 to 47.2 ps |
+| ff, 1 | 7.2 to 9.1 ps | 12.2 to 22.8 ps |
+
+The runs are the chain runs listed under div2 (PRBS7 at the slicer inputs with +-5, +-35 and +-300 mV drawn per
+bit). The common window is set by the odd slicer's slowest change and this latch's fastest.
 
 ### bias
 
@@ -85,7 +157,33 @@ To be written.
 
 ### deser_1to8 (level)
 
-To be written.
+deser_1to8 turns the two half-rate slicer streams, din0 (even UIs, after the retiming latch) and din1 (odd UIs), into
+one byte every 500 ps: q[k] holds UI k of the byte, q0 the earliest. It instantiates six deser_1to2 and has no
+devices of its own. Stage 1 (two cells on din0 and din1, ck = ck4b) samples both streams on every ck4 edge, a
+divider delay after ck rising, which falls inside the streams' common window. It launches on ck4b rising:
+s1a0 = UI 4m, s1b0 = 4m+1, s1a1 = 4m+2, s1b1 = 4m+3. Stage 2 (four cells on clk2g) takes each stage-1 output from
+two successive ck4 periods and launches all eight outputs on clk2g rising; the logic captures on clk2g falling. The
+byte order holds for all four start states of the divider chain; only the byte boundary moves (by 2, 4 or 6 UIs).
+Every output comes from a stage-2 cell's kept latch (deser_1to2), so the lane's d[7:0] and e[7:0] are static.
+
+Chain run (`benches/deser_chain.py`): two data slicers, the retiming latch, the divider chain and this tree on ideal
+8 GHz ck and ckb with 15 ps edges, PRBS7 at the slicer inputs with +-5, +-35 and +-300 mV drawn per bit, 1 fF on each
+output and 2 fF on clk2g, the e tree's clock gates as capacitance; 24 bytes checked at clk2g falling, then the clocks
+stopped for 20 ns. Every run below checked 24 bytes with no error and no marginal bit. Windows are the smallest over
+the run in ps (data change at 50 % to the sampling edge); the first stage's margins take off the sampling latches'
+own setup and hold. Figures before the keepers (commit 72e4bb4) in brackets.
+
+| corner, wire_scale | stage 1 margin setup / hold | stage 2 window setup / hold | output against clk2g falling setup / hold | ck to ck4 |
+|---|---|---|---|---|
+| tt, 1 | 46.3 / 55.3 (42.1 / 59.6) | 129.9 / 105.2 (130.0 / 107.0) | 218.0 / 266.8 (224.9 / 262.3) | 26.6 (22.3) |
+| ss, 1 | 41.3 / 51.5 (35.8 / 57.1) | 131.2 / 98.3 (131.6 / 100.5) | 204.5 / 274.0 (214.4 / 267.7) | 35.0 (29.4) |
+| ss, 2 | 33.7 / 51.3 (28.2 / 56.9) | 123.6 / 96.1 (129.3 / 95.8) | 192.7 / 277.5 (206.3 / 269.3) | 42.6 (37.0) |
+| ff, 1 | 49.3 / 56.9 (45.7 / 60.7) | 129.2 / 109.2 (128.9 / 110.8) | 225.9 / 262.6 (231.2 / 259.0) | 21.7 (18.0) |
+
+The keepers' clock load slows the divider by 4 to 6 ps, which moves the sampling instant later: the setup side,
+the tighter before, gains what the hold side loses, and the least margin rises from 28.2 to 33.7 ps (ss, wire_scale
+2). Transistors: 192 a tree (132 before); in the lane, the two trees, two retiming latches and two div2 count 460
+(316 before, 144 more).
 
 ### rx_lane (level)
 
@@ -108,8 +206,8 @@ At each quadrant boundary the sign that flips belongs to the pair with no cells,
 - `deser_1to8` (blocks/deser_1to8.sp): ports `din0 din1 ck4 ck4b clk2g clk2gb q7 q6 q5 q4 q3 q2 q1 q0 vdd vss`;
   din0 is the stream sampled on ck (even UIs) after its retiming latch, din1 on ckb (odd UIs); stage 1 runs on ck4b/ck4,
   stage 2 on clk2g/clk2gb; six deser_1to2;
-  every output launched on clk2g rising. `q[k]` holds UI k of the byte, q0 the earliest: q0, q2, q4, q6 from din0,
-  q1, q3, q5, q7 from din1.
+  every output launched on clk2g rising and held statically while clk2g is low (T5). `q[k]` holds UI k of the byte,
+  q0 the earliest: q0, q2, q4, q6 from din0, q1, q3, q5, q7 from din1.
 - `rx_lane` (blocks/rx_lane.sp): ports `padp padn cki ckib ckq ckqb iref cal boost3..boost0 dlev7..dlev0
   trim_d0_7..trim_d0_0 trim_d1_7..trim_d1_0 trim_e0_7..trim_e0_0 trim_e1_7..trim_e1_0 pi_sel_i pi_sel_q
   pi_th15..pi_th0 d7..d0 e7..e0 clk2g vdd vss`; a trim word's bit 7 is sgn, bits 6..0 the magnitude. One div2

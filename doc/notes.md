@@ -13,7 +13,39 @@ To be written.
 
 ### Deserialiser outputs and divider (deser_1to2, div2, chain run)
 
-To be written.
+Runs: `benches/deser_chain.py` by hand, 2026-12-21, commits named in each note; the figures before are the same
+bench on commit 72e4bb4.
+
+- **T5: dynamic nodes left the lane, and the divider had no keeper.** The second-stage deser_1to2 drove q4 to q7
+  (d4..d7, e4..e7) from latch E's node, which floated from clk2g falling, the logic's capture edge, and q0 to q3 from
+  an inverter on latch C's floating node. div2 was dynamic where the plan says static CMOS. With the clocks stopped
+  (ck low, clk2g low, 20 ns at ss, doubled wires) the blocks before this change ended OLDSTOPNOTE (chain run with
+  the clock stop on commit 72e4bb4's blocks). Fix: a clocked keeper (tristate inverter, 1 fin) on latch C's node from
+  q0, and on q1 from a 1-fin inverter of q1, both on while ck is low; in div2 a clocked keeper on m (from mr, ckin
+  high) and on s and sb (cross-coupled, ckin low). With the fix every output and every divider output ended within
+  0.02 mV of its rail and no bit changed (ss, wire_scale 1 and 2, commit 478c778).
+- **Weak keepers would have fought the latches.** A 1-fin keeper of the slowest device the kit has (sram) against a
+  1-fin lvt latch stack left the node at 0.264 V of 0.665 V pulling low and at 0.165 V pulling high (DC contention,
+  scratch deck, ss, 100 C); against the 2-fin stacks 0.118 V and 0.450 V. A keeper weak enough needs two devices in
+  series, as many as a clocked one, so the keepers are clocked and never fight.
+- **The first keepers put up to 79 mV on the node they hold.** With the clock device next to the node, as in the
+  latches, the keeper's inner node, left at the other rail, shared its charge with the node as the keeper turned on:
+  q7 rose 48 mV 20 ps after clk2g falling, the logic's capture edge, and the held c nodes moved by up to 79 mV
+  (droop_mv 79.4 against 22.8 before; ss, wire_scale 2, commit 034e637). Fix: in every keeper the clock device sits
+  at the rail and the data device at the node. droop_mv 22.1 (ss, wire_scale 2, commit 478c778).
+- **The chain run loaded the e tree's clocks from a stale count and checked the wrong outputs.** It put 12 gate
+  fins on each ck4 phase and 24 on each clk2g phase, a count from before latches A and D went to 2 fins (16 and 32),
+  and it took q1, q3, q5, q7 for latch E's outputs (they are q4 to q7). Fix: the bench counts the fins from
+  deser_1to2's netlist (20 and 40 with the keepers) and reads q4 to q7.
+- **The clock stop's latch did not set in its first run.** The bench-only latch that stops ck charged 1 fF with
+  10 uA during a 12.5 ps window and reached only 0.155 V; with 1 mA it sets within a few ps (bench bug only).
+- **Cost and timing.** The keepers add 10 transistors to each deser_1to2 and 12 to each div2: 144 in the lane
+  (deser_1to8 132 to 192, div2 22 to 34; trees, retiming latches and dividers 316 to 460). They sit in every
+  deser_1to2, the first stage's too, because a cell for the second stage alone would be a new leaf: it would save 40
+  transistors. Their clock load slows the divider by 4 to 6 ps, which moves the first stage's sampling instant later
+  and evens its margins (ss, wire_scale 2: setup 28.2 to 33.7 ps, hold 56.9 to 51.3 ps); the outputs change 5 to
+  14 ps later against clk2g falling (setup 206.3 to 192.7 ps). A stop with clk2g high is outside the keepers' reach
+  (Dabrel block interfaces, deser_1to2).
 
 ### Interpolator headroom (pi, bench pi)
 
