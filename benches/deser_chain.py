@@ -3,19 +3,19 @@
 The deck: two data slicers (D0 on ck, D1 on ckb) on one differential input, the even slicer's retiming latch, the
 divider chain (ck -> ck4 -> clk2g) and one deser_1to8, wired as rx_lane wires them; ideal complementary 8 GHz ck/ckb
 with the bench's 15 ps edges (tx_edge); the second tree's clock gates as a capacitance on ck4, ck4b, clk2g, clk2gb
-(54 aF a gate fin); 1 fF on each output and 2 fF on clk2g (the
-logic's capture inputs, as the lane bench loads them); every net between blocks with its wire load.
-The second tree's clock gates are counted from deser_1to2's netlist (the fins of its gates on ck and on ckb).
+(54 aF a gate fin, the fins counted from deser_1to2's netlist); 1 fF on each output and 2 fF on clk2g (the logic's
+capture inputs, as the lane bench loads them); every net between blocks with its wire load.
 The input is PRBS7 at 16 Gb/s, each bit centred on its sampling edge, its amplitude drawn per bit (fixed seed) from
 +-5, +-35 and +-300 mV, so that slow decisions (a few mV, near metastability) sit next to fast ones, which is what
 narrows the window between the two streams. The run starts from rest (uic, supply ramp) and checks every byte
 captured at clk2g falling after the start-up against the bits sent (one alignment for the whole run).
-Clock stop (design review T5): after the checked bytes the clocks stop, ck low and ckb high, in the first late part of
-a ck low phase (past the last edge's effects) at which clk2g is low, and stay stopped for --stop-ns (20 ns); a
+Clock stop (design review T5): after the checked bytes the clocks stop, ck low and ckb high, late in the first ck
+low phase (past the last rising edge's effects) in which clk2g is low, and stay stopped for --stop-ns (20 ns). A
 bench-only latch (a behavioural current source into 1 fF) holds the stop. At the stop's end the bench prints each
-output's distance from its nearer rail (q0..q7 and clk2g, stop_rail_dist_*_mv, their largest stop_rail_dist_max_mv,
-and the limit, 10 % of vdd), the divider chain's other outputs likewise (ck4, ck4b, clk2gb: stop_rail_dist_divider_max_mv), how many of
-these changed during the stop, and the stop's length. --stop-high stops with clk2g high instead (figures only).
+output's distance from its nearer rail (q0..q7 and clk2g: stop_rail_dist_*_mv, the largest stop_rail_dist_max_mv,
+the limit of 10 % of vdd stop_rail_limit_mv), the same for the divider chain's other outputs (ck4, ck4b, clk2gb:
+stop_rail_dist_divider_max_mv), how many of these changed during the stop, and the stop's length.
+--stop-high stops with clk2g high instead (figures only: the outputs are kept while clk2g is low).
 
 Printed (name = number): bytes checked and byte errors; at the first stage, the distance from the last change of
 either stream (50 %) to the sampling edge (the mean of the ck4/ck4b 50 % crossings) and from it to the next change,

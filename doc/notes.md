@@ -44,7 +44,9 @@ bench on commit 72e4bb4.
   deser_1to2, the first stage's too, because a cell for the second stage alone would be a new leaf: it would save 40
   transistors. Their clock load slows the divider by 4 to 6 ps, which moves the first stage's sampling instant later
   and evens its margins (ss, wire_scale 2: setup 28.2 to 33.7 ps, hold 56.9 to 51.3 ps); the outputs change 5 to
-  14 ps later against clk2g falling (setup 206.3 to 192.7 ps). A stop with clk2g high is outside the keepers' reach
+  14 ps later against clk2g falling (setup 206.3 to 192.7 ps). Bench latency at ss gives 2.7317 ns, 2.7486 ns with
+  doubled wires (signoff sim, blocks of commit 97a39f8, 08:31 UTC), against 2.7228 and 2.7396 ns in the release run
+  of commit 2b4699e. A stop with clk2g high is outside the keepers' reach
   (Dabrel block interfaces, deser_1to2).
 
 ### Interpolator headroom (pi, bench pi)
