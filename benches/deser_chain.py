@@ -14,7 +14,9 @@ low phase (past the last rising edge's effects) in which clk2g is low, and stay 
 bench-only latch (a behavioural current source into 1 fF) holds the stop. At the stop's end the bench prints each
 output's distance from its nearer rail (q0..q7 and clk2g: stop_rail_dist_*_mv, the largest stop_rail_dist_max_mv,
 the limit of 10 % of vdd stop_rail_limit_mv), the same for the divider chain's other outputs (ck4, ck4b, clk2gb:
-stop_rail_dist_divider_max_mv), how many of these changed during the stop, and the stop's length.
+stop_rail_dist_divider_max_mv), how many of these changed during the stop, how many outputs held a 1 (the data
+run on past the stop, so that the held byte has both levels; a byte of one level fails the run), and the stop's
+length.
 --stop-high stops with clk2g high instead (figures only: the outputs are kept while clk2g is low).
 
 Printed (name = number): bytes checked and byte errors; at the first stage, the distance from the last change of
@@ -32,7 +34,7 @@ margins are printed as margin_s1_setup_ps = setup_s1_ps - latch_setup_ps and mar
 Run by hand: python3 benches/deser_chain.py --corner ss --wire-scale 2 [--folder /tmp/dabrel/deser/x] [--reuse]
 (--reuse reads the folder's last chain.raw again instead of running the chain; the aperture deck always runs).
 Exits non-zero when a simulation fails, a byte is wrong, a bit is marginal at its capture, or an output ends the
-clock stop farther than 10 % of vdd from its rail or changed during it.
+clock stop farther than 10 % of vdd from its rail, changed during it, or held a byte of one level.
 """
 import argparse
 import hashlib
@@ -48,6 +50,7 @@ import transmitter  # noqa: E402
 
 START_UI = 24      # the divider chain and the first bytes settle (ideal clocks from t = 0)
 BITS = 200         # PRBS7 bits sent after START_UI
+MORE_BITS = 64     # PRBS7 sent on, unchecked, past the clock stop's request: the byte held in the stop has 0s and 1s
 AMPS = (0.005, 0.035, 0.300)  # half the differential input, V
 # slicer input common mode: gain_buf's output common mode at the corner (an own op of rx_term, two
 # ctle_stage and gain_buf, 2026-12-20: 0.498 V tt, 0.444 V ss, 0.557 V ff)
@@ -247,8 +250,8 @@ def main():
     vdd = p["vdd"]
     ui = 1.0 / p["data_rate"]
     rng = np.random.default_rng(7)
-    bits = transmitter.prbs7(BITS)
-    amps = rng.choice(AMPS, size=BITS)
+    bits = transmitter.prbs7(BITS + MORE_BITS)
+    amps = np.concatenate([rng.choice(AMPS, size=BITS), rng.choice(AMPS, size=MORE_BITS)])
     t0 = 40e-12
     stop_request = t0 + (START_UI + BITS + 24) * ui
     stop = stop_request + 4 * 2 * ui + args.stop_ns * 1e-9  # the stop sets within four ck periods of the request
@@ -374,13 +377,15 @@ def main():
         inner[name] = min(end, vdd - end)
         changed += int(len(changes(tw[tw > t_stop], whole[f"v({name})"][tw > t_stop], half)) > 0)
         print(f"stop_rail_dist_{name}_mv = {inner[name] * 1e3:.2f}")
+    ones = sum(int(np.interp(t_stop, tw, whole[f"v(q{k})"]) > half) for k in range(8))
+    print(f"stop_ones_held = {ones}")
     print(f"stop_clk2g_level = {int(whole['v(clk2g)'][-1] > half)}")
     print(f"stop_rail_dist_max_mv = {max(dist.values()) * 1e3:.2f}")
     print(f"stop_rail_dist_divider_max_mv = {max(inner.values()) * 1e3:.2f}")
     print(f"stop_rail_limit_mv = {RAIL_SHARE * vdd * 1e3:.1f}")
     print(f"stop_bits_changed = {changed}")
     if (max(dist.values()) > RAIL_SHARE * vdd or max(inner.values()) > RAIL_SHARE * vdd or changed
-            or (whole["v(clk2g)"][-1] > half) != args.stop_high):
+            or (whole["v(clk2g)"][-1] > half) != args.stop_high or ones in (0, 8)):
         stop_fail = 1
 
     counts = device_counts(setup.leaves + "\n" + (ROOT / "blocks" / "deser_1to8.sp").read_text() +

@@ -26,4 +26,5 @@ def test_chain_run_ss_doubled_wires(tmp_path):
     assert float(figures["stop_rail_dist_max_mv"]) <= float(figures["stop_rail_limit_mv"])
     assert float(figures["stop_rail_dist_divider_max_mv"]) <= float(figures["stop_rail_limit_mv"])
     assert int(float(figures["stop_bits_changed"])) == 0
+    assert 0 < int(float(figures["stop_ones_held"])) < 8, "the held byte must carry both levels"
     assert done.returncode == 0, "the chain run failed (see its output above)"
