@@ -366,7 +366,7 @@ def main():
     for name in [f"q{k}" for k in range(8)] + ["clk2g"]:
         v = whole[f"v({name})"]
         end = float(v[-1])
-        dist[name] = min(end, vdd - end)
+        dist[name] = min(abs(end), abs(vdd - end))
         at_stop = float(np.interp(t_stop, tw, v)) > half
         changed += int((end > half) != at_stop or len(changes(tw[tw > t_stop], v[tw > t_stop], half)) > 0)
         print(f"stop_rail_dist_{name}_mv = {dist[name] * 1e3:.2f}")
@@ -374,7 +374,7 @@ def main():
     inner = {}
     for name in ("ck4", "ck4b", "clk2gb"):
         end = float(whole[f"v({name})"][-1])
-        inner[name] = min(end, vdd - end)
+        inner[name] = min(abs(end), abs(vdd - end))
         changed += int(len(changes(tw[tw > t_stop], whole[f"v({name})"][tw > t_stop], half)) > 0)
         print(f"stop_rail_dist_{name}_mv = {inner[name] * 1e3:.2f}")
     ones = sum(int(np.interp(t_stop, tw, whole[f"v(q{k})"]) > half) for k in range(8))

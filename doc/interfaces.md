@@ -91,7 +91,7 @@ share its charge with the node as the keeper turns on. The R3 test forces m, s a
 | gate fins on each of ckin and ckinb | 9 (6 before) | netlist |
 | ck rising to the ck4 edges at the first stage, tt / ss / ff, wire_scale 1 | 26.6 / 35.0 / 21.7 ps (before: 22.3 / 29.4 / 18.0) | chain run |
 | the same at ss, wire_scale 2 | 42.6 ps (before: 37.0) | chain run |
-| ck stopped low for 20.4 ns with clk2g low, ss: ck4, ck4b, clk2gb from their rails at the end, wire_scale 1 / 2 | 0.02 / 0.00 mV, no edge | chain run |
+| ck stopped low for 20.4 ns with clk2g low, ss, wire_scale 2: ck4, ck4b, clk2gb from their rails at the end | at most 0.02 mV, no edge (the dynamic divider before the keepers also held 20 ns: 0.02 mV) | chain runs under deser_1to2 |
 
 The chain runs are `benches/deser_chain.py` by hand on 2026-12-21: ss with wire_scale 2 on commit 478c778 at
 08:08 UTC, ss with wire_scale 1 on 478c778 at 08:15 UTC, tt and ff on 97a39f8 (the same netlist but for two sizing
@@ -124,8 +124,8 @@ clock low. STOPHIGH
 | transistors | 32 (22 before the keepers) | chain run |
 | gate fins on each of ck and ckb | 10 (8 before) | netlist |
 | sampling latches' own setup / hold (latch A at ck falling, latch D at ck rising, worse of the two), tt / ss / ff | 14 / -11, 17 / -14, 12 / -9 ps; at ss with wire_scale 2, 24 / -19 ps (unchanged) | chain run's aperture deck |
-| clk2g stopped low for 20.4 ns at ss: q0 to q7 and clk2g from their rails at the end, wire_scale 1 / 2 | 0.02 / 0.00 mV, no bit changed | chain run |
-| the same on the cell before the keepers (ss, wire_scale 2) | OLDSTOP | chain run on commit 72e4bb4's blocks |
+| clk2g stopped low for 20.4 ns at ss, wire_scale 2, holding a byte of six 1s: q0 to q7 and clk2g from their rails at the end (limit 66.5 mV) | at most 0.11 mV, no bit changed | chain run in tests/test_deser_chain.py, commit 120a36e, 09:02 UTC |
+| the same on the cell before the keepers | q7 73.77 mV and q5 17.61 mV (latch E's nodes holding 1), the others within 3.7 mV | chain run with the same bench on commit 72e4bb4's blocks, 09:08 UTC |
 | largest change of a held dynamic level, and its least distance from vdd/2, ss | 29.2 mV, 303 mV (wire_scale 1); 22.1 mV, 316 mV (wire_scale 2) | chain run |
 
 The runs are the chain runs listed under div2.

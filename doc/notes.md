@@ -19,11 +19,15 @@ bench on commit 72e4bb4.
 - **T5: dynamic nodes left the lane, and the divider had no keeper.** The second-stage deser_1to2 drove q4 to q7
   (d4..d7, e4..e7) from latch E's node, which floated from clk2g falling, the logic's capture edge, and q0 to q3 from
   an inverter on latch C's floating node. div2 was dynamic where the plan says static CMOS. With the clocks stopped
-  (ck low, clk2g low, 20 ns at ss, doubled wires) the blocks before this change ended OLDSTOPNOTE (chain run with
-  the clock stop on commit 72e4bb4's blocks). Fix: a clocked keeper (tristate inverter, 1 fin) on latch C's node from
+  (ck low, clk2g low, 20.4 ns at ss, doubled wires, a held byte of six 1s) the blocks before this change left q7 at
+  73.77 mV and q5 at 17.61 mV below vdd, q7 past the limit of 66.5 mV (chain run with the clock stop on commit
+  72e4bb4's blocks, 09:08 UTC); the dynamic divider held (0.02 mV). Fix: a clocked keeper (tristate inverter, 1 fin) on latch C's node from
   q0, and on q1 from a 1-fin inverter of q1, both on while ck is low; in div2 a clocked keeper on m (from mr, ckin
   high) and on s and sb (cross-coupled, ckin low). With the fix every output and every divider output ended within
-  0.02 mV of its rail and no bit changed (ss, wire_scale 1 and 2, commit 478c778).
+  0.11 mV of its rail and no bit changed (ss, wire_scale 2, tests/test_deser_chain.py on commit 120a36e).
+- **The first clock stops held a byte of one level.** The data stopped with the checked bits, so the byte held in
+  the stop had eight equal bits, and the blocks before the keepers passed too (all within 3.7 mV: they held 0s). Fix:
+  PRBS7 runs on past the stop's request, the bench prints how many outputs held a 1 and fails a byte of one level.
 - **Weak keepers would have fought the latches.** A 1-fin keeper of the slowest device the kit has (sram) against a
   1-fin lvt latch stack left the node at 0.264 V of 0.665 V pulling low and at 0.165 V pulling high (DC contention,
   scratch deck, ss, 100 C); against the 2-fin stacks 0.118 V and 0.450 V. A keeper weak enough needs two devices in
