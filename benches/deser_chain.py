@@ -361,23 +361,25 @@ def main():
     # clock stop: each output's distance from its nearer rail at the stop's end, and bits that changed during it
     tw = whole["time"]
     stop_fail = 0
+    # the held byte: as it stands 150 ps after the stop (a stop with clk2g high may fall on its launch)
+    t_held = t_stop + 150e-12
     print(f"stop_ns = {(tw[-1] - t_stop) * 1e9:.2f}")
     dist, changed = {}, 0
     for name in [f"q{k}" for k in range(8)] + ["clk2g"]:
         v = whole[f"v({name})"]
         end = float(v[-1])
         dist[name] = min(abs(end), abs(vdd - end))
-        at_stop = float(np.interp(t_stop, tw, v)) > half
-        changed += int((end > half) != at_stop or len(changes(tw[tw > t_stop], v[tw > t_stop], half)) > 0)
+        at_stop = float(np.interp(t_held, tw, v)) > half
+        changed += int((end > half) != at_stop or len(changes(tw[tw > t_held], v[tw > t_held], half)) > 0)
         print(f"stop_rail_dist_{name}_mv = {dist[name] * 1e3:.2f}")
     # the divider chain's other outputs (inside the lane): div2 holds its state
     inner = {}
     for name in ("ck4", "ck4b", "clk2gb"):
         end = float(whole[f"v({name})"][-1])
         inner[name] = min(abs(end), abs(vdd - end))
-        changed += int(len(changes(tw[tw > t_stop], whole[f"v({name})"][tw > t_stop], half)) > 0)
+        changed += int(len(changes(tw[tw > t_held], whole[f"v({name})"][tw > t_held], half)) > 0)
         print(f"stop_rail_dist_{name}_mv = {inner[name] * 1e3:.2f}")
-    ones = sum(int(np.interp(t_stop, tw, whole[f"v(q{k})"]) > half) for k in range(8))
+    ones = sum(int(np.interp(t_held, tw, whole[f"v(q{k})"]) > half) for k in range(8))
     print(f"stop_ones_held = {ones}")
     print(f"stop_clk2g_level = {int(whole['v(clk2g)'][-1] > half)}")
     print(f"stop_rail_dist_max_mv = {max(dist.values()) * 1e3:.2f}")
