@@ -117,7 +117,9 @@ float for at most half a ck period (125 ps in the first stage, 250 ps in the sec
 
 Departure, clock stopped high. With ck high, latches C and E are open and pass b and d, which latches B and D hold
 dynamically, so a clock stopped high leaves the outputs driven but resting on floating nodes. The T5 test stops the
-clock low. STOPHIGH
+clock low. With clk2g stopped high for 20.15 ns at ss and doubled wires the outputs still held their byte (three
+1s) within 0.04 mV of their rails (chain run with `--stop-high`, commit 120a36e, 09:13 UTC); longer stops with the
+clock high were not measured.
 
 | figure | value | run |
 |---|---|---|

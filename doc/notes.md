@@ -26,7 +26,7 @@ bench on commit 72e4bb4.
   high) and on s and sb (cross-coupled, ckin low). With the fix every output and every divider output ended within
   0.11 mV of its rail and no bit changed (ss, wire_scale 2, tests/test_deser_chain.py on commit 120a36e).
 - **The first clock stops held a byte of one level.** The data stopped with the checked bits, so the byte held in
-  the stop had eight equal bits, and the blocks before the keepers passed too (all within 3.7 mV: they held 0s). Fix:
+  the stop had eight equal bits, and the blocks before the keepers passed too (all within 1.7 mV: they held 0s). Fix:
   PRBS7 runs on past the stop's request, the bench prints how many outputs held a 1 and fails a byte of one level.
 - **Weak keepers would have fought the latches.** A 1-fin keeper of the slowest device the kit has (sram) against a
   1-fin lvt latch stack left the node at 0.264 V of 0.665 V pulling low and at 0.165 V pulling high (DC contention,
