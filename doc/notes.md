@@ -21,9 +21,9 @@ bench on commit 72e4bb4.
   an inverter on latch C's floating node. div2 was dynamic where the plan says static CMOS. With the clocks stopped
   (ck low, clk2g low, 20.4 ns at ss, doubled wires, a held byte of six 1s) the blocks before this change left q7 at
   73.77 mV and q5 at 17.61 mV below vdd, q7 past the limit of 66.5 mV (chain run with the clock stop on commit
-  72e4bb4's blocks, 09:08 UTC); the dynamic divider held (0.02 mV). Fix: a clocked keeper (tristate inverter, 1 fin) on latch C's node from
-  q0, and on q1 from a 1-fin inverter of q1, both on while ck is low; in div2 a clocked keeper on m (from mr, ckin
-  high) and on s and sb (cross-coupled, ckin low). With the fix every output and every divider output ended within
+  72e4bb4's blocks, 09:08 UTC); the dynamic divider held (0.02 mV). Fix: a clocked keeper (tristate inverter,
+  1 fin) on latch C's node from q0, and on q1 from a 1-fin inverter of q1, both on while ck is low; in div2 a clocked
+  keeper on m (from mr, ckin high) and on s and sb (cross-coupled, ckin low). With the fix every output and every divider output ended within
   0.11 mV of its rail and no bit changed (ss, wire_scale 2, tests/test_deser_chain.py on commit 120a36e).
 - **The first clock stops held a byte of one level.** The data stopped with the checked bits, so the byte held in
   the stop had eight equal bits, and the blocks before the keepers passed too (all within 1.7 mV: they held 0s). Fix:
@@ -53,8 +53,8 @@ bench on commit 72e4bb4.
   of commit 2b4699e. The lane at ss (signoff sim, bench lane, blocks of commit 97a39f8, 08:35 to 09:01 UTC) decided
   all 1016 bits right at wire_scale 1 and 2, eye 332.88 mVppd and 0.8842 UI (333.40 mVppd with doubled wires),
   with 843 transistors against 699 and 1.133 CPU-s a UI (1.062 with doubled wires) on the shared machine, against
-  1.11 at ss in the CI run of commit 5fdc85c. A stop with clk2g high is outside the keepers' reach
-  (Dabrel block interfaces, deser_1to2).
+  1.11 at ss in the CI run of commit 5fdc85c. A stop with clk2g high is outside the keepers' reach, yet the byte
+  held for 20.15 ns at ss (Dabrel block interfaces, deser_1to2).
 
 ### Interpolator headroom (pi, bench pi)
 
