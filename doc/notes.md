@@ -50,7 +50,7 @@ bench on commit 72e4bb4.
   and evens its margins (ss, wire_scale 2: setup 28.2 to 33.7 ps, hold 56.9 to 51.3 ps); the outputs change 5 to
   14 ps later against clk2g falling (setup 206.3 to 192.7 ps). Bench latency at ss gives 2.7317 ns, 2.7486 ns with
   doubled wires (signoff sim, blocks of commit 97a39f8, 08:31 UTC), against 2.7228 and 2.7396 ns in the release run
-  of commit 2b4699e. The lane at ss (signoff sim, bench lane, blocks of commit 97a39f8, 08:35 to 09:01 UTC) decided
+  of commit 2b4699e. The lane at ss (signoff sim, bench lane, blocks of commit 97a39f8, 08:33 to 08:56 UTC) decided
   all 1016 bits right at wire_scale 1 and 2, eye 332.88 mVppd and 0.8842 UI (333.40 mVppd with doubled wires),
   with 843 transistors against 699 and 1.133 CPU-s a UI (1.062 with doubled wires) on the shared machine, against
   1.11 at ss in the CI run of commit 5fdc85c. A stop with clk2g high is outside the keepers' reach, yet the byte
