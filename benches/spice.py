@@ -133,7 +133,7 @@ def device_counts(netlist, top):
         else:
             lines.append(raw)
     for line in lines:
-        words = line.split()
+        words = line.split(" $")[0].split()  # an inline comment follows " $"
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()

@@ -30,8 +30,9 @@ are not met or not built yet are under "Known limitations".
    dlev_adapt, offset_cal, boost_search, prbs_gen, prbs_check, train_seq, regs on hclk <- sw/train.c
 ```
 
-Two source-degenerated CTLE stages share one 4-bit boost code, which switches only their degeneration capacitors, so
-the DC gain and hence the slicer trims do not move with the code. A gain buffer drives two data and two error
+Two source-degenerated CTLE stages share one 4-bit boost code, which switches their degeneration capacitors and, on
+the upper eight codes, a mid-band shelf. None of the switched branches carries DC, so the DC gain and hence the slicer
+trims do not move with the code. Code 0 is flat for short cables, and code 15 serves an 18 dB cable. A gain buffer drives two data and two error
 StrongARM slicers. The data slicers sample the even bits on ck and the odd bits on ckb; the error slicers sample at
 the same instants against +dlev. Each slicer has a signed 8-bit trim DAC. A current-steering interpolator makes ck
 and ckb from the bench's quadrature 8 GHz clocks with 64 codes a period (1.95 ps nominal). One divider chain clocks

@@ -574,19 +574,20 @@ under "Levels" below.
 |---|---|---|---|
 | bias | 1 | 1 | 1 |
 | rx_term | 1 | 10 | 10 |
-| ctle_stage | 2 | 8 | 16 |
+| ctle_stage | 2 | 15 | 30 |
 | gain_buf | 1 | 4 | 4 |
 | thresh_dac | 1 | 49 | 49 |
 | slicer | 4 | 25 | 100 |
 | trim_dac | 4 | 19 | 76 |
 | pi | 1 | 127 | 127 |
-| div2 | 2 | 22 | 44 |
+| div2 | 2 | 34 | 68 |
 | retime_latch | 2 | 4 | 8 |
-| deser_1to8 (six deser_1to2 of 22) | 2 | 132 | 264 |
-| lane | | | 699 |
+| deser_1to8 (six deser_1to2 of 32) | 2 | 192 | 384 |
+| lane | | | 857 |
 
-The counts are `benches/spice.py`'s device_counts on the blocks of commit 72e4bb4 (2026-12-21), and the total
-agrees with bench lane's device count in the CI run of commit 429bbdb (2026-12-20). The lane's figures (errors, eye,
+The counts are `benches/spice.py`'s device_counts on the blocks after the circuit repairs (2026-12-21): the CTLE's
+shelf switch and upper-half bank (8 to 15 a stage) and the keepers of div2 and deser_1to2 (T5) took the lane from
+699 to 857 transistors. The lane's figures (errors, eye,
 energy, latency) are the datasheet's electrical characteristics.
 
 ## Interpolator code
