@@ -23,7 +23,7 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | Case 2 a dead input passes training | `rtl/prbs_check.sv`: all-zero or all-one words count as errors; step 2 needs a minimum of valid error samples | cocotb `silent_input`: step 2 ends with cause 4, step 4 times out; the planted fault `tests/faults/checker_flat_words.patch` turns `rtl_failures` to 2 | shown |
 | Case 3 retraining trims the old dlev into the error slicers | `rtl/train_seq.sv`: dlev forced to 0 and dlev_adapt held through step 1 | cocotb `train_twice`: identical trims both times | shown |
 | Case 4 lock time leaves out register accesses | each model register access advances 20 word cycles (`T_ACCESS_NS` 40 ns at the lowest hclk, 100 MHz; the RTL's longest access 30 ns) | bench model's bring-ups; cocotb bring-ups print the RTL's lock time beside the model's (tt: 2.27 us in the RTL, 2.36 us in the model, by hand) | shown |
-| F1 deserialiser first stage timed by inverter delays | `blocks/retime_latch.sp` on each even slicer's output (transparent while ck is low); dynamic deser_1to2 on both clock phases | chain run `benches/deser_chain.py` at tt, ss, ff and wire_scale 1, 2: every byte right, first-stage margins 28.2 to 45.7 ps setup and 56.9 to 61.0 ps hold (by hand on commit 70bb665, `doc/wire_loads.md`; the least, 28.2 ps, at ss with doubled wires: the latches' and slicers' nets take 12.5 ps of setup, div2's later clock gives 7.0 back); in CI at ss with doubled wires (`tests/test_deser_chain.py`) | shown |
+| F1 deserialiser first stage timed by inverter delays | `blocks/retime_latch.sp` on each even slicer's output (transparent while ck is low); deser_1to2 on both clock phases, its output latches kept (T5) | chain run `benches/deser_chain.py` at tt, ss, ff and wire_scale 1, 2: every byte right, first-stage margins 28.2 to 45.7 ps setup and 56.9 to 61.0 ps hold (by hand on commit 70bb665, `doc/wire_loads.md`; the least, 28.2 ps, at ss with doubled wires: the latches' and slicers' nets take 12.5 ps of setup, div2's later clock gives 7.0 back); in CI at ss with doubled wires (`tests/test_deser_chain.py`) | shown |
 | F2 the error threshold cannot reach the main cursor | error slicers' threshold pair referred 2:1 (nth = 8); vmid from a replica of the buffer's output common mode; 8-bit dlev (thresh_dac two 8-bit R-2R ladders, rx_lane dlev7..dlev0, DLEV [7:0], dlev_adapt, train_seq) | bench thresh by hand at tt / ss / ff (2026-12-20; sign-off does not run it: no row uses it), through an error slicer: range 0 to 492.7 / 529.4 / 445.2 mV, mean step 1.93 / 2.08 / 1.75 mV, at most 2.22 / 2.40 / 1.95 mV over the main cursor's span (266 to 353 mV), monotonic at all three | shown by hand; not yet in CI |
 | F3 the trim DAC starves the slicer's precharge | the trim is a voltage on a third pair in the slicer; no trim current reaches the slicer | bench offset's trim curve (above, R11) and `benches/trim_dac_char.sp` (0 decision errors at +-384 mV at code 127, every corner) | shown |
 | F4 the lane bench stops at ss | the interpolator's delays from one transient walking the codes, edges found by time (`model/blockruns.py`) | the lane at ss in the CI run of commit 4c63f9b (1016 bits, 0 errors) | shown |
@@ -36,3 +36,4 @@ names its date and corner. Runs "by hand" were made on this session's tree (2026
 | Trained-lane review T6: the interpolator's CML pairs leave saturation at ss and ff | `blocks/pi.sp`: loads 0.65 kOhm, vcm from an 11.5 / 3.5 kOhm replica divider (pair sources near 0.20 V), 4-fin steering switches; 127 devices | bench pi prints `pair_vds_min_v` and `tail_vds_min_v` (least over every pair device that carries current and every tail, over each code's measured period, all 64 codes): 0.151 / 0.127 / 0.174 V and 0.148 / 0.134 / 0.169 V at tt / ss / ff (signoff sim on commit c20ea8d, 2026-12-21 08:05 UTC), at least 0.118 V at the four crossed corners; pi_step 2.381 / 2.938 / 2.767 ps, pi_step_2x 3.071 ps at ss | shown |
 | Trained-lane review T8, the trim DAC against ideal sources (4 to 12 mV at the offset bench's trim anchors) | none in the DAC: the bench's ideal trim sources had gone through 1 kOhm and 5 fF; they are stiff now (10 Ohm, 500 fF) and the real DAC's remaining difference is corrected per word as before | bench offset's anchors against stiff sources 0.1 to 3.6 mV (signoff sim on commit 753bf15, 2026-12-21, tt / ss / ff); the mismatch run with the real DACs, 20 samples a corner: worst trimmed offset 2.50 / 2.00 / 3.00 mV against the corrected 2.43 / 2.09 / 2.55 mV (by hand, design notes "Trim DAC and bias start-up") | shown; the DAC's centring off vmid stays pending (`part/trim_centre`) |
 | Trained-lane review, smaller: the lane's bias hangs on the bench's 20 uA and its start-up is skipped by an initial condition | the block interfaces (bias) require iref steady 25 ns before the logic's reset is released; training opens with microseconds of isolated offset calibration, so the lane bench may start biased | `benches/bias_char.sp` starts the leaf from rest under the lane's mirror load: 12.9 / 17.6 / 9.7 ns to within 1 % at tt / ss / ff, at most 17.6 ns at the four crossings, no overshoot (commit 753bf15, 2026-12-21) | shown; the lane keeps its `.ic` |
+| Trained-lane review T5: dynamic nodes leave the lane; div2 without a keeper | `blocks/deser_1to2.sp`: clocked 1-fin keepers (clock device at the rail) on latch C's node from q0 and on q1 from its inverter, on while ck is low, so both outputs are always driven; `blocks/div2.sp`: clocked keepers on m (ckin high) and on s and sb (cross-coupled, ckin low), a static divider as the plan says; the lane 857 transistors | `tests/test_deser_chain.py` (chain run, ss, wire_scale 2, clk2g stopped low 20.4 ns with a held byte of six 1s): every output and clk2g within 0.11 mV of its rail (limit 66.5 mV), no bit changed; the blocks before the repair: q7 73.77 mV (by hand, 2026-12-21, commit 120a36e); stopped with clk2g high (outside the keepers' reach) the byte held 20.15 ns within 0.04 mV; chain margins at every corner still positive, smallest 33.7 ps (ss, doubled wires) | shown |
