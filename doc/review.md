@@ -1,9 +1,10 @@
 # Review table
 
 Each serious finding of the design review of the plan (R1 to R8), each smaller one (R9 to R11), each case of the
-second review (`doc/design_review.rst`) and each finding of the review of first light (F1 to F7): the fix, the test or
-run that shows it handled, and where it stands. "Shown" means the named test or run was run and shows it; each run
-names its date and corner. Runs "by hand" were made on this session's tree (2026-12-20) outside CI; the CI run
+second review, each finding of the review of first light (F1 to F7), of the review of the trained lane (T1 to T9)
+and of the review of the change in the plan's section 10 (C1 to C5): the fix, the test or run that shows it handled,
+and where it stands. "Shown" means the named test or run was run and shows it; each run
+names its date and corner. Runs "by hand" were made outside CI on the tree named beside them; the CI run
 (`.ci/run`: pytest, then `signoff run signoff/dabrel.toml`) makes the sign-off figures again at every corner.
 
 | Finding | Fix in the design | Test or run that shows it | Where it stands |
