@@ -193,6 +193,29 @@ Every figure in this table is from the clean-clone release run of commit 2b4699e
 | latency_2x (stretch) | Latency with doubled wire loads | 2.6994 (ff) | 2.7138 | 2.7396 (ss) | at most 10 ns | tt, ss, ff, wire_scale 2 | met on the schematic | bench latency |
 <!-- end of generated part -->
 
+## Blocks
+
+Each block of `blocks/` with its transistors, its budget (the architecture's block table, at tt), its power and its
+key figures. The block interfaces (section "Blocks") give every figure with its run; the power inside the running
+lane is in "Power per block at tt" below, from a run before the circuit repairs (the CTLE's and the interpolator's
+bias points did not move with them; the keepers added to div2 and deser_1to2 switch only their own small nodes).
+
+| Block | Transistors | Budget at tt | Power | Key figures, tt / ss / ff unless stated | Run |
+|---|---|---|---|---|---|
+| rx_term | 10 | 0.1 mW | 50 uW at tt | vcm 0.50 / 0.475 / 0.525 V; series gate 150 Ohm at tt; with cal = 1 the pad signal reaches the CTLE at -127 dB or less | own .ac and op of the front end, 2026-12-20 |
+| ctle_stage (two) | 15 each | 1.2 mW each | 1.173 and 1.190 mW at tt | two stages from the pads: DC gain -7.99 / -7.51 / -8.40 dB at every code; 8 GHz over DC at code 0 -0.29 / -0.36 / -0.22 dB, at code 15 18.76 / 18.12 / 16.69 dB; smallest step 0.734 / 0.610 / 0.416 dB; the mid-band shelf on at codes 8 to 15 (3.3 to 3.7 dB at 300 MHz, tt) | bench ctle, commit 1e3b583, 2026-12-21 |
+| gain_buf | 4 | 1.0 mW | 0.993 mW at tt | DC gain +4.8 dB at tt; output common mode 0.498 / 0.444 / 0.557 V; tail Vds 0.283 / 0.231 / 0.348 V | own op and DC sweep of the front end, 2026-12-20 |
+| slicer (four) | 25 each | 0.2 mW each | 16.1 / 14.2 / 18.6 uW at 8 GHz | clk-to-q at 2 mV 28.3 / 38.5 / 22.3 ps (q rising); regeneration time constant 3.66 / 5.19 / 2.79 ps; aperture 4 / 6 / 4 ps | benches/slicer_char.sp through benches/crossed.py, 2026-12-20 |
+| trim_dac (four) | 19 each | 0.05 mW each | 36.3 / 33.8 / 40.1 uW at code 0 | range on the trim pair +-263.2 / +-231.7 / +-275.6 mV; largest step 2.18 / 1.87 / 2.39 mV; monotonic; through the slicer against stiff ideal sources at most 3.6 / 1.9 / 3.1 mV apart | benches/trim_dac_char.sp and bench offset, commit 753bf15, 2026-12-21 |
+| thresh_dac | 49 | 0.05 mW | 26.8 / 23.9 / 29.3 uW at code 48 | dlev through the error slicer at code 255 494.6 mV at tt; mean step 1.94 mV at tt; vmid 0.498 V at tt; monotonic | bench thresh at tt, commit 3bd419e, 2026-12-21 |
+| pi | 127 | 3.5 mW | 0.528 / 0.460 / 0.603 mW | steps 1.675 to 2.381 / 1.668 to 2.938 / 1.132 to 2.767 ps, monotonic, 64 codes; 3.071 ps at ss with doubled wires; every pair at least 0.151 / 0.127 / 0.174 V of Vds and every tail 0.148 / 0.134 / 0.169 V | bench pi, commit c20ea8d, 2026-12-21 |
+| div2 (two) | 34 each | 0.3 mW each | 16.2 uW (ck4) and 11.8 uW (clk2g) in the lane before the keepers | static (a clocked keeper on each state node); ck to ck4 at the first stage 26.6 / 35.0 / 21.7 ps (42.6 ps at ss with doubled wires) | chain runs, commits 478c778 and 97a39f8, 2026-12-21 |
+| deser_1to2 (twelve) | 32 each | 0.1 mW each | in the trees below | both outputs driven at all times (clocked keepers on the output latches); with clk2g stopped low 20.4 ns at ss, doubled wires, every output within 0.11 mV of its rail | chain run in tests/test_deser_chain.py, commit 120a36e, 2026-12-21 |
+| retime_latch (two) | 4 each | none in the table | 1.0 and 0.8 uW in the lane | retimed even stream changes 8.5 to 10.8 / 10.2 to 13.7 / 7.2 to 9.1 ps after ckb rising | chain runs, 2026-12-21 |
+| bias | 1 | 0.05 mW | 14 uW (20 uA at 0.70 V) | vbn 0.3985 / 0.4264 / 0.3741 V; from rest to within 1 % in 12.9 / 17.6 / 9.7 ns under the lane's mirror load | benches/bias_char.sp, commit 753bf15, 2026-12-21 |
+| deser_1to8 (level, two) | 192 each | twelve deser_1to2 | 12.9 uW (d) and 10.6 uW (e) in the lane before the keepers | 0 byte errors and no marginal bit at every corner and wire scale; first-stage margins setup / hold 46.3 / 55.3, 41.3 / 51.5, 49.3 / 56.9 ps (33.7 / 51.3 ps at ss with doubled wires) | chain runs, commits 478c778 and 97a39f8, 2026-12-21 |
+| rx_lane (level) | 857 | 1.0 pJ/bit | 4,182.7 uW at tt (0.2614 pJ/bit) before the repairs | pad to bytes; its figures are the electrical characteristics above | device count by benches/spice.py after the repairs; power by benches/power.py at tt, commit 18bca82 |
+
 ## Power per block at tt
 
 The lane's energy at tt is the row `energy` above, from the lane's one supply with the bench's clock sources left
