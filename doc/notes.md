@@ -860,46 +860,43 @@ Runs are the chain bench (tb, PRBS7, slicer delay 35 ps, start state 00) unless 
 
 ## Offset bench (bench offset)
 
-Failures met building `benches/offset.py`, all on 2026-12-20. Runs are scratch runs in /tmp/dabrel/offset unless
-named otherwise, on the leaves in the tree at the time given. "Old leaves" are the slicer and trim DAC of 10:23 UTC
-(trim current into the slicer's integrating nodes in both clock phases), "new leaves" those of 11:25 UTC (a trim pair
-in the slicer, a static voltage trim DAC, F3). For design review R7 (bench cost, 16:35 to 18:50 UTC, scratch runs in
-/tmp/dabrel/offset/r2 and r3), "snapshot leaves" are the leaves of 16:40 UTC, frozen for the comparison, and "live
-leaves" the tree of 17:34 UTC (eight-bit threshold DAC, the trim DAC and slicer then being reworked). CPU seconds are
-the bench's own `cpu_s` on a machine shared with other runs, where the same deck's CPU time moved by up to 30 %
-between hours.
+Failures met building `benches/offset.py`, all on 2026-12-20, in scratch runs in /tmp/dabrel/offset unless named.
+"Old leaves" are the slicer and trim DAC of 10:23 UTC (trim current into the integrating nodes in both clock phases),
+"new leaves" those of 11:25 UTC (a trim pair in the slicer, a static voltage trim DAC, F3). For design review R7
+(bench cost, 16:35 to 18:50 UTC, /tmp/dabrel/offset/r2 and r3) "snapshot leaves" are the leaves of 16:40 UTC, frozen,
+and "live leaves" the tree of 17:34 UTC (eight-bit threshold DAC, trim DAC and slicer in rework). CPU seconds are the
+bench's `cpu_s` on a shared machine, where one deck's CPU time moved up to 30 % between hours.
 
-- **The bench stopped at ss on a slicer still regenerating.** On the slicer with the mended decision memory (18:34
-  UTC), bench offset at ss exited non-zero with 5 decisions read with q at 0.51 to 0.60 V and qb under 0.04 V (by
-  hand, ss, 18:58 UTC). With the holding pmos at 2 or 3 fins it still met 2 and 3 such reads (one at q 0.354 V, qb
-  0.264 V), so the count follows the search, not the size. The search steps the slicer's input to within a fraction
-  of a millivolt of its threshold, with no noise in a transient, and at ss (regeneration tau 5 ps) such a decision is
-  not complete at the bench's read, early in precharge. The lane takes q only at the next clock edge (the retiming
-  latch holds at ck rising, the odd slicers' first deserialiser stage samples on ck4 after it). A slicer not at CMOS
-  levels at the first read is now read again 25 ps later, 10 ps before the next rising edge. One still not at CMOS
-  levels then fails the bench as before, and the count is printed (`late_reads`). Bench offset by hand at ss on
-  commit b2b8709 with this change (19:15-19:25 UTC) gave late_reads = 4, no undecided slicer, trimmed 2.707 mV,
-  untrimmed 102.38 mV, trim range +248.3 / -248.7 mV, LSB 1.67 to 2.26 mV, 595 CPU-s.
+- **The bench stopped at ss on a slicer still regenerating.** On the slicer with the mended memory (18:34 UTC) bench
+  offset at ss read 5 decisions with q at 0.51 to 0.60 V and qb under 0.04 V and exited non-zero (by hand, 18:58
+  UTC). With the holding pmos at 2 or 3 fins it still met 2 and 3 (one at q 0.354 V, qb 0.264 V), so the count
+  follows the search, not the size. The search brings the input within a fraction of a millivolt of the threshold
+  with no noise, and at ss (tau 5 ps) such a decision is unfinished at the read, early in precharge, while the lane
+  takes q only at the next clock edge (retiming latch at ck rising, the odd slicers' first stage on ck4 after it). A
+  slicer not at CMOS levels is now read again 25 ps later, 10 ps before the next rising edge, one still not at CMOS
+  levels fails the bench, and `late_reads` is printed. By hand at ss on commit b2b8709 (19:15-19:25 UTC) late_reads =
+  4, no undecided slicer, trimmed 2.707 mV, untrimmed 102.38 mV, trim range +248.3 / -248.7 mV, LSB 1.67 to 2.26 mV,
+  595 CPU-s.
 - **R7: the bench cost 983 / 1063 / 1417 CPU-s at tt / ss / ff in CI, three to five times its five CPU-minutes.**
-  Device evaluation dominates, 10 us per BSIM-CMG device and Newton iteration at about 44 time points and 3.5 to 4
-  iterations a 125 ps clock cycle. The truncation error sets the time points, not the 4 ps cap (one sample
-  free-running at tt took 706 points in 16 cycles at a 4 ps cap, 659 at an 8 ps cap with chgtol 1e-16). That is
-  multiplied by 100 samples of 123 devices and about 28 cycles. Two DC runs each started from nothing, the .op of 256
-  trim DACs (44 CPU-s at tt, gmin stepping) and the chain's 16 separate .op runs (67 CPU-s). At ff the 4 ps step
-  stopped the first run, and every later run went at 2.25 ps. We changed the bench in six ways.
+  Device evaluation dominates, 10 us per BSIM-CMG device and Newton iteration, about 44 time points and 3.5 to 4
+  iterations a 125 ps cycle, with the points set by truncation error, not the 4 ps cap (one sample free-running at
+  tt, 706 points in 16 cycles at 4 ps, 659 at 8 ps with chgtol 1e-16). That runs over 100 samples of 123 devices and
+  about 28 cycles. Two DC runs started from nothing, the .op of 256 trim DACs (44 CPU-s at tt, gmin stepping) and the
+  chain's 16 .op runs (67 CPU-s). At ff the 4 ps step stopped the first run, and every later run went at 2.25 ps.
+  Six changes:
   1. The CTLE chain's offset is DC and comes from its .op, as R7 planned. In the trim-curve and mismatch transients
-     each sample's slicers hang on its own gain buffer and bias leaf, the buffer's inputs held at the second CTLE
-     stage's .op outputs (97 devices a sample, not 123). 10 samples at tt gave the same 40 trims, with 3 thresholds
-     moved by one 0.5 mV bisection step.
-  2. A step ends at its first counted 0, since the step's decision is then 0 whatever follows
-     (tests/test_offset_search.py checks the rule against the two-decision one for every sequence).
-  3. One sample a deck. A deck lasts as long as its slowest slicer, 22 to 24 cycles on average against 26 to 28 for
-     ten samples.
-  4. The DC runs are sweeps. The trim DAC's 256 words go in Gray order with ramped bits (0.7 to 2 CPU-s), and the
-     chain's 16 codes take 16 CPU-s, the same Voc as 16 .op runs within 0.003 uV (100 samples at tt).
+     each sample's slicers hang on its own gain buffer and bias leaf, the buffer's inputs held at the second stage's
+     .op outputs (97 devices a sample, not 123). 10 samples at tt gave the same 40 trims, 3 thresholds one 0.5 mV
+     bisection step apart.
+  2. A step ends at its first counted 0, whose decision is then 0 whatever follows (tests/test_offset_search.py
+     checks it against the two-decision rule for every sequence).
+  3. One sample a deck, since a deck lasts as long as its slowest slicer (22 to 24 cycles on average against 26 to 28
+     for ten samples).
+  4. The DC runs are sweeps, the trim DAC's 256 words in Gray order with ramped bits (0.7 to 2 CPU-s) and the chain's
+     16 codes (16 CPU-s, the same Voc as 16 .op runs within 0.003 uV, 100 samples at tt).
   5. The trim curve's anchors are bracketed outward from the DAC's own output at the word (10 decisions, 0.03 mV
-     bracket at tt) instead of 12 bisection steps on +-512 mV.
-  6. Each clock's first rising edge takes 40 ps and its cycle's decisions are not read (next note).
+     bracket at tt), not by 12 bisection steps on +-512 mV.
+  6. Each clock's first rising edge takes 40 ps, and that cycle's decisions are not read (next note).
 
   | snapshot leaves, tt, the same seeds, 100 samples | old bench (17:01 UTC) | new bench (18:06 UTC) |
   |---|---|---|
@@ -911,102 +908,90 @@ between hours.
   | trim_zero_words, mV | 1.250 | 1.401 |
   | leakage at the slicer inputs, mVpp | 0.2549 | 0.4413 |
 
-  Of 400 trims 393 were the same and 7 one code apart (the old found 0x80 where the new found 0x81 on two, and so on).
-  On the same word the trimmed thresholds' bracket middles agree within 0.56 mV (327 of 393 equal). 3 of 4 leakage
-  trims were equal in both. The leakage figure moves from run to run by that much (0.40, 0.25, 0.39 and 0.44 mVpp in
-  four runs of the same deck), since it is the difference of two runs whose slicers sit on their thresholds. Not met:
-  the mismatch run's floor is about 100 samples x 22 cycles x 0.19 CPU-s a sample and cycle at tt, over 400 CPU-s,
-  before the trim curve and the leakage run. The five CPU-minutes assumed one decision a step and no threshold
-  measurement after the search. Final runs by hand on the tree of 18:34 UTC (slicer of 18:34, trim DAC of 17:34,
-  threshold DAC of 18:12), /tmp/dabrel/offset/final, still about twice the five CPU-minutes:
+  Of 400 trims 393 matched and 7 were a code apart (0x80 old against 0x81 new on two, and so on). On the same word the
+  bracket middles agree within 0.56 mV (327 of 393 equal). 3 of 4 leakage trims matched, and the leakage moves that
+  much between runs (0.40, 0.25, 0.39 and 0.44 mVpp in four runs of one deck), being the difference of two runs whose
+  slicers sit on their thresholds. Not met: the mismatch run's floor is about 100 samples x 22 cycles x 0.19 CPU-s at
+  tt, over 400 CPU-s before the trim curve and leakage, since the five CPU-minutes assumed one decision a step and no
+  threshold measurement after the search. Final runs by hand on the tree of 18:34 UTC (slicer of 18:34, trim DAC of
+  17:34, threshold DAC of 18:12, /tmp/dabrel/offset/final), still about twice the five CPU-minutes:
 
   | corner | cpu_s (trim curve, mismatch, leakage) | note |
   |---|---|---|
   | tt (18:48 UTC) | 663.3 (76, 443, 141) | the idle leakage run stopped at 8.26 ns at 4 ps and was made again at 3 ps |
   | ff (18:36) | 640.0 (83, 500 at 3 ps, 51) | - |
-  | ss (18:58) | 513.0 (64, 396, 49) | exits non-zero, since 5 decisions of the mismatch run (and one of the trim curve's) left q at 0.51 to 0.60 V with qb under 0.04 V at the read, short of 90 % of 0.665 V (the slicer's slow q at ss, its header's "q or qb short of 10 / 90 %"). The run on the slicer of 18:31 had 2. The first note above mends it |
+  | ss (18:58) | 513.0 (64, 396, 49) | exits non-zero, 5 decisions of the mismatch run (and one of the trim curve's) leaving q at 0.51 to 0.60 V with qb under 0.04 V, short of 90 % of 0.665 V (the slicer's slow q at ss, its header's "q or qb short of 10 / 90 %"), 2 on the slicer of 18:31. The first note above mends it |
 
-- **The first clock edge from the operating point stops the transient at ff.** With a 4 or 3 ps cap the stepped runs
-  at ff ended in "timestep too small" 8 to 10 ps into the first ck edge (node iref0 or sp0), and at tt the same
-  happened at a 6 and an 8 ps cap (first ck and ckb edges). With the edge delayed to 562 ps it failed there, and with
-  40 ps edges it ran, so it is the first evaluation from the .op state, not the time. A pwl in series with each
-  clock's pulse makes only the first rising edge 40 ps, and the first cycle's decisions are not read (one sample
-  free-running at ff ran 16 cycles at 4 ps). Not fully fixed: at ff the trim-curve deck still stopped at 216 ps and a
-  mismatch deck at 396 ps on later edges at 4 ps (live leaves, 17:45 UTC), so those run at 3 ps, and the retry's step
-  is now kept per kind of deck. method=gear (maxord 2) did not help at ff, nor gear, rshunt, reltol or trtol at 8 ps
-  at tt.
-- **The transient resolves a trim to about one code.** 10 samples at tt (snapshot leaves), against the 4 ps cap: 2 ps
-  moved 11 of 40 trims by one code, 3 ps 5 of 40 and 4.5 ps 19 of 40 (all up by one signed code), and bracket middles
-  by up to 2.2 mV. The worst residual stayed 2.0 to 2.5 mV. A slicer without noise that sits within its decision
-  memory of its threshold follows the integration error. "The same trims" between two versions of the bench
-  therefore means within a code on a few slicers, and the figure (worst residual against 8 mV) does not move.
+- **The first clock edge from the operating point stops the transient at ff.** At a 4 or 3 ps cap the stepped runs at
+  ff ended in "timestep too small" 8 to 10 ps into the first ck edge (node iref0 or sp0), and at tt at a 6 and an 8 ps
+  cap (first ck and ckb edges). Delayed to 562 ps it failed there, and with 40 ps edges it ran, so the cause is the
+  first evaluation from the .op state. A pwl in series with each clock's pulse makes only the first rising edge
+  40 ps, and that cycle is not read (one sample free-running at ff, 16 cycles at 4 ps). Not fully fixed: at ff the
+  trim-curve deck still stopped at 216 ps and a mismatch deck at 396 ps on later edges at 4 ps (live leaves, 17:45
+  UTC), so those run at 3 ps and the retry's step is kept per kind of deck. method=gear (maxord 2) did not help at ff,
+  nor gear, rshunt, reltol or trtol at 8 ps at tt.
+- **The transient resolves a trim to about one code.** Against the 4 ps cap (10 samples at tt, snapshot leaves), 2 ps
+  moved 11 of 40 trims by a code, 3 ps 5 of 40 and 4.5 ps 19 of 40 (all up by one signed code), and bracket middles up
+  to 2.2 mV. The worst residual stayed 2.0 to 2.5 mV. A noise-free slicer within its decision memory of its threshold
+  follows the integration error, so "the same trims" between bench versions means within a code on a few slicers,
+  and the figure (worst residual against 8 mV) does not move.
 - **The threshold DAC's .op ended on vmid = -44617 V at ff** (eight-bit thresh_dac of 16:50 UTC, default solver, gmin
-  stepping reported "completed"), and the trim DAC sweep then failed. KLU (or a nodeset) gives 0.5561 V, and the same
-  as the default solver at tt and ss within 0.03 uV. The bench uses KLU for that .op and stops when vmid, vthp or vthn
-  is not between the rails.
-- **The trim DAC's words in one binary .dc sweep stopped, and were 0.24 mV loose.** The first sweep (words in binary
-  order, several bits thrown at once) stopped in gmin stepping at word 234 on the snapshot leaves once vmid moved by
-  27 nV. On the live leaves it differed from the .op of 256 DACs by up to 0.24 mV at words 240, 160, 80, since at the
-  default reltol (1e-3) the DC solution is only that exact. Gray order with each changing bit ramped over the quarter
-  steps between words, and reltol 1e-5 in that deck, make the sweep and the 256-DAC .op agree within 5 uV (live
-  leaves, tt) and 0.45 uV (snapshot leaves).
-- **One decision a search step is not the logic's decision (R7's plan).** The plan took one slicer decision a search
-  step, a transient having no noise. On the old leaves, sample 0's slicer D0 at tt ended its search at word 21 with
-  -2.5 mV left, while the same slicer held at each word has its threshold at -2.81 (word 20), -2.19 (21), -0.69 (22)
-  and +2.56 mV (24). The decision taken at word 22 right after word 20 said 0 where the settled slicer says 1. Held at
-  one word near its threshold, the slicer's decisions alternate from cycle to cycle (18 of about 80 steps tied). On
-  the new leaves (ideal trim sources, below), three samples, one decision a step changed 4 of 12 search results by a
-  code and a fixed word's threshold by up to 2.3 mV. A noise-free slicer near its threshold has a period-2 cycle (its
-  decision memory), so a single decision depends on the one before. With the old leaves the trim DAC's nodes also
-  needed about two cycles to settle after a code change and carried the last decision into the next (F3). The logic
-  waits `settle` words after each change and takes the majority over `words` words, a tie deciding 0. In the bench a
-  step's decision is 1 only if its two counted decisions are both 1 (`--count 2`, a tie deciding 0 as in the logic),
-  after `--settle` discarded ones. On the new leaves settle 0, 1 and 3 gave the same 12 search words and trimmed
-  thresholds, and one fixed-word threshold moved by 0.375 mV between settle 0 and 1 (exp2, 11:48 UTC). The old leaves
-  needed settle 1 as well (settle 1 and 3 agreed within 0.125 mV, exp_settle, 11:05 UTC). The bench runs settle 0,
-  count 2, two clock cycles a step.
-- **The trim DAC settles in up to a nanosecond, not in a clock cycle.** On the new leaves at tt, one DAC through word
-  changes 0 -> 14 -> 15 -> 64 -> 63 had trp - trn within 0.1 mV after 230 to 410 ps, and 125 ps after the change it
-  was still 0.9 to 19.9 mV off (dac_settle.py). The bench's six-change sequence gives 979 ps worst (full-scale sign
-  change). The logic waits 4 words (8 ns) after each trim change, so the lane is not affected, but a bench taking a
-  step every cycle or two on the real DAC decides on an unsettled trim. The DAC is static, so its settled outputs at
-  every word come from its .op, and the mismatch run drives each slicer's trim gates with ideal sources at those
-  voltages. Run 2 measures its anchors with the real DAC (held at its word from the operating point) and with the
-  ideal sources and prints the difference, and the settling time is printed (trim_settle_ps).
-- **Larger time steps and metastable starts stop the transient.** A maximum step of 5 ps or more (and 4 ps before
-  this fix) ended in "timestep too small" at a slicer clock edge (node named ir0, xa or ns). From the operating point
-  a slicer whose clock is high sits balanced in evaluation, and every NAND latch balanced at q = qb, and both resolve
-  in the first picoseconds. Both clocks now start low (ckb's first rising edge half a period after ck's), `.ic` puts
-  every NAND latch at q = 1, and the maximum step is 4 ps. On two samples at tt (old leaves) 2, 3 and 4 ps gave the
-  same trim words and thresholds within one 0.25 mV bisection step.
-- **At ff the 4 ps step stops the transient too.** Run 2 at ff (12:29 UTC) ended at the first ck edge with "timestep
-  too small" (node iref0). A stepped run that the solver stops is made again from its start at three quarters of the
-  step (4, 3, then 2.25 ps), the retry is printed, and the bench's later runs start from the step that ran. At ff
-  (12:47 UTC) 4 and 3 ps both stopped and 2.25 ps ran the trim curve (183 CPU-s against 119 at tt).
-- **ngspice's `stop when time > t` fires at every later time point** (shared library, `resume` advanced one step at a
-  time). We issue `delete all` and a new `stop when` before every `resume`.
-- **The first leakage figure was the slicers' own kickback.** The first leakage run printed 2.29 mVpp at the slicer
-  inputs while the transmitter sent, and the quiet run showed 2.14 mVpp with nothing sent, the four slicers' kickback
-  into the buffer's outputs. With the transmitter idle and sending on the same deck, the searches still ended a code
-  apart on three of four slicers (old leaves), since near its threshold a slicer follows any disturbance of a
-  fraction of a millivolt. The leakage is now the difference of the two runs while both still hold trim 0 (data at
-  the pads, search not begun), at the CTLE input (rx_term's outputs) and at the slicer inputs, and the trims found are
-  printed side by side.
-- **The old leaves at tt fail R11 (the F3 record).** Run 2 on the old leaves (100-sample bench, 11:18 UTC, stopped
-  after run 2 when the new leaves landed) gave thresholds of -255.5 mV at sign 1, magnitude 120, and +239.4 mV at
-  sign 0. Steps grow to 8.9 mV a code at the top magnitudes (26 steps above 3 mV, from magnitude 97 up), and the
-  anchors at magnitudes 112 and 127 could not be bracketed within +-512 mV. The slicer stops deciding there, as F3
-  found at ss.
-- **Cost, and a deck too large for the solver.** Device evaluation is nearly all of the stepped transient's time,
-  9.6 us per device and Newton iteration, about 4 iterations and 50 time points a clock cycle at a 4 ps maximum step.
-  With ideal trim sources one sample (front end and four slicers, 123 devices) costs about 0.24 CPU-s a clock cycle
-  at tt when it runs alone. All 100 samples in one deck did not finish the mismatch run in 21 CPU-minutes (tt, 12:05
-  to 12:26 UTC, stopped), against about 13 expected from one sample, so the cost grows faster than the device count.
-  The mismatch run steps its samples in decks of ten (`--chunk`), and 100 samples then took 736 CPU-s at tt (bench
-  offset by hand, tt, 12:30 UTC, the whole bench 951 CPU-s with trim curve 119 s and leakage 53 s). That was still
-  three times the five CPU-minutes a corner that the plan gave the bench (its estimate took one decision a step, and
-  the search alone is nine steps of two clock cycles for 400 slicers).
-
+  stepping "completed"), and the trim DAC sweep failed. KLU (or a nodeset) gives 0.5561 V, and the default solver's
+  values at tt and ss within 0.03 uV. The bench uses KLU there and stops when vmid, vthp or vthn is outside the rails.
+- **One binary .dc sweep of the trim words stopped, and was 0.24 mV loose.** With several bits thrown at once it
+  stopped in gmin stepping at word 234 (snapshot leaves) once vmid moved by 27 nV, and on the live leaves it differed
+  from the .op of 256 DACs by up to 0.24 mV at words 240, 160, 80, the default reltol (1e-3) being that loose. Gray
+  order with each changing bit ramped over quarter steps, and reltol 1e-5 in that deck, agree with the 256-DAC .op
+  within 5 uV (live leaves, tt) and 0.45 uV (snapshot leaves).
+- **One decision a search step is not the logic's decision (R7's plan).** On the old leaves sample 0's slicer D0 at tt
+  ended its search at word 21 with -2.5 mV left, while held at each word its threshold is -2.81 (word 20), -2.19
+  (21), -0.69 (22) and +2.56 mV (24), so the decision at word 22 right after word 20 said 0 where the settled slicer
+  says 1. Held near its threshold its decisions alternate cycle to cycle (18 of about 80 steps tied). On the new
+  leaves (ideal trim sources), three samples, one decision a step changed 4 of 12 search results by a code and a fixed
+  word's threshold up to 2.3 mV. A noise-free slicer near its threshold has a period-2 cycle (its decision memory),
+  and on the old leaves the trim DAC's nodes also took about two cycles to settle and carried the last decision into
+  the next (F3). The logic waits `settle` words and takes the majority over `words` words, a tie deciding 0. The
+  bench counts a step as 1 only if its two counted decisions are 1 (`--count 2`), after `--settle` discarded ones. On
+  the new leaves settle 0, 1 and 3 gave the same 12 words and trimmed thresholds, one fixed-word threshold moving
+  0.375 mV between settle 0 and 1 (exp2, 11:48 UTC). The old leaves needed settle 1 (settle 1 and 3 within 0.125 mV,
+  exp_settle, 11:05 UTC). The bench runs settle 0, count 2, two cycles a step.
+- **The trim DAC settles in up to a nanosecond, not a clock cycle.** New leaves at tt, one DAC through 0 -> 14 -> 15
+  -> 64 -> 63 had trp - trn within 0.1 mV after 230 to 410 ps, and still 0.9 to 19.9 mV off 125 ps after the change
+  (dac_settle.py). The bench's six-change sequence gives 979 ps worst (full-scale sign change). The logic waits 4
+  words (8 ns), so the lane is unaffected, but a bench stepping every cycle or two decides on an unsettled trim. The
+  DAC is static, so the mismatch run drives the trim gates with ideal sources at the DAC's .op outputs per word. Run 2
+  measures its anchors on the real DAC (held at its word from the operating point) and on the ideal sources and prints
+  the difference, and trim_settle_ps.
+- **Larger steps and metastable starts stop the transient.** A step cap of 5 ps or more (4 ps before this fix) ended
+  in "timestep too small" at a slicer clock edge (node ir0, xa or ns). From the operating point a slicer with its
+  clock high sits balanced in evaluation, and every NAND latch at q = qb, and both resolve in the first picoseconds.
+  Both clocks now start low (ckb's first rising edge half a period after ck's), `.ic` sets every NAND latch at q = 1,
+  and the cap is 4 ps. On two samples at tt (old leaves) 2, 3 and 4 ps gave the same words and thresholds within one
+  0.25 mV bisection step.
+- **At ff the 4 ps step stops the transient too** (run 2, 12:29 UTC, first ck edge, node iref0). A stepped run the
+  solver stops is made again from its start at three quarters of the step (4, 3, then 2.25 ps), the retry is printed,
+  and later runs start from the step that ran. At ff (12:47 UTC) 4 and 3 ps stopped and 2.25 ps ran the trim curve
+  (183 CPU-s against 119 at tt).
+- **ngspice's `stop when time > t` fires at every later time point** (shared library, `resume` then advances one step
+  at a time). We issue `delete all` and a new `stop when` before every `resume`.
+- **The first leakage figure was the slicers' own kickback.** The run read 2.29 mVpp at the slicer inputs with the
+  transmitter sending and 2.14 mVpp with nothing sent, the four slicers' kickback into the buffer's outputs. Idle and
+  sending on one deck, the searches still ended a code apart on three of four slicers (old leaves), as a slicer near
+  its threshold follows any sub-millivolt disturbance. The leakage is now the difference of the two runs while both
+  hold trim 0 (data at the pads, search not begun), at the CTLE input (rx_term's outputs) and the slicer inputs, with
+  the trims found printed side by side.
+- **The old leaves at tt fail R11 (the F3 record).** Run 2 on them (100-sample bench, 11:18 UTC, stopped after run 2
+  when the new leaves landed) gave thresholds of -255.5 mV at sign 1, magnitude 120, and +239.4 mV at sign 0. Steps
+  reach 8.9 mV a code at the top (26 steps above 3 mV, from magnitude 97 up), and the anchors at magnitudes 112 and
+  127 could not be bracketed within +-512 mV, the slicer no longer deciding there, as F3 found at ss.
+- **Cost, and a deck too large for the solver.** Device evaluation is nearly all of it, 9.6 us per device and Newton
+  iteration, about 4 iterations and 50 points a cycle at a 4 ps cap. With ideal trim sources one sample (front end and
+  four slicers, 123 devices) costs about 0.24 CPU-s a cycle at tt alone. All 100 samples in one deck did not finish
+  the mismatch run in 21 CPU-minutes (tt, 12:05 to 12:26 UTC, stopped) against about 13 expected, the cost growing
+  faster than the device count. Decks of ten samples (`--chunk`) took 736 CPU-s for 100 at tt (by hand, 12:30 UTC,
+  the whole bench 951 CPU-s with trim curve 119 s and leakage 53 s), still three times the five CPU-minutes a corner
+  that the plan gave (its estimate took one decision a step, and the search alone is nine steps of two cycles for
+  400 slicers).
 ## Lane bench (benches/lane.py)
 
 ### 2026-12-20
