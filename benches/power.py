@@ -12,8 +12,8 @@ is a net of its own behind a 0 V source (the bias leaf's with the 20 uA referenc
 And no loop runs: the interpolator holds one code, and the transmitter runs at the bench clocks' frequency.
 
 The controls default to the state that the C training code reached on the model at tt, the one that bench model
-hands to the lane (model_boost, model_dlev, model_trims of model/bench.py's model_figures on the block runs of tree
-18bca82 at tt, 2026-12-21; tools/plot_model.py prints the same as bathtub_tt_*): TRAINED_TT below. A trim of 128 is
+hands to the lane (model_boost, model_dlev, model_trims of bench model at tt in the clean-clone CI run of commit 3740516,
+2026-12-21; tools/plot_model.py prints the same as bathtub_tt_*): TRAINED_TT below. A trim of 128 is
 sign 1, magnitude 0. The interpolator code, unless given, is the one whose ck edge lands on the best phase of the
 symbol response at that boost code (bench lane's own choice: peak_distortion and code_for_phase, from an .ac run and
 a walk over the even codes at the corner).
@@ -45,7 +45,7 @@ import lane  # noqa: E402  (benches/lane.py: solver, step cap, channel delay, re
 from model import blockruns  # noqa: E402
 
 # the model's trained state at tt (see above): boost, dlev, trims D0 D1 E0 E1
-TRAINED_TT = {"boost": 4, "dlev": 82, "trims": (128, 128, 128, 128)}
+TRAINED_TT = {"boost": 10, "dlev": 85, "trims": (128, 128, 128, 128)}
 PREAMBLE_UI = lane.PREAMBLE_UI
 MEASURED_UI = 256
 

@@ -33,7 +33,6 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -82,14 +81,10 @@ def run_state(folder, boost, code, state, release):
     return state, result, cpu
 
 
-# A listed miss (signoff/pending, fault/R3): in the CI run of commit 429bbdb the test chose code 58 from the
-# no-channel pulse at boost 0, whose peak-distortion phase fell on the data's transitions at the slicer inputs (that
-# pulse is a doublet: pre-cursor -11.3 mV against a 15.1 mV main cursor, opening 0.8 mV; scratch run, tt, 2026-12-20),
-# and every state read 10 to 12 d errors in 40 bits while every e byte still equalled its d byte and the four
-# states gave four boundaries (3, 6, 1, 4). The test stays in and reports; mending its phase choice is open.
-@pytest.mark.xfail(reason="the test's sampling phase from the no-channel boost-0 pulse can fall on the data's "
-                          "transitions (CI run of commit 429bbdb): listed miss, signoff/pending fault/R3",
-                   strict=False)
+# The phase comes from the no-channel pulse at boost 0. Before the CTLE's code 0 was made flat that pulse was a
+# doublet (opening 0.8 mV at tt), its best phase fell on the data's transitions and every state read 10 to 12 d
+# errors in 40 bits (CI run of commit 429bbdb, a listed miss then); with code 0 flat the test chose code 52 and
+# passed (CI run of commit 3740516).
 def test_divider_start_states(tmp_path):
     cpu0 = spice.cpu_seconds()
     setup = spice.Setup.from_environment("tt", folder=tmp_path)

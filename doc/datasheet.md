@@ -197,8 +197,7 @@ Every figure in this table is from the clean-clone release run of commit 2b4699e
 
 Each block of `blocks/` with its transistors, its budget (the architecture's block table, at tt), its power and its
 key figures. The block interfaces (section "Blocks") give every figure with its run; the power inside the running
-lane is in "Power per block at tt" below, from a run before the circuit repairs (the CTLE's and the interpolator's
-bias points did not move with them; the keepers added to div2 and deser_1to2 switch only their own small nodes).
+lane is in "Power per block at tt" below.
 
 | Block | Transistors | Budget at tt | Power | Key figures, tt / ss / ff unless stated | Run |
 |---|---|---|---|---|---|
@@ -209,36 +208,39 @@ bias points did not move with them; the keepers added to div2 and deser_1to2 swi
 | trim_dac (four) | 19 each | 0.05 mW each | 36.3 / 33.8 / 40.1 uW at code 0 | range on the trim pair +-263.2 / +-231.7 / +-275.6 mV; largest step 2.18 / 1.87 / 2.39 mV; monotonic; through the slicer against stiff ideal sources at most 3.6 / 1.9 / 3.1 mV apart | benches/trim_dac_char.sp and bench offset, commit 753bf15, 2026-12-21 |
 | thresh_dac | 49 | 0.05 mW | 26.8 / 23.9 / 29.3 uW at code 48 | dlev through the error slicer at code 255 494.6 mV at tt; mean step 1.94 mV at tt; vmid 0.498 V at tt; monotonic | bench thresh at tt, commit 3bd419e, 2026-12-21 |
 | pi | 127 | 3.5 mW | 0.528 / 0.460 / 0.603 mW | steps 1.675 to 2.381 / 1.668 to 2.938 / 1.132 to 2.767 ps, monotonic, 64 codes; 3.071 ps at ss with doubled wires; every pair at least 0.151 / 0.127 / 0.174 V of Vds and every tail 0.148 / 0.134 / 0.169 V | bench pi, commit c20ea8d, 2026-12-21 |
-| div2 (two) | 34 each | 0.3 mW each | 16.2 uW (ck4) and 11.8 uW (clk2g) in the lane before the keepers | static (a clocked keeper on each state node); ck to ck4 at the first stage 26.6 / 35.0 / 21.7 ps (42.6 ps at ss with doubled wires) | chain runs, commits 478c778 and 97a39f8, 2026-12-21 |
+| div2 (two) | 34 each | 0.3 mW each | 20.3 uW (ck4) and 14.4 uW (clk2g) in the lane | static (a clocked keeper on each state node); ck to ck4 at the first stage 26.6 / 35.0 / 21.7 ps (42.6 ps at ss with doubled wires) | chain runs, commits 478c778 and 97a39f8, 2026-12-21 |
 | deser_1to2 (twelve) | 32 each | 0.1 mW each | in the trees below | both outputs driven at all times (clocked keepers on the output latches); with clk2g stopped low 20.4 ns at ss, doubled wires, every output within 0.11 mV of its rail | chain run in tests/test_deser_chain.py, commit 120a36e, 2026-12-21 |
-| retime_latch (two) | 4 each | none in the table | 1.0 and 0.8 uW in the lane | retimed even stream changes 8.5 to 10.8 / 10.2 to 13.7 / 7.2 to 9.1 ps after ckb rising | chain runs, 2026-12-21 |
+| retime_latch (two) | 4 each | none in the table | 1.0 and 0.7 uW in the lane | retimed even stream changes 8.5 to 10.8 / 10.2 to 13.7 / 7.2 to 9.1 ps after ckb rising | chain runs, 2026-12-21 |
 | bias | 1 | 0.05 mW | 14 uW (20 uA at 0.70 V) | vbn 0.3985 / 0.4264 / 0.3741 V; from rest to within 1 % in 12.9 / 17.6 / 9.7 ns under the lane's mirror load | benches/bias_char.sp, commit 753bf15, 2026-12-21 |
-| deser_1to8 (level, two) | 192 each | twelve deser_1to2 | 12.9 uW (d) and 10.6 uW (e) in the lane before the keepers | 0 byte errors and no marginal bit at every corner and wire scale; first-stage margins setup / hold 46.3 / 55.3, 41.3 / 51.5, 49.3 / 56.9 ps (33.7 / 51.3 ps at ss with doubled wires) | chain runs, commits 478c778 and 97a39f8, 2026-12-21 |
-| rx_lane (level) | 857 | 1.0 pJ/bit | 4,182.7 uW at tt (0.2614 pJ/bit) before the repairs | pad to bytes; its figures are the electrical characteristics above | device count by benches/spice.py after the repairs; power by benches/power.py at tt, commit 18bca82 |
+| deser_1to8 (level, two) | 192 each | twelve deser_1to2 | 15.1 uW (d) and 11.0 uW (e) in the lane | 0 byte errors and no marginal bit at every corner and wire scale; first-stage margins setup / hold 46.3 / 55.3, 41.3 / 51.5, 49.3 / 56.9 ps (33.7 / 51.3 ps at ss with doubled wires) | chain runs, commits 478c778 and 97a39f8, 2026-12-21 |
+| rx_lane (level) | 857 | 1.0 pJ/bit | 4,191.3 uW at tt (0.2620 pJ/bit) | pad to bytes; its figures are the electrical characteristics above | device count by benches/spice.py after the repairs; power by benches/power.py at tt on commit 3740516 |
 
 ## Power per block at tt
 
 The lane's energy at tt is the row `energy` above, from the lane's one supply with the bench's clock sources left
 out; at 16 Gb/s each 0.1 pJ/bit is 1.6 mW. The split by block is from `benches/power.py --corner tt` (2026-12-21
-02:15 UTC, tree of commit 18bca82, whose blocks are this datasheet's): the whole lane on the project's channel with
-PRBS7 at 16 Gb/s, the interpolator held at code 26 and the transmitter at 0 ppm (no loop), the model's trained
-codes at tt (boost 4, dlev 82, trims 0), each leaf instance on its own supply source, averaged over 256 UI after
-the channel's delay and a 112 UI preamble, with 0 errors at the 1:8 output. Its total, 0.2614 pJ/bit, agrees with
-the row `energy` (0.261 pJ/bit in the CI run of commit 429bbdb).
+10:09 UTC, tree of commit 3740516 with the bench's default codes set to the CI run's trained state): the whole lane
+on the project's channel with PRBS7 at 16 Gb/s, the interpolator held at code 52 and the transmitter at 0 ppm (no
+loop), the model's trained codes at tt in the clean-clone CI run of commit 3740516 (boost 10, dlev 85, trims 0),
+each leaf instance on its own supply source, averaged over 256 UI after the channel's delay and a 112 UI preamble,
+with 0 errors at the 1:8 output.
 
 | Block | Instances | Power at tt, uW | Share |
 |---|---|---|---|
-| ctle_stage | 2 | 2,359.9 (1,169.8 and 1,190.1) | 56.4 % |
-| gain_buf | 1 | 991.7 | 23.7 % |
-| pi (bench clock sources not counted) | 1 | 492.3 | 11.8 % |
+| ctle_stage | 2 | 2,361.6 (1,170.8 and 1,190.8) | 56.3 % |
+| gain_buf | 1 | 991.5 | 23.7 % |
+| pi (bench clock sources not counted) | 1 | 490.0 | 11.7 % |
 | trim_dac | 4 | 145.3 (36.3 each) | 3.5 % |
 | rx_term | 1 | 50.5 | 1.2 % |
-| slicer | 4 | 48.9 (D0 11.5, D1 11.7, E0 12.9, E1 12.8) | 1.2 % |
-| div2 | 2 | 28.0 (ck4 16.2, clk2g 11.8) | 0.7 % |
+| slicer | 4 | 49.2 (D0 11.5, D1 11.7, E0 12.9, E1 13.2) | 1.2 % |
+| div2 | 2 | 34.6 (ck4 20.3, clk2g 14.4) | 0.8 % |
 | thresh_dac | 1 | 26.9 | 0.6 % |
-| deser_1to8 with retime_latch | 2 + 2 | 25.2 (d tree 12.9, e tree 10.6, latches 1.0 and 0.8) | 0.6 % |
+| deser_1to8 with retime_latch | 2 + 2 | 27.7 (d tree 15.1, e tree 11.0, latches 1.0 and 0.7) | 0.7 % |
 | bias, with its 20 uA reference | 1 | 14.0 | 0.3 % |
-| total from the lane's supply | | 4,182.7 | 0.2614 pJ/bit |
+| total from the lane's supply | | 4,191.3 | 0.2620 pJ/bit |
+
+The keepers of the circuit repairs (design review T5) raised div2 from 28.0 to 34.6 uW and the trees with their
+latches from 25.2 to 27.7 uW against the same bench on commit 18bca82; the other blocks' power did not move.
 
 ## Latency
 
@@ -332,11 +334,11 @@ Every figure in this table is from the clean-clone release run of commit 2b4699e
 | [channel_loss.png](plots/channel_loss.png) | the channel's differential insertion loss, 0 to 20 GHz, against its RLGC fit target | `channel/plot.py` (ngspice .ac of `channel/channel.sp`), committed with first light, commit 7d8922e; the channel has not changed since |
 | [eye_tt.png](plots/eye_tt.png), [eye_ss.png](plots/eye_ss.png), [eye_ff.png](plots/eye_ff.png) | the eye at the slicer inputs over 1016 bits, closed loop, and the interpolator code that the CDR drove | bench lane at tt, ss and ff in the CI run of commit 429bbdb (README) |
 | [eye_ss_2x.png](plots/eye_ss_2x.png) | the same at ss with doubled wire loads | bench lane at ss, wire_scale 2, `signoff sim` on commit 70bb665 (`doc/wire_loads.md`) |
-| [bathtub_ss.png](plots/bathtub_ss.png) | the model's bathtub at ss, tt and ff: estimated BER against the sampling phase, with the phases the trained loop holds; noise 1.0 mV rms and random jitter 0.01 UI rms assumed. ss opens 0.780 UI at 1e-12 and keeps 0.241 UI of margin from the held phases (tt 0.793 and 0.280, ff 0.790 and 0.246) | `tools/plot_model.py`, 2026-12-21 02:20 UTC, tree of commit 18bca82 (blocks and model unchanged since) |
+| [bathtub_ss.png](plots/bathtub_ss.png) | the model's bathtub at ss, tt and ff: estimated BER against the sampling phase, with the phases the trained loop holds; noise 1.0 mV rms and random jitter 0.01 UI rms assumed. ss opens 0.759 UI at 1e-12 and keeps 0.158 UI of margin from the held phases (tt 0.786 and 0.217, ff 0.788 and 0.238) | `tools/plot_model.py`, 2026-12-21 10:31 UTC, tree of commit 3740516 (only benches/power.py's defaults changed locally) |
 | [training_tt.png](plots/training_tt.png) | one bring-up under the C code on the model at tt, +200 ppm: codes, trims, the steps and the lock | `model/plot_training.py`, committed with 4535da6 (2026-12-20) |
 | [training_rtl_tt.png](plots/training_rtl_tt.png) | one bring-up under the C code on the RTL (bench rtl's case bringup_tt, lane model at tt, +200 ppm), locked at word 1,345 | `make plots-rtl` (bench rtl with a trace, `tools/plot_training.py`), 2026-12-21, commit 9ca84f2 |
-| [jtol_curve.png](plots/jtol_curve.png) | the model's tolerated sinusoidal jitter at an estimated 1e-12 against its frequency, 0.2 to 100 MHz, at tt, ss and ff, with the specification's 0.3 UIpp at 4 MHz: 1.47 / 1.50 / 1.42 UIpp at 4 MHz, 0.52 UIpp or more at every frequency | `tools/plot_model.py`, the same run |
-| [pi_steps.png](plots/pi_steps.png) | the interpolator's step at each of the 64 codes and the wrap, at tt, ss and ff, against the 4 ps limit: largest 2.592 / 2.810 / 2.673 ps, smallest 1.710 / 1.654 / 1.205 ps | `tools/plot_pi_steps.py` from `signoff sim` of bench pi at tt, ss and ff, 2026-12-21 02:07 UTC, tree of commit 18bca82 |
+| [jtol_curve.png](plots/jtol_curve.png) | the model's tolerated sinusoidal jitter at an estimated 1e-12 against its frequency, 0.2 to 100 MHz, at tt, ss and ff, with the specification's 0.3 UIpp at 4 MHz: 1.52 / 1.42 / 1.38 UIpp at 4 MHz at tt / ss / ff; the least is 0.234 UIpp at 40 MHz at ss (0.406 at tt, 0.500 at ff at 20 MHz), at frequencies where the specification sets no figure | `tools/plot_model.py`, the same run |
+| [pi_steps.png](plots/pi_steps.png) | the interpolator's step at each of the 64 codes and the wrap, at tt, ss and ff, against the 4 ps limit: largest 2.381 / 2.938 / 2.767 ps, smallest 1.675 / 1.668 / 1.132 ps | `tools/plot_pi_steps.py` from `signoff sim` of bench pi at tt, ss and ff, 2026-12-21 08:08 UTC, commit c20ea8d (the interpolator's headroom repair) |
 
 ## Known limitations
 

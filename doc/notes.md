@@ -1418,3 +1418,10 @@ code), attempt 2 the note "A code change moved the next ck edge the wrong way" (
   patch, not in the design. It did not pass through CI in this session, it costs about 3 CPU-minutes a model stage,
   and it moves tt from met to missed. The issue "The lock point" carries the rest (the phase detector's curves, the
   model's margin over seeds).
+
+- **After the circuit repairs, 2026-12-21.** The row is met at every corner in the clean-clone CI run of commit
+  3740516: 3.12 / 15.44 / 13.03 % at tt / ss / ff. The repairs (the CTLE's new codes, the interpolator's headroom, the
+  keepers) were made for findings T3, T5 and T6, not for this row, and the aperture patch is not applied. Both
+  margins fell: at ss the lane keeps 0.187 UI (0.245 before) and samples 0.175 UI early of the eye's centre, with the
+  model trained at boost 10 (4 before). So the row is met while the lock point still sits off centre, which the
+  issue "The lock point" (T4, C1 to C3) carries.

@@ -11,8 +11,8 @@ names its date and corner. Runs "by hand" were made outside CI on the tree named
 |---|---|---|---|
 | R1 calibration switch cannot silence a transmitting neighbour | `blocks/rx_term.sp`: series transmission gates; `cal` opens them and ties the CTLE inputs to vcm; offset_cal reports "input not quiet" (cause 2) | bench offset's leakage run: PRBS7 through the channel with cal high, 0.009 mVpp at the CTLE input and 0.40 mVpp at the slicer inputs (tt, by hand); bench model: 32 C bring-ups a corner with the transmitter sending through step 1, worst trim residual 1.88 / 2.08 / 1.54 mV at tt / ss / ff (`model_trim_residual_mv`, by hand); cocotb bring-ups on the model (bench rtl) | shown |
 | R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs; the capacitor banks and the mid-band shelf switch, and none carries DC | bench offset: the chain's DC offset at each of the 16 codes (it moves by 0.0000 mV); bench ctle's `dc_spread_db`, a real measure since its repair, 0 dB at tt, ss and ff (signoff sim on commit 1e3b583, 2026-12-21), trimmed residual the worst over codes, samples and slicers (2.00 / 2.25 / 1.75 mV at tt / ss / ff, 100 samples; CI run of commit 4c63f9b) | shown |
-| R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0, each with both div2 held in one of the chain's four states by bench-only switches on m, s and sb until the interpolator's clocks run (released mid-way through a low half of ck): every e byte equal to its d byte, no d error, four different byte boundaries (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | by hand (2026-12-20, ~17:20 UTC): met, boundaries 3, 7, 1, 5, 0 differing, 0 errors; CI run of commit 429bbdb: boundaries 3, 6, 1, 4 and 0 e bytes differing, but 10 to 12 d errors in 40 bits a state (the test's phase choice fell on the data's transitions): listed miss (`fault/R3`) |
-| R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (CI run of commit 429bbdb: 0 errors in 1016 bits at tt, ss and ff; height 0.12 / 1.99 / 0.47 %, margin 13.63 / 22.38 / 14.90 % at tt / ss / ff). The model now applies each code 44 UI into the next word, the lane's loop delay (the model's loop had run two words faster), and the interpolator no longer jumps at a code change (doc/notes.md) | height met; margin met at tt and ff, 22.38 % at ss (`dabrel:spec:agree_margin`) |
+| R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0, each with both div2 held in one of the chain's four states by bench-only switches on m, s and sb until the interpolator's clocks run (released mid-way through a low half of ck): every e byte equal to its d byte, no d error, four different byte boundaries (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | CI run of commit 3740516 (after code 0 was made flat): code 52, boundaries 4, 0, 2, 6, no e byte differing and 0 d errors in every state; the test's xfail mark is removed, it is a gate again (the CI runs of commit 429bbdb to 5fdc85c had a listed miss: the phase from the boost-0 doublet fell on the data's transitions) |
+| R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (CI run of commit 429bbdb: 0 errors in 1016 bits at tt, ss and ff; height 0.12 / 1.99 / 0.47 %, margin 13.63 / 22.38 / 14.90 % at tt / ss / ff). The model now applies each code 44 UI into the next word, the lane's loop delay (the model's loop had run two words faster), and the interpolator no longer jumps at a code change (doc/notes.md) | met at every corner in the clean-clone CI run of commit 3740516: height 2.95 / 3.16 / 3.11 %, margin 3.12 / 15.44 / 13.03 % at tt / ss / ff; the lock point still sits early of the eye's centre (T4, pending) |
 | R5 16 monotonic boost codes; code 8 the middle; an end to the search | in each stage a capacitor bank of 12 / 25 / 52 / 85 fF on boost[3:0], an upper-half bank closed by each bit with b3, and the mid-band shelf on b3 (since the issue "Circuit repairs"); boost_search saturates and reports cause 5 | bench ctle (8 GHz and 300 MHz gain at all 16 codes, smallest step 0.734 / 0.610 / 0.416 dB at tt / ss / ff, signoff sim on commit 1e3b583) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
 | R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm, trained, then 0.3 UIpp at 4 MHz (CI run of commit 429bbdb): code 13.4 / 13.8 / 14.9 pp after lock, smallest margin 0.349 / 0.316 / 0.329 UI at tt / ss / ff; trained under that jitter, 5 / 3 / 5 of 5 bring-ups lock (step 2's integral span, doc/notes.md); row `jtol` | shown |
 | R7 the benches must fit in CI | leaner lane (699 transistors against 1,814 at first light: trim DAC 19 devices, threshold DAC 49, interpolator 127), breakpoint-free bench sources, the bias started at its operating point, 2 ps at every corner, block runs shortened (interpolator walk on capacitor loads, thresholds), offset bench from `.op` plus stepped transients of one sample a deck; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`); CI run of commit 633c5ff: lane 1.07 / 1.04 / 1.08 CPU-s a UI all in at tt / ss / ff, 0.93 at ss with doubled wires (1.21 / 1.18 / 1.28 in that of commit 429bbdb; 1.71 / 1.69 / 2.69 before the lane was made leaner), offset 574 to 670 CPU-s a corner, model 196 to 225, pi 79 to 91 a run; the whole run 176.5 CPU-minutes of user time | lane still over 1 CPU-s a UI, offset over its 300 (`fault/R7`) |
