@@ -332,7 +332,7 @@ Every figure in this table is from the clean-clone release run of commit 2b4699e
 | Plot | What it shows | Run |
 |---|---|---|
 | [channel_loss.png](plots/channel_loss.png) | the channel's differential insertion loss, 0 to 20 GHz, against its RLGC fit target | `channel/plot.py` (ngspice .ac of `channel/channel.sp`), committed with first light, commit 7d8922e; the channel has not changed since |
-| [eye_tt.png](plots/eye_tt.png), [eye_ss.png](plots/eye_ss.png), [eye_ff.png](plots/eye_ff.png) | the eye at the slicer inputs over 1016 bits, closed loop, and the interpolator code that the CDR drove | bench lane at tt, ss and ff in the CI run of commit 429bbdb (README) |
+| [eye_tt.png](plots/eye_tt.png), [eye_ss.png](plots/eye_ss.png), [eye_ff.png](plots/eye_ff.png) | the eye at the slicer inputs over 1016 bits, closed loop, and the interpolator code that the CDR drove | bench lane at tt, ss and ff in the clean-clone CI run of commit 3740516 (the lane has not changed since) |
 | [eye_ss_2x.png](plots/eye_ss_2x.png) | the same at ss with doubled wire loads | bench lane at ss, wire_scale 2, `signoff sim` on commit 70bb665 (`doc/wire_loads.md`) |
 | [bathtub_ss.png](plots/bathtub_ss.png) | the model's bathtub at ss, tt and ff: estimated BER against the sampling phase, with the phases the trained loop holds; noise 1.0 mV rms and random jitter 0.01 UI rms assumed. ss opens 0.759 UI at 1e-12 and keeps 0.158 UI of margin from the held phases (tt 0.786 and 0.217, ff 0.788 and 0.238) | `tools/plot_model.py`, 2026-12-21 10:31 UTC, tree of commit 3740516 (only benches/power.py's defaults changed locally) |
 | [training_tt.png](plots/training_tt.png) | one bring-up under the C code on the model at tt, +200 ppm: codes, trims, the steps and the lock | `model/plot_training.py`, committed with 4535da6 (2026-12-20) |
