@@ -7,14 +7,11 @@ SystemVerilog (`rtl/`), its bit-by-bit model Python with numba (`model/`), its t
 a shared library that Python drives through ctypes). It is a pre-layout design: on ASAP7 nothing analog is drawn, and
 the layout step is doubled wire loads.
 
-Where it stands: the lane trains itself and carries PRBS7 at tt, ss and ff; every block, row, part and fault of the
-specification is built. The logic (twelve modules, register block on the host's clock), the model, the C training
-code and the closed-loop lane bench are built: the transmitter runs at +200 ppm from the bench clocks, the CDR is
-closed through the RTL's phase detector, loop filter and interpolator decoder co-simulated in ngspice (d_cosim with
-Icarus), starting from the state that the C code trained on the model at that corner. The logic goes through the
-kit's stock OpenROAD flow (`flow/`, bench flow) and closes timing, routed, at the slow and fast Liberty corners. The
-datasheet is `doc/datasheet.md`. What is not met, and why, is in `signoff/pending`, which CI prints: agree_margin at
-ss, design review R7's CPU budget, and the findings of the review of the trained lane that the next issues repair.
+Where it stands: the lane trains itself and carries PRBS7 at tt, ss and ff, closed loop at +200 ppm through the
+RTL's phase detector, loop filter and interpolator decoder co-simulated in ngspice. Every block, row, part and fault
+of the specification is built. The logic closes timing, routed, in the kit's stock OpenROAD flow. The datasheet is
+`doc/datasheet.md`. What is not met or not built yet is in `signoff/pending`, which CI prints. Today that is design
+review R7's CPU budget and the findings of the review of the trained lane that the next issues repair.
 
 ## Block diagram
 
@@ -25,7 +22,7 @@ ss, design review R7's CPU budget, and the findings of the review of the trained
    |
  padp/padn - rx_term - ctle_stage - ctle_stage - gain_buf -+- slicer D0 (ck) - retime_latch -+
   50 ohm to vcm,  |  series       boost[3:0] to both stages +- slicer D1 (ckb) -----------------+- deser_1to8 - d[7:0] -+
-  150 fF,         |  isolation    (fixed Rs, switched Cs)   +- slicer E0 (ck) - retime_latch -+                       |
+  150 fF,         |  isolation    (fixed Rs, C bank, shelf) +- slicer E0 (ck) - retime_latch -+                       |
   cal ------------+                                         +- slicer E1 (ckb) -----------------+- deser_1to8 - e[7:0] -+
                       thresh_dac (vmid from a replica of the buffer's common mode; dlev 2:1 at the error slicers)   |
                       trim_dac x4 (a voltage on each slicer's trim pair)                            ^               |
@@ -39,74 +36,64 @@ ss, design review R7's CPU budget, and the findings of the review of the trained
 
 Leaves (`blocks/`, behavioural views with the same ports in `behav/`, ports and contracts in `doc/interfaces.md`):
 rx_term, ctle_stage, gain_buf, slicer, trim_dac, thresh_dac, pi, div2, deser_1to2, retime_latch, bias; levels
-deser_1to8 and rx_lane (699 transistors). Registers and training: `doc/registers.md` (dlev is 8 bits wide:
+deser_1to8 and rx_lane (857 transistors). Registers and training: `doc/registers.md` (dlev is 8 bits wide:
 a deviation from the architecture's port list, recorded in `doc/interfaces.md`).
 
 ## Results
 
-Each figure names the run that made it. "CI" is the clean-clone run of `.ci/run` on commit 429bbdb (2026-12-20):
-`signoff run signoff/dabrel.toml`, every bench at every corner its rows name. The clean-clone runs of commits 633c5ff
-and 18bca82 and the release run of commit 2b4699e (`signoff run signoff/dabrel.toml --release`, 2026-12-21, with the
-restructured logic) printed the same figures for every row they share, to the last digit. "By hand" is the bench
-run alone on this session's tree. Limits are the specification's; a row not met is in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 3740516 (2026-12-21, `.ci/run`: pytest, then `signoff run
+signoff/dabrel.toml`, every bench at every corner its rows name), unless the run column names another. Limits are
+the specification's. A row not met is in `signoff/pending`.
 
-| Row (specification) | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| channel_loss: channel loss at 8 GHz | >= 15 dB | 15.30 dB | CI, bench channel, every corner | met |
-| prbs, prbs_bits: PRBS7 errors at the 1:8 output, closed loop at +200 ppm (T) | 0; >= 1016 bits | 0 errors in 1016 bits at tt, ss and ff | CI, bench lane | met |
-| first_light, first_light_bits (tt) | 0; >= 1016 | 0 in 1016 | CI, bench lane, tt | met |
-| eye_height, eye_width: slicer inputs, ss (T) | >= 70 mVppd, >= 0.40 UI | 332.7 mVppd x 0.884 UI (tt 330.9 x 0.900, ff 290.2 x 0.908) | CI, bench lane | met |
-| ctle_peaking: 8 GHz over DC, top code, ss | >= 12 dB | 20.15 dB (tt 21.54, ff 19.99) | CI, bench ctle | met |
-| ctle_monotonic: smallest step over 16 codes | >= 0.1 dB | 0.321 dB (worst, ss) | CI, bench ctle, every corner | met |
-| offset_trimmed, offset_samples (T) | <= 8 mV; >= 100 | 4.67 mV worst (ff; tt 4.11, ss 2.71); 100 samples a corner | CI, bench offset | met |
-| offset_untrimmed (printed) | - | 104.85 mV worst (ff) | CI, bench offset | printed |
-| pi_step, pi_monotonic, pi_codes (T) | <= 4 ps; >= 0; 64 | 2.81 ps worst (ss); 1.21 ps smallest (ff); 64 | CI, bench pi, every corner | met |
-| latency: pad to registered word (T + RTL) | <= 10 ns | 2.72 ns worst at tt and ss (0.96 ns pad to capture at tt + 3.5 clk2g cycles); ff 2.69 ns at a 1 ps cap | CI, bench latency (ff: the CI run of commit 3421a09) | met |
-| energy at tt (T) | <= 1.0 pJ/bit | 0.261 pJ/bit | CI, bench lane, tt | met |
-| lock_time, lock_runs (M, C code) | <= 5 us; >= 32 | 3.30 us worst (ss; tt 2.79, ff 2.72), 32 of 32 runs locked at each corner | CI, bench model | met |
-| agree_height: model against transistors | <= 20 % | 0.12 % tt, 1.99 % ss, 0.47 % ff | CI, bench lane | met |
-| agree_margin: model against transistors | <= 20 % | 13.63 % tt, 22.38 % ss, 14.90 % ff (ss 15.46 % in a run by hand on the tree of 19:05 UTC) | CI, bench lane | **not met at ss** (pending) |
-| rtl_failures | 0 | 0 of 14 cases | CI, bench rtl | met |
-| capture_setup, capture_hold, flow_violations | >= 0 ps; >= 0 ps; 0 | +17.57 ps (slow corner); +2.81 ps (fast corner); 0 | bench flow in the clean-clone CI run of commit 5fdc85c, 2026-12-21 (the same by hand on 9ca84f2's RTL; 11,007 cells, 1,281.7 um2, 87 CPU-minutes) | met |
-| jtol (stretch, M) | >= 0.3 UIpp | 1.42 UIpp worst (ff; tt 1.47, ss 1.50), RJ 0.01 UI rms and noise 1 mV rms assumed | CI, bench model | met |
-| eye_height_2x, eye_width_2x (stretch) | >= 60 mVppd, >= 0.40 UI | 334.2 mVppd x 0.884 UI at ss, 0 errors in 1016 bits | CI, bench lane, ss, wire_scale 2 | met |
-| pi_step_2x, latency_2x (stretch) | <= 4 ps; <= 10 ns | 3.05 ps (ss); 2.74 ns (ss) | CI, benches pi and latency, wire_scale 2 | met |
+| Row (specification) | Limit | Figure | Status |
+|---|---|---|---|
+| channel_loss, channel loss at 8 GHz | >= 15 dB | 15.30 dB | met |
+| prbs, prbs_bits, PRBS7 errors at the 1:8 output, closed loop at +200 ppm | 0, >= 1016 bits | 0 in 1016 at tt, ss and ff | met |
+| first_light, first_light_bits (tt) | 0, >= 1016 | 0 in 1016 | met |
+| eye_height, eye_width at the slicer inputs, ss | >= 70 mVppd, >= 0.40 UI | 346.7 mVppd x 0.868 UI | met |
+| ctle_peaking, 8 GHz over DC at the top code, ss | >= 12 dB | 18.12 dB (tt 18.76, ff 16.69), code 0 -0.36 dB | met |
+| ctle_monotonic, smallest step over 16 codes | >= 0.1 dB | 0.416 dB (ff) | met |
+| offset_trimmed, offset_samples | <= 8 mV, >= 100 | 2.58 mV worst (ff), 100 samples a corner | met |
+| offset_untrimmed (printed) | none | 104.72 mV worst (ff) | printed |
+| pi_step, pi_monotonic, pi_codes | <= 4 ps, > 0, 64 | 2.938 ps (ss), 1.132 ps smallest (ff), 64 | met |
+| latency, pad to registered word | <= 10 ns | 2.733 ns worst (ss) | met |
+| energy at tt | <= 1.0 pJ/bit | 0.261 pJ/bit | met |
+| lock_time, lock_runs (model, C code) | <= 5 us, >= 32 | 2.792 us worst (ff), 32 of 32 at each corner | met |
+| agree_height, model against transistors | <= 20 % | 3.16 % worst (ss) | met |
+| agree_margin, model against transistors | <= 20 % | 3.12 / 15.44 / 13.03 % at tt / ss / ff | met |
+| rtl_failures | 0 | 0 of 14 cases | met |
+| capture_setup, capture_hold, flow_violations | >= 0 ps, >= 0 ps, 0 | +17.57 ps (slow), +2.81 ps (fast), 0 | met |
+| jtol (stretch, model) | >= 0.3 UIpp at 4 MHz | 1.375 UIpp worst (ff), RJ 0.01 UI rms and noise 1 mV rms assumed | met |
+| eye_height_2x, eye_width_2x (stretch), ss with doubled wires | >= 60 mVppd, >= 0.40 UI | 347.0 mVppd x 0.864 UI | met |
+| pi_step_2x, latency_2x (stretch) | <= 4 ps, <= 10 ns | 3.071 ps (ss), 2.750 ns (ss) | met |
 
-The same CI run stopped on two things, mended since: the latency bench at ff ("timestep too small" at the bias node
-iref at 6.2 ns: its run now starts the bias at its operating point, as the lane's does), and the R3 test's phase
-choice (a listed miss, `signoff/pending`). Cost in that run: 699 transistors in the lane; 1.21 / 1.18 / 1.28 CPU-s
-a UI all in at tt / ss / ff with the machine shared by the whole run (1.06 to 1.13 by hand), against 1.71 / 1.69 /
-2.69 in the CI run of commit 4c63f9b; design review R7's 1 CPU-s a UI is not yet met (`signoff/pending`). The
-whole run's CPU in the CI run of commit 633c5ff (the latest): 153.3 CPU-minutes over the sign-off benches
-(`tools/cpu_report.py`; lane 1.07 / 1.04 / 1.08 CPU-s a UI at tt / ss / ff, 0.93 at ss with doubled wires; offset
-574 to 670 CPU-s a corner), plus the pytest suite's transistor runs (the R3 test 697 CPU-s, the chain run 147).
-That whole `.ci/run` (commit 633c5ff, clean clone, this 8-core machine) ended SIGNOFF OPEN with exit 0, the three
-planted faults caught, in 37 minutes of wall time and 176.5 CPU-minutes of user time (bash's `time`); the run on
-commit 3421a09 had taken 43 minutes and 197.7 CPU-minutes (170.4 over the sign-off benches) on a busier machine.
-The logic's flow adds about 83 CPU-minutes (bench flow by hand, 54 of them in detailed routing) and its planted
-fault about 2, since the flow's constraint check stops a fault's run after the floorplan. The release run of commit
-2b4699e took 77 minutes and 204 CPU-minutes of user time on a machine shared with a CI run; it ended SIGNOFF FAIL
-with agree_margin open and the flow's rows without a value (bench flow's 45-minute time-out, now 100), as the
-datasheet lists.
+That run ended SIGNOFF FAIL for one reason: agree_margin was met, so its pending row no longer held (signoff fails a
+pending row under which nothing fails), and the row was removed. The four planted faults were caught, pytest passed
+25 tests and the R3 test passed where it had been a listed miss. It took 51 minutes and 304 CPU-minutes of user time
+on this 8-core machine. The lane ran 1.43 / 1.40 / 1.49 CPU-s a UI at tt / ss / ff with 857 transistors, and bench
+flow 81 CPU-minutes, so design review R7's budget is not met (`signoff/pending`).
 
-Design-review runs: `doc/review.md` names the test or run for each finding R1 to R11, the second review's cases 1
-to 4 (`doc/design_review.rst`) and the first-light review's F1 to F7, and where each stands. Design failures met,
-with cause and fix: `doc/notes.md`. The crossed corners (ss cold, ff hot at the low supply, passives against the
-transistors): `doc/crossed_corners.md`. Plots: `doc/plots/` (channel loss; eyes at tt, ss and ff with the code
-trajectory, written by bench lane in the CI run of commit 429bbdb; the training trace under the C code on the model
-and on the RTL; the model's bathtub and jitter-tolerance curve; the interpolator's steps), each named with its run in
-the datasheet. Four planted faults (`tests/faults/`, each a `[[fault]]` in `signoff/dabrel.toml`): two in circuits
-(a boost switch that never closes, caught by ctle_monotonic; the isolation gates on the wrong phase of cal, caught
-by the model's lock_runs), one in the logic (the checker without the rule for flat words, caught by rtl_failures)
-and one in the layout (the word clock declared a domain of its own in the flow's constraints, caught by
-flow_violations).
+The lane still samples early of the eye's centre (sampling offset -0.175 UI and margin 0.187 UI at ss in that run).
+The issue "The lock point" carries it (design review of the trained lane, T4).
+
+Design-review runs are in `doc/review.md`, design failures with cause and fix in `doc/notes.md`, the crossed corners
+in `doc/crossed_corners.md`, and each block's figures in `doc/interfaces.md` (section "Blocks"). The plots in
+`doc/plots/` name their runs in the datasheet. Four planted faults (`tests/faults/`, each a `[[fault]]` in
+`signoff/dabrel.toml`) stand.
+
+| Fault | Where | Caught by |
+|---|---|---|
+| a boost switch that never closes | circuit (ctle_stage) | ctle_monotonic |
+| the isolation gates on the wrong phase of cal | circuit (rx_term) | lock_runs, through the model's block runs |
+| the checker without the rule for flat words | logic (prbs_check) | rtl_failures |
+| the word clock declared a domain of its own | layout (the flow's constraints) | flow_violations |
 
 ## Doubled wire loads
 
 On ASAP7 nothing analog is drawn: the layout step is every net's wire load doubled (`wire_scale = 2`); a test
 (`tests/test_wire_loads.py`, in CI) holds that every net in `blocks/` carries the scaled load. All figures below
-are from one set of runs on commit 70bb665 (`signoff sim` of benches lane, pi and latency at tt, ss and ff and
-wire_scale 1 and 2; the deserialiser's chain run; 2026-12-20), written out with the per-block attribution in
+are from one set of runs on commit 70bb665, before the circuit repairs (`signoff sim` of benches lane, pi and latency
+at tt, ss and ff and wire_scale 1 and 2; the deserialiser's chain run; 2026-12-20), written out with the per-block attribution in
 `doc/wire_loads.md` by `make wire-loads`. x1 / x2: wire_scale 1 / 2.
 
 | Figure | tt x1 / x2 | ss x1 / x2 | ff x1 / x2 |

@@ -3,8 +3,8 @@
 Dabrel is one receive lane for an accelerator chip's links to its neighbours over a short cable. It takes 16 Gb/s
 NRZ from the pads to a registered 32-bit word, with half-rate clocking and a baud-rate Mueller-Muller CDR, on the
 ASAP7 predictive FinFET kit at 0.7 V ±5 % and 0 to 100 °C. It is a pre-layout design: on ASAP7 nothing analog is
-drawn, so the layout step is every net's wire load doubled. The lane is 699 transistors (bench lane's device count in
-the CI run of commit 429bbdb); the logic is synthesisable SystemVerilog; C code trains the lane over the register
+drawn, so the layout step is every net's wire load doubled. The lane is 857 transistors (bench lane's device count in
+the clean-clone CI run of commit 3740516); the logic is synthesisable SystemVerilog; C code trains the lane over the register
 port.
 
 Each figure names the run that made it. The parts marked as generated are written by `tools/datasheet.py` from one
