@@ -41,9 +41,10 @@ a deviation from the architecture's port list, recorded in `doc/interfaces.md`).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 3740516 (2026-12-21, `.ci/run`: pytest, then `signoff run
-signoff/dabrel.toml`, every bench at every corner its rows name), unless the run column names another. Limits are
-the specification's. A row not met is in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit b82f1ea (2026-12-21, `.ci/run` with an empty HOME:
+pytest, then `signoff run signoff/dabrel.toml`, every bench at every corner its rows name). The run of commit 3740516
+before it printed the same figure for every row, to the last digit. Limits are the specification's. A row not met is
+in `signoff/pending`.
 
 | Row (specification) | Limit | Figure | Status |
 |---|---|---|---|
@@ -67,11 +68,13 @@ the specification's. A row not met is in `signoff/pending`.
 | eye_height_2x, eye_width_2x (stretch), ss with doubled wires | >= 60 mVppd, >= 0.40 UI | 347.0 mVppd x 0.864 UI | met |
 | pi_step_2x, latency_2x (stretch) | <= 4 ps, <= 10 ns | 3.071 ps (ss), 2.750 ns (ss) | met |
 
-That run ended SIGNOFF FAIL for one reason: agree_margin was met, so its pending row no longer held (signoff fails a
-pending row under which nothing fails), and the row was removed. The four planted faults were caught, pytest passed
-25 tests and the R3 test passed where it had been a listed miss. It took 51 minutes and 304 CPU-minutes of user time
-on this 8-core machine. The lane ran 1.43 / 1.40 / 1.49 CPU-s a UI at tt / ss / ff with 857 transistors, and bench
-flow 81 CPU-minutes, so design review R7's budget is not met (`signoff/pending`).
+That run ended **SIGNOFF PASS**: 24 of 24 rows and 4 of 4 planted faults, with pytest's 26 tests passed, in 49
+minutes and 286 CPU-minutes of user time on this 8-core machine. The run of commit 3740516 had ended SIGNOFF FAIL
+for one reason: agree_margin was met there for the first time, so its pending row no longer held and was removed.
+The lane ran 1.32 / 1.26 / 1.36 CPU-s a UI at tt / ss / ff with 857 transistors, and bench flow 73 CPU-minutes, so
+design review R7's budget is not met (`signoff/pending`). The rows of `signoff/pending` with no colon in their key
+(the open findings of the reviews, R7 among them) are not signoff's checks, so the verdict does not see them: they
+are the lane's open items.
 
 The lane still samples early of the eye's centre (sampling offset -0.175 UI and margin 0.187 UI at ss in that run).
 The issue "The lock point" carries it (design review of the trained lane, T4).
