@@ -48,7 +48,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model.blockruns import CLOCK_START, clock_sources  # noqa: E402  (the lane's quadrature clocks)
-from spice import MODELS, locked_corners  # noqa: E402
+from spice import MODELS, locked_corners, transistors  # noqa: E402
 
 N_START = 12           # start-up periods (code 0's delay moves less than 0.04 ps a period by its last)
 HOLD = 5               # periods per code, all alike; the last one is measured
@@ -146,25 +146,6 @@ echo "pi_done = 1"
 """
 
 
-def devices(text, top="pi"):
-    """Transistors (instance lines starting with N) in subcircuit `top`, its X instances expanded."""
-    subckts, name = {}, None
-    for line in text.splitlines():
-        words = re.split(r"\$ |;", line)[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            subckts[name] = []
-        elif head == ".ends":
-            name = None
-        elif name is not None and head[0] in "nx":
-            subckts[name].append(None if head[0] == "n" else [w for w in words[1:] if "=" not in w][-1].lower())
-    count = lambda cell: sum(1 if k is None else count(k) for k in subckts.get(cell, []))
-    return count(top)
-
-
 def crossings(t, v, level, rising):
     s = v - level
     i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
@@ -247,7 +228,7 @@ def main():
     print(f"skew_ps_max = {max(abs(x) for x in skew) * 1e12:.3f}")
     print(f"power_mw = {pw * 1e3:.3f}")
     netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "blocks" / "pi.sp"
-    print(f"devices = {devices(netlist.read_text())}")
+    print(f"devices = {transistors(netlist.read_text(), 'pi')}")
     for k, v in ops.items():
         print(f"{k} = {v:.4f}")
     print(f"pair_vds_min_v = {min(pair_vds):.4f}")

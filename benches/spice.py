@@ -121,11 +121,11 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def device_counts(netlist, top):
-    """Transistors under each block instantiated in subcircuit `top`, summed by the block's subcircuit name.
+def _instances(netlist):
+    """{subcircuit: [(instance, cell or None for a transistor)]} of every subcircuit defined in `netlist`.
 
-    A transistor is an instance line starting with N (the kit's BSIM-CMG devices); X lines are expanded through
-    the subcircuits defined in `netlist`."""
+    A transistor is an instance line starting with N (the kit's BSIM-CMG devices); an X line names its cell last,
+    before any parameters. Continuation lines are joined and inline comments (after " $") dropped."""
     lines, subckts, name = [], {}, None
     for raw in netlist.splitlines():
         if raw.startswith("+") and lines:
@@ -133,7 +133,7 @@ def device_counts(netlist, top):
         else:
             lines.append(raw)
     for line in lines:
-        words = line.split(" $")[0].split()  # an inline comment follows " $"
+        words = line.split(" $")[0].split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
@@ -145,16 +145,26 @@ def device_counts(netlist, top):
         elif name is not None and head[0] in "nx":
             cells = [w for w in words[1:] if "=" not in w]
             subckts[name].append((head, cells[-1].lower() if head[0] == "x" else None))
+    return subckts
 
-    def count(cell, seen=()):
-        if cell not in subckts or cell in seen:
-            return 0
-        return sum(1 if kind is None else count(kind, seen + (cell,)) for _, kind in subckts[cell])
 
+def transistors(netlist, cell, subckts=None, seen=()):
+    """Transistors in subcircuit `cell`, its X instances expanded through the subcircuits of `netlist`."""
+    subckts = _instances(netlist) if subckts is None else subckts
+    cell = cell.lower()
+    if cell not in subckts or cell in seen:
+        return 0
+    return sum(1 if kind is None else transistors(netlist, kind, subckts, seen + (cell,))
+               for _, kind in subckts[cell])
+
+
+def device_counts(netlist, top):
+    """Transistors under each block instantiated in subcircuit `top`, summed by the block's subcircuit name."""
+    subckts = _instances(netlist)
     out = {}
     for _, kind in subckts.get(top.lower(), []):
         if kind is not None:
-            out[kind] = out.get(kind, 0) + count(kind)
+            out[kind] = out.get(kind, 0) + transistors(netlist, kind, subckts)
     return out
 
 
