@@ -994,6 +994,14 @@ bench's `cpu_s` on a shared machine, where one deck's CPU time moved up to 30 % 
   400 slicers).
 ## Lane bench (benches/lane.py)
 
+### Circuit repairs, 2026-12-21
+
+| what failed | cause | fix | run |
+|---|---|---|---|
+| the lane printed 85 transistors for the interpolator (127) | the device count took an X line's last word as its cell, and the interpolator's instance lines now carry inline comments | one counter in benches/spice.py drops the comment after " $"; bench pi counts through it too (it had its own copy, mended separately) | bench lane in the clean-clone CI run of commit 3740516 printed 857, and bench pi 127 at tt on commit 414e9e9 |
+| a lane run failed in a run folder with capitals | ngspice lowercases the d_cosim model line, so the vvp's absolute path no longer existed | the vvp is named relative to the run folder, ngspice's working directory | bench lane at ss in /tmp/Lead/lane_ss, 2026-12-21 09:25 UTC: 0 errors in 1016 bits |
+| power per block showed the e tree at 0.01 uW | benches/power.py's default codes were the model's state before the CTLE's new codes (boost 4, dlev 82); at boost 4 the main cursor no longer reached dlev, so every e was 0 | the defaults follow bench model at tt in the CI run of commit 3740516 (boost 10, dlev 85) | benches/power.py at tt, 2026-12-21 10:09 UTC: e tree 11.0 uW |
+
 ### 2026-12-20
 
 - **The lane's sources set most of its time points (R7, second solver study).** The decks were the lane decks of the
