@@ -8,6 +8,10 @@ The one source of addresses, fields, reset values and timing constants for the P
 # fractional bits; the phase accumulator has the same fractional bits.
 CDR_INT_FRAC = 10
 
+# The loop integral's bound (review T2): CDR_INT saturates at +-CDR_INT_LIM and a write beyond it is refused
+# (ACC_ERR 3). Provisional until sized from the measured need (about 350 LSB at 200 ppm, 250 more under jitter).
+CDR_INT_LIM = 768
+
 # Clocks
 WORD_NS = 2.0            # word clock: clk2g / 4 = 500 MHz
 HCLK_MIN_MHZ = 100.0     # lowest host clock the register port is specified for
@@ -67,6 +71,8 @@ CTRL_MASK = 0x1F
 
 # STATUS fields
 ST_BUSY, ST_DONE, ST_FAIL, ST_LOCKED = 0x001, 0x002, 0x004, 0x400
+ST_BOOST_END = 0x800     # step 3's search reached code 0 or 15 with h1's sign unchanged (a state, not a failure)
+ST_LOST = 0x1000         # loss of lock: an errored word at the checker after step 4 ended locked
 ST_CAUSE_SHIFT, ST_CAUSE_MASK = 3, 0xF
 ST_STEP_SHIFT, ST_STEP_MASK = 7, 0x7
 
@@ -76,12 +82,12 @@ CAUSE_STEP1_TIMEOUT = 1
 CAUSE_NOT_QUIET = 2          # no trim code changes a slicer's decision (design review R1)
 CAUSE_STEP2_TIMEOUT = 3      # loop or dlev not settled
 CAUSE_FEW_SAMPLES = 4        # step 2 time-out with too few valid error samples (second review, case 2)
-CAUSE_BOOST_LIMIT = 5        # boost at limit (design review R5)
+CAUSE_BOOST_LIMIT = 5        # not produced: an end of the boost range is STATUS.boost_end (review T3)
 CAUSE_STEP3_TIMEOUT = 6
 CAUSE_STEP4_TIMEOUT = 7      # no run of 256 error-free words
 CAUSE_ABORTED = 8
 CAUSE_NAMES = {0: "none", 1: "step 1 time-out", 2: "input not quiet", 3: "step 2 time-out (not settled)",
-               4: "step 2 time-out (too few valid error samples)", 5: "boost at limit", 6: "step 3 time-out",
+               4: "step 2 time-out (too few valid error samples)", 5: "(not used)", 6: "step 3 time-out",
                7: "step 4 time-out", 8: "aborted"}
 
 # Access errors (ACC_ERR)

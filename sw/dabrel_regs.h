@@ -66,6 +66,8 @@
 #define DABREL_ST_DONE           0x0002
 #define DABREL_ST_FAIL           0x0004
 #define DABREL_ST_LOCKED         0x0400
+#define DABREL_ST_BOOST_END      0x0800
+#define DABREL_ST_LOST           0x1000
 #define DABREL_ST_CAUSE(s)       (((s) >> 3) & 0xF)
 #define DABREL_ST_STEP(s)        (((s) >> 7) & 0x7)
 
@@ -89,6 +91,7 @@
 
 /* Timing */
 #define DABREL_CDR_INT_FRAC      10      /* fractional bits of CDR_INT (codes per word) */
+#define DABREL_CDR_INT_LIM       768     /* CDR_INT saturates at +-this; beyond it a write is refused */
 #define DABREL_WORD_NS           2       /* word cycle */
 #define DABREL_HCLK_MIN_MHZ      100     /* lowest host clock of the register port */
 #define DABREL_T_ACCESS_NS       40      /* worst-case register access at that hclk */

@@ -35,6 +35,8 @@ def text():
               f"#define DABREL_ST_DONE           0x{R.ST_DONE:04X}",
               f"#define DABREL_ST_FAIL           0x{R.ST_FAIL:04X}",
               f"#define DABREL_ST_LOCKED         0x{R.ST_LOCKED:04X}",
+              f"#define DABREL_ST_BOOST_END      0x{R.ST_BOOST_END:04X}",
+              f"#define DABREL_ST_LOST           0x{R.ST_LOST:04X}",
               f"#define DABREL_ST_CAUSE(s)       (((s) >> {R.ST_CAUSE_SHIFT}) & 0x{R.ST_CAUSE_MASK:X})",
               f"#define DABREL_ST_STEP(s)        (((s) >> {R.ST_STEP_SHIFT}) & 0x{R.ST_STEP_MASK:X})",
               "", "/* Causes (STATUS[6:3]; CAUSES holds one a step, step 1 in bits 3:0) */"]
@@ -46,6 +48,7 @@ def text():
         lines.append(f"#define DABREL_ERR_{name:<10} {getattr(R, 'ERR_' + name)}")
     lines += ["", "/* Timing */",
               f"#define DABREL_CDR_INT_FRAC      {R.CDR_INT_FRAC}      /* fractional bits of CDR_INT (codes per word) */",
+              f"#define DABREL_CDR_INT_LIM       {R.CDR_INT_LIM}     /* CDR_INT saturates at +-this; beyond it a write is refused */",
               f"#define DABREL_WORD_NS           {R.WORD_NS:g}       /* word cycle */",
               f"#define DABREL_HCLK_MIN_MHZ      {R.HCLK_MIN_MHZ:g}     /* lowest host clock of the register port */",
               f"#define DABREL_T_ACCESS_NS       {R.T_ACCESS_NS:g}      /* worst-case register access at that hclk */",
