@@ -1,16 +1,13 @@
-/* Dabrel training code: brings the lane up over the register interface (doc/registers.md), in the
- * specification's order: 1 offset calibration; 2 CDR lock with threshold adaptation at the middle boost code;
- * 3 the boost search with the loop running; 4 re-convergence.
+/* Dabrel training code: brings the lane up over the register interface (doc/registers.md).
  *
  * The host hands three callbacks (from Python through ctypes, or from any C host):
  *   read(addr)          -> the register's 16-bit value, or a negative number when the access failed
  *   write(addr, value)  -> 0, or a negative number when the access failed
  *   wait(words)         -> 0 after `words` word cycles (2 ns each) have passed, negative on failure
- * Every access costs the host one register handshake (T_ACCESS_NS at the lowest hclk); the model's host advances
- * model time by it on every read and write (second review, case 4).
+ * Every access costs the host one register handshake (T_ACCESS_NS at the lowest hclk).
  *
- * Every function returns DABREL_OK (0) or one of the negative error codes below; nothing is written when an
- * argument is refused, so a refused call never disturbs what is already trained.
+ * Every function returns DABREL_OK (0) or one of the negative error codes below. A write the C code refuses
+ * reaches no register; a write the logic refuses changes nothing (ACC_ERR).
  */
 #ifndef DABREL_TRAIN_H
 #define DABREL_TRAIN_H
@@ -34,8 +31,9 @@ enum dabrel_error {
     DABREL_E_NOREG = -5,      /* no register at this address: refused */
     DABREL_E_ACCESS = -6,     /* the logic reported an access error (ACC_ERR), see dabrel_result.acc_err */
     DABREL_E_STEP = -7,       /* a training step ended in fail: see dabrel_result.step, .cause */
-    DABREL_E_HANG = -8,       /* a step stayed busy past its own time-out plus the poll allowance */
-    DABREL_E_ARG = -9         /* a null pointer or a bad configuration */
+    DABREL_E_HANG = -8,       /* a step stayed busy past its budget: aborted (CMD 0), see .status for busy */
+    DABREL_E_ARG = -9,        /* a null pointer or a bad configuration */
+    DABREL_E_RESET = -10      /* the lane was reset during a step: STATUS no longer shows it */
 };
 
 /* Configuration; a zero field keeps the logic's reset default (no access spent on it). */
@@ -52,17 +50,25 @@ struct dabrel_result {
     int32_t step;             /* last step run (1..4) */
     int32_t cause;            /* its cause code (doc/registers.md), 0 when it ended done */
     int32_t status;           /* the last STATUS read */
-    int32_t acc_err;          /* ACC_ERR when DABREL_E_ACCESS */
+    int32_t acc_err;          /* the last ACC_ERR read (DABREL_E_ACCESS: the refusal's code) */
     int32_t reads, writes;    /* accesses spent */
     int64_t waited_words;     /* word cycles spent in wait() */
     int32_t polls[4];         /* STATUS polls per step */
+    int64_t budget_words;     /* the last step's hang budget in waited words, from its TO_STEPn */
+    int32_t aborts;           /* CMD 0 written: a step left running, or one given up */
+    int32_t boost_end;        /* STATUS.boost_end at the last read: step 3 stopped at code 0 or 15 */
+    int32_t lost;             /* STATUS.lost at the last read */
+    int32_t boost;            /* BOOST after a training that locked, else -1 */
 };
 
-/* The whole bring-up, steps 1 to 4. Returns DABREL_OK when step 4 ended locked. */
+/* The whole bring-up, steps 1 to 4. Aborts a step left running, sets CTRL.run keeping the host's bits, writes the
+ * configuration, runs the steps, and once locked sets loop_en, dlev_en and checker_en keeping the rest.
+ * Returns DABREL_OK when step 4 ended locked. */
 int32_t dabrel_train(dabrel_read_fn rd, dabrel_write_fn wr, dabrel_wait_fn wt, const struct dabrel_cfg *cfg,
                      struct dabrel_result *res);
 
-/* One step (1..4): start it and wait for its end. */
+/* One step (1..4): read its TO_STEPn, start it, poll STATUS until it ends. Gives up (aborts, DABREL_E_HANG) after
+ * the time-out plus a quarter and 16 polls of waited words; the polls' handshakes add their own time. */
 int32_t dabrel_step(dabrel_read_fn rd, dabrel_write_fn wr, dabrel_wait_fn wt, int32_t step,
                     const struct dabrel_cfg *cfg, struct dabrel_result *res);
 
