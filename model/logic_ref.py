@@ -21,9 +21,10 @@ a lone `reg_write` is a write at an edge with no other change. Each access costs
 
 Equations (F = CDR_INT_FRAC fractional bits; d, e as bits, +-1 where said):
     vote  = sum_k [d_k=1] e_k d_(k-1) - [d_(k-1)=1] e_(k-1) d_k  (+ bias in step 3),   pd = sign(vote)
-    int'  = sat16(int + pd 2^(F-ki));   phase' = phase + clamp(pd 2^F + int', +-2^F)   (mod 64 2^F)
+    int'  = clamp(int + pd 2^(F-ki), +-CDR_INT_LIM);   phase' = phase + clamp(pd 2^F + int', +-2^F)   (mod 64 2^F)
     dlev' = dlev + sign(sum over 4 words of [d_k=1] e_k),  0..255 (8 bits)
     h1    = sum over a window of [d_k=1] e_k d_(k-1)        (boost search: step boost while sign(h1) holds)
+    errors = popcount(d ^ pred) (32 for a flat word);   pred' = next(d if errors > 8 else pred)
 """
 try:
     from model import regmap as R
@@ -31,6 +32,8 @@ except ImportError:      # model/ itself on the path
     import regmap as R
 
 F = R.CDR_INT_FRAC
+LIM = R.CDR_INT_LIM
+RESYNC_ERRORS = 8          # the checker re-seeds from a word with more errors than this
 PHASE_BITS = 6 + F
 PHASE_MOD = 1 << PHASE_BITS
 HALF = 1 << (F - 1)
@@ -89,6 +92,8 @@ class LogicRef:
         self.pred = 0                           # checker's prediction of the next word
         self.err_cnt = self.run_cnt = 0
         self.busy = self.done = self.fail = self.locked = 0
+        self.boost_end = self.lost = 0
+        self._pre = (0, 0)                      # locked, boost_end before the edge being served
         self.cause = self.step = 0
         self.causes = 0
         self.loop_on = self.dlev_on = 0
@@ -138,7 +143,7 @@ class LogicRef:
     @property
     def status(self):
         return (self.busy | self.done << 1 | self.fail << 2 | self.cause << 3 | self.step << 7 |
-                self.locked << 10)
+                self.locked << 10 | self.boost_end << 11 | self.lost << 12)
 
     # ---------------------------------------------------------------- derived controls
     def _ctrl(self, bit):
@@ -162,6 +167,7 @@ class LogicRef:
         if write is not None:
             w_addr, w_value = write
             w_err, w_busy = self._write_error(w_addr, w_value), self.busy
+        self._pre = (self.locked, self.boost_end)
         run = self._ctrl(R.CTRL_RUN)
         active = self.busy and run
         cdr_cfg = R.cfg_fields(R.CDR_CFG, self.regs[R.CDR_CFG])
@@ -177,7 +183,9 @@ class LogicRef:
         pd = _sign(v)
         if loop_run:
             ki = min(cdr_cfg["ki"], F)
-            integ = max(-32768, min(32767, self.integ + pd * (1 << (F - ki))))
+            step_i = 1 << (F - ki)
+            integ = (min(LIM, self.integ + step_i) if pd > 0 else max(-LIM, self.integ - step_i) if pd < 0
+                     else self.integ)
             step = max(-(1 << F), min(1 << F, pd * (1 << F) + integ))
             self.integ = integ
             self.phase = (self.phase + step) % PHASE_MOD
@@ -201,7 +209,9 @@ class LogicRef:
         # PRBS checker: an all-zero or all-one word is a word of errors (second review, case 2)
         prbs31 = self._ctrl(R.CTRL_PRBS31)
         errors = 32 if d in (0, M32) else (d ^ self.pred).bit_count()
-        self.pred = prbs_next_word(d, prbs31)
+        self.pred = prbs_next_word(d if errors > RESYNC_ERRORS else self.pred, prbs31)
+        word_err = count_en and errors > 0
+        was_locked = self.locked
         if count_en:
             self.err_cnt = min(0xFFFF, self.err_cnt + errors)
             self.run_cnt = 0 if errors else min(0xFFFF, self.run_cnt + 1)
@@ -216,6 +226,7 @@ class LogicRef:
                 end = self._offset_cal(d, e)
                 if end is None and timeout:
                     end = (0, R.CAUSE_STEP1_TIMEOUT)
+                    self._offset_best()
             elif self.step == 2:
                 end = self._settle(d, dlev_now, integ_now)
                 if end is None and timeout:
@@ -232,6 +243,10 @@ class LogicRef:
                     end = (0, R.CAUSE_STEP4_TIMEOUT)
             if end is not None:
                 self._end(*end)
+
+        # loss of lock
+        if was_locked and word_err:
+            self.locked, self.lost = 0, 1
 
         self.wtime = (self.wtime + 1) & M32
         if write is not None:
@@ -288,6 +303,17 @@ class LogicRef:
             return (0, R.CAUSE_NOT_QUIET) if any(self.c_notq) else (1, R.CAUSE_NONE)
         return None
 
+    def _offset_best(self):
+        """Step 1 stopped early: each trim to its best code so far (the bit under test cleared, not a trial)."""
+        p = self.c_phase
+        for s, a in enumerate((R.TRIM_D0, R.TRIM_D1, R.TRIM_E0, R.TRIM_E1)):
+            t = self.regs[a]
+            if 1 <= p <= 7:
+                t &= ~(0x80 >> p) & 0xFF
+            elif p >= 8:
+                t = (t & 0x80) | self.c_mag[s]
+            self.regs[a] = t
+
     # step 2: loop and dlev settled over a window, with enough valid error samples (second review, case 2)
     def _settle(self, d, dlev_now, integ_now):
         cfg = R.cfg_fields(R.STEP2_CFG, self.regs[R.STEP2_CFG])
@@ -327,7 +353,8 @@ class LogicRef:
             return (1, R.CAUSE_NONE)
         boost = self.regs[R.BOOST]
         if (self.b_dir > 0 and boost == 15) or (self.b_dir < 0 and boost == 0):
-            return (0, R.CAUSE_BOOST_LIMIT)
+            self.boost_end = 1                      # an end of the range is a state: step 4 decides
+            return (1, R.CAUSE_NONE)
         self.regs[R.BOOST] = boost + self.b_dir
         return None
 
@@ -368,6 +395,7 @@ class LogicRef:
         if err:
             self.acc_err = err
             return err
+        self._pre = (self.locked, self.boost_end)
         self._apply_write(addr, value, self.busy)
         return 0
 
@@ -379,7 +407,11 @@ class LogicRef:
         elif addr == R.CMD:
             if value == 0:
                 if was_busy:
+                    if self.step == 1:
+                        self._offset_best()
                     self._end(0, R.CAUSE_ABORTED)
+                    # the abort wins over the step's own end at this edge
+                    self.locked, self.boost_end = self._pre
             else:
                 self._start(value)
         elif addr == R.PI_CODE:
@@ -400,12 +432,16 @@ class LogicRef:
             return R.ERR_BUSY
         if addr == R.DLEV and self.dlev_running():
             return R.ERR_BUSY
-        if not R.in_range(addr, value):
+        if not R.in_range(addr, value, self.regs):
             return R.ERR_RANGE
         return R.ERR_NONE
 
     def _start(self, n):
-        self.busy, self.done, self.fail, self.cause, self.locked = 1, 0, 0, 0, 0
+        self.busy, self.done, self.fail, self.cause, self.locked, self.lost = 1, 0, 0, 0, 0, 0
+        if n != 4:
+            self.boost_end = 0
+        if n in (1, 2):
+            self.integ = 0
         self.step = n
         self.causes &= ~(15 << (4 * (n - 1)))
         self.tcnt = 0

@@ -9,7 +9,7 @@ The one source of addresses, fields, reset values and timing constants for the P
 CDR_INT_FRAC = 10
 
 # The loop integral's bound (review T2): CDR_INT saturates at +-CDR_INT_LIM and a write beyond it is refused
-# (ACC_ERR 3). Provisional until sized from the measured need (about 350 LSB at 200 ppm, 250 more under jitter).
+# (ACC_ERR 3). Sized from the measured need, "Dabrel register map and training interface", section "Loop integral".
 CDR_INT_LIM = 768
 
 # Clocks
@@ -117,10 +117,42 @@ def cfg_fields(addr, value):
     raise KeyError(addr)
 
 
-def in_range(addr, value):
-    """Whether a write of value to a read-write register (or CMD) is in range."""
+def never_succeeds(addr, value, regs):
+    """Whether a write of value would pair a time-out with a configuration its step cannot finish in (ACC_ERR 3),
+    judged with the other register of the pair as it stands in regs."""
+    def need1(cal):
+        return 9 * ((cal & 255) + (cal >> 8))
+    def need3(bst):
+        return (bst & 255) + (bst >> 8)
+    def need2(s2):
+        return (s2 >> 8) * 8
+    if addr == TO_STEP4:
+        return value < 16
+    if addr == TO_STEP1:
+        return 16 * value < need1(regs[CAL_CFG])
+    if addr == CAL_CFG:
+        return 16 * regs[TO_STEP1] < need1(value)
+    if addr == TO_STEP2:
+        return 16 * value < need2(regs[STEP2_CFG])
+    if addr == STEP2_CFG:
+        return 16 * regs[TO_STEP2] < need2(value)
+    if addr == TO_STEP3:
+        return 16 * value < need3(regs[BOOST_CFG])
+    if addr == BOOST_CFG:
+        return 16 * regs[TO_STEP3] < need3(value)
+    return False
+
+
+def in_range(addr, value, regs=None):
+    """Whether a write of value to a read-write register (or CMD) is in range, the pairs of time-outs and
+    configurations judged against regs (the reset values when not given)."""
     if not 0 <= value <= 0xFFFF:
         return False
+    if never_succeeds(addr, value, RESET if regs is None else regs):
+        return False
+    if addr == CDR_INT:
+        signed = value - 0x10000 if value & 0x8000 else value
+        return -CDR_INT_LIM <= signed <= CDR_INT_LIM
     limits = {CTRL: CTRL_MASK, BOOST: 15, DLEV: DLEV_MAX, TRIM_D0: 255, TRIM_D1: 255, TRIM_E0: 255, TRIM_E1: 255,
               PI_CODE: 63}
     if addr in limits:

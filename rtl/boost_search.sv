@@ -1,14 +1,5 @@
 `timescale 1ps/1ps
-// boost_search: the boost search of training step 3, and the boost register (boost[3:0], both CTLE stages).
-//
-// With the loop running (and the phase detector's vote biased, second review case 1), h1 = sum [d_k = 1] e_k d_(k-1)
-// is summed over a window of `words` words, after `settle` words that let the loop and the CTLE settle at the code.
-// The first window's sign gives the direction (+: residual post-cursor, more boost); a zero sign ends the search at
-// once. Each later window: if the sign still holds, boost steps one code that way; when it changes (or is zero) the
-// search ends at the code it has. Reaching 0 or 15 with the sign unchanged ends the step failed: "boost at limit"
-// (cause 5, design review R5).
-// start2 (CMD 2) sets the middle code 8 for step 2; start3 (CMD 3) starts the search; a host write (refused while
-// training) sets the code at this edge.
+// Boost search of training step 3, and the boost register of both CTLE stages.
 module boost_search (
   input  wire              clkw,
   input  wire              rst_n,
@@ -22,7 +13,7 @@ module boost_search (
   input  wire [3:0]        wr_data,
   output reg  [3:0]        boost,
   output wire              end_ok,
-  output wire              end_limit
+  output wire              end_limit    // stopped at code 0 or 15 with the sign unchanged
 );
   reg  signed [15:0] acc;     // up to 255 words x +-32
   reg  [8:0]         cnt;

@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
-// cdr_filter: second-order bang-bang loop filter and phase accumulator.
+// Second-order bang-bang loop filter and phase accumulator.
 module cdr_filter #(
-  parameter int F = dabrel_pkg::CDR_INT_FRAC
+  parameter int F = dabrel_pkg::CDR_INT_FRAC,
+  parameter int LIM = dabrel_pkg::CDR_INT_LIM
 ) (
   input  wire        clkw,
   input  wire        rst_n,
@@ -34,11 +35,15 @@ module cdr_filter #(
   wire [W-1:0]       integ_w  = W'(integ);
   wire [W-1:0]       step_w   = W'(int_step);
 
-  // integral candidates, saturated
-  wire signed [16:0] sum_up = {integ[15], integ} + int_step;
-  wire signed [16:0] sum_dn = {integ[15], integ} - int_step;
-  wire [15:0]        int_up = (sum_up[16:15] == 2'b01) ? 16'h7FFF : sum_up[15:0];
-  wire [15:0]        int_dn = (sum_dn[16:15] == 2'b10) ? 16'h8000 : sum_dn[15:0];
+  // integral candidates, saturated at +-LIM
+  // The rail checks compare the register with LIM less the step, beside the adders, not after them.
+  wire signed [16:0] sum_up  = {integ[15], integ} + int_step;
+  wire signed [16:0] sum_dn  = {integ[15], integ} - int_step;
+  wire signed [16:0] room    = 17'(LIM) - int_step;
+  wire               sat_up  = $signed({integ[15], integ}) > room;
+  wire               sat_dn  = $signed({integ[15], integ}) < -room;
+  wire [15:0]        int_up  = sat_up ? 16'(LIM) : sum_up[15:0];
+  wire [15:0]        int_dn  = sat_dn ? 16'(-LIM) : sum_dn[15:0];
 
   // The step is pd plus the new integral, clamped to one code. Where it is not clamped the integral is not
   // saturated either, so that phase is summed from the registers, beside the clamp's range checks. The range

@@ -1,20 +1,11 @@
 `timescale 1ps/1ps
-// offset_cal: the offset search of training step 1 on all four slicers at once, and the trim registers.
-//
-// With cal high (the input isolated and tied to its common mode, design review R1) and dlev forced to 0, each
-// slicer's decision is the majority of its 16 samples a word over `words` words (ties decide 0), taken after
-// `settle` words that let a new trim reach the captured bytes. D0 = even bits of d, D1 = odd bits of d, E0 / E1 the
-// same of e. The search, per slicer (contract 5 of the logic; the offset bench runs the same):
-//   phase 0: trim 0; m = the decision; sgn = 0 if m = 1 (its threshold must rise), else 1; try magnitude bit 6
-//   phase 1..7: bit 6..0 under test: keep it if the decision is still m, else clear it; try the next bit
-//   phase 8: sign with magnitude 127: a decision still m means no code changes it: "input not quiet" (cause 2)
-// and the trim ends at the sign and the magnitude found. A trim word is sgn (bit 7) and magnitude (bits 6..0).
-// start (CMD 1) zeroes the trims and the search; host writes (refused while training) set a trim at this edge.
+// Offset search of training step 1 on all four slicers at once, and the trim registers.
 module offset_cal (
   input  wire        clkw,
   input  wire        rst_n,
   input  wire        start,
   input  wire        active,
+  input  wire        stop,
   input  wire [31:0] dword,
   input  wire [31:0] eword,
   input  wire [7:0]  words,
@@ -105,7 +96,33 @@ module offset_cal (
     end
   endfunction
 
+  // the best code so far: the bit under test cleared, or the magnitude found in the last phase
+  function automatic [7:0] best_trim(input [7:0] t, input [3:0] p, input [6:0] found);
+    begin
+      if (p == 4'd0)       best_trim = t;
+      else if (p <= 4'd7)  best_trim = t & ~(8'h80 >> p);
+      else                 best_trim = {t[7], found};
+    end
+  endfunction
+
+  // this edge's search step
+  reg [7:0] t_n [0:3];
+  reg [6:0] mag_n [0:3];
+  reg [3:0] phase_n;
   integer s;
+  always @(*) begin
+    phase_n = phase;
+    for (s = 0; s < 4; s = s + 1) begin
+      t_n[s] = trim[s];
+      mag_n[s] = mag[s];
+      if (active && at_last) begin
+        t_n[s] = next_trim(trim[s], phase, dec[s], m[s], mag[s]);
+        if (phase == 4'd7) mag_n[s] = found_mag(trim[s], dec[s], m[s]);
+      end
+    end
+    if (active && at_last) phase_n = phase + 4'd1;
+  end
+
   always @(posedge clkw or negedge rst_n)
     if (!rst_n) begin
       for (s = 0; s < 4; s = s + 1) begin
@@ -124,15 +141,15 @@ module offset_cal (
       phase <= 4'd0;
       cnt   <= 9'd0;
     end else begin
+      for (s = 0; s < 4; s = s + 1) begin
+        trim[s] <= stop ? best_trim(t_n[s], phase_n, mag_n[s]) : t_n[s];
+        mag[s]  <= mag_n[s];
+      end
+      phase <= phase_n;
       if (active) begin
         if (at_last) begin
-          for (s = 0; s < 4; s = s + 1) begin
-            acc[s]  <= 12'd0;
-            trim[s] <= next_trim(trim[s], phase, dec[s], m[s], mag[s]);
-            if (phase == 4'd7) mag[s] <= found_mag(trim[s], dec[s], m[s]);
-          end
+          for (s = 0; s < 4; s = s + 1) acc[s] <= 12'd0;
           if (phase == 4'd0) m <= dec;
-          phase <= phase + 4'd1;
           cnt   <= 9'd0;
         end else begin
           for (s = 0; s < 4; s = s + 1) acc[s] <= acc_n[s];

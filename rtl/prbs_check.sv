@@ -1,11 +1,5 @@
 `timescale 1ps/1ps
-// prbs_check: self-synchronising PRBS7 / PRBS31 checker on the received 32-bit data words, with an error counter.
-//
-// prbs_gen, seeded with each received word, predicts the next one; a word's errors are the bits that differ from
-// its prediction. An all-zero or all-one word counts as 32 errors (second review, case 2: a dead input decided all
-// 0 would otherwise predict itself; neither pattern has a 32-bit run). While count_en: err_cnt adds the errors
-// (saturating at 0xFFFF); run_cnt counts error-free words in a row (saturating), 0 after an errored word.
-// clear (step 4 starting, or checker_en rising) zeroes both at this edge. run_next is run_cnt's next value.
+// PRBS7 / PRBS31 checker on the received data words, counting bit errors.
 module prbs_check (
   input  wire        clkw,
   input  wire        rst_n,
@@ -15,10 +9,14 @@ module prbs_check (
   input  wire [31:0] dword,
   output reg  [15:0] err_cnt,
   output reg  [15:0] run_cnt,
-  output wire [15:0] run_next
+  output wire [15:0] run_next,
+  output wire        word_err
 );
+  // The generator follows its own sequence while a word has at most 8 errors, so that a bit error is counted once;
+  // above that (a slip, a flat word, the first word) it re-seeds from the received word.
   wire [31:0] pred;
-  prbs_gen u_gen (.clkw(clkw), .rst_n(rst_n), .prbs31(prbs31), .load(1'b1), .seed(dword), .word(pred));
+  wire        resync;
+  prbs_gen u_gen (.clkw(clkw), .rst_n(rst_n), .prbs31(prbs31), .load(resync), .seed(dword), .word(pred));
 
   function automatic [5:0] popcount32(input [31:0] x);
     integer i;
@@ -30,6 +28,8 @@ module prbs_check (
 
   wire        flat   = (dword == 32'd0) || (dword == 32'hFFFF_FFFF);
   wire [5:0]  errors = flat ? 6'd32 : popcount32(dword ^ pred);
+  assign      resync = (errors > 6'd8);
+  assign      word_err = count_en && (errors != 6'd0);
   wire [16:0] err_sum = {1'b0, err_cnt} + {11'd0, errors};
   wire [15:0] err_next = clear ? 16'd0 : !count_en ? err_cnt : err_sum[16] ? 16'hFFFF : err_sum[15:0];
   assign run_next = clear ? 16'd0 : !count_en ? run_cnt : (errors != 6'd0) ? 16'd0

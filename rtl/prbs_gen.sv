@@ -1,10 +1,5 @@
 `timescale 1ps/1ps
-// prbs_gen: PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) on 32-bit words, bit 0 earliest in time.
-//
-// Each word cycle the output becomes the 32 bits that follow a 32-bit word: the generator's own last word
-// (free-running), or the seed word when load is high (prbs_check seeds it with every received word, so that its
-// output is the prediction of the next received word). b[n] = b[n-7] ^ b[n-6] (PRBS7), b[n-31] ^ b[n-28] (PRBS31),
-// as the bench transmitter's PRBS7.
+// PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) on 32-bit words, bit 0 earliest in time.
 module prbs_gen (
   input  wire        clkw,
   input  wire        rst_n,

@@ -1,23 +1,5 @@
 `timescale 1ps/1ps
-// regs: the register port (on the host's clock hclk) and the register file (in the word-clock domain).
-//
-// Port protocol (two-phase): with reg_ack equal to reg_req (idle), the host sets reg_we, reg_addr, reg_wdata and
-// toggles reg_req; it holds them until reg_ack equals reg_req again, which marks the access complete and reg_rdata
-// valid (a read's value). The request crosses into the word clock through two flops and is served at the next word
-// edge; the acknowledge comes back through two hclk flops (design review R9). Worst case from the host's toggle to
-// the hclk edge at which it sees the access complete: 3 word cycles + 3 hclk cycles = 36 ns at the lowest hclk,
-// 100 MHz (model/regmap.py T_ACCESS_NS = 40). Any hclk ratio works; accesses are served one at a time.
-// Resets: hrst_n resets both ends of the handshake (the host's side and the word-clock side's synchroniser and
-// acknowledge flops; with reg_req low at reset, its release is quiet in either clock); rst_n resets the register
-// file and the logic, not the handshake, so a lane reset neither loses nor replays an access: one that comes while
-// the word clock is held waits for it.
-//
-// The register file ("Dabrel register map and training interface"): configuration registers live here; the codes
-// that the logic also moves (BOOST, DLEV, TRIM_*, PI_CODE, CDR_INT) live in their blocks, which take this block's
-// write strobes as overrides at the edge of the write. A write is judged on the state before its edge and refused
-// with a code in ACC_ERR:
-// 1 no such register, 2 read-only, 4 while busy (anything but CTRL and CMD 0 while training; PI_CODE and CDR_INT
-// while the loop runs; DLEV while dlev adapts), 3 out of range; a refused write changes nothing.
+// Register port on hclk and the register file in the word-clock domain.
 module regs (
   // host side
   input  wire        hclk,
@@ -37,6 +19,8 @@ module regs (
   input  wire [3:0]  cause,
   input  wire [2:0]  step,
   input  wire        locked,
+  input  wire        boost_end,
+  input  wire        lost,
   input  wire [15:0] causes,
   input  wire [3:0]  boost,
   input  wire [7:0]  dlev,
@@ -78,7 +62,7 @@ module regs (
                    A_PRBS_ERR = 6'h14, A_PRBS_RUN = 6'h15, A_WTIME_LO = 6'h16, A_WTIME_HI = 6'h17,
                    A_CAUSES = 6'h18, A_STEP2_LIM = 6'h19, A_ACC_ERR = 6'h3F;
 
-  // ---------------------------------------------------------------- the crossing
+  // crossing
   reg rq1, rq2, ack_w;      // word side: request synchroniser and acknowledge (reset by hrst_n)
   reg ak1, ak2;             // hclk side: acknowledge synchroniser
   reg [15:0] rdata_w;
@@ -104,12 +88,25 @@ module regs (
     end
   assign reg_ack = ak2;
 
-  // ---------------------------------------------------------------- register file
+  // register file
   reg [31:0] wtime;
   reg [15:0] wtime_hi;
   reg [2:0]  acc_err;
 
   wire [3:0]  ki = reg_wdata[3:0];
+  wire signed [15:0] int_w = reg_wdata;
+
+  // settings that can never succeed, judged with the other register of each pair
+  wire [19:0] to_words  = {reg_wdata, 4'd0};
+  wire [19:0] to1_words = {to_step1, 4'd0};
+  wire [19:0] to2_words = {to_step2, 4'd0};
+  wire [19:0] to3_words = {to_step3, 4'd0};
+  wire [19:0] cal_need  = 20'd9 * ({12'd0, cal_cfg[7:0]} + {12'd0, cal_cfg[15:8]});
+  wire [19:0] cal_need_w = 20'd9 * ({12'd0, reg_wdata[7:0]} + {12'd0, reg_wdata[15:8]});
+  wire [19:0] bst_need  = {12'd0, boost_cfg[7:0]} + {12'd0, boost_cfg[15:8]};
+  wire [19:0] bst_need_w = {12'd0, reg_wdata[7:0]} + {12'd0, reg_wdata[15:8]};
+  wire [19:0] win_need  = {9'd0, step2_cfg[15:8], 3'd0};
+  wire [19:0] win_need_w = {9'd0, reg_wdata[15:8], 3'd0};
   wire known = (reg_addr <= A_STEP2_LIM) || (reg_addr == A_ACC_ERR);
   wire ro    = (reg_addr == A_ID) || (reg_addr == A_STATUS) || (reg_addr == A_PRBS_ERR) ||
                (reg_addr == A_PRBS_RUN) || (reg_addr == A_WTIME_LO) || (reg_addr == A_WTIME_HI) ||
@@ -127,11 +124,16 @@ module regs (
       A_PI_CODE:                       in_range = (reg_wdata <= 16'd63);
       A_TRIM_D0, A_TRIM_D1, A_TRIM_E0, A_TRIM_E1:
                                        in_range = (reg_wdata <= 16'd255);
+      A_CDR_INT:                       in_range = (int_w <= 16'(dabrel_pkg::CDR_INT_LIM)) &&
+                                                  (int_w >= -16'(dabrel_pkg::CDR_INT_LIM));
       A_CDR_CFG:                       in_range = (reg_wdata <= 16'h00FF) && ({28'd0, ki} <= dabrel_pkg::CDR_INT_FRAC);
-      A_TO_STEP1, A_TO_STEP2, A_TO_STEP3, A_TO_STEP4:
-                                       in_range = (reg_wdata != 16'd0);
-      A_CAL_CFG, A_BOOST_CFG:          in_range = (reg_wdata[7:0] != 8'd0);
-      A_STEP2_CFG:                     in_range = (reg_wdata[15:8] != 8'd0);
+      A_TO_STEP1:                      in_range = (reg_wdata != 16'd0) && (to_words >= cal_need);
+      A_TO_STEP2:                      in_range = (reg_wdata != 16'd0) && (to_words >= win_need);
+      A_TO_STEP3:                      in_range = (reg_wdata != 16'd0) && (to_words >= bst_need);
+      A_TO_STEP4:                      in_range = (reg_wdata >= 16'd16);
+      A_CAL_CFG:                       in_range = (reg_wdata[7:0] != 8'd0) && (to1_words >= cal_need_w);
+      A_BOOST_CFG:                     in_range = (reg_wdata[7:0] != 8'd0) && (to3_words >= bst_need_w);
+      A_STEP2_CFG:                     in_range = (reg_wdata[15:8] != 8'd0) && (to2_words >= win_need_w);
       default:                         in_range = 1'b1;
     endcase
   end
@@ -155,7 +157,7 @@ module regs (
     case (reg_addr)
       A_ID:        rmux = 16'hDAB7;
       A_CTRL:      rmux = ctrl;
-      A_STATUS:    rmux = {5'd0, locked, step, cause, fail, done, busy};
+      A_STATUS:    rmux = {3'd0, lost, boost_end, locked, step, cause, fail, done, busy};
       A_BOOST:     rmux = {12'd0, boost};
       A_DLEV:      rmux = {8'd0, dlev};
       A_TRIM_D0:   rmux = {8'd0, trim_d0};

@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// rx_logic: Dabrel's logic, from the lane's bytes to the lane's controls, with the host's register port.
+// Dabrel's logic, from the lane's bytes to the lane's controls, with the host's register port.
 module rx_logic (
   input  wire        clk2g,
   input  wire        rst_n,
@@ -37,7 +37,7 @@ module rx_logic (
   wire [3:0]  wr_trim;
   wire [15:0] wr_data;
   wire [2:0]  cmd_val;
-  wire        busy, done, fail, locked, loop_on, dlev_on;
+  wire        busy, done, fail, locked, boost_end, lost, loop_on, dlev_on, cal_stop, word_err;
   wire [3:0]  cause;
   wire [2:0]  step;
   wire [15:0] causes, err_cnt, run_cnt, run_next;
@@ -57,8 +57,9 @@ module rx_logic (
     .hclk(hclk), .hrst_n(hrst_n), .reg_req(reg_req), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_ack(reg_ack), .reg_rdata(reg_rdata),
     .clkw(clkw), .rst_n(rst_n), .busy(busy), .done(done), .fail(fail), .cause(cause), .step(step), .locked(locked),
-    .causes(causes), .boost(boost), .dlev(dlev), .trim_d0(trim_d0), .trim_d1(trim_d1), .trim_e0(trim_e0),
-    .trim_e1(trim_e1), .pi_code(pi_code), .cdr_int(cdr_int), .err_cnt(err_cnt), .run_cnt(run_cnt),
+    .boost_end(boost_end), .lost(lost), .causes(causes), .boost(boost), .dlev(dlev), .trim_d0(trim_d0),
+    .trim_d1(trim_d1), .trim_e0(trim_e0), .trim_e1(trim_e1), .pi_code(pi_code), .cdr_int(cdr_int),
+    .err_cnt(err_cnt), .run_cnt(run_cnt),
     .loop_running(loop_running), .dlev_running(dlev_running),
     .ctrl(ctrl), .cdr_cfg(cdr_cfg), .to_step1(to_step1), .to_step2(to_step2), .to_step3(to_step3),
     .to_step4(to_step4), .cal_cfg(cal_cfg), .boost_cfg(boost_cfg), .step2_cfg(step2_cfg), .step2_lim(step2_lim),
@@ -67,6 +68,7 @@ module rx_logic (
     .checker_clear(checker_clear));
 
   // phase detector, loop filter, interpolator decoder
+  wire              clear_int = cmd_start && (cmd_val == 3'd1 || cmd_val == 3'd2);
   wire              up, dn;
   wire signed [7:0] vote;
   wire signed [6:0] h1;
@@ -76,7 +78,7 @@ module rx_logic (
 
   cdr_filter u_filter (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .init_int(16'd0), .run(loop_running),
                        .up(up), .dn(dn), .ki(cdr_cfg[3:0]), .load_code(wr_pi_code), .code_in(wr_data[5:0]),
-                       .load_int(wr_cdr_int), .int_in(wr_data), .pi_code(pi_code), .code_up(code_up),
+                       .load_int(wr_cdr_int || clear_int), .int_in(clear_int ? 16'd0 : wr_data), .pi_code(pi_code), .code_up(code_up),
                        .code_dn(code_dn), .code_hold(code_hold), .cdr_int(cdr_int), .phase(phase));
 
   pi_decode u_decode (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .code_up(code_up), .code_dn(code_dn),
@@ -91,8 +93,8 @@ module rx_logic (
   // searches
   wire off_ok, off_fail, bs_ok, bs_limit;
   offset_cal u_offset (.clkw(clkw), .rst_n(rst_n), .start(cmd_start && cmd_val == 3'd1),
-                       .active(active && step == 3'd1), .dword(dword), .eword(eword), .words(cal_cfg[7:0]),
-                       .settle(cal_cfg[15:8]), .wr_trim(wr_trim), .wr_data(wr_data[7:0]),
+                       .active(active && step == 3'd1), .stop(cal_stop), .dword(dword), .eword(eword),
+                       .words(cal_cfg[7:0]), .settle(cal_cfg[15:8]), .wr_trim(wr_trim), .wr_data(wr_data[7:0]),
                        .trim_d0(trim_d0), .trim_d1(trim_d1), .trim_e0(trim_e0), .trim_e1(trim_e1),
                        .end_ok(off_ok), .end_fail(off_fail));
 
@@ -104,13 +106,14 @@ module rx_logic (
   // PRBS checker
   prbs_check u_check (.clkw(clkw), .rst_n(rst_n), .prbs31(prbs31), .count_en(count_en),
                       .clear(checker_clear || (cmd_start && cmd_val == 3'd4)), .dword(dword),
-                      .err_cnt(err_cnt), .run_cnt(run_cnt), .run_next(run_next));
+                      .err_cnt(err_cnt), .run_cnt(run_cnt), .run_next(run_next), .word_err(word_err));
 
   // sequencer
   train_seq u_seq (.clkw(clkw), .rst_n(rst_n), .run(run), .cmd_start(cmd_start), .cmd_val(cmd_val),
                    .cmd_abort(cmd_abort), .to_step1(to_step1), .to_step2(to_step2), .to_step3(to_step3),
                    .to_step4(to_step4), .step2_cfg(step2_cfg), .step2_lim(step2_lim), .dword(dword), .dlev(dlev),
                    .cdr_int(cdr_int), .off_ok(off_ok), .off_fail(off_fail), .bs_ok(bs_ok), .bs_limit(bs_limit),
-                   .run_next(run_next), .busy(busy), .done(done), .fail(fail), .cause(cause), .step(step),
-                   .locked(locked), .causes(causes), .loop_on(loop_on), .dlev_on(dlev_on), .cal(cal));
+                   .run_next(run_next), .word_err(word_err), .busy(busy), .done(done), .fail(fail),
+                   .cause(cause), .step(step), .locked(locked), .boost_end(boost_end), .lost(lost),
+                   .cal_stop(cal_stop), .causes(causes), .loop_on(loop_on), .dlev_on(dlev_on), .cal(cal));
 endmodule

@@ -1,20 +1,5 @@
 `timescale 1ps/1ps
-// train_seq: the training sequencer (steps 1 to 4 on command), each step with a time-out and a cause.
-//
-// A CMD write of 1..4 (accepted only while idle) starts that step; CMD 0 while busy aborts it (cause 8). The step
-// advances only while CTRL.run is 1 (active); its time-out is TO_STEPn x 16 word cycles of activity.
-//   1 offset calibration: cal high, dlev forced to 0 and its adaptation held (second review, case 3), the loop
-//     held; ends with offset_cal: done, or cause 2 "input not quiet"; time-out cause 1.
-//   2 CDR lock with dlev adaptation at boost 8: the loop and dlev run from here on. Settled when, over a window of
-//     STEP2_CFG[15:8] x 8 words, dlev's span <= STEP2_LIM[3:0] codes, dlev >= STEP2_LIM[7:4], the integral's span
-//     <= STEP2_LIM[15:8] x 4 LSB, and at least STEP2_CFG[7:0] x 16 valid error samples (bits decided 1) came in
-//     (second review, case 2); otherwise the next window. Time-out: cause 4 if the last window had too few valid
-//     samples, else cause 3.
-//   3 boost search with the loop running and its vote biased (boost_search): done, cause 5 "boost at limit", or
-//     time-out cause 6.
-//   4 re-convergence: the checker counts (cleared at the start); done and locked when 256 error-free words have come
-//     in a row (design review R5); time-out cause 7.
-// The loop and dlev adaptation stay on after steps 2 to 4 (done or not), until step 1 starts again.
+// Training sequencer: steps 1 to 4 on command, each with a time-out and a cause.
 module train_seq (
   input  wire              clkw,
   input  wire              rst_n,
@@ -36,19 +21,23 @@ module train_seq (
   input  wire              bs_ok,
   input  wire              bs_limit,
   input  wire [15:0]       run_next,
+  input  wire              word_err,
   output reg               busy,
   output reg               done,
   output reg               fail,
   output reg  [3:0]        cause,
   output reg  [2:0]        step,
   output reg               locked,
+  output reg               boost_end,
+  output reg               lost,
+  output wire              cal_stop,
   output reg  [15:0]       causes,
   output reg               loop_on,
   output reg               dlev_on,
   output reg               cal
 );
-  localparam [3:0] C_NONE = 4'd0, C_TO1 = 4'd1, C_NOTQ = 4'd2, C_TO2 = 4'd3, C_FEW = 4'd4, C_LIMIT = 4'd5,
-                   C_TO3 = 4'd6, C_TO4 = 4'd7, C_ABORT = 4'd8;
+  localparam [3:0] C_NONE = 4'd0, C_TO1 = 4'd1, C_NOTQ = 4'd2, C_TO2 = 4'd3, C_FEW = 4'd4, C_TO3 = 4'd6,
+                   C_TO4 = 4'd7, C_ABORT = 4'd8;
 
   reg  [19:0]        tcnt;
   reg  [10:0]        w_cnt;
@@ -96,8 +85,7 @@ module train_seq (
             else if (timeout) begin l_end = 1'b1; l_cause = C_TO1; end
       3'd2: if (w_end && settled) begin l_end = 1'b1; l_ok = 1'b1; end
             else if (timeout) begin l_end = 1'b1; l_cause = vok_eff ? C_TO2 : C_FEW; end
-      3'd3: if (bs_ok) begin l_end = 1'b1; l_ok = 1'b1; end
-            else if (bs_limit) begin l_end = 1'b1; l_cause = C_LIMIT; end
+      3'd3: if (bs_ok || bs_limit) begin l_end = 1'b1; l_ok = 1'b1; end
             else if (timeout) begin l_end = 1'b1; l_cause = C_TO3; end
       default: if (run_next >= 16'd256) begin l_end = 1'b1; l_ok = 1'b1; end
                else if (timeout) begin l_end = 1'b1; l_cause = C_TO4; end
@@ -106,8 +94,11 @@ module train_seq (
 
   wire [3:0] nib = {1'b0, step} - 4'd1;   // this step's nibble in causes
 
+  // step 1 stopped before its search ended: the trims go to their best code
+  assign cal_stop = busy && (step == 3'd1) && (cmd_abort || (active && l_end && !l_ok && l_cause == C_TO1));
+
   // next state: the step's logic, then the host's command over it
-  reg               busy_n, done_n, fail_n, locked_n, loop_on_n, dlev_on_n, w_valid_ok_n;
+  reg               busy_n, done_n, fail_n, locked_n, boost_end_n, lost_n, loop_on_n, dlev_on_n, w_valid_ok_n;
   reg [3:0]         cause_n;
   reg [2:0]         step_n;
   reg [15:0]        causes_n, w_valid_nx;
@@ -116,7 +107,8 @@ module train_seq (
   reg [7:0]         w_dmin_nx, w_dmax_nx;
   reg signed [15:0] w_imin_nx, w_imax_nx;
   always @(*) begin
-    busy_n = busy; done_n = done; fail_n = fail; locked_n = locked; cause_n = cause; step_n = step;
+    busy_n = busy; done_n = done; fail_n = fail; locked_n = locked; boost_end_n = boost_end; lost_n = lost;
+    cause_n = cause; step_n = step;
     causes_n = causes; loop_on_n = loop_on; dlev_on_n = dlev_on; tcnt_n = tcnt;
     w_cnt_n = w_cnt; w_valid_nx = w_valid; w_dmin_nx = w_dmin; w_dmax_nx = w_dmax; w_imin_nx = w_imin;
     w_imax_nx = w_imax; w_valid_ok_n = w_valid_ok;
@@ -136,14 +128,22 @@ module train_seq (
         busy_n = 1'b0; done_n = l_ok; fail_n = !l_ok; cause_n = l_cause;
         causes_n = causes & ~(16'hF << {nib, 2'b00}) | ({12'd0, l_cause} << {nib, 2'b00});
         if (step == 3'd4 && l_ok) locked_n = 1'b1;
+        if (step == 3'd3 && bs_limit) boost_end_n = 1'b1;
       end
     end
+    // loss of lock
+    if (locked && word_err) begin
+      locked_n = 1'b0; lost_n = 1'b1;
+    end
+    // an abort wins over a step's own end at the same edge
     if (cmd_abort) begin
-      busy_n = 1'b0; done_n = 1'b0; fail_n = 1'b1; cause_n = C_ABORT;
-      causes_n = causes_n & ~(16'hF << {nib, 2'b00}) | (16'd8 << {nib, 2'b00});
+      busy_n = 1'b0; done_n = 1'b0; fail_n = 1'b1; cause_n = C_ABORT; locked_n = locked; boost_end_n = boost_end;
+      causes_n = causes & ~(16'hF << {nib, 2'b00}) | (16'd8 << {nib, 2'b00});
     end
     if (cmd_start) begin
-      busy_n = 1'b1; done_n = 1'b0; fail_n = 1'b0; cause_n = C_NONE; locked_n = 1'b0; step_n = cmd_val;
+      busy_n = 1'b1; done_n = 1'b0; fail_n = 1'b0; cause_n = C_NONE; locked_n = 1'b0; lost_n = 1'b0;
+      step_n = cmd_val;
+      if (cmd_val != 3'd4) boost_end_n = 1'b0;
       causes_n = causes & ~(16'hF << {cmd_val - 3'd1, 2'b00});
       tcnt_n = 20'd0;
       loop_on_n = (cmd_val != 3'd1); dlev_on_n = (cmd_val != 3'd1);
@@ -157,11 +157,13 @@ module train_seq (
   always @(posedge clkw or negedge rst_n)
     if (!rst_n) begin
       busy <= 1'b0; done <= 1'b0; fail <= 1'b0; cause <= C_NONE; step <= 3'd0; locked <= 1'b0;
+      boost_end <= 1'b0; lost <= 1'b0;
       causes <= 16'd0; loop_on <= 1'b0; dlev_on <= 1'b0; cal <= 1'b0; tcnt <= 20'd0;
       w_cnt <= 11'd0; w_valid <= 16'd0; w_dmin <= 8'd255; w_dmax <= 8'd0; w_imin <= 16'sh7FFF;
       w_imax <= 16'sh8000; w_valid_ok <= 1'b0;
     end else begin
       busy <= busy_n; done <= done_n; fail <= fail_n; cause <= cause_n; step <= step_n; locked <= locked_n;
+      boost_end <= boost_end_n; lost <= lost_n;
       causes <= causes_n; loop_on <= loop_on_n; dlev_on <= dlev_on_n; tcnt <= tcnt_n;
       cal <= busy_n && (step_n == 3'd1);
       w_cnt <= w_cnt_n; w_valid <= w_valid_nx; w_dmin <= w_dmin_nx; w_dmax <= w_dmax_nx;

@@ -102,7 +102,8 @@ class Bench:
     def rtl_status(self):
         u = self.dut.dut
         return (int(u.busy.value) | int(u.done.value) << 1 | int(u.fail.value) << 2 | int(u.cause.value) << 3 |
-                int(u.step.value) << 7 | int(u.locked.value) << 10)
+                int(u.step.value) << 7 | int(u.locked.value) << 10 | int(u.boost_end.value) << 11 |
+                int(u.lost.value) << 12)
 
     async def word_cycle(self):
         d, u = self.dut, self.dut.dut
@@ -162,6 +163,19 @@ class Bench:
             while not self.stop:
                 await self.word_cycle()
         return cocotb.start_soon(loop())
+
+    async def lane_reset(self, hclk_cycles=3):
+        """rst_n low for a few hclk cycles between word edges, then released; the reference is reset with it (the
+        word clock stops while rst_n is low, and the first word after it is the reset word register's zero)."""
+        d = self.dut
+        await RisingEdge(d.clkw)
+        await Timer(1000, unit="ps")
+        d.rst_n.value = 0
+        await Timer(hclk_cycles * self.hclk_ps, unit="ps")
+        self.ref.reset()
+        self.prev_w = (0, 0)
+        self.prev_ack = int(self.dut.dut.u_regs.ack_w.value)
+        d.rst_n.value = 1
 
     # ------------------------------------------------------------------ register port (host on hclk)
     async def access(self, we, addr, data=0):

@@ -113,6 +113,16 @@ def silent(p):
     return q
 
 
+def cable_params(corner, cable):
+    """The model's parameters on one cable of the set, model/params/<corner>_<cable>.json of this tree (written by
+    model/params.py with that cable's netlist); a missing file fails the case that needs it."""
+    path = PARAMS / f"{corner}_{cable}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing: the model's parameters on {cable} at {corner} "
+                                "have not been written")
+    return lane_model.load_params(path)
+
+
 def available():
     return {c: (PARAMS / f"{c}.json").exists() for c in ("tt", "ss", "ff")}
 
@@ -142,13 +152,15 @@ def source():
 
 
 def make_lane(case, corner="tt", seed=1, ppm=200.0):
-    """The lane of a case: normal, unopenable, low_loss, silent, rotated_e."""
+    """The lane of a case: normal, unopenable, low_loss, short (the 3 dB cable), silent, rotated_e."""
     if source() == "standin":
         kw = dict(ppm=ppm, seed=seed)
         if case == "unopenable":
             kw.update(b_open=40, rho_per_code=0.024)
         elif case == "low_loss":
             kw.update(b_open=10)
+        elif case == "short":
+            kw.update(b_open=-4)
         elif case == "silent":
             kw.update(silent=True)
         elif case == "rotated_e":
@@ -156,8 +168,10 @@ def make_lane(case, corner="tt", seed=1, ppm=200.0):
         else:
             kw.update(b_open=13)
         return _StandInLane(**kw)
-    p = params(corner)
     kw = dict(ppm=ppm, seed=seed, offsets_v=OFFSETS_V)
+    if case == "short":
+        return ModelLane(cable_params(corner, SHORT_CABLE), **kw)
+    p = params(corner)
     if case == "unopenable":
         return ModelLane(echo(p, UNOPENABLE_ECHO), **kw)
     if case == "low_loss":
@@ -174,3 +188,4 @@ def make_lane(case, corner="tt", seed=1, ppm=200.0):
 OFFSETS_V = (0.021, -0.014, 0.009, -0.027)
 UNOPENABLE_ECHO = 1.5   # a first post-cursor 1.5 times the main cursor
 LOW_LOSS_DB = 4.0       # loss given back at 8 GHz
+SHORT_CABLE = "cable03" # the shortest cable of the set, about 3 dB at 8 GHz
