@@ -21,7 +21,7 @@ from logic_ref import LogicRef  # noqa: E402
 
 E_STEP, E_HANG, E_RESET, E_RANGE = -7, -8, -10, -3
 LOCK_US = 5.0                       # the specification's lock row
-SHORT_CABLE_DB = 12.0               # lanes.less_loss: the 15.3 dB channel brought to about 3 dB
+SHORT_CABLE_DB = 10.0               # lanes.less_loss until the cable's parameters are in the tree
 TRAINED = R.CTRL_RUN | R.CTRL_LOOP_EN | R.CTRL_DLEV_EN | R.CTRL_CHECKER_EN
 
 
@@ -229,6 +229,26 @@ def test_non_default_ki(lib, tt):
     assert prbs_errors(run, 400) == 0
 
 
+def test_configuration_pairs(lib, tt):
+    """A time-out lowered with its step's window (TO_STEP1 6, CAL_CFG 0x0204): refused against the old window
+    (ACC_ERR 3), the C code writes it again after the window and trains. A time-out no window allows (TO_STEP2 1,
+    below step 2's 192-word window) is refused by the logic, the C code returns the access error with ACC_ERR 3 and
+    starts no step; TO_STEP4 below 16 is refused by the C code before the port."""
+    run = new_run(lib, tt)
+    cfg = train.Cfg()
+    cfg.to_step[0], cfg.cal_cfg = 6, 0x0204
+    assert_locked(run, run.train(cfg))
+    assert (run.read(R.TO_STEP1), run.read(R.CAL_CFG)) == (6, 0x0204)
+    run = new_run(lib, tt)
+    cfg = train.Cfg()
+    cfg.to_step[1] = 1
+    assert run.train(cfg) == -6 and run.result.acc_err == R.ERR_RANGE
+    assert run.read(R.TO_STEP2) == R.RESET[R.TO_STEP2] and run.read(R.STATUS) == 0 and not run.steps
+    cfg = train.Cfg()
+    cfg.to_step[3] = 15
+    assert run.train(cfg) == E_RANGE and run.result.writes == 0 and run.read(R.TO_STEP4) == R.RESET[R.TO_STEP4]
+
+
 def test_offset_beyond_trim_range(lib, tt):
     """D0's offset 40 mV beyond the trim's reach: step 1 ends fail with cause 2, the C code returns the step's
     error, cal is low and stays low (the lane left connected), and D0's trim is at its full magnitude, lowering the
@@ -274,10 +294,10 @@ def test_input_not_quiet(lib, tt):
 
 
 def short_cable(corner):
-    """The reach work's 3 dB cable at the corner when its parameters are there, else the channel given back 12 dB."""
-    path = ROOT / "model" / "params" / f"{corner}_cable03.json"
-    if path.exists():
-        return lane_model.load_params(path)
+    """The 3 dB cable's parameters at the corner when they are in the tree, else the 15.3 dB channel given back
+    10 dB (a first-order shelf), on which the search also reaches code 0 at tt."""
+    if (lanes.PARAMS / f"{corner}_{lanes.SHORT_CABLE}.json").exists():
+        return lanes.cable_params(corner, lanes.SHORT_CABLE)
     return lanes.less_loss(lanes.params(corner), SHORT_CABLE_DB)
 
 
