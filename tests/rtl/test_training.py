@@ -140,8 +140,13 @@ async def run_cleared_before(dut):
            f"{res.writes} writes")
 
 
+# time-outs the host sets for the step it stalls: the C code's budget must follow them (and the case costs less)
+HOST_TIMEOUT = {1: 16, 2: 64, 3: 32, 4: 32}
+
+
 async def run_cleared_in(dut, step):
     run = await Run(dut, lane_of()).start()
+    await run.b.write(R.TO_STEP1 + step - 1, HOST_TIMEOUT[step])
     watch = StepWatch()
     run.b.on_word = watch
     seen = {}
@@ -160,7 +165,7 @@ async def run_cleared_in(dut, step):
     if not (rc == E_HANG and res.step == step and res.aborts == 1):
         problems.append(f"rc {rc} at step {res.step}, {res.aborts} aborts")
     timeout = await run.b.read(R.TO_STEP1 + step - 1)
-    if res.budget_words != timeout * 16 * 5 // 4 + 16 * 16:
+    if timeout != HOST_TIMEOUT[step] or res.budget_words != timeout * 16 * 5 // 4 + 16 * 16:
         problems.append(f"budget {res.budget_words} words, TO_STEP{step} {timeout}")
     cmds = run.host.steps
     given_up = cmds[-1][0] - cmds[-2][0] if len(cmds) >= 2 and cmds[-1][1] == 0 else None
@@ -189,8 +194,9 @@ async def run_cleared_in(dut, step):
 
 @cocotb.test()
 async def run_cleared_step1(dut):
-    """CTRL.run cleared by a second host in step 1: the C code gives up within its budget, aborts (cause 8), cal is
-    low, the trims keep their best code; a second training locks."""
+    """CTRL.run cleared by a second host in step 1: the C code gives up within the budget it reads from TO_STEP1
+    (which that host set to 16), aborts (cause 8), cal is low, the trims keep their best code; a second training
+    locks."""
     await run_cleared_in(dut, 1)
 
 
