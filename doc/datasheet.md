@@ -119,34 +119,86 @@ A refused write changes nothing, so nothing already trained is lost.
 
 ## Training sequence
 
-The C code in `sw/train.c` brings the lane up over the register port in the specification's order. It reads ID,
-writes the configuration the host asked for, then writes each step's number to CMD and polls STATUS every 16 word
-cycles until the step ends. A step that fails returns its cause; a step that stays busy past its own time-out plus a
-quarter and 64 polls is reported as hung. Once step 4 is done and locked, the code sets CTRL to keep the loop, the
-threshold adaptation and the checker running. `rtl/train_seq.sv` is the sequencer behind CMD. A step's time-out counts
-only the word cycles in which CTRL.run is 1.
+The C code in `sw/train.c` brings the lane up over the register port in the specification's order. It reads ID and
+STATUS, and when a step is still busy (a training that hung, or one another host left running) it aborts it with a
+write of 0 to CMD and checks that busy fell. It reads CTRL and, when run is clear, writes it back with run set and
+the host's other bits kept, prbs31 among them. It writes the configuration the host asked for, a time-out that
+the logic refuses against its step's old window once more after the windows. For each step it reads
+that step's TO_STEPn, writes the step's number to CMD and polls STATUS every 16 word cycles until the step ends. Once
+step 4 is done and locked, it reads CTRL and sets loop_en, dlev_en and checker_en, again keeping the host's bits, and
+reads BOOST and STATUS for its result: the final boost code, boost_end and lost. Every write is checked, through
+ACC_ERR for a register and through STATUS for CMD (the first poll must show that step busy or ended).
+`rtl/train_seq.sv` is the sequencer behind CMD. A step's time-out counts only the word cycles in which CTRL.run is 1.
 
 | Step | What it does | Ends done when | Time-out register (reset value) | Causes |
 |---|---|---|---|---|
 | 1 offset calibration | raises cal, forces dlev to 0 and holds its adaptation, holds the loop, and searches each slicer's trim from sign to least significant bit | all four trims are found (nine decisions, 108 word cycles at the defaults) | TO_STEP1 (64, 1,024 word cycles, 2.05 µs) | 2, 1 |
 | 2 CDR lock with threshold adaptation | sets boost 8 and starts the loop and dlev adaptation, which stay on from here | over one settling window dlev and the loop's integral stay within the spans of STEP2_LIM, dlev stays at or above its floor, and enough valid error samples came in | TO_STEP2 (96, 1,536 word cycles, 3.07 µs) | 3, 4 |
-| 3 boost search | biases the phase detector by CDR_CFG[7:4] and steps boost one code a window on the sign of the residual first post-cursor | that sign changes | TO_STEP3 (128, 2,048 word cycles, 4.10 µs) | 5, 6 |
+| 3 boost search | biases the phase detector by CDR_CFG[7:4] and steps boost one code a window on the sign of the residual first post-cursor | that sign changes, or the search stands at code 0 or 15 with the sign unchanged (STATUS.boost_end) | TO_STEP3 (128, 2,048 word cycles, 4.10 µs) | 6 |
 | 4 re-convergence | clears the PRBS checker's counts | 256 error-free words in a row (STATUS.locked) | TO_STEP4 (64, 1,024 word cycles, 2.05 µs) | 7 |
+
+### The ends of the boost range
+
+An end of the boost range is a state, not a failure. When the search would step past code 0 or 15 with the sign of
+h1 unchanged, it stops there, step 3 ends done (cause 0) with STATUS.boost_end set, and training goes on to step 4,
+which decides. BOOST tells which end it is.
+
+- Code 0 is where a short cable lands: its eye is open but over-equalised at the middle code. On the 3 dB cable the
+  C code locked at code 0 with boost_end reported. On the model with the logic reference it took 3.46 µs at tt and
+  3.82 µs at ff, at +200 and -200 ppm alike, and on rx_logic 3.56 µs at tt (the cable's parameters from the reach
+  work's commit 820eb59; by hand on 2026-12-21, 13:16 UTC on branch ccode at 1210788 and case
+  short_cable_boost_end of tests/rtl/test_training.py at 13:23 UTC on commit 4044366).
+- Code 15 is where a channel that no code opens lands. Step 4 then ends in its time-out (cause 7) with boost_end
+  still set, since step 4 does not clear it.
+
+boost_end clears when step 1, 2 or 3 starts and at rst_n.
+
+### Give-up, abort and reset
+
+A step that stays busy past its budget is given up. The budget is its TO_STEPn x 16 word cycles and a quarter, plus
+16 polls, counted in the word cycles the C code waited, and the polls' register accesses add up to 40 ns each. The
+C code then writes 0 to CMD and returns a hang. This happens when CTRL.run is cleared during a step, since the
+step's own time-out then stands still.
+
+An abort ends the step with cause 8 and leaves cal low, so the input is connected again. In step 1 it also leaves each
+trim at its best code so far: its sign and the magnitude bits already decided, with the bit under test cleared. A
+time-out leaves the lane the same way, and so does step 1 ending with cause 2. An abort at the edge where the step
+would have ended by itself wins, so STATUS never shows cause 8 with locked set. The next training's commands are
+taken, and it sets run again if the host left it clear.
+
+A reset (rst_n) during a step clears STATUS. The C code sees its step gone with busy low and returns the reset error,
+not a hang, and the next training starts from the reset values.
+
+| Return | Name | Meaning | The lane after it |
+|---|---|---|---|
+| 0 | DABREL_OK | step 4 ended locked | trained, with the loop, dlev adaptation and the checker running |
+| -1 | DABREL_E_BUS | a callback reported a failed access | as the last access left it |
+| -2 | DABREL_E_ID | ID does not read 0xDAB7 | untouched |
+| -3, -4, -5 | DABREL_E_RANGE, E_READONLY, E_NOREG | a write refused by the C code before the port | not written |
+| -6 | DABREL_E_ACCESS | the logic refused a write (ACC_ERR in the result) | not changed by that write, no step started |
+| -7 | DABREL_E_STEP | a step ended fail (step and cause in the result) | as the step left it, cal low |
+| -8 | DABREL_E_HANG | a step stayed busy past its budget and was aborted | step ended with cause 8, cal low |
+| -9 | DABREL_E_ARG | a null pointer or a bad argument | untouched |
+| -10 | DABREL_E_RESET | rst_n during a step | at its reset values |
 
 | Cause | Meaning |
 |---|---|
 | 0 | none |
 | 1 | step 1 time-out |
-| 2 | input not quiet: no trim code changes a slicer's decision, so something reaches the slicers while the input is isolated |
+| 2 | input not quiet: no trim code changes a slicer's decision, so something reaches the slicers while the input is isolated, or an offset lies beyond the trims' reach |
 | 3 | step 2 time-out: the loop or dlev did not settle |
 | 4 | step 2 time-out with too few valid error samples in its last window: a dead input |
-| 5 | step 3 reached boost 0 or 15 with the sign unchanged (boost at limit) |
+| 5 | not used (an end of the boost range is STATUS.boost_end) |
 | 6 | step 3 time-out |
 | 7 | step 4 time-out: no run of 256 error-free words |
 | 8 | the step was aborted by a write of 0 to CMD |
 
 CAUSES keeps the last cause of each step. An all-zero or all-one word counts as errors in the checker, so a silent
-input cannot pass step 4. The training trace under the C code is plotted below.
+input cannot pass step 4. The checks cost register accesses. Over the 32 lock runs of bench model's form on the
+committed model parameters at tt, a bring-up takes 47 reads and 5 writes where it took 37 and 5, and the worst lock
+time went from 2.792 to 3.032 µs (six of the ten reads come before the lock, 20 word cycles each; runs of
+2026-12-21 ending 13:10 and 13:13 UTC, commits cff073f and 1988447). The training trace under the C code is
+plotted below.
 
 ## Electrical characteristics
 
