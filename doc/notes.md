@@ -1219,6 +1219,46 @@ Runs are hand runs in /tmp/dabrel/model at tt of the functions in model/blockrun
   not quiet, as with cal high the gates now pass the neighbour's data) or in step 2 with cause 4 (too few valid error
   samples, the input being dead outside cal), lock_runs = 0, and the bench stops because lock_us cannot be computed.
 
+### Training code that recovers, 2026-12-21
+
+The C code now reads, modifies and writes CTRL, checks every write, takes each step's budget from TO_STEPn, aborts a
+step it gives up on or finds left running, and tells a reset from a hang (review T1). Its cases are
+tests/test_training.py on the model and tests/rtl/test_training.py on rx_logic. The lock runs below are bench
+model's 32 bring-ups a corner (16 start phases, both signs of 200 ppm, seeded offsets) on the committed model
+parameters, by hand on branch ccode.
+
+| Corner | Reads and writes, commit cff073f | Reads and writes, commit 6ac6399 | Worst lock_us, cff073f | Worst lock_us, 6ac6399 |
+|---|---|---|---|---|
+| tt | 37, 5 | 47, 5 | 2.792 | 3.032 |
+| ss | 33 to 44, 5 | 47 to 49, 5 | 3.296 | 3.176 |
+| ff | 36, 5 | 45 to 46, 5 | 2.720 | 2.960 |
+
+Six of the ten added reads come before the lock (STATUS and CTRL at the start, TO_STEPn before each step), 0.24 µs at
+20 word cycles each, and four after it. CTRL is written at the start only when run is clear. At ss the worst run is
+shorter than before because the added reads move every poll, and its median is 3.032 µs as at tt.
+
+- **A budget in waited words runs long in model time.** The C code counts against a step's budget only the word
+  cycles it waited, and each poll's handshake adds up to 20 more. On rx_logic a give-up in step 1 at the defaults
+  came 3,015 words after CMD 1 for a budget of 1,536 waited words and 97 polls (case run_cleared_step1, tt, commit
+  1988447). We keep the count, since charging 40 ns an access would give up before the step's own time-out when
+  hclk is faster than 100 MHz. The allowance past the time-out and its quarter is now 16 polls instead of 64.
+- **The first "input not quiet" case passed step 1.** We sent the transmitter's data through an isolation that does
+  not isolate (the cal response replaced by code 8's symbol response at 1, 2 and 4 times, seeds 1 to 8, tt, by hand
+  on commit 1988447). Only 1 of the 24 runs ended step 1 with cause 2. Inside the trims' 0.285 V reach the search
+  settles on the data's median instead of the offset, and beyond it the majority of a decision's samples is a coin
+  toss. With such trims 10 of the 24 runs then failed in step 3 or 4 and 13 locked. Cause 2 therefore catches only a disturbance
+  beyond the trims' reach, and keeping a neighbour's data out stays the isolation's job (R1). The case now puts
+  0.40 V on every slicer while cal is high.
+- **Giving 12 dB back does not make a cable that reaches code 0.** With lanes.less_loss at 12 dB (the 15.3 dB
+  channel brought to about 3 dB by a first-order shelf) the search stopped at code 1, where h1 changed sign. At 8 and
+  10 dB it reached code 0 (tt, by hand on commit 1988447). The shelf is not a cable, so the cases use 10 dB until the
+  reach work's 3 dB cable parameters are in the tree. On those (its commit 820eb59, copied in for one run) the
+  training reached code 0 with boost_end at tt and ff on the model and at tt on rx_logic.
+- **A second training's lock time was read from the first training's lock.** The model's host took the first
+  STATUS read with locked as the lock, and the new code's first read of a second training still sees the last
+  training's locked bit. The lock is now the first such read after the last CMD 4 (model/train.py,
+  tests/rtl/ccode.py).
+
 ## Logic and flow (rtl/, tests/rtl/, flow/, benches rtl and flow)
 
 ### Timing and flow, 2026-12-21
