@@ -39,8 +39,8 @@ enum dabrel_error {
 /* Configuration; a zero field keeps the logic's reset default (no access spent on it). */
 struct dabrel_cfg {
     uint16_t to_step[4];      /* time-outs of steps 1..4, units of 16 word cycles */
-    uint16_t cal_cfg;         /* words per decision of the offset search */
-    uint16_t boost_cfg;       /* words per boost-search window */
+    uint16_t cal_cfg;         /* CAL_CFG: [7:0] words a decision of the offset search, [15:8] settling words */
+    uint16_t boost_cfg;       /* BOOST_CFG: [7:0] words a boost-search window, [15:8] settling words */
     uint16_t step2_cfg;       /* STEP2_CFG: [7:0] minimum valid error samples / 16, [15:8] settling window */
     uint16_t cdr_cfg;         /* CDR_CFG: [3:0] integral shift, [7:4] vote bias in step 3 */
     uint16_t poll_words;      /* word cycles between STATUS polls (0: 16) */
