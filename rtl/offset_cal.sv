@@ -109,19 +109,21 @@ module offset_cal (
   reg [7:0] t_n [0:3];
   reg [6:0] mag_n [0:3];
   reg [3:0] phase_n;
-  integer s;
+  integer c;
   always @(*) begin
     phase_n = phase;
-    for (s = 0; s < 4; s = s + 1) begin
-      t_n[s] = trim[s];
-      mag_n[s] = mag[s];
+    for (c = 0; c < 4; c = c + 1) begin
+      t_n[c] = trim[c];
+      mag_n[c] = mag[c];
       if (active && at_last) begin
-        t_n[s] = next_trim(trim[s], phase, dec[s], m[s], mag[s]);
-        if (phase == 4'd7) mag_n[s] = found_mag(trim[s], dec[s], m[s]);
+        t_n[c] = next_trim(trim[c], phase, dec[c], m[c], mag[c]);
+        if (phase == 4'd7) mag_n[c] = found_mag(trim[c], dec[c], m[c]);
       end
     end
     if (active && at_last) phase_n = phase + 4'd1;
   end
+
+  integer s;
 
   always @(posedge clkw or negedge rst_n)
     if (!rst_n) begin

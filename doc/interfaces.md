@@ -765,12 +765,13 @@ cdr_filter is the second-order bang-bang loop filter and phase accumulator (desi
 
 The phase accumulator has 6 + F bits (F = CDR_INT_FRAC = 10 fractional bits), in interpolator codes, and wraps mod
 64 codes (one 8 GHz period, 64 x 1.95 ps). The integral cdr_int is signed 16-bit in codes per word with F fractional
-bits: 1 LSB is 2^-10 code per word, and the range is +-32 codes per word. Each word cycle with run = 1 and pd = +1
+bits: 1 LSB is 2^-10 code per word. It saturates at +-CDR_INT_LIM = 768 LSB, sized from its measured need ("Dabrel
+register map and training interface", section "Loop integral"). Each word cycle with run = 1 and pd = +1
 (up), -1 (dn) or 0:
 
 | quantity | next value |
 |---|---|
-| cdr_int' | sat16(cdr_int + pd 2^(F - ki)), the integral: 2^-ki code per word per word |
+| cdr_int' | clamp(cdr_int + pd 2^(F - ki), -CDR_INT_LIM, +CDR_INT_LIM), the integral: 2^-ki code per word per word |
 | step | clamp(pd 2^F + cdr_int', -2^F, +2^F), the proportional one code plus the integral |
 | phase' | phase + step, mod 64 2^F |
 | pi_code | phase'[F+5:F], its integer part |
@@ -781,7 +782,8 @@ on the proportional step, and a step of 1.2 codes is taken as 1.0. ki above F is
 both registers hold.
 
 Loads are host writes and take priority over the update. load_code sets the phase to code + 1/2, so that a small
-integral of either sign keeps the code, and load_int sets cdr_int. Reset loads init_code + 1/2 and init_int. These
+integral of either sign keeps the code, and load_int sets cdr_int (rx_logic also loads 0 there when step 1 or 2
+starts, review T2). Reset loads init_code + 1/2 and init_int. These
 are constants in the product; the co-simulation top drives them from the bench and holds them while rst_n is low.
 
 | port | dir | function |
@@ -796,7 +798,10 @@ are constants in the product; the co-simulation top drives them from the bench a
 The next state for each of pd = +1, -1 and 0 is computed in parallel from the registers and the loads, and up and dn
 select it last. Where the step is not clamped the new integral is not saturated either, so the phase for that case
 is summed directly from the registers (phase +- 2^F + cdr_int +- 2^(F - ki)), beside the clamp's range checks. The
-range checks are bit patterns on the new integral, with no comparator after its carry chain.
+range checks are bit patterns on the new integral, with no comparator after its carry chain. The integral's rail is
+checked beside its adder too: the register is compared with CDR_INT_LIM less the step (a constant for each ki), and
+the result selects the rail or the sum. Since the bound is below one code (2^F), the rail is reached only where the
+step is clamped anyway, so the phase path does not see it.
 
 Timing: the vote of the word registered at clkw edge n is valid in that word cycle (mm_pd). cdr_filter registers the
 new code at edge n + 1, and pi_decode registers the interpolator controls of that same code at the same edge. From
