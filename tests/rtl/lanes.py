@@ -188,4 +188,4 @@ def make_lane(case, corner="tt", seed=1, ppm=200.0):
 OFFSETS_V = (0.021, -0.014, 0.009, -0.027)
 UNOPENABLE_ECHO = 1.5   # a first post-cursor 1.5 times the main cursor
 LOW_LOSS_DB = 4.0       # loss given back at 8 GHz
-SHORT_CABLE = "cable03" # the shortest cable of the set, about 3 dB at 8 GHz
+SHORT_CABLE = "cable03" # the shortest cable of the set, about 3 dB at 8 GHz (model/params/<corner>_cable03.json)
