@@ -630,6 +630,8 @@ async def integral_rail(dut):
     sts2 = await host_train(b2)
     ctrl = await b2.read(R.CTRL)
     await b2.write(R.CTRL, ctrl | R.CTRL_LOOP_EN | R.CTRL_DLEV_EN | R.CTRL_CHECKER_EN)
+    await b2.write(R.CDR_INT, 0x7FFF)
+    order = await b2.read(R.ACC_ERR)
     n0 = len(b2.trace)
     await b2.wait_ns(2.0 * 1000)
     errs = await b2.read(R.PRBS_ERR)
@@ -641,13 +643,15 @@ async def integral_rail(dut):
             f"the map says): {got}; read in step 1 {in1}; -LIM written after step 1: ACC_ERR {err2}; integral at the "
             f"word step 2 started {start2[6]}; training {st_text(st)} in {lock_words} words ({lock_words * 2e-3:.3f} "
             f"us from CMD 1); at +700 ppm: training {st_text(st2)}, integral over 1000 words {min(ints)} to "
-            f"{max(ints)}, {sum(1 for v in ints if v == -lim)} words at the rail, PRBS_ERR {errs}; "
+            f"{max(ints)}, {sum(1 for v in ints if v == -lim)} words at the rail, PRBS_ERR {errs}, 0x7FFF written "
+            f"while the loop runs: ACC_ERR {order}; "
             f"{mism + len(b2.mismatches)} mismatches")
     check_ref(b2)
     assert all(g[3] for g in got), "a write of CDR_INT was not judged as the map says"
     assert in1 == 0 and err2 == 0 and start2[6] == 0, "the integral was not cleared at the start of step 1 or 2"
     assert st & R.ST_LOCKED and lock_words <= 2500, "no lock within 5 us after the integral's rail"
     assert st2 & R.ST_LOCKED and min(ints) == -lim and errs == 0, "the rail at +700 ppm"
+    assert order == R.ERR_BUSY, "the busy check (4) must come before the range check (3)"
 
 
 async def bringup_ppm_ki(dut, name, ppm, cdr_cfg=None):
@@ -790,17 +794,24 @@ async def boost_end_short_cable(dut):
     await b.start()
     task = b.start_words()
     sts = await host_train(b)
+    train_words = b.words
     boost = await b.read(R.BOOST)
     causes = await b.read(R.CAUSES)
+    await b.write(R.CMD, 3)
+    st3 = await b.read(R.STATUS)
+    await b.write(R.CMD, 0)
     b.stop = True
     await task
     summary(dut, "boost_end_short_cable", f"lane {lanes.source()} {lanes.SHORT_CABLE} at ff; "
             + "; ".join(f"step {n}: {st_text(v)}" for n, v in sts.items())
-            + f"; BOOST {boost}; CAUSES {causes:#06x}; {b.words * 2e-3:.3f} us; {len(b.mismatches)} mismatches")
+            + f"; BOOST {boost}; CAUSES {causes:#06x}; training from reset release to the STATUS read that saw step "
+            f"4 end: {train_words} words, {train_words * 2e-3:.3f} us; step 3 started again: {st_text(st3)}; "
+            f"{len(b.mismatches)} mismatches")
     check_ref(b)
     assert 3 in sts and sts[3] & R.ST_DONE and field_cause(sts[3]) == 0 and sts[3] & R.ST_BOOST_END
     assert boost == 0
     assert 4 in sts and sts[4] & R.ST_LOCKED and sts[4] & R.ST_BOOST_END
+    assert st3 & R.ST_BUSY and not st3 & R.ST_BOOST_END, "boost_end not cleared when step 3 started"
 
 
 @cocotb.test()
@@ -839,3 +850,27 @@ async def step2_ff_short_cable(dut):
             f"of the words; {len(b.mismatches)} mismatches")
     check_ref(b)
     assert st & R.ST_DONE or field_cause(st) in (R.CAUSE_STEP2_TIMEOUT, R.CAUSE_FEW_SAMPLES)
+
+
+@cocotb.test()
+async def offset_beyond_trim(dut):
+    """Contract item 5 and the issue's case: error slicer E1 with an offset of 0.4 V, beyond the trim's +-0.285 V.
+    No code changes its decision, so step 1 ends fail with cause 2 "input not quiet", cal is low (the lane left
+    connected), and E1's trim ends at its sign with every magnitude bit kept (127); the other three trims are
+    found as usual."""
+    lane = lanes.make_lane("normal", "tt", seed=SEED)
+    lane.model.offsets[3] = 0.4
+    b = Bench(dut, lane)
+    await b.start()
+    task = b.start_words()
+    st = await host_step(b, 1)
+    trims = await read_trims(b)
+    cal = int(dut.dut.cal.value)
+    b.stop = True
+    await task
+    summary(dut, "offset_beyond_trim", f"lane {lanes.source()}; E1 offset 0.4 V; step 1: {st_text(st)}; cal {cal}; "
+            f"trims {[hex(t) for t in trims]}; {len(b.mismatches)} mismatches")
+    check_ref(b)
+    assert st & R.ST_FAIL and field_step(st) == 1 and field_cause(st) == R.CAUSE_NOT_QUIET
+    assert cal == 0
+    assert trims[3] & 0x7F == 0x7F and all(t & 0x7F < 0x7F for t in trims[:3])

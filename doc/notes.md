@@ -1221,6 +1221,43 @@ Runs are hand runs in /tmp/dabrel/model at tt of the functions in model/blockrun
 
 ## Logic and flow (rtl/, tests/rtl/, flow/, benches rtl and flow)
 
+### Bring-up repairs (logic), 2026-12-21
+
+The repairs of findings T1, T2 and T3 (the logic's part) and the smaller points, against the register map's
+contract for the issue "Bring-up on every cable". Cases are cocotb on rx_logic in Icarus (tests/rtl/test_logic.py),
+each compared word by word with the reference. The short cable's cases ran on model/params/ff_cable03.json from the
+cable set of the same issue.
+
+| what failed | cause | fix | run |
+|---|---|---|---|
+| the checker case counted 2 for one planted bit error in PRBS7 with the new checker | the case's PRBS7 pattern repeats every 127 words, so the flipped bit came round again within the 200 words the case waited | the case plants each error once, at an absolute bit position | `checker_prbs7_prbs31`, commit 66f1d19: 1, then 2 after a second error at bit 30 of a word, in PRBS7 and PRBS31 |
+| an all-zero word planted in the checker case added 12, not 32 | the cocotb wrapper's 32-bit words sit two bytes off the logic's words, so one zero lane word became two half-zero logic words | the case sends two zero words, so that one logic word is all zero | the same case: +65 (PRBS7) and +101 (PRBS31) |
+| Yosys reported conflicting drivers on offset_cal's loop variable; Icarus had run it without a word | the new combinational block (the search step before the best-code select) and the clocked block shared one `integer` | each block has its own loop variable | Yosys 0.69 `read_slang` and `synth`, commit 4f350cc: no warning |
+| `hclk_async`'s random writes would now be refused | a random TO_STEP1 or TO_STEP2 below a random window is a setting that can never succeed (ACC_ERR 3) | the case draws the time-outs from the range that holds every window, and restores windows before time-outs | `hclk_async`, 200 write / read-backs, 0 wrong |
+| `unopenable_channel` expected cause 5 | review T3: an end of the boost range is now STATUS.boost_end on a done step 3, and step 4 decides | the case expects step 4's time-out (cause 7) with boost_end set and BOOST 15, CAUSES 0x7000 | bench rtl |
+
+- **The integral's bound.** The integral settles at -384 to -390 LSB at +200 ppm and +384 to +390 at -200 ppm (the
+  review's -348 to -356 was over a shorter run), and swings to at most 436 LSB under 0.3 UIpp at 4 MHz applied after
+  lock, 536 under 1.375 UIpp. CDR_INT_LIM stays 768, which keeps 1.76 times the measured need at 0.3 UIpp. With the
+  bound in place (commit 4f350cc) the same runs give the same integral to the LSB ("Dabrel register map and training
+  interface", section "Loop integral").
+- **The saturation costs the word-to-code path nothing.** The rail check compares the integral register with the
+  bound less the step, beside the adder, and selects the rail or the sum; since 768 is below one code, the phase
+  path only sees the rail where its step is clamped anyway.
+- **PRBS_ERR counted 2 or 3 a bit error.** The self-synchronising checker re-seeded its prediction from every
+  received word, so an error came back in the next word's prediction. It now follows its own sequence while a word
+  has at most 8 errors and re-seeds above that. The planted fault `checker_flat_words` still applies and is caught
+  (`silent_input` and `checker_prbs7_prbs31` fail with it).
+- **Step 1's time-out cannot be reached any more.** Step 1 always runs nine decisions, and a TO_STEP1 shorter than
+  them is now refused, so the trims' best-code rule is shown by aborts (`abort_each_step`), not by a time-out.
+- **Step 2 at ff on the 3 dB cable** (code 8, some 15 dB over-equalised) ends done after 768 words with dlev 107,
+  the integral at -368, e = 1 on 75.21 % of the ones and the vote up in 31.6 %, down in 43.5 % and zero in 24.9 % of
+  its words (`step2_ff_short_cable`, commit 9ee34a9). Step 3 then walks to code 0, stops there with boost_end, and
+  training ends locked 3.41 us after reset release, at the STATUS read that saw step 4 end (`boost_end_short_cable`).
+- **Synthesis.** Yosys (`read_slang -U SYNTHESIS`, `synth -flatten`) gives 8,636 generic cells against 8,010 at
+  commit cff073f (+626, 7.8 %) and 846 flops against 844 (boost_end, lost). Most of the increase is the refusals'
+  compares in regs and the checker's re-seed select.
+
 ### Timing and flow, 2026-12-21
 
 Runs are the flow by hand (`benches/flow.py --folder ...`, 6 threads) on the RTL of commit 9ca84f2, and the helpers'
