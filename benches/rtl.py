@@ -6,10 +6,14 @@ Runs, each in Icarus Verilog 13:
   1. the reset test (tests/rtl/tb_reset.sv): every output of rx_logic and of the co-simulation top known after reset;
   2. cocotb on the co-simulation top (tests/rtl/test_cdr_path.py): the CDR path locks and tracks +200 ppm on the
      bench's stand-in lane; a word's vote reaches the interpolator's controls within design review R6's two words;
-  3. cocotb on rx_logic around the lane model with the C training code (tests/rtl/test_logic.py): bring-ups at the
-     three corners' model parameters, the unopenable channel, the silent input, training twice, hclk asynchronous,
-     the rotated error stream, the low-loss channel, access errors, the checker on PRBS7 and PRBS31; each compared
-     word by word with the reference (model/logic_ref.py).
+  3. cocotb on rx_logic around the lane model (tests/rtl/test_logic.py), each case compared word by word with the
+     reference (model/logic_ref.py): with the C training code, bring-ups at the three corners' model parameters,
+     the unopenable channel, the silent input, training twice, hclk asynchronous, the rotated error stream and the
+     low-loss channel; with plain register accesses, judged against the register map, access errors, the checker
+     on PRBS7 and PRBS31 (one count a bit error), an abort in each step and at a step's own end, a reset during a
+     step, the integral at its rail, -200 ppm, a non-default ki, loss of lock, settings that can never succeed, an
+     offset beyond the trim range, and the shortest cable of the set at ff (the boost search's lower end, and step
+     2 at code 8). The short cable's cases read model/params/ff_cable03.json.
 Prints each case and `failures = N`, `tests = N`, `cpu_s = N`. A case that fails is listed and counted; the bench
 exits 0 when the tests ran, non-zero only when they could not run (a build that fails, a simulator that stops
 without its results).

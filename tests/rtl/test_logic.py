@@ -1,7 +1,8 @@
 """cocotb cases of the logic (rx_logic) closed around the lane model, checked word by word against the Python
-reference (model/logic_ref.py), with the C training code (sw/train.c) driving the register port through a bridged
-thread. The lane is the project's model at the corner's parameters (tests/rtl/lanes.py), or the bench's stand-in
-when DABREL_LANE=standin. Every case compares the RTL with the reference at every word cycle.
+reference (model/logic_ref.py). The first cases drive the register port with the C training code (sw/train.c)
+through a bridged thread; the register-level cases after them drive it with plain accesses and judge the outcome
+against the register map too. The lane is the project's model at the corner's parameters (tests/rtl/lanes.py), or
+the bench's stand-in when DABREL_LANE=standin. Every case compares the RTL with the reference at every word cycle.
 """
 import os
 import random
