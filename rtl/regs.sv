@@ -138,19 +138,22 @@ module regs (
     endcase
   end
   wire [2:0] werr = !known ? 3'd1 : ro ? 3'd2 : busy_err ? 3'd4 : !in_range ? 3'd3 : 3'd0;
-  wire       wok  = wr && (werr == 3'd0);
 
+  // The strobes into the logic repeat their own register's checks rather than take werr, so that the time-out
+  // pairs' compares stay off the paths from the port into the loop; the result is the same.
+  wire wr_ok = wr && !busy_err;
   assign wr_data       = reg_wdata;
-  assign wr_boost      = wok && (reg_addr == A_BOOST);
-  assign wr_dlev       = wok && (reg_addr == A_DLEV);
-  assign wr_trim       = {wok && (reg_addr == A_TRIM_E1), wok && (reg_addr == A_TRIM_E0),
-                          wok && (reg_addr == A_TRIM_D1), wok && (reg_addr == A_TRIM_D0)};
-  assign wr_pi_code    = wok && (reg_addr == A_PI_CODE);
-  assign wr_cdr_int    = wok && (reg_addr == A_CDR_INT);
-  assign cmd_start     = wok && (reg_addr == A_CMD) && (reg_wdata != 16'd0);
+  assign wr_boost      = wr_ok && (reg_addr == A_BOOST) && (reg_wdata <= 16'd15);
+  assign wr_dlev       = wr_ok && (reg_addr == A_DLEV) && (reg_wdata <= {8'd0, dabrel_pkg::DLEV_MAX});
+  assign wr_trim       = {4{wr_ok && (reg_wdata <= 16'd255)}} &
+                         {reg_addr == A_TRIM_E1, reg_addr == A_TRIM_E0, reg_addr == A_TRIM_D1, reg_addr == A_TRIM_D0};
+  assign wr_pi_code    = wr_ok && (reg_addr == A_PI_CODE) && (reg_wdata <= 16'd63);
+  assign wr_cdr_int    = wr_ok && (reg_addr == A_CDR_INT) && (int_w <= 16'(dabrel_pkg::CDR_INT_LIM)) &&
+                         (int_w >= -16'(dabrel_pkg::CDR_INT_LIM));
+  assign cmd_start     = wr_ok && (reg_addr == A_CMD) && (reg_wdata != 16'd0) && (reg_wdata <= 16'd4);
   assign cmd_val       = reg_wdata[2:0];
-  assign cmd_abort     = wok && (reg_addr == A_CMD) && (reg_wdata == 16'd0) && busy;
-  assign checker_clear = wok && (reg_addr == A_CTRL) && reg_wdata[4] && !ctrl[4];
+  assign cmd_abort     = wr_ok && (reg_addr == A_CMD) && (reg_wdata == 16'd0) && busy;
+  assign checker_clear = wr_ok && (reg_addr == A_CTRL) && (reg_wdata <= 16'h001F) && reg_wdata[4] && !ctrl[4];
 
   reg [15:0] rmux;
   always @(*) begin

@@ -78,8 +78,8 @@ module rx_logic (
 
   cdr_filter u_filter (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .init_int(16'd0), .run(loop_running),
                        .up(up), .dn(dn), .ki(cdr_cfg[3:0]), .load_code(wr_pi_code), .code_in(wr_data[5:0]),
-                       .load_int(wr_cdr_int || clear_int), .int_in(clear_int ? 16'd0 : wr_data), .pi_code(pi_code), .code_up(code_up),
-                       .code_dn(code_dn), .code_hold(code_hold), .cdr_int(cdr_int), .phase(phase));
+                       .load_int(wr_cdr_int || clear_int), .int_in(clear_int ? 16'd0 : wr_data), .pi_code(pi_code),
+                       .code_up(code_up), .code_dn(code_dn), .code_hold(code_hold), .cdr_int(cdr_int), .phase(phase));
 
   pi_decode u_decode (.clkw(clkw), .rst_n(rst_n), .init_code(6'd0), .code_up(code_up), .code_dn(code_dn),
                       .code_hold(code_hold), .up(up), .dn(dn), .pi_sel_i(pi_sel_i), .pi_sel_q(pi_sel_q),
