@@ -1254,9 +1254,15 @@ cable set of the same issue.
   the integral at -368, e = 1 on 75.21 % of the ones and the vote up in 31.6 %, down in 43.5 % and zero in 24.9 % of
   its words (`step2_ff_short_cable`, commit 9ee34a9). Step 3 then walks to code 0, stops there with boost_end, and
   training ends locked 3.41 us after reset release, at the STATUS read that saw step 4 end (`boost_end_short_cable`).
-- **Synthesis.** Yosys (`read_slang -U SYNTHESIS`, `synth -flatten`) gives 8,636 generic cells against 8,010 at
-  commit cff073f (+626, 7.8 %) and 846 flops against 844 (boost_end, lost). Most of the increase is the refusals'
-  compares in regs and the checker's re-seed select.
+- **Synthesis.** Yosys 0.69 (`read_slang -U SYNTHESIS`, `synth -flatten`) on commit 29c5fb8 gives 8,694 generic
+  cells against 8,010 at commit cff073f (+684, 8.5 %) and 846 flops against 844 (boost_end, lost). Mapped by ABC to
+  the kit's slow RVT Liberty (no sizing), 8,059 cells against 7,782 (+277, 3.6 %). Most of the increase is the
+  refusals' compares in regs and the checker's re-seed select.
+- **The refusals' compares stayed off the loop's input paths.** The write strobes into the logic (PI_CODE, CDR_INT,
+  CMD and the codes) had come from the register file's error code, whose cone now holds the time-out pairs'
+  multiply-and-compare. Each strobe now repeats its own register's checks, which gives the same result, so the port
+  to loop paths (the SDC's 3.2 ns crossing) carry only a 16-bit compare as before. The flow has not been run on this
+  RTL.
 
 ### Timing and flow, 2026-12-21
 

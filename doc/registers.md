@@ -179,7 +179,9 @@ The largest magnitude at the specification's 0.3 UIpp is 436 LSB, and 536 at 1.3
 model reaches at ff). Had the integral to carry the whole slope of 0.3 UIpp at 4 MHz (2 pi x 4 MHz x 0.15 UI x 2 ns
 x 32 codes a UI, about 240 LSB) on top of the settled 390 LSB, it would need about 630. The bound of 768 keeps 1.76
 times the measured need at 0.3 UIpp, 1.43 times that at 1.375 UIpp, and 138 LSB over the worst-case sum. In these
-runs the integral never reached 768, so the bound changes no figure of the model bench.
+runs the integral never reached 768. Repeated with the bound in place (commit 4f350cc, 13:14 UTC), every range came
+out the same to the LSB, so the bound changes no figure of the model bench. On a lane at +700 ppm, which wants more
+than the bound, the integral sits at -768 and the loop still tracks without an error (cocotb `integral_rail`).
 
 ## PRBS checker (PRBS_ERR, PRBS_RUN)
 
