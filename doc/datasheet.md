@@ -197,7 +197,8 @@ CAUSES keeps the last cause of each step. An all-zero or all-one word counts as 
 input cannot pass step 4. The checks cost register accesses. Over the 32 lock runs of bench model's form on the
 committed model parameters at tt, a bring-up takes 47 reads and 5 writes where it took 37 and 5, and the worst lock
 time went from 2.792 to 3.032 µs (six of the ten reads come before the lock, 20 word cycles each; runs of
-2026-12-21 ending 13:10 and 13:13 UTC, commits cff073f and 1988447). The training trace under the C code is
+2026-12-21 ending 13:10 and 13:13 UTC, commits cff073f and 1988447). Bench model printed lock_us 2.888 / 2.888 /
+2.960 µs at tt / ss / ff with the new code, 32 of 32 runs locked at each (signoff sim on commits 6ac6399 and 4bbe619). The training trace under the C code is
 plotted below.
 
 ## Electrical characteristics

@@ -1235,7 +1235,10 @@ parameters, by hand on branch ccode.
 
 Six of the ten added reads come before the lock (STATUS and CTRL at the start, TO_STEPn before each step), 0.24 µs at
 20 word cycles each, and four after it. CTRL is written at the start only when run is clear. At ss the worst run is
-shorter than before because the added reads move every poll, and its median is 3.032 µs as at tt.
+shorter than before because the added reads move every poll, and its median is 3.032 µs as at tt. Bench model
+itself (signoff sim, 2026-12-21 13:18 to 13:33 UTC, trees of commits 6ac6399 and 4bbe619, which share the model and
+the C code) printed lock_us 2.888 / 2.888 / 2.960 µs with 32 of 32 runs locked at tt / ss / ff, against 2.792 µs worst
+(ff) in the clean-clone CI run of commit b82f1ea.
 
 - **A budget in waited words runs long in model time.** The C code counts against a step's budget only the word
   cycles it waited, and each poll's handshake adds up to 20 more. On rx_logic a give-up in step 1 at the defaults
