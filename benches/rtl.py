@@ -13,7 +13,11 @@ Runs, each in Icarus Verilog 13:
      on PRBS7 and PRBS31 (one count a bit error), an abort in each step and at a step's own end, a reset during a
      step, the integral at its rail, -200 ppm, a non-default ki, loss of lock, settings that can never succeed, an
      offset beyond the trim range, and the shortest cable of the set at ff (the boost search's lower end, and step
-     2 at code 8). The short cable's cases read model/params/ff_cable03.json.
+     2 at code 8). The short cable's cases read model/params/ff_cable03.json;
+  4. cocotb on rx_logic with the C training code (tests/rtl/test_training.py), judged against the register map and
+     compared word by word with the reference: training with run cleared before and during a step, a reset during a
+     step, a step left running, the integral at its rails, PRBS31 kept, -200 ppm, a non-default ki, offset
+     calibration that cannot succeed, the short cable's lower end of the boost range, configuration pairs.
 Prints each case and `failures = N`, `tests = N`, `cpu_s = N`. A case that fails is listed and counted; the bench
 exits 0 when the tests ran, non-zero only when they could not run (a build that fails, a simulator that stops
 without its results).
@@ -99,6 +103,7 @@ def main():
         cases = reset_test(folder)
         cases += cocotb_run("tb_cdr_cosim", "test_cdr_path", folder, args.lane)
         cases += cocotb_run("tb_rx_logic", "test_logic", folder, args.lane)
+        cases += cocotb_run("tb_rx_logic", "test_training", folder, args.lane)
     except (RuntimeError, subprocess.TimeoutExpired, OSError) as error:
         print(f"rtl bench could not run: {error}")
         print(f"cpu_s = {time.process_time() - t0 + cpu_children() - c0:.0f}")
