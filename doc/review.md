@@ -13,7 +13,7 @@ names its date and corner. Runs "by hand" were made outside CI on the tree named
 | R2 trim goes stale when the boost search moves the DC gain | `blocks/ctle_stage.sp`: fixed Rs; the capacitor banks and the mid-band shelf switch, and none carries DC | bench offset: the chain's DC offset at each of the 16 codes (it moves by 0.0000 mV); bench ctle's `dc_spread_db`, a real measure since its repair, 0 dB at tt, ss and ff (signoff sim on commit 1e3b583, 2026-12-21), trimmed residual the worst over codes, samples and slicers (2.00 / 2.25 / 1.75 mV at tt / ss / ff, 100 samples; CI run of commit 4c63f9b) | shown |
 | R3 two divider chains misalign the d and e bytes | `blocks/rx_lane.sp`: one div2 chain clocks both trees | `tests/test_divider_states.py`: four lane runs with dlev = 0, each with both div2 held in one of the chain's four states by bench-only switches on m, s and sb until the interpolator's clocks run (released mid-way through a low half of ck): every e byte equal to its d byte, no d error, four different byte boundaries (tt, pytest); cocotb `rotated_error_stream`: step 2 ends with cause 3 | CI run of commit 3740516 (after code 0 was made flat): code 52, boundaries 4, 0, 2, 6, no e byte differing and 0 d errors in every state; the test's xfail mark is removed, it is a gate again (the CI runs of commit 429bbdb to 5fdc85c had a listed miss: the phase from the boost-0 doublet fell on the data's transitions) |
 | R4 a PI code from the model has no common time reference | the model takes the interpolator's absolute delay per code (bench I edge to the slicer clock pins), the slicer's aperture and the symbol response from the transmitter's EMF from block runs; the lane closes the loop through the RTL by d_cosim from the model's trained state | bench lane: code trajectory, sampling offset from the eye centre, `agree_height_pct`, `agree_margin_pct` (CI run of commit 429bbdb: 0 errors in 1016 bits at tt, ss and ff; height 0.12 / 1.99 / 0.47 %, margin 13.63 / 22.38 / 14.90 % at tt / ss / ff). The model now applies each code 44 UI into the next word, the lane's loop delay (the model's loop had run two words faster), and the interpolator no longer jumps at a code change (doc/notes.md) | met at every corner in the clean-clone CI run of commit 3740516: height 2.95 / 3.16 / 3.11 %, margin 3.12 / 15.44 / 13.03 % at tt / ss / ff; the lock point still sits early of the eye's centre (T4, pending) |
-| R5 16 monotonic boost codes; code 8 the middle; an end to the search | in each stage a capacitor bank of 12 / 25 / 52 / 85 fF on boost[3:0], an upper-half bank closed by each bit with b3, and the mid-band shelf on b3 (since the issue "Circuit repairs"); boost_search saturates and reports cause 5 | bench ctle (8 GHz and 300 MHz gain at all 16 codes, smallest step 0.734 / 0.610 / 0.416 dB at tt / ss / ff, signoff sim on commit 1e3b583) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: cause 5 "boost at limit", then step 4's time-out | shown |
+| R5 16 monotonic boost codes; code 8 the middle; an end to the search | in each stage a capacitor bank of 12 / 25 / 52 / 85 fF on boost[3:0], an upper-half bank closed by each bit with b3, and the mid-band shelf on b3 (since the issue "Circuit repairs"); boost_search stops at code 0 or 15 and reports STATUS.boost_end (since the issue "Bring-up on every cable"; cause 5 before) | bench ctle (8 GHz and 300 MHz gain at all 16 codes, smallest step 0.734 / 0.610 / 0.416 dB at tt / ss / ff, signoff sim on commit 1e3b583) and its planted fault `tests/faults/ctle_boost_switch.patch`; cocotb `unopenable_channel`: step 3 ends at code 15 with boost_end, then step 4's time-out (cause 7) with boost_end still set | shown |
 | R6 loop slew and dither | `rtl/cdr_filter.sv`: one-code proportional step, integral with fractional bits, word to code in two word cycles | cocotb `word_to_code_latency` (2,250 ps, limit 4,000 ps); bench model's R6 run at +200 ppm, trained, then 0.3 UIpp at 4 MHz (CI run of commit 429bbdb): code 13.4 / 13.8 / 14.9 pp after lock, smallest margin 0.349 / 0.316 / 0.329 UI at tt / ss / ff; trained under that jitter, 5 / 3 / 5 of 5 bring-ups lock (step 2's integral span, doc/notes.md); row `jtol` | shown |
 | R7 the benches must fit in CI | leaner lane (699 transistors against 1,814 at first light: trim DAC 19 devices, threshold DAC 49, interpolator 127), breakpoint-free bench sources, the bias started at its operating point, 2 ps at every corner, block runs shortened (interpolator walk on capacitor loads, thresholds), offset bench from `.op` plus stepped transients of one sample a deck; every bench prints `cpu_s` | CI's CPU report (`tools/cpu_report.py`); CI run of commit 633c5ff: lane 1.07 / 1.04 / 1.08 CPU-s a UI all in at tt / ss / ff, 0.93 at ss with doubled wires (1.21 / 1.18 / 1.28 in that of commit 429bbdb; 1.71 / 1.69 / 2.69 before the lane was made leaner), offset 574 to 670 CPU-s a corner, model 196 to 225, pi 79 to 91 a run; the whole run 176.5 CPU-minutes of user time | lane still over 1 CPU-s a UI, offset over its 300 (`fault/R7`) |
 | R8 rail-to-rail clocks and linear mixing | `blocks/pi.sp`: AC-coupled inputs on the mixer's common mode, slowed edges (127 devices) | bench pi at every corner and at wire_scale 2: step per code, input common mode, tail headroom; at wire_scale 2 the largest step is 2.548 / 3.049 / 2.640 ps at tt / ss / ff (signoff sim on commit 70bb665, `doc/wire_loads.md`) | shown |
@@ -38,3 +38,6 @@ names its date and corner. Runs "by hand" were made outside CI on the tree named
 | Trained-lane review T8, the trim DAC against ideal sources (4 to 12 mV at the offset bench's trim anchors) | none in the DAC: the bench's ideal trim sources had gone through 1 kOhm and 5 fF; they are stiff now (10 Ohm, 500 fF) and the real DAC's remaining difference is corrected per word as before | bench offset's anchors against stiff sources 0.1 to 3.6 mV (signoff sim on commit 753bf15, 2026-12-21, tt / ss / ff); the mismatch run with the real DACs, 20 samples a corner: worst trimmed offset 2.50 / 2.00 / 3.00 mV against the corrected 2.43 / 2.09 / 2.55 mV (by hand, design notes "Trim DAC and bias start-up") | shown; the DAC's centring off vmid stays pending (`part/trim_centre`) |
 | Trained-lane review, smaller: the lane's bias hangs on the bench's 20 uA and its start-up is skipped by an initial condition | the block interfaces (bias) require iref steady 25 ns before the logic's reset is released; training opens with microseconds of isolated offset calibration, so the lane bench may start biased | `benches/bias_char.sp` starts the leaf from rest under the lane's mirror load: 12.9 / 17.6 / 9.7 ns to within 1 % at tt / ss / ff, at most 17.6 ns at the four crossings, no overshoot (commit 753bf15, 2026-12-21) | shown; the lane keeps its `.ic` |
 | Trained-lane review T5: dynamic nodes leave the lane; div2 without a keeper | `blocks/deser_1to2.sp`: clocked 1-fin keepers (clock device at the rail) on latch C's node from q0 and on q1 from its inverter, on while ck is low, so both outputs are always driven; `blocks/div2.sp`: clocked keepers on m (ckin high) and on s and sb (cross-coupled, ckin low), a static divider as the plan says; the lane 857 transistors | `tests/test_deser_chain.py` (chain run, ss, wire_scale 2, clk2g stopped low 20.4 ns with a held byte of six 1s): every output and clk2g within 0.11 mV of its rail (limit 66.5 mV), no bit changed; the blocks before the repair: q7 73.77 mV (by hand, 2026-12-21, commit 120a36e); stopped with clk2g high (outside the keepers' reach) the byte held 20.15 ns within 0.04 mV; chain margins at every corner still positive, smallest 33.7 ps (ss, doubled wires) | shown |
+| Trained-lane review T1: the training code can leave the lane isolated after a give-up | `sw/train.c`: CTRL read, modified and written (run set, the host's bits kept, prbs31 among them; loop_en, dlev_en and checker_en added the same way after lock); every write checked through ACC_ERR, CMD n through the first STATUS poll; a step still busy at the start aborted first; each step's budget read from its TO_STEPn (x 16 x 5/4 plus 16 polls of waited words); a step given up aborted (CMD 0) before `DABREL_E_HANG`; a reset during a step returns `DABREL_E_RESET`; the result reports boost_end, the final boost code and lost. `rtl/train_seq.sv`: cal low after an abort, a time-out and cause 2, and an abort wins over a step's own end at the same edge; `rtl/offset_cal.sv`: trims at their best code (the bit under test cleared) when step 1 stops early | `tests/test_training.py` (the C code on the model, 20 cases) and cocotb `test_training` (on rx_logic, 16 cases, word by word against the reference), both passing on commit ef0a034 (2026-12-21): run cleared before training and in each step (give-up within the budget, cause 8, cal low, trims at their best code, a second training locks), reset in a step, a step left running, PRBS31 kept (0 errors in 2,000 words); cocotb `abort_each_step`, `abort_at_step_end`, `reset_during_step`, `offset_beyond_trim` (bench rtl, signoff sim on commit 29c5fb8: failures = 0 of 25) | shown |
+| Trained-lane review T2: the loop's integral winds up | `rtl/cdr_filter.sv`: the integral saturates at +-768 LSB (CDR_INT_LIM; the rail check beside the adder, off the word-to-code path); `rtl/regs.sv`: CDR_INT beyond it refused (ACC_ERR 3); cleared at the start of steps 1 and 2. The bound is 1.76 times the largest measured need: settled at -384 to -390 LSB at +200 ppm (+384 to +390 at -200 ppm) and at most 436 LSB under 0.3 UIpp at 4 MHz (C bring-ups on the model and the reference, 4000 words of tracking, commits cff073f and 4f350cc; "Dabrel register map and training interface", "Loop integral") | cocotb `integral_rail` (writes judged per the map, retraining from the rail locked in 2.760 us, +700 ppm held at -768 with 0 errors), `minus_200ppm`, `nondefault_ki`; the C code from +768 and -768 on the model and on rx_logic (`test_training`) | shown |
+| Trained-lane review, smaller: PRBS_ERR counts 2 or 3 a bit error, no loss of lock, an abort at a step's end reports cause 8 with locked 1, settings that can never succeed accepted | `rtl/prbs_check.sv`: the predictor runs on its own while a word has at most 8 errors and re-seeds above that, so one bit error counts 1; STATUS.lost (locked falls with it); the abort wins; `rtl/regs.sv` refuses TO_STEP4 below 16 and each time-out shorter than its step's window, from either register of the pair | cocotb `checker_prbs7_prbs31` (1 a planted error in PRBS7 and in PRBS31), `loss_of_lock`, `abort_at_step_end`, `impossible_settings`; the planted fault `checker_flat_words` regenerated and still caught | shown |
