@@ -49,6 +49,14 @@ TARGET_DB = 15.30          # dB at F_LOSS: the row asks for at least 15 dB; 0.3 
 C_AC = 100e-9              # F, the board's AC-coupling capacitor on each side, at the transmitter end
 CABLE_M = 0.30             # m of twinax between the boards
 
+# The cable set (channel/cable*.sp): one short board trace for the whole set, the cable's length solved per member.
+SET_TRACE_M = 0.025        # m on each board: 1.1 dB each at 8 GHz, short enough for the 3 dB member
+SET_DB = {"cable03": 3.0, "cable07": 7.0, "cable11": 11.0, "cable15": 15.0, "cable18": 18.0}
+REFL_OF = "cable07"        # the member rebuilt with a connector at each end of its cable (channel/cable_refl.sp)
+CONNECTOR_Z0 = 40.0        # ohm: a capacitive connector with its launch pads, 20 % below the line
+CONNECTOR_TD = 40e-12      # s: about 8 mm of connector and launch at eps_r 3.5
+TRACE_SECTIONS = 12        # ladder sections for a board trace alone (1.1 dB; the cable's ladder keeps 24)
+
 
 @dataclass
 class Line:
@@ -130,11 +138,11 @@ def coupling(f):
     return series(1 / (2j * pi * np.asarray(f, float) * C_AC))
 
 
-def physical(f, trace_m, with_caps=True):
+def physical(f, trace_m, with_caps=True, cable_m=CABLE_M):
     """ABCD of one line of the physical channel and its delay at infinite frequency."""
     f = np.asarray(f, float)
     trace, td_trace = line_abcd(TRACE, trace_m, f)
-    cable, td_cable = line_abcd(CABLE, CABLE_M, f)
+    cable, td_cable = line_abcd(CABLE, cable_m, f)
     mats = ([coupling(f)] if with_caps else []) + [trace, cable, trace]
     return cascade(*mats), 2 * td_trace + td_cable
 
@@ -156,22 +164,23 @@ class Ladder:
     rung_r: np.ndarray        # ohm, each rung's whole resistance, shared by the sections that carry it
     rung_f: np.ndarray        # Hz, each rung's corner f_k = R_k / (2 pi L_k)
     td_line: float            # s, the lossless T line behind the ladder
+    n: int = N_SECTIONS       # sections a line
 
     @property
     def uses(self):
-        return N_SECTIONS // len(self.rung_r)
+        return self.n // len(self.rung_r)
 
     def section(self, i):
         """Element values of section i: (Ls, Cs, Rdc, Rk, Lk); rung i mod M."""
         k = i % len(self.rung_r)
         rk = self.rung_r[k] / self.uses
-        return Z0 * TD_SECTION, TD_SECTION / Z0, self.rdc / N_SECTIONS, rk, rk / (2 * pi * self.rung_f[k])
+        return Z0 * TD_SECTION, TD_SECTION / Z0, self.rdc / self.n, rk, rk / (2 * pi * self.rung_f[k])
 
     def abcd(self, f, with_caps=True, with_tline=True):
         f = np.asarray(f, float)
         s = 2j * pi * f
         mats = [coupling(f)] if with_caps else []
-        for i in range(N_SECTIONS):
+        for i in range(self.n):
             ls, cs, rdc, rk, lk = self.section(i)
             zk = rk * s * lk / (rk + s * lk)
             yk = 1 / (Z0 ** 2 / rk + Z0 ** 2 / (s * lk))
@@ -184,18 +193,24 @@ class Ladder:
         return m
 
 
-def fit(trace_m):
+def fit(trace_m, cable_m=CABLE_M, n=N_SECTIONS):
     """Fit the ladder to the physical line; returns the Ladder and a report of the fit."""
+    rdc = 2 * trace_m * TRACE.r0 + cable_m * CABLE.r0
+    return fit_abcd(lambda f, caps: physical(f, trace_m, caps, cable_m), rdc, True, n)
+
+
+def fit_abcd(model, rdc, with_caps=True, n=N_SECTIONS):
+    """Fit an n-section ladder and T line to model(f, with_caps) -> (ABCD, delay at infinite f), whose DC
+    resistance is rdc; the coupling capacitors are in both or in neither. Returns the Ladder and a report."""
     f = np.geomspace(*FIT_F, 240)
     f = np.sort(np.append(f, F_LOSS))
     i8 = int(np.nonzero(f == F_LOSS)[0][0])
-    target, td_inf = physical(f, trace_m, with_caps=True)
+    target, td_inf = model(f, with_caps)
     s_target = s21(target)
-    rdc = 2 * trace_m * TRACE.r0 + CABLE_M * CABLE.r0
 
     # 1. Non-negative least squares on the excess X = -ln(S21 e^{jw td}) of the line alone, less the DC part:
     #    each rung adds (R_k / Z0) * (j f/f_k) / (1 + j f/f_k); a free delay term absorbs what td_inf misses.
-    line_only = s21(physical(f, trace_m, with_caps=False)[0])
+    line_only = s21(model(f, False)[0])
     x = -np.log(line_only * np.exp(2j * pi * f * td_inf))
     x = x.real + 1j * np.unwrap(x.imag) - np.log(1 + rdc / (2 * Z0))
     cols = [(1j * f / fk) / (1 + 1j * f / fk) / Z0 for fk in RUNG_F] + [2j * pi * f, -2j * pi * f]
@@ -205,19 +220,19 @@ def fit(trace_m):
 
     # 2. Refine on the netlisted ladder (lumped, caps in, T line out): dB error, 8 GHz held 30 times harder,
     #    and the phase after the delay (rad, weighted as 2.6 dB per rad). Unknowns: log R_k and the T line's delay.
-    td_ladder = N_SECTIONS * TD_SECTION
+    td_ladder = n * TD_SECTION
 
     def residual(p):
-        lad = Ladder(rdc, np.exp(p[:-1]), RUNG_F, 0.0)
-        ratio = s21(lad.abcd(f, with_tline=False)) / s_target * np.exp(-2j * pi * f * p[-1] * 1e-12)
+        lad = Ladder(rdc, np.exp(p[:-1]), RUNG_F, 0.0, n)
+        ratio = s21(lad.abcd(f, with_caps, with_tline=False)) / s_target * np.exp(-2j * pi * f * p[-1] * 1e-12)
         err_db = 20 * np.log10(np.abs(ratio))
         return np.concatenate([err_db, [30 * err_db[i8]], 2.6 * np.unwrap(np.angle(ratio))])
 
     p0 = np.append(np.log(np.maximum(r_first, 1e-3)), (td_inf - td_ladder) * 1e12)
     p = least_squares(residual, p0).x
-    ladder = Ladder(rdc, np.exp(p[:-1]), RUNG_F, p[-1] * 1e-12)
+    ladder = Ladder(rdc, np.exp(p[:-1]), RUNG_F, p[-1] * 1e-12, n)
 
-    s_lad = s21(ladder.abcd(f))
+    s_lad = s21(ladder.abcd(f, with_caps))
     err_db = loss_db(s_target) - loss_db(s_lad)
     err_ph = np.unwrap(np.angle(s_lad / s_target))
     report = dict(td_inf=td_inf, rdc=rdc, r_first=r_first, max_err_db=np.abs(err_db).max(),
@@ -283,10 +298,147 @@ Cg  x3 0  {{lk/{Z0 ** 2:.1f}}}
     return head + rungs + sec + "\n".join(body)
 
 
+# ---- the cable set -------------------------------------------------------------------------------------------
+
+def solve_cable_length(target_db, trace_m=SET_TRACE_M):
+    """Metres of cable that make the channel with trace_m on each board lose target_db at F_LOSS."""
+    return brentq(lambda m: loss_db(s21(physical([F_LOSS], trace_m, True, m)[0]))[0] - target_db, 1e-4, 20.0,
+                  xtol=1e-7)
+
+
+def tline(z0, td, f):
+    wt = 2 * pi * np.asarray(f, float) * td
+    return np.array([[np.cos(wt), 1j * z0 * np.sin(wt)], [1j * np.sin(wt) / z0, np.cos(wt)]])
+
+
+def physical_refl(f, trace_m, cable_m, with_caps=True):
+    """ABCD of one line of the member with a connector (CONNECTOR_Z0, CONNECTOR_TD) at each end of its cable."""
+    f = np.asarray(f, float)
+    trace, td_trace = line_abcd(TRACE, trace_m, f)
+    cable, td_cable = line_abcd(CABLE, cable_m, f)
+    conn = tline(CONNECTOR_Z0, CONNECTOR_TD, f)
+    mats = ([coupling(f)] if with_caps else []) + [trace, conn, cable, conn, trace]
+    return cascade(*mats), 2 * td_trace + td_cable + 2 * CONNECTOR_TD
+
+
+def set_head(name, title, lines):
+    return "\n".join([f"* Dabrel channel {name}: {title}",
+                      f"* WRITTEN BY channel/fit.py --set -- do not edit by hand; rebuild with `python3 channel/fit.py "
+                      "--set` from the project root.", "*",
+                      "* Ports: txp txn (transmitter side, ahead of the board's AC coupling), rxp rxn (receiver pads); "
+                      "ground is node 0.",
+                      "* p and n are uncoupled 50 ohm lines (100 ohm differential), so Sdd21 = each line's S21.",
+                      "* Passive and off-chip: no corner parameter acts on it. The ladder and its fit are those of "
+                      "channel.sp (channel/README.md).", *lines, ""])
+
+
+def set_section(name):
+    ls, cs = Z0 * TD_SECTION, TD_SECTION / Z0
+    return f"""
+.subckt {name}_section a b rk=1 lk=1n rdc=0.1
+Ls  a  x1 {ls:.6e}
+Rdc x1 x2 {{rdc}}
+Rk  x2 b  {{rk}}
+Lk  x2 b  {{lk}}
+Ca  a  0  {cs / 2:.6e}
+Cb  b  0  {cs / 2:.6e}
+Rg  b  x3 {{{Z0 ** 2:.1f}/rk}}
+Cg  x3 0  {{lk/{Z0 ** 2:.1f}}}
+.ends {name}_section
+"""
+
+
+def ladder_lines(name, label, prefix, ladder, start, end, side):
+    """Instance lines of one ladder on one side from node start, then its T line to node end; its inner nodes and
+    instances are named by side, prefix and section."""
+    out = [f"* {label}, {side} side: {ladder.n} sections, then {ladder.td_line * 1e9:.4f} ns of lossless 50 ohm line"]
+    node = start
+    for i in range(ladder.n):
+        _, _, rdc, rk, lk = ladder.section(i)
+        nxt = f"{side}{prefix}{i + 1}"
+        out.append(f"X{side}{prefix}{i + 1:02d} {node} {nxt} {name}_section rk={rk:.6e} lk={lk:.6e} rdc={rdc:.6e}")
+        node = nxt
+    out.append(f"T{side}{prefix} {node} 0 {end} 0 z0={Z0:g} td={ladder.td_line:.6e} rel=10")
+    return out
+
+
+def write_member(name, target_db, folder):
+    cable_m = solve_cable_length(target_db)
+    ladder, rep = fit(SET_TRACE_M, cable_m)
+    td_cable = line_abcd(CABLE, cable_m, np.array([1e9]))[1]
+    head = set_head(name, f"the project's cable model at {target_db:.0f} dB at 8 GHz.", [
+        f"* Per side a {SET_TRACE_M * 1e3:.1f} mm trace on each board (the set's), {cable_m * 1e3:.1f} mm of 30 AWG twinax.",
+        f"* Loss at 8 GHz: model {rep['target_8g']:.2f} dB, this ladder {rep['loss_8g']:.2f} dB (fit, ABCD). Delay "
+        f"{rep['td_inf'] * 1e9:.3f} ns at infinite f (cable {td_cable * 1e9:.3f} ns).",
+        f"* Fit error {FIT_F[0] / 1e6:.0f} MHz to {FIT_F[1] / 1e9:.0f} GHz: {rep['max_err_db']:.3f} dB, "
+        f"{rep['max_err_rad']:.3f} rad after the delay. DC resistance {ladder.rdc:.3f} ohm a side."])
+    body = [f"\n.subckt {name} txp txn rxp rxn", f"Cacp txp p0 {C_AC:.3e}", f"Cacn txn n0 {C_AC:.3e}"]
+    for side in "pn":
+        body += ladder_lines(name, "ladder", "l", ladder, f"{side}0", f"rx{side}", side)
+    body += [f".ends {name}", ""]
+    (folder / f"{name}.sp").write_text(head + set_section(name) + "\n".join(body))
+    return dict(name=name, cable_m=cable_m, trace_m=SET_TRACE_M, loss_model=rep["target_8g"],
+                loss_ladder=rep["loss_8g"], td=rep["td_inf"], err_db=rep["max_err_db"], err_rad=rep["max_err_rad"])
+
+
+def write_refl(folder):
+    """The member REFL_OF with a connector at each end of its cable: each piece fitted alone (traces without the
+    coupling capacitors), connectors as lossless lines, so each echo travels the loss between its steps."""
+    name, target_db = "cable_refl", SET_DB[REFL_OF]
+    cable_m = solve_cable_length(target_db)
+    lad_t, rep_t = fit_abcd(lambda f, caps: line_abcd(TRACE, SET_TRACE_M, f), SET_TRACE_M * TRACE.r0, False,
+                            TRACE_SECTIONS)
+    lad_c, rep_c = fit_abcd(lambda f, caps: line_abcd(CABLE, cable_m, f), cable_m * CABLE.r0, False)
+    f = np.sort(np.append(np.geomspace(*FIT_F, 240), F_LOSS))
+    i8 = int(np.nonzero(f == F_LOSS)[0][0])
+    conn = tline(CONNECTOR_Z0, CONNECTOR_TD, f)
+    net = cascade(coupling(f), lad_t.abcd(f, False), conn, lad_c.abcd(f, False), conn, lad_t.abcd(f, False))
+    model, td_inf = physical_refl(f, SET_TRACE_M, cable_m)
+    s_net, s_mod = s21(net), s21(model)
+    err_db = np.abs(loss_db(s_net) - loss_db(s_mod)).max()
+    gamma = (CONNECTOR_Z0 - Z0) / (CONNECTOR_Z0 + Z0)
+    head = set_head(name, f"{REFL_OF} with a connector at each end of its cable (reflections).", [
+        f"* Per side: {SET_TRACE_M * 1e3:.1f} mm trace, connector, {cable_m * 1e3:.1f} mm of 30 AWG twinax, connector, "
+        f"{SET_TRACE_M * 1e3:.1f} mm trace.",
+        f"* Connector: {CONNECTOR_TD * 1e12:.0f} ps of {CONNECTOR_Z0:.0f} ohm line (reflection {gamma:+.3f} at each of its "
+        "edges). Each trace and the cable fitted alone.",
+        f"* Loss at 8 GHz: model {loss_db(s_mod)[i8]:.2f} dB, this netlist {loss_db(s_net)[i8]:.2f} dB (ABCD). "
+        f"Delay {td_inf * 1e9:.3f} ns at infinite f.",
+        f"* Netlist against model {FIT_F[0] / 1e6:.0f} MHz to {FIT_F[1] / 1e9:.0f} GHz: {err_db:.3f} dB "
+        f"(trace fit {rep_t['max_err_db']:.3f} dB, cable fit {rep_c['max_err_db']:.3f} dB)."])
+    body = [f"\n.subckt {name} txp txn rxp rxn", f"Cacp txp p0 {C_AC:.3e}", f"Cacn txn n0 {C_AC:.3e}"]
+    for side in "pn":
+        body += ladder_lines(name, "trace on the TX board", "t", lad_t, f"{side}0", f"{side}j1", side)
+        body += [f"* connector, {side} side", f"T{side}k1 {side}j1 0 {side}j2 0 z0={CONNECTOR_Z0:g} "
+                 f"td={CONNECTOR_TD:.6e} rel=10"]
+        body += ladder_lines(name, "cable", "c", lad_c, f"{side}j2", f"{side}j3", side)
+        body += [f"* connector, {side} side", f"T{side}k2 {side}j3 0 {side}j4 0 z0={CONNECTOR_Z0:g} "
+                 f"td={CONNECTOR_TD:.6e} rel=10"]
+        body += ladder_lines(name, "trace on the RX board", "r", lad_t, f"{side}j4", f"rx{side}", side)
+    body += [f".ends {name}", ""]
+    (folder / f"{name}.sp").write_text(head + set_section(name) + "\n".join(body))
+    return dict(name=name, cable_m=cable_m, trace_m=SET_TRACE_M, loss_model=loss_db(s_mod)[i8],
+                loss_ladder=loss_db(s_net)[i8], td=td_inf, err_db=err_db, err_rad=float("nan"))
+
+
+def write_set(folder=HERE):
+    rows = [write_member(name, db, folder) for name, db in SET_DB.items()] + [write_refl(folder)]
+    print(f"{'netlist':12s} {'cable mm':>9s} {'trace mm':>9s} {'model dB':>9s} {'netlist dB':>10s} {'delay ns':>9s} "
+          f"{'fit dB':>7s}")
+    for r in rows:
+        print(f"{r['name']:12s} {r['cable_m'] * 1e3:9.1f} {r['trace_m'] * 1e3:9.1f} {r['loss_model']:9.3f} "
+              f"{r['loss_ladder']:10.3f} {r['td'] * 1e9:9.3f} {r['err_db']:7.3f}")
+    return rows
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(HERE / "channel.sp"))
+    ap.add_argument("--set", action="store_true", help="write the cable set (cable03.sp .. cable18.sp, cable_refl.sp)")
     args = ap.parse_args(argv)
+    if args.set:
+        write_set()
+        return 0
     trace_m = solve_trace_length()
     ladder, rep = fit(trace_m)
     Path(args.out).write_text(netlist(ladder, trace_m, rep))

@@ -1,4 +1,5 @@
-"""The channel's pulse response two ways: a transient of the netlist, and the FFT of its .ac S21.
+"""The channel's pulse response two ways, for channel/channel.sp and the cable set (channel/cable*.sp): a transient
+of the netlist, and the FFT of its .ac S21.
 
 A one-UI differential pulse at 16 Gb/s (UI 62.5 ps) with 15 ps 10-90 % edges goes from a 50 ohm source on each side
 through channel/channel.sp into 50 ohm loads. Each side's EMF is +-0.4 V, so a matched load would see 0.4 V
@@ -8,7 +9,9 @@ bench transmitter's pulse (its post-cursor tap applied to it), and for the same 
 (a) ngspice .tran of the netlist.
 (b) ngspice .ac of the same netlist on the FFT grid f_k = k / T_W, times the pulse's own spectrum, inverse FFT.
 Where the two agree, the netlist's transient is the causal response of its S21 (no integration or T line
-artefact), and the lane bench sees the channel that the loss row measures.
+artefact), and the lane bench sees the channel that the loss row measures. The set's members run the same two
+ways in a window that holds their delay and, for cable_refl, its connectors' echoes; the pad-capacitance transient
+is run for channel.sp only.
 """
 import os
 import re
@@ -21,6 +24,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "channel" / "channel.sp"
+# netlist: (loss at 8 GHz it must show, FFT window). The set's window holds the delay (up to 18.7 ns) and its tail;
+# cable_refl's the second pass of its connectors' echo (11.8 ns a round trip of the cable).
+CHANNELS = {"channel": ((15.0, 15.6), 20.48e-9), "cable03": ((2.8, 3.2), 20.48e-9), "cable07": ((6.8, 7.2), 20.48e-9),
+            "cable11": ((10.8, 11.2), 40.96e-9), "cable15": ((14.8, 15.2), 40.96e-9),
+            "cable18": ((17.8, 18.2), 40.96e-9), "cable_refl": ((7.0, 8.0), 40.96e-9)}
 
 # The specification's fixed conditions, from the typical corner of the locked limits (never restated here).
 FIXED = next(c["params"] for c in tomllib.loads((ROOT / "signoff" / "dabrel.limits.toml").read_text())["corner"]
@@ -32,9 +40,8 @@ POST = FIXED["tx_post"]              # the bench transmitter's post-cursor tap, 
 PAD_CAP = FIXED["pad_cap"]           # F, the receiver's pad and ESD, for the cursors printed at the pads
 DELAY = 1e-9             # s, the pulse's start
 STEP = 1e-12             # s, transient step: the lane's (ASAP7 wants 1 ps or less)
-T_W = 20.48e-9           # s, FFT window: the FFT grid step is 1/T_W = 48.8 MHz
 F_MAX = 80e9             # Hz, top of the .ac grid (the pulse holds nothing there)
-N_FFT = 2 ** 15          # time points in T_W: 0.625 ps
+DT_FFT = 0.625e-12       # s, time step of the FFT (2 ** 15 points in the 20.48 ns window: grid step 48.8 MHz)
 # Largest difference allowed between (a) and (b), in % of the pulse's peak. Seen: 0.033 % peak, 0.003 % rms at a
 # 1 ps step (0.005 % at 0.25 ps); a 1 ps misalignment alone would give about 3 %.
 LIMIT_PEAK = 0.5
@@ -44,7 +51,7 @@ PORTS = """\
 .include {channel}
 Rsp sp txp 50
 Rsn sn txn 50
-Xchannel txp txn rxp rxn channel
+Xchannel txp txn rxp rxn {name}
 Rlp rxp 0 50
 Rln rxn 0 50
 """
@@ -77,9 +84,20 @@ def pulse_spectrum(f):
 
 
 @pytest.fixture(scope="module")
-def responses(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("channel")
-    ports = PORTS.format(channel=CHANNEL)
+def measured(tmp_path_factory):
+    done = {}
+
+    def get(name):
+        if name not in done:
+            done[name] = measure(tmp_path_factory.mktemp(name), name)
+        return done[name]
+    return get
+
+
+def measure(folder, name):
+    T_W = CHANNELS[name][1]
+    N_FFT = int(round(T_W / DT_FFT))
+    ports = PORTS.format(channel=CHANNEL.parent / f"{name}.sp", name=name)
     pw = UI - RAMP  # PULSE's flat top: 50 % to 50 % is one UI
 
     def tran(name, pad_cap):
@@ -101,7 +119,7 @@ echo channel_end_of_run
             os.times().children_user + os.times().children_system - cpu0
 
     (t_tran, v_tran), cpu_tran = tran("tran", 0)
-    (t_pad, v_pad), _ = tran("tran_pad", PAD_CAP)
+    (t_pad, v_pad), _ = tran("tran_pad", PAD_CAP) if name == "channel" else ((t_tran, None), 0)
 
     df = 1 / T_W
     k_max = int(round(F_MAX / df))
@@ -141,8 +159,8 @@ echo channel_end_of_run
     t = np.arange(N_FFT) * T_W / N_FFT
     v_fft = np.fft.irfft(spectrum, N_FFT) * N_FFT / T_W
     v_tr = np.interp(t, t_tran, v_tran)
-    return dict(t=t, tran=v_tr, fft=v_fft, pad=np.interp(t, t_pad, v_pad), loss_8g=loss_8g,
-                low_db=-20 * np.log10(abs(s[0])), cpu_tran=cpu_tran)
+    return dict(t=t, tran=v_tr, fft=v_fft, pad=None if v_pad is None else np.interp(t, t_pad, v_pad),
+                loss_8g=loss_8g, low_db=-20 * np.log10(abs(s[0])), cpu_tran=cpu_tran)
 
 
 def cursors(t, v):
@@ -162,19 +180,23 @@ def show(label, t, v):
           f"post1 {e1 * 1e3:.1f}, post2 {e2 * 1e3:.1f} mV")
 
 
-def test_pulse_matches_fft_of_s21(responses):
-    r = responses
+@pytest.mark.parametrize("name", CHANNELS)
+def test_pulse_matches_fft_of_s21(measured, name):
+    r = measured(name)
     peak = r["fft"].max()
     diff = r["tran"] - r["fft"]
     worst, rms = 100 * np.abs(diff).max() / peak, 100 * np.sqrt(np.mean(diff ** 2)) / peak
-    print(f"\nchannel loss at 8 GHz (ngspice .ac) = {r['loss_8g']:.3f} dB; at 1 MHz = {r['low_db']:.3f} dB")
+    print(f"\n{name}: loss at 8 GHz (ngspice .ac) = {r['loss_8g']:.3f} dB; at 1 MHz = {r['low_db']:.3f} dB")
     show(f"pulse of {EMF * 1e3:.0f} mV (one bit) into 50 ohm", r["t"], r["tran"])
-    show(f"the same into 50 ohm and {PAD_CAP * 1e15:.0f} fF", r["t"], r["pad"])
+    if r["pad"] is not None:
+        show(f"the same into 50 ohm and {PAD_CAP * 1e15:.0f} fF", r["t"], r["pad"])
     print(f"transient vs FFT of S21: peak difference {worst:.3f} %, rms {rms:.4f} % of the pulse peak "
           f"(limits {LIMIT_PEAK} %, {LIMIT_RMS} %); transient {r['cpu_tran']:.1f} CPU s")
     assert worst < LIMIT_PEAK and rms < LIMIT_RMS
 
 
-def test_loss_at_8ghz(responses):
-    # the row's limit is 15 dB; the fit aims at 15.3 dB, not far above
-    assert 15.0 <= responses["loss_8g"] <= 15.6
+@pytest.mark.parametrize("name", CHANNELS)
+def test_loss_at_8ghz(measured, name):
+    # channel.sp: the row's limit is 15 dB, the fit aims at 15.3 dB, not far above; the set: its nominal loss
+    low, high = CHANNELS[name][0]
+    assert low <= measured(name)["loss_8g"] <= high

@@ -9,6 +9,7 @@ parameter acts on it).
 |---|---|
 | `fit.py` | the physical RLGC model, the fit, and the writer of `channel.sp` |
 | `channel.sp` | written by `fit.py`: `.subckt channel txp txn rxp rxn` (transmitter side, receiver pads; ground is node 0) |
+| `cable03.sp` .. `cable18.sp`, `cable_refl.sp` | the cable set, written by `fit.py --set`: the same model at 3 to 18 dB, and 7 dB with connectors (below) |
 | `plot.py` | `doc/plots/channel_loss.png` from ngspice's `.ac` of `channel.sp`, with the model dashed |
 | `../benches/channel.sp` | the signoff bench: 50 Ω ports, `.ac`, prints `loss_db` at 8 GHz |
 | `../tests/test_channel.py` | the pulse response by transient against the FFT of the netlist's S21 |
@@ -72,10 +73,60 @@ is the same run with the channel shorted): under 1 % of a transistor lane run of
 The cursors are read at the pulse's peak and whole UIs (62.5 ps) from it. With the receiver's 150 fF pad capacitance
 on the 50 Ω loads they barely move (main 155.0 mV, post1 76.9 mV).
 
+## The cable set
+
+The lane serves the cables its users plug in, from 3 to 18 dB at 8 GHz (the plan's section 10, "Channel range").
+The set is the same physical model with the same board traces on every member and only the cable's length changed.
+Today's traces (162.4 mm a board) alone lose about 14 dB, so the set takes a trace of 25.0 mm on each board (one
+inch of breakout, 1.1 dB at 8 GHz a board), short enough for the 3 dB member, and solves the cable's length for
+each member's loss. Each netlist is written by `python3 channel/fit.py --set`, which says so in its first lines.
+The subcircuits are named after their files (`.subckt cable07 txp txn rxp rxn`, the ports of `channel.sp`), so
+`--channel channel/cable07.sp` works wherever a bench takes a channel.
+
+| netlist | cable | trace a board | loss at 8 GHz | loss at 1 MHz | delay | fit error |
+|---|---|---|---|---|---|---|
+| `cable03.sp` | 223.0 mm | 25.0 mm | 2.999 dB | 0.050 dB | 1.263 ns | 0.037 dB |
+| `cable07.sp` | 1322.2 mm | 25.0 mm | 6.999 dB | 0.083 dB | 5.898 ns | 0.079 dB |
+| `cable11.sp` | 2422.1 mm | 25.0 mm | 10.998 dB | 0.115 dB | 10.536 ns | 0.142 dB |
+| `cable15.sp` | 3521.8 mm | 25.0 mm | 14.997 dB | 0.147 dB | 15.172 ns | 0.201 dB |
+| `cable18.sp` | 4346.6 mm | 25.0 mm | 17.996 dB | 0.171 dB | 18.650 ns | 0.244 dB |
+| `cable_refl.sp` | 1322.2 mm | 25.0 mm | 7.483 dB | 0.083 dB | 5.978 ns | 0.105 dB |
+
+Losses are ngspice's `.ac` of each netlist between 50 Ω ports (`tests/test_channel.py`); the delay is the model's
+at infinite frequency; the fit error is the largest difference in dB between the netlist and the model from 10 MHz
+to 25 GHz. The long members miss the model most near 25 GHz, where they lose over 30 dB.
+
+**Reflections.** `cable_refl.sp` is the 7 dB member (the class of the short cable on which design review T3 was
+found) with a connector at each end of its cable. Each connector is 40 ps of 40 Ω line, a capacitive connector with
+its launch pads, about 8 mm at εr 3.5, reflecting −0.111 at each of its edges. Every piece is fitted alone (each
+trace a 12-section ladder and its T line, the cable a 24-section ladder and its T line) and the connectors sit
+between them as lossless lines, so each echo travels the loss that lies between its steps. The connectors add
+0.48 dB at 8 GHz. The echo between the two connectors arrives one round trip of the cable later (11.8 ns), and the
+receiver's pad capacitance against the RX board's connector gives an echo within a few UI of the main cursor.
+
+| pulse, one bit of 0.4 V into 50 Ω (bench transmitter's 0.2 post tap applied) | main | pre | post1 | post2 |
+|---|---|---|---|---|
+| `cable03.sp` | 284.0 mV | 1.2 | −36.1 | 2.9 |
+| `cable07.sp` | 214.6 mV | 2.7 | −2.0 | 8.3 |
+| `cable11.sp` | 159.0 mV | 4.4 | 19.7 | 13.4 |
+| `cable15.sp` | 117.0 mV | 6.2 | 30.6 | 17.3 |
+| `cable18.sp` | 93.1 mV | 7.3 | 33.9 | 19.4 |
+| `cable_refl.sp` | 208.4 mV | 3.3 | 2.9 | 8.6 |
+
+The transmitter's post-cursor tap over-equalises the short members (h1 −36 mV on the 3 dB cable): there the CTLE
+must sit at or near its flattest code. The transient and the FFT of S21 agree within 0.39 % of the peak at worst
+(`cable03.sp`, where more of the edge passes and the 1 ps step's own error shows: 0.22 % at 0.5 ps) and 0.012 % rms.
+The set's part of the test costs about 32 CPU-s.
+
 ## Rebuild
 
 ```
+python3 channel/fit.py --set  # writes the cable set, prints its table
 python3 channel/fit.py        # writes channel/channel.sp, prints the fit
 python3 channel/plot.py       # writes doc/plots/channel_loss.png
 python3 -m pytest tests/test_channel.py -s
 ```
+
+Rebuilding `channel.sp` today gives a file that differs from the committed one in rung 0's seventh digit (0.3775076
+against 0.3775078 ohm, the 30 MHz rung, which the fit barely constrains). The committed file is kept as it is, since
+the specification's rows were measured on it.
