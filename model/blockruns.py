@@ -28,6 +28,9 @@ Each run is a short ngspice deck of the leaves as $SIGNOFF_NETLIST gives them (b
                    at the half period)
   pad_cm           the pads' common mode (.op of rx_term)
 
+run_all runs them all on one channel; run_channel reruns only the two that see the channel (pulse_responses and
+front_end_check) for another channel, keeping the rest (bench reach).
+
 Times are seconds, voltages volts (differential at the slicer inputs unless named otherwise).
 """
 import math
@@ -660,6 +663,46 @@ def dlev_table(setup, cm=None):
     return dlev_referred(ladder, through, trims[0])
 
 
+def _channel_part(setup, channel_path, out, lap):
+    """The runs that see the channel: the pulses over the codes (and the isolated input's residual) and the front
+    end's transient through it (pulse check, pad-to-slicer delay, compression)."""
+    setup.dc_phase_deg = 0.0
+    pulses, dt, ui = pulse_responses(setup, range(16), True, channel_path)
+    out.update(pulse={c: pulses[c] for c in range(16)}, dt=dt, ui=ui, slicer_cm=setup.slicer_cm,
+               dc_phase_deg=setup.dc_phase_deg)
+    out["pulse_cal"] = setup.pulse_cal
+    lap("ac")
+    fe = front_end_check(setup, pulses, dt, 8, channel_path)
+    out.update(pulse_check_mv=1e3 * fe["pulse_check_v"], pad_to_slicer_s=fe["pad_to_slicer_s"],
+               compress_v=fe["compress_v"], compress_rms_mv=1e3 * fe["compress_rms_v"],
+               linear_rms_mv=1e3 * fe["linear_rms_v"])
+    lap("front_end_tran")
+
+
+def run_channel(setup, blocks, channel_path, log=None):
+    """The block runs of another channel for a model already built on one (run_all): only the runs that see the
+    channel run again, the rest of `blocks` is kept. The channel is AC-coupled, so the front end's operating point
+    (the slicers' common mode, on which the thresholds were measured) must not move; it is checked. Returns a new
+    dict with the channel's entries, its runs' CPU seconds under cpu_runs and their sum under cpu_s."""
+    from spice import cpu_seconds
+    out = {**blocks, "cpu_runs": {}}
+    clock = [cpu_seconds()]
+
+    def lap(name):
+        now = cpu_seconds()
+        out["cpu_runs"][name] = now - clock[0]
+        clock[0] = now
+        if log:
+            log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
+
+    _channel_part(setup, channel_path, out, lap)
+    if abs(out["slicer_cm"] - blocks["slicer_cm"]) > 1e-6:
+        raise SimFailed(f"run_channel: the slicers' common mode moved with the channel ({blocks['slicer_cm']:.6f} -> "
+                        f"{out['slicer_cm']:.6f} V): the block runs are not the channel's")
+    out["cpu_s"] = sum(out["cpu_runs"].values())
+    return out
+
+
 def run_all(setup, channel_path=CHANNEL, log=None):
     """Every block run at the corner; returns the dict that the model is built from (seconds, volts), with the CPU
     seconds of each run under cpu_runs and their sum under cpu_s."""
@@ -674,16 +717,7 @@ def run_all(setup, channel_path=CHANNEL, log=None):
         if log:
             log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
 
-    pulses, dt, ui = pulse_responses(setup, range(16), True, channel_path)
-    out.update(pulse={c: pulses[c] for c in range(16)}, dt=dt, ui=ui, slicer_cm=setup.slicer_cm,
-               dc_phase_deg=setup.dc_phase_deg)
-    out["pulse_cal"] = setup.pulse_cal
-    lap("ac")
-    fe = front_end_check(setup, pulses, dt, 8, channel_path)
-    out.update(pulse_check_mv=1e3 * fe["pulse_check_v"], pad_to_slicer_s=fe["pad_to_slicer_s"],
-               compress_v=fe["compress_v"], compress_rms_mv=1e3 * fe["compress_rms_v"],
-               linear_rms_mv=1e3 * fe["linear_rms_v"])
-    lap("front_end_tran")
+    _channel_part(setup, channel_path, out, lap)
     d_ck, d_ckb = pi_delays(setup, range(64), both=True)
     out.update(pi_delay_ck=[d_ck[c] for c in range(64)], pi_delay_ckb=[d_ckb[c] for c in range(64)])
     lap("pi_walk")

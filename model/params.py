@@ -1,6 +1,10 @@
 """Write model/params/<corner>.json from the block runs at that corner (for the logic's cocotb bench).
 
-    python3 model/params.py --corner tt [--corner ss ...] [--channel FILE]
+    python3 model/params.py --corner tt [--corner ss ...] [--channel FILE [--channel FILE ...]]
+
+The file is <corner>.json on channel/channel.sp and <corner>_<netlist>.json on another channel (ff_cable03.json).
+With several channels the block runs run once at the corner on the first, and only the runs that see the channel
+run again for the others (model/blockruns.py, run_channel).
 
 Each file says it is generated, by what, at which corner and from which leaves. The benches never read these
 files: bench `model` and bench `lane` run the block runs again themselves (benches share no results).
@@ -52,17 +56,22 @@ def note(corner, channel, by="model/params.py"):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", action="append", choices=["tt", "ss", "ff"])
-    ap.add_argument("--channel", default=str(blockruns.CHANNEL))
+    ap.add_argument("--channel", action="append", help="channel netlist (default channel/channel.sp); repeatable")
     ap.add_argument("--folder", default="/tmp/dabrel/model/params", help="ngspice run folder")
     args = ap.parse_args()
     out = HERE / "params"
     out.mkdir(exist_ok=True)
     for corner in args.corner or ["tt", "ss", "ff"]:
         setup = Setup.from_environment(corner, folder=Path(args.folder) / corner)
-        blocks = blockruns.run_all(setup, args.channel, log=print)
-        params = lane_model.from_blocks(blocks)
-        (out / f"{corner}.json").write_text(to_json(params, note(corner, args.channel)) + "\n")
-        print(f"{corner}: block runs {blocks['cpu_s']:.0f} CPU-s -> {out / (corner + '.json')}")
+        channels = args.channel or [str(blockruns.CHANNEL)]
+        first = blockruns.run_all(setup, channels[0], log=print)
+        for channel in channels:
+            blocks = first if channel == channels[0] else blockruns.run_channel(setup, first, channel, log=print)
+            params = lane_model.from_blocks(blocks)
+            stem = Path(channel).stem
+            name = f"{corner}.json" if Path(channel).resolve() == blockruns.CHANNEL else f"{corner}_{stem}.json"
+            (out / name).write_text(to_json(params, note(corner, channel)) + "\n")
+            print(f"{corner}: block runs {blocks['cpu_s']:.0f} CPU-s -> {out / name}")
 
 
 if __name__ == "__main__":
