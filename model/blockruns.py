@@ -663,7 +663,7 @@ def dlev_table(setup, cm=None):
     return dlev_referred(ladder, through, trims[0])
 
 
-def _channel_part(setup, channel_path, out, lap):
+def _channel_part(setup, channel_path, out, lap, front_end=True):
     """The runs that see the channel: the pulses over the codes (and the isolated input's residual) and the front
     end's transient through it (pulse check, pad-to-slicer delay, compression)."""
     setup.dc_phase_deg = 0.0
@@ -672,6 +672,8 @@ def _channel_part(setup, channel_path, out, lap):
                dc_phase_deg=setup.dc_phase_deg)
     out["pulse_cal"] = setup.pulse_cal
     lap("ac")
+    if not front_end:
+        return
     fe = front_end_check(setup, pulses, dt, 8, channel_path)
     out.update(pulse_check_mv=1e3 * fe["pulse_check_v"], pad_to_slicer_s=fe["pad_to_slicer_s"],
                compress_v=fe["compress_v"], compress_rms_mv=1e3 * fe["compress_rms_v"],
@@ -679,11 +681,13 @@ def _channel_part(setup, channel_path, out, lap):
     lap("front_end_tran")
 
 
-def run_channel(setup, blocks, channel_path, log=None):
+def run_channel(setup, blocks, channel_path, log=None, front_end=True):
     """The block runs of another channel for a model already built on one (run_all): only the runs that see the
     channel run again, the rest of `blocks` is kept. The channel is AC-coupled, so the front end's operating point
-    (the slicers' common mode, on which the thresholds were measured) must not move; it is checked. Returns a new
-    dict with the channel's entries, its runs' CPU seconds under cpu_runs and their sum under cpu_s."""
+    (the slicers' common mode, on which the thresholds were measured) must not move; it is checked. With front_end
+    False the front end's transient is not rerun: its compression, pad-to-slicer delay and pulse check are the
+    front end's own and are kept from `blocks` (bench reach: measured on its shortest cable, the largest swing).
+    Returns a new dict with the channel's entries, its runs' CPU seconds under cpu_runs and their sum under cpu_s."""
     from spice import cpu_seconds
     out = {**blocks, "cpu_runs": {}}
     clock = [cpu_seconds()]
@@ -695,7 +699,7 @@ def run_channel(setup, blocks, channel_path, log=None):
         if log:
             log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
 
-    _channel_part(setup, channel_path, out, lap)
+    _channel_part(setup, channel_path, out, lap, front_end)
     if abs(out["slicer_cm"] - blocks["slicer_cm"]) > 1e-6:
         raise SimFailed(f"run_channel: the slicers' common mode moved with the channel ({blocks['slicer_cm']:.6f} -> "
                         f"{out['slicer_cm']:.6f} V): the block runs are not the channel's")

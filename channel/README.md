@@ -102,7 +102,8 @@ its launch pads, about 8 mm at εr 3.5, reflecting −0.111 at each of its edges
 trace a 12-section ladder and its T line, the cable a 24-section ladder and its T line) and the connectors sit
 between them as lossless lines, so each echo travels the loss that lies between its steps. The connectors add
 0.48 dB at 8 GHz. The echo between the two connectors arrives one round trip of the cable later (11.8 ns), and the
-receiver's pad capacitance against the RX board's connector gives an echo within a few UI of the main cursor.
+receiver's pad capacitance against the RX board's connector gives an echo about 5 UI after the main cursor
+(one round trip of the 25 mm trace).
 
 | pulse, one bit of 0.4 V into 50 Ω (bench transmitter's 0.2 post tap applied) | main | pre | post1 | post2 |
 |---|---|---|---|---|
