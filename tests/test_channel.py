@@ -200,3 +200,14 @@ def test_loss_at_8ghz(measured, name):
     # channel.sp: the row's limit is 15 dB, the fit aims at 15.3 dB, not far above; the set: its nominal loss
     low, high = CHANNELS[name][0]
     assert low <= measured(name)["loss_8g"] <= high
+
+
+@pytest.mark.parametrize("name", [n for n in CHANNELS if n != "channel"])
+def test_set_member_is_a_channel(name):
+    # a bench's --channel finds the member's four-port subcircuit, named after its file, and the file says who wrote it
+    import sys
+    sys.path.insert(0, str(ROOT / "model"))
+    import blockruns
+    text = (CHANNEL.parent / f"{name}.sp").read_text()
+    assert blockruns.channel_subckt(CHANNEL.parent / f"{name}.sp") == name
+    assert f".subckt {name} txp txn rxp rxn" in text and "WRITTEN BY channel/fit.py --set" in text.splitlines()[1]
