@@ -10,7 +10,8 @@ What it runs, at the corner of $SIGNOFF_HEADER (the plan's section 10, "Channel 
      channel (it is AC-coupled; the slicers' common mode is checked unchanged) and are kept. So are the front end's
      own figures from the transient through the short cable: its compression (v = V_c tanh(v_lin / V_c) at the
      slicer inputs, fitted where the swing is largest), its pad-to-slicer delay and the .ac pulse check. Rerun
-     through the long cable that transient costs about 280 CPU-s at ss (41 ns of the cable's delay at 1 ps).
+     through the long cable that transient cost 323 CPU-s at ss (41 ns at 1 ps, most of it the cable's delay;
+     model/params.py, 2026-12-21).
   3. On each cable the C bring-ups (sw/train.c through model/train.py) on the model, as bench `model` runs them:
      16 start phases x both signs of freq_offset_ppm, each run with its own seeded slicer offsets. A run that fails
      counts against the lock count, never as a time.
