@@ -17,8 +17,8 @@ What it runs, at the corner of $SIGNOFF_HEADER (the plan's section 10, "Channel 
      counts against the lock count, never as a time.
   4. On each cable the state trained at +freq_offset_ppm from phase 0 without mismatch, and the model's eye and
      sampling margin there after 256 more words with the loop running (as bench `model` prints them).
-Printed per cable (cable03, cable18): the lock count and the longest and median lock time, the boost codes chosen,
-the runs that end with STATUS boost_end set (and the C result's flag, where its result reports it), the failures by
+Printed per cable (cable03, cable18): the lock count and the longest and median lock time, the boost codes chosen
+by the runs that locked (a failed run's is on its line), the runs that end with STATUS boost_end set (and the C result's flag, where its result reports it), the failures by
 cause, the pulse's main cursor and h1 at codes 0, 8 and 15, and the trained state's boost, eye and margin. Overall:
 reach_lock_runs, the smaller lock count of the two cables (of 32 each), and reach_lock_us, the longest lock time over
 both. A figure that cannot be computed (no run locked; no trained state) is not printed. A failed simulation exits
@@ -66,7 +66,6 @@ def cable_runs(tag, blocks, ppm, lib):
         for k in range(PHASES):
             seed = k + (0 if sign > 0 else PHASES)
             run = bringup(params, lib, sign * ppm, start_ui=2.0 * k / PHASES, seed=1 + seed, offsets_v=offsets(seed))
-            boosts.append(run.logic.boost)
             flags += bool(run.logic.status & ST_BOOST_END)
             lost += bool(run.logic.status & ST_LOST)
             if hasattr(run.result, "boost_end"):
@@ -78,6 +77,7 @@ def cable_runs(tag, blocks, ppm, lib):
                       f"{run.result.step} cause {cause} ({train.CAUSES.get(cause)}) boost {run.logic.boost}")
                 continue
             times.append(run.lock_us)
+            boosts.append(run.logic.boost)
     print(f"reach_{tag}_lock_runs = {len(times)}")
     print(f"reach_{tag}_lock_failures = {32 - len(times)}")
     for cause in sorted(causes):
@@ -85,8 +85,9 @@ def cable_runs(tag, blocks, ppm, lib):
     if times:
         print(f"reach_{tag}_lock_us = {max(times):.4f}")
         print(f"reach_{tag}_lock_us_median = {float(np.median(times)):.4f}")
-    print(f"reach_{tag}_boost_min = {min(boosts)}")
-    print(f"reach_{tag}_boost_max = {max(boosts)}")
+    if boosts:
+        print(f"reach_{tag}_boost_min = {min(boosts)}")
+        print(f"reach_{tag}_boost_max = {max(boosts)}")
     print(f"reach_{tag}_boost_end_runs = {flags}")
     print(f"reach_{tag}_lost_runs = {lost}")
     if c_flags:
