@@ -18,10 +18,11 @@ What it runs, at the corner of $SIGNOFF_HEADER (the plan's section 10, "Channel 
   4. On each cable the state trained at +freq_offset_ppm from phase 0 without mismatch, and the model's eye and
      sampling margin there after 256 more words with the loop running (as bench `model` prints them).
 Printed per cable (cable03, cable18): the lock count and the longest and median lock time, the boost codes chosen
-by the runs that locked (a failed run's is on its line), the runs that end with STATUS boost_end set (and the C result's flag, where its result reports it), the failures by
-cause, the pulse's main cursor and h1 at codes 0, 8 and 15, and the trained state's boost, eye and margin. Overall:
-reach_lock_runs, the smaller lock count of the two cables (of 32 each), and reach_lock_us, the longest lock time over
-both. A figure that cannot be computed (no run locked; no trained state) is not printed. A failed simulation exits
+by the runs that locked (a failed run's is on its line), the runs that end with STATUS boost_end set (and the C
+result's flag, where its result reports it), the failures by cause, the pulse's main cursor and h1 at codes 0, 8
+and 15, and the trained state's boost, eye and margin. Overall: reach_lock_runs, the smaller lock count of the two
+cables (of 32 each), and reach_lock_us, the longest lock time over both. A figure that cannot be computed (no run
+locked; no trained state) is not printed. A failed simulation exits
 non-zero. Fixed seeds throughout; cpu_s at the end.
 """
 import argparse
