@@ -22,8 +22,8 @@ by the runs that locked (a failed run's is on its line), the runs that end with 
 result's flag, where its result reports it), the failures by cause, the pulse's main cursor and h1 at codes 0, 8
 and 15, and the trained state's boost, eye and margin. Overall: reach_lock_runs, the smaller lock count of the two
 cables (of 32 each), and reach_lock_us, the longest lock time over both. A figure that cannot be computed (no run
-locked; no trained state) is not printed. A failed simulation exits
-non-zero. Fixed seeds throughout; cpu_s at the end.
+locked; no trained state) is not printed. A failed simulation exits non-zero. Fixed seeds throughout; cpu_s at the
+end.
 """
 import argparse
 import sys
