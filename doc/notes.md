@@ -1433,3 +1433,44 @@ code), attempt 2 the note "A code change moved the next ck edge the wrong way" (
   margins fell: at ss the lane keeps 0.187 UI (0.245 before) and samples 0.175 UI early of the eye's centre, with the
   model trained at boost 10 (4 before). So the row is met while the lock point still sits off centre, which the
   issue "The lock point" (T4, C1 to C3) carries.
+
+## Channel range (channel/, bench reach), 2026-12-21
+
+We built the cable set that the plan's section 10 asks for and the bench `reach` that brings the lane up on its
+shortest and longest members. The set is the project's own cable model (channel/fit.py) with one board trace of
+25.0 mm a board for every member and the cable's length solved for 3, 7, 11, 15 and 18 dB at 8 GHz, plus the 7 dB
+member with a 40 ps, 40 ohm connector at each end of its cable (`cable_refl.sp`). Today's traces (162.4 mm a board)
+lose about 14 dB alone, so they could not serve the short members. The table and the connector's choice are in the
+channel's README.
+
+| netlist | cable | loss at 8 GHz | delay | pulse main / h1 with the TX tap, into 50 ohm |
+|---|---|---|---|---|
+| cable03 | 223.0 mm | 2.999 dB | 1.263 ns | 284.0 / −36.1 mV |
+| cable07 | 1322.2 mm | 6.999 dB | 5.898 ns | 214.6 / −2.0 mV |
+| cable11 | 2422.1 mm | 10.998 dB | 10.536 ns | 159.0 / 19.7 mV |
+| cable15 | 3521.8 mm | 14.997 dB | 15.172 ns | 117.0 / 30.6 mV |
+| cable18 | 4346.6 mm | 17.996 dB | 18.650 ns | 93.1 / 33.9 mV |
+| cable_refl | 1322.2 mm | 7.483 dB | 5.978 ns | 208.4 / 2.9 mV |
+
+Losses are ngspice's `.ac` and the cursors its transient (`tests/test_channel.py`, 2026-12-21, commit 29fdad3).
+
+- **fit.py no longer writes channel.sp to the last digit.** Rebuilding it gives 0.3775076 ohm for rung 0 where the
+  committed file has 0.3775078 (8 lines, the 30 MHz rung, which the fit barely constrains); the same happens with
+  the script as it was before this work, on the pinned numpy 2.4.6 and scipy 1.17.1. We kept the committed
+  `channel.sp`, since the specification's rows were measured on it, and the set is written by `fit.py --set`,
+  which never touches it.
+- **The short cable's pulse meets its FFT with less room.** On cable03 the transient and the FFT of S21 differ by
+  0.389 % of the peak at the 1 ps step (limit 0.5 %), against 0.033 % on channel.sp: more of the edge passes the
+  short cable and the step's own error shows (0.215 % at 0.5 ps). The test keeps the lane's 1 ps step. The set's
+  part of `tests/test_channel.py` costs about 32 CPU-s.
+- **The front end's transient through the long cable costs 323 to 433 CPU-s.** `front_end_check` runs 41 ns at
+  1 ps through cable18, most of it the cable's 18.65 ns delay (323 CPU-s at ss and 433 at ff in model/params.py,
+  against 56 to 64 on cable03). Bench reach therefore reruns only the .ac pulses for the long cable
+  (`blockruns.run_channel(..., front_end=False)`) and keeps the front end's own figures from the short cable, where
+  the swing is largest. At ss the long cable's own transient gives compress_v 0.270 V against 0.275 V from the short
+  one (model/params/ss_cable18.json and ss_cable03.json). The pad-to-slicer delay, which the model carries but does
+  not use, reads 9.7 ps through cable18, 13.8 ps through cable03 and 25.2 ps in the committed ss.json, so that
+  figure is not the front end's alone; we left it as it is.
+- **Bench reach costs 299 to 334 CPU-s a corner, over the 200 to 240 asked.** The block runs on the first cable alone
+  take 229 to 263 CPU-s (tt, ss, ff), the second cable's .ac 26 to 39 and the 66 bring-ups about 40. Only the block
+  runs' own cost can bring it down (design review R7; the note "The block runs cost 6.5 to 7 CPU-minutes a corner").
