@@ -119,6 +119,10 @@ must sit at or near its flattest code. The transient and the FFT of S21 agree wi
 (`cable03.sp`, where more of the edge passes and the 1 ps step's own error shows: 0.22 % at 0.5 ps) and 0.012 % rms.
 The set's part of the test costs about 32 CPU-s.
 
+Bench `reach` (`benches/reach.py`, rows reach_lock_runs and reach_lock_us) brings the lane up on the model through
+`cable03.sp` and `cable18.sp` at each corner. `model/params.py --channel FILE` writes the model's parameters for a
+member (`model/params/<corner>_<member>.json`) for the logic's cocotb cases.
+
 ## Rebuild
 
 ```
