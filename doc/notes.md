@@ -1560,3 +1560,45 @@ Losses are ngspice's `.ac` and the cursors its transient (`tests/test_channel.py
 - **Bench reach costs 299 to 334 CPU-s a corner, over the 200 to 240 asked.** The block runs on the first cable alone
   take 229 to 263 CPU-s (tt, ss, ff), the second cable's .ac 26 to 39 and the 66 bring-ups about 40. Only the block
   runs' own cost can bring it down (design review R7; the note "The block runs cost 6.5 to 7 CPU-minutes a corner").
+- **Bench reach before and after the bring-up repairs.** Before them (branch reach alone) the 3 dB cable failed in
+  step 3 with cause 5 in 27, 32 and 31 of 32 bring-ups at ss, tt and ff, as design review T3 found on a 7 dB cable.
+  With the logic's and the C code's repairs merged (branches logic and ccode into reach, commit 78a96aa) every
+  bring-up locks on both cables at every corner, and 31 of 32 on the 3 dB cable end step 3 at code 0 with
+  boost_end set (the other at code 2 or 3, where h1's sign changed). The table gives the bench's figures; eye and
+  margin are the model's at the state trained at +200 ppm from phase 0.
+
+| corner | run | cable | lock runs | lock µs worst / median | boost (locked runs) | boost_end runs | eye mV x UI | margin UI | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 040ac69, 13:16 UTC | cable03 | 4 (27 cause 5, 1 cause 7) | 4.376 / 3.656 | 0 to 4 (failed runs included) | 0 | 313.31 x 0.915 | 0.0415 | 322.0 |
+| ss | 040ac69, 13:16 UTC | cable18 | 32 | 2.216 / 2.216 | 9, 10 | 0 | 266.73 x 0.880 | 0.3334 | |
+| tt | 2c76c73, 13:24 UTC | cable03 | 0 (32 cause 5) | none | none | 0 | no trained state | none | 298.9 |
+| tt | 2c76c73, 13:24 UTC | cable18 | 32 | 2.648 / 2.216 | 10 | 0 | 257.45 x 0.885 | 0.2853 | |
+| ff | 543e60e, 13:29 UTC | cable03 | 1 (31 cause 5) | 4.592 / 4.592 | 4 | 0 | no trained state | none | 334.0 |
+| ff | 543e60e, 13:29 UTC | cable18 | 32 | 2.360 / 2.360 | 11, 12 | 0 | 238.57 x 0.8925 | 0.2653 | |
+| ss | 78a96aa, 14:02 UTC | cable03 | 32 | 3.824 / 3.464 | 0 to 2 | 31 | 314.49 x 0.830 | 0.0593 | 323.6 |
+| ss | 78a96aa, 14:02 UTC | cable18 | 32 | 2.456 / 2.456 | 9, 10 | 0 | 266.73 x 0.880 | 0.3377 | |
+| tt | 78a96aa, 14:03 UTC | cable03 | 32 | 4.184 / 3.464 | 0 to 3 | 31 | 307.70 x 0.815 | 0.0570 | 326.2 |
+| tt | 78a96aa, 14:03 UTC | cable18 | 32 | 2.888 / 2.456 | 10 | 0 | 257.45 x 0.885 | 0.2802 | |
+| ff | 78a96aa, 14:09 UTC | cable03 | 32 | **5.336** / 3.824 | 0 to 2 | 31 | 275.00 x 0.8375 | 0.0877 | 342.9 |
+| ff | 78a96aa, 14:09 UTC | cable18 | 32 | 2.600 / 2.600 | 12 | 0 | 238.57 x 0.8925 | 0.2567 | |
+
+  Runs: `signoff sim signoff/dabrel.toml reach --corner C --out /tmp/reach/...` on the commits named, 2026-12-21.
+- **reach_lock_us is missed at ff on the 3 dB cable (5.336 µs, attempt 1).** Two of 32 bring-ups pass 5 µs (-200 ppm,
+  phases 8 and 15: 5.336 and 5.120 µs); the next is 4.184. In both, step 2 takes 1,588 word cycles where the
+  others take 832, and step 3 then walks from code 8 to code 0 in 508 (design review C4). A trace of phase 8 shows
+  why step 2 is slow: at code 8 the 3 dB cable is over-equalised (h1 −142 mV against a main cursor of 387 mV at ff),
+  and the interpolator's code runs through all 64 codes again and again while the integral wanders between −84 and
+  +244 LSB, until it settles (by hand on model/params/ff_cable03.json, merged tree). Not fixed here: step 2 at a
+  flatter code on a short cable, or a shorter step 3, belongs to the training's owners. The row is pending.
+- **On the 3 dB cable the loop holds the largest vertical opening, near the eye's left edge.** The trained state's
+  margin is 0.057 to 0.088 UI against 0.26 to 0.34 UI on the 18 dB cable. At tt it samples from 0.80 to 1.00 UI
+  (the largest vertical opening is at 0.91 UI) while the eye at zero threshold spans 0.73 to 1.55 UI: the
+  over-equalised pulse (h1 −22.8 mV at code 0, 195 mV main cursor) makes the eye lopsided, and the code dithers over
+  0.2 UI at +200 ppm (by hand on model/params/tt_cable03.json, merged tree). The issue "The lock point" (design
+  review T4) carries it.
+- **The 7 dB cable and the one with connectors lock everywhere.** By hand on the model (the reach bench's bring-ups
+  and trained eye on model/params.py's parameters for cable07 and cable_refl at each corner, merged tree, 14:12
+  UTC): 32 of 32 at every corner, worst 3.464 µs, boost 0 or 1. Eye and margin, cable07 / cable_refl: tt 242.67 mV
+  x 0.868 UI, 0.280 UI / 227.68 x 0.860, 0.234; ss 246.55 x 0.880, 0.284 / 230.40 x 0.865, 0.243; ff 218.02 x
+  0.858, 0.239 / 213.30 x 0.833, 0.221. The connectors cost 15 mV and 0.02 to 0.05 UI of margin. Before the
+  repairs cable07 at ff locked 23 of 32 (9 cause 5).
