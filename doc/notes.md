@@ -1585,7 +1585,7 @@ Losses are ngspice's `.ac` and the cursors its transient (`tests/test_channel.py
   Runs: `signoff sim signoff/dabrel.toml reach --corner C --out /tmp/reach/...` on the commits named, 2026-12-21.
 - **reach_lock_us is missed at ff on the 3 dB cable (5.336 µs, attempt 1).** Two of 32 bring-ups pass 5 µs (-200 ppm,
   phases 8 and 15: 5.336 and 5.120 µs); the next is 4.184. In both, step 2 takes 1,588 word cycles where the
-  others take 832, and step 3 then walks from code 8 to code 0 in 508 (design review C4). A trace of phase 8 shows
+  others take 832, and step 3 then takes 508 (down to code 0) and 400 (to code 2) (design review C4). A trace of phase 8 shows
   why step 2 is slow: at code 8 the 3 dB cable is over-equalised (h1 −142 mV against a main cursor of 387 mV at ff),
   and the interpolator's code runs through all 64 codes again and again while the integral wanders between −84 and
   +244 LSB, until it settles (by hand on model/params/ff_cable03.json, merged tree). Not fixed here: step 2 at a
