@@ -1519,3 +1519,86 @@ code), attempt 2 the note "A code change moved the next ck edge the wrong way" (
   margins fell: at ss the lane keeps 0.187 UI (0.245 before) and samples 0.175 UI early of the eye's centre, with the
   model trained at boost 10 (4 before). So the row is met while the lock point still sits off centre, which the
   issue "The lock point" (T4, C1 to C3) carries.
+
+## Channel range (channel/, bench reach), 2026-12-21
+
+We built the cable set that the plan's section 10 asks for and the bench `reach` that brings the lane up on its
+shortest and longest members. The set is the project's own cable model (channel/fit.py) with one board trace of
+25.0 mm a board for every member and the cable's length solved for 3, 7, 11, 15 and 18 dB at 8 GHz, plus the 7 dB
+member with a 40 ps, 40 ohm connector at each end of its cable (`cable_refl.sp`). Today's traces (162.4 mm a board)
+lose about 14 dB alone, so they could not serve the short members. The table and the connector's choice are in the
+channel's README.
+
+| netlist | cable | loss at 8 GHz | delay | pulse main / h1 with the TX tap, into 50 ohm |
+|---|---|---|---|---|
+| cable03 | 223.0 mm | 2.999 dB | 1.263 ns | 284.0 / −36.1 mV |
+| cable07 | 1322.2 mm | 6.999 dB | 5.898 ns | 214.6 / −2.0 mV |
+| cable11 | 2422.1 mm | 10.998 dB | 10.536 ns | 159.0 / 19.7 mV |
+| cable15 | 3521.8 mm | 14.997 dB | 15.172 ns | 117.0 / 30.6 mV |
+| cable18 | 4346.6 mm | 17.996 dB | 18.650 ns | 93.1 / 33.9 mV |
+| cable_refl | 1322.2 mm | 7.483 dB | 5.978 ns | 208.4 / 2.9 mV |
+
+Losses are ngspice's `.ac` and the cursors its transient (`tests/test_channel.py`, 2026-12-21, commit 29fdad3).
+
+- **fit.py no longer writes channel.sp to the last digit.** Rebuilding it gives 0.3775076 ohm for rung 0 where the
+  committed file has 0.3775078 (8 lines, the 30 MHz rung, which the fit barely constrains); the same happens with
+  the script as it was before this work, on the pinned numpy 2.4.6 and scipy 1.17.1. We kept the committed
+  `channel.sp`, since the specification's rows were measured on it, and the set is written by `fit.py --set`,
+  which never touches it.
+- **The short cable's pulse meets its FFT with less room.** On cable03 the transient and the FFT of S21 differ by
+  0.389 % of the peak at the 1 ps step (limit 0.5 %), against 0.033 % on channel.sp: more of the edge passes the
+  short cable and the step's own error shows (0.215 % at 0.5 ps). The test keeps the lane's 1 ps step. The set's
+  part of `tests/test_channel.py` costs about 32 CPU-s.
+- **The front end's transient through the long cable costs 323 to 433 CPU-s.** `front_end_check` runs 41 ns at
+  1 ps through cable18, most of it the cable's 18.65 ns delay (323 CPU-s at ss and 433 at ff in model/params.py,
+  against 56 to 64 on cable03). Bench reach therefore reruns only the .ac pulses for the long cable
+  (`blockruns.run_channel(..., front_end=False)`) and keeps the front end's own figures from the short cable, where
+  the swing is largest. At ss the long cable's own transient gives compress_v 0.270 V against 0.275 V from the short
+  one (model/params/ss_cable18.json and ss_cable03.json). The pad-to-slicer delay, which the model carries but does
+  not use, reads 9.7 ps through cable18, 13.8 ps through cable03 and 25.2 ps in the committed ss.json, so that
+  figure is not the front end's alone; we left it as it is.
+- **Bench reach costs 299 to 334 CPU-s a corner, over the 200 to 240 asked.** The block runs on the first cable alone
+  take 229 to 263 CPU-s (tt, ss, ff), the second cable's .ac 26 to 39 and the 66 bring-ups about 40. Only the block
+  runs' own cost can bring it down (design review R7; the note "The block runs cost 6.5 to 7 CPU-minutes a corner").
+- **Bench reach before and after the bring-up repairs.** Before them (branch reach alone) the 3 dB cable failed in
+  step 3 with cause 5 in 27, 32 and 31 of 32 bring-ups at ss, tt and ff, as design review T3 found on a 7 dB cable.
+  With the logic's and the C code's repairs merged (branches logic and ccode into reach, commit 78a96aa) every
+  bring-up locks on both cables at every corner, and 31 of 32 on the 3 dB cable end step 3 at code 0 with
+  boost_end set (the other at code 2 or 3, where h1's sign changed). The table gives the bench's figures; eye and
+  margin are the model's at the state trained at +200 ppm from phase 0.
+
+| corner | run | cable | lock runs | lock µs worst / median | boost (locked runs) | boost_end runs | eye mV x UI | margin UI | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 040ac69, 13:16 UTC | cable03 | 4 (27 cause 5, 1 cause 7) | 4.376 / 3.656 | 0 to 4 (failed runs included) | 0 | 313.31 x 0.915 | 0.0415 | 322.0 |
+| ss | 040ac69, 13:16 UTC | cable18 | 32 | 2.216 / 2.216 | 9, 10 | 0 | 266.73 x 0.880 | 0.3334 | |
+| tt | 2c76c73, 13:24 UTC | cable03 | 0 (32 cause 5) | none | none | 0 | no trained state | none | 298.9 |
+| tt | 2c76c73, 13:24 UTC | cable18 | 32 | 2.648 / 2.216 | 10 | 0 | 257.45 x 0.885 | 0.2853 | |
+| ff | 543e60e, 13:29 UTC | cable03 | 1 (31 cause 5) | 4.592 / 4.592 | 4 | 0 | no trained state | none | 334.0 |
+| ff | 543e60e, 13:29 UTC | cable18 | 32 | 2.360 / 2.360 | 11, 12 | 0 | 238.57 x 0.8925 | 0.2653 | |
+| ss | 78a96aa, 14:02 UTC | cable03 | 32 | 3.824 / 3.464 | 0 to 2 | 31 | 314.49 x 0.830 | 0.0593 | 323.6 |
+| ss | 78a96aa, 14:02 UTC | cable18 | 32 | 2.456 / 2.456 | 9, 10 | 0 | 266.73 x 0.880 | 0.3377 | |
+| tt | 78a96aa, 14:03 UTC | cable03 | 32 | 4.184 / 3.464 | 0 to 3 | 31 | 307.70 x 0.815 | 0.0570 | 326.2 |
+| tt | 78a96aa, 14:03 UTC | cable18 | 32 | 2.888 / 2.456 | 10 | 0 | 257.45 x 0.885 | 0.2802 | |
+| ff | 78a96aa, 14:09 UTC | cable03 | 32 | **5.336** / 3.824 | 0 to 2 | 31 | 275.00 x 0.8375 | 0.0877 | 342.9 |
+| ff | 78a96aa, 14:09 UTC | cable18 | 32 | 2.600 / 2.600 | 12 | 0 | 238.57 x 0.8925 | 0.2567 | |
+
+  Runs: `signoff sim signoff/dabrel.toml reach --corner C --out /tmp/reach/...` on the commits named, 2026-12-21.
+- **reach_lock_us is missed at ff on the 3 dB cable (5.336 µs, attempt 1).** Two of 32 bring-ups pass 5 µs (-200 ppm,
+  phases 8 and 15: 5.336 and 5.120 µs); the next is 4.184. In both, step 2 takes 1,588 word cycles where the
+  others take 832, and step 3 then takes 508 (down to code 0) and 400 (to code 2) (design review C4). A trace of phase 8 shows
+  why step 2 is slow: at code 8 the 3 dB cable is over-equalised (h1 −142 mV against a main cursor of 387 mV at ff),
+  and the interpolator's code runs through all 64 codes again and again while the integral wanders between −84 and
+  +244 LSB, until it settles (by hand on model/params/ff_cable03.json, merged tree). Not fixed here: step 2 at a
+  flatter code on a short cable, or a shorter step 3, belongs to the training's owners. The row is pending.
+- **On the 3 dB cable the loop holds the largest vertical opening, near the eye's left edge.** The trained state's
+  margin is 0.057 to 0.088 UI against 0.26 to 0.34 UI on the 18 dB cable. At tt it samples from 0.80 to 1.00 UI
+  (the largest vertical opening is at 0.91 UI) while the eye at zero threshold spans 0.73 to 1.55 UI: the
+  over-equalised pulse (h1 −22.8 mV at code 0, 195 mV main cursor) makes the eye lopsided, and the code dithers over
+  0.2 UI at +200 ppm (by hand on model/params/tt_cable03.json, merged tree). The issue "The lock point" (design
+  review T4) carries it.
+- **The 7 dB cable and the one with connectors lock everywhere.** By hand on the model (the reach bench's bring-ups
+  and trained eye on model/params.py's parameters for cable07 and cable_refl at each corner, merged tree, 14:12
+  UTC): 32 of 32 at every corner, worst 3.464 µs, boost 0 or 1. Eye and margin, cable07 / cable_refl: tt 242.67 mV
+  x 0.868 UI, 0.280 UI / 227.68 x 0.860, 0.234; ss 246.55 x 0.880, 0.284 / 230.40 x 0.865, 0.243; ff 218.02 x
+  0.858, 0.239 / 213.30 x 0.833, 0.221. The connectors cost 15 mV and 0.02 to 0.05 UI of margin. Before the
+  repairs cable07 at ff locked 23 of 32 (9 cause 5).
