@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabrel.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup lane model rtl flow datasheet plots-model plots-pi plots-rtl power test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh wire-loads
+.PHONY: setup lane model rtl flow datasheet plots-model plots-pi plots-rtl power test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh reach wire-loads
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -37,7 +37,7 @@ cpu:
 
 # One bench at one corner while working, e.g. `make ctle CORNER=ss`
 CORNER ?= tt
-ctle channel pi offset latency thresh:
+ctle channel pi offset latency thresh reach:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # The model stage alone (block runs, model, C bring-ups, jitter tolerance) at a corner: bench `model`
@@ -65,6 +65,7 @@ channel-fit:
 
 plots: setup
 	$(PYTHON) channel/plot.py
+	$(PYTHON) channel/plot.py --set
 	$(PYTHON) model/plot_training.py
 
 # The datasheet's other plots and the power per block (each names its run in the PNG's footer): bathtub and jitter
