@@ -1223,7 +1223,7 @@ Runs are hand runs in /tmp/dabrel/model at tt of the functions in model/blockrun
 
 The C code now reads, modifies and writes CTRL, checks every write, takes each step's budget from TO_STEPn, aborts a
 step it gives up on or finds left running, and tells a reset from a hang (review T1). Its cases are
-tests/test_training.py on the model and tests/rtl/test_training.py on rx_logic. The lock runs below are bench
+tests/test_training_model.py on the model and tests/rtl/test_training.py on rx_logic. The lock runs below are bench
 model's 32 bring-ups a corner (16 start phases, both signs of 200 ppm, seeded offsets) on the committed model
 parameters, by hand on branch ccode.
 

@@ -38,6 +38,6 @@ names its date and corner. Runs "by hand" were made outside CI on the tree named
 | Trained-lane review T8, the trim DAC against ideal sources (4 to 12 mV at the offset bench's trim anchors) | none in the DAC: the bench's ideal trim sources had gone through 1 kOhm and 5 fF; they are stiff now (10 Ohm, 500 fF) and the real DAC's remaining difference is corrected per word as before | bench offset's anchors against stiff sources 0.1 to 3.6 mV (signoff sim on commit 753bf15, 2026-12-21, tt / ss / ff); the mismatch run with the real DACs, 20 samples a corner: worst trimmed offset 2.50 / 2.00 / 3.00 mV against the corrected 2.43 / 2.09 / 2.55 mV (by hand, design notes "Trim DAC and bias start-up") | shown; the DAC's centring off vmid stays pending (`part/trim_centre`) |
 | Trained-lane review, smaller: the lane's bias hangs on the bench's 20 uA and its start-up is skipped by an initial condition | the block interfaces (bias) require iref steady 25 ns before the logic's reset is released; training opens with microseconds of isolated offset calibration, so the lane bench may start biased | `benches/bias_char.sp` starts the leaf from rest under the lane's mirror load: 12.9 / 17.6 / 9.7 ns to within 1 % at tt / ss / ff, at most 17.6 ns at the four crossings, no overshoot (commit 753bf15, 2026-12-21) | shown; the lane keeps its `.ic` |
 | Trained-lane review T5: dynamic nodes leave the lane; div2 without a keeper | `blocks/deser_1to2.sp`: clocked 1-fin keepers (clock device at the rail) on latch C's node from q0 and on q1 from its inverter, on while ck is low, so both outputs are always driven; `blocks/div2.sp`: clocked keepers on m (ckin high) and on s and sb (cross-coupled, ckin low), a static divider as the plan says; the lane 857 transistors | `tests/test_deser_chain.py` (chain run, ss, wire_scale 2, clk2g stopped low 20.4 ns with a held byte of six 1s): every output and clk2g within 0.11 mV of its rail (limit 66.5 mV), no bit changed; the blocks before the repair: q7 73.77 mV (by hand, 2026-12-21, commit 120a36e); stopped with clk2g high (outside the keepers' reach) the byte held 20.15 ns within 0.04 mV; chain margins at every corner still positive, smallest 33.7 ps (ss, doubled wires) | shown |
-| Trained-lane review T1: the training code can leave the lane isolated after a give-up | `sw/train.c`: CTRL read, modified and written (run set, the host's bits kept, prbs31 among them; loop_en, dlev_en and checker_en added the same way after lock); every write checked through ACC_ERR, CMD n through the first STATUS poll; a step still busy at the start aborted first; each step's budget read from its TO_STEPn (x 16 x 5/4 plus 16 polls of waited words); a step given up aborted (CMD 0) before `DABREL_E_HANG`; a reset during a step returns `DABREL_E_RESET`; the result reports boost_end, the final boost code and lost. `rtl/train_seq.sv`: cal low after an abort, a time-out and cause 2, and an abort wins over a step's own end at the same edge; `rtl/offset_cal.sv`: trims at their best code (the bit under test cleared) when step 1 stops early | `tests/test_training.py` (the C code on the model, 20 cases) and cocotb `test_training` (on rx_logic, 16 cases, word by word against the reference), both passing on commit ef0a034 (2026-12-21): run cleared before training and in each step (give-up within the budget, cause 8, cal low, trims at their best code, a second training locks), reset in a step, a step left running, PRBS31 kept (0 errors in 2,000 words); cocotb `abort_each_step`, `abort_at_step_end`, `reset_during_step`, `offset_beyond_trim` (bench rtl, signoff sim on commit 29c5fb8: failures = 0 of 25) | shown |
+| Trained-lane review T1: the training code can leave the lane isolated after a give-up | `sw/train.c`: CTRL read, modified and written (run set, the host's bits kept, prbs31 among them; loop_en, dlev_en and checker_en added the same way after lock); every write checked through ACC_ERR, CMD n through the first STATUS poll; a step still busy at the start aborted first; each step's budget read from its TO_STEPn (x 16 x 5/4 plus 16 polls of waited words); a step given up aborted (CMD 0) before `DABREL_E_HANG`; a reset during a step returns `DABREL_E_RESET`; the result reports boost_end, the final boost code and lost. `rtl/train_seq.sv`: cal low after an abort, a time-out and cause 2, and an abort wins over a step's own end at the same edge; `rtl/offset_cal.sv`: trims at their best code (the bit under test cleared) when step 1 stops early | `tests/test_training_model.py` (the C code on the model, 20 cases) and cocotb `test_training` (on rx_logic, 16 cases, word by word against the reference), both passing on commit ef0a034 (2026-12-21): run cleared before training and in each step (give-up within the budget, cause 8, cal low, trims at their best code, a second training locks), reset in a step, a step left running, PRBS31 kept (0 errors in 2,000 words); cocotb `abort_each_step`, `abort_at_step_end`, `reset_during_step`, `offset_beyond_trim` (bench rtl, signoff sim on commit 29c5fb8: failures = 0 of 25) | shown |
 | Trained-lane review T2: the loop's integral winds up | `rtl/cdr_filter.sv`: the integral saturates at +-768 LSB (CDR_INT_LIM; the rail check beside the adder, off the word-to-code path); `rtl/regs.sv`: CDR_INT beyond it refused (ACC_ERR 3); cleared at the start of steps 1 and 2. The bound is 1.76 times the largest measured need: settled at -384 to -390 LSB at +200 ppm (+384 to +390 at -200 ppm) and at most 436 LSB under 0.3 UIpp at 4 MHz (C bring-ups on the model and the reference, 4000 words of tracking, commits cff073f and 4f350cc; "Dabrel register map and training interface", "Loop integral") | cocotb `integral_rail` (writes judged per the map, retraining from the rail locked in 2.760 us, +700 ppm held at -768 with 0 errors), `minus_200ppm`, `nondefault_ki`; the C code from +768 and -768 on the model and on rx_logic (`test_training`) | shown |
 | Trained-lane review, smaller: PRBS_ERR counts 2 or 3 a bit error, no loss of lock, an abort at a step's end reports cause 8 with locked 1, settings that can never succeed accepted | `rtl/prbs_check.sv`: the predictor runs on its own while a word has at most 8 errors and re-seeds above that, so one bit error counts 1; STATUS.lost (locked falls with it); the abort wins; `rtl/regs.sv` refuses TO_STEP4 below 16 and each time-out shorter than its step's window, from either register of the pair | cocotb `checker_prbs7_prbs31` (1 a planted error in PRBS7 and in PRBS31), `loss_of_lock`, `abort_at_step_end`, `impossible_settings`; the planted fault `checker_flat_words` regenerated and still caught | shown |
