@@ -17,13 +17,13 @@ What it runs, at the corner of $SIGNOFF_HEADER (the plan's section 10, "Channel 
      counts against the lock count, never as a time.
   4. On each cable the state trained at +freq_offset_ppm from phase 0 without mismatch, and the model's eye and
      sampling margin there after 256 more words with the loop running (as bench `model` prints them).
-Printed per cable (cable03, cable18): the lock count and the longest and median lock time, the boost codes chosen
-by the runs that locked (a failed run's is on its line), the runs that end with STATUS boost_end set (and the C
-result's flag, where its result reports it), the failures by cause, the pulse's main cursor and h1 at codes 0, 8
-and 15, and the trained state's boost, eye and margin. Overall: reach_lock_runs, the smaller lock count of the two
-cables (of 32 each), and reach_lock_us, the longest lock time over both. A figure that cannot be computed (no run
-locked; no trained state) is not printed. A failed simulation exits non-zero. Fixed seeds throughout; cpu_s at the
-end.
+Printed per cable (cable03, cable18): the lock count and the longest and median lock time, the slowest run's word
+cycles before and in each step (design review C4), the boost codes chosen by the runs that locked (a failed run's is
+on its line), the runs that end with STATUS boost_end set (and the C result's flag, where its result reports it),
+the failures by cause, the pulse's main cursor and h1 at codes 0, 8 and 15, and the trained state's boost, eye and
+margin. Overall: reach_lock_runs, the smaller lock count of the two cables (of 32 each), and reach_lock_us, the
+longest lock time over both. A figure that cannot be computed (no run locked; no trained state) is not printed. A
+failed simulation exits non-zero. Fixed seeds throughout; cpu_s at the end.
 """
 import argparse
 import sys
@@ -50,6 +50,13 @@ def fail(message):
     raise SystemExit(1)
 
 
+def step_words(run):
+    """Word cycles of a locked bring-up: before CMD 1, from each CMD n to the next, from CMD 4 to the lock read."""
+    starts = [w for w, _ in run.steps]
+    ends = starts[1:] + [run.lock_words]
+    return [starts[0] - run.start_words] + [b - a for a, b in zip(starts, ends)]
+
+
 def cable_runs(tag, blocks, ppm, lib):
     """The bring-ups and the trained state's eye on one cable; prints its figures and returns (lock times, runs)."""
     params = lane_model.from_blocks(blocks)
@@ -63,6 +70,7 @@ def cable_runs(tag, blocks, ppm, lib):
     print(f"reach_{tag}_compress_v = {blocks['compress_v']:.4f}")
 
     times, boosts, causes, flags, c_flags, lost = [], [], {}, 0, [], 0
+    slowest = None
     for sign in (+1, -1):
         for k in range(PHASES):
             seed = k + (0 if sign > 0 else PHASES)
@@ -79,6 +87,8 @@ def cable_runs(tag, blocks, ppm, lib):
                 continue
             times.append(run.lock_us)
             boosts.append(run.logic.boost)
+            if slowest is None or run.lock_us > slowest[0]:
+                slowest = (run.lock_us, sign * ppm, k, step_words(run))
     print(f"reach_{tag}_lock_runs = {len(times)}")
     print(f"reach_{tag}_lock_failures = {32 - len(times)}")
     for cause in sorted(causes):
@@ -86,6 +96,9 @@ def cable_runs(tag, blocks, ppm, lib):
     if times:
         print(f"reach_{tag}_lock_us = {max(times):.4f}")
         print(f"reach_{tag}_lock_us_median = {float(np.median(times)):.4f}")
+        words = " ".join(str(w) for w in slowest[3])
+        print(f"reach_{tag}_slowest = {slowest[1]:+.0f} ppm phase {slowest[2]}: word cycles before step 1, in steps 1 "
+              f"to 4 and to the lock read {words}")
     if boosts:
         print(f"reach_{tag}_boost_min = {min(boosts)}")
         print(f"reach_{tag}_boost_max = {max(boosts)}")
