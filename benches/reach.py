@@ -51,7 +51,8 @@ def fail(message):
 
 
 def step_words(run):
-    """Word cycles of a locked bring-up: before CMD 1, from each CMD n to the next, from CMD 4 to the lock read."""
+    """Word cycles of a locked bring-up: before CMD 1, from each CMD n to the next, and from CMD 4 to the lock read
+    (the STATUS read that saw locked)."""
     starts = [w for w, _ in run.steps]
     ends = starts[1:] + [run.lock_words]
     return [starts[0] - run.start_words] + [b - a for a, b in zip(starts, ends)]
@@ -96,9 +97,10 @@ def cable_runs(tag, blocks, ppm, lib):
     if times:
         print(f"reach_{tag}_lock_us = {max(times):.4f}")
         print(f"reach_{tag}_lock_us_median = {float(np.median(times)):.4f}")
-        words = " ".join(str(w) for w in slowest[3])
-        print(f"reach_{tag}_slowest = {slowest[1]:+.0f} ppm phase {slowest[2]}: word cycles before step 1, in steps 1 "
-              f"to 4 and to the lock read {words}")
+        print(f"reach_{tag}_slowest_ppm = {slowest[1]:+.0f}")
+        print(f"reach_{tag}_slowest_phase = {slowest[2]}")
+        for name, words in zip(("before", "step1", "step2", "step3", "step4"), slowest[3]):
+            print(f"reach_{tag}_slowest_{name}_words = {words}")
     if boosts:
         print(f"reach_{tag}_boost_min = {min(boosts)}")
         print(f"reach_{tag}_boost_max = {max(boosts)}")
