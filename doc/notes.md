@@ -1602,3 +1602,64 @@ Losses are ngspice's `.ac` and the cursors its transient (`tests/test_channel.py
   x 0.868 UI, 0.280 UI / 227.68 x 0.860, 0.234; ss 246.55 x 0.880, 0.284 / 230.40 x 0.865, 0.243; ff 218.02 x
   0.858, 0.239 / 213.30 x 0.833, 0.221. The connectors cost 15 mV and 0.02 to 0.05 UI of margin. Before the
   repairs cable07 at ff locked 23 of 32 (9 cause 5).
+
+### Lock time on the 3 dB cable at ff: the attempts, 2026-12-21
+
+reach_lock_us is still missed at ff: 5.336 µs on cable03, the same runs as at commit 78a96aa (bench reach at ff,
+commit 9d0c67d, 14:31 UTC, and commit 410b261, 14:49 UTC). We found the cause, made three attempts in the model and
+kept none of them, so the row stays pending. Every figure below that names no bench is 32 model bring-ups as bench
+reach runs them (16 start phases x +-200 ppm, the bench's seeds and offsets) on the committed
+model/params/<corner>_<channel>.json, with model/logic_ref.py changed at run time only, on the model, logic
+reference and C code of commit 9d0c67d (unchanged to 410b261), 2026-12-21 14:25 to 14:53 UTC. "Seeds + 100" moves
+every run's noise and offset seeds by 100.
+
+**The cause.** At boost 8 the 3 dB cable's eye is ruled by h1 (−140 mV against 386 mV, the ones near 183 mV at the
+error slicer after the front end's compression), so every error sample of a 1 votes the same way and the
+Mueller-Muller vote is saturated. Swept open loop (ppm 0, dlev adapting, ff_cable03.json), the vote is up only at
+codes 8 to 10 of each 32 (0.42 to 0.49 UI) and down everywhere else. The lock point is stable (at code 10 to 11),
+but its lower side is a cliff three codes away: a code that falls below code 8 is voted down through a whole UI,
+32 words at one code a word, which costs the integral 128 LSB or more. At −200 ppm the loop needs +390 LSB, and the
+integral builds it at about 0.5 LSB a word, because the up step is clamped to one code while the integral is
+positive. Until then the proportional votes carry the offset and the code dithers on the lower, narrow side, with
+the loop's 2.4 words of delay against a 3-code target. At +200 ppm the lag is on the upper side, where 28 codes vote
+it back. Phases 8 and 15 are where this draw of noise and start phase first crosses the cliff. With seeds + 100,
+no run slips (worst 4.184 µs).
+
+In the slow run (−200 ppm, phase 8) dlev settles 400 words into step 2, and from then on every window fails on the
+integral's span, never on dlev or the valid samples:
+
+| window (words of step 2) | dlev span, floor (codes) | integral span (limit 128 LSB) | valid samples (at least 1024) | why it failed |
+|---|---|---|---|---|
+| 0 to 191 | 47, 0 | 48 | 3,080 | dlev still rising |
+| 192 to 383 | 47, 48 | 120 | 3,082 | dlev still rising |
+| 384 to 575 | 10, 96 | 124 | 3,079 | dlev span |
+| 576 to 767 | 7, 101 | 248 | 3,072 | two slips (codes 57 to 8, 21 to 60) |
+| 768 to 959 | 5, 101 | 164 | 3,078 | the integral's ramp back |
+| 960 to 1151 | 4, 102 | 132 | 3,076 | the ramp |
+| 1152 to 1343 | 7, 104 | 140 | 3,081 | a slip (codes 39 to 10) |
+| 1344 to 1535 | 4, 103 | 100 | 3,081 | passed |
+
+| attempt | what changed | why | ff cable03 | elsewhere | kept |
+|---|---|---|---|---|---|
+| 1a | step 2's window restarts at the word where it can no longer pass (dlev span, floor or integral span already out) | same criteria, ends sooner | 30 of 32, worst 4.112 µs of those | one run ended step 2 with cause 4, judged on a restarted window that was short; one stopped step 3 at code 3 and timed out in step 4 | no |
+| 1b | step 3's window ends once its sign can no longer change (its sum above 32 times the words left) | same decisions, ends sooner | 32, worst 5.264 µs | saves 36 words of step 3 | no |
+| 2a | the integral's gain doubled in step 2 (ki 7) | build the +390 LSB sooner | 29 of 32, worst 5.336 µs | three step-2 time-outs (cause 3) | no |
+| 2b | ki 7 in every step (a CDR_CFG setting) | the same | 32, worst 5.056 µs | | no |
+| 3a | the proportional step halved in step 2 | a dither inside the 3-code target | 31 of 32, worst 3.824 µs; step 2 at most 832 words | tt 31 of 32; seeds + 100, 31 of 32: step 3 stops at code 4 and step 4 times out | no |
+| 3b | 3a with step 3's vote bias 8 (reset CDR_CFG 0x88) | keep the search off code 4 | 32, worst 3.824 µs (seeds + 100, 300, 400 and 500 also) | tt and ss cable03 32, 3.824 / 3.464 µs; channel.sp ss 3.896 µs against 3.176, cable18 ff 3.032 against 2.600 | no |
+| 3c | step 3's vote bias also in step 2 | hold the loop off the cliff | 32, worst 4.616 µs (seeds + 100 also) | cable03 tt and ss 4.616 µs (ss was 3.824); channel.sp 0.36 µs slower at each corner and one ss run at boost 9; cable18 ff 3.392 against 2.600 | no |
+
+- **Tracking better exposes step 3 on this cable.** With the slips gone (3a, and its variants with ki 7 in step 2,
+  the integral doubled when step 3 starts, or the vote on every other word), one run in 32 stops step 3 at code 3
+  or 4, where h1 at the loop's lock point is near zero, and step 4 then sees errors every 50 to 100 words. Today's
+  runs walk to code 0 partly because the loop lags on the side where h1 reads negative. The sampling point on the
+  short cable is the issue "The lock point" (design review T4), and it bounds what step 2 alone can fix.
+- **The bench's seeds are a fortunate draw at ff.** Today's design on ff_cable03.json with the seeds moved by 100
+  to 500 (five more sets of 32) locked 32, 32, 30, 29 and 32. The five failures are all at −200 ppm: three step-2
+  time-outs (cause 3, the integral left at −768 to +176 LSB by repeated slips) and two step-4 time-outs after step
+  3 stopped at code 4 or, once, walked up to 11. Two more runs took 5.336 and 4.616 µs. Attempt 3b locked all 160
+  of the same runs with the bench's seeds included (worst 3.824 µs), and at tt and ss with seeds + 400 both
+  designs locked 32 (worst 3.824 µs). So reach_lock_runs holds at ff only for the bench's draw.
+- **Bench reach now prints the slowest run's word cycles** before step 1 and in each step
+  (`reach_cable03_slowest_step2_words` and so on). At ff, commit 410b261: −200 ppm, phase 8, 100, 184, 1,588, 508
+  and 288 words.
