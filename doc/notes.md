@@ -1646,7 +1646,7 @@ integral's span, never on dlev or the valid samples:
 | 2a | the integral's gain doubled in step 2 (ki 7) | build the +390 LSB sooner | 29 of 32, worst 5.336 µs | three step-2 time-outs (cause 3) | no |
 | 2b | ki 7 in every step (a CDR_CFG setting) | the same | 32, worst 5.056 µs | | no |
 | 3a | the proportional step halved in step 2 | a dither inside the 3-code target | 31 of 32, worst 3.824 µs; step 2 at most 832 words | tt 31 of 32; seeds + 100, 31 of 32: step 3 stops at code 4 and step 4 times out | no |
-| 3b | 3a with step 3's vote bias 8 (reset CDR_CFG 0x88) | keep the search off code 4 | 32, worst 3.824 µs (seeds + 100, 300, 400 and 500 also) | tt and ss cable03 32, 3.824 / 3.464 µs; channel.sp ss 3.896 µs against 3.176, cable18 ff 3.032 against 2.600 | no |
+| 3b | 3a with step 3's vote bias 8 (reset CDR_CFG 0x88) | keep the search off code 4 | 32, worst 3.824 µs; seeds + 100 to 500, 32 each, worst 4.184 µs | tt and ss cable03 32, 3.824 / 3.464 µs; channel.sp ss 3.896 µs against 3.176, cable18 ff 3.032 against 2.600 | no |
 | 3c | step 3's vote bias also in step 2 | hold the loop off the cliff | 32, worst 4.616 µs (seeds + 100 also) | cable03 tt and ss 4.616 µs (ss was 3.824); channel.sp 0.36 µs slower at each corner and one ss run at boost 9; cable18 ff 3.392 against 2.600 | no |
 
 - **Tracking better exposes step 3 on this cable.** With the slips gone (3a, and its variants with ki 7 in step 2,
@@ -1657,9 +1657,9 @@ integral's span, never on dlev or the valid samples:
 - **The bench's seeds are a fortunate draw at ff.** Today's design on ff_cable03.json with the seeds moved by 100
   to 500 (five more sets of 32) locked 32, 32, 30, 29 and 32. The five failures are all at −200 ppm: three step-2
   time-outs (cause 3, the integral left at −768 to +176 LSB by repeated slips) and two step-4 time-outs after step
-  3 stopped at code 4 or, once, walked up to 11. Two more runs took 5.336 and 4.616 µs. Attempt 3b locked all 160
-  of the same runs with the bench's seeds included (worst 3.824 µs), and at tt and ss with seeds + 400 both
-  designs locked 32 (worst 3.824 µs). So reach_lock_runs holds at ff only for the bench's draw.
+  3 stopped at code 4 or, once, walked up to 11. Two more runs took 5.336 and 4.616 µs. Attempt 3b locked all 192
+  runs, the bench's seeds included (worst 4.184 µs), and at tt and ss with seeds + 400 both designs locked 32
+  (worst 3.824 µs). So reach_lock_runs holds at ff only for the bench's draw.
 - **Bench reach now prints the slowest run's word cycles** before step 1 and in each step
   (`reach_cable03_slowest_step2_words` and so on). At ff, commit 410b261: −200 ppm, phase 8, 100, 184, 1,588, 508
   and 288 words.
