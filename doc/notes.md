@@ -1660,6 +1660,11 @@ integral's span, never on dlev or the valid samples:
   3 stopped at code 4 or, once, walked up to 11. Two more runs took 5.336 and 4.616 µs. Attempt 3b locked all 192
   runs, the bench's seeds included (worst 4.184 µs), and at tt and ss with seeds + 400 both designs locked 32
   (worst 3.824 µs). So reach_lock_runs holds at ff only for the bench's draw.
+- **Attempt 3b's cost elsewhere, part by part.** The halved step alone gives 3.752 µs on channel.sp at ss (one step
+  2 of 1,012 words, against 3.176) and 3.032 µs on cable18 at ff (against 2.600). Bias 8 alone keeps those lock
+  times but moves the chosen codes (channel.sp at ss 3 where today's runs choose 3 or 4, cable18 at ff 11 or 12
+  where they choose 12). The halved step changes the word-to-code path (cdr_filter), and neither the trained eye
+  nor the transistor lane has been run on 3b, so it is a candidate for the lead, not a kept design.
 - **Bench reach now prints the slowest run's word cycles** before step 1 and in each step
   (`reach_cable03_slowest_step2_words` and so on). At ff, commit 410b261: −200 ppm, phase 8, 100, 184, 1,588, 508
   and 288 words.
