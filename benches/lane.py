@@ -16,7 +16,8 @@ The specification's run (the review of first light, F5):
      plus LANE_ALLOWANCE_UI for the lane (pad to the 1:8 output and the logic's capture) (F6).
   3. The transistor lane: the transmitter at +freq_offset_ppm from the bench clocks, the CDR closed through the
      logic's rx_capture, mm_pd, cdr_filter and pi_decode (rtl/cdr_cosim.sv in benches/lane_cosim.sv) by ngspice's
-     d_cosim with Icarus; the loop is held at the start state until the first preamble bits reach the 1:8 output.
+     d_cosim with Icarus, and dlev_adapt in the same loop driving the threshold DAC's code pins (review T9); the
+     loop is held at the start state until the first preamble bits reach the 1:8 output.
   4. From the run: the bytes at clk2g falling (where the logic captures them), aligned to the transmitted
      sequence, errors over the checked bits with a marginal capture (between 20 and 80 % of vdd) counted as an
      error; the e bytes against the d bytes (e = 1 only where d = 1) with dlev; the latency measured (printed);
@@ -24,8 +25,11 @@ The specification's run (the review of first light, F5):
      folded on the transmitter's UI over the checked bits, at the pad-to-slicer delay measured in the run
      (height at the best phase, width at zero threshold); the sampling margin from the phase the CDR holds (the ck
      and ckb edges at the slicer clock pins over the checked bits); energy over the checked bits; the agreement
-     with the model (|model - transistors| / transistors, %).
-Figures are printed as `name = number`; a failed simulation exits non-zero and prints no figure from it.
+     with the model (|model - transistors| / transistors, %); the share of e = 1 on the ones, dlev's codes, the
+     code's drift against the drift +freq_offset_ppm needs, and d_cosim's "behind vtime" messages.
+Figures are printed as `name = number`; a failed simulation exits non-zero and prints no figure from it. A run whose
+error slicers read alike on nearly every one (e share outside E_SHARE_VALID) carries no phase: it is void, prints
+why and exits non-zero.
 """
 import argparse
 import datetime
@@ -50,6 +54,8 @@ CHECKED_UI = 1016       # eight whole PRBS7 periods
 LANE_ALLOWANCE_UI = 24  # pad -> capture at the 1:8 output: 15.8 UI measured at tt (2026-12-20, no channel, the
                         # bench's solver study), plus a byte; the run prints the latency it measured and the tail
                         # left after the last checked bit's capture, and a bit not captured counts as an error
+E_SHARE_VALID = (10.0, 90.0)  # % of e = 1 on the ones for a vote that carries phase (review T9)
+BEHIND = "XSPICE time is behind vtime"
 CLOCK_START = blockruns.CLOCK_START  # first rising edge of the bench's I clock at vdd/2 (the model's reference too)
 # Solver (the lane bench's solver studies, doc/notes.md): gear with KLU, a 2 ps step cap, and the transient's own
 # truncation tolerance (trtol 7) kept with the logic's XSPICE devices in the deck (ngspice otherwise drops it to 1).
@@ -79,7 +85,7 @@ def pi_bits(code):
 
 def lane_instance(boost, dlev, code, trims=(0, 0, 0, 0), clocks=True, cosim=False):
     """The rx_lane instance with its controls tied to codes; with cosim the interpolator's controls are the nets
-    pi_sel_i, pi_sel_q, pi_th15..pi_th0 that the logic drives."""
+    pi_sel_i, pi_sel_q, pi_th15..pi_th0 and the threshold code the nets dlev7..dlev0 that the logic drives."""
     nodes = lambda bits: " ".join("vdd" if b else "0" for b in bits)  # noqa: E731
     if cosim:
         pi = "pi_sel_i pi_sel_q " + " ".join(f"pi_th{j}" for j in range(15, -1, -1))
@@ -88,7 +94,8 @@ def lane_instance(boost, dlev, code, trims=(0, 0, 0, 0), clocks=True, cosim=Fals
         pi = f"{nodes([sel_i, sel_q])} {nodes(th)}"
     ck = "cki ckib ckq ckqb" if clocks else "0 vdd 0 vdd"
     trim = " ".join(bus("t", 8, t) for t in trims)
-    return (f"Xlane padp padn {ck} iref 0 {bus('b', 4, boost)} {bus('d', 8, dlev)} {trim} {pi} "
+    thresh = " ".join(f"dlev{j}" for j in range(7, -1, -1)) if cosim else bus("d", 8, dlev)
+    return (f"Xlane padp padn {ck} iref 0 {bus('b', 4, boost)} {thresh} {trim} {pi} "
             f"d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 clk2g vdd 0 rx_lane")
 
 
@@ -179,7 +186,7 @@ def choose(setup, boosts=range(16), channel=True, channel_path=CHANNEL):
 
 # ---- the lane transient -------------------------------------------------------------------------------------------
 
-def cosim_lines(setup, init_code, init_int, release, rtl_dir):
+def cosim_lines(setup, init_code, init_int, init_dlev, release, rtl_dir):
     """The logic by d_cosim: compile benches/lane_cosim.sv with the RTL, and the bridges to and from the lane."""
     p = setup.params
     listing = Path(rtl_dir) / "cdr_cosim.f"  # the logic's own file list for its co-simulation top (contract 8)
@@ -193,23 +200,28 @@ def cosim_lines(setup, init_code, init_int, release, rtl_dir):
     vvp = setup.folder / "lane_cosim.vvp"
     cmd = ["iverilog", "-g2012", "-s", "lane_cosim", "-o", str(vvp),
            f"-Plane_cosim.INIT_CODE={init_code}", f"-Plane_cosim.INIT_INT={init_int & 0xFFFF}",
+           f"-Plane_cosim.INIT_DLEV={init_dlev}",
            f"-Plane_cosim.RELEASE_PS={int(round(release * 1e12))}", *map(str, files)]
     done = subprocess.run(cmd, cwd=setup.folder, text=True, capture_output=True)
     if done.returncode != 0:
         raise SimFailed(f"iverilog: {done.stderr.strip()[:400]}")
     half = p["vdd"] / 2
-    outs = ["pi_sel_i", "pi_sel_q"] + [f"pi_th{j}" for j in range(15, -1, -1)] + [f"pi_code{j}" for j in range(5, -1, -1)]
+    dlev = [f"dlev{j}" for j in range(7, -1, -1)]
+    outs = (["pi_sel_i", "pi_sel_q"] + [f"pi_th{j}" for j in range(15, -1, -1)]
+            + [f"pi_code{j}" for j in range(5, -1, -1)] + dlev)
     lines = [
         # XSPICE bridges default to 1 ns delays (known traps): every one gets its own. The logic samples the bytes
         # at clk2g falling, half a byte period after they launch, so the bridge's time-step jitter does not matter.
         f".model adcb adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=1e-12 fall_delay=1e-12)",
         f".model dacb dac_bridge(out_low=0 out_high={p['vdd']:.4f} t_rise=10e-12 t_fall=10e-12)",
+        # the threshold code's own bridge: static CMOS levels into the DAC's code inverters, the logic's 20 ps edge
+        f".model dacl dac_bridge(out_low=0 out_high={p['vdd']:.4f} t_rise=20e-12 t_fall=20e-12)",
         # ngspice lowercases the model line, so sim_args names the vvp relative to the run folder (ngspice's cwd)
         f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1e-12',
         *[f"aadc_{n} [{n}] [x_{n}] adcb" for n in ["clk2g"] + [f"d{k}" for k in range(8)] + [f"e{k}" for k in range(8)]],
         "alogic [x_clk2g " + " ".join(f"x_d{k}" for k in range(7, -1, -1)) + " "
         + " ".join(f"x_e{k}" for k in range(7, -1, -1)) + "] [" + " ".join(f"x_{n}" for n in outs) + "] logic",
-        *[f"adac_{n} [x_{n}] [{n}] dacb" for n in outs],
+        *[f"adac_{n} [x_{n}] [{n}] {'dacl' if n in dlev else 'dacb'}" for n in outs],
         *[f"Rl_{n} {n} 0 1meg" for n in outs],
     ]
     return "\n".join(lines)
@@ -236,6 +248,8 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
     stop = start + nbits * ui_tx
     saved = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.ck)", "v(xlane.ckb)", "v(clk2g)", "i(vdd)"]
     saved += [f"v(d{k})" for k in range(8)] + [f"v(e{k})" for k in range(8)]
+    if cdr is not None:
+        saved += ["v(xlane.vthp)", "v(xlane.vthn)"] + [f"v(dlev{k})" for k in range(8)]
     # The lane starts from rest (uic): its many latches leave ngspice no operating point it finds reliably. The
     # supply rises in 100 ps at t = 0; the transmitter idles at the pads' own common mode, so the board's coupling
     # capacitors start uncharged; idle and preamble cover the start-up.
@@ -249,7 +263,7 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
     ic = f".ic v(iref)={vbn:.4f} v(xlane.vbn)={vbn:.4f}\n" + ic
     logic = ""
     if cdr is not None:
-        logic = cosim_lines(setup, code, cdr["init_int"], cdr["release"], cdr.get("rtl_dir", ROOT / "rtl"))
+        logic = cosim_lines(setup, code, cdr["init_int"], dlev, cdr["release"], cdr.get("rtl_dir", ROOT / "rtl"))
     body = [supply, capture_loads(),
             transmitter.sources(bits, ui_tx, start, p, cm=blockruns.pad_cm(setup)), blockruns.clock_sources(p),
             lane_instance(boost, dlev, code, trims, cosim=cdr is not None), logic, ic,
@@ -275,6 +289,8 @@ def lane_transient(setup, boost, dlev, code, tx_ppm, checked=CHECKED_UI, name="l
     if abs(raw["time"][-1] - stop) > 1e-12:
         raise SimFailed(f"{name}: the transient ended at {raw['time'][-1]:.4e} s, not {stop:.4e} s")
     raw["trajectory"] = [(int(m[1]) * 1e-12, int(m[2])) for m in re.finditer(r"(?m)^dabrel_pi_code (\d+) (\d+)", log)]
+    raw["dlev_trajectory"] = [(int(m[1]) * 1e-12, int(m[2])) for m in re.finditer(r"(?m)^dabrel_dlev (\d+) (\d+)", log)]
+    raw["behind"] = log.count(BEHIND)
     return raw, bits, start, ui_tx
 
 
@@ -369,6 +385,36 @@ def sampling(raw, vdd, start, ui, t0, t1, left, right, aperture=0.0):
     half = (right - left) / ui / 2
     return (mean, float(half - abs(mean)), float(np.max(offset) - np.min(offset)),
             float(half - np.max(np.abs(offset))))
+
+
+def held_at(trajectory, times, values=None):
+    """The value of a logic output (its trajectory of changes) held at each of `times`."""
+    when = np.array([x for x, _ in trajectory])
+    values = np.array([c for _, c in trajectory], dtype=float) if values is None else values
+    return values[np.clip(np.searchsorted(when, times, side="right") - 1, 0, len(when) - 1)]
+
+
+def code_drift(trajectory, t0, t1, step=0.5e-9):
+    """The interpolator code's drift over [t0, t1] in codes: the slope of a straight line through the unwrapped code
+    held on a 0.5 ns grid, times the window (the loop's one-code dither averages out)."""
+    grid = np.arange(t0, t1, step)
+    codes = held_at(trajectory, grid, unwrap_codes(trajectory))
+    return float(np.polyfit(grid - t0, codes, 1)[0] * (t1 - t0))
+
+
+def bridge_misses(raw, vdd, trajectory, t_first):
+    """The threshold code read at the DAC's pins (the dac_bridges' nodes) against the logic's dlev, at the middle of
+    every interval between two changes after t_first: the count of intervals where they differ."""
+    t = raw["time"]
+    when = [x for x, _ in trajectory] + [t[-1]]
+    misses = 0
+    for (x, code), nxt in zip(trajectory, when[1:]):
+        if nxt <= t_first or nxt - x < 40e-12:
+            continue
+        mid = (max(x, t_first) + nxt) / 2
+        pins = sum(int(np.interp(mid, t, raw[f"v(dlev{k})"]) > vdd / 2) << k for k in range(8))
+        misses += int(pins != code)
+    return misses
 
 
 def unwrap_codes(trajectory):
@@ -512,7 +558,7 @@ def main():
     index = align(d, times, bits, start, ui_tx, min_latency=t_channel)
     if index is None:
         errors, checked, latency, spare = n_checked, 0, float("nan"), float("nan")
-        e_d0_ones, e_d1_pct, e_marg = 0, float("nan"), 0
+        e_d0_ones, e_d1_pct, e_marg, n_ones = 0, float("nan"), 0, 0
     else:
         window = (index >= first) & (index < last)
         checked = int(np.count_nonzero(window))
@@ -522,7 +568,8 @@ def main():
         spare = (t[-1] - np.max(times[window])) / ui_tx if checked else float("nan")
         ones = window & (d == 1)
         e_d0_ones = int(np.count_nonzero(window & (d == 0) & (e == 1)))
-        e_d1_pct = 100.0 * np.count_nonzero(ones & (e == 1)) / max(1, np.count_nonzero(ones))
+        n_ones = int(np.count_nonzero(ones))
+        e_d1_pct = 100.0 * np.count_nonzero(ones & (e == 1)) / max(1, n_ones)
         e_marg = int(np.count_nonzero(window & e_marginal))
 
     # the eye at the slicer inputs, at the TX-to-slicer delay measured in the run, over the checked bits
@@ -551,8 +598,31 @@ def main():
         span, pp = float(codes.max() - codes.min()), float(held.max() - held.min())
         np.savetxt(setup.folder / "pi_code_trajectory.txt", np.array(traj), fmt=["%.4e", "%d"],
                    header="time_s pi_code (each change of the logic's pi_code)")
+        drift = code_drift(traj, t0, t1)
     else:
-        span = pp = float("nan")
+        span = pp = drift = float("nan")
+    drift_expected = -32.0 * ppm * 1e-6 * (t1 - t0) * p["data_rate"]  # ck and ckb: 32 codes a UI, earlier if faster
+
+    # dlev_adapt in the loop: its code over the checked bits, the code at the DAC's pins, the DAC's settling
+    dtraj = raw["dlev_trajectory"]
+    if dtraj:
+        over = held_at(dtraj, np.arange(t0, t1, 0.5e-9))
+        dlev_first, dlev_last = int(held_at(dtraj, [t0])[0]), int(held_at(dtraj, [t1])[0])
+        dlev_span = int(over.max() - over.min())
+        dlev_end = int(dtraj[-1][1])
+        pin_misses = bridge_misses(raw, vdd, dtraj, 0.2e-9)
+        np.savetxt(setup.folder / "dlev_trajectory.txt", np.array(dtraj), fmt=["%.4e", "%d"],
+                   header="time_s dlev (each change of the logic's dlev)")
+        dac_end = float(raw["v(xlane.vthp)"][-1] - raw["v(xlane.vthn)"][-1])
+        try:
+            levels = blockruns.dlev_levels(setup, sorted({dlev_end, min(dlev_end + 1, 255), max(dlev_end - 1, 0)}))
+        except SimFailed as error:
+            fail(f"the threshold DAC's levels at the last dlev code: {error}")
+        pair = {c: v[0] - v[1] for c, v in levels.items()}
+        lsb = (max(pair.values()) - min(pair.values())) / max(1, len(pair) - 1)
+        dac_settled = pair[dlev_end]
+    else:
+        fail("the logic printed no dlev: dlev_adapt is not in the co-simulated loop")
 
     png = setup.folder / "eye.png"
     plot_eye(png, (t, v), start, ui_tx, tau, indices,
@@ -583,7 +653,8 @@ def main():
     print(f"bits = {checked}")
     print(f"marginal_captures = {int(np.count_nonzero(marginal[(index >= first) & (index < last)])) if index is not None else 0}")
     print(f"e_ones_where_d0 = {e_d0_ones}")
-    print(f"e_ones_where_d1_pct = {e_d1_pct:.2f}")
+    print(f"e_ones = {n_ones}")
+    print(f"e_share_pct = {e_d1_pct:.2f}")
     print(f"e_marginal_captures = {e_marg}")
     print(f"eye_mv = {1e3 * height:.2f}")
     print(f"eye_ui = {width:.4f}")
@@ -596,6 +667,18 @@ def main():
     print(f"pi_code_span = {span:g}")
     print(f"pi_code_pp_checked = {pp:g}")
     print(f"pi_code_end = {traj[-1][1] if traj else state['pi_code']}")
+    print(f"code_drift = {drift:.2f}")
+    print(f"code_drift_expected = {drift_expected:.2f}")
+    print(f"dlev_code_first = {dlev_first}")
+    print(f"dlev_code_last = {dlev_last}")
+    print(f"dlev_span = {dlev_span}")
+    print(f"dlev_code_end = {dlev_end}")
+    print(f"dlev_changes = {len(dtraj) - 1}")
+    print(f"dlev_pin_misses = {pin_misses}")
+    print(f"dlev_dac_end_mv = {1e3 * dac_end:.2f}")
+    print(f"dlev_dac_settled_mv = {1e3 * dac_settled:.2f}")
+    print(f"dlev_dac_lag_lsb = {(dac_settled - dac_end) / lsb:.2f}")
+    print(f"cosim_behind_count = {raw['behind']}")
     print(f"energy_pj = {1e12 * energy:.4f}")
     if from_model:
         print(f"model_eye_mv = {state['eye_mv']:.2f}")
@@ -612,6 +695,14 @@ def main():
     cpu = cpu_seconds()
     print(f"cpu_s_per_ui = {cpu / total_ui:.3f}")
     print(f"cpu_s = {cpu:.1f}")
+    if not (E_SHARE_VALID[0] <= e_d1_pct <= E_SHARE_VALID[1]):
+        # a void run: its vote carried no phase, so its bits show only that the start state was good
+        print(f"lane run void: e = 1 on {e_d1_pct:.2f} % of the {n_ones} checked ones, outside "
+              f"{E_SHARE_VALID[0]:g} to {E_SHARE_VALID[1]:g} %: the error slicers read alike on the ones, so the "
+              "sign-sign vote carried no phase", file=sys.stderr)
+        print("lane_void = 1")
+        sys.exit(3)
+    print("lane_void = 0")
 
 
 if __name__ == "__main__":

@@ -7,12 +7,14 @@ module tb_cdr_cosim (
   input  wire [7:0]  e,
   input  wire [5:0]  init_code,
   input  wire [15:0] init_int,
+  input  wire [7:0]  init_dlev,
   output wire        pi_sel_i,
   output wire        pi_sel_q,
   output wire [15:0] pi_th,
-  output wire [5:0]  pi_code
+  output wire [5:0]  pi_code,
+  output wire [7:0]  dlev
 );
-  wire [23:0] cout;
-  cdr_cosim dut (.cin({init_int, init_code, e, d, rst, clk2g}), .cout(cout));
-  assign {pi_code, pi_th, pi_sel_q, pi_sel_i} = cout;
+  wire [31:0] cout;
+  cdr_cosim dut (.cin({init_dlev, init_int, init_code, e, d, rst, clk2g}), .cout(cout));
+  assign {dlev, pi_code, pi_th, pi_sel_q, pi_sel_i} = cout;
 endmodule

@@ -10,18 +10,18 @@ module tb_reset;
   wire [7:0] dlev;
   wire [7:0] trim_d0, trim_d1, trim_e0, trim_e1;
   wire [15:0] pi_th, reg_rdata;
-  wire [23:0] cout;
+  wire [31:0] cout;
 
   rx_logic dut (.clk2g(clk2g), .rst_n(rst_n), .d(d), .e(e), .cal(cal), .boost(boost), .dlev(dlev),
                 .trim_d0(trim_d0), .trim_d1(trim_d1), .trim_e0(trim_e0), .trim_e1(trim_e1), .pi_sel_i(pi_sel_i),
                 .pi_sel_q(pi_sel_q), .pi_th(pi_th), .hclk(hclk), .hrst_n(hrst_n), .reg_req(1'b0), .reg_we(1'b0),
                 .reg_addr(6'd0), .reg_wdata(16'd0), .reg_ack(reg_ack), .reg_rdata(reg_rdata));
-  cdr_cosim cosim (.cin({16'd300, 6'd41, e, d, ~rst_n, clk2g}), .cout(cout));
+  cdr_cosim cosim (.cin({8'd90, 16'd300, 6'd41, e, d, ~rst_n, clk2g}), .cout(cout));
 
   always #250 clk2g = ~clk2g;
   always #5000 hclk = ~hclk;
 
-  wire [104:0] outs = {cal, boost, dlev, trim_d0, trim_d1, trim_e0, trim_e1, pi_sel_i, pi_sel_q, pi_th, reg_ack,
+  wire [112:0] outs = {cal, boost, dlev, trim_d0, trim_d1, trim_e0, trim_e1, pi_sel_i, pi_sel_q, pi_th, reg_ack,
                        reg_rdata, cout};
   integer checks = 0, unknown = 0, k;
   task check;

@@ -817,9 +817,9 @@ of init_code.
 
 ## Logic: cdr_cosim
 
-cdr_cosim is the lane bench's co-simulation top (ngspice d_cosim on Icarus): rx_capture, mm_pd, cdr_filter and
-pi_decode, the logic's CDR path and nothing else. dlev and boost stay as the model trained them. It has one input
-vector and one output vector, as d_cosim needs.
+cdr_cosim is the lane bench's co-simulation top (ngspice d_cosim on Icarus): rx_capture, mm_pd, cdr_filter,
+pi_decode and dlev_adapt, the logic's CDR path and the error slicers' threshold loop. The boost code and the trims
+stay as the model trained them. It has one input vector and one output vector, as d_cosim needs.
 
 | bits | signal |
 |---|---|
@@ -829,24 +829,38 @@ vector and one output vector, as d_cosim needs.
 | cin[17:10] | e[7:0] |
 | cin[23:18] | init_code[5:0] |
 | cin[39:24] | init_int[15:0], CDR_INT format with CDR_INT_FRAC fractional bits |
+| cin[47:40] | init_dlev[7:0], the threshold code to start from |
 | cout[0] | pi_sel_i |
 | cout[1] | pi_sel_q |
 | cout[17:2] | pi_th[15:0] |
 | cout[23:18] | pi_code[5:0] |
+| cout[31:24] | dlev[7:0], to the threshold DAC's code pins |
 
 The bytes are captured on clk2g falling (rx_capture). While rst is high the word clock stops and the controls hold
-those of init_code. The loop runs from the first word after rst falls, with the integral gain at its reset value
-(CDR_CFG, dabrel_pkg::KI_DEFAULT) and no vote bias, which belongs to training step 3 only.
+those of init_code and init_dlev. The loop runs from the first word after rst falls, with the integral gain at its
+reset value (CDR_CFG, dabrel_pkg::KI_DEFAULT) and no vote bias, which belongs to training step 3 only.
+
+dlev_adapt resets to code 0, so cdr_cosim writes init_dlev into it at the first word-clock edge after rst falls
+(wr_dlev) and drives init_dlev on cout[31:24] until then. From that edge dlev_adapt runs as in rx_logic after
+training, one code a four-word window on the sign of the ones' error samples, with force0 and clear low. The lane
+bench's transistor lane takes dlev on its threshold DAC's code pins, so the DAC's own settling is in the loop.
+
+The lane bench compiles cdr_cosim inside benches/lane_cosim.sv, whose ports are at most 16 bits wide (clk2g, d, e
+in; pi_sel_i, pi_sel_q, pi_th, pi_code, dlev out) and whose initial state and release time are parameters set at
+compile time. The wrapper prints each change of pi_code and dlev (`dabrel_pi_code`, `dabrel_dlev`), from which the
+bench reads both trajectories. The bench checks the bridge too: it reads the code on the DAC's pins between each two
+changes of dlev and prints the intervals where it differs from the logic's (`dlev_pin_misses`).
 
 Three limits of ngspice 45's d_cosim were met here (runs in the logic's design notes, 2026-12-20):
 
 - Icarus (simulation="ivlng") passes only bits 31:0 of a port: cin[39:32], init_int[15:8], arrived as 00xxzz0z.
-  Under Icarus the initial integral is set by parameter instead, iverilog -Pcdr_cosim.INIT_INT_BY_PARAM=1
-  -Pcdr_cosim.INIT_INT=<16-bit value>, while init_code (cin[23:18]) still comes in by the port. Verilator
-  (vlnggen) passes all 40 bits. The lane bench wraps the top in benches/lane_cosim.sv, whose ports are at most 16
-  bits wide.
-- Each d_cosim vector is listed MSB first: the first node of the input list is cin[39], the first of the output list
-  cout[23]. This was found with Icarus; check the order under Verilator, which the trap list says reorders ports.
+  Under Icarus directly the initial integral and dlev are set by parameter instead, iverilog
+  -Pcdr_cosim.INIT_BY_PARAM=1 -Pcdr_cosim.INIT_INT=<16-bit value> -Pcdr_cosim.INIT_DLEV=<code>, while init_code
+  (cin[23:18]) still comes in by the port. Verilator (vlnggen) passed all 40 bits of the earlier cin (48 bits now,
+  not tried). The lane bench's wrapper has no port over 16 bits and passes the whole cin inside Icarus.
+- Each d_cosim vector is listed MSB first: the first node of the input list is the top bit of cin, the first of the
+  output list the top bit of cout. This was found with Icarus; check the order under Verilator, which the trap list
+  says reorders ports.
 - Verilator does not run an asynchronous reset that is already asserted at time 0, since there is no edge. Start
   rst low, raise it after the first time step, then release it.
 
