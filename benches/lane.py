@@ -316,7 +316,8 @@ def align(stream, times, bits, start, ui, min_latency=0.0):
     """TX index of each received bit: the shift that matches PRBS7 over the stream's last 512 bits (or its later
     half), with the latency from the TX (bit start to capture) in (min_latency, min_latency + 127 UI]."""
     period = 127
-    ref = np.resize(bits, len(bits) + 2 * period)
+    # PRBS7 continued period by period: np.resize would restart the sequence at len(bits), not a multiple of 127
+    ref = bits[np.arange(len(bits) + 2 * period) % period]
     tail = slice(len(stream) - min(512, len(stream) // 2), len(stream))
     best = None
     for shift in range(period):
