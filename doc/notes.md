@@ -994,6 +994,42 @@ bench's `cpu_s` on a shared machine, where one deck's CPU time moved up to 30 % 
   400 slicers).
 ## Lane bench (benches/lane.py)
 
+### The loop that sees phase, 2026-12-21
+
+The lane bench's co-simulated logic now runs dlev_adapt with the phase detector, loop filter and decoder
+(rtl/cdr_cosim.sv), from the model's trained dlev, and its dlev drives the threshold DAC's code pins through
+dac_bridges of their own (20 ps edges), so the DAC's settling is in the loop. The bench prints the share of e = 1 on
+the checked ones, dlev's codes, the interpolator code's drift against the drift +200 ppm needs and d_cosim's "behind
+vtime" count. A run whose share leaves 10 to 90 % is void and exits non-zero.
+
+| what failed | cause | fix | run |
+|---|---|---|---|
+| the lane's loop could run blind (review T9): with dlev held at the model's code, the error slicers read alike on every one when the model's main cursor and the transistors' differ | cdr_cosim had no dlev_adapt | dlev_adapt in cdr_cosim, dlev on the DAC's pins, the e share printed and a void run failed | bench lane at ss, 2026-12-21 13:26 to 13:59 UTC on commit af4a3c4 (/tmp/loop/ss): e share 33.20 %, dlev 77 to 71 |
+| a 127-bit run by hand printed 87 errors in 76 bits with the eye open (371 mV x 0.86 UI) | the alignment extended the sent bits with np.resize, which restarts the sequence at the run's length (318 bits here, not a multiple of 127), so every shift past it was scored against the wrong bits and the best one landed 64 bits off | the sent PRBS7 is continued period by period (commit 4c80f28) | `benches/lane.py --corner tt --start bench --checked 127`, 13:10 to 13:22 UTC on commit af4a3c4: the same waveform re-aligned gives 0 errors in 127 bits; the ss runs above re-aligned give their 0 in 1016 again |
+| the threshold DAC trails dlev in the lane | dlev_adapt steps one code every four words (8 ns) while the DAC's decoupling settles in about 31 ns a time constant | none yet (part/thresh_settle): the DAC ended 3.28 LSB behind dlev's last code at ss (2.85 with doubled wires) | bench lane at ss above |
+
+The same ss run against the clean-clone CI run of commit b82f1ea (bench lane, ss and ss with doubled wire loads).
+Every row that was met is met.
+
+| figure | CI b82f1ea, ss | this run, ss | CI b82f1ea, ss x2 | this run, ss x2 |
+|---|---|---|---|---|
+| PRBS7 errors in checked bits | 0 in 1016 | 0 in 1016 | 0 in 1016 | 0 in 1016 |
+| eye at the slicer inputs | 346.66 mV x 0.8682 UI | 347.83 mV x 0.8682 UI | 347.00 mV x 0.8642 UI | 347.18 mV x 0.8642 UI |
+| sampling offset, margin (UI) | -0.1751, 0.1867 | -0.1760, 0.1909 | -0.1597, 0.1990 | -0.1644, 0.1868 |
+| agreement height, margin (%) | 3.16, 15.44 | 2.81, 12.88 | 3.24, 16.89 | 3.19, 24.52 (no row at x2) |
+| e share on the ones (%) | 29.10 (dlev held at 77) | 33.20 | 36.91 (dlev held at 76) | 34.96 |
+| dlev first, last, span over the checked bits | 77 held | 77, 71, 7 | 76 held | 76, 72, 5 |
+| code drift, needed (codes) | not printed (span 10) | -8.21, -6.50 | not printed (span 8) | -7.08, -6.50 |
+| d_cosim "behind vtime" lines | 7 | 10 | 6 | 7 |
+| time points of the lane transient | 38,366 | 38,379 | 38,362 | 38,372 |
+| CPU-s, CPU-s a UI (1,223 UI) | 1538.6, 1.258 | 1892.1, 1.547 | 1347.0, 1.101 | 1832.4, 1.498 |
+
+The lane's transistor count is unchanged (857). The transient took the same number of time points, so the added
+bridges and logic cost no steps; the CPU rose 23 % and 36 % while the machine carried about seven busy threads (an
+OpenROAD flow on four), and the model stage's unchanged block runs rose 9 % in the same run (210.1 against 192.0
+CPU-s). A comparison on a quiet machine was not made. With doubled wires the agreement of margins reads 24.52 %, over
+the 20 % of the row at x1, but no row is evaluated there.
+
 ### Circuit repairs, 2026-12-21
 
 | what failed | cause | fix | run |
