@@ -4,14 +4,17 @@ side, and writes build/lane_ends/results.txt and the recorded copy doc/lane_ends
 not its output).
 
     python3 tools/lane_ends.py [--short channel/cable03.sp] [--long channel/cable18.sp] [--out build/lane_ends]
-                               [--record doc/lane_ends.md] [--jobs 2]
+                               [--record doc/lane_ends.md] [--jobs 2] [--only ff|ss] [--record-only]
 
-Each run's output is kept in OUT/CORNER_CABLE.out (the bench's figures, `name = number`) beside its folder. A run
-that stops (a model stage with no trained state, a simulation that fails) or that the bench calls void is recorded
-with its exit status and the reason it printed; the script exits non-zero when any run did not pass.
+Each run's output is kept in OUT/CORNER_CABLE.out (the bench's figures, `name = number`) beside its folder, and
+OUT/CORNER_CABLE.run holds its commit, channel, times and exit status. The record is written from the latest run of
+each end found in OUT, so `--only` remakes one end and `--record-only` rewrites the record from the runs there. A
+run that stops (a model stage with no trained state, a simulation that fails) or that the bench calls void is
+recorded with its exit status and the reason it printed; the script exits non-zero when any end did not pass.
 """
 import argparse
 import datetime
+import json
 import re
 import subprocess
 import sys
@@ -54,7 +57,7 @@ def commit():
     return head.strip() + (" with local changes" if dirty else "")
 
 
-def run_one(corner, channel, out, python):
+def run_one(corner, channel, out, python, label):
     name = f"{corner}_{Path(channel).stem}"
     folder = out / name
     log = out / f"{name}.out"
@@ -64,12 +67,20 @@ def run_one(corner, channel, out, python):
                                str(Path(channel).resolve()), "--folder", str(folder)], cwd=ROOT, stdout=sink,
                               stderr=subprocess.STDOUT, text=True)
     ended = datetime.datetime.now(datetime.timezone.utc)
-    text = log.read_text()
+    stamp = {"corner": corner, "channel": str(channel), "commit": label, "status": done.returncode,
+             "started": started.strftime("%Y-%m-%d %H:%M"), "ended": ended.strftime("%Y-%m-%d %H:%M")}
+    (out / f"{name}.run").write_text(json.dumps(stamp, indent=1) + "\n")
+    return read_run(out, name)
+
+
+def read_run(out, name):
+    stamp = json.loads((out / f"{name}.run").read_text())
+    text = (out / f"{name}.out").read_text()
     figures = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+|nan)$", text)}
     reasons = [line for line in text.splitlines()
-               if re.match(r"(lane run void|model stage|FAIL|.*Error|.*failed|.*no trained state)", line)]
-    return {"name": name, "corner": corner, "channel": str(channel), "status": done.returncode,
-            "figures": figures, "reason": reasons[-1][:300] if reasons else "", "started": started, "ended": ended}
+               if re.match(r"(lane run void|model stage|lane bench stopped|FAIL|.*Error|.*failed|.*no trained state)",
+                           line)]
+    return dict(stamp, name=name, figures=figures, reason=reasons[-1][:300] if reasons else "")
 
 
 def verdict(run):
@@ -87,31 +98,40 @@ def main():
     ap.add_argument("--record", default="doc/lane_ends.md")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--python", default=sys.executable)
+    ap.add_argument("--only", choices=("ff", "ss"), help="run this end alone (the other is read from OUT)")
+    ap.add_argument("--record-only", action="store_true", help="write the record from the runs in OUT, run none")
     args = ap.parse_args()
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     label = commit()
     plan = [("ff", args.short), ("ss", args.long)]
+    names = [f"{corner}_{Path(channel).stem}" for corner, channel in plan]
+    todo = [] if args.record_only else [job for job in plan if args.only in (None, job[0])]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = list(pool.map(lambda job: run_one(job[0], job[1], out, args.python), plan))
+        list(pool.map(lambda job: run_one(job[0], job[1], out, args.python, label), todo))
+    missing = [name for name in names if not (out / f"{name}.run").exists()]
+    if missing:
+        sys.exit(f"no run of {', '.join(missing)} in {out}")
+    runs = [read_run(out, name) for name in names]
 
-    lines = [f"commit = {label}"]
+    lines = []
     for run in runs:
-        lines.append(f"[{run['name']}] channel {run['channel']}, {verdict(run)}, exit {run['status']}")
+        lines.append(f"[{run['name']}] channel {run['channel']}, commit {run['commit']}, {run['started']} to "
+                     f"{run['ended']} UTC, {verdict(run)}, exit {run['status']}")
         lines += [f"{run['name']}.{key} = {value:g}" for key, value in run["figures"].items()]
     (out / "results.txt").write_text("\n".join(lines) + "\n")
 
-    when = runs[0]["started"].strftime("%Y-%m-%d %H:%M") + " to " + max(r["ended"] for r in runs).strftime("%H:%M UTC")
     md = ["# The transistor lane at both ends of the cable range", "",
-          f"<!-- generated by tools/lane_ends.py (make lane-ends) from its runs of {when} on commit {label}: "
-          "do not edit -->",
-          f"These runs are bench lane (`benches/lane.py`) by hand, made by `make lane-ends` on commit {label} "
-          f"({when}). Each is the whole transistor lane closed loop at +200 ppm through the logic's phase detector, "
-          "loop filter, decoder and dlev_adapt, started from the state that the model stage trained on the same "
-          "cable at the same corner. A run whose error slicers read alike on the ones (e share outside 10 to 90 %) "
-          "is void, and a run without a trained state stops before its lane.", "",
+          "<!-- generated by tools/lane_ends.py (make lane-ends) from the runs named below: do not edit -->",
+          "These runs are bench lane (`benches/lane.py`) by hand, made by `make lane-ends`. Each is the whole "
+          "transistor lane closed loop at +200 ppm through the logic's phase detector, loop filter, decoder and "
+          "dlev_adapt, started from the state that the model stage trained on the same cable at the same corner. A "
+          "run whose error slicers read alike on the ones (e share outside 10 to 90 %) is void, and a run without a "
+          "trained state stops before its lane.", "",
           "| figure | " + " | ".join(f"{r['corner']}, {Path(r['channel']).name}" for r in runs) + " |",
           "|---|" + "---|" * len(runs),
+          "| run | " + " | ".join(f"commit {r['commit']}, {r['started']} to {r['ended'][-5:]} UTC" for r in runs)
+          + " |",
           "| result | " + " | ".join(verdict(r) for r in runs) + " |"]
     for key, heading, fmt in ROWS:
         cells = [fmt.format(r["figures"][key]) if key in r["figures"] else "-" for r in runs]
