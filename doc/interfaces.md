@@ -856,6 +856,19 @@ compile time. The wrapper prints each change of pi_code and dlev (`dabrel_pi_cod
 bench reads both trajectories. The bench checks the bridge too: it reads the code on the DAC's pins between each two
 changes of dlev and prints the intervals where it differs from the logic's (`dlev_pin_misses`).
 
+Figures from bench lane at ss on the project's channel (`signoff sim signoff/dabrel.toml lane --corner ss`,
+2026-12-21 13:26 to 13:59 UTC, commit af4a3c4, 1016 checked bits at +200 ppm, from the model's trained state):
+
+| quantity | ss | ss, doubled wires |
+|---|---|---|
+| e = 1 on the checked ones (512) | 33.20 % | 34.96 % |
+| dlev at the first and last checked bit (model's code 77 / 76) | 77, 71 | 76, 72 |
+| dlev's changes over the run | 8 | 8 |
+| code on the DAC's pins differing from the logic's dlev | 0 intervals | 0 intervals |
+| the DAC's pair at the end against its settled value at dlev's last code | 3.28 LSB above | 2.85 LSB above |
+| interpolator code drift over the checked bits, and the drift +200 ppm needs | -8.21, -6.50 codes | -7.08, -6.50 codes |
+| d_cosim "XSPICE time is behind vtime" lines | 10 | 7 |
+
 Three limits of ngspice 45's d_cosim were met here (runs in the logic's design notes, 2026-12-20):
 
 - Icarus (simulation="ivlng") passes only bits 31:0 of a port: cin[39:32], init_int[15:8], arrived as 00xxzz0z.
