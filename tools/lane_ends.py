@@ -42,7 +42,7 @@ ROWS = [
     ("dlev_code", "dlev code at the start (model)", "{:.0f}"),
     ("dlev_code_first", "dlev at the first checked bit", "{:.0f}"),
     ("dlev_code_last", "dlev at the last checked bit", "{:.0f}"),
-    ("dlev_dac_lag_lsb", "threshold DAC behind its last code at the end (LSB)", "{:.2f}"),
+    ("dlev_dac_lag_lsb", "threshold DAC's settled pair at dlev's last code less its pair at the end (LSB)", "{:.2f}"),
     ("cosim_behind_count", "d_cosim 'behind vtime' messages", "{:.0f}"),
     ("lock_runs", "model C bring-ups locked (of 32)", "{:.0f}"),
     ("cpu_s", "CPU (s)", "{:.1f}"),
@@ -87,7 +87,13 @@ def verdict(run):
     f = run["figures"]
     if run["status"] != 0:
         return "void" if f.get("lane_void") == 1 else f"stopped (exit {run['status']})"
-    return "passed" if f.get("errors") == 0 and f.get("bits", 0) >= 1016 else "errors"
+    return "error-free, loop valid" if f.get("errors") == 0 and f.get("bits", 0) >= 1016 else "errors"
+
+
+def title(channel):
+    """The channel netlist's first line, which names its cable and loss."""
+    path = Path(channel)
+    return path.read_text().splitlines()[0].lstrip("* ").strip() if path.exists() else f"{path.name} (not found)"
 
 
 def main():
@@ -137,12 +143,24 @@ def main():
         cells = [fmt.format(r["figures"][key]) if key in r["figures"] else "-" for r in runs]
         md.append(f"| {heading} | " + " | ".join(cells) + " |")
     md.append("")
+    md.append("The channels: " + "; ".join(f"{Path(r['channel']).name}, \"{title(r['channel'])}\"" for r in runs)
+              + ". The agreement rows' limit is 20 % (on the project's channel).")
+    md.append("")
     for run in runs:
         if run["reason"]:
             md.append(f"The run at {run['corner']} on {Path(run['channel']).name} printed: \"{run['reason']}\".")
-    (ROOT / args.record).write_text("\n".join(md).rstrip() + "\n")
+    earlier = sorted((out / "earlier").glob("*.run")) if (out / "earlier").exists() else []
+    if earlier:
+        md += ["", "Earlier runs of an end, kept in OUT/earlier:", ""]
+        for stamp in earlier:
+            run = read_run(out / "earlier", stamp.stem)
+            md.append(f"- {run['corner']} on {Path(run['channel']).name}, commit {run['commit']}, {run['started']} "
+                      f"to {run['ended'][-5:]} UTC: {verdict(run)}"
+                      + (f", \"{run['reason']}\"" if run["reason"] else "") + ".")
+    text = re.sub(r"\n{3,}", "\n\n", "\n".join(md)).rstrip() + "\n"
+    (ROOT / args.record).write_text(text)
     print((out / "results.txt").read_text(), end="")
-    sys.exit(0 if all(verdict(r) == "passed" for r in runs) else 1)
+    sys.exit(0 if all(verdict(r).startswith("error-free") for r in runs) else 1)
 
 
 if __name__ == "__main__":
