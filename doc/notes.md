@@ -1030,6 +1030,17 @@ OpenROAD flow on four), and the model stage's unchanged block runs rose 9 % in t
 CPU-s). A comparison on a quiet machine was not made. With doubled wires the agreement of margins reads 24.52 %, over
 the 20 % of the row at x1, but no row is evaluated there.
 
+The lane at both ends of the cable range (`tools/lane_ends.py`, the cables of the reach work at commit 29fdad3, 1016
+checked bits at +200 ppm, the model's trained state on the same cable):
+
+| what failed | cause | fix | run |
+|---|---|---|---|
+| ff on the 3 dB cable stopped before its lane: the model stage's bring-up from phase 0 failed in step 3 with cause 5, and 1 of 32 C bring-ups locked | the boost search ended the training at code 0 (review T3) | the logic's and the C code's repairs merged (branches logic at a5e3cb4 and ccode at f486a05): code 0 is a state, step 4 decides | 13:59 to 14:04 UTC on commit 4c80f28; again 14:10 to 14:45 UTC on commit 1fca69d: 32 of 32 lock (5.336 us worst), boost 0, the lane 0 errors in 1016 bits |
+| the model's sampling margin is far below the transistors' at both ends: 0.0877 against 0.2158 UI at ff on the 3 dB cable (59.37 %), 0.2106 against 0.3537 UI at ss on the 18 dB cable (40.47 %) | not looked into; the agreement rows hold on the project's channel only | none (pending) | the two runs of `doc/lane_ends.md` |
+
+Both ends kept the loop valid: e share 46.48 % (ff, 3 dB, dlev 71 to 75) and 52.34 % (ss, 18 dB, dlev 57 to 59),
+code drift -8.00 and -6.25 codes against the -6.50 that +200 ppm needs.
+
 ### Circuit repairs, 2026-12-21
 
 | what failed | cause | fix | run |
