@@ -511,7 +511,8 @@ def main():
     ap.add_argument("--start", choices=("model", "bench"), default="model",
                     help="by hand only: 'bench' skips the model stage and starts from the bench's own choice")
     args = ap.parse_args()
-    setup = Setup.from_environment(args.corner, folder=args.folder)
+    # ngspice runs in the folder on a deck named by its path, so a relative folder would not be found there
+    setup = Setup.from_environment(args.corner, folder=str(Path(args.folder).resolve()) if args.folder else None)
     p = setup.params
     ppm = p["freq_offset_ppm"]
     try:
