@@ -1027,8 +1027,12 @@ Every row that was met is met.
 The lane's transistor count is unchanged (857). The transient took the same number of time points, so the added
 bridges and logic cost no steps; the CPU rose 23 % and 36 % while the machine carried about seven busy threads (an
 OpenROAD flow on four), and the model stage's unchanged block runs rose 9 % in the same run (210.1 against 192.0
-CPU-s). A comparison on a quiet machine was not made. With doubled wires the agreement of margins reads 24.52 %, over
-the 20 % of the row at x1, but no row is evaluated there.
+CPU-s). Side by side on the same machine at the same time, one deck of 334 UI (`benches/lane.py --corner tt --start
+bench --checked 127`, 14:52 to 15:04 UTC, the tree of commit cff073f against that of d788e02) took 547.8 and 555.4
+CPU-s (+1.4 %, the DAC's levels after the run included) with the same 10,501 time points, so the loop with dlev_adapt
+costs about 1 %. The old bench printed 87 errors in 76 bits for that run (the alignment above) and an e share of
+0.00 % unflagged; the new one printed 0 errors in 127 bits and called the run void. With doubled wires the agreement
+of margins reads 24.52 %, over the 20 % of the row at x1, but no row is evaluated there.
 
 The lane at both ends of the cable range (`tools/lane_ends.py`, the cables of the reach work at commit 29fdad3, 1016
 checked bits at +200 ppm, the model's trained state on the same cable):
