@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dabrel.toml
 export MPLCONFIGDIR ?= $(CURDIR)/build/mpl
 
-.PHONY: setup lane model rtl flow datasheet plots-model plots-pi plots-rtl power test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh reach wire-loads
+.PHONY: setup lane model rtl flow datasheet plots-model plots-pi plots-rtl power test pytest signoff pending cpu plots sizing channel ctle pi offset latency thresh reach lane-ends wire-loads
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -14,6 +14,12 @@ setup:
 # here with the leaves of blocks/ and the header it builds from the locked limits; keeps the eye plot.
 lane: setup
 	$(PYTHON) benches/lane.py --corner tt --plot doc/plots/eye_tt.png
+
+# The transistor lane at both ends of the cable range: the 3 dB cable at ff and the 18 dB cable at ss from the
+# model's trained state on each, side by side (two cores, about 45 minutes); writes build/lane_ends/results.txt and
+# doc/lane_ends.md. Not in CI.
+lane-ends: setup
+	$(PYTHON) tools/lane_ends.py --short channel/cable03.sp --long channel/cable18.sp --out build/lane_ends --record doc/lane_ends.md
 
 # Everything CI runs: the project's own tests and the sign-off run (side by side: each is one ngspice at a time, or
 # a few), then the pending list and CPU per bench.
