@@ -649,9 +649,9 @@ Code comments cite these as "contract N".
 7. The logic's Python reference (model/logic_ref.py): LogicRef with reset(), word(d_word, e_word) advancing one word
    cycle, the controls after each word (boost, dlev, trims, cal, pi_code, cdr_int), and reg_write / reg_read taking
    effect at the current word cycle; the same word-cycle latencies as the RTL, which cocotb checks word by word.
-8. Co-simulation top (rtl/cdr_cosim.sv, timescale 1ps/1ps): rx_capture, mm_pd, cdr_filter and pi_decode;
-   cin[39:0] = {init_int[15:0], init_code[5:0], e[7:0], d[7:0], rst, clk2g}, cout[23:0] = {pi_code[5:0], pi_th[15:0],
-   pi_sel_q, pi_sel_i}. ngspice's Icarus bridge passes only the low 32 bits of a port, so the lane bench wraps it
+8. Co-simulation top (rtl/cdr_cosim.sv, timescale 1ps/1ps): rx_capture, mm_pd, cdr_filter, pi_decode and
+   dlev_adapt; cin[47:0] = {init_dlev[7:0], init_int[15:0], init_code[5:0], e[7:0], d[7:0], rst, clk2g},
+   cout[31:0] = {dlev[7:0], pi_code[5:0], pi_th[15:0], pi_sel_q, pi_sel_i}. ngspice's Icarus bridge passes only the low 32 bits of a port, so the lane bench wraps it
    (benches/lane_cosim.sv) with ports of at most 16 bits and the initial state as parameters.
 9. Model stage (model/bench.py, model_stage(setup, channel_path)): block runs at the corner, the model, the C
    bring-ups over 16 start phases and both signs of freq_offset_ppm, jitter tolerance and R6's run; it returns the
