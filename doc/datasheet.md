@@ -201,6 +201,38 @@ time went from 2.792 to 3.032 µs (six of the ten reads come before the lock, 20
 2.960 µs at tt / ss / ff with the new code, 32 of 32 runs locked at each (signoff sim on commits 6ac6399 and 4bbe619). The training trace under the C code is
 plotted below.
 
+## Channel range
+
+The C code brings the lane up on the project's cable model from 3 to 18 dB at 8 GHz with the bench transmitter
+unchanged. Every member of the cable set has the same 25 mm board trace on each board, and only the cable's length
+changes (`channel/README.md`, netlists written by `channel/fit.py --set`). The specification's rows use the
+project's channel (`channel/channel.sp`, 15.3 dB). Bench reach brings the lane up 32 times on the shortest and the
+longest member at each corner, 16 start phases at both signs of the frequency offset, and the rows `reach_lock_runs`
+and `reach_lock_us` of the project's configuration hold it to the lock row's 5 µs over the range.
+
+| cable | loss at 8 GHz | delay | cable length |
+|---|---|---|---|
+| cable03 | 3.00 dB | 1.263 ns | 0.223 m |
+| cable07 | 7.00 dB | 5.898 ns | 1.322 m |
+| cable11 | 11.00 dB | 10.536 ns | 2.422 m |
+| cable15 | 15.00 dB | 15.172 ns | 3.522 m |
+| cable18 | 18.00 dB | 18.650 ns | 4.347 m |
+| cable_refl | 7.48 dB | 5.978 ns | cable07 with 40 ps of 40 Ohm line at each end of the cable |
+
+REACH_TABLE
+
+On the 3 dB cable the boost search stops at code 0 with STATUS.boost_end set, and step 4 decides. At ff two of the
+32 bring-ups there (at -200 ppm) slip a UI in step 2, where code 8 over-equalises the short cable, and lock after
+5.336 µs. That is over the 5 µs the lock row allows, and it stays in the known limitations with three recorded
+attempts. With other seeds a few bring-ups on that cable at ff do not lock at all (5 of 160). The lock point on the
+short cable sits near the left edge of a lopsided eye, so the model's margin there is small, and the issue "The lock
+point" carries it.
+
+The transistor lane ran closed loop at both ends of the range from the state the model trained on each
+(`make lane-ends`, recorded in `doc/lane_ends.md`).
+
+LANE_ENDS_TABLE
+
 ## Electrical characteristics
 
 The conditions are the specification's corners: tt (0.70 V, 25 °C), ss (0.665 V, 100 °C, resistors and capacitors
@@ -395,7 +427,7 @@ Every figure in this table is from the clean-clone CI run of commit b82f1ea (sig
 | [eye_ss_2x.png](plots/eye_ss_2x.png) | the same at ss with doubled wire loads | bench lane at ss, wire_scale 2, `signoff sim` on commit 70bb665 (`doc/wire_loads.md`) |
 | [bathtub_ss.png](plots/bathtub_ss.png) | the model's bathtub at ss, tt and ff: estimated BER against the sampling phase, with the phases the trained loop holds; noise 1.0 mV rms and random jitter 0.01 UI rms assumed. ss opens 0.759 UI at 1e-12 and keeps 0.158 UI of margin from the held phases (tt 0.786 and 0.217, ff 0.788 and 0.238) | `tools/plot_model.py`, 2026-12-21 10:31 UTC, tree of commit 3740516 (only benches/power.py's defaults changed locally) |
 | [training_tt.png](plots/training_tt.png) | one bring-up under the C code on the model at tt, +200 ppm: codes, trims, the steps and the lock | `model/plot_training.py`, committed with 4535da6 (2026-12-20) |
-| [training_rtl_tt.png](plots/training_rtl_tt.png) | one bring-up under the C code on the RTL (bench rtl's case bringup_tt, lane model at tt, +200 ppm), locked at word 1,345 | `make plots-rtl` (bench rtl with a trace, `tools/plot_training.py`), 2026-12-21, commit 9ca84f2 |
+| [training_rtl_tt.png](plots/training_rtl_tt.png) | one bring-up under the C code on the RTL (bench rtl's case bringup_tt, lane model at tt, +200 ppm), locked at word 1,495 | `make plots-rtl` (bench rtl with a trace, `tools/plot_training.py`), 2026-12-21 15:24 UTC, commit 920d2bc |
 | [jtol_curve.png](plots/jtol_curve.png) | the model's tolerated sinusoidal jitter at an estimated 1e-12 against its frequency, 0.2 to 100 MHz, at tt, ss and ff, with the specification's 0.3 UIpp at 4 MHz: 1.52 / 1.42 / 1.38 UIpp at 4 MHz at tt / ss / ff; the least is 0.234 UIpp at 40 MHz at ss (0.406 at tt, 0.500 at ff at 20 MHz), at frequencies where the specification sets no figure | `tools/plot_model.py`, the same run |
 | [pi_steps.png](plots/pi_steps.png) | the interpolator's step at each of the 64 codes and the wrap, at tt, ss and ff, against the 4 ps limit: largest 2.381 / 2.938 / 2.767 ps, smallest 1.675 / 1.668 / 1.132 ps | `tools/plot_pi_steps.py` from `signoff sim` of bench pi at tt, ss and ff, 2026-12-21 08:08 UTC, commit c20ea8d (the interpolator's headroom repair) |
 
