@@ -5,30 +5,30 @@ These runs are bench lane (`benches/lane.py`) by hand, made by `make lane-ends`.
 
 | figure | ff, cable03.sp | ss, cable18.sp |
 |---|---|---|
-| run | commit 1fca69d, 2026-12-21 14:10 to 14:45 UTC | commit 4c80f28, 2026-12-21 13:59 to 14:43 UTC |
+| run | commit 1fca69d, 2026-12-21 14:10 to 14:45 UTC | commit 8262b8e, 2026-12-21 15:05 to 15:50 UTC |
 | result | error-free, loop valid | error-free, loop valid |
 | PRBS7 errors | 0 | 0 |
 | checked bits | 1016 | 1016 |
-| eye height at the slicer inputs (mVppd) | 277.55 | 225.95 |
-| eye width (UI) | 0.9602 | 0.8322 |
-| sampling margin (UI) | 0.2158 | 0.3537 |
-| sampling offset from the eye's centre (UI) | -0.1929 | -0.0197 |
-| model eye height (mVppd) | 275.00 | 234.87 |
-| model sampling margin (UI) | 0.0877 | 0.2106 |
-| agreement, height (%) | 0.92 | 3.95 |
-| agreement, margin (%) | 59.37 | 40.47 |
-| e = 1 on the ones (%) | 46.48 | 52.34 |
-| interpolator code drift over the checked bits (codes) | -8.00 | -6.25 |
+| eye height at the slicer inputs (mVppd) | 277.55 | 256.53 |
+| eye width (UI) | 0.9602 | 0.8682 |
+| sampling margin (UI) | 0.2158 | 0.2350 |
+| sampling offset from the eye's centre (UI) | -0.1929 | -0.1243 |
+| model eye height (mVppd) | 275.00 | 265.91 |
+| model sampling margin (UI) | 0.0877 | 0.3214 |
+| agreement, height (%) | 0.92 | 3.66 |
+| agreement, margin (%) | 59.37 | 36.80 |
+| e = 1 on the ones (%) | 46.48 | 43.55 |
+| interpolator code drift over the checked bits (codes) | -8.00 | -7.89 |
 | drift +200 ppm needs (codes) | -6.50 | -6.50 |
-| boost code (model) | 0 | 9 |
-| dlev code at the start (model) | 71 | 57 |
-| dlev at the first checked bit | 71 | 57 |
-| dlev at the last checked bit | 75 | 59 |
-| threshold DAC's settled pair at dlev's last code less its pair at the end (LSB) | -0.11 | -0.35 |
-| d_cosim 'behind vtime' messages | 7 | 14 |
+| boost code (model) | 0 | 10 |
+| dlev code at the start (model) | 71 | 63 |
+| dlev at the first checked bit | 71 | 63 |
+| dlev at the last checked bit | 75 | 61 |
+| threshold DAC's settled pair at dlev's last code less its pair at the end (LSB) | -0.11 | -0.43 |
+| d_cosim 'behind vtime' messages | 7 | 13 |
 | model C bring-ups locked (of 32) | 32 | 32 |
-| CPU (s) | 2011.2 | 2464.7 |
-| CPU-s a UI | 1.692 | 1.679 |
+| CPU (s) | 2011.2 | 2139.2 |
+| CPU-s a UI | 1.692 | 1.457 |
 
 The channels: cable03.sp, "Dabrel channel cable03: the project's cable model at 3 dB at 8 GHz."; cable18.sp, "Dabrel channel cable18: the project's cable model at 18 dB at 8 GHz.". The agreement rows' limit is 20 % (on the project's channel).
 

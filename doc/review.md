@@ -42,5 +42,5 @@ names its date and corner. Runs "by hand" were made outside CI on the tree named
 | Trained-lane review T2: the loop's integral winds up | `rtl/cdr_filter.sv`: the integral saturates at +-768 LSB (CDR_INT_LIM; the rail check beside the adder, off the word-to-code path); `rtl/regs.sv`: CDR_INT beyond it refused (ACC_ERR 3); cleared at the start of steps 1 and 2. The bound is 1.76 times the largest measured need: settled at -384 to -390 LSB at +200 ppm (+384 to +390 at -200 ppm) and at most 436 LSB under 0.3 UIpp at 4 MHz (C bring-ups on the model and the reference, 4000 words of tracking, commits cff073f and 4f350cc; "Dabrel register map and training interface", "Loop integral") | cocotb `integral_rail` (writes judged per the map, retraining from the rail locked in 2.760 us, +700 ppm held at -768 with 0 errors), `minus_200ppm`, `nondefault_ki`; the C code from +768 and -768 on the model and on rx_logic (`test_training`) | shown |
 | Trained-lane review, smaller: PRBS_ERR counts 2 or 3 a bit error, no loss of lock, an abort at a step's end reports cause 8 with locked 1, settings that can never succeed accepted | `rtl/prbs_check.sv`: the predictor runs on its own while a word has at most 8 errors and re-seeds above that, so one bit error counts 1; STATUS.lost (locked falls with it); the abort wins; `rtl/regs.sv` refuses TO_STEP4 below 16 and each time-out shorter than its step's window, from either register of the pair | cocotb `checker_prbs7_prbs31` (1 a planted error in PRBS7 and in PRBS31), `loss_of_lock`, `abort_at_step_end`, `impossible_settings`; the planted fault `checker_flat_words` regenerated and still caught | shown |
 | Trained-lane review T3, the logic's part and the bring-ups: "boost at limit" ended training, and no case reached either end of the boost range | `rtl/boost_search.sv`, `rtl/train_seq.sv`: an end of the range ends step 3 done with STATUS.boost_end and step 4 decides (cause 5 not used); the cable set `channel/cable03.sp` to `cable18.sp` (3, 7, 11, 15, 18 dB at 8 GHz, 25 mm traces on each board, the cable's length varied) and `cable_refl.sp` (7 dB with a 40 ps, 40 Ohm connector at each end of the cable), written by `channel/fit.py --set` | cocotb `boost_end_short_cable` (ff, 3 dB cable: code 0, boost_end, locked), `unopenable_channel` (code 15, step 4's time-out with boost_end), `step2_ff_short_cable` (step 2 done after 768 words at code 8, e = 1 on 75.21 % of the ones); `tests/test_channel.py` (each member's pulse against the FFT of its S21); bench reach on commit 78a96aa (2026-12-21): 32 of 32 on the 3 dB and on the 18 dB cable at tt, ss and ff, boost 0 with boost_end on the 3 dB cable, 10 / 10 / 12 on the 18 dB; cable07 and cable_refl 32 of 32 at every corner (by hand); the transistor lane at both ends without error (`doc/lane_ends.md`) | shown; the lock time at ff on the 3 dB cable is over 5 us (`dabrel:spec:reach_lock_us`, pending after three attempts) |
-| Trained-lane review T9: the lane bench's loop could run blind | `rtl/cdr_cosim.sv`: dlev_adapt in the co-simulated loop, its dlev on the threshold DAC's code pins through bridges; bench lane prints `e_share_pct`, dlev's codes, `code_drift` against `code_drift_expected` and `cosim_behind_count`, and a run whose e share leaves 10 to 90 % is void (exit 3) | bench lane at ss on commit af4a3c4 (2026-12-21, signoff sim): e share 33.20 %, dlev 77 to 71, drift -8.21 against -6.50 codes, every met row still met; both cable ends 46.48 % and 52.34 % (`doc/lane_ends.md`); cocotb `lock_and_track` asserts the e share (50.27 %; 99.62 % with dlev held, a patch tried by hand) | shown |
+| Trained-lane review T9: the lane bench's loop could run blind | `rtl/cdr_cosim.sv`: dlev_adapt in the co-simulated loop, its dlev on the threshold DAC's code pins through bridges; bench lane prints `e_share_pct`, dlev's codes, `code_drift` against `code_drift_expected` and `cosim_behind_count`, and a run whose e share leaves 10 to 90 % is void (exit 3) | bench lane at ss on commit af4a3c4 (2026-12-21, signoff sim): e share 33.20 %, dlev 77 to 71, drift -8.21 against -6.50 codes, every met row still met; both cable ends 46.48 % and 43.55 % (`doc/lane_ends.md`); cocotb `lock_and_track` asserts the e share (50.27 %; 99.62 % with dlev held, a patch tried by hand) | shown |
 | Review of the change C4: the lock budget on a short cable | rows `reach_lock_runs` and `reach_lock_us` (bench reach, the project's configuration) take the lock time over the 3 dB and the 18 dB cable at every corner | bench reach on commit 410b261 at ff and 78a96aa at tt and ss (2026-12-21): 4.184 / 3.824 / 5.336 us at tt / ss / ff, 32 of 32 each; at ff two bring-ups at -200 ppm slip a UI in step 2 on the over-equalised eye at code 8 (three attempts in doc/notes.md, "Lock time on the 3 dB cable at ff: the attempts") | lock time over the range built; ff missed (pending); the centring's 400 words come with the issue "The lock point" |
