@@ -7,11 +7,12 @@ SystemVerilog (`rtl/`), its bit-by-bit model Python with numba (`model/`), its t
 a shared library that Python drives through ctypes). It is a pre-layout design: on ASAP7 nothing analog is drawn, and
 the layout step is doubled wire loads.
 
-Where it stands: the lane trains itself and carries PRBS7 at tt, ss and ff, closed loop at +200 ppm through the
-RTL's phase detector, loop filter and interpolator decoder co-simulated in ngspice. Every block, row, part and fault
+Where it stands: the lane trains itself on cables from 3 to 18 dB and carries PRBS7 at tt, ss and ff, closed loop at
++200 ppm through the RTL's phase detector, loop filter, interpolator decoder and threshold adaptation co-simulated in
+ngspice. Every block, row, part and fault
 of the specification is built. The logic closes timing, routed, in the kit's stock OpenROAD flow. The datasheet is
-`doc/datasheet.md`. What is not met or not built yet is in `signoff/pending`, which CI prints. Today that is design
-review R7's CPU budget and the findings of the review of the trained lane that the next issues repair.
+`doc/datasheet.md`. What is not met or not built yet is in `signoff/pending`, which CI prints. Today that is the lock time on the 3 dB cable at ff,
+design review R7's CPU budget and the findings of the review of the trained lane that the next issue repairs.
 
 ## Block diagram
 
@@ -41,17 +42,16 @@ a deviation from the architecture's port list, recorded in `doc/interfaces.md`).
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit b82f1ea (2026-12-21, `.ci/run` with an empty HOME:
-pytest, then `signoff run signoff/dabrel.toml`, every bench at every corner its rows name). The run of commit 3740516
-before it printed the same figure for every row, to the last digit. Limits are the specification's. A row not met is
-in `signoff/pending`.
+Every figure below is from the clean-clone CI run of commit 920d2bc (2026-12-21, `.ci/run` with an empty HOME:
+pytest, then `signoff run signoff/dabrel.toml`, every bench at every corner its rows name). Limits are the
+specification's, and the two reach rows are the project's own. A row not met is in `signoff/pending`.
 
-| Row (specification) | Limit | Figure | Status |
+| Row | Limit | Figure | Status |
 |---|---|---|---|
 | channel_loss, channel loss at 8 GHz | >= 15 dB | 15.30 dB | met |
 | prbs, prbs_bits, PRBS7 errors at the 1:8 output, closed loop at +200 ppm | 0, >= 1016 bits | 0 in 1016 at tt, ss and ff | met |
 | first_light, first_light_bits (tt) | 0, >= 1016 | 0 in 1016 | met |
-| eye_height, eye_width at the slicer inputs, ss | >= 70 mVppd, >= 0.40 UI | 346.7 mVppd x 0.868 UI | met |
+| eye_height, eye_width at the slicer inputs, ss | >= 70 mVppd, >= 0.40 UI | 344.3 mVppd x 0.868 UI | met |
 | ctle_peaking, 8 GHz over DC at the top code, ss | >= 12 dB | 18.12 dB (tt 18.76, ff 16.69), code 0 -0.36 dB | met |
 | ctle_monotonic, smallest step over 16 codes | >= 0.1 dB | 0.416 dB (ff) | met |
 | offset_trimmed, offset_samples | <= 8 mV, >= 100 | 2.58 mV worst (ff), 100 samples a corner | met |
@@ -59,25 +59,37 @@ in `signoff/pending`.
 | pi_step, pi_monotonic, pi_codes | <= 4 ps, > 0, 64 | 2.938 ps (ss), 1.132 ps smallest (ff), 64 | met |
 | latency, pad to registered word | <= 10 ns | 2.733 ns worst (ss) | met |
 | energy at tt | <= 1.0 pJ/bit | 0.261 pJ/bit | met |
-| lock_time, lock_runs (model, C code) | <= 5 us, >= 32 | 2.792 us worst (ff), 32 of 32 at each corner | met |
-| agree_height, model against transistors | <= 20 % | 3.16 % worst (ss) | met |
-| agree_margin, model against transistors | <= 20 % | 3.12 / 15.44 / 13.03 % at tt / ss / ff | met |
-| rtl_failures | 0 | 0 of 14 cases | met |
-| capture_setup, capture_hold, flow_violations | >= 0 ps, >= 0 ps, 0 | +17.57 ps (slow), +2.81 ps (fast), 0 | met |
-| jtol (stretch, model) | >= 0.3 UIpp at 4 MHz | 1.375 UIpp worst (ff), RJ 0.01 UI rms and noise 1 mV rms assumed | met |
-| eye_height_2x, eye_width_2x (stretch), ss with doubled wires | >= 60 mVppd, >= 0.40 UI | 347.0 mVppd x 0.864 UI | met |
+| lock_time, lock_runs (model, C code) | <= 5 us, >= 32 | 2.960 us worst (ff), 32 of 32 at each corner | met |
+| agree_height, model against transistors | <= 20 % | 3.86 % worst (ss) | met |
+| agree_margin, model against transistors | <= 20 % | 4.25 / 12.18 / 12.73 % at tt / ss / ff | met |
+| rtl_failures | 0 | 0 of 41 cases | met |
+| capture_setup, capture_hold, flow_violations | >= 0 ps, >= 0 ps, 0 | +19.25 ps (slow), +6.84 ps (fast), 0 | met |
+| reach_lock_runs (project), bring-ups on the 3 dB and the 18 dB cable | >= 32 of 32 each | 32 at tt, ss and ff | met |
+| reach_lock_us (project), lock time over both cables | <= 5 us | 4.184 / 3.824 / 5.336 us at tt / ss / ff | missed at ff, pending |
+| jtol (stretch, model) | >= 0.3 UIpp at 4 MHz | 1.328 UIpp worst (tt), RJ 0.01 UI rms and noise 1 mV rms assumed | met |
+| eye_height_2x, eye_width_2x (stretch), ss with doubled wires | >= 60 mVppd, >= 0.40 UI | 346.7 mVppd x 0.864 UI | met |
 | pi_step_2x, latency_2x (stretch) | <= 4 ps, <= 10 ns | 3.071 ps (ss), 2.750 ns (ss) | met |
 
-That run ended **SIGNOFF PASS**: 24 of 24 rows and 4 of 4 planted faults, with pytest's 26 tests passed, in 49
-minutes and 286 CPU-minutes of user time on this 8-core machine. The run of commit 3740516 had ended SIGNOFF FAIL
-for one reason: agree_margin was met there for the first time, so its pending row no longer held and was removed.
-The lane ran 1.32 / 1.26 / 1.36 CPU-s a UI at tt / ss / ff with 857 transistors, and bench flow 73 CPU-minutes, so
-design review R7's budget is not met (`signoff/pending`). The rows of `signoff/pending` with no colon in their key
-(the open findings of the reviews, R7 among them) are not signoff's checks, so the verdict does not see them: they
-are the lane's open items.
+The run exited 0 and ended **SIGNOFF OPEN**: 25 of 26 rows and 4 of 4 planted faults passed, and pytest's 64 tests
+passed, in 61 minutes and 340 CPU-minutes of user time on this 8-core machine. The one row open is the project's
+`reach_lock_us` at ff: on the 3 dB cable two of 32 bring-ups slip a UI in step 2, where the middle boost code
+over-equalises a short cable, and lock after 5.336 us. It stays pending after three recorded attempts (design notes,
+"Lock time on the 3 dB cable at ff: the attempts"). The lane ran 1.39 / 1.34 / 1.47 CPU-s a UI at tt / ss / ff with
+857 transistors, on a machine that also ran one lane run of ours, so design review R7's budget is not met
+(`signoff/pending`). The rows of `signoff/pending` with no colon in their key (the open findings of the reviews, R7
+among them) are not signoff's checks, so the verdict does not see them: they are the lane's open items.
 
-The lane still samples early of the eye's centre (sampling offset -0.175 UI and margin 0.187 UI at ss in that run).
-The issue "The lock point" carries it (design review of the trained lane, T4).
+The lane brings itself up on every cable of the project's cable set, 3 to 18 dB at 8 GHz (`channel/README.md`). At
+the ends of that range the transistor lane ran closed loop from the model's trained state without error
+(`make lane-ends`, `doc/lane_ends.md`).
+
+| Cable, corner | Run | Errors | Eye | Margin, lane / model |
+|---|---|---|---|---|
+| 3 dB, ff, boost 0 | commit 1fca69d | 0 in 1016 | 277.6 mVppd x 0.960 UI | 0.216 / 0.088 UI |
+| 18 dB, ss, boost 10 | commit 8262b8e | 0 in 1016 | 256.5 mVppd x 0.868 UI | 0.235 / 0.321 UI |
+
+The lane still samples early of the eye's centre (sampling offset -0.166 UI and margin 0.208 UI at ss in the CI
+run, -0.193 UI on the 3 dB cable). The issue "The lock point" carries it (design review of the trained lane, T4).
 
 Design-review runs are in `doc/review.md`, design failures with cause and fix in `doc/notes.md`, the crossed corners
 in `doc/crossed_corners.md`, and each block's figures in `doc/interfaces.md` (section "Blocks"). The plots in
@@ -125,7 +137,9 @@ under `$PDK_ROOT`, OpenROAD with Yosys and the kit's OpenROAD flow under `$FLOW_
     make test     # what CI runs: pytest, then `signoff run signoff/dabrel.toml`, the pending list, CPU per bench
 
 Both install the Python packages first (`requirements.txt`, pinned). `.ci/run` installs what CI needs and runs
-`make test`. Other targets: `make model CORNER=ss` (block runs, model, C bring-ups), `make rtl` (cocotb and the C
+`make test`. Other targets: `make model CORNER=ss` (block runs, model, C bring-ups), `make reach CORNER=ff` (the C bring-ups on the shortest
+and the longest cable), `make lane-ends` (the transistor lane at both ends of the cable range, about 45 minutes on
+two cores), `make rtl` (cocotb and the C
 code on the RTL), `make flow` (the logic's OpenROAD flow, about 80 CPU-minutes), `make offset|latency|thresh|pi|ctle
 CORNER=..` (one bench at one corner), `make plots`, `make plots-model|plots-pi|plots-rtl` (the datasheet's bathtub,
 jitter-tolerance, interpolator and training plots), `make power CORNER=tt` (power per block), `make datasheet
@@ -142,8 +156,8 @@ Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
 
 ## Files
 
-`blocks/` transistor leaves and levels · `behav/` behavioural views · `channel/` the channel's fit and netlist ·
-`sizing/` gm/ID and delay tables with their sweep · `benches/` ngspice decks and command benches (lane and model,
+`blocks/` transistor leaves and levels · `behav/` behavioural views · `channel/` the channel's fit, its netlist and the cable set's ·
+`sizing/` gm/ID and delay tables with their sweep · `benches/` ngspice decks and command benches (lane and model, reach,
 offset, latency, pi, thresh, rtl, flow, power per block, the deserialiser's chain run, crossed corners, the per-block
 wire-load reruns) · `rtl/` the logic · `flow/` the logic's OpenROAD flow (config, SDC, checks, run script) · `model/` the
 bit-by-bit model, block runs, the logic's Python reference, the register map · `sw/` the C training code ·
