@@ -37,7 +37,7 @@ from spice import ROOT, Setup, SimFailed, cpu_seconds  # noqa: E402
 import blockruns  # noqa: E402
 import lane_model  # noqa: E402
 import train  # noqa: E402
-from bench import PHASES, ModelFailed, bringup, margins, offsets, sampling_phases  # noqa: E402
+from bench import PHASES, ModelFailed, bringup, margins, offsets, pulse_cursors, sampling_phases  # noqa: E402
 from regmap import ST_BOOST_END, ST_LOST  # noqa: E402
 
 CABLES = {"cable03": ROOT / "channel" / "cable03.sp", "cable18": ROOT / "channel" / "cable18.sp"}
@@ -62,12 +62,9 @@ def cable_runs(tag, blocks, ppm, lib):
     """The bring-ups and the trained state's eye on one cable; prints its figures and returns (lock times, runs)."""
     params = lane_model.from_blocks(blocks)
     ui = params["ui_s"]
-    for code in (0, 8, 15):
-        pulse = blocks["pulse"][code]
-        k = int(np.argmax(pulse))
-        step = int(round(ui / blocks["dt"]))
-        print(f"reach_{tag}_pulse_b{code}_main_mv = {1e3 * pulse[k]:.2f}")
-        print(f"reach_{tag}_pulse_b{code}_h1_mv = {1e3 * pulse[k + step]:.2f}")
+    for code, main_v, h1_v in pulse_cursors(blocks, ui):
+        print(f"reach_{tag}_pulse_b{code}_main_mv = {1e3 * main_v:.2f}")
+        print(f"reach_{tag}_pulse_b{code}_h1_mv = {1e3 * h1_v:.2f}")
     print(f"reach_{tag}_compress_v = {blocks['compress_v']:.4f}")
 
     times, boosts, causes, flags, c_flags, lost = [], [], {}, 0, [], 0

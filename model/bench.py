@@ -145,6 +145,17 @@ def ber_estimate(run, words):
     return total / count
 
 
+def pulse_cursors(blocks, ui, codes=(0, 8, 15)):
+    """(code, main cursor, first post-cursor) of the symbol response at each boost code, in volts."""
+    step = int(round(ui / blocks["dt"]))
+    out = []
+    for code in codes:
+        pulse = blocks["pulse"][code]
+        k = int(np.argmax(pulse))
+        out.append((code, float(pulse[k]), float(pulse[k + step])))
+    return out
+
+
 def model_stage(setup, channel_path=blockruns.CHANNEL, log=print):
     """Contract 9: block runs, model, C bring-ups, jitter tolerance, R6's run; prints and returns the figures."""
     blocks = blockruns.run_all(setup, channel_path, log=log)
@@ -179,12 +190,9 @@ def model_figures(blocks, ppm, lib, log=print):
     log(f"model_aperture_width_ps = {1e12 * blocks['aperture_width_s']:.2f}")
     log(f"model_tau_reg_ps = {1e12 * blocks['tau_reg_s']:.3f}")
     log(f"model_v_meta_uv = {1e6 * blocks['v_meta']:.4f}")
-    for code in (0, 8, 15):
-        pulse = blocks["pulse"][code]
-        k = int(np.argmax(pulse))
-        step = int(round(ui / blocks["dt"]))
-        log(f"model_pulse_b{code}_main_mv = {1e3 * pulse[k]:.2f}")
-        log(f"model_pulse_b{code}_h1_mv = {1e3 * pulse[k + step]:.2f}")
+    for code, main_v, h1_v in pulse_cursors(blocks, ui):
+        log(f"model_pulse_b{code}_main_mv = {1e3 * main_v:.2f}")
+        log(f"model_pulse_b{code}_h1_mv = {1e3 * h1_v:.2f}")
     log(f"model_sigma_n_mv = {1e3 * SIGMA_N_V:.3f}")
     log(f"model_sigma_rj_ui = {SIGMA_RJ_UI:.4f}")
     log(f"model_offset_sigma_mv = {1e3 * OFFSET_SIGMA_V:.1f}")

@@ -663,6 +663,20 @@ def dlev_table(setup, cm=None):
     return dlev_referred(ladder, through, trims[0])
 
 
+def _cpu_lap(out, log):
+    """lap(name): the CPU seconds since the last lap, kept in out["cpu_runs"][name] and logged."""
+    from spice import cpu_seconds
+    clock = [cpu_seconds()]
+
+    def lap(name):
+        now = cpu_seconds()
+        out["cpu_runs"][name] = now - clock[0]
+        clock[0] = now
+        if log:
+            log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
+    return lap
+
+
 def _channel_part(setup, channel_path, out, lap, front_end=True):
     """The runs that see the channel: the pulses over the codes (and the isolated input's residual) and the front
     end's transient through it (pulse check, pad-to-slicer delay, compression)."""
@@ -688,18 +702,8 @@ def run_channel(setup, blocks, channel_path, log=None, front_end=True):
     False the front end's transient is not rerun: its compression, pad-to-slicer delay and pulse check are the
     front end's own and are kept from `blocks` (bench reach: measured on its shortest cable, the largest swing).
     Returns a new dict with the channel's entries, its runs' CPU seconds under cpu_runs and their sum under cpu_s."""
-    from spice import cpu_seconds
     out = {**blocks, "cpu_runs": {}}
-    clock = [cpu_seconds()]
-
-    def lap(name):
-        now = cpu_seconds()
-        out["cpu_runs"][name] = now - clock[0]
-        clock[0] = now
-        if log:
-            log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
-
-    _channel_part(setup, channel_path, out, lap, front_end)
+    _channel_part(setup, channel_path, out, _cpu_lap(out, log), front_end)
     if abs(out["slicer_cm"] - blocks["slicer_cm"]) > 1e-6:
         raise SimFailed(f"run_channel: the slicers' common mode moved with the channel ({blocks['slicer_cm']:.6f} -> "
                         f"{out['slicer_cm']:.6f} V): the block runs are not the channel's")
@@ -710,17 +714,8 @@ def run_channel(setup, blocks, channel_path, log=None, front_end=True):
 def run_all(setup, channel_path=CHANNEL, log=None):
     """Every block run at the corner; returns the dict that the model is built from (seconds, volts), with the CPU
     seconds of each run under cpu_runs and their sum under cpu_s."""
-    from spice import cpu_seconds
     out = {"corner": setup.corner, "cpu_runs": {}}
-    clock = [cpu_seconds()]
-
-    def lap(name):
-        now = cpu_seconds()
-        out["cpu_runs"][name] = now - clock[0]
-        clock[0] = now
-        if log:
-            log(f"model_cpu_{name}_s = {out['cpu_runs'][name]:.1f}")
-
+    lap = _cpu_lap(out, log)
     _channel_part(setup, channel_path, out, lap)
     d_ck, d_ckb = pi_delays(setup, range(64), both=True)
     out.update(pi_delay_ck=[d_ck[c] for c in range(64)], pi_delay_ckb=[d_ckb[c] for c in range(64)])

@@ -168,3 +168,20 @@ def in_range(addr, value, regs=None):
     if addr == STEP2_CFG:
         return (value >> 8) >= 1
     return True
+
+
+def status_fields(status):
+    """STATUS's fields by name."""
+    return {"busy": bool(status & ST_BUSY), "done": bool(status & ST_DONE), "fail": bool(status & ST_FAIL),
+            "cause": (status >> ST_CAUSE_SHIFT) & ST_CAUSE_MASK, "step": (status >> ST_STEP_SHIFT) & ST_STEP_MASK,
+            "locked": bool(status & ST_LOCKED), "boost_end": bool(status & ST_BOOST_END), "lost": bool(status & ST_LOST)}
+
+
+def step_cause(causes, step):
+    """A step's last cause from CAUSES (step 1 in bits 3:0)."""
+    return (causes >> (4 * (step - 1))) & 15
+
+
+def signed16(value):
+    """A 16-bit register's value as two's complement (CDR_INT)."""
+    return value - 0x10000 if value & 0x8000 else value

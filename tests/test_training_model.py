@@ -42,19 +42,7 @@ def new_run(lib, params, ppm=200.0, offsets=lanes.OFFSETS_V, seed=1):
     return train.Bringup(lane, LogicRef(), lib, max_words=60000)
 
 
-def fields(status):
-    return {"busy": status & R.ST_BUSY, "done": bool(status & R.ST_DONE), "fail": bool(status & R.ST_FAIL),
-            "cause": (status >> R.ST_CAUSE_SHIFT) & R.ST_CAUSE_MASK, "step": (status >> R.ST_STEP_SHIFT) & 7,
-            "locked": bool(status & R.ST_LOCKED), "boost_end": bool(status & R.ST_BOOST_END),
-            "lost": bool(status & R.ST_LOST)}
-
-
-def cause_of(causes, step):
-    return (causes >> (4 * (step - 1))) & 15
-
-
-def signed16(v):
-    return v - 0x10000 if v & 0x8000 else v
+fields, cause_of, signed16 = R.status_fields, R.step_cause, R.signed16
 
 
 def assert_locked(run, rc, ctrl_kept=0):
