@@ -1312,6 +1312,10 @@ the C code) printed lock_us 2.888 / 2.888 / 2.960 µs with 32 of 32 runs locked 
   STATUS read with locked as the lock, and the new code's first read of a second training still sees the last
   training's locked bit. The lock is now the first such read after the last CMD 4 (model/train.py,
   tests/rtl/ccode.py).
+- **Two test files of one name stopped pytest.** The model's cases were first tests/test_training.py beside the
+  cocotb file tests/rtl/test_training.py, and pytest, which imports tests/rtl's modules while collecting, refused the
+  second module of that name (a clean clone of main at 15:00 UTC). The model's file is now
+  tests/test_training_model.py.
 
 ## Logic and flow (rtl/, tests/rtl/, flow/, benches rtl and flow)
 
