@@ -74,9 +74,11 @@ The run exited 0 and ended **SIGNOFF OPEN**: 25 of 26 rows and 4 of 4 planted fa
 passed, in 61 minutes and 340 CPU-minutes of user time on this 8-core machine. The one row open is the project's
 `reach_lock_us` at ff: on the 3 dB cable two of 32 bring-ups slip a UI in step 2, where the middle boost code
 over-equalises a short cable, and lock after 5.336 us. It stays pending after three recorded attempts (design notes,
-"Lock time on the 3 dB cable at ff: the attempts"). The lane ran 1.39 / 1.34 / 1.47 CPU-s a UI at tt / ss / ff with
-857 transistors, on a machine that also ran one lane run of ours, so design review R7's budget is not met
-(`signoff/pending`). The rows of `signoff/pending` with no colon in their key (the open findings of the reviews, R7
+"Lock time on the 3 dB cable at ff: the attempts"). The clean-clone CI run of commit 1f9ec87 after it (a
+refactor of the block runs' CPU count, the pulse-cursor reader and the tests' STATUS decoding) printed every row's
+and every bench's figure again to the last digit and ended the same way, in 61 minutes and 358 CPU-minutes of user
+time on a machine that ran nothing else. The lane ran 1.46 / 1.43 / 1.51 CPU-s a UI at tt / ss / ff there (1.39 /
+1.34 / 1.47 in the run of 920d2bc) with 857 transistors, so design review R7's budget is not met (`signoff/pending`). The rows of `signoff/pending` with no colon in their key (the open findings of the reviews, R7
 among them) are not signoff's checks, so the verdict does not see them: they are the lane's open items.
 
 The lane brings itself up on every cable of the project's cable set, 3 to 18 dB at 8 GHz (`channel/README.md`). At
