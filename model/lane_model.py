@@ -50,6 +50,15 @@ def prbs7_pm1(count=127, seed=0x7F):
     return out
 
 
+def prbs31_pm1(count):
+    """PRBS31 (x^31 + x^28 + 1) as +-1: b[k] = b[k - 31] ^ b[k - 28], the checker's recurrence, from all ones."""
+    b = np.zeros(count + 31, dtype=np.int8)
+    b[:31] = 1
+    for k in range(31, count + 31):
+        b[k] = b[k - 31] ^ b[k - 28]
+    return 2.0 * b[31:] - 1.0
+
+
 @njit(cache=True)
 def _sum_pulse(t, pulse, p_t0, dt, t_tx0, ui_tx, seq):
     """sum_n b_n p(t - t_tx0 - n ui_tx) over the n whose symbol response covers t (p zero outside its window)."""

@@ -5,7 +5,6 @@ the trims) and the cal pin, as "Dabrel register map and training interface" and 
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -180,20 +179,11 @@ def test_integral_at_its_rail(lib, tt, rail):
     assert_locked(run, rc)
 
 
-def prbs31_pm1(count):
-    """PRBS31 (x^31 + x^28 + 1) as +-1: b[k] = b[k - 31] ^ b[k - 28], the checker's recurrence."""
-    b = np.zeros(count + 31, dtype=np.int8)
-    b[:31] = 1
-    for k in range(31, count + 31):
-        b[k] = b[k - 31] ^ b[k - 28]
-    return 2.0 * b[31:] - 1.0
-
-
 def test_prbs31_bringup(lib, tt):
     """CTRL.prbs31 set by the host before training, the transmitter sending PRBS31: kept by the C code (step 4 and
     the checker run on PRBS31), locked, and no checker errors over 2,000 words after it."""
     run = new_run(lib, tt)
-    run.lane.seq = prbs31_pm1(1 << 18)          # 8,192 words, more than the run uses
+    run.lane.seq = lane_model.prbs31_pm1(1 << 18)          # 8,192 words, more than the run uses
     run.write(R.CTRL, R.CTRL_RUN | R.CTRL_PRBS31)
     assert_locked(run, run.train(), ctrl_kept=R.CTRL_PRBS31)
     assert prbs_errors(run, 2000) == 0

@@ -7,13 +7,13 @@ import os
 import sys
 
 import cocotb
-import numpy as np
 
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, HERE)
 from ccode import CHost, library  # noqa: E402
 from harness import Bench  # noqa: E402
 import lanes  # noqa: E402
+import lane_model  # noqa: E402  model/lane_model.py
 from model import regmap as R  # noqa: E402
 import train as mtrain  # noqa: E402  model/train.py
 
@@ -301,20 +301,12 @@ async def integral_at_minus_rail(dut):
     await integral_at(dut, -R.CDR_INT_LIM, "integral_at_minus_rail")
 
 
-def prbs31_pm1(count):
-    b = np.zeros(count + 31, dtype=np.int8)
-    b[:31] = 1
-    for k in range(31, count + 31):
-        b[k] = b[k - 31] ^ b[k - 28]
-    return 2.0 * b[31:] - 1.0
-
-
 @cocotb.test()
 async def prbs31_bringup(dut):
     """CTRL.prbs31 set by the host before training, the lane sending PRBS31: the C code keeps it, locks, and the
     checker counts no error over 2,000 words after it."""
     lane = lane_of()
-    lane.model.seq = prbs31_pm1(1 << 18)
+    lane.model.seq = lane_model.prbs31_pm1(1 << 18)
     run = await Run(dut, lane).start()
     await run.b.write(R.CTRL, R.CTRL_RUN | R.CTRL_PRBS31)
     rc, res, lock_us = await run.train()
