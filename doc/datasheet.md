@@ -186,8 +186,8 @@ not a hang, and the next training starts from the reset values.
 | 0 | none |
 | 1 | step 1 time-out |
 | 2 | input not quiet: no trim code changes a slicer's decision, so something reaches the slicers while the input is isolated, or an offset lies beyond the trims' reach |
-| 3 | step 2 time-out: the loop or dlev did not settle |
-| 4 | step 2 time-out with too few valid error samples in its last window: a dead input |
+| 3 | step 2 time-out: the loop or dlev did not settle. A dead input also ends here when a data slicer decides 1s on it (a residual offset below zero, or noise) |
+| 4 | step 2 time-out with too few valid error samples in its last window: a dead input on which both data slicers decide 0 |
 | 5 | not used (an end of the boost range is STATUS.boost_end) |
 | 6 | step 3 time-out |
 | 7 | step 4 time-out: no run of 256 error-free words |

@@ -101,8 +101,8 @@ cycles it has run. Each step ends done or fail with a cause (STATUS; CAUSES keep
 | 0 | none |
 | 1 | step 1 time-out |
 | 2 | input not quiet: no trim code changes a slicer's decision (step 1, design review R1) |
-| 3 | step 2 time-out: loop or dlev not settled |
-| 4 | step 2 time-out with too few valid error samples in its last window (dead input, second review case 2) |
+| 3 | step 2 time-out: loop or dlev not settled; also a dead input on which a data slicer decides 1s (a residual offset below zero, or noise) |
+| 4 | step 2 time-out with too few valid error samples in its last window: a dead input on which both data slicers decide 0 (second review case 2) |
 | 5 | not used (until review T3, step 3's "boost at limit"; an end of the boost range is now STATUS.boost_end) |
 | 6 | step 3 time-out |
 | 7 | step 4 time-out: no run of 256 error-free words |
